@@ -1,0 +1,36 @@
+CORNER ?= tt
+PYTHON ?= python3
+BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
+
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks loop cycles plots signoff clean
+
+all: build test
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build/rtl/vinsco_loop.vvp: rtl/*.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s vinsco_loop rtl/*.sv
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top vinsco_loop; stat" > /dev/null
+
+build: build/rtl/vinsco_loop.vvp
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+dco tdc divider blocks loop cycles:
+	$(BENCH) vinsco.$@
+
+tdc_mismatch:
+	$(BENCH) vinsco.tdc --mismatch
+
+plots:
+	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png
+	$(BENCH) vinsco.loop --plot doc/plots/lock_transient_tt.png
+
+signoff: setup build
+	signoff run signoff/vinsco.toml
+
+clean:
+	rm -rf build

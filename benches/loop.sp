@@ -1,0 +1,81 @@
+settling run: transistor refrx and tdc, behavioural dco, divider and retime in the logic's d_cosim
+
+.options method=trap klu
+vsup supply 0 {vdd}
+vgnd vss 0 0
+
+* reference through 50 ohm
+vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 30p 30p {ref_period/2-30p} {ref_period})
+rsrc refsrc refin {50*rscale}
+cpad refin vss {pad_load*cscale}
+xrx refin ref supply vss refrx
+
+* tdc, start and clear both from ref
+xtdc ref stop ref
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ done supply vss tdc
+
+* capture register and clock pins
+cload_ref ref vss {ref_load*cscale}
+cload_done done vss {pin_load*cscale}
+cq0 q0 vss {pin_load*cscale}
+cq1 q1 vss {pin_load*cscale}
+cq2 q2 vss {pin_load*cscale}
+cq3 q3 vss {pin_load*cscale}
+cq4 q4 vss {pin_load*cscale}
+cq5 q5 vss {pin_load*cscale}
+cq6 q6 vss {pin_load*cscale}
+cq7 q7 vss {pin_load*cscale}
+cq8 q8 vss {pin_load*cscale}
+cq9 q9 vss {pin_load*cscale}
+cq10 q10 vss {pin_load*cscale}
+cq11 q11 vss {pin_load*cscale}
+cq12 q12 vss {pin_load*cscale}
+cq13 q13 vss {pin_load*cscale}
+cq14 q14 vss {pin_load*cscale}
+cq15 q15 vss {pin_load*cscale}
+cq16 q16 vss {pin_load*cscale}
+cq17 q17 vss {pin_load*cscale}
+cq18 q18 vss {pin_load*cscale}
+cq19 q19 vss {pin_load*cscale}
+cq20 q20 vss {pin_load*cscale}
+cq21 q21 vss {pin_load*cscale}
+cq22 q22 vss {pin_load*cscale}
+cq23 q23 vss {pin_load*cscale}
+cq24 q24 vss {pin_load*cscale}
+cq25 q25 vss {pin_load*cscale}
+cq26 q26 vss {pin_load*cscale}
+cq27 q27 vss {pin_load*cscale}
+cq28 q28 vss {pin_load*cscale}
+cq29 q29 vss {pin_load*cscale}
+cq30 q30 vss {pin_load*cscale}
+cq31 q31 vss {pin_load*cscale}
+
+* logic, ring, divider and retime flop
+asense [ref done q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [dref ddone dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16
++ dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] sense
+alogic [dref ddone dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16
++ dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] [dfbb] logic
+adrive [dfbb] [fbb] drive
+
+* divider output stage
+nfp stop fbb supply supply pmos_rvt l=20n nfin=8
+nfn stop fbb vss vss nmos_rvt l=20n nfin=8
+
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model logic d_cosim simulation="ivlng" sim_args=["./settle"] delay=1e-12
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+
+.tran 1p {stop_time} 0 {max_step}
+
+.control
+save v(ref) v(stop) v(done)
+run
+let tend = time[length(time)-1]
+print tend
+rusage totiter
+rusage time
+.endc

@@ -1,0 +1,34 @@
+tdc conversion, reference through the receiver and fb through a driver inverter
+.options method=trap
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+
+* reference source and receiver
+Vref source 0 pulse(0 {{vdd}} 100p 30p 30p 1970p 4000p)
+Rref source refin 50
+* Pad and routing capacitance. It also keeps trap from stalling on the 50 ohm node at ss and ff.
+Cpad refin 0 10f
+Xrx refin ref vdd vss refrx
+
+* retime d and clock tree on ref
+Crt ref 0 5f
+Nrp rtb ref vdd vdd pmos_rvt l=20n nfin=4
+Nrn rtb ref 0 0 nmos_rvt l=20n nfin=4
+
+* fb driver
+Vfb fbb 0 pulse({{vdd}} 0 {fb_delay} 20p 20p {fb_width} 4000p)
+Nfp stop fbb vdd vdd pmos_rvt l=20n nfin=8
+Nfn stop fbb 0 0 nmos_rvt l=20n nfin=8
+
+Xtdc ref stop ref {q} done vdd vss {cell}
+
+* capture register
+{loads}
+Cdone done 0 1f
+
+.control
+tran 1p {tstop} 0 {tmax}
+let tend = time[length(time)-1]
+print tend
+wrdata {wave} {nodes}
+.endc

@@ -1,0 +1,17 @@
+* vinsco output buffer: tapered chain into the 100 fF clock spine
+
+.subckt ob_inv a y vdd vss nf=1
+Nn y a vss vss nmos_rvt l=20n nfin={nf}
+Np y a vdd vdd pmos_rvt l=20n nfin={nf}
+.ends
+
+.subckt outbuf in out vdd vss
+* taper of about 3 a stage from about 1 fF at the input
+Xs1 in n1 vdd vss ob_inv nf=8
+Xs2 n1 n2 vdd vss ob_inv nf=24
+Xs3 n2 n3 vdd vss ob_inv nf=72
+Xs4 n3 out vdd vss ob_inv nf=216
+Cw_n1 n1 vss {cwire*cscale}
+Cw_n2 n2 vss {cwire*cscale}
+Cw_n3 n3 vss {cwire*cscale}
+.ends

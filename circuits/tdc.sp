@@ -1,0 +1,218 @@
+.subckt tdc_inv a y vdd vss nfin=4
+Np y a vdd vdd pmos_rvt l=20n nfin={nfin}
+Nn y a vss vss nmos_rvt l=20n nfin={nfin}
+.ends
+
+* chain buffer, shared by both chains so that only the tap loads set tx and ty
+.subckt tdc_buf a y vdd vss
+Np1 m a vdd vdd pmos_rvt l=20n nfin=8
+Nn1 m a vss vss nmos_rvt l=20n nfin=16 $ falling m starts every rising tap, 16 fins for matching
+Np2 y m vdd vdd pmos_rvt l=20n nfin=16 $ charges the tap load, 16 fins for matching
+Nn2 y m vss vss nmos_rvt l=20n nfin=8
+Cw_m m vss {cwire*cscale}
+.ends
+
+* input stage, out = clear and (set or out)
+.subckt tdc_stretch set clear out vdd vss
+Np1 ob clear vdd vdd pmos_rvt l=20n nfin=8
+Np2 ob set pm vdd pmos_rvt l=20n nfin=8
+Np3 pm out vdd vdd pmos_rvt l=20n nfin=8
+Nn1 ob set nm vss nmos_rvt l=20n nfin=8
+Nn2 ob out nm vss nmos_rvt l=20n nfin=8
+Nn3 nm clear vss vss nmos_rvt l=20n nfin=8
+Np4 out ob vdd vdd pmos_rvt l=20n nfin=8
+Nn4 out ob vss vss nmos_rvt l=20n nfin=8
+Cw_ob ob vss {cwire*cscale}
+Cw_pm pm vss {cwire*cscale}
+Cw_nm nm vss {cwire*cscale}
+.ends
+
+* The feedback drives the nmos next to the output and the chain input the one next to ground. With the
+* wiring reversed the x stage delay fell from 96.45 to 95.81 ps along the chain as comparators flipped,
+* against a spread of 0.17 ps (96.79 to 96.96 ps) in this wiring (capacitor tap loads, 261 ps lag, tt).
+.subckt tdc_nand in fb y vdd vss
+Np1 y in vdd vdd pmos_rvt l=20n nfin=4
+Np2 y fb vdd vdd pmos_rvt l=20n nfin=4
+Nn1 y fb s vss nmos_rvt l=20n nfin=8
+Nn2 s in vss vss nmos_rvt l=20n nfin=8
+Cw_s s vss {cwire*cscale}
+.ends
+
+* Tap loads are nmos gates, so that the load tracks the drive over corners instead of taking the passive
+* spread. The drain sits on its own node because drain and source on one net made the operating point
+* singular in the full plane.
+.subckt tdc_load_x a vdd vss
+Nn f a vss vss nmos_rvt l=20n nfin=3950
+Cw_f f vss {cwire*cscale}
+.ends
+
+.subckt tdc_load_y a vdd vss
+Nn f a vss vss nmos_rvt l=20n nfin=3202
+Cw_f f vss {cwire*cscale}
+.ends
+
+* nand set-reset comparator, q high when x rose before y
+.subckt tdc_latch x y q vdd vss
+Xa x nb na vdd vss tdc_nand
+Xb y na nb vdd vss tdc_nand
+Xq na q vdd vss tdc_inv nfin=4
+Xqb nb qb vdd vss tdc_inv nfin=4
+Cw_na na vss {cwire*cscale}
+Cw_nb nb vss {cwire*cscale}
+Cw_qb qb vss {cwire*cscale}
+.ends
+
+* dummy on an unused point, so every x tap sees 7 comparators and every y tap 10
+.subckt tdc_dummy x y vdd vss
+Xl x y q vdd vss tdc_latch
+Cw_q q vss {cwire*cscale}
+.ends
+
+.subckt tdc start stop clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 done vdd vss
+
+* Both chains start from the same stage. On the y side it holds a short fb until clear falls, on the
+* x side it only matches the delay, since start and clear are the same net (ref) at the top level.
+Xfx start clear x0 vdd vss tdc_stretch
+Xfy stop clear y0 vdd vss tdc_stretch
+Cw_x0 x0 vss {cwire*cscale}
+Cw_y0 y0 vss {cwire*cscale}
+
+* The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
+* (25 ps at tt). They set tx = 101.5 ps and ty = 87 ps at tt.
+
+* x chain
+Xbx1 x0 x1 vdd vss tdc_buf
+Xbx2 x1 x2 vdd vss tdc_buf
+Xbx3 x2 x3 vdd vss tdc_buf
+Xbx4 x3 x4 vdd vss tdc_buf
+Xbx5 x4 x5 vdd vss tdc_buf
+Xbx6 x5 x6 vdd vss tdc_buf
+Xbx7 x6 x7 vdd vss tdc_buf
+Xbx8 x7 x8 vdd vss tdc_buf
+Xbx9 x8 x9 vdd vss tdc_buf
+Xbx10 x9 x10 vdd vss tdc_buf
+Xbx11 x10 xend vdd vss tdc_buf
+Xcx1 x1 vdd vss tdc_load_x
+Xcx2 x2 vdd vss tdc_load_x
+Xcx3 x3 vdd vss tdc_load_x
+Xcx4 x4 vdd vss tdc_load_x
+Xcx5 x5 vdd vss tdc_load_x
+Xcx6 x6 vdd vss tdc_load_x
+Xcx7 x7 vdd vss tdc_load_x
+Xcx8 x8 vdd vss tdc_load_x
+Xcx9 x9 vdd vss tdc_load_x
+Xcx10 x10 vdd vss tdc_load_x
+Cw_x1 x1 vss {cwire*cscale}
+Cw_x2 x2 vss {cwire*cscale}
+Cw_x3 x3 vss {cwire*cscale}
+Cw_x4 x4 vss {cwire*cscale}
+Cw_x5 x5 vss {cwire*cscale}
+Cw_x6 x6 vss {cwire*cscale}
+Cw_x7 x7 vss {cwire*cscale}
+Cw_x8 x8 vss {cwire*cscale}
+Cw_x9 x9 vss {cwire*cscale}
+Cw_x10 x10 vss {cwire*cscale}
+Cw_xend xend vss {cwire*cscale}
+
+* y chain
+Xby1 y0 y1 vdd vss tdc_buf
+Xby2 y1 y2 vdd vss tdc_buf
+Xby3 y2 y3 vdd vss tdc_buf
+Xby4 y3 y4 vdd vss tdc_buf
+Xby5 y4 y5 vdd vss tdc_buf
+Xby6 y5 y6 vdd vss tdc_buf
+Xby7 y6 y7 vdd vss tdc_buf
+Xby8 y7 yend vdd vss tdc_buf
+Xcy1 y1 vdd vss tdc_load_y
+Xcy2 y2 vdd vss tdc_load_y
+Xcy3 y3 vdd vss tdc_load_y
+Xcy4 y4 vdd vss tdc_load_y
+Xcy5 y5 vdd vss tdc_load_y
+Xcy6 y6 vdd vss tdc_load_y
+Xcy7 y7 vdd vss tdc_load_y
+Cw_y1 y1 vss {cwire*cscale}
+Cw_y2 y2 vss {cwire*cscale}
+Cw_y3 y3 vss {cwire*cscale}
+Cw_y4 y4 vss {cwire*cscale}
+Cw_y5 y5 vss {cwire*cscale}
+Cw_y6 y6 vss {cwire*cscale}
+Cw_y7 y7 vss {cwire*cscale}
+Cw_yend yend vss {cwire*cscale}
+
+* done from the y chain end element
+Xd1 yend doneb vdd vss tdc_inv nfin=4
+Xd2 doneb done vdd vss tdc_inv nfin=4
+Cw_doneb doneb vss {cwire*cscale}
+
+* comparator plane, code k = j + 7c on port q(k-1) at x tap j + c, y tap j
+Xl1_1 x1 y1 q0 vdd vss tdc_latch
+Xl2_1 x2 y1 q7 vdd vss tdc_latch
+Xl3_1 x3 y1 q14 vdd vss tdc_latch
+Xl4_1 x4 y1 q21 vdd vss tdc_latch
+Xl5_1 x5 y1 q28 vdd vss tdc_latch
+Xd6_1 x6 y1 vdd vss tdc_dummy
+Xd7_1 x7 y1 vdd vss tdc_dummy
+Xd8_1 x8 y1 vdd vss tdc_dummy
+Xd9_1 x9 y1 vdd vss tdc_dummy
+Xd10_1 x10 y1 vdd vss tdc_dummy
+Xd1_2 x1 y2 vdd vss tdc_dummy
+Xl2_2 x2 y2 q1 vdd vss tdc_latch
+Xl3_2 x3 y2 q8 vdd vss tdc_latch
+Xl4_2 x4 y2 q15 vdd vss tdc_latch
+Xl5_2 x5 y2 q22 vdd vss tdc_latch
+Xl6_2 x6 y2 q29 vdd vss tdc_latch
+Xd7_2 x7 y2 vdd vss tdc_dummy
+Xd8_2 x8 y2 vdd vss tdc_dummy
+Xd9_2 x9 y2 vdd vss tdc_dummy
+Xd10_2 x10 y2 vdd vss tdc_dummy
+Xd1_3 x1 y3 vdd vss tdc_dummy
+Xd2_3 x2 y3 vdd vss tdc_dummy
+Xl3_3 x3 y3 q2 vdd vss tdc_latch
+Xl4_3 x4 y3 q9 vdd vss tdc_latch
+Xl5_3 x5 y3 q16 vdd vss tdc_latch
+Xl6_3 x6 y3 q23 vdd vss tdc_latch
+Xl7_3 x7 y3 q30 vdd vss tdc_latch
+Xd8_3 x8 y3 vdd vss tdc_dummy
+Xd9_3 x9 y3 vdd vss tdc_dummy
+Xd10_3 x10 y3 vdd vss tdc_dummy
+Xd1_4 x1 y4 vdd vss tdc_dummy
+Xd2_4 x2 y4 vdd vss tdc_dummy
+Xd3_4 x3 y4 vdd vss tdc_dummy
+Xl4_4 x4 y4 q3 vdd vss tdc_latch
+Xl5_4 x5 y4 q10 vdd vss tdc_latch
+Xl6_4 x6 y4 q17 vdd vss tdc_latch
+Xl7_4 x7 y4 q24 vdd vss tdc_latch
+Xl8_4 x8 y4 q31 vdd vss tdc_latch
+Xd9_4 x9 y4 vdd vss tdc_dummy
+Xd10_4 x10 y4 vdd vss tdc_dummy
+Xd1_5 x1 y5 vdd vss tdc_dummy
+Xd2_5 x2 y5 vdd vss tdc_dummy
+Xd3_5 x3 y5 vdd vss tdc_dummy
+Xd4_5 x4 y5 vdd vss tdc_dummy
+Xl5_5 x5 y5 q4 vdd vss tdc_latch
+Xl6_5 x6 y5 q11 vdd vss tdc_latch
+Xl7_5 x7 y5 q18 vdd vss tdc_latch
+Xl8_5 x8 y5 q25 vdd vss tdc_latch
+Xd9_5 x9 y5 vdd vss tdc_dummy
+Xd10_5 x10 y5 vdd vss tdc_dummy
+Xd1_6 x1 y6 vdd vss tdc_dummy
+Xd2_6 x2 y6 vdd vss tdc_dummy
+Xd3_6 x3 y6 vdd vss tdc_dummy
+Xd4_6 x4 y6 vdd vss tdc_dummy
+Xd5_6 x5 y6 vdd vss tdc_dummy
+Xl6_6 x6 y6 q5 vdd vss tdc_latch
+Xl7_6 x7 y6 q12 vdd vss tdc_latch
+Xl8_6 x8 y6 q19 vdd vss tdc_latch
+Xl9_6 x9 y6 q26 vdd vss tdc_latch
+Xd10_6 x10 y6 vdd vss tdc_dummy
+Xd1_7 x1 y7 vdd vss tdc_dummy
+Xd2_7 x2 y7 vdd vss tdc_dummy
+Xd3_7 x3 y7 vdd vss tdc_dummy
+Xd4_7 x4 y7 vdd vss tdc_dummy
+Xd5_7 x5 y7 vdd vss tdc_dummy
+Xd6_7 x6 y7 vdd vss tdc_dummy
+Xl7_7 x7 y7 q6 vdd vss tdc_latch
+Xl8_7 x8 y7 q13 vdd vss tdc_latch
+Xl9_7 x9 y7 q20 vdd vss tdc_latch
+Xl10_7 x10 y7 q27 vdd vss tdc_latch
+.ends

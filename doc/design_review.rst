@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each fault below was shown with a failing case, and the plan was changed as the table says. No
+requirement was eased. The last column names the test or run that covers the fault. A run marked
+*to come* does not exist yet, and its item stands in ``signoff/pending``.
+
+Plan faults
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With ring stages 0.67 times typical at ss and 1.33 times at ff, a 3.1 to 8.1 GHz typical
+       span tops out near 5.4 GHz at ss and bottoms near 4.1 GHz at ff.
+     - high
+     - Band range set from the corner spread measured on the ring itself, not assumed.
+     - ``dco`` bench at tt, ss and ff (``dco.f_low_ghz``, ``dco.f_high_ghz``). The slow-cold and
+       fast-hot crossings are to come.
+   * - R2
+     - At ff near 4 GHz a band step is 2%, so a fine bank of 1.75 band steps clips on wake with
+       half a band of search error, 1% drift and the 0.5% spread.
+     - high
+     - Fine bank of 256 units spanning about four band steps.
+     - ``dco`` bench prints the fine span in band steps. The wake runs at tt and ff are to come.
+   * - R3
+     - One 0.78% count at 4 GHz against 2% bands lets the binary search keep a band whose fine
+       range stops short of the target.
+     - high
+     - Nearest-band decision between the last two bands on 128-cycle counts.
+     - To come: cocotb cold start at ff with the word swept across one band near 16.00.
+   * - R4
+     - At ss every band counted at mid fine reads below a 6 GHz target that fine code 55 of the
+       top band reaches, so cal_err is set for a reachable target.
+     - high
+     - The end band is counted once more at its far fine code before cal_err is set.
+     - To come: cocotb at ss, lock at 24.00 with cal_err low, cal_err at 25.00.
+   * - R5
+     - The four-cycle wake slope is fitted to clipped codes at ff 4 GHz, so relock takes about
+       400 ns.
+     - high
+     - Divider and ring restarted aligned to ref for each measured cycle at an integer modulus.
+     - To come: model ``relock_ns`` and cocotb wake at tt and ff.
+   * - R6
+     - Below modulus 16 fb lasts about 0.67 ns, and at ss the falling STOP reaches Y tap 1 before
+       the conversion ends.
+     - high
+     - The TDC's Y input stage is a pulse stretcher set by fb and cleared by the falling ref.
+     - ``tdc`` bench conversions with a 0.67 ns stop pulse at every corner
+       (``tdc.short_stop_errors``), ``divider`` bench fb widths at moduli 8, 15, 16 and 25.
+   * - R7
+     - With gains divided by G alone the loop gain still scales with K, so the bandwidth runs
+       from about 4 to 15 MHz.
+     - high
+     - The PI filter takes e/K and gains divided by G, set on the sampled model with the latency.
+     - The settling run uses these gains. Model ``bandwidth_mhz`` and ``peaking_db`` are to come.
+   * - R8
+     - At integer words the residue barely moves, so an LMS estimate of K learns nothing.
+     - high
+     - K learnt at cold start with the word offset by 1/32.
+     - To come: model cold start at ss and ff at 16.00 and 24.00.
+   * - R9
+     - At ff 4 GHz a 128-cycle count of fb at modulus 8 makes G 13 to 26% wrong.
+     - medium
+     - Coarse G from counts across a wide fine range, refined in closed loop.
+     - To come: model at ff, 16.00, with the count start swept.
+   * - R10
+     - Fine-code quantization jitter was 2.0 ps, not 1.0 ps, with 0.104% steps.
+     - medium
+     - 256 units, 0.07% at 6 GHz, about 1.4 ps.
+     - ``dco`` bench prints the fine step. The jitter bench is to come.
+   * - R11
+     - A 64-cycle transistor loop overruns 30 minutes a corner.
+     - medium
+     - Split into the settling run (behavioural ring, divider and retime fitted at the corner)
+       and ten transistor cycles.
+     - ``loop`` and ``cycles`` benches print their time points and CPU seconds.
+   * - R12
+     - Matched buffers with 7:6 loads put 0.53 LSB of DNL at every row wrap, and eleven stage
+       delays add up at each wrap.
+     - medium
+     - Load capacitors in the ratio (7D - t0):(6D - t0), chain devices sized for 1% delay sigma.
+     - ``tdc`` bench prints the four wrap steps and DNL at every corner. ``tdc_mismatch``
+       gives DNL and INL over 20 seeds.
+   * - R13
+     - A loss-of-lock threshold of 8 LSB can never fire where K exceeds 16.
+     - medium
+     - Threshold (32 - K)/4 LSB for 16 cycles, besides four saturated codes.
+     - To come: cocotb forced frequency step at ff, 4 GHz.
+
+Second review
+-------------
+
+A second reading of the plan gave six more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 20 30
+
+   * - Item
+     - Failing case
+     - Status
+     - Test or run
+   * - S1
+     - Wake measures at an integer modulus with r held at 0. At a word of 20.5 the code reads
+       7 LSB low with no drift at all, so the logic slows a correct ring by 2.4% and the loop
+       closes slipping 98 ps a cycle. Restarting only the divider also leaves later codes
+       showing accumulated drift.
+     - Not built yet. The wake sequence must restart ring and divider together for each measured
+       cycle and subtract K (N - F) from its code.
+     - To come: relock at a half-integer word as well as an integer one.
+   * - S2
+     - At 4 GHz with spread on the modulus alternates between 15 and 16. During a 15 the bypassed
+       fourth cell is clocked once and left half way, so the next 16 can end after 8 periods.
+     - Fixed in the divider: the fourth cell is held in its start state while bypassed, and
+       the bypass changes only at a division boundary.
+     - ``divider`` bench counts every division of the sequence 16, 15, 16, 15, 15, 16
+       (``divider.count_errors``).
+   * - S3
+     - Warming from -20 to 105 C at 4 GHz moves the ring about 6%, more than the fine bank holds
+       after search error and spread, and no band change happens after cold start.
+     - Not built yet. A slow trim bank stepped in lock is needed.
+     - To come: model run ramping temperature from end to end.
+   * - S4
+     - Refining G over about two fine codes leaves it up to 50% wrong, and a bandwidth analysed
+       with ideal normalization hides it.
+     - Not built yet. G is to be refined over at least 16 codes, and bandwidth computed with the
+       K and G that the RTL learnt.
+     - To come: model bandwidth from the RTL's own K and G.
+   * - S5
+     - In standby the ring and ckr stop, so ``locked`` freezes high, and a failed ring never
+       sets ``lol``.
+     - Not built yet. ``locked`` must be cleared from the ref domain when ckr is missing.
+     - To come: cocotb standby and ring-failure cases.
+   * - S6
+     - A 200 ppm step moves fb by 0.8 ps a cycle at 6 GHz, below one TDC step and one fine step,
+       so the model comparison would compare quantization.
+     - Not built yet. The comparison run uses a step of about 4000 ppm and must fail a model
+       whose gain is 30% wrong. The 200 ppm step stays in the settling run's lock rows.
+     - To come: ``loop.freq_step_pct``.

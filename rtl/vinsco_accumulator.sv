@@ -1,0 +1,58 @@
+`timescale 1ps/1fs
+
+module vinsco_accumulator #(
+  parameter int FRAC_BITS = 20
+) (
+  input  logic                 ckr,
+  input  logic                 rst_n,
+  input  logic [FRAC_BITS+4:0] fcw,
+  input  logic                 dither_en,
+  output logic [4:0]           modulus,
+  output logic [FRAC_BITS:0]   residue
+);
+
+  localparam int MODULUS_MIN   = 8;
+  localparam int MODULUS_MAX   = 31;
+  localparam int MODULUS_RESET = 16;
+
+  // the modulus chosen at edge m-3 is loaded on the next fb fall and taken by the divider at the
+  // following division boundary, so it sets the division that ends at ref edge m-1, whose conversion
+  // is processed at edge m. the residue therefore comes from the accumulator three updates back.
+  // the phase error registers k r as the last stage, so residue leaves here one edge early.
+  localparam int RESIDUE_DELAY = 3;
+
+  localparam int LFSR_BITS = 23;
+  localparam int LFSR_TAP  = 18;
+
+  logic [FRAC_BITS-1:0] acc;
+  logic [FRAC_BITS-1:0] history [RESIDUE_DELAY-1];
+  logic [LFSR_BITS-1:0] lfsr;
+  logic                 dither;
+  logic [FRAC_BITS:0]   sum;
+  logic [5:0]           target;
+
+  assign acc     = history[0];
+  assign dither  = dither_en & lfsr[0];
+  assign sum     = {1'b0, acc} + {1'b0, fcw[FRAC_BITS-1:0]} + (FRAC_BITS+1)'(dither);
+  assign target  = {1'b0, fcw[FRAC_BITS+4:FRAC_BITS]} + 6'(sum[FRAC_BITS]);
+  assign residue = (FRAC_BITS+1)'(1 << FRAC_BITS) - {1'b0, history[RESIDUE_DELAY-2]};
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < RESIDUE_DELAY - 1; k++) history[k] <= '0;
+      lfsr    <= LFSR_BITS'(1);
+      modulus <= 5'(MODULUS_RESET);
+    end else begin
+      history[0] <= sum[FRAC_BITS-1:0];
+      for (int k = 1; k < RESIDUE_DELAY - 1; k++) history[k] <= history[k-1];
+
+      // x^23 + x^18 + 1
+      lfsr <= {lfsr[0] ^ lfsr[LFSR_TAP], lfsr[LFSR_BITS-1:1]};
+
+      if (target < 6'(MODULUS_MIN))      modulus <= 5'(MODULUS_MIN);
+      else if (target > 6'(MODULUS_MAX)) modulus <= 5'(MODULUS_MAX);
+      else                               modulus <= target[4:0];
+    end
+  end
+
+endmodule

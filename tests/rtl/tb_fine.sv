@@ -1,0 +1,77 @@
+`timescale 1ps/1fs
+
+module tb_fine;
+
+  logic               ckr = 1'b0;
+  logic               rst_n = 1'b1;
+  logic signed [37:0] tune = '0;
+  logic [15:0]        g_inv = 16'd0;
+  logic [8:0]         fine_center = 9'd0;
+  logic               loop_en = 1'b0;
+  logic [8:0]         fine_code;
+  logic [255:0]       fine;
+  int                 errors = 0;
+  int                 checks = 0;
+
+  vinsco_dco_code dut (
+    .ckr(ckr), .rst_n(rst_n), .tune(tune), .g_inv(g_inv), .fine_center(fine_center),
+    .loop_en(loop_en), .fine_code(fine_code), .fine(fine)
+  );
+
+  task automatic tick();
+    #1000 ckr = 1'b1;
+    #1000 ckr = 1'b0;
+  endtask
+
+  task automatic check_thermometer(input int expected, input string label);
+    checks++;
+    if (fine_code !== 9'(expected)) begin
+      errors++;
+      $display("FAIL %s: fine_code %0d, expected %0d", label, fine_code, expected);
+    end
+    for (int i = 0; i < 256; i++) begin
+      if (fine[i] !== (i < expected)) begin
+        errors++;
+        $display("FAIL %s: fine[%0d] = %b at fine_code %0d", label, i, fine[i], expected);
+        break;
+      end
+    end
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    check_thermometer(128, "reset");
+
+    // every code with the loop open
+    for (int center = 0; center <= 511; center++) begin
+      fine_center = 9'(center);
+      tick();
+      check_thermometer(center > 256 ? 256 : center, "open loop");
+    end
+
+    // sign: positive tune lowers the code
+    loop_en = 1'b1;
+    fine_center = 9'd128;
+    g_inv = 16'd100 << 7;
+    tune = 38'sd1 <<< 30;
+    tick();
+    check_thermometer(128 - 25, "positive tune");
+    tune = -(38'sd1 <<< 30);
+    tick();
+    check_thermometer(128 + 25, "negative tune");
+
+    // clamps
+    tune = 38'sd3 <<< 32;
+    tick();
+    check_thermometer(0, "low clamp");
+    tune = -(38'sd3 <<< 32);
+    tick();
+    check_thermometer(256, "high clamp");
+
+    $display("checks = %0d", checks);
+    $display("errors = %0d", errors);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,74 @@
+`timescale 1ps/1fs
+
+module tb_loop_vectors;
+
+  logic               ckr = 1'b0;
+  logic               done = 1'b0;
+  logic               fb = 1'b0;
+  logic               rst_n = 1'b1;
+  logic [31:0]        q = '0;
+  logic [24:0]        fcw = '0;
+  logic [12:0]        setpoint = '0;
+  logic [12:0]        k_gain = '0;
+  logic [15:0]        k_inv = '0;
+  logic [15:0]        kp = '0;
+  logic [15:0]        ki = '0;
+  logic [15:0]        g_inv = '0;
+  logic [8:0]         fine_center = '0;
+  logic [4:0]         band_in = '0;
+  logic               loop_en = 1'b0;
+  logic               dither_en = 1'b0;
+  logic               div_hold = 1'b0;
+  logic [255:0]       fine;
+  logic [4:0]         band;
+  logic [3:0]         p;
+  logic               ext;
+  logic               div_rst;
+  logic [4:0]         code;
+  logic signed [14:0] e;
+  logic [8:0]         fine_code;
+  logic [4:0]         modulus;
+  logic signed [36:0] integ;
+
+  vinsco_loop dut (.*);
+
+  initial begin
+    string  vector_path, result_path;
+    int     vectors, results, fields;
+    logic [31:0] next_q;
+    int     next_loop_en, next_dither_en;
+
+    if (!$value$plusargs("vectors=%s", vector_path) || !$value$plusargs("results=%s", result_path))
+      $fatal(1, "vectors and results plusargs are required");
+    vectors = $fopen(vector_path, "r");
+    results = $fopen(result_path, "w");
+    if (vectors == 0 || results == 0) $fatal(1, "cannot open %s or %s", vector_path, result_path);
+
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    while (!$feof(vectors)) begin
+      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %d %d\n", next_q, fcw, setpoint, k_gain,
+                       k_inv, kp, ki, g_inv, fine_center, next_loop_en, next_dither_en);
+      if (fields != 11) break;
+      loop_en = next_loop_en[0];
+      dither_en = next_dither_en[0];
+
+      // conversion of the previous reference edge
+      q = next_q;
+      #200 done = 1'b1;
+      #1000 done = 1'b0;
+
+      #1000 ckr = 1'b1;
+      #100 fb = 1'b1;
+      #700 fb = 1'b0;
+      #100;
+      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %h", code, e, integ, fine_code, modulus,
+                ext, p, fine);
+      #900 ckr = 1'b0;
+    end
+    $fclose(vectors);
+    $fclose(results);
+    $finish;
+  end
+
+endmodule

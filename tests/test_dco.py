@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from vinsco import dco, measure
+
+
+def band_table(tops, bottoms):
+    table = {}
+    for band, (top, bottom) in enumerate(zip(tops, bottoms)):
+        table[(band, 0)] = top
+        table[(band, dco.FINES)] = bottom
+    return table
+
+
+def test_overlap_known_answer():
+    # band 0 spans 9 to 10, band 1 spans 8 to 9.5: overlap 0.5 of the wider span 1.5
+    share, band = dco.overlap(band_table([10.0, 9.5], [9.0, 8.0]))
+    assert share == pytest.approx(100 / 3)
+    assert band == 0
+
+
+def test_overlap_picks_worst_in_either_order():
+    share, band = dco.overlap(band_table([10.0, 9.5, 8.2], [9.0, 8.0, 7.6]))
+    assert band == 1
+    assert share == pytest.approx(100 * 0.2 / 1.5)
+    share, band = dco.overlap(band_table([10.0, 9.1, 8.3], [9.0, 8.2, 7.6]))
+    assert band == 0
+    assert share == pytest.approx(100 * 0.1 / 1.0)
+
+
+def test_overlap_gap_is_negative():
+    share, _ = dco.overlap(band_table([10.0, 8.5], [9.0, 8.0]))
+    assert share == pytest.approx(-100 * 0.5 / 1.0)
+
+
+def test_overlap_rejects_swapped_fine_ends():
+    with pytest.raises(ValueError):
+        dco.overlap(band_table([9.0, 9.5], [10.0, 8.0]))
+
+
+def test_overlap_rejects_missing_band():
+    table = band_table([10.0, 9.5, 9.0], [9.0, 8.5, 8.0])
+    del table[(1, 0)]
+    with pytest.raises((KeyError, ValueError)):
+        dco.overlap(table)
+    with pytest.raises(ValueError):
+        dco.overlap({(0, 0): 10.0, (0, dco.FINES): 9.0})
+
+
+def test_fit_recovers_quadratic():
+    codes = [0, 64, 128, 192, 256]
+    periods = [100e-12 + 0.1e-12 * code + 1e-16 * code ** 2 for code in codes]
+    fit = dco.fit_periods(codes, periods)
+    assert fit["coefficients"] == pytest.approx([100e-12, 0.1e-12, 1e-16], rel=1e-6)
+    assert dco.period(fit, 100) == pytest.approx(100e-12 + 10e-12 + 1e-12, rel=1e-9)
+
+
+def test_fit_rejects_bad_input():
+    with pytest.raises(ValueError):
+        dco.fit_periods([0, 128], [100e-12, 110e-12])
+    with pytest.raises(ValueError):
+        dco.fit_periods([0, 0, 0], [100e-12, 101e-12, 102e-12])
+    with pytest.raises(ValueError):
+        dco.fit_periods([0, 128, 256], [100e-12, float("nan"), 120e-12])
+    with pytest.raises(ValueError):
+        dco.fit_periods([0, 128, 256], [100e-12, 110e-12])
+
+
+def test_nearest_band_is_by_ratio():
+    assert dco.nearest_band({3: 6.5e9, 4: 5.9e9, 5: 5.5e9}, 6.0e9) == 4
+    assert dco.nearest_band({5: 5.5e9, 4: 6.3e9, 3: 6.7e9}, 6.0e9) == 4
+    with pytest.raises(ValueError):
+        dco.nearest_band({}, 6.0e9)
+
+
+def test_operating_point_prefers_mid_code():
+    # 6 GHz is at code 128 of band 1 and near the bottom of band 0
+    table = band_table([1 / 150e-12, 1 / 160e-12], [1 / 170e-12, 1 / 173.33e-12])
+    band, code = dco.operating_point(table, 1 / 166.67e-12)
+    assert (band, code) == (1, 128)
+    with pytest.raises(measure.MeasurementError):
+        dco.operating_point(table, 8e9)
+
+
+def test_period_in_known_edges():
+    rises = np.arange(20) * 200e-12 + 7e-12
+    period, inside = dco.period_in(rises, 1e-9, 2e-9)
+    assert period == pytest.approx(200e-12)
+    assert inside.size == 5
+    with pytest.raises(measure.MeasurementError):
+        dco.period_in(rises, 1e-9, 1.5e-9)
+
+
+def test_pwl_levels_and_edges():
+    text = dco.pwl([0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9])
+    assert text == "pwl(0 0 1e-09 0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0)"
+
+
+def test_schedule_windows_follow_each_other():
+    windows, stop = dco.schedule([(0, 0), (31, 256)], "tt")
+    (start0, settle0, end0), (start1, settle1, end1) = windows
+    assert start0 < settle0 < end0 == start1 < settle1 < end1 < stop
+    assert end1 - settle1 > end0 - settle0
+
+
+def test_points_are_checked():
+    with pytest.raises(ValueError):
+        dco.check_point(32, 0)
+    with pytest.raises(ValueError):
+        dco.check_point(0, 257)
+    with pytest.raises(ValueError):
+        dco.check_point(0.5, 0)
+
+
+def test_deck_sets_every_control():
+    points = [(5, 0), (6, 256)]
+    windows, stop = dco.schedule(points, "tt")
+    text = dco.deck(points, windows, stop, 0.7, "table.txt")
+    assert text.startswith("*")
+    assert text.count("\nVfine") == dco.FINES
+    assert "Vband0 band0 0 pwl(0 0.7 " in text
+    assert "Vband1 band1 0 pwl(0 0 " in text
+    assert "Vfine255 fine255 0 pwl(0 0 " in text
+    assert "{" not in text.replace("{vdd}", "").replace("{2f*cscale}", "").replace("{cwire*cscale}", "")

@@ -1,0 +1,99 @@
+import pytest
+
+from vinsco import loop, measure, model
+
+
+def write_log(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_log_reads_every_kind(tmp_path):
+    log = loop.read_log(write_log(tmp_path / "settle.log", [
+        "ref 1000.000 edges 0 last 0.000 period 168.8000",
+        "ckr 1069.800 code 12 e -256 fine 128 modulus 24 integ 0",
+        "fb 1422.400",
+        "done 2322.400 q 0fffffff",
+        "fbfall 2100.000 p 8 ext 0",
+    ]))
+    assert log["ref"][0]["time"] == pytest.approx(1e-9)
+    assert log["ckr"][0]["e"] == -256
+    assert log["done"][0]["q"] == "0fffffff"
+    assert log["fbfall"][0]["p"] == 8
+
+
+@pytest.mark.parametrize("line", ["ref 1000.000 edges", "cpu 1.0", "ckr 1.0 code twelve"])
+def test_log_refuses_garbled_lines(tmp_path, line):
+    with pytest.raises((measure.MeasurementError, ValueError)):
+        loop.read_log(write_log(tmp_path / "settle.log", [line]))
+
+
+def test_log_must_exist(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        loop.read_log(tmp_path / "missing.log")
+
+
+def reference_edges(frequency, count=70, period=4e-9, phase=0.3):
+    """Log entries of a ring at this frequency, sampled at reference edges."""
+    entries = []
+    for index in range(count):
+        time = 1e-9 + index * period
+        cycles = phase + frequency * time
+        edges = int(cycles)
+        last = time - (cycles - edges) / frequency
+        entries.append({"time": time, "edges": edges, "last": last * 1e12, "period": 1e12 / frequency})
+    return entries
+
+
+def test_mean_frequency_known_answer():
+    refs = reference_edges(5.925e9)
+    assert loop.mean_frequency(refs, 48, 64) == pytest.approx(5.925e9, rel=1e-9)
+    assert loop.mean_frequency(refs, 0, 10) == pytest.approx(5.925e9, rel=1e-9)
+
+
+def test_mean_frequency_sees_a_200_ppm_error():
+    refs = reference_edges(5.925e9 * (1 + 200e-6))
+    error = loop.mean_frequency(refs, 48, 64) / 5.925e9 - 1
+    assert error == pytest.approx(200e-6, rel=1e-3)
+
+
+def test_mean_frequency_refuses_edges_outside_the_log():
+    with pytest.raises(measure.MeasurementError):
+        loop.mean_frequency(reference_edges(5e9, count=20), 48, 64)
+    with pytest.raises(measure.MeasurementError):
+        loop.mean_frequency(reference_edges(5e9), 64, 48)
+
+
+def test_cycle_errors_take_the_second_ckr_edge_after_the_conversion():
+    refs = [{"time": 1e-9 + index * 4e-9} for index in range(6)]
+    ckrs = [{"time": 1.1e-9 + index * 4e-9, "e": 256 * (index - 2)} for index in range(6)]
+    assert loop.cycle_errors(refs, ckrs, 1, 2) == [1.0, 2.0]
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_errors(refs, ckrs, 4, 5)
+
+
+def test_registers_follow_the_rtl_formats():
+    settings = loop.Settings(band=10, fine_center=188, period_fit=(150e-12, 0.1e-12, 0.0), step_s=14e-12,
+                             offset_s=5e-12, divider_delay_s=40e-12, fb_width_s=0.67e-9,
+                             fb_edge_s=15e-12, restart_edges=3, clk_to_q_s=25e-12, setup_s=5e-12, word=23.7)
+    values = loop.registers(settings, 0.133, 0.0031)
+    assert values["FCW"] == f"25'd{23 * 2 ** 20 + round(0.7 * 2 ** 20)}"
+    assert settings.k_gain == pytest.approx(168.8 / 14)
+    assert values["K_GAIN"] == f"13'd{round(168.8 / 14 * 256)}"
+    assert settings.gain_g == pytest.approx(23.7 * 0.1 / 168.8)
+    with pytest.raises(ValueError):
+        loop.fixed(40.0, 8, 13)
+
+
+def test_pi_gains_give_the_bandwidth_on_the_sampled_loop():
+    kp, ki = model.pi_gains(8e6, 1.2)
+    bandwidth, peaking = model.bandwidth_peaking(kp, ki)
+    assert bandwidth == pytest.approx(8e6, rel=1e-3)
+    assert 0.5 < peaking < 2.0
+    wider, _ = model.bandwidth_peaking(kp, ki, gain_error=2.0)
+    assert wider > 1.5 * bandwidth
+
+
+def test_an_unstable_loop_has_no_bandwidth():
+    with pytest.raises(ValueError):
+        model.bandwidth_peaking(2.5, 0.5)

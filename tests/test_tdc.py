@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from vinsco import tdc
+
+
+def test_points_cover_every_code_once():
+    found = tdc.points()
+    assert sorted(k for k, i, j in found) == list(range(1, 33))
+    for k, i, j in found:
+        assert 1 <= j <= 7 and j <= i <= 10
+        assert k == j + 7 * (i - j)
+
+
+def test_thresholds_from_ideal_arrivals():
+    step = 14e-12
+    arrival = {"x": 7 * step * np.arange(11), "y": 6 * step * np.arange(8)}
+    table = tdc.threshold_table(arrival, np.zeros(32))
+    assert table == pytest.approx(step * np.arange(1, 33))
+
+
+def test_thresholds_move_with_comparator_offset():
+    arrival = {"x": 98e-12 * np.arange(11), "y": 84e-12 * np.arange(8)}
+    offsets = np.zeros(32)
+    offsets[7] = 3e-12
+    table = tdc.threshold_table(arrival, offsets)
+    assert table[7] - table[6] == pytest.approx(17e-12)
+    assert table[8] - table[7] == pytest.approx(11e-12)
+
+
+def test_slow_y_chain_reads_at_the_row_wrap():
+    step = 14e-12
+    arrival = {"x": 7 * step * np.arange(11), "y": 6.06 * step * np.arange(8)}
+    table = tdc.threshold_table(arrival, np.zeros(32))
+    wrap = (table[7] - table[6]) / step
+    assert wrap == pytest.approx(1 + 0.06 * 6, rel=1e-6)
+
+
+def test_plane_matches_netlist():
+    cells = tdc.subcircuits(tdc.cell_text())
+    lines = cells["tdc"][2]
+    used = {words[0].lower(): words for words in lines if words[0].lower().startswith("xl")}
+    dummies = [words for words in lines if words[0].lower().startswith("xd") and words[-1] == "tdc_dummy"]
+    assert len(used) == 32 and len(dummies) == 38
+    for k, i, j in tdc.points():
+        words = used[f"xl{i}_{j}"]
+        assert words[1:4] == [f"x{i}", f"y{j}", f"q{k - 1}"]
+
+
+def test_flatten_latch():
+    cells = tdc.subcircuits(tdc.cell_text())
+    lines = tdc.flatten(cells, "tdc_latch", "v0_", ["a", "b", "out", "vdd", "vss"])
+    devices = [words for words in lines if words[0][0] == "N"]
+    assert len(devices) == 12
+    assert all(word.startswith("Nv0_") for word in (words[0] for words in devices))
+    assert {tdc.fins(words) for words in devices} <= {4.0, 8.0}
+    assert not any("{" in word for words in devices for word in words)
+
+
+def test_mismatch_offsets_seeded_and_scaled():
+    text, offsets = tdc.mismatched_tdc(3, "tdc_seed3")
+    again, repeat = tdc.mismatched_tdc(3, "tdc_seed3")
+    assert text == again and offsets == repeat
+    other = tdc.mismatched_tdc(4, "tdc_seed4")[1]
+    assert offsets != other
+    assert len(offsets) > 900
+    fins = {line.split()[0]: tdc.fins(line.split()) for line in text.splitlines() if line.startswith("N")}
+    normalized = np.array([offsets[name] * np.sqrt(fins[name]) for name in offsets])
+    assert np.std(normalized) == pytest.approx(0.015, rel=0.1)
+    assert text.count("delvtrand=") == len(offsets)
+
+
+def test_load_fins_are_read():
+    text = tdc.cell_text()
+    assert tdc.load_fins(text, "tdc_load_x") > tdc.load_fins(text, "tdc_load_y") > 100
+    with pytest.raises(tdc.spice.SimulationError):
+        tdc.load_fins(text, "tdc_load_z")
+
+
+def test_bench_fails_without_kit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert tdc.main([]) != 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_cells_found_through_signoff_netlist(tmp_path, monkeypatch):
+    (tmp_path / "tdc.sp").write_text(tdc.cell_text())
+    (tmp_path / "cells.spice").write_text(".include tdc.sp\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert "tdc" in tdc.subcircuits(tdc.cell_text())
+    (tmp_path / "cells.spice").write_text(".include gone.sp\n")
+    with pytest.raises(tdc.spice.SimulationError):
+        tdc.cell_text()

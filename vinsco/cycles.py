@@ -1,0 +1,124 @@
+"""Ten reference cycles with every analog block on transistors, started in lock with a phase offset."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vinsco import loop, measure, model, spice
+
+WORD = 24.0
+OFFSET_LSB = 3.0
+CYCLES = 10
+ENABLE_S = 0.2e-9
+PHASE_STOP = 4e-9
+MAX_STEP = 1e-12
+SPINE_LOAD = 100e-15
+CLOCK_LOAD = 5e-15
+
+
+def header(settings, kp, ki, enable, release, close):
+    return loop.verilog_header(loop.registers(settings, kp, ki) | {
+        "RESET_RELEASE_PS": f"{loop.REF_DELAY * 0.5e12:.3f}",
+        "ENABLE_PS": f"{enable * 1e12:.3f}",
+        "RELEASE_PS": f"{release * 1e12:.3f}",
+        "CLOSE_PS": f"{close * 1e12:.3f}",
+    })
+
+
+def simulate(where, name, settings, gains, enable, release, close, stop):
+    (where / "cycles.vh").write_text(header(settings, *gains, enable, release, close))
+    for slice_index in range(5):
+        loop.compile_logic(where, output=f"cycles{slice_index}", top="cycles_top", extra=("cycles_top.sv",),
+                           parameters=[("SLICE", slice_index)])
+    parameters = {"ref_delay": loop.REF_DELAY, "ref_period": loop.REF_PERIOD, "pin_load": loop.PIN_LOAD,
+                  "spine_load": SPINE_LOAD, "clock_load": CLOCK_LOAD, "stop_time": stop, "max_step": MAX_STEP}
+    body = "".join(f".param {key}={value:.6g}\n" for key, value in parameters.items())
+    body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
+    body += (spice.ROOT / "benches" / "cycles.sp").read_text().split("\n", 1)[1]
+    (where / "logic.log").unlink(missing_ok=True)
+    spice.run(body, where, name, title=f"cycles run, {name}", stop=stop)
+    time, ref, fb, ring, ckr = measure.read_table(where / "waves", 4)
+    level = spice.corner().vdd / 2
+    return {"ref": measure.crossings(time, ref, level), "fb": measure.crossings(time, fb, level),
+            "ring": measure.crossings(time, ring, level), "ckr": measure.crossings(time, ckr, level)}
+
+
+def plan(settings, edges):
+    """Enable shift and divider release that put the first fb OFFSET_LSB late at reference edge 1."""
+    ring = edges["ring"]
+    if len(ring) < 6 or len(edges["ref"]) < 1:
+        raise measure.MeasurementError("the phase run shows too few ring or reference edges")
+    period = float(np.mean(np.diff(ring[-5:])))
+    lock_lag = settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
+    first_fb = edges["ref"][0] + loop.REF_PERIOD + lock_lag + OFFSET_LSB * settings.step_s
+    launch = first_fb - settings.divider_delay_s
+    shift = (launch - ring[-1]) % period
+    release = launch - (settings.restart_edges - 0.5) * period
+    if release < ring[-1] + shift:
+        raise measure.MeasurementError("the divider would be released before the phase run's last ring edge")
+    return shift, release, period, lock_lag
+
+
+def judge(settings, edges, log, lock_lag):
+    """Per-cycle checks: the divider's count, and the signs of the logic's error and of the ring's response."""
+    refs, fbs, ring = edges["ref"], edges["fb"], edges["ring"]
+    if len(refs) < CYCLES + 2 or len(fbs) < CYCLES + 2:
+        raise measure.MeasurementError(f"{len(refs)} reference and {len(fbs)} fb edges, too few for {CYCLES} cycles")
+    fbs = [next(edge for edge in fbs if edge > ref) for ref in refs[1:CYCLES + 3]]
+    counts = [int(np.sum((ring > fbs[k]) & (ring <= fbs[k + 1]))) for k in range(CYCLES + 1)]
+    periods = [(fbs[k + 1] - fbs[k]) / counts[k] for k in range(CYCLES + 1)]
+    falls = log["fbfall"]
+    ckrs = log["ckr"]
+    results = []
+    for k in range(CYCLES):
+        command = next(entry for entry in falls if entry["time"] > fbs[k])
+        modulus = 8 + int(command["p"]) % 8 if command["ext"] else 16 + int(command["p"])
+        analog = (fbs[k] - refs[k + 1] - lock_lag) / settings.step_s
+        after = [entry for entry in ckrs if entry["time"] > refs[k + 3]]
+        if not after:
+            raise measure.MeasurementError(f"no ckr edge logged after reference edge {k + 3}")
+        error = after[0]["e"] / 256
+        fine = after[0]["fine"]
+        count_ok = counts[k] == modulus
+        tdc_ok = abs(analog) < 1 or np.sign(error) == np.sign(analog)
+        moved = periods[k + 1] - periods[0]
+        dco_ok = fine == settings.fine_center or np.sign(moved) == np.sign(fine - settings.fine_center)
+        results.append({"cycle": k + 1, "count": counts[k], "modulus": modulus, "analog_lsb": analog, "e_lsb": error,
+                        "fine": fine, "period_ps": periods[k + 1] * 1e12, "count_ok": count_ok, "tdc_ok": bool(tdc_ok),
+                        "dco_ok": bool(dco_ok)})
+    return results
+
+
+def main():
+    where = spice.folder("cycles")
+    try:
+        settings = loop.settings_at_corner(where, word=WORD)
+        gains = model.pi_gains()
+        far = 1.0
+        phase = simulate(where, "phase", settings, gains, ENABLE_S, far, far, PHASE_STOP)
+        shift, release, period, lock_lag = plan(settings, phase)
+        close = phase["ref"][0] + 1.5 * loop.REF_PERIOD
+        stop = loop.REF_DELAY + (CYCLES + 2) * loop.REF_PERIOD + lock_lag + 0.5e-9
+        edges = simulate(where, "cycles", settings, gains, ENABLE_S + shift, release, close, stop)
+        log = loop.read_log(where / "logic.log")
+        results = judge(settings, edges, log, lock_lag)
+    except (spice.SimulationError, measure.MeasurementError, ValueError, StopIteration) as error:
+        print(f"cycles bench failed: {error!r}", file=sys.stderr)
+        return 1
+    with open(where / "cycles.txt", "w") as table:
+        for row in results:
+            table.write(" ".join(f"{key}={value}" for key, value in row.items()) + "\n")
+    seconds, points = spice.cpu_seconds(where, "cycles")
+    print(f"correct = {sum(row['count_ok'] and row['tdc_ok'] and row['dco_ok'] for row in results)}")
+    print(f"count_errors = {sum(not row['count_ok'] for row in results)}")
+    print(f"tdc_sign_errors = {sum(not row['tdc_ok'] for row in results)}")
+    print(f"dco_sign_errors = {sum(not row['dco_ok'] for row in results)}")
+    print(f"first_error_lsb = {results[0]['analog_lsb']:.4g}")
+    print(f"points = {points:.6g}")
+    print(f"cpu_s = {seconds:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

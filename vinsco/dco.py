@@ -1,0 +1,250 @@
+"""Ring DCO bench: tuning table, band fits and the figures at the corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vinsco import measure, spice
+
+BANDS = 32
+FINES = 256
+DECK = spice.ROOT / "benches" / "dco.sp"
+TARGET_HZ = 6.0e9
+EDGE = 20e-12
+STEP = 5e-12
+
+# upper estimate of the period in ps against band + fine/64, from the tuning runs at each process
+PERIOD_PS = {"ff": (68.0, 6.0), "tt": (105.0, 10.5), "ss": (165.0, 19.0)}
+
+
+def estimate(band, fine, process):
+    """Upper estimate of the period of one tuning point, which sets its time window."""
+    base, slope = PERIOD_PS.get(process, PERIOD_PS["ss"])
+    return (base + slope * (band + fine / 64)) * 1e-12
+
+
+def check_point(band, fine):
+    if not (isinstance(band, (int, np.integer)) and isinstance(fine, (int, np.integer))):
+        raise ValueError(f"band and fine code must be integers, not {band!r} and {fine!r}")
+    if not (0 <= band < BANDS and 0 <= fine <= FINES):
+        raise ValueError(f"no tuning point at band {band}, fine code {fine}")
+
+
+def schedule(points, process, startup=False):
+    """Time windows of a sweep: [(start, settle, stop)] per point, and the end time."""
+    windows = []
+    start = 100e-12
+    for index, (band, fine) in enumerate(points):
+        period = estimate(band, fine, process)
+        settle = start + (12 if index == 0 and startup else 1.5) * period + EDGE
+        stop = settle + 4 * period
+        windows.append((start, settle, stop))
+        start = stop
+    return windows, start + 20e-12
+
+
+def pwl(levels, times):
+    """PWL text for a control that takes levels[k] from times[k] on, with EDGE transitions."""
+    pairs = [(0.0, levels[0])]
+    for level, before, time in zip(levels[1:], levels[:-1], times[1:]):
+        if level != before:
+            pairs += [(time, before), (time + EDGE, level)]
+    return "pwl(" + " ".join(f"{t:.4g} {v:g}" for t, v in pairs) + ")"
+
+
+def deck(points, windows, stop, vdd, table):
+    times = [window[0] for window in windows]
+    sources = []
+    for bit in range(5):
+        levels = [vdd if band >> bit & 1 else 0.0 for band, _ in points]
+        sources.append(f"Vband{bit} band{bit} 0 {pwl(levels, times)}")
+    for unit in range(FINES):
+        levels = [vdd if unit < fine else 0.0 for _, fine in points]
+        sources.append(f"Vfine{unit} fine{unit} 0 {pwl(levels, times)}")
+    fine_ports = "\n".join("+ " + " ".join(f"fine{16 * row + unit}" for unit in range(16)) for row in range(16))
+    return DECK.read_text().format(sources="\n".join(sources), fine_ports=fine_ports, vdd=vdd,
+                                   en_start=f"{40e-12:g}", en_end=f"{40e-12 + EDGE:g}",
+                                   step=f"{STEP:g}", stop=f"{stop:g}", table=table)
+
+
+def period_in(rises, start, stop, least=3):
+    """Mean period of the rising edges inside [start, stop]; fails on fewer than least periods."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < least + 1:
+        raise measure.MeasurementError(f"{inside.size} edges between {start:g} and {stop:g} s, "
+                                       f"fewer than {least + 1}")
+    return (inside[-1] - inside[0]) / (inside.size - 1), inside
+
+
+def sweep(where, points, name, startup=False):
+    """One transient through points; returns frequencies, and the supply power and start-up of the first."""
+    for band, fine in points:
+        check_point(band, fine)
+    if not points:
+        raise ValueError("no tuning points")
+    where = Path(where)
+    corner = spice.corner()
+    windows, stop = schedule(points, corner.process, startup)
+    table = f"{name}.txt"
+    spice.run(deck(points, windows, stop, corner.vdd, table), where, name, stop=stop)
+    time, out, current = measure.read_table(where / table, 2)
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")
+    found = []
+    for _, settle, end in windows:
+        period, _ = period_in(rises, settle, end)
+        found.append(1 / period)
+    extra = {}
+    if startup:
+        _, settle, end = windows[0]
+        _, edges = period_in(rises, settle, end)
+        mask = (time >= edges[0]) & (time <= edges[-1])
+        extra["power_w"] = -corner.vdd * np.trapezoid(current[mask], time[mask]) / (edges[-1] - edges[0])
+        after = rises[rises > 40e-12 + EDGE / 2]
+        if after.size < 10 or after[9] > settle:
+            raise measure.MeasurementError("fewer than ten edges before the first window")
+        extra["startup_s"] = after[9] - (40e-12 + EDGE / 2)
+    return found, extra
+
+
+def tuning(where, points):
+    """{(band, fine): frequency_hz} of a list of (band, fine) points, in one ngspice run."""
+    points = list(dict.fromkeys((int(band), int(fine)) for band, fine in points))
+    found, _ = sweep(where, points, "tuning")
+    return dict(zip(points, found))
+
+
+def fit_periods(codes, periods):
+    """Quadratic fit of period against fine code: {"codes", "periods", "coefficients" (a0, a1, a2)}."""
+    codes = np.asarray(codes, float)
+    periods = np.asarray(periods, float)
+    if codes.shape != periods.shape or codes.size < 3 or np.unique(codes).size < 3:
+        raise ValueError("a fit needs three or more distinct fine codes with one period each")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("periods must be positive and finite")
+    coefficients = np.polynomial.polynomial.polyfit(codes, periods, 2)
+    return {"codes": codes.tolist(), "periods": periods.tolist(), "coefficients": coefficients.tolist()}
+
+
+def period(fit, fine):
+    """Period in seconds at fine code fine from a band fit."""
+    a0, a1, a2 = fit["coefficients"]
+    return a0 + a1 * fine + a2 * fine ** 2
+
+
+def fit_band(where, band, codes=(0, 64, 128, 192, 256)):
+    """Period against fine code in one band, from one run: {"band", "codes", "periods", "coefficients"}."""
+    found = tuning(where, [(band, code) for code in codes])
+    fit = fit_periods(list(codes), [1 / found[(band, code)] for code in codes])
+    fit["band"] = band
+    return fit
+
+
+def nearest_band(frequencies, target_hz):
+    """Band of {band: frequency at mid fine code} nearest the target, as a ratio."""
+    if not frequencies:
+        raise ValueError("no band frequencies")
+    return min(sorted(frequencies), key=lambda band: abs(np.log(frequencies[band] / target_hz)))
+
+
+def find_band(where, frequency_hz):
+    """(band, fit) of the band whose mid fine code lies nearest frequency_hz."""
+    ends = tuning(where, [(0, 128), (BANDS - 1, 128)])
+    first, last = 1 / ends[(0, 128)], 1 / ends[(BANDS - 1, 128)]
+    guess = int(round((1 / frequency_hz - first) / (last - first) * (BANDS - 1)))
+    guess = min(max(guess, 1), BANDS - 2)
+    near = tuning(where, [(band, 128) for band in (guess - 1, guess, guess + 1)])
+    band = nearest_band({band: frequency for (band, _), frequency in (near | ends).items()}, frequency_hz)
+    return band, fit_band(where, band)
+
+
+def overlap(table):
+    """Least overlap of adjacent bands in percent of the wider band, with its lower band.
+
+    table holds {(band, 0): f, (band, 256): f}; a higher band code gives a lower frequency.
+    """
+    bands = sorted({band for band, _ in table})
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError("overlap needs two or more adjacent bands")
+    worst = None
+    for band in bands[:-1]:
+        top, bottom = table[(band, 0)], table[(band, FINES)]
+        next_top, next_bottom = table[(band + 1, 0)], table[(band + 1, FINES)]
+        if not (top > bottom and next_top > next_bottom):
+            raise ValueError(f"band {band} or {band + 1} does not fall with the fine code")
+        share = 100 * (next_top - bottom) / max(top - bottom, next_top - next_bottom)
+        if worst is None or share < worst[0]:
+            worst = (share, band)
+    return worst
+
+
+def operating_point(table, target_hz):
+    """(band, fine code) nearest the target, from band ends, with the period taken linear in the fine code."""
+    best = None
+    for band in sorted({band for band, _ in table}):
+        top, bottom = 1 / table[(band, 0)], 1 / table[(band, FINES)]
+        code = FINES * (1 / target_hz - top) / (bottom - top)
+        if 0 <= code <= FINES and (best is None or abs(code - FINES / 2) < abs(best[1] - FINES / 2)):
+            best = (band, code)
+    if best is None:
+        raise measure.MeasurementError(f"no band reaches {target_hz / 1e9:g} GHz")
+    return best[0], int(round(best[1]))
+
+
+def plot(path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = (0, 64, 128, 192, 256)
+    found = tuning(spice.folder("dco"), [(band, code) for band in range(BANDS) for code in codes])
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 1, BANDS))
+    for band in range(BANDS):
+        axes.plot(codes, [found[(band, code)] / 1e9 for code in codes], color=colours[band], lw=1)
+    axes.axhspan(3.95, 6.10, color="0.9", zorder=0)
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"DCO tuning, bands 0 (top) to 31, schematic at {spice.corner().name}")
+    axes.set_xlim(0, FINES)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the tuning plot to this file instead of the figures")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot(args.plot)
+        return 0
+    where = spice.folder("dco")
+
+    edges = tuning(where, [(band, fine) for band in range(BANDS) for fine in (0, FINES)])
+    share, _ = overlap(edges)
+    print(f"f_low_ghz = {edges[(BANDS - 1, FINES)] / 1e9:.4f}")
+    print(f"f_high_ghz = {edges[(0, 0)] / 1e9:.4f}")
+    print(f"overlap_pct = {share:.2f}")
+
+    band, code = operating_point(edges, TARGET_HZ)
+    below, above = max(code - 16, 0), min(code + 16, FINES)
+    neighbour = band + 1 if band < BANDS - 1 else band - 1
+    points = [(band, code), (band, below), (band, above), (neighbour, code)]
+    found, extra = sweep(where, points, "detail", startup=True)
+    fine_step = 100 * (found[1] / found[2] - 1) / (above - below)
+    band_step = 100 * abs(found[0] / found[3] - 1)
+    print(f"fine_step_pct_6ghz = {fine_step:.4f}")
+    print(f"band_step_pct = {band_step:.3f}")
+    print(f"power_mw_6ghz = {extra['power_w'] * 1e3:.3f}")
+    print(f"startup_ns = {extra['startup_s'] * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,415 @@
+"""Transistor bench of the TDC and its reference receiver."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vinsco import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "tdc.sp"
+LATCH_DECK = ROOT / "benches" / "tdc_latch.sp"
+
+X_TAPS = 10
+Y_TAPS = 7
+CODES = 32
+PLAN_STEP = {"tt": 14e-12, "ss": 21e-12, "ff": 10.5e-12}
+REF_EDGE = 100e-12
+LONG_STOP = 2.5e-9
+SHORT_STOP = 0.65e-9
+CHECK_CODES = [0, 3, 5, 7, 8, 10, 13, 14, 15, 18, 21, 22, 25, 28, 29, 32]
+SEEDS = 20
+SIGMA_VT = 0.015
+
+
+def points():
+    """(code k, x tap i, y tap j) of the comparators that are used."""
+    found = []
+    for j in range(1, Y_TAPS + 1):
+        for c in range(5):
+            if j + 7 * c <= CODES and j + c <= X_TAPS:
+                found.append((j + 7 * c, j + c, j))
+    return sorted(found)
+
+
+def cell_text():
+    """Netlist text that holds the tdc cells: signoff's netlist and what it includes, or the project's circuit."""
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        return (ROOT / "circuits" / "tdc.sp").read_text()
+    path = Path(os.environ["SIGNOFF_NETLIST"])
+    text = path.read_text()
+    parts = [text]
+    for include in re.findall(r"(?im)^\s*\.include\s+(\S+)", text):
+        included = Path(include.strip("'\"")) if Path(include.strip("'\"")).is_absolute() else \
+            path.parent / include.strip("'\"")
+        if not included.exists():
+            raise spice.SimulationError(f"netlist includes {included}, which is missing")
+        parts.append(included.read_text())
+    return "\n".join(parts)
+
+
+def subcircuits(text):
+    """{name: (ports, defaults, lines)} of the .subckt blocks of a netlist, comments dropped."""
+    found, current = {}, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = (words[1].lower(), ports, defaults, [])
+        elif words[0].lower() == ".ends":
+            found[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            current[3].append(words)
+    return found
+
+
+def flatten(cells, name, prefix, nets, values=None):
+    """Device and capacitor lines of subcircuit name, flattened, with hierarchical names after prefix."""
+    ports, defaults, lines = cells[name]
+    values = {**defaults, **(values or {})}
+    local = dict(zip(ports, nets))
+
+    def net(word):
+        if word in local:
+            return local[word]
+        if word in ("vdd", "vss", "0"):
+            return word
+        return f"{prefix}{word}"
+
+    def substitute(word):
+        return re.sub(r"\{(\w+)\}", lambda match: values.get(match[1], match[0]), word)
+
+    out = []
+    for words in lines:
+        kind = words[0][0].lower()
+        if kind == "x":
+            args = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            child = args[-1].lower()
+            out += flatten(cells, child, f"{prefix}{words[0][1:].lower()}_", [net(word) for word in args[:-1]],
+                           {key: substitute(value) for key, value in params.items()})
+        elif kind == "n":
+            out.append([f"N{prefix}{words[0][1:].lower()}"] + [net(word) for word in words[1:5]]
+                       + [substitute(word) for word in words[5:]])
+        elif kind == "c":
+            out.append([f"C{prefix}{words[0][1:].lower()}", net(words[1]), net(words[2])] + words[3:])
+        else:
+            raise spice.SimulationError(f"can't flatten line {' '.join(words)}")
+    return out
+
+
+def fins(words):
+    match = next((word for word in words if word.lower().startswith("nfin=")), None)
+    if match is None:
+        raise spice.SimulationError(f"no nfin on {words[0]}")
+    return float(match.split("=", 1)[1])
+
+
+def with_offsets(lines, offsets):
+    """Netlist text of flat lines, each device named in offsets given that threshold offset."""
+    return "\n".join(" ".join(words + ([f"delvtrand={offsets[words[0]]:.6g}"] if words[0] in offsets else []))
+                     for words in lines)
+
+
+def mismatched_tdc(seed, name):
+    """A flat copy of the tdc named name, every device with a seeded threshold offset; returns (text, offsets)."""
+    cells = subcircuits(cell_text())
+    ports = cells["tdc"][0]
+    lines = flatten(cells, "tdc", "", ports)
+    random = np.random.default_rng(seed)
+    names = [words[0].lower() for words in lines]
+    if len(set(names)) != len(names):
+        raise spice.SimulationError("flattened tdc has two elements of one name")
+    offsets = {words[0]: random.normal(0, SIGMA_VT / np.sqrt(fins(words))) for words in lines if words[0][0] == "N"}
+    text = f".subckt {name} {' '.join(ports)}\n" + with_offsets(lines, offsets) + "\n.ends\n"
+    return text, offsets
+
+
+def load_fins(text, name):
+    """Fins of the gate load subcircuit name in the tdc netlist."""
+    cells = subcircuits(text)
+    if name not in cells:
+        raise spice.SimulationError(f"no load {name} in the tdc netlist")
+    return sum(fins(words) for words in cells[name][2] if words[0][0].lower() == "n")
+
+
+class Bench:
+    def __init__(self, where, cell="tdc", extra=""):
+        self.where = Path(where)
+        self.cell = cell
+        self.extra = extra
+        self.vdd = spice.corner().vdd
+        self.runs = 0
+
+    def convert(self, name, fb_delay, fb_width, tstop, nodes, tmax=2e-12):
+        q = " ".join(f"q{k}" for k in range(CODES))
+        loads = "\n".join(f"Cq{k} q{k} 0 1f" for k in range(CODES))
+        wave = f"{name}.txt"
+        title, deck = DECK.read_text().split("\n", 1)
+        body = self.extra + deck.format(fb_delay=f"{fb_delay:.6g}", fb_width=f"{fb_width:.6g}", tstop=f"{tstop:.6g}",
+                                        tmax=f"{tmax:.3g}", q=q, cell=self.cell, loads=loads, wave=wave,
+                                        nodes=" ".join(f"v({node})" for node in nodes))
+        spice.run(body, self.where, name, title=title, stop=tstop)
+        self.runs += 1
+        columns = measure.read_table(self.where / wave, len(nodes))
+        return columns[0], dict(zip(nodes, columns[1:]))
+
+    def first(self, time, voltage, edge="rise"):
+        found = measure.crossings(time, voltage, self.vdd / 2, edge)
+        if not found.size:
+            raise measure.MeasurementError("an expected edge is missing")
+        return found[0]
+
+    def arrivals(self, name, lag, until=None):
+        """Tap arrivals (x from start, y from stop), lag, done after stop, and the tap waveforms.
+
+        With until, the run ends there, after the last tap but before done.
+        """
+        nodes = ["ref", "stop", "done"] + [f"xtdc.x{i}" for i in range(X_TAPS + 1)] + \
+            [f"xtdc.y{j}" for j in range(Y_TAPS + 1)]
+        tstop = until or REF_EDGE + lag + 8 * 7 * lag / 16 + 0.3e-9
+        time, wave = self.convert(name, REF_EDGE + lag, LONG_STOP, tstop, nodes)
+        start = self.first(time, wave["ref"])
+        stop = self.first(time, wave["stop"])
+        x = np.array([self.first(time, wave[f"xtdc.x{i}"]) - start for i in range(X_TAPS + 1)])
+        y = np.array([self.first(time, wave[f"xtdc.y{j}"]) - stop for j in range(Y_TAPS + 1)])
+        done = np.nan if until else self.first(time, wave["done"]) - stop
+        return {"x": x, "y": y, "lag": stop - start, "source": REF_EDGE + lag, "done": done,
+                "time": time, "xwave": wave["xtdc.x5"], "ywave": wave["xtdc.y4"]}
+
+
+def replay(time, voltage, crossing, level, at):
+    """PWL points of a waveform moved so that it crosses level at time at."""
+    moved = time - crossing + at
+    keep = (moved > 0) & (moved < at + 0.5e-9)
+    pairs = [(0.0, voltage[keep][0])] + list(zip(moved[keep][::4], voltage[keep][::4]))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
+
+
+def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12e-12):
+    """Skew (y after x) at which a comparator's q flips, for each variant ({device: threshold offset})."""
+    where = Path(where)
+    vdd = spice.corner().vdd
+    cells = subcircuits(cell_text())
+    time = arrival["time"]
+    xcross = measure.crossings(time, arrival["xwave"], vdd / 2, "rise")[0]
+    ycross = measure.crossings(time, arrival["ywave"], vdd / 2, "rise")[0]
+    at = 0.3e-9
+    xpwl = replay(time, arrival["xwave"], xcross, vdd / 2, at)
+    low = np.full(len(variants), -span)
+    high = np.full(len(variants), span)
+    for step in range(steps + 2):
+        if step == 0:
+            skews = low
+        elif step == 1:
+            skews = high
+        else:
+            skews = (low + high) / 2
+        lines = []
+        for index, (offsets, skew) in enumerate(zip(variants, skews)):
+            flat = flatten(cells, "tdc_latch", f"v{index}_", [f"x{index}", f"y{index}", f"q{index}", "vdd", "vss"])
+            named = {f"Nv{index}_{device}": value for device, value in offsets.items()}
+            lines.append(f"Vx{index} x{index} 0 pwl({xpwl})")
+            lines.append(f"Vy{index} y{index} 0 pwl({replay(time, arrival['ywave'], ycross, vdd / 2, at + skew)})")
+            lines.append(with_offsets(flat, named))
+            lines.append(f"Cq{index} q{index} 0 1f")
+        tstop = at + span + 0.25e-9
+        prints = "\n".join(f"meas tran flip{index} find v(q{index}) at={tstop - 2e-12:.6g}"
+                           for index in range(len(variants)))
+        title, deck = LATCH_DECK.read_text().split("\n", 1)
+        body = deck.format(body="\n".join(lines), tstop=f"{tstop:.6g}", prints=prints)
+        found = spice.run(body, where, name, title=title, stop=tstop)
+        flipped = np.array([found[f"flip{index}"][-1] > vdd / 2 for index in range(len(variants))])
+        if step == 0 and flipped.any() or step == 1 and not flipped.all():
+            raise measure.MeasurementError("comparator offset outside the search span")
+        if step >= 2:
+            high = np.where(flipped, skews, high)
+            low = np.where(flipped, low, skews)
+    return (low + high) / 2
+
+
+def threshold_table(arrival, offsets):
+    """Thresholds in seconds by code k = 1..32: x arrival minus y arrival plus the comparator offset."""
+    table = np.zeros(CODES)
+    for k, i, j in points():
+        table[k - 1] = arrival["x"][i] - arrival["y"][j] + offsets[k - 1]
+    return table
+
+
+def latch_devices():
+    cells = subcircuits(cell_text())
+    return [words[0][1:] for words in flatten(cells, "tdc_latch", "", ["x", "y", "q", "vdd", "vss"])
+            if words[0][0] == "N"]
+
+
+def characterize(where):
+    """Arrival run and comparator offset at this corner: (bench, arrival, offset, thresholds)."""
+    where = Path(where)
+    bench = Bench(where)
+    lag = 16 * PLAN_STEP.get(spice.corner().name, 14e-12)
+    arrival = bench.arrivals("arrival", lag)
+    offset = comparator_offsets(where, arrival, [{}])[0]
+    return bench, arrival, offset, threshold_table(arrival, np.full(CODES, offset))
+
+
+_memo = {}
+
+
+def thresholds(where):
+    """Fb lag (s, stop pin after start pin) at which each q flips, codes 1 to 32."""
+    key = (str(Path(where).resolve()), spice.corner().name)
+    if key not in _memo:
+        _memo[key] = characterize(where)
+    return list(_memo[key][3])
+
+
+def step(where):
+    """End-point step in seconds."""
+    return measure.linearity(thresholds(where))[0]
+
+
+def check_conversions(bench, arrival, table):
+    """Direct conversions at lags between thresholds; returns (long errors, short errors, latest done, log)."""
+    step_size = measure.linearity(table)[0]
+    driver = arrival["lag"] - (arrival["source"] - REF_EDGE)
+    nodes = ["ref", "stop", "done"] + [f"q{k}" for k in range(CODES)]
+    errors = {"long": 0, "short": 0}
+    latest, log = None, []
+    for index, code in enumerate(CHECK_CODES):
+        if code == 0:
+            lag = table[0] - step_size / 2
+        elif code == CODES:
+            lag = table[-1] + step_size / 2
+        else:
+            lag = (table[code - 1] + table[code]) / 2
+        kind = "short" if index % 2 else "long"
+        width = SHORT_STOP if kind == "short" else LONG_STOP
+        tstop = REF_EDGE + lag + max(arrival["done"] + 0.25e-9, width + 0.1e-9) if kind == "short" else \
+            REF_EDGE + lag + arrival["done"] + 0.25e-9
+        try:
+            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, nodes)
+        except spice.SimulationError as error:
+            logged = bench.where / f"convert{index}.log"
+            if "timestep too small" not in (logged.read_text() if logged.exists() else "").lower():
+                raise
+            log.append(f"{index} rerun at a 1 ps step after: {error}")
+            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, nodes, tmax=1e-12)
+        start = bench.first(time, wave["ref"])
+        stop = bench.first(time, wave["stop"])
+        done = bench.first(time, wave["done"])
+        if kind == "short":
+            fall = bench.first(time, wave["stop"], "fall")
+            if not 0.64e-9 <= fall - stop <= 0.70e-9:
+                raise measure.MeasurementError(f"short stop pulse is {(fall - stop) * 1e9:.3f} ns wide")
+        sample = np.searchsorted(time, done + 30e-12)
+        if sample >= time.size:
+            raise measure.MeasurementError("transient ended before the capture sample")
+        bits = [int(wave[f"q{k}"][sample] > bench.vdd / 2) for k in range(CODES)]
+        expected = int(np.sum(table < stop - start))
+        try:
+            got = measure.thermometer(bits, CODES)
+        except measure.MeasurementError:
+            got = -1
+        errors[kind] += got != expected
+        log.append(f"{index} {kind} lag_ps={(stop - start) * 1e12:.2f} expected={expected} got={got} "
+                   f"bits={''.join(map(str, bits))} done_ns={(done - start) * 1e9:.4f}")
+        if code == CODES:
+            latest = done - start
+    return errors["long"], errors["short"], latest, log
+
+
+def nominal():
+    where = spice.folder("tdc")
+    began = time.time()
+    bench, arrival, offset, table = characterize(where)
+    step_size, dnl, inl = measure.linearity(table)
+    tx = np.mean(np.diff(arrival["x"][1:]))
+    ty = np.mean(np.diff(arrival["y"][1:]))
+    text = cell_text()
+    nx, ny = load_fins(text, "tdc_load_x"), load_fins(text, "tdc_load_y")
+    t0 = tx - (tx - ty) / (nx - ny) * nx
+    long_errors, short_errors, latest, log = check_conversions(bench, arrival, table)
+    if latest is None:
+        raise measure.MeasurementError("no conversion at the top code")
+    report = [f"corner {spice.corner().name}", f"tx_ps {tx * 1e12:.3f} ty_ps {ty * 1e12:.3f}",
+              f"comparator_offset_ps {offset * 1e12:.3f}",
+              "thresholds_ps " + " ".join(f"{value * 1e12:.2f}" for value in table),
+              "dnl " + " ".join(f"{value:.3f}" for value in dnl),
+              "inl " + " ".join(f"{value:.3f}" for value in inl)] + log + \
+        [f"runs {bench.runs + 1} wall_s {time.time() - began:.0f}"]
+    (where / "tdc_report.txt").write_text("\n".join(report) + "\n")
+    figures = {"range_ps": CODES * step_size * 1e12, "step_ps": step_size * 1e12,
+               "dnl_lsb": np.max(np.abs(dnl)), "inl_lsb": np.max(np.abs(inl))}
+    for number, code in enumerate((7, 14, 21, 28), 1):
+        figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
+    figures |= {"t0_ps": t0 * 1e12, "done_ns": latest * 1e9, "conversion_errors": long_errors,
+                "short_stop_errors": short_errors}
+    return figures
+
+
+def mismatch():
+    where = spice.folder("tdc_mismatch")
+    began = time.time()
+    nominal_bench = Bench(where)
+    lag = 16 * PLAN_STEP["tt"]
+    arrival = nominal_bench.arrivals("arrival", lag)
+    devices = latch_devices()
+    delta = 0.02
+    variants = [{}] + [{device: sign * delta} for device in devices for sign in (1, -1)]
+    skews = comparator_offsets(where, arrival, variants, name="sensitivity")
+    base = skews[0]
+    sensitivity = {device: (skews[1 + 2 * index] - skews[2 + 2 * index]) / (2 * delta)
+                   for index, device in enumerate(devices)}
+    until = REF_EDGE + max(arrival["x"][-1], arrival["lag"] + arrival["y"][-1]) + 0.1e-9
+    step_size, dnl, inl = measure.linearity(threshold_table(arrival, np.full(CODES, base)))
+    lines = [f"nominal_offset_ps {base * 1e12:.3f} step_ps {step_size * 1e12:.3f} dnl {np.max(np.abs(dnl)):.3f} "
+             f"inl {np.max(np.abs(inl)):.3f}"] + \
+        [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV" for device, value in sensitivity.items()]
+    worst_dnl, worst_inl = 0.0, 0.0
+    for seed in range(1, SEEDS + 1):
+        name = f"tdc_seed{seed}"
+        text, offsets = mismatched_tdc(seed, name)
+        bench = Bench(where, cell=name, extra=text)
+        found = bench.arrivals(f"seed{seed}", lag, until=until)
+        comparator = np.zeros(CODES)
+        for k, i, j in points():
+            prefix = f"Nl{i}_{j}_"
+            comparator[k - 1] = base + sum(sensitivity[device] * offsets[prefix + device.lower()]
+                                           for device in devices)
+        table = threshold_table(found, comparator)
+        step_size, dnl, inl = measure.linearity(table)
+        worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl))))
+        worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
+        lines.append(f"seed {seed} step_ps {step_size * 1e12:.3f} dnl {np.max(np.abs(dnl)):.3f} "
+                     f"inl {np.max(np.abs(inl)):.3f}")
+    lines.append(f"wall_s {time.time() - began:.0f}")
+    (where / "tdc_mismatch_report.txt").write_text("\n".join(lines) + "\n")
+    return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "seeds": SEEDS}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch run at the typical corner")
+    args = parser.parse_args(argv)
+    try:
+        figures = mismatch() if args.mismatch else nominal()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
