@@ -1,18 +1,22 @@
 `timescale 1ps/1fs
 
 // Loop logic of the transistor cycles run, with the run's presets: ring enable, the divider's
-// release time and the moment the loop closes all come from cycles.vh. d_cosim hangs or fails
-// with an output vector that is not a multiple of 32 bits or is wider than 192, so the deck runs
-// five copies of this module, each driving one 64-bit slice of the outputs.
-module cycles_top #(parameter int SLICE = 0) (
-  input  logic [35:0] din,
-  output logic [63:0] dout
+// release time and the moment the loop closes all come from cycles.vh. d_cosim garbles a port
+// wider than 32 bits, fails with more than eight ports, and libvvp runs one instance a process,
+// so only a 64-bit window of the fine bank (from WINDOW_START in cycles.vh) leaves here.
+module cycles_top (
+  input  logic [31:0] q_in,
+  input  logic [3:0]  clocks_in,
+  output logic [31:0] fine_high,
+  output logic [31:0] fine_low,
+  output logic [11:0] control
 );
   `include "cycles.vh"
 
   logic ref_clk, ckr, fb, done;
   logic [31:0] q;
-  assign {ref_clk, ckr, fb, done, q} = din;
+  assign q = q_in;
+  assign {ref_clk, ckr, fb, done} = clocks_in;
 
   logic rst_n, en, divider_rst, loop_en;
   logic [255:0] fine;
@@ -23,9 +27,8 @@ module cycles_top #(parameter int SLICE = 0) (
   logic [8:0] fine_code;
   logic signed [36:0] integ;
 
-  logic [319:0] outputs;
-  assign outputs = {52'd0, en, divider_rst, band, p, ext, fine};
-  assign dout = outputs[SLICE * 64 +: 64];
+  assign {fine_high, fine_low} = fine[WINDOW_START +: 64];
+  assign control = {en, divider_rst, band, p, ext};
 
   initial begin
     rst_n = 1'b0;
@@ -51,9 +54,9 @@ module cycles_top #(parameter int SLICE = 0) (
 
   // cycle log
   integer log_file;
-  initial if (SLICE == 0) log_file = $fopen("logic.log", "w");
+  initial log_file = $fopen("logic.log", "w");
 
-  always @(posedge ckr) if (SLICE == 0) begin
+  always @(posedge ckr) begin
     $fwrite(log_file, "ckr %0.3f code %0d e %0d fine %0d modulus %0d integ %0d loop %0d\n",
             $realtime, code, error, fine_code, modulus, integ, loop_en);
     $fflush(log_file);
@@ -61,5 +64,5 @@ module cycles_top #(parameter int SLICE = 0) (
 
   // the modulus register loads on this edge, so read it just after
   always @(negedge fb)
-    if (SLICE == 0) #1 $fwrite(log_file, "fbfall %0.3f p %0d ext %0d\n", $realtime, p, ext);
+    #1 $fwrite(log_file, "fbfall %0.3f p %0d ext %0d\n", $realtime, p, ext);
 endmodule

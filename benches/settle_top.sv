@@ -4,14 +4,17 @@
 // transistor refrx and TDC, fb goes out to the TDC's stop input. The divider starts preset and
 // running, so the logic's restart output is left unconnected here.
 module settle_top (
-  input  logic [33:0] din,
+  input  logic [31:0] q_in,
+  input  logic [1:0]  clocks_in,
   output logic [0:0]  dout
 );
   `include "plant.vh"
 
   logic ref_clk, done, rst_n, loop_en;
   logic [31:0] q;
-  assign {ref_clk, done, q} = din;
+  // d_cosim maps each port of up to 32 bits in order, first net to the top bit, and garbles wider ones
+  assign q = q_in;
+  assign {ref_clk, done} = clocks_in;
 
   logic fb, ckr, dco;
   logic [255:0] fine;

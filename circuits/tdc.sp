@@ -8,7 +8,7 @@ Nn y a vss vss nmos_rvt l=20n nfin={nfin}
 Np1 m a vdd vdd pmos_rvt l=20n nfin=8
 Nn1 m a vss vss nmos_rvt l=20n nfin=16 $ falling m starts every rising tap, 16 fins for matching
 Np2 y m vdd vdd pmos_rvt l=20n nfin=16 $ charges the tap load, 16 fins for matching
-Nn2 y m vss vss nmos_rvt l=20n nfin=8
+Nn2 y m vss vss nmos_rvt l=20n nfin=16 $ the falling tap edge must clear all eleven x stages while ref is low
 Cw_m m vss {cwire*cscale}
 .ends
 
@@ -31,10 +31,10 @@ Cw_nm nm vss {cwire*cscale}
 * wiring reversed the x stage delay fell from 96.45 to 95.81 ps along the chain as comparators flipped,
 * against a spread of 0.17 ps (96.79 to 96.96 ps) in this wiring (capacitor tap loads, 261 ps lag, tt).
 .subckt tdc_nand in fb y vdd vss
-Np1 y in vdd vdd pmos_rvt l=20n nfin=4
+Np1 y in vdd vdd pmos_rvt l=20n nfin=8
 Np2 y fb vdd vdd pmos_rvt l=20n nfin=4
 Nn1 y fb s vss nmos_rvt l=20n nfin=8
-Nn2 s in vss vss nmos_rvt l=20n nfin=8
+Nn2 s in vss vss nmos_rvt l=20n nfin=32 $ the input pair sets the comparator offset
 Cw_s s vss {cwire*cscale}
 .ends
 
@@ -42,12 +42,12 @@ Cw_s s vss {cwire*cscale}
 * spread. The drain sits on its own node because drain and source on one net made the operating point
 * singular in the full plane.
 .subckt tdc_load_x a vdd vss
-Nn f a vss vss nmos_rvt l=20n nfin=3950
+Nn f a vss vss nmos_rvt l=20n nfin=3469
 Cw_f f vss {cwire*cscale}
 .ends
 
 .subckt tdc_load_y a vdd vss
-Nn f a vss vss nmos_rvt l=20n nfin=3202
+Nn f a vss vss nmos_rvt l=20n nfin=2618
 Cw_f f vss {cwire*cscale}
 .ends
 
@@ -62,10 +62,30 @@ Cw_nb nb vss {cwire*cscale}
 Cw_qb qb vss {cwire*cscale}
 .ends
 
-* dummy on an unused point, so every x tap sees 7 comparators and every y tap 10
-.subckt tdc_dummy x y vdd vss
-Xl x y q vdd vss tdc_latch
+* Dummies on the unused points, so every x tap sees 7 comparators and every y tap 10. Below the
+* diagonal x always comes first and past code 32 y always does, so each dummy has its feedback inputs tied
+* to the state that it ends in. Dummies that could regenerate flipped together while the chains fell and
+* stopped the transient at a 5 ps step.
+.subckt tdc_dummy_early x y vdd vss
+Xa x vdd na vdd vss tdc_nand
+Xb y vss nb vdd vss tdc_nand
+Xq na q vdd vss tdc_inv nfin=4
+Xqb nb qb vdd vss tdc_inv nfin=4
+Cw_na na vss {cwire*cscale}
+Cw_nb nb vss {cwire*cscale}
 Cw_q q vss {cwire*cscale}
+Cw_qb qb vss {cwire*cscale}
+.ends
+
+.subckt tdc_dummy_late x y vdd vss
+Xa x vss na vdd vss tdc_nand
+Xb y vdd nb vdd vss tdc_nand
+Xq na q vdd vss tdc_inv nfin=4
+Xqb nb qb vdd vss tdc_inv nfin=4
+Cw_na na vss {cwire*cscale}
+Cw_nb nb vss {cwire*cscale}
+Cw_q q vss {cwire*cscale}
+Cw_qb qb vss {cwire*cscale}
 .ends
 
 .subckt tdc start stop clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 done vdd vss
@@ -78,7 +98,7 @@ Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
 * The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
-* (25 ps at tt). They set tx = 101.5 ps and ty = 87 ps at tt.
+* and the comparator inputs on each tap. They set tx = 101.5 ps and ty = 87 ps at tt.
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf
@@ -150,67 +170,67 @@ Xl2_1 x2 y1 q7 vdd vss tdc_latch
 Xl3_1 x3 y1 q14 vdd vss tdc_latch
 Xl4_1 x4 y1 q21 vdd vss tdc_latch
 Xl5_1 x5 y1 q28 vdd vss tdc_latch
-Xd6_1 x6 y1 vdd vss tdc_dummy
-Xd7_1 x7 y1 vdd vss tdc_dummy
-Xd8_1 x8 y1 vdd vss tdc_dummy
-Xd9_1 x9 y1 vdd vss tdc_dummy
-Xd10_1 x10 y1 vdd vss tdc_dummy
-Xd1_2 x1 y2 vdd vss tdc_dummy
+Xd6_1 x6 y1 vdd vss tdc_dummy_late
+Xd7_1 x7 y1 vdd vss tdc_dummy_late
+Xd8_1 x8 y1 vdd vss tdc_dummy_late
+Xd9_1 x9 y1 vdd vss tdc_dummy_late
+Xd10_1 x10 y1 vdd vss tdc_dummy_late
+Xd1_2 x1 y2 vdd vss tdc_dummy_early
 Xl2_2 x2 y2 q1 vdd vss tdc_latch
 Xl3_2 x3 y2 q8 vdd vss tdc_latch
 Xl4_2 x4 y2 q15 vdd vss tdc_latch
 Xl5_2 x5 y2 q22 vdd vss tdc_latch
 Xl6_2 x6 y2 q29 vdd vss tdc_latch
-Xd7_2 x7 y2 vdd vss tdc_dummy
-Xd8_2 x8 y2 vdd vss tdc_dummy
-Xd9_2 x9 y2 vdd vss tdc_dummy
-Xd10_2 x10 y2 vdd vss tdc_dummy
-Xd1_3 x1 y3 vdd vss tdc_dummy
-Xd2_3 x2 y3 vdd vss tdc_dummy
+Xd7_2 x7 y2 vdd vss tdc_dummy_late
+Xd8_2 x8 y2 vdd vss tdc_dummy_late
+Xd9_2 x9 y2 vdd vss tdc_dummy_late
+Xd10_2 x10 y2 vdd vss tdc_dummy_late
+Xd1_3 x1 y3 vdd vss tdc_dummy_early
+Xd2_3 x2 y3 vdd vss tdc_dummy_early
 Xl3_3 x3 y3 q2 vdd vss tdc_latch
 Xl4_3 x4 y3 q9 vdd vss tdc_latch
 Xl5_3 x5 y3 q16 vdd vss tdc_latch
 Xl6_3 x6 y3 q23 vdd vss tdc_latch
 Xl7_3 x7 y3 q30 vdd vss tdc_latch
-Xd8_3 x8 y3 vdd vss tdc_dummy
-Xd9_3 x9 y3 vdd vss tdc_dummy
-Xd10_3 x10 y3 vdd vss tdc_dummy
-Xd1_4 x1 y4 vdd vss tdc_dummy
-Xd2_4 x2 y4 vdd vss tdc_dummy
-Xd3_4 x3 y4 vdd vss tdc_dummy
+Xd8_3 x8 y3 vdd vss tdc_dummy_late
+Xd9_3 x9 y3 vdd vss tdc_dummy_late
+Xd10_3 x10 y3 vdd vss tdc_dummy_late
+Xd1_4 x1 y4 vdd vss tdc_dummy_early
+Xd2_4 x2 y4 vdd vss tdc_dummy_early
+Xd3_4 x3 y4 vdd vss tdc_dummy_early
 Xl4_4 x4 y4 q3 vdd vss tdc_latch
 Xl5_4 x5 y4 q10 vdd vss tdc_latch
 Xl6_4 x6 y4 q17 vdd vss tdc_latch
 Xl7_4 x7 y4 q24 vdd vss tdc_latch
 Xl8_4 x8 y4 q31 vdd vss tdc_latch
-Xd9_4 x9 y4 vdd vss tdc_dummy
-Xd10_4 x10 y4 vdd vss tdc_dummy
-Xd1_5 x1 y5 vdd vss tdc_dummy
-Xd2_5 x2 y5 vdd vss tdc_dummy
-Xd3_5 x3 y5 vdd vss tdc_dummy
-Xd4_5 x4 y5 vdd vss tdc_dummy
+Xd9_4 x9 y4 vdd vss tdc_dummy_late
+Xd10_4 x10 y4 vdd vss tdc_dummy_late
+Xd1_5 x1 y5 vdd vss tdc_dummy_early
+Xd2_5 x2 y5 vdd vss tdc_dummy_early
+Xd3_5 x3 y5 vdd vss tdc_dummy_early
+Xd4_5 x4 y5 vdd vss tdc_dummy_early
 Xl5_5 x5 y5 q4 vdd vss tdc_latch
 Xl6_5 x6 y5 q11 vdd vss tdc_latch
 Xl7_5 x7 y5 q18 vdd vss tdc_latch
 Xl8_5 x8 y5 q25 vdd vss tdc_latch
-Xd9_5 x9 y5 vdd vss tdc_dummy
-Xd10_5 x10 y5 vdd vss tdc_dummy
-Xd1_6 x1 y6 vdd vss tdc_dummy
-Xd2_6 x2 y6 vdd vss tdc_dummy
-Xd3_6 x3 y6 vdd vss tdc_dummy
-Xd4_6 x4 y6 vdd vss tdc_dummy
-Xd5_6 x5 y6 vdd vss tdc_dummy
+Xd9_5 x9 y5 vdd vss tdc_dummy_late
+Xd10_5 x10 y5 vdd vss tdc_dummy_late
+Xd1_6 x1 y6 vdd vss tdc_dummy_early
+Xd2_6 x2 y6 vdd vss tdc_dummy_early
+Xd3_6 x3 y6 vdd vss tdc_dummy_early
+Xd4_6 x4 y6 vdd vss tdc_dummy_early
+Xd5_6 x5 y6 vdd vss tdc_dummy_early
 Xl6_6 x6 y6 q5 vdd vss tdc_latch
 Xl7_6 x7 y6 q12 vdd vss tdc_latch
 Xl8_6 x8 y6 q19 vdd vss tdc_latch
 Xl9_6 x9 y6 q26 vdd vss tdc_latch
-Xd10_6 x10 y6 vdd vss tdc_dummy
-Xd1_7 x1 y7 vdd vss tdc_dummy
-Xd2_7 x2 y7 vdd vss tdc_dummy
-Xd3_7 x3 y7 vdd vss tdc_dummy
-Xd4_7 x4 y7 vdd vss tdc_dummy
-Xd5_7 x5 y7 vdd vss tdc_dummy
-Xd6_7 x6 y7 vdd vss tdc_dummy
+Xd10_6 x10 y6 vdd vss tdc_dummy_late
+Xd1_7 x1 y7 vdd vss tdc_dummy_early
+Xd2_7 x2 y7 vdd vss tdc_dummy_early
+Xd3_7 x3 y7 vdd vss tdc_dummy_early
+Xd4_7 x4 y7 vdd vss tdc_dummy_early
+Xd5_7 x5 y7 vdd vss tdc_dummy_early
+Xd6_7 x6 y7 vdd vss tdc_dummy_early
 Xl7_7 x7 y7 q6 vdd vss tdc_latch
 Xl8_7 x8 y7 q13 vdd vss tdc_latch
 Xl9_7 x9 y7 q20 vdd vss tdc_latch

@@ -1,6 +1,6 @@
 * The supply is named vdda here: on an instance line of a hundred or so nodes, ngspice reads a node
 * named like a parameter (vdd) as that parameter's value and leaves the port open, with no message.
-.subckt vinsco_analog ref_in clk_out ckr fb done
+.subckt vinsco_analog ref_in clk_out ref ckr fb done
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26
 + q27 q28 q29 q30 q31
 + band0 band1 band2 band3 band4

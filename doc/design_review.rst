@@ -22,7 +22,8 @@ Plan faults
      - With ring stages 0.67 times typical at ss and 1.33 times at ff, a 3.1 to 8.1 GHz typical
        span tops out near 5.4 GHz at ss and bottoms near 4.1 GHz at ff.
      - high
-     - Band range set from the corner spread measured on the ring itself, not assumed.
+     - Band range set from the corner spread measured on the ring itself (0.56 to 0.63 times typical
+       at ss, 1.53 to 1.74 times at ff), so the typical span is 2.2 to 10.3 GHz.
      - ``dco`` bench at tt, ss and ff (``dco.f_low_ghz``, ``dco.f_high_ghz``). The slow-cold and
        fast-hot crossings are to come.
    * - R2
@@ -120,8 +121,11 @@ A second reading of the plan gave six more cases. Each held for the plan as writ
    * - S2
      - At 4 GHz with spread on the modulus alternates between 15 and 16. During a 15 the bypassed
        fourth cell is clocked once and left half way, so the next 16 can end after 8 periods.
-     - Fixed in the divider: the fourth cell is held in its start state while bypassed, and
-       the bypass changes only at a division boundary.
+     - Fixed in the divider: while bypassed, the fourth cell's clock is gated off and the cell is
+       parked at the end of its count, so its modulus output stands in for it. Parking it at the
+       start of its count would end the next division after 8 periods, the reported fault. p and
+       ext are captured one DCO period before fb rises, so a change takes effect at a division
+       boundary.
      - ``divider`` bench counts every division of the sequence 16, 15, 16, 15, 15, 16
        (``divider.count_errors``).
    * - S3

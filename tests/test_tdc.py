@@ -40,11 +40,15 @@ def test_plane_matches_netlist():
     cells = tdc.subcircuits(tdc.cell_text())
     lines = cells["tdc"][2]
     used = {words[0].lower(): words for words in lines if words[0].lower().startswith("xl")}
-    dummies = [words for words in lines if words[0].lower().startswith("xd") and words[-1] == "tdc_dummy"]
+    dummies = [words for words in lines if words[-1].startswith("tdc_dummy")]
     assert len(used) == 32 and len(dummies) == 38
     for k, i, j in tdc.points():
         words = used[f"xl{i}_{j}"]
         assert words[1:4] == [f"x{i}", f"y{j}", f"q{k - 1}"]
+    for words in dummies:
+        i, j = (int(part) for part in words[0][2:].split("_"))
+        assert words[1:3] == [f"x{i}", f"y{j}"]
+        assert words[-1] == ("tdc_dummy_early" if i < j else "tdc_dummy_late")
 
 
 def test_flatten_latch():
@@ -53,7 +57,9 @@ def test_flatten_latch():
     devices = [words for words in lines if words[0][0] == "N"]
     assert len(devices) == 12
     assert all(word.startswith("Nv0_") for word in (words[0] for words in devices))
-    assert {tdc.fins(words) for words in devices} <= {4.0, 8.0}
+    inputs = [words for words in devices if words[2] in ("a", "b")]
+    assert len(inputs) == 4
+    assert {tdc.fins(words) for words in inputs if words[0].endswith("n2")} == {32.0}
     assert not any("{" in word for words in devices for word in words)
 
 
@@ -94,3 +100,19 @@ def test_cells_found_through_signoff_netlist(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text(".include gone.sp\n")
     with pytest.raises(tdc.spice.SimulationError):
         tdc.cell_text()
+
+
+def test_replay_crosses_at_the_requested_time():
+    time = np.linspace(0, 1e-9, 2001)
+    voltage = np.clip((time - 0.4e-9) / 60e-12, 0, 1) * 0.7
+    points = np.array(tdc.replay(time, voltage, 0.43e-9, 0.35, 0.2e-9).split(), float).reshape(-1, 2)
+    crossing = np.interp(0.35, points[:, 1], points[:, 0])
+    assert crossing == pytest.approx(0.2e-9, abs=0.01e-12)
+    assert len(points) < 100
+    assert np.allclose(points[:, 0] / 1e-12, np.round(points[:, 0] / 1e-12))
+
+
+def test_replay_of_flat_waveform_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.replay(time, np.zeros(101), 0.5e-9, 0.35, 0.2e-9)

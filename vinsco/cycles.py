@@ -11,10 +11,11 @@ WORD = 24.0
 OFFSET_LSB = 3.0
 CYCLES = 10
 ENABLE_S = 0.2e-9
-PHASE_STOP = 4e-9
+PHASE_STOP = 3e-9
 MAX_STEP = 1e-12
 SPINE_LOAD = 100e-15
 CLOCK_LOAD = 5e-15
+WINDOW = 64
 
 
 def header(settings, kp, ki, enable, release, close):
@@ -23,19 +24,36 @@ def header(settings, kp, ki, enable, release, close):
         "ENABLE_PS": f"{enable * 1e12:.3f}",
         "RELEASE_PS": f"{release * 1e12:.3f}",
         "CLOSE_PS": f"{close * 1e12:.3f}",
+        "WINDOW_START": f"{window_start(settings.fine_center)}",
     })
+
+
+def window_start(fine_center):
+    """First bit of the 64-bit window of fine bits that follow the logic, aligned to a 32-bit word."""
+    return min(max(int(round((fine_center - 32) / 32)) * 32, 0), 256 - WINDOW)
+
+
+def fine_drivers(start):
+    """Bridges for bits start..start+63 of the fine bank, supply below the window and vss above it."""
+    lines = []
+    for word in range(WINDOW // 32):
+        bits = range(32 * word + 31, 32 * word - 1, -1)
+        lines.append(f"adrive{word} [{' '.join(f'dwindow{bit}' for bit in bits)}]")
+        lines.append(f"+ [{' '.join(f'fine{start + bit}' for bit in bits)}] drive")
+    lines += [f"rfine{bit} fine{bit} supply 1" for bit in range(start)]
+    lines += [f"rfine{bit} fine{bit} vss 1" for bit in range(start + WINDOW, 256)]
+    return "\n".join(lines) + "\n"
 
 
 def simulate(where, name, settings, gains, enable, release, close, stop):
     (where / "cycles.vh").write_text(header(settings, *gains, enable, release, close))
-    for slice_index in range(5):
-        loop.compile_logic(where, output=f"cycles{slice_index}", top="cycles_top", extra=("cycles_top.sv",),
-                           parameters=[("SLICE", slice_index)])
+    loop.compile_logic(where, output="cycles", top="cycles_top", extra=("cycles_top.sv",))
     parameters = {"ref_delay": loop.REF_DELAY, "ref_period": loop.REF_PERIOD, "pin_load": loop.PIN_LOAD,
                   "spine_load": SPINE_LOAD, "clock_load": CLOCK_LOAD, "stop_time": stop, "max_step": MAX_STEP}
     body = "".join(f".param {key}={value:.6g}\n" for key, value in parameters.items())
     body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
     body += (spice.ROOT / "benches" / "cycles.sp").read_text().split("\n", 1)[1]
+    body += fine_drivers(window_start(settings.fine_center))
     (where / "logic.log").unlink(missing_ok=True)
     spice.run(body, where, name, title=f"cycles run, {name}", stop=stop)
     time, ref, fb, ring, ckr = measure.read_table(where / "waves", 4)
@@ -49,12 +67,14 @@ def plan(settings, edges):
     ring = edges["ring"]
     if len(ring) < 6 or len(edges["ref"]) < 1:
         raise measure.MeasurementError("the phase run shows too few ring or reference edges")
-    period = float(np.mean(np.diff(ring[-5:])))
+    period = float(np.mean(np.diff(ring[-4:])))
     lock_lag = settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
     first_fb = edges["ref"][0] + loop.REF_PERIOD + lock_lag + OFFSET_LSB * settings.step_s
     launch = first_fb - settings.divider_delay_s
     shift = (launch - ring[-1]) % period
-    release = launch - (settings.restart_edges - 0.5) * period
+    # released a quarter period after a rising ring edge, while the ring output is high, so that the
+    # divider counts restart_edges edges to its first fb
+    release = launch - (settings.restart_edges - 0.25) * period
     if release < ring[-1] + shift:
         raise measure.MeasurementError("the divider would be released before the phase run's last ring edge")
     return shift, release, period, lock_lag
@@ -80,6 +100,8 @@ def judge(settings, edges, log, lock_lag):
             raise measure.MeasurementError(f"no ckr edge logged after reference edge {k + 3}")
         error = after[0]["e"] / 256
         fine = after[0]["fine"]
+        if not window_start(settings.fine_center) <= fine <= window_start(settings.fine_center) + WINDOW:
+            raise measure.MeasurementError(f"fine code {fine} left the bridged window in cycle {k + 1}")
         count_ok = counts[k] == modulus
         tdc_ok = abs(analog) < 1 or np.sign(error) == np.sign(analog)
         moved = periods[k + 1] - periods[0]

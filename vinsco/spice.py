@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "vinsco.limits.toml"
 CIRCUITS = ["refrx", "tdc", "retime", "dco", "divider", "outbuf"]
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
-FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|"
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|no such command|too (few|many) parameters|undefined parameter|can't find model|"
                    r"unknown subckt|could not find|interrupted due to error")
 

@@ -188,12 +188,22 @@ class Bench:
                 "time": time, "xwave": wave["xtdc.x5"], "ywave": wave["xtdc.y4"]}
 
 
-def replay(time, voltage, crossing, level, at):
-    """PWL points of a waveform moved so that it crosses level at time at."""
-    moved = time - crossing + at
-    keep = (moved > 0) & (moved < at + 0.5e-9)
-    pairs = [(0.0, voltage[keep][0])] + list(zip(moved[keep][::4], voltage[keep][::4]))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
+def replay(time, voltage, crossing, level, at, grid=1e-12):
+    """PWL points of a waveform moved so that it crosses level at time at.
+
+    The points sit on a fixed grid and flat stretches are dropped, so that many replayed sources share their
+    breakpoints and the flat parts add none.
+    """
+    points = np.arange(0.0, at + 0.5e-9, grid)
+    values = np.interp(points - at + crossing, time, voltage)
+    if not (values.min() < level < values.max()):
+        raise measure.MeasurementError("replayed waveform does not cross the level")
+    change = np.abs(np.diff(values)) > 1e-6
+    keep = np.zeros(points.size, bool)
+    keep[0] = keep[-1] = True
+    keep[1:] |= change
+    keep[:-1] |= change
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(points[keep], values[keep]))
 
 
 def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12e-12):
