@@ -1,5 +1,3 @@
-* three-stage ring dco with binary band and thermometer fine banks
-
 * sixteen fine units on one ring node
 * the switch sits between the ring node and its capacitor, so an open unit leaves only the drain of a one-fin
 * device on the ring and the unit's own wire load stays behind the switch

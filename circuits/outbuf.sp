@@ -1,5 +1,3 @@
-* vinsco output buffer: tapered chain into the 100 fF clock spine
-
 .subckt ob_inv a y vdd vss nf=1
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}

@@ -1,5 +1,3 @@
-* reference receiver
-
 .subckt refrx in out vdd vss
 Np1 mid in vdd vdd pmos_rvt l=20n nfin=6 $ about 1 fF at the pad, far under 5 fF
 Nn1 mid in vss vss nmos_rvt l=20n nfin=6

@@ -1,5 +1,3 @@
-* vinsco retime flop: ref sampled on the rising dco edge
-
 .subckt rt_inv a y vdd vss nf=1
 Nn y a vss vss nmos_rvt l=20n nfin={nf}
 Np y a vdd vdd pmos_rvt l=20n nfin={nf}

@@ -40,10 +40,12 @@ refrx and TDC with a ring, divider and retime flop fitted at the corner) or the 
 | lock: frequency and phase error, last 16 cycles | 100 ppm, 2 LSB | not met | | | `loop` bench | settling run |
 | ten transistor cycles with right count and sign | 10 | not met | | | `cycles` bench | schematic |
 
-The figures above were printed by each bench run once at each corner on the netlists of this commit
-(`CORNER=ss make dco` and so on). The settling run does not finish yet: at a 5 ps step the transistor TDC
-stops the transient with "timestep too small", and at 2 ps the run would take over an hour. The ten-cycle
-transistor run is estimated at about an hour a corner at its 1 ps step. Both are listed in the pending file.
+The figures above are those of the sign-off run in CI on this commit (`signoff run signoff/vinsco.toml`),
+and agree with the benches run one at a time (`CORNER=ss make dco` and so on). The settling run does not
+finish yet: at a 5 ps step the transistor TDC stops the transient with "timestep too small", and a 4-cycle
+run at 2 ps converts right but costs about 80 s a cycle. The ten-cycle transistor run stops with "timestep
+too small" at a falling reference edge after its aligned divider restart. Both are listed in the pending
+file.
 
 Every row of the specification that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending). CI prints that list.
@@ -75,7 +77,8 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-CI_TIME
+The last `.ci/run` on a clean clone took 2901 s (48 minutes) on this 8-core machine, with the sign-off run
+taking 2738 s of it. It ended SIGNOFF OPEN.
 
 ## Layout of the repository
 
