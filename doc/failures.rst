@@ -47,6 +47,26 @@ Short stop pulse at ff
    The transient ended before the 0.67 ns stop pulse fell, so the width check found no falling edge. The
    run now extends past the pulse.
 
+X chain stuck after the first conversion
+   With an 8-fin buffer pull-down the falling edge took about 300 ps a stage, so the next rising edge
+   overtook it and taps x8 to x10 stayed high. Later conversions read words that were not thermometer
+   codes. The single-conversion bench could not show it, and the first closed-loop run did. The
+   pull-down is now 16 fins.
+
+Dummies regenerating during reset
+   Dummy latches flipped together while the chains fell and stopped the transient. Each dummy now has its
+   feedback inputs tied to the state that it always ends in.
+
+Comparator upsizing did not reduce DNL
+   Raising the comparator input pair from 8 to 32 fins did not move the worst mismatch seeds, whose error
+   comes from the chain buffers, and it added about 3 ps of state-dependent stage delay along the chains.
+   The mismatch rows remain open.
+
+Time step of the closed loop
+   At a maximum step of 5 ps or more the transient stops with "timestep too small" when many latches
+   switch at once, with every node going to NaN in the failed step. A 2 ps step works but costs about
+   80 s a reference cycle, too slow for 66 cycles. This is open.
+
 Divider, retime flop and output buffer
 --------------------------------------
 
@@ -94,12 +114,22 @@ Default delays of the mixed-signal bridges
    XSPICE bridges and the d_cosim model delay every event by 1 ns unless told otherwise, which moved
    fb by a nanosecond. The bridges and d_cosim set their delays to 1 ps.
 
-Wide ports in d_cosim
-   With Icarus, d_cosim garbles a port wider than 32 bits, fails with more than eight ports, and ngspice
-   crashes with more than about 240 bridge outputs. The logic wrappers use ports of 32 bits or less, the
-   cycles run uses two copies of the logic, and only a 64-bit window of the fine bank around the preset
-   code is driven from the logic, the bits below and above it being fixed. The cycles run fails if the
-   fine code leaves the window.
+Ports and instances of d_cosim
+   With Icarus, d_cosim garbles a port wider than 32 bits and fails with more than eight ports, libvvp
+   runs only one instance in a process (a second one crashes ngspice), and more than about 240 bridge
+   outputs crash ngspice too. The logic wrappers use ports of 32 bits or less in one instance, and only a
+   64-bit window of the fine bank around the preset code is driven from the logic, the bits below and
+   above it being fixed. The cycles run fails if the fine code leaves the window.
+
+Operating point of the whole analog top level
+   The capacitors behind open switches and the dynamic divider nodes have no DC solution, so gmin and
+   source stepping failed and ngspice then crashed. The cycles run starts from rest (uic) with the ring
+   disabled and the divider held.
+
+Cycles run stops at a falling reference edge
+   The ten-cycle transistor run stops with "timestep too small" at the reference source's falling edge
+   (15 ns at tt, 11 ns at ss), after the phase run and the aligned divider release placed the first fb as
+   planned. This is open.
 
 Start error at the edge of the window
    An 8 LSB late start put the first code at 30 of 31 at tt, and the delays of the sensing bridge and the
