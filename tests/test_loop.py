@@ -75,7 +75,7 @@ def test_cycle_errors_take_the_second_ckr_edge_after_the_conversion():
 def test_registers_follow_the_rtl_formats():
     settings = loop.Settings(band=10, fine_center=188, period_fit=(150e-12, 0.1e-12, 0.0), step_s=14e-12,
                              offset_s=5e-12, divider_delay_s=40e-12, fb_width_s=0.67e-9,
-                             fb_edge_s=15e-12, restart_edges=3, clk_to_q_s=25e-12, setup_s=5e-12, word=23.7)
+                             restart_edges=3, clk_to_q_s=25e-12, setup_s=5e-12, word=23.7)
     values = loop.registers(settings, 0.133, 0.0031)
     assert values["FCW"] == f"25'd{23 * 2 ** 20 + round(0.7 * 2 ** 20)}"
     assert settings.k_gain == pytest.approx(168.8 / 14)

@@ -1,7 +1,6 @@
 """Ten reference cycles with every analog block on transistors, started in lock with a phase offset."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 

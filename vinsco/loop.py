@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -36,7 +35,6 @@ class Settings:
     offset_s: float
     divider_delay_s: float
     fb_width_s: float
-    fb_edge_s: float
     restart_edges: int
     clk_to_q_s: float
     setup_s: float
@@ -182,7 +180,7 @@ def settings_at_corner(where, word=WORD):
     return Settings(band=band, fine_center=fine_center, period_fit=tuple(fit["coefficients"]), step_s=step,
                     offset_s=thresholds[0] - step, divider_delay_s=float(np.mean(list(timing["delay_s"].values()))),
                     fb_width_s=float(np.mean(list(timing["width_s"].values()))),
-                    fb_edge_s=float(np.mean(list(timing["rise_s"].values()))), restart_edges=timing["restart_edges"],
+                    restart_edges=timing["restart_edges"],
                     clk_to_q_s=retime["clk_to_q_s"], setup_s=retime["setup_s"], word=word)
 
 
