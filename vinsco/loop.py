@@ -110,11 +110,10 @@ def plant_header(settings, kp, ki):
     })
 
 
-def compile_logic(where, output="settle", top="settle_top", extra=(), parameters=()):
+def compile_logic(where, output="settle", top="settle_top", extra=()):
     sources = sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
     sources += [str(spice.ROOT / "benches" / name) for name in extra]
-    settings = [f"-P{top}.{name}={value}" for name, value in parameters]
-    done = subprocess.run(["iverilog", "-g2012", "-o", output, "-I", ".", "-s", top, *settings, *sources],
+    done = subprocess.run(["iverilog", "-g2012", "-o", output, "-I", ".", "-s", top, *sources],
                           cwd=where, capture_output=True, text=True)
     (Path(where) / f"{output}.iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
