@@ -91,20 +91,10 @@ alogic [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq
 acontrol [den drst dband4 dband3 dband2 dband1 dband0 dp3 dp2 dp1 dp0 dext]
 + [en rst band4 band3 band2 band1 band0 p3 p2 p1 p0 ext] drive
 
-* The fine bank's drivers are added by the bench: bridges for a 64-bit window around the preset code
-* and fixed levels below and above it.
+* The bench adds the fine bank's drivers (bridges for a 64-bit window around the preset code and fixed
+* levels below and above it) and the control section, which saves the window's nodes.
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic d_cosim simulation="ivlng" sim_args=["./cycles"] delay=1e-12
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 .tran 1p {stop_time} 0 {max_step} uic
-
-.control
-save v(ref) v(fb) v(ckr) v(xip.ring) v(done)
-run
-let tend = time[length(time)-1]
-print tend
-wrdata waves v(ref) v(fb) v(xip.ring) v(ckr)
-rusage totiter
-rusage time
-.endc

@@ -62,6 +62,10 @@ module cycles_top (
     $fflush(log_file);
   end
 
+  always @(posedge ref_clk) $fwrite(log_file, "ref %0.3f\n", $realtime);
+  always @(posedge fb) $fwrite(log_file, "fb %0.3f\n", $realtime);
+  always @(posedge done) $fwrite(log_file, "done %0.3f q %h\n", $realtime, q);
+
   // the modulus register loads on this edge, so read it just after
   always @(negedge fb)
     #1 $fwrite(log_file, "fbfall %0.3f p %0d ext %0d\n", $realtime, p, ext);

@@ -62,8 +62,8 @@ alogic [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq
 adrive [dfbb] [fbb] drive
 
 * divider output stage
-nfp stop fbb supply supply pmos_rvt l=20n nfin=8
-nfn stop fbb vss vss nmos_rvt l=20n nfin=8
+Nfp stop fbb supply supply pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nfn stop fbb vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic d_cosim simulation="ivlng" sim_args=["./settle"] delay=1e-12
@@ -72,10 +72,12 @@ nfn stop fbb vss vss nmos_rvt l=20n nfin=8
 .tran 1p {stop_time} 0 {max_step}
 
 .control
-save v(ref) v(stop) v(done)
+save v(ref) v(stop) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 run
 let tend = time[length(time)-1]
 print tend
+set filetype=binary
+write settle.raw v(ref) v(stop) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 rusage totiter
 rusage time
 .endc

@@ -1,7 +1,7 @@
 output buffer into the clock spine
 .subckt bench_inv a y vdd vss nf=1
-Nn y a vss vss nmos_rvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_rvt l=20n nfin={{nf}}
+Nn y a vss vss nmos_rvt l=20n nfin={{nf}} asej={{nf*2.2e-16}} adej={{nf*2.2e-16}} psej={{nf*8.1e-8}} pdej={{nf*8.1e-8}}
+Np y a vdd vdd pmos_rvt l=20n nfin={{nf}} asej={{nf*2.2e-16}} adej={{nf*2.2e-16}} psej={{nf*8.1e-8}} pdej={{nf*8.1e-8}}
 .ends
 Vsup sup 0 {{vdd}}
 Vdd vdd 0 {{vdd}}

@@ -12,13 +12,13 @@ Xrx refin ref vdd vss refrx
 
 * retime d and clock tree on ref
 Crt ref 0 5f
-Nrp rtb ref vdd vdd pmos_rvt l=20n nfin=4
-Nrn rtb ref 0 0 nmos_rvt l=20n nfin=4
+Nrp rtb ref vdd vdd pmos_rvt l=20n nfin=4 asej={{4*2.2e-16}} adej={{4*2.2e-16}} psej={{4*8.1e-8}} pdej={{4*8.1e-8}}
+Nrn rtb ref 0 0 nmos_rvt l=20n nfin=4 asej={{4*2.2e-16}} adej={{4*2.2e-16}} psej={{4*8.1e-8}} pdej={{4*8.1e-8}}
 
 * fb driver
 Vfb fbb 0 pulse({{vdd}} 0 {fb_delay} 20p 20p {fb_width} 4000p)
-Nfp stop fbb vdd vdd pmos_rvt l=20n nfin=8
-Nfn stop fbb 0 0 nmos_rvt l=20n nfin=8
+Nfp stop fbb vdd vdd pmos_rvt l=20n nfin=8 asej={{8*2.2e-16}} adej={{8*2.2e-16}} psej={{8*8.1e-8}} pdej={{8*8.1e-8}}
+Nfn stop fbb 0 0 nmos_rvt l=20n nfin=8 asej={{8*2.2e-16}} adej={{8*2.2e-16}} psej={{8*8.1e-8}} pdej={{8*8.1e-8}}
 
 Xtdc ref stop ref {q} done vdd vss {cell}
 

@@ -2,71 +2,71 @@
 * the switch sits between the ring node and its capacitor, so an open unit leaves only the drain of a one-fin
 * device on the ring and the unit's own wire load stays behind the switch
 .subckt dco_fine_row node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
-Ns0 node f0 x0 vss nmos_lvt l=20n nfin=1
+Ns0 node f0 x0 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu0 x0 vss {0.25f*cscale}
 Cw_x0 x0 vss {cwire*cscale}
-Ns1 node f1 x1 vss nmos_lvt l=20n nfin=1
+Ns1 node f1 x1 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu1 x1 vss {0.25f*cscale}
 Cw_x1 x1 vss {cwire*cscale}
-Ns2 node f2 x2 vss nmos_lvt l=20n nfin=1
+Ns2 node f2 x2 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu2 x2 vss {0.25f*cscale}
 Cw_x2 x2 vss {cwire*cscale}
-Ns3 node f3 x3 vss nmos_lvt l=20n nfin=1
+Ns3 node f3 x3 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu3 x3 vss {0.25f*cscale}
 Cw_x3 x3 vss {cwire*cscale}
-Ns4 node f4 x4 vss nmos_lvt l=20n nfin=1
+Ns4 node f4 x4 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu4 x4 vss {0.25f*cscale}
 Cw_x4 x4 vss {cwire*cscale}
-Ns5 node f5 x5 vss nmos_lvt l=20n nfin=1
+Ns5 node f5 x5 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu5 x5 vss {0.25f*cscale}
 Cw_x5 x5 vss {cwire*cscale}
-Ns6 node f6 x6 vss nmos_lvt l=20n nfin=1
+Ns6 node f6 x6 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu6 x6 vss {0.25f*cscale}
 Cw_x6 x6 vss {cwire*cscale}
-Ns7 node f7 x7 vss nmos_lvt l=20n nfin=1
+Ns7 node f7 x7 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu7 x7 vss {0.25f*cscale}
 Cw_x7 x7 vss {cwire*cscale}
-Ns8 node f8 x8 vss nmos_lvt l=20n nfin=1
+Ns8 node f8 x8 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu8 x8 vss {0.25f*cscale}
 Cw_x8 x8 vss {cwire*cscale}
-Ns9 node f9 x9 vss nmos_lvt l=20n nfin=1
+Ns9 node f9 x9 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu9 x9 vss {0.25f*cscale}
 Cw_x9 x9 vss {cwire*cscale}
-Ns10 node f10 x10 vss nmos_lvt l=20n nfin=1
+Ns10 node f10 x10 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu10 x10 vss {0.25f*cscale}
 Cw_x10 x10 vss {cwire*cscale}
-Ns11 node f11 x11 vss nmos_lvt l=20n nfin=1
+Ns11 node f11 x11 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu11 x11 vss {0.25f*cscale}
 Cw_x11 x11 vss {cwire*cscale}
-Ns12 node f12 x12 vss nmos_lvt l=20n nfin=1
+Ns12 node f12 x12 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu12 x12 vss {0.25f*cscale}
 Cw_x12 x12 vss {cwire*cscale}
-Ns13 node f13 x13 vss nmos_lvt l=20n nfin=1
+Ns13 node f13 x13 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu13 x13 vss {0.25f*cscale}
 Cw_x13 x13 vss {cwire*cscale}
-Ns14 node f14 x14 vss nmos_lvt l=20n nfin=1
+Ns14 node f14 x14 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu14 x14 vss {0.25f*cscale}
 Cw_x14 x14 vss {cwire*cscale}
-Ns15 node f15 x15 vss nmos_lvt l=20n nfin=1
+Ns15 node f15 x15 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cu15 x15 vss {0.25f*cscale}
 Cw_x15 x15 vss {cwire*cscale}
 .ends
 
 * band bank of one ring node, eight fins a unit for a switch time constant far below a stage delay
 .subckt dco_band node b0 b1 b2 b3 b4 vdd vss
-Ns0 node b0 x0 vss nmos_lvt l=20n nfin=8
+Ns0 node b0 x0 vss nmos_lvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Cu0 x0 vss {11.5f*cscale}
 Cw_x0 x0 vss {cwire*cscale}
-Ns1 node b1 x1 vss nmos_lvt l=20n nfin=16
+Ns1 node b1 x1 vss nmos_lvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8}
 Cu1 x1 vss {23f*cscale}
 Cw_x1 x1 vss {cwire*cscale}
-Ns2 node b2 x2 vss nmos_lvt l=20n nfin=32
+Ns2 node b2 x2 vss nmos_lvt l=20n nfin=32 asej={32*2.2e-16} adej={32*2.2e-16} psej={32*8.1e-8} pdej={32*8.1e-8}
 Cu2 x2 vss {46f*cscale}
 Cw_x2 x2 vss {cwire*cscale}
-Ns3 node b3 x3 vss nmos_lvt l=20n nfin=64
+Ns3 node b3 x3 vss nmos_lvt l=20n nfin=64 asej={64*2.2e-16} adej={64*2.2e-16} psej={64*8.1e-8} pdej={64*8.1e-8}
 Cu3 x3 vss {92f*cscale}
 Cw_x3 x3 vss {cwire*cscale}
-Ns4 node b4 x4 vss nmos_lvt l=20n nfin=128
+Ns4 node b4 x4 vss nmos_lvt l=20n nfin=128 asej={128*2.2e-16} adej={128*2.2e-16} psej={128*8.1e-8} pdej={128*8.1e-8}
 Cu4 x4 vss {184f*cscale}
 Cw_x4 x4 vss {cwire*cscale}
 .ends
@@ -94,22 +94,24 @@ Cw_x4 x4 vss {cwire*cscale}
 * en low holds n1 high, n2 low, n3 high and out high
 * l=40n for lower flicker noise, and wide devices so that the one-fin switches of the fine bank are small
 * against the node capacitance
-Np1 n1 n3 vdd vdd pmos_rvt l=40n nfin=120
-Np1en n1 en vdd vdd pmos_rvt l=40n nfin=4
+Np1 n1 n3 vdd vdd pmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
+Np1en n1 en vdd vdd pmos_rvt l=40n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
 * stacked pull-down at twice the fins to match the inverters
-Nn1 n1 n3 s1 vss nmos_rvt l=40n nfin=240
-Nn1en s1 en vss vss nmos_rvt l=40n nfin=240
-Np2 n2 n1 vdd vdd pmos_rvt l=40n nfin=120
-Nn2 n2 n1 vss vss nmos_rvt l=40n nfin=120
-Np3 n3 n2 vdd vdd pmos_rvt l=40n nfin=120
-Nn3 n3 n2 vss vss nmos_rvt l=40n nfin=120
+Nn1 n1 n3 s1 vss nmos_rvt l=40n nfin=240 asej={240*2.2e-16} adej={240*2.2e-16} psej={240*8.1e-8} pdej={240*8.1e-8}
+Nn1en s1 en vss vss nmos_rvt l=40n nfin=240 asej={240*2.2e-16} adej={240*2.2e-16} psej={240*8.1e-8} pdej={240*8.1e-8}
+Np2 n2 n1 vdd vdd pmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
+Nn2 n2 n1 vss vss nmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
+Np3 n3 n2 vdd vdd pmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
+Nn3 n3 n2 vss vss nmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
 
 * fixed load sets the top band
-* the measured spread against tt is 0.63x (ss) and 1.53x (ff) in band 0 and 0.56x and 1.74x at the lowest
-* frequency, wider than the planned 0.67x and 1.33x, so tt spans 10.3 to 2.2 GHz (ratio 4.7)
-Cfix_n1 n1 vss {40f*cscale}
-Cfix_n2 n2 vss {40f*cscale}
-Cfix_n3 n3 vss {40f*cscale}
+* sized so that band 0 at ss clears 6.10 GHz by 12% and band 31 at ff stays 6% under 3.95 GHz
+* n1 gets less because its drain junctions (about 870 fins against 490 on n2 and n3) already load it more
+* against tt the ring runs 0.66x (ss) and 1.46x (ff) in band 0 and 0.57x and 1.71x at the lowest frequency,
+* wider than the planned 0.67x and 1.33x, so tt spans 10.4 to 2.17 GHz (ratio 4.8)
+Cfix_n1 n1 vss {8f*cscale}
+Cfix_n2 n2 vss {21f*cscale}
+Cfix_n3 n3 vss {21f*cscale}
 
 * band banks
 Xband_n1 n1 band0 band1 band2 band3 band4 vdd vss dco_band
@@ -135,14 +137,14 @@ Xfine14 n1 fine224 fine225 fine226 fine227 fine228 fine229 fine230 fine231 fine2
 Xfine15 n1 fine240 fine241 fine242 fine243 fine244 fine245 fine246 fine247 fine248 fine249 fine250 fine251 fine252 fine253 fine254 fine255 vdd vss dco_fine_row
 
 * output buffers
-Npa a1 n1 vdd vdd pmos_rvt l=20n nfin=4
-Nna a1 n1 vss vss nmos_rvt l=20n nfin=4
-Npo out a1 vdd vdd pmos_rvt l=20n nfin=8
-Nno out a1 vss vss nmos_rvt l=20n nfin=8
-Npb a2 a1 vdd vdd pmos_rvt l=20n nfin=4
-Nnb a2 a1 vss vss nmos_rvt l=20n nfin=4
-Npob outb a2 vdd vdd pmos_rvt l=20n nfin=8
-Nnob outb a2 vss vss nmos_rvt l=20n nfin=8
+Npa a1 n1 vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
+Nna a1 n1 vss vss nmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
+Npo out a1 vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nno out a1 vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Npb a2 a1 vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
+Nnb a2 a1 vss vss nmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
+Npob outb a2 vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nnob outb a2 vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 
 * wire load
 Cw_n1 n1 vss {cwire*cscale}

@@ -1,43 +1,43 @@
 .subckt dv_inv a y vdd vss nf=1
-Nn y a vss vss nmos_rvt l=20n nfin={nf}
-Np y a vdd vdd pmos_rvt l=20n nfin={nf}
+Nn y a vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Np y a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
 .ends
 
 .subckt dv_nand2 a b y vdd vss nf=1
-Nna y a mid vss nmos_rvt l=20n nfin={nf}
-Nnb mid b vss vss nmos_rvt l=20n nfin={nf}
-Npa y a vdd vdd pmos_rvt l=20n nfin={nf}
-Npb y b vdd vdd pmos_rvt l=20n nfin={nf}
+Nna y a mid vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnb mid b vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npa y a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npb y b vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
 Cw_mid mid vss {cwire*cscale}
 .ends
 
 .subckt dv_nor2 a b y vdd vss nf=1
-Nna y a vss vss nmos_rvt l=20n nfin={nf}
-Nnb y b vss vss nmos_rvt l=20n nfin={nf}
-Npa mid a vdd vdd pmos_rvt l=20n nfin={nf}
-Npb y b mid vdd pmos_rvt l=20n nfin={nf}
+Nna y a vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnb y b vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npa mid a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npb y b mid vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
 Cw_mid mid vss {cwire*cscale}
 .ends
 
 .subckt dv_nand3 a b c y vdd vss nf=1
-Nna y a mid1 vss nmos_rvt l=20n nfin={nf}
-Nnb mid1 b mid2 vss nmos_rvt l=20n nfin={nf}
-Nnc mid2 c vss vss nmos_rvt l=20n nfin={nf}
-Npa y a vdd vdd pmos_rvt l=20n nfin={nf}
-Npb y b vdd vdd pmos_rvt l=20n nfin={nf}
-Npc y c vdd vdd pmos_rvt l=20n nfin={nf}
+Nna y a mid1 vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnb mid1 b mid2 vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnc mid2 c vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npa y a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npb y b vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npc y c vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
 Cw_mid1 mid1 vss {cwire*cscale}
 Cw_mid2 mid2 vss {cwire*cscale}
 .ends
 
 * y = not(a and b or c)
 .subckt dv_aoi21 a b c y vdd vss nf=1
-Nna y a mid vss nmos_rvt l=20n nfin={nf}
-Nnb mid b vss vss nmos_rvt l=20n nfin={nf}
-Nnc y c vss vss nmos_rvt l=20n nfin={nf}
-Npa top a vdd vdd pmos_rvt l=20n nfin={nf}
-Npb top b vdd vdd pmos_rvt l=20n nfin={nf}
-Npc y c top vdd pmos_rvt l=20n nfin={nf}
+Nna y a mid vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnb mid b vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnc y c vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npa top a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npb top b vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npc y c top vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
 Cw_mid mid vss {cwire*cscale}
 Cw_top top vss {cwire*cscale}
 .ends
@@ -45,17 +45,17 @@ Cw_top top vss {cwire*cscale}
 * tspc flop, qb = not d at the rising clock edge
 * setb and clr force qb only while clk is held low, so they never fight the output stage
 .subckt dv_tspc d clk qb setb clr vdd vss nf=1
-Npd s1 d vdd vdd pmos_rvt l=20n nfin={nf}
-Npc1 n1 clk s1 vdd pmos_rvt l=20n nfin={nf}
-Nnd n1 d vss vss nmos_rvt l=20n nfin={nf}
-Npc2 n2 clk vdd vdd pmos_rvt l=20n nfin={nf}
-Nnn n2 n1 s2 vss nmos_rvt l=20n nfin={nf}
-Nnc2 s2 clk vss vss nmos_rvt l=20n nfin={nf}
-Npo qb n2 vdd vdd pmos_rvt l=20n nfin={nf}
-Nnc3 qb clk s3 vss nmos_rvt l=20n nfin={nf}
-Nno s3 n2 vss vss nmos_rvt l=20n nfin={nf}
-Nps qb setb vdd vdd pmos_rvt l=20n nfin=1
-Nnr qb clr vss vss nmos_rvt l=20n nfin=1
+Npd s1 d vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npc1 n1 clk s1 vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnd n1 d vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npc2 n2 clk vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnn n2 n1 s2 vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnc2 s2 clk vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Npo qb n2 vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nnc3 qb clk s3 vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nno s3 n2 vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nps qb setb vdd vdd pmos_rvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
+Nnr qb clr vss vss nmos_rvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
 Cw_s1 s1 vss {cwire*cscale}
 Cw_n1 n1 vss {cwire*cscale}
 Cw_n2 n2 vss {cwire*cscale}
@@ -77,11 +77,11 @@ Cw_dm dm vss {cwire*cscale}
 .subckt divider in p0 p1 p2 p3 ext rst fb vdd vss
 
 * input and clock gate
-* six gate fins on in (about 0.4 fF)
+* eight gate fins on in (about 0.5 fF)
 Xinb in inb vdd vss dv_inv nf=1
-Xgate in rst_sb ck1b vdd vss dv_nand2 nf=2
-* ck1 fans out to six full-rate flop clocks
-Xck1 ck1b ck1 vdd vss dv_inv nf=4
+Xgate in rst_sb ck1b vdd vss dv_nand2 nf=3
+* ck1 carries about 44 clock fins (cell 1 and the fb flops), so a fanout of about 4
+Xck1 ck1b ck1 vdd vss dv_inv nf=6
 
 * reset: asserted at once, released on a falling input edge so the first counted edge is a whole one
 Xrsi rst rstb vdd vss dv_inv nf=1
@@ -89,25 +89,29 @@ Xrsf rst inb rsb vdd vss vdd vss dv_tspc nf=1
 Xrsn rstb rsb rst_s vdd vss dv_nand2 nf=2
 Xrsp rst_s rst_sb vdd vss dv_inv nf=2
 
-* modulus capture on the rising edge of m1, one input period before the cells use it
-* these flops clock once a division and stay at one fin
-Xcki m1 capb vdd vss dv_inv nf=1
-Xck capb cap vdd vss dv_inv nf=2
+* modulus capture when a1 and m2 are both high, one input period before m1 rises and two before cell 1
+* uses p0. Clocking it from m1 left a single period for m1, cap, pq0 and cell 1's setup, and a rising
+* p0 (16 to 15) arrived late at ss and ff with junction capacitance. a1 and m2 overlap again for a
+* moment when m2 falls after the next a1 edge, and that second capture is harmless because p only
+* changes after fb falls.
+Xcki a1 m2 capb vdd vss dv_nand2 nf=2
+Xck capb cap vdd vss dv_inv nf=4
 Xpi0 p0 p0b vdd vss dv_inv nf=1
 Xpi1 p1 p1b vdd vss dv_inv nf=1
 Xpi2 p2 p2b vdd vss dv_inv nf=1
 Xpi3 p3 p3b vdd vss dv_inv nf=1
 Xpie ext extb vdd vss dv_inv nf=1
-Xpq0 p0b cap pq0 vdd vss vdd vss dv_tspc nf=1
-Xpq1 p1b cap pq1 vdd vss vdd vss dv_tspc nf=1
+Xpq0 p0b cap pq0 vdd vss vdd vss dv_tspc nf=2
+Xpq1 p1b cap pq1 vdd vss vdd vss dv_tspc nf=2
 Xpq2 p2b cap pq2 vdd vss vdd vss dv_tspc nf=1
 Xpq3 p3b cap pq3 vdd vss vdd vss dv_tspc nf=1
 Xpqe extb cap extq vdd vss vdd vss dv_tspc nf=1
 
 * cells 1 to 3, held with a = m = 0 during reset
-* cell 1 runs at the full input rate and gets two fins, the others run at half rate or less
-Xc1 ck1 m2 pq0 a1 ab1 m1 rst_sb vss vdd rst_s vdd vss dv_cell nf=2
-Xc2 a1 m3 pq1 a2 ab2 m2 rst_sb vss vdd rst_s vdd vss dv_cell nf=1
+* m2 must pass from the rising a1 through cell 2 into cell 1's m flop within one input period,
+* so cells 1 and 2 are both sized up. Cells 3 and 4 have two input periods or more.
+Xc1 ck1 m2 pq0 a1 ab1 m1 rst_sb vss vdd rst_s vdd vss dv_cell nf=3
+Xc2 a1 m3 pq1 a2 ab2 m2 rst_sb vss vdd rst_s vdd vss dv_cell nf=2
 Xc3 a2 m4 pq2 a3 ab3 m3 rst_sb vss vdd rst_s vdd vss dv_cell nf=1
 
 * cell 4 is held with a = 1, m = 0 during reset. While bypassed its clock is gated off and it is parked

@@ -1,27 +1,27 @@
 .subckt tdc_inv a y vdd vss nfin=4
-Np y a vdd vdd pmos_rvt l=20n nfin={nfin}
-Nn y a vss vss nmos_rvt l=20n nfin={nfin}
+Np y a vdd vdd pmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16} psej={nfin*8.1e-8} pdej={nfin*8.1e-8}
+Nn y a vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16} psej={nfin*8.1e-8} pdej={nfin*8.1e-8}
 .ends
 
 * chain buffer, shared by both chains so that only the tap loads set tx and ty
 .subckt tdc_buf a y vdd vss
-Np1 m a vdd vdd pmos_rvt l=20n nfin=8
-Nn1 m a vss vss nmos_rvt l=20n nfin=16 $ falling m starts every rising tap, 16 fins for matching
-Np2 y m vdd vdd pmos_rvt l=20n nfin=16 $ charges the tap load, 16 fins for matching
-Nn2 y m vss vss nmos_rvt l=20n nfin=16 $ the falling tap edge must clear all eleven x stages while ref is low
+Np1 m a vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn1 m a vss vss nmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ falling m starts every rising tap, 16 fins for matching
+Np2 y m vdd vdd pmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ charges the tap load, 16 fins for matching
+Nn2 y m vss vss nmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ the falling tap edge must clear all eleven x stages while ref is low
 Cw_m m vss {cwire*cscale}
 .ends
 
 * input stage, out = clear and (set or out)
 .subckt tdc_stretch set clear out vdd vss
-Np1 ob clear vdd vdd pmos_rvt l=20n nfin=8
-Np2 ob set pm vdd pmos_rvt l=20n nfin=8
-Np3 pm out vdd vdd pmos_rvt l=20n nfin=8
-Nn1 ob set nm vss nmos_rvt l=20n nfin=8
-Nn2 ob out nm vss nmos_rvt l=20n nfin=8
-Nn3 nm clear vss vss nmos_rvt l=20n nfin=8
-Np4 out ob vdd vdd pmos_rvt l=20n nfin=8
-Nn4 out ob vss vss nmos_rvt l=20n nfin=8
+Np1 ob clear vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Np2 ob set pm vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Np3 pm out vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn1 ob set nm vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn2 ob out nm vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn3 nm clear vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Np4 out ob vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn4 out ob vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Cw_ob ob vss {cwire*cscale}
 Cw_pm pm vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
@@ -31,24 +31,23 @@ Cw_nm nm vss {cwire*cscale}
 * wiring reversed the x stage delay fell from 96.45 to 95.81 ps along the chain as comparators flipped,
 * against a spread of 0.17 ps (96.79 to 96.96 ps) in this wiring (capacitor tap loads, 261 ps lag, tt).
 .subckt tdc_nand in fb y vdd vss
-Np1 y in vdd vdd pmos_rvt l=20n nfin=8
-Np2 y fb vdd vdd pmos_rvt l=20n nfin=4
-Nn1 y fb s vss nmos_rvt l=20n nfin=8
-Nn2 s in vss vss nmos_rvt l=20n nfin=32 $ the input pair sets the comparator offset
+Np1 y in vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Np2 y fb vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
+Nn1 y fb s vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+Nn2 s in vss vss nmos_rvt l=20n nfin=32 asej={32*2.2e-16} adej={32*2.2e-16} psej={32*8.1e-8} pdej={32*8.1e-8} $ the input pair sets the comparator offset
 Cw_s s vss {cwire*cscale}
 .ends
 
 * Tap loads are nmos gates, so that the load tracks the drive over corners instead of taking the passive
-* spread. The drain sits on its own node because drain and source on one net made the operating point
-* singular in the full plane.
+* spread. Drain and source both sit on vss. A drain on its own node took channel charge at every falling
+* tap and held about -56 mV, so after the first conversion the mid-range thresholds sat about 6.5 ps
+* lower than measured from the operating point.
 .subckt tdc_load_x a vdd vss
-Nn f a vss vss nmos_rvt l=20n nfin=3469
-Cw_f f vss {cwire*cscale}
+Nn vss a vss vss nmos_rvt l=20n nfin=3469 asej={3469*2.2e-16} adej={3469*2.2e-16} psej={3469*8.1e-8} pdej={3469*8.1e-8}
 .ends
 
 .subckt tdc_load_y a vdd vss
-Nn f a vss vss nmos_rvt l=20n nfin=2618
-Cw_f f vss {cwire*cscale}
+Nn vss a vss vss nmos_rvt l=20n nfin=2618 asej={2618*2.2e-16} adej={2618*2.2e-16} psej={2618*8.1e-8} pdej={2618*8.1e-8}
 .ends
 
 * nand set-reset comparator, q high when x rose before y
@@ -98,7 +97,7 @@ Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
 * The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
-* and the comparator inputs on each tap. They set tx = 101.5 ps and ty = 87 ps at tt.
+* and the comparator inputs on each tap. They set tx = 106.7 ps and ty = 91.7 ps at tt.
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf

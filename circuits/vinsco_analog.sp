@@ -1,3 +1,6 @@
+* Every device carries its junction geometry as nfin times 2.2e-16 m2 of area and 81 nm of perimeter a
+* fin: the fin's 6.5 nm width by the 34 nm of diffusion between gates (54 nm gate pitch less the 20 nm
+* gate). BSIM-CMG reads asej, adej, psej and pdej as device totals, and the kit's cards give none.
 * The supply is named vdda here: on an instance line of a hundred or so nodes, ngspice reads a node
 * named like a parameter (vdd) as that parameter's value and leaves the port open, with no message.
 .subckt vinsco_analog ref_in clk_out ref ckr fb done

@@ -150,3 +150,84 @@ A second reading of the plan gave six more cases. Each held for the plan as writ
      - Not built yet. The comparison run uses a step of about 4000 ppm and must fail a model
        whose gain is 30% wrong. The 200 ppm step stays in the settling run's lock rows.
      - To come: ``loop.freq_step_pct``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop, with every analog block as first-cut transistors, did not lock. Its netlists, benches
+and runs were read again, the settling run's failure was reproduced on the TDC alone, and the revised
+parts of the plan were reviewed once more. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The settling run dies at a 5 ps maximum step: when a tap crosses mid-rail all comparators on
+       it switch in one step, the matrix turns singular and every node goes to NaN. At 2 ps it runs
+       but costs about an hour.
+     - high
+     - The comparators' inverter outputs carried only their wire load. With junction geometry on
+       every device (L2) the settling run runs at 5 ps.
+     - ``loop`` bench prints its maximum step, time points and CPU seconds.
+   * - L2
+     - No junction geometry: the kit's cards and cell netlists give none, so a drain has only its
+       overlap capacitance and small dynamic nodes and the ring are simulated fast.
+     - high
+     - ``asej``, ``adej``, ``psej`` and ``pdej`` on every device from one per-fin rule (stated in
+       ``circuits/vinsco_analog.sp``), and the blocks re-sized where they fell short.
+     - Every block bench at tt, ss and ff. How each figure moved is recorded in
+       ``doc/failures.rst``.
+   * - L3
+     - The TDC misses DNL and INL in the 20-seed run (1.45 and 1.20 LSB) from chain stage
+       mismatch with 16-fin buffers.
+     - high
+     - Chain buffers scaled by about 12, tap loads set again for tx and ty (V1).
+     - To come: ``tdc_mismatch`` with each chain's stage delay sigma printed.
+   * - L4
+     - The capture word crosses from done to ckr by timing alone.
+     - medium
+     - The margin is printed at each corner and stated as a timing exception.
+     - ``loop`` bench prints ``capture_margin_ns``. The flow's SDC is to come.
+   * - L5
+     - A 16-cycle lock window is 64 ns, so 100 ppm is 6.4 ps, under half a TDC step, and a fine
+       code toggling between two 0.07% codes can limit-cycle near the lock limit.
+     - high
+     - First-order sigma-delta dither of the fine code's fraction at the ckr rate, with the spread
+       predicted by the fitted model.
+     - To come: model bench steady-state spread. The lock rows at tt bind now.
+   * - V1
+     - Scaling the tap loads with the chain buffers breaks tx:ty, because the comparator inputs on
+       each tap do not scale.
+     - high
+     - Load fins set again on the arrival bench, wraps checked at every corner before the seeds.
+     - To come with L3: ``tdc`` bench wrap steps at tt, ss and ff.
+   * - V2
+     - Junction capacitance pulls the ss top band below 6.10 GHz, and the divider has little
+       margin at ss.
+     - high
+     - The added capacitance is taken out of the ring's fixed load, and the divider re-sized.
+     - ``dco`` bench ``f_high_ghz`` at ss; ``divider`` bench top frequency at ss.
+   * - V3
+     - A 56-cycle run cannot hold a settled frequency step, and an 8 LSB start leaves 86 ppm at ss
+       after 40 cycles.
+     - high
+     - A 72-cycle lock run beside a separate step run for the model comparison.
+     - To come with the model comparison. The settling run is 64 cycles with a 200 ppm step at
+       cycle 32.
+   * - V4
+     - A fixed 4000 ppm step saturates the code at ff near 4 GHz and the held integrator never
+       recovers.
+     - high
+     - The step is sized at each corner from (32 - K)/4 LSB.
+     - To come with ``loop.freq_step_pct``.
+   * - V5
+     - A fiftieth of a DCO period is 3.3 ps at 6 GHz, and the CI time was understated.
+     - medium
+     - The cycles run steps at 3 ps at most, and the measured CI time is recorded.
+     - ``cycles`` bench prints its maximum step; the README records the CI time.

@@ -13,6 +13,28 @@ Range too narrow in the first cut
    at ff, a wider spread than the plan's 0.67 and 1.33. The fixed load was cut to 40 fF and the band
    unit raised to 11.5 fF, which spans 2.2 to 10.3 GHz at tt.
 
+Ring slow with junction geometry
+   With junction geometry on every device the drain junctions added about 70 fF across the three ring
+   nodes, and the ring at the 40 fF fixed load spanned 2.00 to 7.80 GHz at tt. Band 0 reached only
+   4.94 GHz at ss, so no band reached 6 GHz there. The fixed load was cut to 8 fF on n1 and 21 fF on n2
+   and n3, because n1 carries about 870 drain fins against 490. The range ends are now 6.88 GHz at ss
+   and 3.71 GHz at ff.
+
+Bench windows shorter than the ring period
+   Each tuning point's time window came from a fixed linear period estimate a process. With junction
+   geometry the ring was slower than the estimate (830 ps estimated against 876 ps measured for band 31
+   at ss), so windows held too few edges. The bench now measures the four extreme tuning points first,
+   in windows sized from a generous ceiling, and sizes every other window from a bilinear interpolation
+   of those periods plus 25%.
+
+Preset fine code near the end of its range
+   The band search guessed a band by interpolating the mid-code period linearly from band 0 to band 31
+   and compared only that band and its two neighbours. The band switches hide part of their capacitance
+   in the fast bands, so the period lies below that straight line and the guess came out two or more
+   bands low. At tt it put 5.925 GHz at band 6, fine code 213. The search now measures both fine ends of
+   five bands around the guess, extends them until the chosen band has both neighbours measured, and
+   takes the band that reaches the target nearest fine code 128 (band 7, fine code 147).
+
 Operating point failed with open switches
    A band or fine capacitor behind an open switch has no DC path, so the operating point stopped with
    "timestep too small". The benches start from ``uic`` with ``en`` low and use ``rshunt=1e9``.
@@ -69,6 +91,30 @@ Time step of the closed loop
 
 Divider, retime flop and output buffer
 --------------------------------------
+
+Divider lost counts at ss with junction geometry
+   With junction geometry on every device the divider at ss gave no fb at all at 8.5 GHz, and at tt it
+   counted right only to 11 GHz, 10% above the ring's top. The path that carries m2 from the rising a1
+   through cell 2 into cell 1's m flop has one input period, and the added drain capacitance on the one-
+   and two-fin flops used it up. Cells 1 and 2 were raised from 2 and 1 fins to 3 and 2, and the input
+   gate and ck1 driver from 2 and 4 fins to 3 and 6.
+
+A rising p0 reached cell 1 too late
+   After that fix the first division of 15 after a restart from modulus 8 was counted as 14 at ss from
+   8.0 GHz, and at ff from 17.25 GHz. The modulus was captured on the rising edge of m1, and cell 1 uses
+   p0 in the same m1 window, which left one input period for m1, the capture buffer, the capture flop and
+   cell 1's setup. Only a rising p0 failed (16 to 15 in the loop, 8 to 15 at restart). The capture clock
+   now comes from a NAND of a1 and m2, one period before m1 rises, which leaves two periods for cell 1
+   and one more for every other cell. The divider counts right to 8.5 GHz at ss, 13 GHz at tt and 18 GHz
+   at ff, at least 20% above the ring's top at each corner.
+
+Retime flop slowed by junction capacitance
+   With junction geometry clock to q rose to 44.5 ps at tt and 67.5 ps at ss, and a sample near the
+   aperture took 148 ps to settle at ss, close to the 154 ps period of the ring's top there. The master's
+   inverter and feedback went from 2 and 1 fins to 3 and 2, so it regenerates faster with the feedback
+   still weaker than the pass gate. The slave pass gate went to 3 fins and the output inverter from 4 to
+   6 fins. Clock to q is now 38.4 ps at tt and 57.1 ps at ss, and the worst settling time at ss is
+   121 ps.
 
 Modulus changed inside a division
    The 2/3 cells read their p bits up to about 11 DCO periods after the division boundary, so a modulus

@@ -97,10 +97,103 @@ def test_pwl_levels_and_edges():
 
 
 def test_schedule_windows_follow_each_other():
-    windows, stop = dco.schedule([(0, 0), (31, 256)], "tt")
+    windows, stop = dco.schedule([100e-12, 400e-12])
     (start0, settle0, end0), (start1, settle1, end1) = windows
     assert start0 < settle0 < end0 == start1 < settle1 < end1 < stop
-    assert end1 - settle1 > end0 - settle0
+    assert end0 - settle0 == pytest.approx(400e-12)
+    assert end1 - settle1 == pytest.approx(1600e-12)
+    assert settle1 - start1 == pytest.approx(600e-12 + dco.EDGE)
+    windows, _ = dco.schedule([100e-12, 400e-12], startup=True)
+    assert windows[0][1] - windows[0][0] == pytest.approx(1200e-12 + dco.EDGE)
+
+
+def test_schedule_rejects_bad_estimate():
+    for bad in (0.0, -100e-12, float("nan")):
+        with pytest.raises(ValueError):
+            dco.schedule([100e-12, bad])
+
+
+def ring_extremes():
+    return {(0, 0): 100e-12, (0, 256): 140e-12, (31, 0): 400e-12, (31, 256): 500e-12}
+
+
+def test_sweep_needs_an_estimate_for_every_point():
+    with pytest.raises(ValueError):
+        dco.sweep("unused", [(0, 0), (1, 0)], "tuning")
+    with pytest.raises(ValueError):
+        dco.sweep("unused", [(0, 0), (1, 0)], "tuning", periods=[100e-12])
+
+
+def test_estimate_is_bilinear_with_margin():
+    ends = ring_extremes()
+    assert dco.estimate(0, 0, ends) == pytest.approx(dco.MARGIN * 100e-12)
+    assert dco.estimate(0, 256, ends) == pytest.approx(dco.MARGIN * 140e-12)
+    assert dco.estimate(31, 0, ends) == pytest.approx(dco.MARGIN * 400e-12)
+    assert dco.estimate(31, 128, ends) == pytest.approx(dco.MARGIN * 450e-12)
+    assert dco.estimate(0, 128, ends) == pytest.approx(dco.MARGIN * 120e-12)
+    assert dco.MARGIN > 1
+
+
+def test_estimate_rejects_missing_or_bad_extremes():
+    ends = ring_extremes()
+    del ends[(31, 256)]
+    with pytest.raises(ValueError):
+        dco.estimate(5, 0, ends)
+    ends = ring_extremes() | {(31, 256): float("nan")}
+    with pytest.raises(ValueError):
+        dco.estimate(5, 0, ends)
+    ends = ring_extremes() | {(0, 0): -100e-12}
+    with pytest.raises(ValueError):
+        dco.estimate(5, 0, ends)
+
+
+def test_ceiling_covers_the_slow_end():
+    assert dco.ceiling(31, 256) > 2 * dco.ceiling(0, 0)
+    assert dco.ceiling(31, 256) >= 1.5e-9
+
+
+def synthetic_ring(monkeypatch, period):
+    """Replace the simulator by a ring whose period is period(band, fine)."""
+    calls = []
+
+    def tuning(where, points, ends=None):
+        calls.append(list(points))
+        return {(band, fine): 1 / period(band, fine) for band, fine in points}
+
+    monkeypatch.setattr(dco, "extremes", lambda where: {point: period(*point) for point in dco.END_POINTS})
+    monkeypatch.setattr(dco, "tuning", tuning)
+    return calls
+
+
+def test_find_band_puts_target_near_mid_code(monkeypatch):
+    # fine spans four band steps: 6 GHz (166.67 ps) is at code 106.7 of band 5 and 170.7 of band 4
+    synthetic_ring(monkeypatch, lambda band, fine: (100 + 10 * band + 40 * fine / 256) * 1e-12)
+    band, fit = dco.find_band("unused", 6e9)
+    assert band == 5
+    assert fit["band"] == 5
+    assert dco.period(fit, 128) == pytest.approx(170e-12)
+
+
+def test_find_band_walks_from_a_wrong_guess(monkeypatch):
+    # the band step grows with the band code, so the linear guess from the extreme points is several bands off
+    def period(band, fine):
+        return (100 + 0.5 * band ** 2 + 2 * (band + 1) * fine / 256) * 1e-12
+
+    for target in (6e9, 4.5e9, 3e9):
+        calls = synthetic_ring(monkeypatch, period)
+        table = {(band, fine): 1 / period(band, fine) for band in range(dco.BANDS) for fine in (0, dco.FINES)}
+        expected, code = dco.operating_point(table, target)
+        band, fit = dco.find_band("unused", target)
+        assert band == expected
+        assert abs(code - 128) <= 64
+        assert fit["band"] == band
+        assert sum(len(points) for points in calls) < 40
+
+
+def test_find_band_out_of_reach_takes_end_band(monkeypatch):
+    synthetic_ring(monkeypatch, lambda band, fine: (100 + 10 * band + 40 * fine / 256) * 1e-12)
+    assert dco.find_band("unused", 20e9)[0] == 0
+    assert dco.find_band("unused", 1e9)[0] == dco.BANDS - 1
 
 
 def test_points_are_checked():
@@ -114,7 +207,7 @@ def test_points_are_checked():
 
 def test_deck_sets_every_control():
     points = [(5, 0), (6, 256)]
-    windows, stop = dco.schedule(points, "tt")
+    windows, stop = dco.schedule([150e-12, 200e-12])
     text = dco.deck(points, windows, stop, 0.7, "table.txt")
     assert text.startswith("*")
     assert text.count("\nVfine") == dco.FINES

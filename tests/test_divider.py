@@ -119,3 +119,9 @@ def test_highest_passing_stops_at_the_first_failure():
 def test_by_modulus_averages_each_modulus():
     segment = {"moduli": [16, 15, 16], "delays": [1.0, 5.0, 3.0]}
     assert divider.by_modulus(segment, "delays") == {16: 2.0, 15: 5.0}
+
+
+def test_fmax_lists_rise_from_the_ring_margin():
+    for corner, frequencies in divider.FMAX_GHZ.items():
+        assert frequencies == sorted(set(frequencies))
+        assert frequencies[0] >= divider.MARGIN * divider.RING_TOP_GHZ[corner] - 1e-9

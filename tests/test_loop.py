@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from vinsco import loop, measure, model
@@ -97,3 +98,46 @@ def test_pi_gains_give_the_bandwidth_on_the_sampled_loop():
 def test_an_unstable_loop_has_no_bandwidth():
     with pytest.raises(ValueError):
         model.bandwidth_peaking(2.5, 0.5)
+
+
+def square(time, rises, width, vdd=0.7, edge=20e-12):
+    """A wave that rises at each time of rises and falls width later, with linear edges."""
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave += vdd * (np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - start - width) / edge + 0.5, 0, 1))
+    return wave
+
+
+def settle_case(word="000003ff", fb_lost=False, ref_late=0.0):
+    time = np.arange(0, 18e-9, 1e-12)
+    refs = [1e-9, 5e-9, 9e-9, 13e-9]
+    dones = [ref + 1.2e-9 for ref in refs]
+    fbs = [ref + 0.3e-9 for ref in refs]
+    stops = [fb + 15e-12 for fb in (fbs[:2] + fbs[3:] if fb_lost else fbs)]
+    waves = {"time": time, "v(ref)": square(time, refs, 2e-9), "v(done)": square(time, dones, 0.5e-9),
+             "v(stop)": square(time, stops, 1.5e-9)}
+    for bit in range(32):
+        waves[f"v(q{bit})"] = square(time, [ref + 0.5e-9 for ref in refs], 1.2e-9) if bit < 10 else 0 * time
+    log = {"ref": [{"time": ref + 2e-12 + ref_late} for ref in refs],
+           "done": [{"time": done + 3e-12, "q": word} for done in dones],
+           "fb": [{"time": fb} for fb in fbs]}
+    return waves, log
+
+
+SETTLE_EDGES = {"inputs": [("ref", "ref"), ("done", "done")], "outputs": [("fb", "stop")]}
+
+
+def test_edges_agree_in_a_clean_run():
+    assert loop.edge_problems(*settle_case(), vdd=0.7, **SETTLE_EDGES) == []
+
+
+@pytest.mark.parametrize("change", [{"fb_lost": True}, {"word": "000001ff"}, {"ref_late": 9e-12}])
+def test_edges_find_a_lost_edge_a_wrong_word_and_a_late_input(change):
+    assert loop.edge_problems(*settle_case(**change), vdd=0.7, **SETTLE_EDGES)
+
+
+def test_capture_margin_is_done_to_the_next_ckr():
+    log = {"done": [{"time": 2e-9}, {"time": 6.1e-9}], "ckr": [{"time": 1e-9}, {"time": 4.5e-9}, {"time": 8.5e-9}]}
+    assert loop.capture_margin(log) == pytest.approx(2.4e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.capture_margin({"done": [{"time": 9e-9}], "ckr": [{"time": 1e-9}]})

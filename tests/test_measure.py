@@ -152,3 +152,85 @@ def test_linearity_is_end_point():
 def test_linearity_garbled_fails(edges):
     with pytest.raises(MeasurementError):
         measure.linearity(edges)
+
+
+def write_raw(path, names, rows, flags="real", points=None, body=None):
+    header = [f"Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.asarray(rows, "<f8").tobytes() if body is None else body
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+    return path
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = write_raw(tmp_path / "run.raw", ["time", "v(ref)", "v(done)"], [[0, 0.0, 0.7], [1e-12, 0.35, 0.6]])
+    waves = measure.read_raw(path)
+    assert list(waves) == ["time", "v(ref)", "v(done)"]
+    assert waves["time"] == pytest.approx([0, 1e-12])
+    assert waves["v(ref)"] == pytest.approx([0.0, 0.35])
+    assert waves["v(done)"] == pytest.approx([0.7, 0.6])
+
+
+@pytest.mark.parametrize("change", [{"points": 3}, {"flags": "complex"}, {"body": b"\x00" * 20},
+                                    {"names": ["v(a)", "time"]}, {"rows": [[0, np.nan], [1e-12, 0.1]]}])
+def test_read_raw_garbled_fails(tmp_path, change):
+    arguments = {"names": ["time", "v(a)"], "rows": [[0, 0.0], [1e-12, 0.1]]} | change
+    path = write_raw(tmp_path / "run.raw", **arguments)
+    with pytest.raises(MeasurementError):
+        measure.read_raw(path)
+
+
+def test_read_raw_missing_or_text_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(MeasurementError):
+        measure.read_raw(tmp_path / "text.raw")
+
+
+def test_pair_edges_known_lags():
+    causes = np.array([1.0, 5.0, 9.0]) * 1e-9
+    effects = causes + np.array([2e-12, 4e-12, 1e-12])
+    pairs, unpaired = measure.pair_edges(effects, causes, 0.0, 6e-12)
+    assert [effect - cause for cause, effect in pairs] == pytest.approx([2e-12, 4e-12, 1e-12])
+    assert [cause for cause, _ in pairs] == pytest.approx(causes)
+    assert unpaired == []
+
+
+def test_pair_edges_finds_a_lost_and_a_late_edge():
+    causes = np.array([1.0, 5.0, 9.0]) * 1e-9
+    _, unpaired = measure.pair_edges(causes[[0, 2]] + 2e-12, causes, 0.0, 6e-12)
+    assert [kind for kind, _, _ in unpaired] == ["cause"]
+    assert unpaired[0][1] == pytest.approx(5e-9)
+    _, unpaired = measure.pair_edges(causes + np.array([2e-12, 9e-12, 2e-12]), causes, 0.0, 6e-12)
+    assert sorted(kind for kind, _, _ in unpaired) == ["cause", "effect"]
+
+
+def test_pair_edges_refuses_an_effect_that_leads_its_cause():
+    causes = np.array([1.0, 5.0]) * 1e-9
+    _, unpaired = measure.pair_edges(causes - 2e-12, causes, 0.0, 6e-12)
+    assert len(unpaired) == 4
+
+
+def test_pair_edges_finds_a_doubled_edge():
+    causes = np.array([1.0, 5.0]) * 1e-9
+    effects = np.array([1.0e-9 + 1e-12, 1.0e-9 + 3e-12, 5.0e-9 + 1e-12])
+    _, unpaired = measure.pair_edges(effects, causes, 0.0, 6e-12)
+    assert [(kind, count) for kind, _, count in unpaired if kind == "cause"] == [("cause", 2)]
+
+
+def test_pair_edges_leaves_out_edges_past_the_run():
+    causes = np.array([1.0, 5.0, 9.0]) * 1e-9
+    _, unpaired = measure.pair_edges(causes[:2] + 1e-12, causes, 0.0, 6e-12, until=9.003e-9)
+    assert unpaired == []
+    with pytest.raises(MeasurementError):
+        measure.pair_edges(causes, causes, 6e-12, 0.0)
+
+
+def test_levels_at_reads_each_wave():
+    time = np.array([0.0, 1.0, 2.0])
+    bits = measure.levels_at(time, [[0.0, 0.7, 0.7], [0.7, 0.7, 0.0]], [0.2, 1.4, 1.9], 0.35)
+    assert bits.tolist() == [[0, 1], [1, 1], [1, 0]]
+    with pytest.raises(MeasurementError):
+        measure.levels_at(time, [[0.0, 0.7]], [0.5], 0.35)

@@ -116,3 +116,36 @@ def test_replay_of_flat_waveform_fails():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(tdc.measure.MeasurementError):
         tdc.replay(time, np.zeros(101), 0.5e-9, 0.35, 0.2e-9)
+
+
+def test_arithmetic_known_answers():
+    assert tdc.arithmetic("8*8.1e-8") == pytest.approx(6.48e-7)
+    assert tdc.arithmetic("-(2+4)/3**2") == pytest.approx(-2 / 3)
+    for garbled in ("2*", "nfin*2", "__import__('os')", "'4'", ""):
+        with pytest.raises(ValueError):
+            tdc.arithmetic(garbled)
+
+
+def test_expression_puts_in_subcircuit_parameters():
+    assert float(tdc.expression("nfin*2.2e-16", {"nfin": "4"})) == pytest.approx(8.8e-16)
+    assert float(tdc.expression("nfin*2.2e-16", {"nfin": "12"})) == pytest.approx(2.64e-15)
+    assert tdc.expression("nfin", {"nfin": "4"}) == "4"
+    assert tdc.expression("cwire*cscale", {"nfin": "4"}) == "{cwire*cscale}"
+    assert tdc.expression("nfin*cwire", {"nfin": "4"}) == "{(4)*cwire}"
+
+
+def test_flattened_junctions_follow_the_instance_fins():
+    cells = tdc.subcircuits(tdc.cell_text())
+    lines = tdc.flatten(cells, "tdc_latch", "v0_", ["a", "b", "out", "vdd", "vss"])
+    for words in (words for words in lines if words[0][0] == "N"):
+        fields = dict(word.split("=", 1) for word in words[6:])
+        assert float(fields["adej"]) == pytest.approx(tdc.fins(words) * 2.2e-16)
+        assert float(fields["pdej"]) == pytest.approx(tdc.fins(words) * 8.1e-8)
+
+
+def test_tap_loads_have_no_floating_drain():
+    cells = tdc.subcircuits(tdc.cell_text())
+    for name in ("tdc_load_x", "tdc_load_y"):
+        ports, defaults, lines = cells[name]
+        devices = [words for words in lines if words[0][0].lower() == "n"]
+        assert devices and all(words[1] == words[3] == words[4] == "vss" for words in devices)

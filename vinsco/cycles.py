@@ -11,7 +11,7 @@ OFFSET_LSB = 3.0
 CYCLES = 10
 ENABLE_S = 0.2e-9
 PHASE_STOP = 3e-9
-MAX_STEP = 1e-12
+MAX_STEP = 3e-12
 SPINE_LOAD = 100e-15
 CLOCK_LOAD = 5e-15
 WINDOW = 64
@@ -44,6 +44,15 @@ def fine_drivers(start):
     return "\n".join(lines) + "\n"
 
 
+def control(name, start):
+    """The run's control section: the transient, the figures it prints and a raw file of every node checked."""
+    nodes = ["ref", "fb", "ckr", "done", "xip.ring", "p0", "p1", "p2", "p3", "ext"]
+    nodes += [f"q{bit}" for bit in range(32)] + [f"fine{start + bit}" for bit in range(WINDOW)]
+    vectors = " ".join(f"v({node})" for node in nodes)
+    return (f".control\nsave {vectors}\nrun\nlet tend = time[length(time)-1]\nprint tend\n"
+            f"set filetype=binary\nwrite {name}.raw {vectors}\nrusage totiter\nrusage time\n.endc\n")
+
+
 def simulate(where, name, settings, gains, enable, release, close, stop):
     (where / "cycles.vh").write_text(header(settings, *gains, enable, release, close))
     loop.compile_logic(where, output="cycles", top="cycles_top", extra=("cycles_top.sv",))
@@ -52,13 +61,40 @@ def simulate(where, name, settings, gains, enable, release, close, stop):
     body = "".join(f".param {key}={value:.6g}\n" for key, value in parameters.items())
     body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
     body += (spice.ROOT / "benches" / "cycles.sp").read_text().split("\n", 1)[1]
-    body += fine_drivers(window_start(settings.fine_center))
+    start = window_start(settings.fine_center)
+    body += fine_drivers(start) + control(name, start)
     (where / "logic.log").unlink(missing_ok=True)
-    spice.run(body, where, name, title=f"cycles run, {name}", stop=stop)
-    time, ref, fb, ring, ckr = measure.read_table(where / "waves", 4)
+    spice.run(body, where, name, title=f"cycles run, {name}", stop=stop, tolerated=loop.TIME_REVERSAL)
+    waves = measure.read_raw(where / f"{name}.raw")
     level = spice.corner().vdd / 2
-    return {"ref": measure.crossings(time, ref, level), "fb": measure.crossings(time, fb, level),
-            "ring": measure.crossings(time, ring, level), "ckr": measure.crossings(time, ckr, level)}
+    edges = {kind: measure.crossings(waves["time"], waves[f"v({node})"], level)
+             for kind, node in (("ref", "ref"), ("fb", "fb"), ("ring", "xip.ring"), ("ckr", "ckr"))}
+    return edges, waves
+
+
+def output_problems(waves, log, vdd, start, settle=150e-12):
+    """The divider setting and fine window that the analog side holds, against what the logic sent.
+
+    p and ext are read settle after each logged fb fall, and the fine window settle after each ckr edge.
+    """
+    time = waves["time"]
+    problems = []
+    moments = [entry["time"] + settle for entry in log["fbfall"] if entry["time"] + settle < time[-1]]
+    bits = measure.levels_at(time, [waves[f"v({node})"] for node in ("p0", "p1", "p2", "p3", "ext")], moments,
+                             vdd / 2)
+    for entry, row in zip(log["fbfall"], bits):
+        held = (sum(int(bit) << index for index, bit in enumerate(row[:4])), int(row[4]))
+        if held != (int(entry["p"]), int(entry["ext"])):
+            problems.append(f"divider holds p {held[0]} ext {held[1]} at {entry['time'] * 1e12:.1f} ps, "
+                            f"the logic sent p {int(entry['p'])} ext {int(entry['ext'])}")
+    moments = [entry["time"] + settle for entry in log["ckr"] if entry["time"] + settle < time[-1]]
+    bits = measure.levels_at(time, [waves[f"v(fine{start + bit})"] for bit in range(WINDOW)], moments, vdd / 2)
+    for entry, row in zip(log["ckr"], bits):
+        expected = min(max(int(entry["fine"]) - start, 0), WINDOW)
+        if row.tolist() != [1] * expected + [0] * (WINDOW - expected):
+            problems.append(f"fine window holds {int(row.sum())} units after the ckr edge at "
+                            f"{entry['time'] * 1e12:.1f} ps, the logic sent fine code {int(entry['fine'])}")
+    return problems
 
 
 def plan(settings, edges):
@@ -117,12 +153,21 @@ def main():
         settings = loop.settings_at_corner(where, word=WORD)
         gains = model.pi_gains()
         far = 1.0
-        phase = simulate(where, "phase", settings, gains, ENABLE_S, far, far, PHASE_STOP)
+        phase, _ = simulate(where, "phase", settings, gains, ENABLE_S, far, far, PHASE_STOP)
         shift, release, period, lock_lag = plan(settings, phase)
         close = phase["ref"][0] + 1.5 * loop.REF_PERIOD
         stop = loop.REF_DELAY + (CYCLES + 2) * loop.REF_PERIOD + lock_lag + 0.5e-9
-        edges = simulate(where, "cycles", settings, gains, ENABLE_S + shift, release, close, stop)
+        edges, waves = simulate(where, "cycles", settings, gains, ENABLE_S + shift, release, close, stop)
         log = loop.read_log(where / "logic.log")
+        vdd = spice.corner().vdd
+        # Icarus cannot step back after ngspice rejects a step, so every edge and level that crossed is checked
+        problems = loop.edge_problems(waves, log, vdd, inputs=[("ref", "ref"), ("ckr", "ckr"), ("fb", "fb"),
+                                                              ("done", "done")], step=MAX_STEP)
+        problems += output_problems(waves, log, vdd, window_start(settings.fine_center))
+        (where / "edges.txt").write_text("".join(line + "\n" for line in problems))
+        if problems:
+            raise measure.MeasurementError(f"{len(problems)} edges or levels of the logic differ from the analog "
+                                           f"run, first: {problems[0]}; see {where / 'edges.txt'}")
         results = judge(settings, edges, log, lock_lag)
     except (spice.SimulationError, measure.MeasurementError, ValueError, StopIteration) as error:
         print(f"cycles bench failed: {error!r}", file=sys.stderr)
@@ -138,6 +183,9 @@ def main():
     print(f"first_error_lsb = {results[0]['analog_lsb']:.4g}")
     print(f"points = {points:.6g}")
     print(f"cpu_s = {seconds:.6g}")
+    print(f"max_step_ps = {MAX_STEP * 1e12:.3g}")
+    print(f"time_reversals = {spice.occurrences(where, 'cycles', loop.TIME_REVERSAL)}")
+    print(f"edges_checked = {sum(len(log[kind]) for kind in ('ref', 'ckr', 'fb', 'done', 'fbfall'))}")
     return 0
 
 

@@ -15,14 +15,33 @@ TARGET_HZ = 6.0e9
 EDGE = 20e-12
 STEP = 5e-12
 
-# upper estimate of the period in ps against band + fine/64, from the tuning runs at each process
-PERIOD_PS = {"ff": (68.0, 6.0), "tt": (105.0, 10.5), "ss": (165.0, 19.0)}
+END_POINTS = ((0, 0), (0, FINES), (BANDS - 1, 0), (BANDS - 1, FINES))
+MARGIN = 1.25
+
+# ceiling of the period in ps against band + fine/64 for the run that measures the four extreme points,
+# about twice the slowest ring seen at ss
+CEILING_PS = (300.0, 45.0)
 
 
-def estimate(band, fine, process):
-    """Upper estimate of the period of one tuning point, which sets its time window."""
-    base, slope = PERIOD_PS.get(process, PERIOD_PS["ss"])
+def ceiling(band, fine):
+    base, slope = CEILING_PS
     return (base + slope * (band + fine / 64)) * 1e-12
+
+
+def estimate(band, fine, ends):
+    """Upper estimate of the period of one tuning point, from the periods of the four extreme points.
+
+    The period is interpolated bilinearly in band and fine code and raised by MARGIN. The band switches hide
+    part of their capacitance in the fast bands, so the measured periods lie on or below the interpolation.
+    """
+    if set(ends) != set(END_POINTS):
+        raise ValueError(f"extreme periods must be given at exactly {END_POINTS}")
+    if not all(np.isfinite(value) and value > 0 for value in ends.values()):
+        raise ValueError("extreme periods must be positive and finite")
+    x, y = band / (BANDS - 1), fine / FINES
+    weights = {(0, 0): (1 - x) * (1 - y), (0, FINES): (1 - x) * y,
+               (BANDS - 1, 0): x * (1 - y), (BANDS - 1, FINES): x * y}
+    return MARGIN * sum(weights[point] * ends[point] for point in END_POINTS)
 
 
 def check_point(band, fine):
@@ -32,12 +51,13 @@ def check_point(band, fine):
         raise ValueError(f"no tuning point at band {band}, fine code {fine}")
 
 
-def schedule(points, process, startup=False):
-    """Time windows of a sweep: [(start, settle, stop)] per point, and the end time."""
+def schedule(periods, startup=False):
+    """Time windows of a sweep from an upper period estimate per point: [(start, settle, stop)] and the end."""
     windows = []
     start = 100e-12
-    for index, (band, fine) in enumerate(points):
-        period = estimate(band, fine, process)
+    for index, period in enumerate(periods):
+        if not (np.isfinite(period) and period > 0):
+            raise ValueError(f"period estimate {period!r} is not positive")
         settle = start + (12 if index == 0 and startup else 1.5) * period + EDGE
         stop = settle + 4 * period
         windows.append((start, settle, stop))
@@ -78,15 +98,20 @@ def period_in(rises, start, stop, least=3):
     return (inside[-1] - inside[0]) / (inside.size - 1), inside
 
 
-def sweep(where, points, name, startup=False):
-    """One transient through points; returns frequencies, and the supply power and start-up of the first."""
+def sweep(where, points, name, startup=False, periods=None):
+    """One transient through points; returns frequencies, and the supply power and start-up of the first.
+
+    periods holds an upper period estimate for each point and sets its time window.
+    """
     for band, fine in points:
         check_point(band, fine)
     if not points:
         raise ValueError("no tuning points")
+    if periods is None or len(periods) != len(points):
+        raise ValueError("one period estimate is needed for each tuning point")
     where = Path(where)
     corner = spice.corner()
-    windows, stop = schedule(points, corner.process, startup)
+    windows, stop = schedule(periods, startup)
     table = f"{name}.txt"
     spice.run(deck(points, windows, stop, corner.vdd, table), where, name, stop=stop)
     time, out, current = measure.read_table(where / table, 2)
@@ -108,10 +133,20 @@ def sweep(where, points, name, startup=False):
     return found, extra
 
 
-def tuning(where, points):
-    """{(band, fine): frequency_hz} of a list of (band, fine) points, in one ngspice run."""
+def extremes(where):
+    """{point: period} of the four extreme tuning points, with time windows from CEILING_PS."""
+    found, _ = sweep(where, END_POINTS, "extremes", periods=[ceiling(*point) for point in END_POINTS])
+    return {point: 1 / frequency for point, frequency in zip(END_POINTS, found)}
+
+
+def tuning(where, points, ends=None):
+    """{(band, fine): frequency_hz} of a list of (band, fine) points, in one ngspice run.
+
+    ends holds the periods of the extreme points (from extremes), measured first when not given.
+    """
     points = list(dict.fromkeys((int(band), int(fine)) for band, fine in points))
-    found, _ = sweep(where, points, "tuning")
+    ends = ends or extremes(where)
+    found, _ = sweep(where, points, "tuning", periods=[estimate(band, fine, ends) for band, fine in points])
     return dict(zip(points, found))
 
 
@@ -133,9 +168,9 @@ def period(fit, fine):
     return a0 + a1 * fine + a2 * fine ** 2
 
 
-def fit_band(where, band, codes=(0, 64, 128, 192, 256)):
+def fit_band(where, band, codes=(0, 64, 128, 192, 256), ends=None):
     """Period against fine code in one band, from one run: {"band", "codes", "periods", "coefficients"}."""
-    found = tuning(where, [(band, code) for code in codes])
+    found = tuning(where, [(band, code) for code in codes], ends)
     fit = fit_periods(list(codes), [1 / found[(band, code)] for code in codes])
     fit["band"] = band
     return fit
@@ -149,14 +184,39 @@ def nearest_band(frequencies, target_hz):
 
 
 def find_band(where, frequency_hz):
-    """(band, fit) of the band whose mid fine code lies nearest frequency_hz."""
-    ends = tuning(where, [(0, 128), (BANDS - 1, 128)])
-    first, last = 1 / ends[(0, 128)], 1 / ends[(BANDS - 1, 128)]
+    """(band, fit) of the band that reaches frequency_hz nearest its mid fine code.
+
+    Bands are measured at both fine ends, first around a guess from the extreme points and then outwards
+    until the chosen band has both neighbours measured. A target beyond every band gets the end band whose
+    mid-range frequency is nearest.
+    """
+    ends = extremes(where)
+    first = (ends[(0, 0)] + ends[(0, FINES)]) / 2
+    last = (ends[(BANDS - 1, 0)] + ends[(BANDS - 1, FINES)]) / 2
     guess = int(round((1 / frequency_hz - first) / (last - first) * (BANDS - 1)))
-    guess = min(max(guess, 1), BANDS - 2)
-    near = tuning(where, [(band, 128) for band in (guess - 1, guess, guess + 1)])
-    band = nearest_band({band: frequency for (band, _), frequency in (near | ends).items()}, frequency_hz)
-    return band, fit_band(where, band)
+    low = min(max(guess - 2, 0), BANDS - 5)
+    wanted = set(range(low, low + 5))
+    table = {}
+    while wanted:
+        table |= tuning(where, [(band, fine) for band in sorted(wanted) for fine in (0, FINES)], ends)
+        measured = sorted({band for band, _ in table})
+        try:
+            band, _ = operating_point(table, frequency_hz)
+            step = (band - 1, band + 1)
+        except measure.MeasurementError:
+            # no measured band reaches the target, so extend towards it
+            if frequency_hz > table[(measured[0], 0)]:
+                step = (measured[0] - 2, measured[0] - 1)
+            else:
+                step = (measured[-1] + 1, measured[-1] + 2)
+        wanted = {other for other in step if 0 <= other < BANDS and other not in measured}
+
+    try:
+        band, _ = operating_point(table, frequency_hz)
+    except measure.MeasurementError:
+        middle = {band: 2 / (1 / table[(band, 0)] + 1 / table[(band, FINES)]) for band in measured}
+        band = nearest_band(middle, frequency_hz)
+    return band, fit_band(where, band, ends=ends)
 
 
 def overlap(table):
@@ -221,8 +281,9 @@ def main(argv=None):
         plot(args.plot)
         return 0
     where = spice.folder("dco")
+    ends = extremes(where)
 
-    edges = tuning(where, [(band, fine) for band in range(BANDS) for fine in (0, FINES)])
+    edges = tuning(where, [(band, fine) for band in range(BANDS) for fine in (0, FINES)], ends)
     share, _ = overlap(edges)
     print(f"f_low_ghz = {edges[(BANDS - 1, FINES)] / 1e9:.4f}")
     print(f"f_high_ghz = {edges[(0, 0)] / 1e9:.4f}")
@@ -232,7 +293,8 @@ def main(argv=None):
     below, above = max(code - 16, 0), min(code + 16, FINES)
     neighbour = band + 1 if band < BANDS - 1 else band - 1
     points = [(band, code), (band, below), (band, above), (neighbour, code)]
-    found, extra = sweep(where, points, "detail", startup=True)
+    found, extra = sweep(where, points, "detail", startup=True,
+                         periods=[estimate(band, fine, ends) for band, fine in points])
     fine_step = 100 * (found[1] / found[2] - 1) / (above - below)
     band_step = 100 * abs(found[0] / found[3] - 1)
     print(f"fine_step_pct_6ghz = {fine_step:.4f}")

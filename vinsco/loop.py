@@ -22,6 +22,11 @@ PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
 MAX_STEP = 5e-12
+TIME_REVERSAL = r"time reversal"
+# an analog edge reaches the logic after the sensing bridge's 1 ps and at most one time step
+INPUT_LAG = (-1e-12, MAX_STEP + 3e-12)
+# fb leaves through the driver bridge and the divider's output stage
+OUTPUT_LAG = (0.0, 80e-12)
 
 
 @dataclass
@@ -165,6 +170,60 @@ def cycle_errors(refs, ckrs, first, last):
     return errors
 
 
+def edge_problems(waves, log, vdd, inputs, outputs=(), step=MAX_STEP):
+    """Every logged edge of the logic checked against the analog waveforms.
+
+    inputs and outputs are (log kind, node) pairs: an input's logged edge must follow its analog edge
+    within INPUT_LAG, and an output's analog edge must follow its logged edge within OUTPUT_LAG, with
+    lags that stray no more than one time step from each other. The word captured at each done must
+    equal the q levels at the analog done edge. Returns one line a fault.
+    """
+    time = waves["time"]
+    level = vdd / 2
+
+    def rises(node):
+        return measure.crossings(time, waves[f"v({node})"], level, "rise")
+
+    def describe(kind, unpaired, logged_side):
+        return [f"{'logged' if side == logged_side else 'analog'} {kind} edge at {moment * 1e12:.1f} ps "
+                f"has {count} partners" for side, moment, count in unpaired]
+
+    problems = []
+    for kind, node in inputs:
+        pairs, unpaired = measure.pair_edges([entry["time"] for entry in log[kind]], rises(node), *INPUT_LAG,
+                                             until=time[-1])
+        problems += describe(kind, unpaired, "effect")
+        if kind == "done":
+            words = {entry["time"]: int(entry["q"], 16) for entry in log["done"]}
+            bits = measure.levels_at(time, [waves[f"v(q{bit})"] for bit in range(32)],
+                                     [analog for analog, _ in pairs], level)
+            for (analog, logged), row in zip(pairs, bits):
+                seen = int("".join(str(bit) for bit in row[::-1]), 2)
+                if words[logged] != seen:
+                    problems.append(f"word captured at {logged * 1e12:.1f} ps is {words[logged]:08x}, "
+                                    f"the tdc held {seen:08x}")
+
+    for kind, node in outputs:
+        pairs, unpaired = measure.pair_edges(rises(node), [entry["time"] for entry in log[kind]], *OUTPUT_LAG,
+                                             until=time[-1])
+        problems += describe(kind, unpaired, "cause")
+        lags = np.array([analog - logged for logged, analog in pairs])
+        if lags.size and np.ptp(lags) > step:
+            problems.append(f"{kind} reaches {node} {lags.min() * 1e12:.1f} to {lags.max() * 1e12:.1f} ps "
+                            f"after the logic")
+    return problems
+
+
+def capture_margin(log):
+    """Least time from done to the next ckr edge, which reads the captured word without a synchroniser."""
+    ckrs = np.array([entry["time"] for entry in log["ckr"]])
+    margins = [ckrs[ckrs > entry["time"]][0] - entry["time"] for entry in log["done"]
+               if np.any(ckrs > entry["time"])]
+    if not margins:
+        raise measure.MeasurementError("no done edge is followed by a ckr edge")
+    return min(margins)
+
+
 def settings_at_corner(where, word=WORD):
     """Run the block benches that the plant is fitted to, at this run's corner."""
     from vinsco import blocks, dco, divider, tdc
@@ -193,11 +252,19 @@ def settle(where, settings):
     body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
     deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     (where / "logic.log").unlink(missing_ok=True)
-    spice.run(body + deck, where, "settle", title="settling run", stop=stop)
+    spice.run(body + deck, where, "settle", title="settling run", stop=stop, tolerated=TIME_REVERSAL)
     log = read_log(where / "logic.log")
     refs = log["ref"]
     if len(refs) < CYCLES:
         raise measure.MeasurementError(f"the cycle log has {len(refs)} reference edges, not {CYCLES}")
+
+    # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
+    problems = edge_problems(measure.read_raw(where / "settle.raw"), log, spice.corner().vdd,
+                             inputs=[("ref", "ref"), ("done", "done")], outputs=[("fb", "stop")])
+    (where / "edges.txt").write_text("".join(line + "\n" for line in problems))
+    if problems:
+        raise measure.MeasurementError(f"{len(problems)} edges of the logic differ from the analog run, "
+                                       f"first: {problems[0]}; see {where / 'edges.txt'}")
     frequency = mean_frequency(refs, 48, 64)
     target = settings.word / REF_PERIOD
     errors = cycle_errors(refs, log["ckr"], 48, 63)
@@ -207,6 +274,10 @@ def settle(where, settings):
         "phase_error_lsb": max(abs(error) for error in errors),
         "points": points,
         "cpu_s": seconds,
+        "max_step_ps": MAX_STEP * 1e12,
+        "time_reversals": spice.occurrences(where, "settle", TIME_REVERSAL),
+        "edges_checked": sum(len(log[kind]) for kind in ("ref", "done", "fb")),
+        "capture_margin_ns": capture_margin(log) * 1e9,
         "k_gain": settings.k_gain,
         "step_ps": settings.step_s * 1e12,
         "fine_center": settings.fine_center,

@@ -101,3 +101,73 @@ def linearity(thresholds):
     dnl = np.diff(edges) / step - 1
     inl = (edges - edges[0]) / step - np.arange(edges.size)
     return step, dnl, inl
+
+
+def read_raw(path):
+    """{name: array} of a binary ngspice raw file of real vectors, time included."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"no file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} has no variable or point count") from None
+    if fields.get("Flags", "").split() != ["real"]:
+        raise MeasurementError(f"{path} does not hold real vectors")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    names = [line.split()[1].lower() for line in header[start:start + count]] if start else []
+    if len(names) != count or not names or names[0] != "time":
+        raise MeasurementError(f"{path} lists {len(names)} of {count} variables, time first")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise MeasurementError(f"{path} holds {len(body)} bytes, not {points} points of {count} variables")
+    table = np.frombuffer(body, "<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def pair_edges(effects, causes, earliest, latest, until=None):
+    """(cause, effect) time pairs of edges matched one to one, and the edges that found no partner.
+
+    Each effect must follow exactly one cause by earliest to latest seconds, and each cause must be
+    followed by exactly one effect. Causes later than until - latest are left out, because the run may
+    have ended before their effect was due.
+    """
+    effects, causes = np.sort(np.asarray(effects, float)), np.sort(np.asarray(causes, float))
+    if earliest > latest:
+        raise MeasurementError("the earliest lag is later than the latest")
+    if until is not None:
+        causes = causes[causes <= until - latest]
+        effects = effects[effects <= until]
+    pairs, unpaired = [], []
+    for time in effects:
+        partners = causes[(causes >= time - latest) & (causes <= time - earliest)]
+        if partners.size == 1:
+            pairs.append((float(partners[0]), float(time)))
+        else:
+            unpaired.append(("effect", float(time), int(partners.size)))
+    for time in causes:
+        partners = effects[(effects >= time + earliest) & (effects <= time + latest)]
+        if partners.size != 1:
+            unpaired.append(("cause", float(time), int(partners.size)))
+    return pairs, unpaired
+
+
+def levels_at(time, waves, when, level):
+    """Bits of each wave (first wave first) at the instants when, by comparison with level."""
+    time = np.asarray(time, float)
+    bits = []
+    for wave in waves:
+        wave = np.asarray(wave, float)
+        if wave.shape != time.shape:
+            raise MeasurementError("a wave and its time axis differ in length")
+        bits.append(np.interp(when, time, wave) > level)
+    return np.asarray(bits, int).T

@@ -119,10 +119,11 @@ def values(text):
     return found
 
 
-def run(body, where, name, title=None, stop=None, cells=True, timeout=3600):
+def run(body, where, name, title=None, stop=None, cells=True, timeout=3600, tolerated=None):
     """Run a deck body at this corner in folder where; return {name: [numbers]} of what it printed.
 
     stop is the transient's end time: the deck must print 'tend = ...' after its tran, and a shorter run fails.
+    Lines matching the pattern tolerated are no failure here; the caller must judge them.
     """
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
@@ -140,7 +141,8 @@ def run(body, where, name, title=None, stop=None, cells=True, timeout=3600):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exit {done.returncode}; see {log}")
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line) and "measure" not in line.lower()]
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(line) and "measure" not in line.lower()
+           and not (tolerated and re.search(tolerated, line))]
     if bad:
         raise SimulationError(f"{bad[0][:160]}; see {log}")
     found = values(text)
@@ -157,3 +159,8 @@ def cpu_seconds(where, name):
     seconds = re.findall(r"(?im)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", text)
     points = re.findall(r"(?im)^\s*No\. of Data Rows\s*:\s*(\S+)", text)
     return (float(seconds[-1]) if seconds else math.nan, float(points[-1]) if points else math.nan)
+
+
+def occurrences(where, name, pattern):
+    """How often pattern occurs in a run's log."""
+    return len(re.findall(pattern, (Path(where) / f"{name}.log").read_text()))

@@ -1,6 +1,8 @@
 """Transistor bench of the TDC and its reference receiver."""
 
 import argparse
+import ast
+import operator
 import os
 import re
 import sys
@@ -73,6 +75,40 @@ def subcircuits(text):
     return found
 
 
+def arithmetic(text):
+    """Value of a numeric expression (numbers, + - * / ** and brackets); ValueError for anything else."""
+    operators = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+                 ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return node.value
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.operand))
+        raise ValueError(f"not a numeric expression: {text}")
+
+    try:
+        tree = ast.parse(text.strip(), mode="eval")
+    except SyntaxError:
+        raise ValueError(f"not a numeric expression: {text}") from None
+    return float(value(tree.body))
+
+
+def expression(text, values):
+    """A brace expression with the subcircuit's parameters put in: a number where it reduces to one.
+
+    Names that are not parameters of the subcircuit (cwire, cscale) stay, and so do the braces around them.
+    """
+    filled = re.sub(r"(?<![\w.])[A-Za-z_]\w*", lambda match: f"({values[match[0]]})" if match[0] in values
+                    else match[0], text)
+    try:
+        return f"{arithmetic(filled):.12g}"
+    except (ValueError, ZeroDivisionError, OverflowError):
+        return "{" + filled + "}"
+
+
 def flatten(cells, name, prefix, nets, values=None):
     """Device and capacitor lines of subcircuit name, flattened, with hierarchical names after prefix."""
     ports, defaults, lines = cells[name]
@@ -87,7 +123,7 @@ def flatten(cells, name, prefix, nets, values=None):
         return f"{prefix}{word}"
 
     def substitute(word):
-        return re.sub(r"\{(\w+)\}", lambda match: values.get(match[1], match[0]), word)
+        return re.sub(r"\{([^{}]*)\}", lambda match: expression(match[1], values), word)
 
     out = []
     for words in lines:
