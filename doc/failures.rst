@@ -58,8 +58,23 @@ Range at ff with capacitor loads
    corners, and the ff range is 339 ps.
 
 Singular operating point with gate loads
-   MOS load capacitors with drain and source on one net made the operating point singular. Each load
-   device now has its drain on its own node.
+   MOS load capacitors with drain and source on one net made the operating point singular, so each load
+   device was given a drain node of its own. That node later proved to hold charge between conversions
+   (see below), and the loads are now tied to vss again. With junction geometry the operating point
+   converges by dynamic gmin stepping.
+
+Comparator bench stopped on junction parameters
+   The flattener that builds the comparator offset run filled in only bare parameters (``{nfin}``), so
+   the junction terms of ``tdc_inv`` (``{nfin*2.2e-16}``) reached ngspice unresolved and the run stopped
+   with "Undefined parameter [nfin]" at every corner. The flattener now evaluates each brace expression
+   with the subcircuit's parameters.
+
+Conversion history held in the tap loads
+   Each tap load had its drain on a node of its own, held only by its junction and wire. Every falling
+   tap left channel charge there at about -56 mV, and the chains ran faster in every later conversion
+   (done about 30 ps earlier at tt and ss). Each of the three later conversions of a four-cycle run of
+   the receiver and TDC read one code high at tt and ss, while the single-conversion bench could not
+   show it. The load devices now have drain and source on vss, and every cycle reads the bench's code.
 
 Stall on the 50 ohm input
    The receiver input held about 1 fF behind 50 ohm, and the transient stalled there at ss and ff. The
@@ -85,9 +100,12 @@ Comparator upsizing did not reduce DNL
    The mismatch rows remain open.
 
 Time step of the closed loop
-   At a maximum step of 5 ps or more the transient stops with "timestep too small" when many latches
-   switch at once, with every node going to NaN in the failed step. A 2 ps step works but costs about
-   80 s a reference cycle, too slow for 66 cycles. This is open.
+   At a maximum step of 5 ps or more the transient stopped with "timestep too small" when many latches
+   switched at once, with every node going to NaN in the failed step. The comparators' inverter outputs
+   carried only their wire load. With junction geometry on every device the receiver and TDC alone, with
+   fb at the loop's timing, ran four cycles clean at 5 ps at tt and ss with the codes of a 2 ps run and
+   done within 1.2 ps of it, at 25 to 32 s a cycle against 54 to 62 s at 2 ps. The whole settling run
+   now runs at 5 ps (2048 CPU seconds for 66 cycles at tt).
 
 Divider, retime flop and output buffer
 --------------------------------------
@@ -173,9 +191,25 @@ Operating point of the whole analog top level
    disabled and the divider held.
 
 Cycles run stops at a falling reference edge
-   The ten-cycle transistor run stops with "timestep too small" at the reference source's falling edge
-   (15 ns at tt, 11 ns at ss), after the phase run and the aligned divider release placed the first fb as
-   planned. This is open.
+   The ten-cycle transistor run stopped with "timestep too small" at the reference source's falling edge
+   (15 ns at tt, 11 ns at ss) at a 1 ps step, before junction geometry was added. With junction geometry
+   it runs through at 3 ps, a fiftieth of the 6 GHz period, in 1553 CPU seconds at tt.
+
+Logic that cannot step back
+   When ngspice rejects a time step after Icarus has advanced, the d_cosim shim prints "Error: time
+   reversal" and waits for ngspice to catch up, so an input edge can reach the logic late and an output
+   sent inside the rejected step may not be sent again. In the cycles run it happened at every ckr edge
+   that changed the fine code. The runs now accept the message and instead check every logged edge,
+   captured word and output level against the analog waveforms, and fail on any difference.
+
+Captured words that differ from the TDC at ss
+   The settling run at ss failed its edge check: at four conversions (126.3, 166.3, 218.4 and 258.4 ns)
+   the logic captured two bits low that the TDC's analog q had raised about 290 ps before done, always
+   two bits on one X tap (q5 and q11, then q6 and q12). Each time the plant's fb fall, an output of the
+   logic, came 1.4 to 3 ps after those q edges, inside one time step. A likely cause is that Icarus had
+   advanced to its output event before the input edges of the same step reached it. It is not proven:
+   three other conversions with a q edge as close before the fb fall captured the right word. The check
+   caught the difference, so the ss run gives no figure. This is open.
 
 Start error at the edge of the window
    An 8 LSB late start put the first code at 30 of 31 at tt, and the delays of the sensing bridge and the

@@ -14,7 +14,8 @@ def step(time, moments, levels, vdd=0.7):
 
 def held_case(p_sent=5, fine_sent=140, start=96):
     time = np.arange(0, 4e-9, 1e-12)
-    log = {"fbfall": [{"time": 1e-9, "p": p_sent, "ext": 0}], "ckr": [{"time": 2e-9, "fine": fine_sent}]}
+    log = {"fbfall": [{"time": 1e-9, "p": p_sent, "ext": 0}],
+           "ckr": [{"time": 2e-9, "fine": 128}, {"time": 3.9e-9, "fine": fine_sent}]}
     waves = {"time": time}
     for bit in range(4):
         waves[f"v(p{bit})"] = step(time, [1.05e-9], [5 >> bit & 1])

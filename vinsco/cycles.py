@@ -76,6 +76,8 @@ def output_problems(waves, log, vdd, start, settle=150e-12):
     """The divider setting and fine window that the analog side holds, against what the logic sent.
 
     p and ext are read settle after each logged fb fall, and the fine window settle after each ckr edge.
+    The log prints the fine code that a ckr edge replaces, so the code sent at one edge is the one the
+    next entry prints.
     """
     time = waves["time"]
     problems = []
@@ -87,13 +89,15 @@ def output_problems(waves, log, vdd, start, settle=150e-12):
         if held != (int(entry["p"]), int(entry["ext"])):
             problems.append(f"divider holds p {held[0]} ext {held[1]} at {entry['time'] * 1e12:.1f} ps, "
                             f"the logic sent p {int(entry['p'])} ext {int(entry['ext'])}")
-    moments = [entry["time"] + settle for entry in log["ckr"] if entry["time"] + settle < time[-1]]
-    bits = measure.levels_at(time, [waves[f"v(fine{start + bit})"] for bit in range(WINDOW)], moments, vdd / 2)
-    for entry, row in zip(log["ckr"], bits):
-        expected = min(max(int(entry["fine"]) - start, 0), WINDOW)
+    edges = [(entry["time"], int(later["fine"])) for entry, later in zip(log["ckr"], log["ckr"][1:])
+             if entry["time"] + settle < time[-1]]
+    bits = measure.levels_at(time, [waves[f"v(fine{start + bit})"] for bit in range(WINDOW)],
+                             [moment + settle for moment, _ in edges], vdd / 2)
+    for (moment, sent), row in zip(edges, bits):
+        expected = min(max(sent - start, 0), WINDOW)
         if row.tolist() != [1] * expected + [0] * (WINDOW - expected):
             problems.append(f"fine window holds {int(row.sum())} units after the ckr edge at "
-                            f"{entry['time'] * 1e12:.1f} ps, the logic sent fine code {int(entry['fine'])}")
+                            f"{moment * 1e12:.1f} ps, the logic sent fine code {sent}")
     return problems
 
 

@@ -300,7 +300,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if args.plot:
         from vinsco import plots
-        plots.lock_transient(log, settings, args.plot)
+        plots.lock_transient(log, settings, args.plot, spice.corner().name)
     return 0
 
 

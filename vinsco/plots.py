@@ -6,7 +6,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def lock_transient(log, settings, path):
+def lock_transient(log, settings, path, corner="tt"):
     """Phase error and fine code of the settling run, cycle by cycle."""
     refs = [entry["time"] for entry in log["ref"]]
     rows = []
@@ -24,7 +24,7 @@ def lock_transient(log, settings, path):
     for axis in (upper, lower):
         axis.axvline(32, color="gray", linestyle=":", linewidth=0.8)
         axis.grid(alpha=0.3)
-    upper.set_title(f"Settling run at {settings.word * 250e6 / 1e9:.4g} GHz: transistor refrx and TDC, "
+    upper.set_title(f"Settling run at {corner}, {settings.word * 250e6 / 1e9:.4g} GHz: transistor refrx and TDC, "
                     "fitted ring and divider (200 ppm step at cycle 32)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

@@ -19,34 +19,48 @@ tdc --q[31:0], done--> logic --band[4:0], fine[255:0], en--> dco
 ## Results
 
 Figures at the typical corner (tt, 0.70 V, 25 C) unless a corner is named. Each figure names the bench that
-printed it and says whether it comes from the schematic (transistors, no layout), the settling run (transistor
-refrx and TDC with a ring, divider and retime flop fitted at the corner) or the model. No layout exists yet.
+printed it and says whether it comes from the schematic (transistors with junction geometry and wire loads, no
+layout), the settling run (transistor refrx and TDC with a ring, divider and retime flop fitted at the corner) or
+the model. No layout exists yet.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| lowest frequency, GHz | at most 3.95 | 2.21 | 1.25 | 3.84 | `dco` bench | schematic |
-| highest frequency, GHz | at least 6.10 | 10.30 | 6.50 | 15.72 | `dco` bench | schematic |
-| least band overlap, % of a band | at least 25 | 69.2 | 69.0 | 70.0 | `dco` bench | schematic |
-| DCO power near 6 GHz, mW | | 1.10 | 0.63 | 1.82 | `dco` bench | schematic |
-| TDC range, ps | at least 300 | 465.6 | 651.9 | 342.3 | `tdc` bench | schematic |
-| TDC step, ps | at most 25 at ss | 14.55 | 20.37 | 10.70 | `tdc` bench | schematic |
-| TDC DNL / INL without mismatch, LSB | 0.6 / 1.0 (stretch) | 0.26 / 0.30 | 0.40 / 0.43 | 0.35 / 0.21 | `tdc` bench | schematic |
+| lowest frequency, GHz | at most 3.95 | 2.17 | 1.24 | 3.71 | `dco` bench | schematic |
+| highest frequency, GHz | at least 6.10 | 10.40 | 6.88 | 15.14 | `dco` bench | schematic |
+| least band overlap, % of a band | at least 25 | 70.3 | 69.9 | 71.0 | `dco` bench | schematic |
+| fine step near 6 GHz, % | | 0.092 | 0.126 | 0.057 | `dco` bench | schematic |
+| DCO power near 6 GHz, mW | | 1.10 | 0.64 | 1.84 | `dco` bench | schematic |
+| TDC range, ps | at least 300 | 488.0 | 686.9 | 357.1 | `tdc` bench | schematic |
+| TDC step, ps | at most 25 at ss | 15.25 | 21.47 | 11.16 | `tdc` bench | schematic |
+| TDC DNL / INL without mismatch, LSB | 0.6 / 1.0 (stretch) | 0.25 / 0.15 | 0.22 / 0.24 | 0.36 / 0.19 | `tdc` bench | schematic |
 | TDC wrong codes with a 0.67 ns stop | 0 | 0 | 0 | 0 | `tdc` bench | schematic |
-| TDC DNL / INL, worst of 20 seeds, LSB | 0.6 / 1.0 | 1.45 / 1.20 (missed) | | | `tdc_mismatch` bench | schematic |
+| TDC DNL / INL, worst of 20 seeds, LSB | 0.6 / 1.0 | 1.28 / 1.02 (missed) | | | `tdc_mismatch` bench | schematic |
 | divider miscounts, moduli 8 to 31 and 15/16 switching | 0 | 0 | 0 | 0 | `divider` bench | schematic |
-| divider input frequency with no miscount, GHz | | 12 | 7.5 | 16 | `divider` bench | schematic |
-| retime flop clock to q, ps | | 37.3 | 57.0 | 25.4 | `blocks` bench | schematic |
+| divider input frequency with no miscount, GHz | | 13 | 8.5 | 18 | `divider` bench | schematic |
+| retime flop clock to q, ps | | 38.4 | 57.1 | 26.7 | `blocks` bench | schematic |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` bench | RTL |
-| lock: frequency and phase error, last 16 cycles | 100 ppm, 2 LSB | not met | | | `loop` bench | settling run |
-| ten transistor cycles with right count and sign | 10 | not met | | | `cycles` bench | schematic |
+| lock: frequency error, last 16 of 64 cycles, ppm | at most 100 | 37.6 | no figure | 2.9 | `loop` bench | settling run |
+| lock: largest phase error, last 16 cycles, LSB | at most 2 | 0.57 | no figure | 0.49 | `loop` bench | settling run |
+| capture margin, done to the next ckr edge, ns | | 3.17 | | 3.35 | `loop` bench | settling run |
+| ten transistor cycles with right count and sign | 10 | 10 | SS_CYCLES | FF_CYCLES | `cycles` bench | schematic |
 
-The figures above are those of the sign-off run in CI on this commit (`signoff run signoff/vinsco.toml`),
-and agree with the benches run one at a time (`CORNER=ss make dco` and so on). The settling run does not
-finish yet: at a 5 ps step the transistor TDC stops the transient with "timestep too small", and a 4-cycle
-run at 2 ps converts right but costs about 80 s a cycle. The ten-cycle transistor run stops with "timestep
-too small" at a falling reference edge after its aligned divider restart. Both are listed in the pending
-file.
+The settling run steps at 5 ps at most (54,555 time points and 2048 CPU seconds at tt), and the cycles run at
+3 ps (18,471 points and 1553 CPU seconds). Both run the logic in Icarus through ngspice's d_cosim, whose Icarus
+side cannot step back when ngspice rejects a time step and then prints "time reversal" (25 times in the tt
+settling run, 5 times in the tt cycles run). Each run therefore checks every ref, done, fb and ckr edge that the
+logic logged against the analog waveform, every captured word against the TDC's q levels at done, and, in the
+cycles run, the divider setting and fine window that the analog side holds after each change. An input edge
+must reach the logic within one time step and 3 ps, and an output edge must arrive with a lag that strays by no
+more than one time step. A run with a single difference fails. At ss the settling run's check found four
+captured words that differ from the TDC's q at done, so that run gives no figure (see the pending file).
+SS_FF_NOTE
 
+The lock transient of the tt settling run is in [doc/plots/lock_transient_tt.png](doc/plots/lock_transient_tt.png)
+and the DCO tuning curves at tt in [doc/plots/dco_tuning_tt.png](doc/plots/dco_tuning_tt.png), both from the
+schematic runs named above.
+
+The figures above were printed by `signoff sim signoff/vinsco.toml BENCH --corner CORNER` and the benches run one
+at a time (`CORNER=ss make dco` and so on) on this design, and the sign-off run in CI runs the same benches.
 Every row of the specification that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending). CI prints that list.
 
@@ -57,7 +71,8 @@ command), ngspice 45 with the XSPICE d_cosim model and Icarus Verilog's libvvp, 
 read_slang, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`. Python packages are installed from
 `requirements.txt` by the Makefile.
 
-The closed loop at the typical corner, from a fresh clone (prints the settling run's figures):
+The closed loop at the typical corner, from a fresh clone (prints the settling run's figures, after about
+40 minutes on one core):
 
     make setup loop
 
@@ -68,7 +83,9 @@ The tests:
 `make test` installs the Python packages, builds the logic with Icarus Verilog and Yosys, and runs pytest.
 `CORNER=ss make tdc` runs one bench at another corner. Bench targets: `dco`, `tdc`, `tdc_mismatch`,
 `divider`, `blocks` (retime flop and output buffer), `loop` (settling run) and `cycles` (ten transistor cycles).
-Each writes its run folder under `build/BENCH/CORNER/`.
+Each writes its run folder under `build/BENCH/CORNER/`. Measured on one core of this 8-core machine with other runs
+beside it, through `signoff sim`: `tdc_mismatch` 16 minutes, `loop` 41 minutes at tt, 42 at ss and 46 at ff,
+and `cycles` 34 minutes at tt.
 
 ## Sign-off
 
@@ -90,4 +107,4 @@ taking 2738 s of it. It ended SIGNOFF OPEN.
 | vinsco/ | Python bench drivers, measurements, the loop model and plots |
 | tests/ | pytest tests and the RTL testbenches |
 | signoff/ | the sign-off configuration, the limits copy and the pending list |
-| doc/ | datasheet, design review, design failures and plots |
+| doc/ | design review, design failures, the records of attempts at unmet rows, and plots |
