@@ -195,6 +195,12 @@ Cycles run stops at a falling reference edge
    (15 ns at tt, 11 ns at ss) at a 1 ps step, before junction geometry was added. With junction geometry
    it runs through at 3 ps, a fiftieth of the 6 GHz period, in 1553 CPU seconds at tt.
 
+Cycles run placed late at ss
+   The cycles run places its first fb from a short phase run, meaning to start 3 LSB late. It started
+   3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB (about 200 ps) late at ss. Every cycle still counted
+   right and corrected with the right sign, and the logic's error followed the analog one within
+   0.8 LSB. The cause is not found yet. This is open.
+
 Logic that cannot step back
    When ngspice rejects a time step after Icarus has advanced, the d_cosim shim prints "Error: time
    reversal" and waits for ngspice to catch up, so an input edge can reach the logic late and an output

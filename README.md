@@ -42,7 +42,7 @@ the model. No layout exists yet.
 | lock: frequency error, last 16 of 64 cycles, ppm | at most 100 | 37.6 | no figure | 2.9 | `loop` bench | settling run |
 | lock: largest phase error, last 16 cycles, LSB | at most 2 | 0.57 | no figure | 0.49 | `loop` bench | settling run |
 | capture margin, done to the next ckr edge, ns | | 3.17 | | 3.35 | `loop` bench | settling run |
-| ten transistor cycles with right count and sign | 10 | 10 | SS_CYCLES | FF_CYCLES | `cycles` bench | schematic |
+| ten transistor cycles with right count and sign | 10 | 10 | 10 | 10 | `cycles` bench | schematic |
 
 The settling run steps at 5 ps at most (54,555 time points and 2048 CPU seconds at tt), and the cycles run at
 3 ps (18,471 points and 1553 CPU seconds). Both run the logic in Icarus through ngspice's d_cosim, whose Icarus
@@ -53,7 +53,8 @@ cycles run, the divider setting and fine window that the analog side holds after
 must reach the logic within one time step and 3 ps, and an output edge must arrive with a lag that strays by no
 more than one time step. A run with a single difference fails. At ss the settling run's check found four
 captured words that differ from the TDC's q at done, so that run gives no figure (see the pending file).
-SS_FF_NOTE
+The cycles run is meant to start 3 LSB late. It started 3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB late at
+ss, where it still counted right and corrected with the right sign in every cycle (see the design failures).
 
 The lock transient of the tt settling run is in [doc/plots/lock_transient_tt.png](doc/plots/lock_transient_tt.png)
 and the DCO tuning curves at tt in [doc/plots/dco_tuning_tt.png](doc/plots/dco_tuning_tt.png), both from the
@@ -85,7 +86,7 @@ The tests:
 `divider`, `blocks` (retime flop and output buffer), `loop` (settling run) and `cycles` (ten transistor cycles).
 Each writes its run folder under `build/BENCH/CORNER/`. Measured on one core of this 8-core machine with other runs
 beside it, through `signoff sim`: `tdc_mismatch` 16 minutes, `loop` 41 minutes at tt, 42 at ss and 46 at ff,
-and `cycles` 34 minutes at tt.
+and `cycles` 34 minutes at tt, 34 at ss and 42 at ff.
 
 ## Sign-off
 
