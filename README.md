@@ -95,8 +95,10 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last `.ci/run` on a clean clone took 2901 s (48 minutes) on this 8-core machine, with the sign-off run
-taking 2738 s of it. It ended SIGNOFF OPEN.
+The last `.ci/run` on a clean clone, with an empty HOME, took 2966 s (49 minutes) on this 8-core machine. Its
+tests passed (140) and its sign-off run, whose specification checks took 2803 s, ended SIGNOFF OPEN with
+lock_tt, lock_phase_tt and cycles_tt met and every failed row on the pending list. The settling and cycles runs
+at the three corners set that time, so CI misses its 30-minute aim while staying inside the 120-minute limit.
 
 ## Layout of the repository
 
