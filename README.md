@@ -61,7 +61,8 @@ and the DCO tuning curves at tt in [doc/plots/dco_tuning_tt.png](doc/plots/dco_t
 schematic runs named above.
 
 The figures above were printed by `signoff sim signoff/vinsco.toml BENCH --corner CORNER` and the benches run one
-at a time (`CORNER=ss make dco` and so on) on this design, and the sign-off run in CI runs the same benches.
+at a time (`CORNER=ss make dco` and so on) on this design. The clean-clone CI run below printed the same lock,
+phase and cycles figures and the same worst-corner block figures.
 Every row of the specification that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending). CI prints that list.
 
