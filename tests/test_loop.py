@@ -141,3 +141,11 @@ def test_capture_margin_is_done_to_the_next_ckr():
     assert loop.capture_margin(log) == pytest.approx(2.4e-9)
     with pytest.raises(measure.MeasurementError):
         loop.capture_margin({"done": [{"time": 9e-9}], "ckr": [{"time": 1e-9}]})
+
+
+def test_agreement_writes_the_findings_and_fails_on_any(tmp_path):
+    loop.require_agreement(tmp_path, [])
+    assert (tmp_path / "edges.txt").read_text() == ""
+    with pytest.raises(measure.MeasurementError):
+        loop.require_agreement(tmp_path, ["logged ref edge at 1000.0 ps has 0 partners"])
+    assert (tmp_path / "edges.txt").read_text() == "logged ref edge at 1000.0 ps has 0 partners\n"

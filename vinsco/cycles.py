@@ -168,10 +168,7 @@ def main():
         problems = loop.edge_problems(waves, log, vdd, inputs=[("ref", "ref"), ("ckr", "ckr"), ("fb", "fb"),
                                                               ("done", "done")], step=MAX_STEP)
         problems += output_problems(waves, log, vdd, window_start(settings.fine_center))
-        (where / "edges.txt").write_text("".join(line + "\n" for line in problems))
-        if problems:
-            raise measure.MeasurementError(f"{len(problems)} edges or levels of the logic differ from the analog "
-                                           f"run, first: {problems[0]}; see {where / 'edges.txt'}")
+        loop.require_agreement(where, problems)
         results = judge(settings, edges, log, lock_lag)
     except (spice.SimulationError, measure.MeasurementError, ValueError, StopIteration) as error:
         print(f"cycles bench failed: {error!r}", file=sys.stderr)

@@ -214,6 +214,14 @@ def edge_problems(waves, log, vdd, inputs, outputs=(), step=MAX_STEP):
     return problems
 
 
+def require_agreement(where, problems):
+    """Write the edge check's findings to edges.txt, and fail on any."""
+    (Path(where) / "edges.txt").write_text("".join(line + "\n" for line in problems))
+    if problems:
+        raise measure.MeasurementError(f"{len(problems)} edges or levels of the logic differ from the analog "
+                                       f"run, first: {problems[0]}; see {Path(where) / 'edges.txt'}")
+
+
 def capture_margin(log):
     """Least time from done to the next ckr edge, which reads the captured word without a synchroniser."""
     ckrs = np.array([entry["time"] for entry in log["ckr"]])
@@ -259,12 +267,8 @@ def settle(where, settings):
         raise measure.MeasurementError(f"the cycle log has {len(refs)} reference edges, not {CYCLES}")
 
     # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
-    problems = edge_problems(measure.read_raw(where / "settle.raw"), log, spice.corner().vdd,
-                             inputs=[("ref", "ref"), ("done", "done")], outputs=[("fb", "stop")])
-    (where / "edges.txt").write_text("".join(line + "\n" for line in problems))
-    if problems:
-        raise measure.MeasurementError(f"{len(problems)} edges of the logic differ from the analog run, "
-                                       f"first: {problems[0]}; see {where / 'edges.txt'}")
+    require_agreement(where, edge_problems(measure.read_raw(where / "settle.raw"), log, spice.corner().vdd,
+                                           inputs=[("ref", "ref"), ("done", "done")], outputs=[("fb", "stop")]))
     frequency = mean_frequency(refs, 48, 64)
     target = settings.word / REF_PERIOD
     errors = cycle_errors(refs, log["ckr"], 48, 63)
