@@ -9,12 +9,12 @@ all: build test
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build/rtl/vinsco_loop.vvp: rtl/*.sv
+build/rtl/vinsco_logic.vvp: rtl/*.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ -s vinsco_loop rtl/*.sv
-	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top vinsco_loop; stat" > /dev/null
+	iverilog -g2012 -Wall -o build/rtl/vinsco_loop.vvp -s vinsco_loop rtl/*.sv
+	iverilog -g2012 -Wall -o $@ -s vinsco_logic rtl/*.sv
 
-build: build/rtl/vinsco_loop.vvp
+build: build/rtl/vinsco_logic.vvp
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

@@ -94,7 +94,10 @@ acontrol [den drst dband4 dband3 dband2 dband1 dband0 dp3 dp2 dp1 dp0 dext]
 * The bench adds the fine bank's drivers (bridges for a 64-bit window around the preset code and fixed
 * levels below and above it) and the control section, which saves the window's nodes.
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model logic d_cosim simulation="ivlng" sim_args=["./cycles"] delay=1e-12
+* The logic's outputs leave 10 ps after their event, more than the largest time step, so that d_cosim
+* sends them at once instead of cutting the step short. A cut step left Icarus ahead of ngspice ("time
+* reversal") and at ss lost q edges that came just before an output.
+.model logic d_cosim simulation="ivlng" sim_args=["./cycles"] delay=10e-12
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 .tran 1p {stop_time} 0 {max_step} uic

@@ -47,7 +47,7 @@ module cycles_top (
     .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),
-    .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0),
+    .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0), .freeze(1'b0),
     .fine(fine), .band(band), .p(p), .ext(ext), .div_rst(div_rst),
     .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ)
   );

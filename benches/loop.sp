@@ -66,7 +66,10 @@ Nfp stop fbb supply supply pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-1
 Nfn stop fbb vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model logic d_cosim simulation="ivlng" sim_args=["./settle"] delay=1e-12
+* The logic's outputs leave 10 ps after their event, more than the largest time step, so that d_cosim
+* sends them at once instead of cutting the step short. A cut step left Icarus ahead of ngspice ("time
+* reversal") and at ss lost q edges that came just before an output.
+.model logic d_cosim simulation="ivlng" sim_args=["./settle"] delay=10e-12
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 .tran 1p {stop_time} 0 {max_step}

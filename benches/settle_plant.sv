@@ -40,7 +40,7 @@ module settle_plant (
   initial begin
     dco = 1'b0;
     edges = 0;
-    scale = 1.0;
+    scale = START_SCALE;
     last_edge_ps = 0.0;
     lead_ps = FIRST_LAG_PS - DIVIDER_DELAY_PS;
     launch_edges = $rtoi(lead_ps / tuned_period(FINE_CENTER));
@@ -59,7 +59,7 @@ module settle_plant (
   // frequency step
   initial begin
     #(STEP_AT_PS);
-    scale = 1.0 / (1.0 + STEP_PPM * 1.0e-6);
+    scale = START_SCALE / (1.0 + STEP_PPM * 1.0e-6);
   end
 
   // divider: like the transistor divider, it takes p and ext at each division boundary for the

@@ -20,7 +20,9 @@ Vfb fbb 0 pulse({{vdd}} 0 {fb_delay} 20p 20p {fb_width} 4000p)
 Nfp stop fbb vdd vdd pmos_rvt l=20n nfin=8 asej={{8*2.2e-16}} adej={{8*2.2e-16}} psej={{8*8.1e-8}} pdej={{8*8.1e-8}}
 Nfn stop fbb 0 0 nmos_rvt l=20n nfin=8 asej={{8*2.2e-16}} adej={{8*2.2e-16}} psej={{8*8.1e-8}} pdej={{8*8.1e-8}}
 
-Xtdc ref stop ref {q} done vdd vss {cell}
+* own supply so that the tdc power can be read
+Vtdc tdcvdd 0 {{vdd}}
+Xtdc ref stop ref {q} done tdcvdd vss {cell}
 
 * capture register
 {loads}

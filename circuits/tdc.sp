@@ -3,16 +3,19 @@ Np y a vdd vdd pmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16
 Nn y a vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16} psej={nfin*8.1e-8} pdej={nfin*8.1e-8}
 .ends
 
-* chain buffer, shared by both chains so that only the tap loads set tx and ty
+* Chain buffer, shared by both chains so that only the tap loads set tx and ty. It is sized for matching,
+* not speed: a row wrap sums eleven stage delays, and each stage's delay sigma falls as one over the root
+* of its fins.
 .subckt tdc_buf a y vdd vss
-Np1 m a vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
-Nn1 m a vss vss nmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ falling m starts every rising tap, 16 fins for matching
-Np2 y m vdd vdd pmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ charges the tap load, 16 fins for matching
-Nn2 y m vss vss nmos_rvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8} $ the falling tap edge must clear all eleven x stages while ref is low
+Np1 m a vdd vdd pmos_rvt l=20n nfin=96 asej={96*2.2e-16} adej={96*2.2e-16} psej={96*8.1e-8} pdej={96*8.1e-8}
+Nn1 m a vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ falling m starts every rising tap
+Np2 y m vdd vdd pmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ charges the tap load
+Nn2 y m vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ the falling tap edge must clear all eleven x stages while ref is low
 Cw_m m vss {cwire*cscale}
 .ends
 
-* input stage, out = clear and (set or out)
+* Input stage, out = clear and (set or out). The output inverter stays at 8 fins although it drives the
+* first chain buffer (about 60 ps edges at tt). At 24 fins the operating point failed at ff.
 .subckt tdc_stretch set clear out vdd vss
 Np1 ob clear vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Np2 ob set pm vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
@@ -43,11 +46,11 @@ Cw_s s vss {cwire*cscale}
 * tap and held about -56 mV, so after the first conversion the mid-range thresholds sat about 6.5 ps
 * lower than measured from the operating point.
 .subckt tdc_load_x a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=3469 asej={3469*2.2e-16} adej={3469*2.2e-16} psej={3469*8.1e-8} pdej={3469*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=43835 asej={43835*2.2e-16} adej={43835*2.2e-16} psej={43835*8.1e-8} pdej={43835*8.1e-8}
 .ends
 
 .subckt tdc_load_y a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=2618 asej={2618*2.2e-16} adej={2618*2.2e-16} psej={2618*8.1e-8} pdej={2618*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=35811 asej={35811*2.2e-16} adej={35811*2.2e-16} psej={35811*8.1e-8} pdej={35811*8.1e-8}
 .ends
 
 * nand set-reset comparator, q high when x rose before y
@@ -97,7 +100,7 @@ Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
 * The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
-* and the comparator inputs on each tap. They set tx = 106.7 ps and ty = 91.7 ps at tt.
+* and the comparator inputs on each tap. They set tx = 100.8 ps and ty = 86.4 ps at tt.
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf

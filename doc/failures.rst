@@ -206,16 +206,23 @@ Logic that cannot step back
    reversal" and waits for ngspice to catch up, so an input edge can reach the logic late and an output
    sent inside the rejected step may not be sent again. In the cycles run it happened at every ckr edge
    that changed the fine code. The runs now accept the message and instead check every logged edge,
-   captured word and output level against the analog waveforms, and fail on any difference.
+   captured word and output level against the analog waveforms, and fail on any difference. The cause
+   was the logic's 1 ps output delay, which let d_cosim cut a time step at each output (see the next
+   note). With a 10 ps output delay a 13-cycle ss run printed the message no more, and the checks stay.
 
 Captured words that differ from the TDC at ss
    The settling run at ss failed its edge check: at four conversions (126.3, 166.3, 218.4 and 258.4 ns)
    the logic captured two bits low that the TDC's analog q had raised about 290 ps before done, always
    two bits on one X tap (q5 and q11, then q6 and q12). Each time the plant's fb fall, an output of the
-   logic, came 1.4 to 3 ps after those q edges, inside one time step. A likely cause is that Icarus had
-   advanced to its output event before the input edges of the same step reached it. It is not proven:
-   three other conversions with a q edge as close before the fb fall captured the right word. The check
-   caught the difference, so the ss run gives no figure. This is open.
+   logic, came 1.4 to 3 ps after those q edges, inside one time step. d_cosim ran the logic with an
+   output delay of 1 ps, so an output that Icarus produced inside a step made d_cosim cut that step
+   short at the output's time and have ngspice redo it. Icarus cannot step back, so it stood ahead of
+   ngspice ("time reversal"), and input edges that fell inside the redone step were not passed on.
+   The logic's output delay is now 10 ps, more than the 5 ps largest step, so d_cosim sends every
+   output at once with a fixed delay and never cuts a step. A 13-cycle run of the ss settling deck
+   then printed no "time reversal", its edge check found nothing, and fb reached the TDC's stop pin
+   a constant 28.55 ps after the logic's event (18.5 ps of it the divider's output stage), where it
+   had strayed by a time step before. The cycles run uses the same output delay.
 
 Start error at the edge of the window
    An 8 LSB late start put the first code at 30 of 31 at tt, and the delays of the sensing bridge and the

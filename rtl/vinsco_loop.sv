@@ -18,6 +18,7 @@ module vinsco_loop (
   input  logic               loop_en,
   input  logic               dither_en,
   input  logic               div_hold,
+  input  logic               freeze,
   output logic [255:0]       fine,
   output logic [4:0]         band,
   output logic [3:0]         p,
@@ -27,7 +28,8 @@ module vinsco_loop (
   output logic signed [14:0] e,
   output logic [8:0]         fine_code,
   output logic [4:0]         modulus,
-  output logic signed [36:0] integ
+  output logic signed [36:0] integ,
+  output logic [20:0]        r
 );
 
   localparam int CODE_MAX   = 31;
@@ -38,6 +40,8 @@ module vinsco_loop (
   logic [20:0]        residue;
   logic signed [14:0] e_now;
   logic signed [20:0] phi;
+  logic signed [20:0] phi_filter;
+  logic [20:0]        residue_kr;
   logic signed [37:0] tune;
   logic               hold;
 
@@ -78,12 +82,15 @@ module vinsco_loop (
     .phi      (phi)
   );
 
-  assign hold = (code_now == 5'd0) || (code_now == 5'(CODE_MAX));
+  // freeze holds the integrator and drops the proportional term, so the fine code stays at the
+  // integrator's value while the controller restarts the divider
+  assign hold       = (code_now == 5'd0) || (code_now == 5'(CODE_MAX)) || freeze;
+  assign phi_filter = freeze ? '0 : phi;
 
   vinsco_pi_filter pi_filter (
     .ckr     (ckr),
     .rst_n   (rst_n),
-    .phi     (phi),
+    .phi     (phi_filter),
     .kp      (kp),
     .ki      (ki),
     .loop_en (loop_en),
@@ -99,22 +106,27 @@ module vinsco_loop (
     .g_inv       (g_inv),
     .fine_center (fine_center),
     .loop_en     (loop_en),
+    .dither_en   (dither_en),
     .fine_code   (fine_code),
     .fine        (fine)
   );
 
-  // band, divider reset and debug
+  // band, divider reset and debug; r is the residue behind e
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      band    <= 5'(BAND_RESET);
-      div_rst <= 1'b1;
-      code    <= '0;
-      e       <= '0;
+      band       <= 5'(BAND_RESET);
+      div_rst    <= 1'b1;
+      code       <= '0;
+      e          <= '0;
+      residue_kr <= '0;
+      r          <= '0;
     end else begin
-      band    <= band_in;
-      div_rst <= div_hold;
-      code    <= code_now;
-      e       <= e_now;
+      band       <= band_in;
+      div_rst    <= div_hold;
+      code       <= code_now;
+      e          <= e_now;
+      residue_kr <= residue;
+      r          <= residue_kr;
     end
   end
 

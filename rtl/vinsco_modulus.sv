@@ -38,17 +38,9 @@ module vinsco_modulus (
     else      bypass <= 1'b0;
   end
 
-  always_comb begin
-    if (!bypass) begin
-      ext = ext_held;
-      p   = p_held;
-    end else if (modulus >= 5'd16) begin
-      ext = 1'b0;
-      p   = modulus[3:0];
-    end else begin
-      ext = 1'b1;
-      p   = {1'b0, modulus[2:0]};
-    end
-  end
+  assign ext = !bypass          ? ext_held :
+               (modulus >= 5'd16) ? 1'b0 : 1'b1;
+  assign p   = !bypass          ? p_held :
+               (modulus >= 5'd16) ? modulus[3:0] : {1'b0, modulus[2:0]};
 
 endmodule

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -149,3 +151,95 @@ def test_agreement_writes_the_findings_and_fails_on_any(tmp_path):
     with pytest.raises(measure.MeasurementError):
         loop.require_agreement(tmp_path, ["logged ref edge at 1000.0 ps has 0 partners"])
     assert (tmp_path / "edges.txt").read_text() == "logged ref edge at 1000.0 ps has 0 partners\n"
+
+
+def series_log(fb, integ):
+    return {"fb": [{"time": value} for value in fb], "ckr": [{"integ": value} for value in integ]}
+
+
+def test_response_error_is_the_rms_difference_over_the_rms_response():
+    cycles = np.arange(30)
+    response = np.exp(-cycles / 8.0) * np.cos(cycles / 3.0)
+    still = series_log(np.zeros(30), np.zeros(30))
+    model_log = series_log(100e-12 * response, 1e6 * response)
+    run_log = series_log(110e-12 * response, 0.95e6 * response)
+    total, parts = loop.response_error(run_log, model_log, still, 2, 24)
+    assert parts["fb"] == pytest.approx(10.0, rel=1e-9)
+    assert parts["ckr"] == pytest.approx(5.0, rel=1e-9)
+    assert total == pytest.approx(10.0, rel=1e-9)
+    swapped, _ = loop.response_error(model_log, run_log, still, 2, 24)
+    assert swapped == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
+
+
+def test_response_error_takes_out_a_settled_offset_only_when_asked():
+    cycles = np.arange(30)
+    response = np.where(cycles >= 4, np.exp(-(cycles - 4) / 6.0), 0.0)
+    still = series_log(np.zeros(30), np.zeros(30))
+    model_log = series_log(50e-12 * response, 1e5 * response)
+    run_log = series_log(50e-12 * response + 5e-12, 1e5 * response)
+    offset, _ = loop.response_error(run_log, model_log, still, 4, 24, settled=3)
+    assert offset == pytest.approx(0.0, abs=1e-9)
+    kept, parts = loop.response_error(run_log, model_log, still, 4, 24)
+    assert parts["fb"] > 20
+
+
+def test_response_error_refuses_short_or_still_logs():
+    still = series_log(np.zeros(30), np.zeros(30))
+    model_log = series_log(np.ones(30), np.ones(30))
+    with pytest.raises(measure.MeasurementError):
+        loop.response_error(series_log(np.ones(10), np.ones(10)), model_log, still, 1, 24)
+    with pytest.raises(measure.MeasurementError):
+        loop.response_error(model_log, still, still, 1, 24)
+
+
+TT_SETTINGS = dict(band=7, fine_center=147, period_fit=(144.75e-12, 0.174e-12, -0.0000754e-12), step_s=15.25e-12,
+                   offset_s=0.24e-12, divider_delay_s=47.4e-12, fb_width_s=675.6e-12, restart_edges=9,
+                   clk_to_q_s=38.4e-12, setup_s=5.0e-12, word=23.7,
+                   thresholds=tuple(0.24e-12 + code * 15.25e-12 for code in range(1, 33)))
+
+
+def gain_scaled(settings, factor):
+    """The same settings with the ring's fine-code slope around the preset code scaled by factor."""
+    a0, a1, a2 = settings.period_fit
+    centre = settings.fine_center
+    period = a0 + a1 * centre + a2 * centre ** 2
+    return dataclasses.replace(settings, period_fit=(period - factor * (a1 * centre + a2 * centre ** 2),
+                                                     factor * a1, factor * a2))
+
+
+@pytest.mark.parametrize("factor", [1.3, 1 / 1.3])
+def test_a_loop_gain_off_by_30_percent_fails_both_comparisons(factor):
+    settings = loop.Settings(**TT_SETTINGS)
+    plant = loop.plant_of(settings, 18e-12, 0.7e-9)
+    wrong = loop.plant_of(gain_scaled(settings, factor), 18e-12, 0.7e-9)
+    lock = loop.Run("lock", 40, loop.START_ERROR_LSB)
+    phase, _ = loop.response_error(loop.modelled(settings, lock, wrong), loop.modelled(settings, lock, plant),
+                                   loop.modelled(settings, lock, plant, error_lsb=0.0), 1, loop.COMPARED)
+    assert phase > 20
+    stepped = loop.Run("step", 32, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, 1500.0)
+    freq, _ = loop.step_response_error(loop.modelled(settings, stepped, wrong), loop.modelled(settings, stepped, plant),
+                                       loop.modelled(settings, stepped, plant, step_ppm=0.0), stepped.step_at)
+    assert freq > 20
+    same, _ = loop.step_response_error(loop.modelled(settings, stepped, plant), loop.modelled(settings, stepped, plant),
+                                       loop.modelled(settings, stepped, plant, step_ppm=0.0), stepped.step_at)
+    assert same == 0
+
+
+def test_an_integrator_one_cycle_late_fails_the_step_comparison():
+    settings = loop.Settings(**TT_SETTINGS)
+    plant = loop.plant_of(settings, 18e-12, 0.7e-9)
+    stepped = loop.Run("step", 32, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, 1500.0)
+    model_log = loop.modelled(settings, stepped, plant)
+    late = dict(model_log, ckr=model_log["ckr"][:1] + model_log["ckr"][:-1])
+    _, parts = loop.step_response_error(late, model_log, loop.modelled(settings, stepped, plant, step_ppm=0.0),
+                                        stepped.step_at)
+    assert parts["ckr"] > 20
+
+
+def test_the_step_is_sized_under_the_loss_of_lock_threshold():
+    settings = loop.Settings(**TT_SETTINGS)
+    plant = loop.plant_of(settings, 18e-12, 0.7e-9)
+    size = loop.step_size(settings, plant)
+    stepped = loop.Run("step", 32, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, size)
+    peak = loop.peak_error(loop.modelled(settings, stepped, plant), loop.STEP_CYCLE, loop.STEP_CYCLE + loop.COMPARED)
+    assert 0.4 * (32 - settings.k_gain) / 4 < peak < (32 - settings.k_gain) / 4

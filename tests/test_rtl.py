@@ -22,7 +22,7 @@ def tool(name):
 def simulate(bench, tmp_path, *plusargs):
     assert RTL, "no RTL sources"
     image = tmp_path / f"{bench}.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(BENCHES / f"{bench}.sv"),
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", bench, str(BENCHES / f"{bench}.sv"),
                             *map(str, RTL)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], capture_output=True, text=True,
@@ -37,7 +37,8 @@ def figure(output, name):
     return int(found[0])
 
 
-@pytest.mark.parametrize("bench", ["tb_encoder", "tb_accumulator", "tb_modulus", "tb_fine"])
+@pytest.mark.parametrize("bench", ["tb_encoder", "tb_accumulator", "tb_modulus", "tb_fine", "tb_registers",
+                                   "tb_lock_detect", "tb_spread", "tb_fb_counter", "tb_divide"])
 def test_self_checking(bench, tmp_path):
     output = simulate(bench, tmp_path)
     assert "FAIL" not in output, output
@@ -48,7 +49,7 @@ def test_self_checking(bench, tmp_path):
 def test_reset_leaves_no_unknown_output(tmp_path):
     output = simulate("tb_reset", tmp_path)
     assert figure(output, "unknowns") == 0, output
-    assert figure(output, "checks") >= 40
+    assert figure(output, "checks") >= 400
 
 
 # reference checks
@@ -79,7 +80,7 @@ def test_reference_arithmetic():
     assert phi == -(14 << 12)
     # a positive error lowers the fine code
     _, tune = fixed.pi_step(0, phi=1 << 14, kp=1 << 15, ki=0, loop_en=True, hold=False)
-    assert fixed.fine_code(tune, 100 << 7, 128, True) == 128 - 13
+    assert fixed.fine_code(tune, 100 << 7, 128, True) == (128 - 13, 0)
     assert fixed.residue(0) == 1 << 20
     assert fixed.residue((1 << 20) - 1) == 1
     with pytest.raises(ValueError):
@@ -87,6 +88,28 @@ def test_reference_arithmetic():
     assert [fixed.divider_setting(m) for m in (8, 15, 16, 31)] == [(1, 0), (1, 7), (0, 0), (0, 15)]
     with pytest.raises(ValueError):
         fixed.divider_setting(7)
+
+
+def test_reference_sigma_delta():
+    # steer of -1/4 unit: 128, 128, 128, 129, and the residual back at zero after four edges
+    codes, residual = [], 0
+    for _ in range(8):
+        code, residual = fixed.fine_code(-(1 << 26), 16 << 7, 128, True, True, residual)
+        codes.append(code)
+    assert codes == [128, 128, 128, 129] * 2
+    assert residual == 0
+    # a steer of +1/4 unit the other way: 127 once in four
+    codes, residual = [], 0
+    for _ in range(4):
+        code, residual = fixed.fine_code(1 << 26, 16 << 7, 128, True, True, residual)
+        codes.append(code)
+    assert codes == [127, 128, 128, 128]
+    # dither off rounds the same steer away, and an open loop clears the residual
+    assert fixed.fine_code(-(1 << 26), 16 << 7, 128, True, False, 700) == (128, 0)
+    assert fixed.fine_code(-(1 << 26), 16 << 7, 300, False, True, 700) == (256, 0)
+    # clamps hold with the dither on
+    assert fixed.fine_code(3 << 32, 100 << 7, 128, True, True, 1023)[0] == 0
+    assert fixed.fine_code(-(3 << 32), 100 << 7, 128, True, True, 1023)[0] == 256
 
 
 # bit-exact comparison of the whole loop
@@ -104,7 +127,7 @@ def clean_word(rng):
     return word
 
 
-def nominal_segment(rng, cycles):
+def nominal_segment(rng, cycles, dither_en):
     k = rng.uniform(6, 28)
     params = dict(
         fcw=(rng.randint(15, 24) << 20) | rng.getrandbits(20),
@@ -116,7 +139,7 @@ def nominal_segment(rng, cycles):
         g_inv=round(rng.uniform(20, 500) * 128),
         fine_center=rng.randint(0, 256),
         loop_en=1,
-        dither_en=rng.randint(0, 1),
+        dither_en=dither_en,
     )
     return [dict(params, word=clean_word(rng)) for _ in range(cycles)]
 
@@ -149,33 +172,39 @@ def vector_line(row):
 def test_loop_matches_reference(tmp_path):
     rng = random.Random(20260)
     rows = []
-    for _ in range(6):
-        rows += nominal_segment(rng, 600)
+    for segment in range(6):
+        rows += nominal_segment(rng, 600, segment % 2)
     rows += extreme_segment(rng, 1500)
-    rows += nominal_segment(rng, 600)
+    rows += nominal_segment(rng, 600, 1)
     vectors = tmp_path / "vectors.txt"
     results = tmp_path / "results.txt"
     vectors.write_text("".join(vector_line(row) for row in rows))
     simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
     lines = results.read_text().split()
-    assert len(lines) == 8 * len(rows), "bench stopped early"
+    assert len(lines) == 9 * len(rows), "bench stopped early"
 
     loop = fixed.Loop()
     saturated = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0}
+    dithered = {0: 0, 1: 0}
+    residual_seen = set()
     for m, row in enumerate(rows):
         loop.step(row["word"], row["fcw"], row["setpoint"], row["k_gain"], row["k_inv"], row["kp"], row["ki"],
                   row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"])
         ext, p = fixed.divider_setting(loop.modulus)
-        expected = [loop.code, loop.e, loop.integ, loop.fine_code, loop.modulus, ext, p,
+        expected = [loop.code, loop.e, loop.integ, loop.fine_code, loop.modulus, ext, p, loop.fine_residual,
                     fixed.thermometer(loop.fine_code)]
-        got = [int(v) for v in lines[8 * m:8 * m + 7]] + [int(lines[8 * m + 7], 16)]
-        assert got == expected, f"cycle {m}: rtl {got[:7]} reference {expected[:7]}"
+        got = [int(v) for v in lines[9 * m:9 * m + 8]] + [int(lines[9 * m + 8], 16)]
+        assert got == expected, f"cycle {m}: rtl {got[:8]} reference {expected[:8]}"
+        dithered[row["dither_en"] & row["loop_en"]] += 1
+        residual_seen.add(loop.fine_residual)
         saturated["integ"] += abs(loop.integ) >= (1 << 36) - 1
         saturated["fine_low"] += loop.fine_code == 0
         saturated["fine_high"] += loop.fine_code == 256
         saturated["held"] += loop.code in (0, 31)
-    # the vectors must reach every saturation
+    # the vectors must reach every saturation, run with the dither on and off, and move the residual
     assert all(count > 0 for count in saturated.values()), saturated
+    assert min(dithered.values()) > 1000, dithered
+    assert len(residual_seen) > 100, len(residual_seen)
 
 
 def test_residue_comes_from_three_updates_back(tmp_path):
@@ -216,12 +245,171 @@ def test_loop_corrects_phase_in_the_right_direction(tmp_path):
     assert all(code > 128 for code in fine_codes[5:8]), fine_codes
 
 
+# bit-exact comparison of K learning, spread and lock detection
+
+def normalization_rows(rng):
+    rows = []
+    for segment in range(24):
+        k_true = rng.uniform(6, 28)
+        mode = segment % 4
+        word = (rng.randint(15, 24) << 20) | (rng.getrandbits(20) if mode != 3 else rng.choice([0, 100, (1 << 20) - 50]))
+        learn, track = (1, 0) if mode == 0 else (0, 1) if mode in (1, 3) else (0, 0)
+        enable, hold = rng.randint(0, 1), int(rng.random() < 0.1)
+        arm = int(mode != 2 or rng.random() < 0.5)
+        cycles = rng.choice([200, 600, 3000]) if segment % 8 else 8200
+        for m in range(cycles):
+            r = rng.getrandbits(21) & ((1 << 21) - 1)
+            r = min(r, 1 << 20)
+            noise = rng.choice([0, 0, 0, 1, -1, rng.randint(-2000, 2000)])
+            e = max(-(1 << 14), min((1 << 14) - 1, int((k_true - 16) * 256 * (r / (1 << 20) - 0.5)) + noise))
+            code = rng.choice([0, 31]) if rng.random() < 0.05 else rng.randint(1, 30)
+            if mode == 2:
+                # settle, lose the lock on saturated codes, settle again, lose it on wide errors
+                half, quarter = cycles // 2, cycles // 4
+                if m < half or half + 6 <= m < half + quarter:
+                    e, code = rng.randint(-400, 400), rng.randint(1, 30)
+                elif m < half + 6:
+                    e, code = 0, 0
+                elif m < half + quarter + 20:
+                    e, code = rng.choice([3000, -3000]), rng.randint(1, 30)
+                else:
+                    e = rng.choice([0, 200, -200, 600, -1100, 3000])
+            rows.append(dict(init=int(m == 0 and segment % 6 == 0), learn=learn, track=track, word=word,
+                             code=code, e=e, r=r, enable=enable, hold=hold, arm=arm))
+    return rows
+
+
+def test_normalization_matches_reference(tmp_path):
+    rows = normalization_rows(random.Random(4711))
+    vectors = tmp_path / "vectors.txt"
+    results = tmp_path / "results.txt"
+    vectors.write_text("".join(
+        f"{row['init']} {row['learn']} {row['track']} {row['word']:07x} {row['code']} {row['e'] & 0x7fff:04x} "
+        f"{row['r']:06x} {row['enable']} {row['hold']} {row['arm']}\n" for row in rows))
+    simulate("tb_norm_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
+    lines = results.read_text().splitlines()
+    assert len(lines) == len(rows), "bench stopped early"
+
+    gain, spread, lock = fixed.GainK(), fixed.Spread(), fixed.LockDetect()
+    seen = {"k_moved": set(), "k_clamped": 0, "locked": 0, "lost": 0, "spread_peak": 0}
+    for m, row in enumerate(rows):
+        k_gain = gain.k_gain
+        gain.step(row["init"], row["learn"], row["track"], row["word"], row["code"], row["e"], row["r"])
+        spread.step(row["enable"], row["hold"], row["word"])
+        lock.step(row["arm"], row["code"], row["e"], k_gain)
+        expected = [gain.k_gain, gain.k_inv, gain.setpoint, spread.offset, int(lock.locked), int(lock.lost)]
+        got = [int(v) for v in lines[m].split()]
+        assert got == expected, f"cycle {m}: rtl {got} reference {expected}"
+        seen["k_moved"].add(gain.k_gain)
+        seen["k_clamped"] += gain.k_value in (fixed.K_MIN, fixed.K_MAX)
+        seen["locked"] += lock.locked
+        seen["lost"] += lock.lost
+        seen["spread_peak"] = max(seen["spread_peak"], spread.phase)
+    # the vectors must move K, reach a clamp, lock, lose a lock and run the spread past its apex
+    assert len(seen["k_moved"]) > 50 and seen["k_clamped"] and seen["locked"] and seen["lost"], seen
+    assert seen["spread_peak"] > fixed.SPREAD_PERIOD // 2, seen
+
+
+def test_reference_k_and_lock():
+    # K below the true gain moves up, and a saturated code holds it
+    gain = fixed.GainK()
+    gain.step(0, 1, 0, 20 << 20, 16, 1000, 1 << 20)
+    assert gain.k_value > fixed.K_INIT
+    held = fixed.GainK()
+    held.step(0, 1, 0, 20 << 20, 31, 1000, 1 << 20)
+    assert held.k_value == fixed.K_INIT
+    # tracking is held at an integer word, and runs at a fraction of 1/2
+    track = fixed.GainK()
+    track.step(0, 0, 1, 20 << 20, 16, 1000, 1 << 20)
+    assert track.k_value == fixed.K_INIT
+    track.step(0, 0, 1, (20 << 20) | (1 << 19), 16, 1000, 1 << 20)
+    assert track.k_value > fixed.K_INIT
+    assert fixed.setpoint_of(16 << 8) == 8 << 8 and fixed.setpoint_of(24 << 8) == 4 << 8
+    # 1/K arrives 18 edges after reset
+    reciprocal = fixed.GainK(k_value=20 << 16)
+    for _ in range(18):
+        reciprocal.step(0, 0, 0, 20 << 20, 16, 0, 0)
+    assert reciprocal.k_inv == (1 << 24) // (20 << 8)
+    # lock after 64 settled cycles, lost after four saturated codes
+    lock = fixed.LockDetect()
+    for _ in range(63):
+        lock.step(1, 16, 100, 16 << 8)
+    assert not lock.locked
+    lock.step(1, 16, -100, 16 << 8)
+    assert lock.locked
+    for _ in range(4):
+        lock.step(1, 0, 0, 16 << 8)
+    assert not lock.locked and lock.lost
+
+
+# closed loop around a behavioural plant: cold start, end bands, wake
+
+def plant_run(tmp_path, *plusargs):
+    output = simulate("tb_logic_plant", tmp_path, *plusargs)
+    assert "FAIL" not in output, output
+    assert figure(output, "errors") == 0, output
+    assert figure(output, "checks") > 0
+    return output
+
+
+@pytest.mark.parametrize("word", ["16.0", "20.5", "24.0"])
+def test_cold_start_locks(tmp_path, word):
+    output = plant_run(tmp_path, "+scenario=cold", f"+word={word}")
+    assert figure(output, "cold_lock_ns") <= 5000, output
+
+
+@pytest.mark.parametrize("word", ["16.0", "16.1333", "16.2667", "16.4"])
+def test_cold_start_across_one_band_on_a_fast_ring(tmp_path, word):
+    # one band near 16.00 on a ring scaled by 0.75, where the nearest-band decision changes band
+    output = plant_run(tmp_path, "+scenario=cold", f"+word={word}", "+scale=0.75")
+    assert figure(output, "cold_lock_ns") <= 5000, output
+
+
+def test_cold_start_end_band_at_its_far_fine_code(tmp_path):
+    # a slow ring: no band reaches 6 GHz at mid fine code, band 0 does at its fast end
+    output = plant_run(tmp_path, "+scenario=cold", "+word=24.0", "+scale=1.55")
+    assert figure(output, "cold_lock_ns") <= 5000, output
+
+
+@pytest.mark.parametrize("word, scale", [("10.0", "1.0"), ("31.0", "1.55")])
+def test_unreachable_target_sets_cal_err(tmp_path, word, scale):
+    plant_run(tmp_path, "+scenario=unreachable", f"+word={word}", f"+scale={scale}")
+
+
+@pytest.mark.parametrize("scenario, word", [("wake", "24.0"), ("wake", "16.0"), ("wake_cold", "16.3"),
+                                            ("wake_cold", "20.7")])
+def test_wake_after_drift_relocks(tmp_path, scenario, word):
+    # wake slows the ring by 1%, wake_cold speeds it up by 1%
+    output = plant_run(tmp_path, f"+scenario={scenario}", f"+word={word}")
+    assert figure(output, "relock_ns") <= 200, output
+
+
+def test_dead_ring_times_out_to_cal_err(tmp_path):
+    plant_run(tmp_path, "+scenario=dead")
+
+
+def test_frequency_step_raises_lol(tmp_path):
+    plant_run(tmp_path, "+scenario=step", "+word=24.0")
+
+
+def test_spread_holds_lock(tmp_path):
+    output = plant_run(tmp_path, "+scenario=spread", "+word=24.0")
+    assert 0.45 <= float(re.search(r"^spread_depth_percent = ([\d.]+)$", output, re.M)[1]) <= 0.55, output
+
+
+@pytest.mark.parametrize("top", ["vinsco_logic", "vinsco_loop"])
+def test_compiles_without_warnings(tmp_path, top):
+    run = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(tmp_path / "top.vvp"), "-s", top,
+                          *map(str, RTL)], capture_output=True, text=True)
+    assert run.returncode == 0 and not (run.stdout + run.stderr).strip(), run.stdout + run.stderr
+
+
 def test_synthesis(tmp_path):
     log = tmp_path / "yosys.log"
     sources = " ".join(str(path) for path in RTL)
     run = subprocess.run([tool("yosys"), "-l", str(log), "-p",
-                          f"read_slang {sources}; synth -top vinsco_loop; stat"],
-                         capture_output=True, text=True, timeout=1200)
+                          f"read_slang {sources}; synth -top vinsco_logic; stat"],
+                         capture_output=True, text=True, timeout=3000)
     text = log.read_text() if log.exists() else run.stdout + run.stderr
     assert run.returncode == 0, text[-4000:]
     assert not re.search(r"(?i)\berror\b", text.replace("0 errors", "")), text[-4000:]

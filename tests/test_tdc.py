@@ -149,3 +149,81 @@ def test_tap_loads_have_no_floating_drain():
         ports, defaults, lines = cells[name]
         devices = [words for words in lines if words[0][0].lower() == "n"]
         assert devices and all(words[1] == words[3] == words[4] == "vss" for words in devices)
+
+
+def test_stage_sigma_known_answer():
+    fins = {"p2": 9, "n1": 16}
+    assert tdc.stage_sigma({"p2": 3e-10, "n1": 0.0}, fins) == pytest.approx(1.5e-12)
+    assert tdc.stage_sigma({"p2": 3e-10, "n1": -4e-10}, fins) == pytest.approx(1.5e-12 * np.sqrt(2))
+    assert tdc.stage_sigma({"p2": 0.0, "n1": -4e-10}, fins, sigma_vt=0.03) == pytest.approx(3e-12)
+
+
+def test_stage_sigma_needs_every_device():
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.stage_sigma({"p2": 3e-10}, {"p2": 9, "n1": 16})
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.stage_sigma({"p2": 3e-10, "n2": 1e-10}, {"p2": 9})
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.stage_sigma({"p2": np.nan}, {"p2": 9})
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.stage_sigma({}, {})
+
+
+def test_probe_shifts_split_the_chain_between_probes():
+    own = {2: 1.0, 4: 3.0, 6: 0.5}
+    edge = {2: 0.25, 4: -0.5, 6: 0.125}
+    stage = np.zeros(9)
+    for position in own:
+        stage[position] += own[position]
+        stage[position + 1] += edge[position]
+    shift = np.cumsum(stage)
+    found = tdc.probe_shifts(shift, {2: "p1", 4: "n1", 6: "p2"})
+    assert found == pytest.approx({"p1": 1.25, "n1": 2.5, "p2": 0.625})
+    found = tdc.probe_shifts(shift, {6: "p1", 4: "n1", 2: "p2"})
+    assert found == pytest.approx({"p1": 0.625, "n1": 2.5, "p2": 1.25})
+
+
+def test_probe_shifts_refuse_bad_slots():
+    shift = np.arange(9.0)
+    for slots in ({2: "p1", 3: "n1"}, {0: "p1"}, {8: "p1"}, {}):
+        with pytest.raises(tdc.measure.MeasurementError):
+            tdc.probe_shifts(shift, slots)
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.probe_shifts(np.array([0, 1, np.nan, 3, 4.0]), {2: "p1"})
+
+
+def test_wrap_sigma_weights_five_x_and_six_y_stages():
+    assert tdc.wrap_sigma(1.0, 2.0) == pytest.approx(np.sqrt(29))
+    assert tdc.wrap_sigma(2.0, 1.0) == pytest.approx(np.sqrt(26))
+
+
+def test_probes_cover_every_buffer_device():
+    devices = set(tdc.buffer_fins())
+    assert devices == {"p1", "n1", "p2", "n2"}
+    for chain, taps in (("x", tdc.X_TAPS), ("y", tdc.Y_TAPS)):
+        probed = [device for probe in tdc.PROBES for device in probe.get(chain, {}).values()]
+        assert sorted(probed) == sorted(devices)
+        for probe in tdc.PROBES:
+            assert all(2 <= position <= taps for position in probe.get(chain, {}))
+
+
+def test_cycle_power_known_answer():
+    time = np.linspace(0, 5e-9, 5001)
+    current = np.full(time.size, -1e-3)
+    assert tdc.cycle_power(time, current, 0.7, 0.1e-9) == pytest.approx(0.7e-3)
+    pulse = np.where((time > 1e-9) & (time < 1.1e-9), -2e-3, 0.0)
+    assert tdc.cycle_power(time, pulse, 0.7, 0.1e-9) == pytest.approx(0.7 * 2e-3 * 0.1e-9 / 4e-9, rel=0.02)
+    assert tdc.cycle_power(time, pulse, 0.7, 0.95e-9, period=0.2e-9) == pytest.approx(0.7e-3, rel=0.02)
+    assert tdc.cycle_power(time, pulse, 0.7, 1.05e-9, period=0.2e-9) == pytest.approx(0.35e-3, rel=0.03)
+    assert tdc.cycle_power(time, -pulse, 0.7, 0.1e-9) < 0
+    assert tdc.cycle_power(time, pulse, 0.7, 1.2e-9, period=3e-9) == 0
+
+
+def test_cycle_power_needs_the_whole_period():
+    time = np.linspace(0, 3e-9, 301)
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.cycle_power(time, np.zeros(301), 0.7, 0.1e-9)
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.cycle_power(time, np.zeros(300), 0.7, 0.1e-9, period=1e-9)
+    with pytest.raises(tdc.measure.MeasurementError):
+        tdc.cycle_power(time, np.full(301, np.nan), 0.7, 0.1e-9, period=1e-9)

@@ -11,6 +11,7 @@ INTEG_INT = 4
 INTEG_FRAC = 32
 STEER_FRAC = 16
 G_INV_FRAC = 7
+SD_FRAC = 10
 FINE_UNITS = 256
 MODULUS_MIN = 8
 MODULUS_MAX = 31
@@ -79,14 +80,27 @@ def pi_step(integ, phi, kp, ki, loop_en, hold):
     return integ_next, integ_next + kp * phi
 
 
-def fine_code(tune, g_inv, fine_center, loop_en):
-    """Fine code 0..256 from tune (Q5.32) through g_inv (Q9.7)."""
+def fine_code(tune, g_inv, fine_center, loop_en, dither_en=False, residual=0):
+    """Return (code, residual): the fine code 0..256 from tune (Q5.32) through g_inv (Q9.7), and the
+    sigma-delta's next residual (SD_FRAC bits).
+
+    With dither on, the steer keeps SD_FRAC fraction bits and its fraction is carried in the residual
+    from one edge to the next (first-order error feedback). With dither off the steer is rounded.
+    """
     if not loop_en:
-        return min(fine_center, FINE_UNITS)
+        return min(fine_center, FINE_UNITS), 0
     coarse = tune >> (INTEG_FRAC - STEER_FRAC)
     shift = STEER_FRAC + G_INV_FRAC
-    steer = (coarse * g_inv + (1 << (shift - 1))) >> shift
-    return max(0, min(FINE_UNITS, fine_center - steer))
+    product = coarse * g_inv
+    if dither_en:
+        sd_shift = shift - SD_FRAC
+        steer = (product + (1 << (sd_shift - 1))) >> sd_shift
+        total = (fine_center << SD_FRAC) - steer + residual
+        target, residual = total >> SD_FRAC, total & ((1 << SD_FRAC) - 1)
+    else:
+        steer = (product + (1 << (shift - 1))) >> shift
+        target, residual = fine_center - steer, 0
+    return max(0, min(FINE_UNITS, target)), residual
 
 
 def thermometer(code):
@@ -120,6 +134,7 @@ class Loop:
     modulus: int = 16
     integ: int = 0
     fine_code: int = 128
+    fine_residual: int = 0
     code: int = 0
     e: int = 0
 
@@ -135,7 +150,8 @@ class Loop:
         self.kr = residue_term(k_gain, residue((self.older + [self.acc])[0]))
         hold = code in (0, CODE_MAX)
         integ, tune = pi_step(self.integ, phi, kp, ki, loop_en, hold)
-        self.fine_code = fine_code(tune, g_inv, fine_center, loop_en)
+        self.fine_code, self.fine_residual = fine_code(tune, g_inv, fine_center, loop_en, dither_en,
+                                                       self.fine_residual)
         self.integ = integ
         self.code = code
         self.e = e
@@ -148,3 +164,136 @@ class Loop:
         self.acc = total & ((1 << FRAC_BITS) - 1)
         self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (fcw >> FRAC_BITS) + carry))
         self.lfsr = lfsr_next(self.lfsr)
+
+
+K_FRAC = 16
+K_INIT = 16 << K_FRAC
+K_MIN = 4 << K_FRAC
+K_MAX = 30 << K_FRAC
+K_LEARN_SHIFT = 28 - K_FRAC + 2
+K_TRACK_SHIFT = 28 - K_FRAC + 6
+K_EDGE = 1 << (FRAC_BITS - 6)
+RECIPROCAL_STEPS = 16
+
+SPREAD_PERIOD = 7936
+SPREAD_COEF = 5412
+SPREAD_SHIFT = 32
+
+LOCK_CYCLES = 64
+SATURATED_CYCLES = 4
+WIDE_CYCLES = 16
+LOCK_LIMIT = 2 << GAIN_FRAC
+
+
+def k_gain_of(k_value):
+    """K in Q5.8 from the learnt value in Q5.16."""
+    return (k_value + (1 << (K_FRAC - 9))) >> (K_FRAC - 8)
+
+
+def setpoint_of(k_gain):
+    """(32 - K)/2 in Q5.8."""
+    return (((32 << GAIN_FRAC) - k_gain) & ((1 << 14) - 1)) >> 1
+
+
+@dataclass
+class GainK:
+    """Register state of vinsco_gain_k: K by LMS and 1/K by a back-to-back sequential divider."""
+
+    k_value: int = K_INIT
+    k_inv: int = 65536 // 16
+    busy: bool = False
+    steps: int = 0
+    divisor: int = 0
+    valid: bool = False
+    quotient: int = 0
+
+    @property
+    def k_gain(self):
+        return k_gain_of(self.k_value)
+
+    @property
+    def setpoint(self):
+        return setpoint_of(self.k_gain)
+
+    def step(self, init, learn, track, word, code, e, r):
+        """Apply one ckr edge; e is signed Q6.8 and r the Q1.20 residue behind it."""
+        correlation = e * (r - (1 << (FRAC_BITS - 1)))
+        change = correlation >> (K_LEARN_SHIFT if learn else K_TRACK_SHIFT)
+        fraction = word & ((1 << FRAC_BITS) - 1)
+        off_integer = K_EDGE < fraction < (1 << FRAC_BITS) - K_EDGE
+        update = code not in (0, CODE_MAX) and (learn or (track and off_integer))
+
+        k_gain = self.k_gain
+        if self.valid:
+            self.k_inv = self.quotient
+        if not self.busy:
+            self.valid = False
+            if (1 << 24) >> RECIPROCAL_STEPS >= k_gain:
+                self.quotient, self.valid = (1 << 16) - 1, True
+            else:
+                self.busy, self.divisor, self.steps = True, k_gain, RECIPROCAL_STEPS
+        else:
+            self.valid = False
+            self.steps -= 1
+            if self.steps == 0:
+                self.busy, self.valid = False, True
+                self.quotient = (1 << 24) // self.divisor
+
+        if init:
+            self.k_value = K_INIT
+        elif update:
+            self.k_value = max(K_MIN, min(K_MAX, self.k_value + change))
+
+
+@dataclass
+class Spread:
+    """Register state of vinsco_spread: the triangle offset subtracted from the word."""
+
+    phase: int = 0
+    depth: int = 0
+
+    @property
+    def offset(self):
+        return (self.depth >> SPREAD_SHIFT) & ((1 << 25) - 1)
+
+    def step(self, enable, hold, word):
+        if (enable or self.phase != 0) and not hold:
+            if self.phase == SPREAD_PERIOD - 1:
+                self.phase, self.depth = 0, 0
+            else:
+                change = (word * SPREAD_COEF) & ((1 << 38) - 1)
+                sign = 1 if self.phase < SPREAD_PERIOD // 2 else -1
+                self.depth = (self.depth + sign * change) & ((1 << 50) - 1)
+                self.phase += 1
+
+
+@dataclass
+class LockDetect:
+    """Register state of vinsco_lock_detect."""
+
+    settled_count: int = 0
+    saturated_count: int = 0
+    wide_count: int = 0
+    locked: bool = False
+    lost: bool = False
+
+    def step(self, arm, code, e, k_gain):
+        if not arm:
+            self.settled_count = self.saturated_count = self.wide_count = 0
+            self.locked = self.lost = False
+            return
+        magnitude = abs(e)
+        saturated = code in (0, CODE_MAX)
+        settled = magnitude < LOCK_LIMIT and not saturated
+        wide = 4 * magnitude > (32 << GAIN_FRAC) - k_gain
+        lose = ((saturated and self.saturated_count == SATURATED_CYCLES - 1)
+                or (wide and self.wide_count == WIDE_CYCLES - 1))
+        settled_count = self.settled_count
+        self.settled_count = 0 if (not settled or lose) else min(settled_count + 1, LOCK_CYCLES)
+        self.saturated_count = 0 if (not saturated or lose) else self.saturated_count + 1
+        self.wide_count = 0 if (not wide or lose) else self.wide_count + 1
+        self.lost = self.locked and lose
+        if lose:
+            self.locked = False
+        elif settled and settled_count == LOCK_CYCLES - 1:
+            self.locked = True

@@ -1,5 +1,6 @@
-"""Logic bench: the RTL's reset test in Icarus."""
+"""Logic bench: the RTL's reset test in Icarus and its self-checking cases around the plant."""
 
+import json
 import re
 import subprocess
 import sys
@@ -8,6 +9,8 @@ from pathlib import Path
 from vinsco import spice
 
 BENCHES = spice.ROOT / "tests" / "rtl"
+COCOTB = spice.ROOT / "tests" / "cocotb"
+TOP = "vinsco_logic"
 
 
 def unknowns_after_reset(where):
@@ -27,14 +30,67 @@ def unknowns_after_reset(where):
     return int(found[0])
 
 
+def rtl_sources():
+    sources = sorted((spice.ROOT / "rtl").glob("*.sv"))
+    if not any(path.stem == TOP for path in sources):
+        raise RuntimeError(f"rtl/ holds no {TOP}.sv")
+    return sources
+
+
+def cocotb_run(where, module, environment, top=TOP, sources=None):
+    """Run one cocotb module against the RTL in Icarus; returns the records its tests saved.
+
+    Every test must pass and save its records, or the run fails."""
+    where = Path(where)
+    for path in (str(spice.ROOT), str(COCOTB)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    from cocotb_tools.runner import get_results, get_runner
+
+    build = where / f"{module}_build"
+    results = where / f"{module}.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources or rtl_sources(), hdl_toplevel=top, build_dir=build, timescale=("1ps", "1fs"),
+                 build_args=["-g2012"], always=True, log_file=where / f"{module}_build.log")
+    xml = runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=COCOTB, seed=1,
+                      extra_env={key: str(value) for key, value in environment.items()} | {"VINSCO_RESULTS": str(results)},
+                      results_xml=str(where / f"{module}.xml"), log_file=where / f"{module}.log")
+    tests, failed = get_results(xml)
+    if tests == 0 or failed:
+        raise RuntimeError(f"{failed} of {tests} cocotb tests in {module} failed; see {where / module}.log")
+    if not results.exists():
+        raise RuntimeError(f"{module} saved no records")
+    return json.loads(results.read_text())
+
+
+def cases(where):
+    """(failures, cases, lines) of the self-checking cases around the fitted plants."""
+    records = cocotb_run(where, "logic_cases", {"VINSCO_CASES": spice.ROOT / "tests" / "cases"})
+    lines = []
+    for name, record in records.items():
+        verdict = "pass" if record["passed"] else "FAIL"
+        figures = " ".join(f"{key}={value:.5g}" if isinstance(value, float) else f"{key}={value}"
+                           for key, value in record["figures"].items())
+        lines.append(f"{verdict} {name}: {figures}")
+        lines += [f"    miss: {miss}" for miss in record["misses"]]
+    return sum(not record["passed"] for record in records.values()), len(records), lines
+
+
 def main():
     where = spice.folder("logic")
     try:
         unknowns = unknowns_after_reset(where)
-    except (RuntimeError, subprocess.TimeoutExpired, OSError) as error:
+        failures, count, lines = cases(where)
+    except (RuntimeError, subprocess.TimeoutExpired, OSError, ValueError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
+    (Path(where) / "cases.txt").write_text("".join(line + "\n" for line in lines))
+    for line in lines:
+        print(line, file=sys.stderr)
     print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {failures}")
+    print(f"cases = {count}")
     return 0
 
 

@@ -1,6 +1,8 @@
 """Settling run: transistor refrx and TDC in closed loop with the RTL and a plant fitted at the corner."""
 
 import argparse
+import dataclasses
+import json
 import math
 import subprocess
 import sys
@@ -13,15 +15,21 @@ from vinsco import measure, model, spice
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
-CYCLES = 66
-STEP_CYCLE = 32
-STEP_PPM = 200.0
+CYCLES = 72
+WINDOW = 16
 START_ERROR_LSB = -8.0
+STEP_CYCLES = 32
+STEP_CYCLE = 4
+COMPARED = 24
+# the step run's frequency step is sized on the model so that its peak phase error is this share of (32 - K)/4
+STEP_SHARE = 0.7
+TRIAL_PPM = 1000.0
 WORD = 23.7
 PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
 MAX_STEP = 5e-12
+RUN_TIMEOUT = 5000
 TIME_REVERSAL = r"time reversal"
 # an analog edge reaches the logic after the sensing bridge's 1 ps and at most one time step
 INPUT_LAG = (-1e-12, MAX_STEP + 3e-12)
@@ -44,6 +52,7 @@ class Settings:
     clk_to_q_s: float
     setup_s: float
     word: float = WORD
+    thresholds: tuple = ()
 
     @property
     def period_s(self):
@@ -91,25 +100,63 @@ def verilog_header(values):
     return "".join(f"localparam {name} = {value};\n" for name, value in values.items())
 
 
-def plant_header(settings, kp, ki):
-    """plant.vh: the loop registers and the fitted plant, in the units the RTL and the plant read."""
-    # the first division takes the accumulator's first modulus, the integer part of the word
+def lock_lag(settings):
+    """fb lag behind ref, at the TDC pins, with the residue at its largest and no phase error."""
+    return settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
+
+
+def first_lag(settings, error_lsb, scale=1.0):
+    """Lag of the first fb edge for a start error_lsb away from lock.
+
+    The first division takes the accumulator's first modulus, the integer part of the word.
+    """
     first_modulus = math.floor(settings.word)
-    lock_lag = settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
-    first_lag = lock_lag + START_ERROR_LSB * settings.step_s - (first_modulus - settings.word) * settings.period_s
+    return (lock_lag(settings) + error_lsb * settings.step_s
+            - (first_modulus - settings.word) * settings.period_s * scale)
+
+
+def exact_scale(settings):
+    """Ring scale that puts the word's period exactly on the preset fine code, a start in lock."""
+    return REF_PERIOD / settings.word / settings.period_s
+
+
+@dataclass
+class Run:
+    """One settling transient: its length, start error, initial ring scale and frequency step."""
+
+    name: str
+    cycles: int
+    error_lsb: float
+    scale: float = 1.0
+    step_cycle: int = 0
+    step_ppm: float = 0.0
+
+    @property
+    def step_at(self):
+        return REF_DELAY + self.step_cycle * REF_PERIOD if self.step_ppm else None
+
+    @property
+    def stop(self):
+        return REF_DELAY + self.cycles * REF_PERIOD
+
+
+def plant_header(settings, kp, ki, run):
+    """plant.vh: the loop registers and the fitted plant, in the units the RTL and the plant read."""
     a0, a1, a2 = (coefficient * 1e12 for coefficient in settings.period_fit)
+    step_at = run.step_at if run.step_at is not None else 2 * run.stop
     return verilog_header(registers(settings, kp, ki) | {
         "PERIOD_A0": f"{a0:.6f}",
         "PERIOD_A1": f"{a1:.9f}",
         "PERIOD_A2": f"{a2:.12f}",
-        "FIRST_LAG_PS": f"{first_lag * 1e12:.3f}",
+        "START_SCALE": f"{run.scale:.12f}",
+        "FIRST_LAG_PS": f"{first_lag(settings, run.error_lsb, run.scale) * 1e12:.3f}",
         "DIVIDER_DELAY_PS": f"{settings.divider_delay_s * 1e12:.3f}",
         "FB_WIDTH_PS": f"{settings.fb_width_s * 1e12:.3f}",
         "RESTART_EDGES": f"{settings.restart_edges}",
         "CLK_TO_Q_PS": f"{settings.clk_to_q_s * 1e12:.3f}",
         "SETUP_PS": f"{settings.setup_s * 1e12:.3f}",
-        "STEP_AT_PS": f"{(REF_DELAY + STEP_CYCLE * REF_PERIOD) * 1e12:.3f}",
-        "STEP_PPM": f"{STEP_PPM:.3f}",
+        "STEP_AT_PS": f"{step_at * 1e12:.3f}",
+        "STEP_PPM": f"{run.step_ppm:.3f}",
         "RESET_RELEASE_PS": f"{REF_DELAY * 0.5e12:.3f}",
         "CLOSE_PS": f"{(REF_DELAY + REF_PERIOD / 2) * 1e12:.3f}",
     })
@@ -247,46 +294,190 @@ def settings_at_corner(where, word=WORD):
                     offset_s=thresholds[0] - step, divider_delay_s=float(np.mean(list(timing["delay_s"].values()))),
                     fb_width_s=float(np.mean(list(timing["width_s"].values()))),
                     restart_edges=timing["restart_edges"],
-                    clk_to_q_s=retime["clk_to_q_s"], setup_s=retime["setup_s"], word=word)
+                    clk_to_q_s=retime["clk_to_q_s"], setup_s=retime["setup_s"], word=word,
+                    thresholds=tuple(thresholds))
+
+
+def logic_registers(settings, kp, ki):
+    """The register values of registers(), as the numbers the bit-exact logic takes."""
+    values = {name: int(value.split("'d")[1]) for name, value in registers(settings, kp, ki).items()
+              if "'d" in value}
+    return model.Registers(fcw=values["FCW"], setpoint=values["SETPOINT"], k_gain=values["K_GAIN"],
+                           k_inv=values["K_INV"], kp=values["KP"], ki=values["KI"], g_inv=values["G_INV"],
+                           fine_center=values["FINE_CENTER"], dither_en=True)
+
+
+def plant_of(settings, stop_delay_s, done_delay_s):
+    return model.Plant(period_fit=settings.period_fit, thresholds=settings.thresholds,
+                       divider_delay_s=settings.divider_delay_s, fb_width_s=settings.fb_width_s,
+                       clk_to_q_s=settings.clk_to_q_s, setup_s=settings.setup_s, stop_delay_s=stop_delay_s,
+                       done_delay_s=done_delay_s)
+
+
+def modelled(settings, run, plant, ref_delay=REF_DELAY, error_lsb=None, step_ppm=None):
+    """The model's log of a run, optionally with another start error or step."""
+    kp, ki = model.pi_gains()
+    error_lsb = run.error_lsb if error_lsb is None else error_lsb
+    step_ppm = run.step_ppm if step_ppm is None else step_ppm
+    return model.settle(plant, logic_registers(settings, kp, ki), run.cycles + 2,
+                        first_lag(settings, error_lsb, run.scale), step_at=run.step_at if step_ppm else None,
+                        step_ppm=step_ppm, ref_delay=ref_delay, start_scale=run.scale)
+
+
+def peak_error(log, first, last):
+    """Largest |e| in LSB that the logic computed for the conversions at reference edges first..last."""
+    return max(abs(error) for error in cycle_errors(log["ref"], log["ckr"], first, last))
+
+
+def step_size(settings, plant):
+    """Frequency step (ppm) whose peak phase error on the model is STEP_SHARE of (32 - K)/4 LSB."""
+    run = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, TRIAL_PPM)
+    last = STEP_CYCLE + COMPARED
+    quiet = peak_error(modelled(settings, run, plant, step_ppm=0.0), STEP_CYCLE, last)
+    trial = peak_error(modelled(settings, run, plant), STEP_CYCLE, last)
+    if trial <= quiet:
+        raise measure.MeasurementError(f"a {TRIAL_PPM:g} ppm step moved no phase error on the model")
+    return TRIAL_PPM * STEP_SHARE * (32 - settings.k_gain) / 4 / trial
+
+
+def response_error(run_log, model_log, still_log, first, count, settled=0):
+    """Rms difference of run and model, in percent of the model's own rms response, on fb edges and integ.
+
+    The response is the model's departure from its run without the stimulus (still_log), over the fb edges
+    and ckr entries from index first on, count of each. With settled > 0 the mean difference over the
+    settled entries before first is taken out first, so that a constant phase offset between the
+    transistor TDC and its fitted thresholds does not count as a difference in the response.
+    """
+    found = {}
+    for kind, key in (("fb", "time"), ("ckr", "integ")):
+        series = []
+        for log in (run_log, model_log, still_log):
+            values = np.array([entry[key] for entry in log[kind]], float)
+            if values.size < first + count or first < settled:
+                raise measure.MeasurementError(f"a log holds {values.size} {kind} entries, not {first + count}")
+            series.append(values)
+        length = min(values.size for values in series)
+        run_values, model_values, still_values = (values[:length] for values in series)
+        window = slice(first, first + count)
+        response = np.sqrt(np.mean((model_values[window] - still_values[window]) ** 2))
+        if response <= 0:
+            raise measure.MeasurementError(f"the model's {kind} shows no response to compare")
+        difference = run_values - model_values
+        offset = np.mean(difference[first - settled:first]) if settled else 0.0
+        found[kind] = 100 * np.sqrt(np.mean((difference[window] - offset) ** 2)) / response
+    return max(found.values()), found
+
+
+def step_response_error(run_log, model_log, still_log, step_at):
+    """response_error over the COMPARED fb edges and ckr entries from the step on, offsets taken out."""
+    aligned = []
+    for log in (run_log, model_log, still_log):
+        aligned.append({kind: log[kind] for kind in ("fb", "ckr")})
+    first = {kind: sum(entry["time"] < step_at for entry in model_log[kind]) for kind in ("fb", "ckr")}
+    if first["fb"] != first["ckr"]:
+        # keep one index for both kinds: drop the extra leading entries of the longer one
+        shift = first["fb"] - first["ckr"]
+        kind = "fb" if shift > 0 else "ckr"
+        for log in aligned:
+            log[kind] = log[kind][abs(shift):]
+    start = min(first.values())
+    return response_error(*aligned, start, COMPARED, settled=min(start - 1, STEP_CYCLE - 1))
+
+
+def transient(where, settings, run):
+    """One settling transient in its own folder; returns its cycle log."""
+    kp, ki = model.pi_gains()
+    folder = Path(where) / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "plant.vh").write_text(plant_header(settings, kp, ki, run))
+    compile_logic(folder, extra=("settle_plant.sv", "settle_top.sv"))
+    parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "ref_load": REF_LOAD, "pin_load": PIN_LOAD,
+                  "pad_load": PAD_LOAD, "stop_time": run.stop, "max_step": MAX_STEP}
+    body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
+    deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
+    (folder / "logic.log").unlink(missing_ok=True)
+    spice.run(body + deck, folder, "settle", title=f"settling run, {run.name}", stop=run.stop,
+              tolerated=TIME_REVERSAL, timeout=RUN_TIMEOUT)
+    return checked_log(folder, run)
+
+
+def checked_log(folder, run):
+    """The cycle log of a finished transient, every edge checked, with the deck's fb and done delays."""
+    log = read_log(folder / "logic.log")
+    if len(log["ref"]) < run.cycles:
+        raise measure.MeasurementError(f"the {run.name} log has {len(log['ref'])} reference edges, not {run.cycles}")
+
+    # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
+    waves = measure.read_raw(folder / "settle.raw")
+    require_agreement(folder, edge_problems(waves, log, spice.corner().vdd, inputs=[("ref", "ref"), ("done", "done")],
+                                            outputs=[("fb", "stop")]))
+    stop_rises = measure.crossings(waves["time"], waves["v(stop)"], spice.corner().vdd / 2, "rise")
+    fbs = np.array([entry["time"] for entry in log["fb"]])
+    dones = np.array([entry["time"] for entry in log["done"]])
+    count = min(len(fbs), len(stop_rises), len(dones))
+    log["stop_delay_s"] = float(np.median(stop_rises[:count] - fbs[:count]))
+    log["done_delay_s"] = float(np.median(dones[:count] - fbs[:count]))
+    return log
 
 
 def settle(where, settings):
-    kp, ki = model.pi_gains()
-    (where / "plant.vh").write_text(plant_header(settings, kp, ki))
-    compile_logic(where, extra=("settle_plant.sv", "settle_top.sv"))
-    stop = REF_DELAY + CYCLES * REF_PERIOD
-    parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "ref_load": REF_LOAD, "pin_load": PIN_LOAD,
-                  "pad_load": PAD_LOAD, "stop_time": stop, "max_step": MAX_STEP}
-    body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
-    deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
-    (where / "logic.log").unlink(missing_ok=True)
-    spice.run(body + deck, where, "settle", title="settling run", stop=stop, tolerated=TIME_REVERSAL)
-    log = read_log(where / "logic.log")
-    refs = log["ref"]
-    if len(refs) < CYCLES:
-        raise measure.MeasurementError(f"the cycle log has {len(refs)} reference edges, not {CYCLES}")
+    """Lock run and step run side by side, with the model's runs for comparison."""
+    from concurrent.futures import ThreadPoolExecutor
 
-    # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
-    require_agreement(where, edge_problems(measure.read_raw(where / "settle.raw"), log, spice.corner().vdd,
-                                           inputs=[("ref", "ref"), ("done", "done")], outputs=[("fb", "stop")]))
-    frequency = mean_frequency(refs, 48, 64)
+    lock = Run("lock", CYCLES + 2, START_ERROR_LSB)
+    (Path(where) / "settings.json").write_text(json.dumps(dataclasses.asdict(settings), indent=1))
+    guess = plant_of(settings, 0.0, 0.7e-9)
+    step_ppm = step_size(settings, guess)
+    stepped = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, step_ppm)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(transient, where, settings, run) for run in (lock, stepped)]
+        lock_log, step_log = (future.result() for future in futures)
+    return compare(where, settings, lock, stepped, lock_log, step_log), lock_log
+
+
+def compare(where, settings, lock, stepped, lock_log, step_log):
+    """Lock figures of the lock run, and the model against both runs."""
+    refs = lock_log["ref"]
+    last = CYCLES - 1
+    frequency = mean_frequency(refs, last - WINDOW + 1, last + 1)
     target = settings.word / REF_PERIOD
-    errors = cycle_errors(refs, log["ckr"], 48, 63)
-    seconds, points = spice.cpu_seconds(where, "settle")
+    errors = cycle_errors(refs, lock_log["ckr"], last - WINDOW + 1, last)
+
+    # model against the runs, from the delays of this deck's fb driver and the TDC's done
+    plant = plant_of(settings, lock_log["stop_delay_s"], lock_log["done_delay_s"])
+    start = refs[0]["time"]
+    phase_pct, phase_parts = response_error(lock_log, modelled(settings, lock, plant, start),
+                                            modelled(settings, lock, plant, start, error_lsb=0.0), 1, COMPARED)
+    step_start = step_log["ref"][0]["time"]
+    step_model = modelled(settings, stepped, plant, step_start)
+    still_model = modelled(settings, stepped, plant, step_start, step_ppm=0.0)
+    freq_pct, freq_parts = step_response_error(step_log, step_model, still_model, stepped.step_at)
+
+    seconds, points = zip(*(spice.cpu_seconds(Path(where) / name, "settle") for name in ("lock", "step")))
     return {
         "freq_error_ppm": abs(frequency / target - 1) * 1e6,
         "phase_error_lsb": max(abs(error) for error in errors),
-        "points": points,
-        "cpu_s": seconds,
+        "phase_step_pct": phase_pct,
+        "phase_step_fb_pct": phase_parts["fb"],
+        "phase_step_integ_pct": phase_parts["ckr"],
+        "freq_step_pct": freq_pct,
+        "freq_step_fb_pct": freq_parts["fb"],
+        "freq_step_integ_pct": freq_parts["ckr"],
+        "step_ppm": stepped.step_ppm,
+        "step_peak_lsb": peak_error(step_log, STEP_CYCLE, STEP_CYCLE + COMPARED),
+        "step_peak_limit_lsb": (32 - settings.k_gain) / 4,
+        "points": sum(points),
+        "cpu_s": sum(seconds),
         "max_step_ps": MAX_STEP * 1e12,
-        "time_reversals": spice.occurrences(where, "settle", TIME_REVERSAL),
-        "edges_checked": sum(len(log[kind]) for kind in ("ref", "done", "fb")),
-        "capture_margin_ns": capture_margin(log) * 1e9,
+        "time_reversals": sum(spice.occurrences(Path(where) / name, "settle", TIME_REVERSAL)
+                              for name in ("lock", "step")),
+        "edges_checked": sum(len(log[kind]) for log in (lock_log, step_log) for kind in ("ref", "done", "fb")),
+        "capture_margin_ns": min(capture_margin(lock_log), capture_margin(step_log)) * 1e9,
         "k_gain": settings.k_gain,
         "step_ps": settings.step_s * 1e12,
         "fine_center": settings.fine_center,
         "band": settings.band,
-    }, log
+    }
 
 
 def main(argv=None):

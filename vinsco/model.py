@@ -7,6 +7,8 @@ Normalization makes the product of the plant's G and the logic's 1/G one, so the
 L(z) = (kp + ki z / (z - 1)) z^-1 / (z - 1).
 """
 
+from dataclasses import dataclass
+
 import numpy as np
 
 REFERENCE_HZ = 250e6
@@ -67,3 +69,461 @@ def pi_gains(bandwidth=BANDWIDTH_HZ, damping=DAMPING, reference=REFERENCE_HZ):
         low, high = (ki, high) if found < bandwidth else (low, ki)
     ki = np.sqrt(low * high)
     return float(2 * damping * np.sqrt(ki)), float(ki)
+
+
+@dataclass
+class Plant:
+    """Ring, divider, retime flop and TDC of one corner, each as fitted to its own bench."""
+
+    period_fit: tuple
+    thresholds: tuple
+    divider_delay_s: float
+    fb_width_s: float
+    clk_to_q_s: float
+    setup_s: float
+    stop_delay_s: float
+    done_delay_s: float
+
+    def period(self, fine, scale=1.0):
+        return scale * period(self.period_fit, fine)
+
+    def code(self, lag):
+        """TDC code of an fb edge lagging the reference by lag: the thresholds it passed."""
+        return int(np.sum(np.asarray(self.thresholds) < lag))
+
+
+@dataclass
+class Registers:
+    """Loop settings as the logic holds them, in its own number formats."""
+
+    fcw: int
+    setpoint: int
+    k_gain: int
+    k_inv: int
+    kp: int
+    ki: int
+    g_inv: int
+    fine_center: int
+    dither_en: bool = True
+
+
+def thermometer_word(code):
+    """Capture word of a TDC code: the lowest code comparators set, 32 of them at most."""
+    return (1 << min(code, 32)) - 1
+
+
+def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_delay=1e-9,
+           ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0):
+    """Settling transient of the loop logic around the fitted plant.
+
+    The ring starts at the first reference edge so that the first fb edge lags it by first_lag. Its period is
+    start_scale times the fit's until its frequency rises by step_ppm at step_at. The logic is the bit-exact
+    copy in vinsco.fixed. Time is advanced one reference cycle at a time, through the ring's half periods
+    inside it, and every rule below mirrors the settling run's event-driven plant. Returns the cycle log in the form of loop.read_log.
+    """
+    import heapq
+
+    from vinsco import fixed
+
+    close = ref_delay + ref_period / 2 if close is None else close
+    logic = fixed.Loop()
+    log = {"ref": [], "ckr": [], "fb": [], "done": [], "fbfall": []}
+    scale = start_scale
+    center = registers.fine_center
+    started = False
+
+    def active(fine):
+        return fine if started else center
+
+    lead = first_lag - plant.divider_delay_s
+    launch_edges = int(lead / plant.period(center, scale))
+    events = []
+    order = iter(range(1 << 62))
+
+    def post(time, kind, value=None):
+        heapq.heappush(events, (time, next(order), kind, value))
+
+    for index in range(cycles + 2):
+        moment = ref_delay + index * ref_period
+        post(moment, "ref", 1)
+        post(moment + ref_period / 2, "ref", 0)
+    post(ref_delay + lead - launch_edges * plant.period(center, scale), "dco", 1)
+    if step_at is not None:
+        post(step_at, "step")
+
+    ref_level = ref_late = 0
+    last_ref = None
+    edges = count = 0
+    modulus = launch_edges + 1
+    last_edge = 0.0
+    word = 0
+    ckr = 0
+    held_modulus = None
+    bypass = True
+    stop = ref_delay + cycles * ref_period
+
+    while events:
+        time, _, kind, value = heapq.heappop(events)
+        if time > stop:
+            break
+        if kind == "ref":
+            ref_level = value
+            post(time + plant.setup_s, "ref_late", value)
+            if value:
+                last_ref = time
+                log["ref"].append({"time": time, "edges": edges, "last": last_edge * 1e12,
+                                   "period": plant.period(active(logic.fine_code), scale) * 1e12})
+        elif kind == "ref_late":
+            ref_late = value
+        elif kind == "step":
+            scale = start_scale / (1.0 + step_ppm * 1e-6)
+        elif kind == "dco":
+            half = plant.period(active(logic.fine_code), scale) / 2
+            post(time + half, "dco", 1 - value)
+            if not value:
+                continue
+            edges += 1
+            last_edge = time
+            post(time + plant.clk_to_q_s, "ckr", ref_late)
+
+            # divider
+            count += 1
+            if count == modulus:
+                post(time + plant.divider_delay_s, "fb", 1)
+                post(time + plant.divider_delay_s + plant.fb_width_s, "fb", 0)
+                count = 0
+                modulus = logic.modulus if bypass else held_modulus
+        elif kind == "fb":
+            if value:
+                log["fb"].append({"time": time})
+                lag = time + plant.stop_delay_s - last_ref if last_ref is not None else -1.0
+                post(time + plant.done_delay_s, "done", thermometer_word(plant.code(lag)) if ref_level else 0)
+            else:
+                held_modulus = logic.modulus
+                bypass = False
+        elif kind == "done":
+            word = value
+            log["done"].append({"time": time, "q": f"{word:08x}"})
+        elif kind == "ckr":
+            rising = value and not ckr
+            ckr = value
+            if not rising or time < reset_release:
+                continue
+            loop_en = time >= close
+            log["ckr"].append({"time": time, "code": logic.code, "e": logic.e, "fine": logic.fine_code,
+                               "modulus": logic.modulus, "integ": logic.integ})
+            logic.step(word, registers.fcw, registers.setpoint, registers.k_gain, registers.k_inv, registers.kp,
+                       registers.ki, registers.g_inv, center, loop_en, registers.dither_en)
+            started = True
+    return log
+
+
+FINE_UNITS = 256
+
+
+def band_capacitance(weights, band):
+    """Switched band capacitance in units of band bit 0, from the weights of bits 1 to 4."""
+    band = np.asarray(band)
+    total = (band & 1).astype(float)
+    for bit, weight in enumerate(weights, 1):
+        total = total + weight * ((band >> bit) & 1)
+    return total
+
+
+@dataclass
+class Ring:
+    """Ring period against band, fine code and temperature, fitted to the dco bench at one corner.
+
+    With B the band capacitance and u the fine code over 256, the period is P(B) + u S(B) + u^2 Q(B), each a
+    polynomial in B, lowest order first, and it drifts by drift[0] + drift[1] band a degree."""
+
+    band_weights: tuple
+    polynomial: tuple
+    slope: tuple
+    curvature: tuple
+    drift: tuple = (0.0, 0.0)
+    startup_s: float = 0.0
+
+    def period(self, band, fine, warming=0.0):
+        """Period in seconds; warming is the temperature rise in C over the bench's own."""
+        capacitance = band_capacitance(self.band_weights, band)
+        share = np.asarray(fine, float) / FINE_UNITS
+        period = np.polynomial.polynomial.polyval(capacitance, self.polynomial) + \
+            share * np.polynomial.polynomial.polyval(capacitance, self.slope) + \
+            share ** 2 * np.polynomial.polynomial.polyval(capacitance, self.curvature)
+        relative = self.drift[0] + self.drift[1] * np.asarray(band, float)
+        return period * (1 + relative * warming)
+
+    def frequency(self, band, fine, warming=0.0):
+        return 1 / self.period(band, fine, warming)
+
+    def gain(self, band, fine, word):
+        """G: DCO periods a reference cycle moved by one fine code, at a divide ratio word."""
+        step = self.period(band, fine + 0.5) - self.period(band, fine - 0.5)
+        return word * abs(step) / self.period(band, fine)
+
+
+def loop_gain_error(k_true, k_logic, g_true, g_logic):
+    """Loop gain over its design value: the TDC reads K_true LSB a DCO period and the logic divides by
+    its own K, and one fine code moves G_true periods a cycle where the logic assumes its own G."""
+    for name, value in (("k_true", k_true), ("k_logic", k_logic), ("g_true", g_true), ("g_logic", g_logic)):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, not {value!r}")
+    return (k_true / k_logic) * (g_true / g_logic)
+
+
+def checked_trace(times, phases):
+    times = np.asarray(times, float)
+    phases = np.asarray(phases, float)
+    if times.ndim != 1 or times.shape != phases.shape or times.size < 2:
+        raise ValueError("a trace needs equal arrays of two or more reference edges")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phases))):
+        raise ValueError("a trace holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("reference edges of a trace must rise in time")
+    return times, phases
+
+
+def window_errors(times, phases, target_hz, window=16):
+    """Frequency error (ppm) of the ring over each window of reference cycles, from its phase at the
+    reference edges; entry n covers edges n to n + window."""
+    times, phases = checked_trace(times, phases)
+    if times.size <= window:
+        raise ValueError(f"a trace of {times.size} edges holds no {window}-cycle window")
+    frequency = (phases[window:] - phases[:-window]) / (times[window:] - times[:-window])
+    return (frequency / target_hz - 1) * 1e6
+
+
+def settle_time(times, phases, target_hz, start, limit_ppm=100.0, window=16, errors_lsb=None, limit_lsb=None,
+                hold=64):
+    """Time from start until the frequency error stays under limit_ppm, taken at the end of the first
+    window from which every later window of the trace stays inside, and, with errors_lsb (the logic's
+    phase error at each edge), every phase error from its start on stays under limit_lsb.
+    The trace must hold at least hold edges after that point, or the settling is undecided."""
+    times, phases = checked_trace(times, phases)
+    errors = np.abs(window_errors(times, phases, target_hz, window))
+    good = errors < limit_ppm
+    if errors_lsb is not None:
+        # an unknown phase error counts as outside the limit
+        phase_bad = ~(np.abs(np.asarray(errors_lsb, float)) < limit_lsb)
+        if phase_bad.shape != times.shape:
+            raise ValueError("one phase error is needed for each reference edge")
+        later_bad = np.cumsum(phase_bad[::-1])[::-1] > 0
+        good &= ~later_bad[:errors.size]
+    first = errors.size
+    while first > 0 and good[first - 1]:
+        first -= 1
+    first = max(first, int(np.searchsorted(times, start)))
+    if errors.size - first < hold:
+        raise ValueError("the loop does not settle and hold inside the trace")
+    return float(times[first + window] - start)
+
+
+def lock_spread(times, phases, target_hz, window=16):
+    """(worst, rms) of the window frequency error in ppm over a trace in lock."""
+    errors = window_errors(times, phases, target_hz, window)
+    return float(np.max(np.abs(errors))), float(np.sqrt(np.mean(errors ** 2)))
+
+
+def spread_profile(times, phases, nominal_hz, smoothing=128):
+    """(depth %, rate Hz, top ppm) of a spread profile, from the ring's phase at reference edges.
+
+    The frequency is averaged over smoothing cycles to remove the loop's own noise. The rate comes from
+    the crossings of the profile's middle level."""
+    times, phases = checked_trace(times, phases)
+    if times.size <= 4 * smoothing:
+        raise ValueError("the trace is too short for the smoothing window")
+    frequency = (phases[smoothing:] - phases[:-smoothing]) / (times[smoothing:] - times[:-smoothing])
+    middle_times = (times[smoothing:] + times[:-smoothing]) / 2
+    top, bottom = float(np.max(frequency)), float(np.min(frequency))
+    depth = (top - bottom) / nominal_hz
+    if not depth > 1e-4:
+        raise ValueError("the frequency moves by less than 0.01%, so there is no spread profile")
+    middle = (top + bottom) / 2
+    swing = top - bottom
+    rough = []
+    state = None
+    for index, value in enumerate(frequency):
+        if value > middle + 0.1 * swing and state != "high":
+            if state is not None:
+                rough.append(index)
+            state = "high"
+        elif value < middle - 0.1 * swing and state != "low":
+            if state is not None:
+                rough.append(index)
+            state = "low"
+
+    # each crossing is taken from a line fitted to its ramp within 30% of the swing of the middle level,
+    # because the first sample past a threshold comes early in noise
+    crossings = []
+    near = np.abs(frequency - middle) < 0.3 * swing
+    for index in rough:
+        low = high = index
+        while low > 0 and near[low - 1]:
+            low -= 1
+        while high < near.size - 1 and near[high + 1]:
+            high += 1
+        if high - low < 8:
+            continue
+        slope, intercept = np.polyfit(middle_times[low:high + 1], frequency[low:high + 1], 1)
+        crossings.append((middle - intercept) / slope)
+    if len(crossings) < 3:
+        raise ValueError(f"{len(crossings)} crossings of the profile's middle level, fewer than 3")
+    half_period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+    return 100 * depth, 1 / (2 * half_period), (top / nominal_hz - 1) * 1e6
+
+
+def rtl_gains(kp=None, ki=None):
+    """kp and ki as the logic holds them, in Q0.16."""
+    if kp is None or ki is None:
+        kp, ki = pi_gains()
+    return round(kp * 65536) / 65536, round(ki * 65536) / 65536
+
+
+def settle_or_bound(times, phases, target, start, **options):
+    """(time, settled): the settling time, or the trace's length after start as a lower bound when the loop
+    never settles inside it."""
+    try:
+        return settle_time(times, phases, target, start, **options), True
+    except ValueError:
+        return float(times[-1] - start), False
+
+
+def record_figures(record, fitted, hold=64):
+    """Figures of one word's cocotb run around the plant fitted at this corner, and the notes on them.
+
+    Cold lock runs from reset release, relock from the wake; both end where the 16-cycle frequency error,
+    and for relock the logic's phase error too, stay inside their limits for the rest of the run. A loop
+    that never settles gets the run's length, a lower bound, and a note."""
+    rows = record["rows"]
+    word = record["word"]
+    target = word * REFERENCE_HZ
+    times = np.array([row["time"] for row in rows])
+    phases = np.array([row["phase"] for row in rows])
+    errors = np.array([row["e"] for row in rows])
+    figures, notes = {}, []
+
+    first_standby = min(wake["standby"] for wake in record["wakes"].values())
+    cold_end = record.get("spread", first_standby)
+    cold = slice(0, cold_end)
+    time, settled = settle_or_bound(times[cold], phases[cold], target, record["release"], hold=hold)
+    figures["coldlock_us"] = time * 1e6
+    if not settled:
+        notes.append(f"no lock within the cold-start run; coldlock_us is its length, {time * 1e6:.2f} us")
+
+    locked = slice(record["locked"], cold_end)
+    worst, rms = lock_spread(times[locked], phases[locked], target)
+    figures["lock_spread_ppm"] = worst
+    figures["lock_spread_rms_ppm"] = rms
+
+    fines = np.array([row["fine"] for row in rows[locked]], float)
+    band = rows[record["locked"]]["band"]
+    ring = fitted.ring_model()
+    fine = float(np.mean(fines))
+    k_true = float(ring.period(band, fine)) / fitted.step_s
+    g_true = float(ring.gain(band, fine, word))
+    kp, ki = rtl_gains()
+    try:
+        bandwidth, peaking = bandwidth_peaking(kp, ki, loop_gain_error(k_true, record["k_logic"], g_true,
+                                                                      record["g_logic"]))
+        figures |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
+    except ValueError as error:
+        notes.append(f"no bandwidth: {error}")
+    figures |= {"k_gain": record["k_logic"], "k_error_pct": 100 * (record["k_logic"] / k_true - 1),
+                "g": record["g_logic"], "g_error_pct": 100 * (record["g_logic"] / g_true - 1), "band": band,
+                "fine": fine}
+
+    relocks = {}
+    for name, wake in record["wakes"].items():
+        part = slice(wake["wake"], wake["end"])
+        time, settled = settle_or_bound(times[part], phases[part], target, wake["time"], errors_lsb=errors[part],
+                                        limit_lsb=2.0, hold=hold)
+        relocks[name] = time * 1e9
+        if not settled:
+            notes.append(f"no relock within the {name} C wake run; relock_ns is its length, {time * 1e9:.0f} ns")
+        fine_after = [row["fine"] for row in rows[part]]
+        sign = "plus" if name.startswith("+") else "minus"
+        figures[f"wake_fine_min_{sign}20"] = min(fine_after)
+        figures[f"wake_fine_max_{sign}20"] = max(fine_after)
+    figures["relock"] = relocks
+
+    if "spread" in record:
+        part = slice(record["spread"], record["spread_end"])
+        try:
+            depth, rate, top = spread_profile(times[part], phases[part], target)
+            figures |= {"spread_pct": depth, "spread_khz": rate / 1e3, "spread_top_ppm": top}
+        except ValueError as error:
+            notes.append(f"no spread profile: {error}")
+    return figures, notes
+
+
+WORDS = (16.0, 24.0)
+SPREAD_WORD = 24.0
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from vinsco import fit, logic, measure, spice
+
+    parser = argparse.ArgumentParser(description="model bench: block fits at the corner and cocotb runs of the RTL")
+    parser.add_argument("--plant", help="a saved plant fit to use instead of running the block benches")
+    args = parser.parse_args(argv)
+    where = spice.folder("model")
+    failed = False
+    try:
+        fitted = fit.load(args.plant) if args.plant else fit.measure_corner(where)
+        fitted.save(where / "plant.json")
+        ring = fitted.ring_model()
+        print(f"tdc_step_ps = {fitted.step_s * 1e12:.4f}")
+        print(f"ring_fit_error_pct = {100 * fitted.checks.get('ring_residual', float('nan')):.4f}")
+        print(f"ring_drift_ppm_per_c = {1e6 * (fitted.ring['drift'][0] + 16 * fitted.ring['drift'][1]):.2f}")
+        print(f"ring_startup_ps = {ring.startup_s * 1e12:.2f}")
+        print(f"f_top_ghz = {float(ring.frequency(0, 0)) / 1e9:.4f}")
+        print(f"f_bottom_ghz = {float(ring.frequency(31, FINE_UNITS)) / 1e9:.4f}")
+        records = logic.cocotb_run(where, "model_runs", {
+            "VINSCO_PLANT": where / "plant.json", "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
+            "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}"})
+    except (spice.SimulationError, measure.MeasurementError, ValueError, RuntimeError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    spread_seen = False
+    for word in WORDS:
+        name = f"word {word:g}"
+        if name not in records:
+            print(f"model bench failed: no cocotb record for {name}", file=sys.stderr)
+            failed = True
+            continue
+        try:
+            figures, notes = record_figures(records[name], fitted)
+        except (ValueError, KeyError, IndexError) as error:
+            print(f"model bench failed at {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for note in notes:
+            print(f"word {word:g}: {note}", file=sys.stderr)
+        failed |= any(note.startswith("no bandwidth") for note in notes)
+        relocks = figures.pop("relock")
+        tag = f"{word:g}".replace(".", "_")
+        judged = ("bandwidth_mhz", "peaking_db", "coldlock_us", "lock_spread_ppm", "spread_pct", "spread_khz",
+                  "spread_top_ppm")
+        for figure in judged:
+            if figure in figures:
+                print(f"{figure} = {figures[figure]:.5g}")
+        for case, value in relocks.items():
+            print(f"relock_ns = {value:.5g}")
+            print(f"relock_ns_{tag}_{'plus' if case.startswith('+') else 'minus'}20 = {value:.5g}")
+        for figure, value in figures.items():
+            if figure not in judged:
+                print(f"{figure}_{tag} = {value:.5g}")
+        spread_seen |= "spread_pct" in figures
+    if not spread_seen:
+        print("model bench failed: the spread run gave no profile", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

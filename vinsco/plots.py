@@ -22,10 +22,9 @@ def lock_transient(log, settings, path, corner="tt"):
     lower.set_ylabel("fine code")
     lower.set_xlabel("reference cycle of the conversion")
     for axis in (upper, lower):
-        axis.axvline(32, color="gray", linestyle=":", linewidth=0.8)
         axis.grid(alpha=0.3)
     upper.set_title(f"Settling run at {corner}, {settings.word * 250e6 / 1e9:.4g} GHz: transistor refrx and TDC, "
-                    "fitted ring and divider (200 ppm step at cycle 32)", fontsize=9)
+                    "fitted ring and divider, 8 LSB start error", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -27,6 +27,16 @@ SHORT_STOP = 0.65e-9
 CHECK_CODES = [0, 3, 5, 7, 8, 10, 13, 14, 15, 18, 21, 22, 25, 28, 29, 32]
 SEEDS = 20
 SIGMA_VT = 0.015
+REF_PERIOD = 4e-9
+POWER_CHECK = 14
+PROBE_STEP = 0.005
+WRAP_STAGES = {"x": 5, "y": 6}
+
+# One chain buffer device per probed stage, two stages apart, because a stage's threshold shift also moves
+# the next stage through its edge rate. The first buffer of each chain is never probed: its input edge
+# comes from the input stage and is far steeper than a tap edge.
+PROBES = [{"x": {2: "p1", 4: "n1", 6: "p2", 8: "n2"}, "y": {2: "p1", 4: "n1", 6: "p2"}},
+          {"y": {4: "n2"}}]
 
 
 def points():
@@ -194,7 +204,8 @@ class Bench:
         title, deck = DECK.read_text().split("\n", 1)
         body = self.extra + deck.format(fb_delay=f"{fb_delay:.6g}", fb_width=f"{fb_width:.6g}", tstop=f"{tstop:.6g}",
                                         tmax=f"{tmax:.3g}", q=q, cell=self.cell, loads=loads, wave=wave,
-                                        nodes=" ".join(f"v({node})" for node in nodes))
+                                        nodes=" ".join(node if node.startswith("i(") else f"v({node})"
+                                                       for node in nodes))
         spice.run(body, self.where, name, title=title, stop=tstop)
         self.runs += 1
         columns = measure.read_table(self.where / wave, len(nodes))
@@ -212,7 +223,7 @@ class Bench:
         With until, the run ends there, after the last tap but before done.
         """
         nodes = ["ref", "stop", "done"] + [f"xtdc.x{i}" for i in range(X_TAPS + 1)] + \
-            [f"xtdc.y{j}" for j in range(Y_TAPS + 1)]
+            [f"xtdc.y{j}" for j in range(Y_TAPS + 1)] + ["xtdc.xend", "xtdc.yend"]
         tstop = until or REF_EDGE + lag + 8 * 7 * lag / 16 + 0.3e-9
         time, wave = self.convert(name, REF_EDGE + lag, LONG_STOP, tstop, nodes)
         start = self.first(time, wave["ref"])
@@ -220,8 +231,9 @@ class Bench:
         x = np.array([self.first(time, wave[f"xtdc.x{i}"]) - start for i in range(X_TAPS + 1)])
         y = np.array([self.first(time, wave[f"xtdc.y{j}"]) - stop for j in range(Y_TAPS + 1)])
         done = np.nan if until else self.first(time, wave["done"]) - stop
-        return {"x": x, "y": y, "lag": stop - start, "source": REF_EDGE + lag, "done": done,
-                "time": time, "xwave": wave["xtdc.x5"], "ywave": wave["xtdc.y4"]}
+        return {"x": x, "y": y, "xend": self.first(time, wave["xtdc.xend"]) - start,
+                "yend": self.first(time, wave["xtdc.yend"]) - stop, "lag": stop - start, "source": REF_EDGE + lag,
+                "done": done, "time": time, "xwave": wave["xtdc.x5"], "ywave": wave["xtdc.y4"]}
 
 
 def replay(time, voltage, crossing, level, at, grid=1e-12):
@@ -284,6 +296,96 @@ def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12
     return (low + high) / 2
 
 
+def buffer_fins():
+    """{device: fins} of the chain buffer, device names without their leading N."""
+    cells = subcircuits(cell_text())
+    if "tdc_buf" not in cells:
+        raise spice.SimulationError("no tdc_buf in the tdc netlist")
+    return {words[0][1:].lower(): fins(words) for words in cells["tdc_buf"][2] if words[0][0].lower() == "n"}
+
+
+def chain_taps(arrival, chain):
+    """Arrival times of a chain's taps from its input stage to its end element."""
+    return np.append(arrival[chain], arrival[f"{chain}end"])
+
+
+def probe_shifts(shift, slots):
+    """{device: delay added downstream} from the tap shifts of one probe run.
+
+    shift holds one entry a tap, input stage first and end element last; slots maps the probed buffer's
+    position (buffer k drives tap k) to its device. Each probe owns the shift from the tap before its
+    buffer to the tap after it, so probes must sit two or more buffers apart.
+    """
+    shift = np.asarray(shift, float)
+    positions = sorted(slots)
+    if any(later - earlier < 2 for earlier, later in zip(positions, positions[1:])):
+        raise measure.MeasurementError("probed buffers less than two stages apart")
+    if not positions or positions[0] < 1 or positions[-1] + 1 >= shift.size:
+        raise measure.MeasurementError("probed buffer outside the chain")
+    if not np.all(np.isfinite(shift)):
+        raise measure.MeasurementError("a tap shift is not finite")
+    return {slots[k]: float(shift[k + 1] - shift[k - 1]) for k in positions}
+
+
+def stage_sigma(sensitivity, device_fins, sigma_vt=SIGMA_VT):
+    """Delay sigma of one stage from its devices' delay sensitivities (s/V), each device with
+    sigma_vt / sqrt(fins) of threshold."""
+    if not sensitivity or set(sensitivity) != set(device_fins):
+        raise measure.MeasurementError(f"sensitivities of {sorted(sensitivity)} for devices {sorted(device_fins)}")
+    terms = np.array([sensitivity[device] * sigma_vt / np.sqrt(device_fins[device]) for device in sensitivity])
+    if not np.all(np.isfinite(terms)) or min(device_fins.values()) <= 0:
+        raise measure.MeasurementError("a sensitivity or fin count is not usable")
+    return float(np.sqrt(np.sum(terms ** 2)))
+
+
+def wrap_sigma(sigma_x, sigma_y):
+    """Random error of a row wrap, which sums five x and six y stage delays."""
+    return float(np.sqrt(WRAP_STAGES["x"] * sigma_x ** 2 + WRAP_STAGES["y"] * sigma_y ** 2))
+
+
+def chain_sensitivity(where, nominal, until):
+    """{chain: {device: s/V}} of the chain buffers, from runs with single devices shifted by PROBE_STEP,
+    against the nominal arrival run.
+
+    One-sided differences keep the bench to two extra runs. At ff a 10 mV step read within 4% of the
+    central difference, and the error halves with the step.
+    """
+    cells = subcircuits(cell_text())
+    ports = cells["tdc"][0]
+    lines = flatten(cells, "tdc", "", ports)
+    names = {words[0] for words in lines}
+    lag = nominal["source"] - REF_EDGE
+    found = {"x": {}, "y": {}}
+    for number, probe in enumerate(PROBES):
+        offsets = {f"Nb{chain}{position}_{device}": PROBE_STEP
+                   for chain, slots in probe.items() for position, device in slots.items()}
+        if not set(offsets) <= names:
+            raise spice.SimulationError(f"no devices {sorted(set(offsets) - names)} in the flattened tdc")
+        name = f"tdc_probe{number}"
+        text = f".subckt {name} {' '.join(ports)}\n" + with_offsets(lines, offsets) + "\n.ends\n"
+        arrival = Bench(where, cell=name, extra=text).arrivals(name, lag, until=until)
+        for chain, slots in probe.items():
+            shift = (chain_taps(arrival, chain) - chain_taps(nominal, chain)) / PROBE_STEP
+            found[chain] |= probe_shifts(shift, slots)
+    return found
+
+
+def cycle_power(time, current, vdd, begin, period=REF_PERIOD):
+    """Mean power drawn from a supply over one period from begin; current flows into the source's
+    positive node, so a supply that delivers power reads negative."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.MeasurementError("supply current is not a usable waveform")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasurementError("time runs backwards")
+    if time[0] > begin or time[-1] < begin + period * (1 - 1e-9):
+        raise measure.MeasurementError("supply current does not cover the whole period")
+    inside = (time > begin) & (time < begin + period)
+    points = np.concatenate(([begin], time[inside], [begin + period]))
+    values = np.interp(points, time, -current)
+    return float(vdd * np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / period)
+
+
 def threshold_table(arrival, offsets):
     """Thresholds in seconds by code k = 1..32: x arrival minus y arrival plus the comparator offset."""
     table = np.zeros(CODES)
@@ -325,12 +427,13 @@ def step(where):
 
 
 def check_conversions(bench, arrival, table):
-    """Direct conversions at lags between thresholds; returns (long errors, short errors, latest done, log)."""
+    """Direct conversions at lags between thresholds; returns (long errors, short errors, latest done, log,
+    tdc supply power over one reference period of conversion POWER_CHECK)."""
     step_size = measure.linearity(table)[0]
     driver = arrival["lag"] - (arrival["source"] - REF_EDGE)
     nodes = ["ref", "stop", "done"] + [f"q{k}" for k in range(CODES)]
     errors = {"long": 0, "short": 0}
-    latest, log = None, []
+    latest, log, power = None, [], None
     for index, code in enumerate(CHECK_CODES):
         if code == 0:
             lag = table[0] - step_size / 2
@@ -342,14 +445,21 @@ def check_conversions(bench, arrival, table):
         width = SHORT_STOP if kind == "short" else LONG_STOP
         tstop = REF_EDGE + lag + max(arrival["done"] + 0.25e-9, width + 0.1e-9) if kind == "short" else \
             REF_EDGE + lag + arrival["done"] + 0.25e-9
+        vectors = nodes
+        if index == POWER_CHECK:
+            tstop = max(tstop, REF_EDGE + REF_PERIOD)
+            vectors = nodes + ["i(vtdc)"]
         try:
-            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, nodes)
+            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, vectors)
         except spice.SimulationError as error:
             logged = bench.where / f"convert{index}.log"
             if "timestep too small" not in (logged.read_text() if logged.exists() else "").lower():
                 raise
             log.append(f"{index} rerun at a 1 ps step after: {error}")
-            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, nodes, tmax=1e-12)
+            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, vectors,
+                                       tmax=1e-12)
+        if index == POWER_CHECK:
+            power = cycle_power(time, wave["i(vtdc)"], bench.vdd, REF_EDGE)
         start = bench.first(time, wave["ref"])
         stop = bench.first(time, wave["stop"])
         done = bench.first(time, wave["done"])
@@ -371,7 +481,23 @@ def check_conversions(bench, arrival, table):
                    f"bits={''.join(map(str, bits))} done_ns={(done - start) * 1e9:.4f}")
         if code == CODES:
             latest = done - start
-    return errors["long"], errors["short"], latest, log
+    if power is None:
+        raise measure.MeasurementError("no conversion gave the supply power")
+    return errors["long"], errors["short"], latest, log, power
+
+
+def chain_sigma(where, arrival):
+    """({chain: stage delay sigma in s}, {chain: {device: s/V}}) from the chain buffers' sensitivities."""
+    until = REF_EDGE + max(arrival["xend"], arrival["lag"] + arrival["yend"]) + 0.1e-9
+    sensitivity = chain_sensitivity(where, arrival, until)
+    device_fins = buffer_fins()
+    return {chain: stage_sigma(sensitivity[chain], device_fins) for chain in ("x", "y")}, sensitivity
+
+
+def stage_figures(sigma, step_size):
+    return {"x_stage_sigma_ps": sigma["x"] * 1e12, "x_stage_sigma_lsb": sigma["x"] / step_size,
+            "y_stage_sigma_ps": sigma["y"] * 1e12, "y_stage_sigma_lsb": sigma["y"] / step_size,
+            "wrap_sigma_lsb": wrap_sigma(sigma["x"], sigma["y"]) / step_size}
 
 
 def nominal():
@@ -384,14 +510,17 @@ def nominal():
     text = cell_text()
     nx, ny = load_fins(text, "tdc_load_x"), load_fins(text, "tdc_load_y")
     t0 = tx - (tx - ty) / (nx - ny) * nx
-    long_errors, short_errors, latest, log = check_conversions(bench, arrival, table)
+    long_errors, short_errors, latest, log, power = check_conversions(bench, arrival, table)
     if latest is None:
         raise measure.MeasurementError("no conversion at the top code")
+    sigma, sensitivity = chain_sigma(where, arrival)
     report = [f"corner {spice.corner().name}", f"tx_ps {tx * 1e12:.3f} ty_ps {ty * 1e12:.3f}",
               f"comparator_offset_ps {offset * 1e12:.3f}",
               "thresholds_ps " + " ".join(f"{value * 1e12:.2f}" for value in table),
               "dnl " + " ".join(f"{value:.3f}" for value in dnl),
               "inl " + " ".join(f"{value:.3f}" for value in inl)] + log + \
+        [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV" for chain in sensitivity
+         for device, value in sensitivity[chain].items()] + \
         [f"runs {bench.runs + 1} wall_s {time.time() - began:.0f}"]
     (where / "tdc_report.txt").write_text("\n".join(report) + "\n")
     figures = {"range_ps": CODES * step_size * 1e12, "step_ps": step_size * 1e12,
@@ -400,6 +529,8 @@ def nominal():
         figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
     figures |= {"t0_ps": t0 * 1e12, "done_ns": latest * 1e9, "conversion_errors": long_errors,
                 "short_stop_errors": short_errors}
+    figures |= stage_figures(sigma, step_size)
+    figures["tdc_power_mw"] = power * 1e3
     return figures
 
 
@@ -416,11 +547,15 @@ def mismatch():
     base = skews[0]
     sensitivity = {device: (skews[1 + 2 * index] - skews[2 + 2 * index]) / (2 * delta)
                    for index, device in enumerate(devices)}
-    until = REF_EDGE + max(arrival["x"][-1], arrival["lag"] + arrival["y"][-1]) + 0.1e-9
+    until = REF_EDGE + max(arrival["xend"], arrival["lag"] + arrival["yend"]) + 0.1e-9
     step_size, dnl, inl = measure.linearity(threshold_table(arrival, np.full(CODES, base)))
+    sigma, chains = chain_sigma(where, arrival)
+    stages = stage_figures(sigma, step_size)
     lines = [f"nominal_offset_ps {base * 1e12:.3f} step_ps {step_size * 1e12:.3f} dnl {np.max(np.abs(dnl)):.3f} "
              f"inl {np.max(np.abs(inl)):.3f}"] + \
-        [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV" for device, value in sensitivity.items()]
+        [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV" for device, value in sensitivity.items()] + \
+        [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV" for chain in chains
+         for device, value in chains[chain].items()] + [f"{key} {value:.4f}" for key, value in stages.items()]
     worst_dnl, worst_inl = 0.0, 0.0
     for seed in range(1, SEEDS + 1):
         name = f"tdc_seed{seed}"
@@ -440,7 +575,7 @@ def mismatch():
                      f"inl {np.max(np.abs(inl)):.3f}")
     lines.append(f"wall_s {time.time() - began:.0f}")
     (where / "tdc_mismatch_report.txt").write_text("\n".join(lines) + "\n")
-    return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "seeds": SEEDS}
+    return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "seeds": SEEDS} | stages
 
 
 def main(argv=None):

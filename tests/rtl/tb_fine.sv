@@ -8,6 +8,7 @@ module tb_fine;
   logic [15:0]        g_inv = 16'd0;
   logic [8:0]         fine_center = 9'd0;
   logic               loop_en = 1'b0;
+  logic               dither_en = 1'b0;
   logic [8:0]         fine_code;
   logic [255:0]       fine;
   int                 errors = 0;
@@ -15,7 +16,7 @@ module tb_fine;
 
   vinsco_dco_code dut (
     .ckr(ckr), .rst_n(rst_n), .tune(tune), .g_inv(g_inv), .fine_center(fine_center),
-    .loop_en(loop_en), .fine_code(fine_code), .fine(fine)
+    .loop_en(loop_en), .dither_en(dither_en), .fine_code(fine_code), .fine(fine)
   );
 
   task automatic tick();
@@ -68,6 +69,48 @@ module tb_fine;
     tune = -(38'sd3 <<< 32);
     tick();
     check_thermometer(256, "high clamp");
+
+    // dither: a steer of -1/4 unit (tune -1/64 at g_inv 16) must give 128 three times in four and 129 once
+    dither_en = 1'b1;
+    g_inv = 16'd16 << 7;
+    tune = -(38'sd1 <<< 26);
+    begin
+      int total, low, high;
+      total = 0;
+      low = 0;
+      high = 0;
+      for (int m = 0; m < 1024; m++) begin
+        tick();
+        total += fine_code;
+        if (fine_code == 128) low++;
+        else if (fine_code == 129) high++;
+      end
+      checks++;
+      if (low + high != 1024 || total != 1024 * 128 + 256) begin
+        errors++;
+        $display("FAIL quarter steer: %0d at 128, %0d at 129, total %0d", low, high, total);
+      end
+    end
+
+    // dither keeps the clamps and never passes them
+    g_inv = 16'd100 << 7;
+    tune = 38'sd3 <<< 32;
+    repeat (4) tick();
+    check_thermometer(0, "low clamp, dither on");
+    tune = -(38'sd3 <<< 32);
+    repeat (4) tick();
+    check_thermometer(256, "high clamp, dither on");
+
+    // dither off again: rounded steer, residual cleared
+    dither_en = 1'b0;
+    tune = 38'sd1 <<< 30;
+    tick();
+    check_thermometer(128 - 25, "positive tune after dither");
+    checks++;
+    if (dut.residual !== '0) begin
+      errors++;
+      $display("FAIL residual %0d with dither off", dut.residual);
+    end
 
     $display("checks = %0d", checks);
     $display("errors = %0d", errors);

@@ -19,6 +19,7 @@ module tb_loop_vectors;
   logic               loop_en = 1'b0;
   logic               dither_en = 1'b0;
   logic               div_hold = 1'b0;
+  logic               freeze = 1'b0;
   logic [255:0]       fine;
   logic [4:0]         band;
   logic [3:0]         p;
@@ -29,6 +30,7 @@ module tb_loop_vectors;
   logic [8:0]         fine_code;
   logic [4:0]         modulus;
   logic signed [36:0] integ;
+  logic [20:0]        r;
 
   vinsco_loop dut (.*);
 
@@ -62,8 +64,8 @@ module tb_loop_vectors;
       #100 fb = 1'b1;
       #700 fb = 1'b0;
       #100;
-      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %h", code, e, integ, fine_code, modulus,
-                ext, p, fine);
+      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h", code, e, integ, fine_code, modulus,
+                ext, p, dut.dco_code.residual, fine);
       #900 ckr = 1'b0;
     end
     $fclose(vectors);

@@ -2,55 +2,61 @@
 
 module tb_reset;
 
-  logic               ckr = 1'b0;
-  logic               done = 1'b0;
-  logic               fb = 1'b0;
-  logic               rst_n = 1'b1;
-  logic [31:0]        q = 32'h0000_ffff;
-  logic [24:0]        fcw = {5'd20, 20'd123_457};
-  logic [12:0]        setpoint = 13'd2048;
-  logic [12:0]        k_gain = 13'd4096;
-  logic [15:0]        k_inv = 16'd4096;
-  logic [15:0]        kp = 16'd11141;
-  logic [15:0]        ki = 16'd328;
-  logic [15:0]        g_inv = 16'd12800;
-  logic [8:0]         fine_center = 9'd128;
-  logic [4:0]         band_in = 5'd9;
-  logic               loop_en = 1'b1;
-  logic               dither_en = 1'b1;
-  logic               div_hold = 1'b0;
-  logic [255:0]       fine;
-  logic [4:0]         band;
-  logic [3:0]         p;
-  logic               ext;
-  logic               div_rst;
-  logic [4:0]         code;
-  logic signed [14:0] e;
-  logic [8:0]         fine_code;
-  logic [4:0]         modulus;
-  logic signed [36:0] integ;
-  int                 unknowns = 0;
-  int                 checks = 0;
+  logic         ref_clk = 1'b0;
+  logic         ckr = 1'b0;
+  logic         done = 1'b0;
+  logic         fb = 1'b0;
+  logic [31:0]  q = 32'h0000_ffff;
+  logic         rst_n = 1'b1;
+  logic         standby = 1'b0;
+  logic         reg_sel = 1'b0;
+  logic         reg_we = 1'b0;
+  logic [3:0]   reg_addr = 4'h0;
+  logic [31:0]  reg_wdata = 32'h0;
+  logic [31:0]  reg_rdata;
+  logic [4:0]   band;
+  logic [255:0] fine;
+  logic         dco_en;
+  logic [3:0]   p;
+  logic         ext;
+  logic         div_rst;
+  logic         locked;
+  logic         lol;
+  logic         cal_err;
+  int           unknowns = 0;
+  int           checks = 0;
 
-  vinsco_loop dut (.*);
+  vinsco_logic dut (.*);
 
   task automatic check(input string label);
     checks++;
-    if ($isunknown({fine, band, p, ext, div_rst, code, e, fine_code, modulus, integ})) begin
+    if ($isunknown({reg_rdata, band, fine, dco_en, p, ext, div_rst, locked, lol, cal_err})) begin
       unknowns++;
-      $display("FAIL %s: unknown output fine %h band %b p %b ext %b div_rst %b code %b e %b fine_code %b modulus %b integ %b",
-               label, fine, band, p, ext, div_rst, code, e, fine_code, modulus, integ);
+      $display("FAIL %s: unknown output reg_rdata %h band %b fine %h dco_en %b p %b ext %b div_rst %b locked %b lol %b cal_err %b",
+               label, reg_rdata, band, fine, dco_en, p, ext, div_rst, locked, lol, cal_err);
     end
   endtask
 
+  // one reference cycle: ckr follows ref while the ring runs, fb and done follow ckr
   task automatic cycle();
-    #100  ckr = 1'b1;
-    #200  fb = 1'b1;
+    ref_clk = 1'b1;
+    #100  if (dco_en) ckr = 1'b1;
+    #200  if (dco_en) fb = 1'b1;
     #800  fb = 1'b0;
     #300  done = 1'b1;
-    #1000 ckr = 1'b0;
+    #600  ref_clk = 1'b0;
+    #100  ckr = 1'b0;
     #1000 done = 1'b0;
-    #600;
+    #400  if (dco_en) fb = 1'b1;
+    #300  fb = 1'b0;
+    #200;
+  endtask
+
+  task automatic access(input bit write, input int address, input int data);
+    reg_sel = 1'b1;
+    reg_we = write;
+    reg_addr = 4'(address);
+    reg_wdata = 32'(data);
   endtask
 
   initial begin
@@ -63,9 +69,16 @@ module tb_reset;
       check("in reset with clocks");
     end
 
+    // released: word, then enable with spread and dither, then status reads, standby and wake
     rst_n = 1'b1;
-    for (int m = 0; m < 40; m++) begin
-      q = (m % 3 == 0) ? 32'h0000_0fff : 32'h00ff_ffff;
+    for (int m = 0; m < 400; m++) begin
+      q = (m % 3 == 0) ? 32'h0000_0fff : ((m % 3 == 1) ? 32'h00ff_ffff : 32'hffff_ffff);
+      reg_sel = 1'b0;
+      reg_we = 1'b0;
+      if (m == 4)       access(1'b1, 1, 20 << 20);
+      else if (m == 5)  access(1'b1, 0, 7);
+      else if (m % 16 == 9) access(1'b0, m % 8, 0);
+      standby = (m >= 300 && m < 340);
       cycle();
       check($sformatf("cycle %0d after reset", m));
     end

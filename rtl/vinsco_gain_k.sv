@@ -1,0 +1,84 @@
+`timescale 1ps/1fs
+
+module vinsco_gain_k (
+  input  logic               ckr,
+  input  logic               rst_n,
+  input  logic               init,
+  input  logic               learn,
+  input  logic               track,
+  input  logic [24:0]        word,
+  input  logic [4:0]         code,
+  input  logic signed [14:0] e,
+  input  logic [20:0]        r,
+  output logic [12:0]        k_gain,
+  output logic [15:0]        k_inv,
+  output logic [12:0]        setpoint
+);
+
+  localparam int K_FRAC      = 16;
+  localparam int K_INIT      = 16 << K_FRAC;
+  localparam int K_MIN       = 4 << K_FRAC;
+  localparam int K_MAX       = 30 << K_FRAC;
+  // e (Q.8) times r - 1/2 (Q.20) is Q.28; K is Q.16
+  localparam int LEARN_SHIFT = 28 - K_FRAC + 2;
+  localparam int TRACK_SHIFT = 28 - K_FRAC + 6;
+  localparam int CODE_MAX    = 31;
+  localparam int FRAC_BITS   = 20;
+  localparam int EDGE        = 1 << (FRAC_BITS - 6);
+
+  logic [20:0]        k_value;
+  logic signed [21:0] centered;
+  logic signed [36:0] correlation;
+  logic signed [36:0] step;
+  logic signed [37:0] k_next;
+  logic [19:0]        fraction;
+  logic               off_integer;
+  logic               valid_code;
+  logic               update;
+  logic               divide_busy;
+  logic               divide_valid;
+  logic [15:0]        quotient;
+
+  // LMS correlation of e against the residue
+  assign centered    = $signed({1'b0, r}) - 22'sd524288;
+  assign correlation = e * centered;
+  assign step        = learn ? correlation >>> LEARN_SHIFT : correlation >>> TRACK_SHIFT;
+  assign k_next      = $signed({17'b0, k_value}) + 38'(step);
+
+  // after cold start K moves only while r sweeps, that is while the word is over 1/64 from an integer
+  assign fraction    = word[FRAC_BITS-1:0];
+  assign off_integer = (fraction > 20'(EDGE)) && (fraction < 20'((1 << FRAC_BITS) - EDGE));
+  assign valid_code  = (code != 5'd0) && (code != 5'(CODE_MAX));
+  assign update      = valid_code && (learn || (track && off_integer));
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)                            k_value <= 21'(K_INIT);
+    else if (init)                         k_value <= 21'(K_INIT);
+    else if (update) begin
+      if (k_next < 38'sd0 + K_MIN)         k_value <= 21'(K_MIN);
+      else if (k_next > 38'sd0 + K_MAX)    k_value <= 21'(K_MAX);
+      else                                 k_value <= k_next[20:0];
+    end
+  end
+
+  assign k_gain   = 13'((k_value + 21'(1 << (K_FRAC - 9))) >> (K_FRAC - 8));
+  assign setpoint = 13'((14'(32 << 8) - {1'b0, k_gain}) >> 1);
+
+  // 1/K in Q.16, recomputed back to back
+  vinsco_divide #(.NUM_BITS(25), .DEN_BITS(13), .QUO_BITS(16)) reciprocal (
+    .clk         (ckr),
+    .rst_n       (rst_n),
+    .start       (!divide_busy),
+    .numerator   (25'(1 << 24)),
+    .denominator (k_gain),
+    .busy        (divide_busy),
+    .valid       (divide_valid),
+    .quotient    (quotient)
+  );
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)            k_inv <= 16'(65536 / 16);
+    else if (divide_valid) k_inv <= quotient;
+  end
+
+endmodule

@@ -1,0 +1,161 @@
+import json
+
+import numpy as np
+import pytest
+
+from vinsco import fit, measure, model
+
+KNOWN = {"band_weights": [1.9, 3.9, 8.0, 15.7], "polynomial": [96e-12, 5e-12, 0.34e-12, -5e-15],
+         "slope": [34e-12, 1.5e-12, -0.03e-12], "curvature": [-2.9e-12, -0.09e-12]}
+
+
+def known_ring(drift=(0.0, 0.0)):
+    return model.Ring(*(tuple(KNOWN[name]) for name in fit.RING_TERMS), drift)
+
+
+def tuning_points():
+    return [(band, fine) for band in (0, 1, 2, 4, 8, 16, 31, 11, 22) for fine in (0, 256)] + \
+        [(0, 128), (16, 128), (31, 128)]
+
+
+def periods_of(points):
+    ring = known_ring()
+    return {point: float(ring.period(*point)) for point in points}
+
+
+def test_ring_fit_recovers_known_table():
+    terms, residual = fit.fit_ring(periods_of(tuning_points()))
+    for name in fit.RING_TERMS:
+        assert terms[name] == pytest.approx(KNOWN[name], rel=1e-4, abs=1e-17)
+    assert residual < 1e-7
+    ring = model.Ring(*(tuple(terms[name]) for name in fit.RING_TERMS))
+    # band 13 (01101) at fine 77 was never measured
+    capacitance = 1 + 3.9 + 8.0
+    share = 77 / 256
+    expected = sum(c * capacitance ** n for n, c in enumerate(KNOWN["polynomial"])) + \
+        share * sum(c * capacitance ** n for n, c in enumerate(KNOWN["slope"])) + \
+        share ** 2 * sum(c * capacitance ** n for n, c in enumerate(KNOWN["curvature"]))
+    assert float(ring.period(13, 77)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_ring_fit_reports_a_bad_point():
+    periods = periods_of(tuning_points())
+    periods[(11, 0)] *= 1.02
+    _, residual = fit.fit_ring(periods)
+    assert 0.003 < residual < 0.02
+
+
+@pytest.mark.parametrize("damage", ["few", "nan", "negative"])
+def test_ring_fit_refuses_bad_input(damage):
+    periods = periods_of(tuning_points())
+    if damage == "few":
+        periods = dict(list(periods.items())[:6])
+    elif damage == "nan":
+        periods[(0, 0)] = float("nan")
+    else:
+        periods[(0, 0)] = -1e-12
+    with pytest.raises(ValueError):
+        fit.fit_ring(periods)
+
+
+def test_ring_gain_known_answer():
+    ring = model.Ring((2, 4, 8, 16), (200e-12, 0, 0, 0), (256 * 0.2e-12, 0, 0), (0, 0))
+    # one code moves the period by 0.1%, so 24 periods a cycle move by 0.024 periods
+    assert ring.gain(0, 0, 24.0) == pytest.approx(0.024, rel=1e-9)
+    assert ring.gain(0, 0, 16.0) == pytest.approx(0.016, rel=1e-9)
+
+
+def test_drift_known_answer_in_both_directions():
+    cool = {(0, 128): 100e-12, (16, 128): 200e-12, (31, 128): 300e-12}
+    warm = {point: value * (1 + (400e-6 + 10e-6 * point[0]) * 20) for point, value in cool.items()}
+    base, slope = fit.fit_drift(cool, warm, 20.0)
+    assert base == pytest.approx(400e-6, rel=1e-6)
+    assert slope == pytest.approx(10e-6, rel=1e-6)
+    base, slope = fit.fit_drift(warm, cool, -20.0)
+    assert base == pytest.approx(400e-6, rel=0.02)
+    assert slope > 0
+
+
+def test_drift_refuses_mismatched_points():
+    with pytest.raises(ValueError):
+        fit.fit_drift({(0, 0): 1e-10}, {(1, 0): 1e-10}, 20.0)
+    with pytest.raises(ValueError):
+        fit.fit_drift({(0, 0): 1e-10}, {(0, 0): 1e-10}, 0.0)
+
+
+def test_startup_delay_known_answer():
+    enable, delay, period = 50e-12, 37e-12, 160e-12
+    rises = enable + delay + period * np.arange(12)
+    # the first edge comes late, as a ring does while it starts
+    rises[0] += 15e-12
+    assert fit.startup_delay(rises, enable, period, enable + 3 * period) == pytest.approx(delay, abs=1e-15)
+
+
+def test_startup_delay_needs_edges():
+    with pytest.raises(measure.MeasurementError):
+        fit.startup_delay([1e-10], 0.0, 1e-10, 5e-11)
+
+
+def test_nearest_modulus_keeps_the_divider_configuration():
+    table = {str(modulus): 1e-11 for modulus in range(15, 26)}
+    assert fit.nearest(table, 8) == 15
+    assert fit.nearest(table, 24) == 24
+    assert fit.nearest(table, 31) == 25
+    assert fit.nearest({"16": 1.0, "24": 1.0}, 15) == 16
+
+
+def test_drift_temperature_stays_in_range():
+    assert fit.drift_temperature(25) == 45
+    assert fit.drift_temperature(-20) == 0
+    assert fit.drift_temperature(105) == 85
+
+
+def plant_data():
+    return {"corner": "tt", "temperature": 25.0,
+            "ring": {**KNOWN, "drift": [4e-4, 0.0], "startup_s": 2e-11},
+            "thresholds": [1e-10 + index * 15e-12 for index in range(32)], "done_delay_s": 9e-10,
+            "divider_delay_s": {"15": 5e-11, "24": 5e-11}, "fb_width_s": {"15": 6.7e-10, "24": 1.1e-9},
+            "restart_edges": 9, "clk_to_q_s": 4e-11, "setup_s": 5e-12}
+
+
+def test_plant_file_round_trip(tmp_path):
+    fitted = fit.Fit(**plant_data())
+    fitted.save(tmp_path / "plant.json")
+    loaded = fit.load(tmp_path / "plant.json")
+    assert loaded.step_s == pytest.approx(15e-12)
+    assert loaded.k_gain(16, 128) == pytest.approx(float(known_ring().period(16, 128)) / 15e-12)
+    assert loaded.divider_delay(8) == 5e-11
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data["thresholds"].pop(),
+    lambda data: data["thresholds"].reverse(),
+    lambda data: data.update(done_delay_s=-1e-9),
+    lambda data: data["divider_delay_s"].update({"40": 1e-11}),
+    lambda data: data["ring"].update(slope=KNOWN["slope"][:2]),
+    lambda data: data["ring"].update(polynomial=[-1e-10, 0, 0, 0]),
+    lambda data: data["ring"].update(startup_s=float("nan")),
+    lambda data: data.pop("clk_to_q_s"),
+    lambda data: data.update(restart_edges="nine"),
+])
+def test_plant_file_refuses_garbled_fields(tmp_path, damage):
+    data = plant_data()
+    damage(data)
+    (tmp_path / "plant.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        fit.load(tmp_path / "plant.json")
+
+
+def test_plant_file_must_exist_and_parse(tmp_path):
+    with pytest.raises(ValueError):
+        fit.load(tmp_path / "missing.json")
+    (tmp_path / "plant.json").write_text("{corner: tt")
+    with pytest.raises(ValueError):
+        fit.load(tmp_path / "plant.json")
+
+
+def test_fb_width_scales_with_the_ring_period():
+    fitted = fit.Fit(**plant_data())
+    assert fitted.fb_width(24) == pytest.approx(1.1e-9)
+    assert fitted.fb_width(24, 1 / 6e9) == pytest.approx(1.1e-9)
+    assert fitted.fb_width(8, 1 / 12e9) == pytest.approx(0.335e-9)

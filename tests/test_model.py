@@ -1,0 +1,279 @@
+import json
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+from vinsco import model
+
+REFERENCE = 250e6
+
+
+def continuous_response(kp, ki, frequency):
+    """|H| of the continuous type-2 loop that the sampled one tends to at low bandwidth."""
+    s = 2j * np.pi * np.asarray(frequency)
+    loop = (kp * REFERENCE + ki * REFERENCE ** 2 / s) / s
+    return np.abs(loop / (1 + loop))
+
+
+def gains_for(natural_hz, damping):
+    omega = 2 * np.pi * natural_hz
+    return 2 * damping * omega / REFERENCE, (omega / REFERENCE) ** 2
+
+
+def test_bandwidth_known_answer_of_a_slow_loop():
+    # at 20 kHz natural frequency the sampled loop is the continuous one, whose -3 dB point is
+    # fn sqrt(1 + 2 z^2 + sqrt((1 + 2 z^2)^2 + 1))
+    damping = 1.2
+    kp, ki = gains_for(20e3, damping)
+    bandwidth, peaking = model.bandwidth_peaking(kp, ki)
+    term = 1 + 2 * damping ** 2
+    assert bandwidth == pytest.approx(20e3 * np.sqrt(term + np.sqrt(term ** 2 + 1)), rel=0.01)
+    frequency = np.logspace(3, 8, 20000)
+    assert peaking == pytest.approx(20 * np.log10(continuous_response(kp, ki, frequency).max()), abs=0.02)
+
+
+def test_bandwidth_follows_the_gain_error():
+    kp, ki = gains_for(200e3, 3.0)
+    nominal, _ = model.bandwidth_peaking(kp, ki)
+    doubled, _ = model.bandwidth_peaking(kp, ki, gain_error=2.0)
+    halved, _ = model.bandwidth_peaking(kp, ki, gain_error=0.5)
+    assert doubled / nominal == pytest.approx(2.0, rel=0.08)
+    assert nominal / halved == pytest.approx(2.0, rel=0.08)
+
+
+def test_peaking_rises_as_damping_falls():
+    _, damped = model.bandwidth_peaking(*gains_for(200e3, 1.2))
+    _, ringing = model.bandwidth_peaking(*gains_for(200e3, 0.4))
+    assert ringing > damped + 2
+
+
+def test_design_gains_give_eight_megahertz():
+    kp, ki = model.pi_gains()
+    bandwidth, peaking = model.bandwidth_peaking(kp, ki)
+    assert bandwidth == pytest.approx(8e6, rel=0.01)
+    assert peaking < 2
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(ValueError):
+        model.bandwidth_peaking(1.5, 0.3)
+
+
+def test_gain_error_known_answer_in_both_orders():
+    # the TDC reads 12 LSB a period where the logic assumes 10, and a code moves 0.02 periods where the
+    # logic assumes 0.025
+    assert model.loop_gain_error(12, 10, 0.02, 0.025) == pytest.approx(0.96)
+    assert model.loop_gain_error(10, 12, 0.025, 0.02) == pytest.approx(1 / 0.96)
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(ValueError):
+            model.loop_gain_error(bad, 10, 0.02, 0.025)
+
+
+def ring_trace(frequencies, period=4e-9):
+    frequencies = np.asarray(frequencies, float)
+    times = 1e-9 + period * np.arange(frequencies.size + 1)
+    phases = np.concatenate([[0.3], 0.3 + np.cumsum(frequencies * period)])
+    return times, phases
+
+
+def triangle(cycles, depth, period_cycles, nominal=6e9, up=False, offset=0.0):
+    position = (np.arange(cycles) / period_cycles + offset) % 1
+    shape = 1 - 2 * np.abs(position - 0.5)
+    return nominal * (1 + depth * shape if up else 1 - depth * shape)
+
+
+def test_spread_known_triangle():
+    rng = np.random.default_rng(1)
+    frequencies = triangle(20000, 0.005, 7936) * (1 + 400e-6 * rng.choice([-1, 1], 20000))
+    depth, rate, top = model.spread_profile(*ring_trace(frequencies), 6e9)
+    assert depth == pytest.approx(0.5, abs=0.012)
+    assert rate == pytest.approx(250e6 / 7936, rel=0.003)
+    assert -60 < top < 60
+
+
+def test_spread_catches_half_depth_half_rate_and_an_up_spread():
+    depth, rate, top = model.spread_profile(*ring_trace(triangle(40000, 0.0025, 15872, offset=0.3)), 6e9)
+    assert depth == pytest.approx(0.25, abs=0.01)
+    assert rate == pytest.approx(250e6 / 15872, rel=0.01)
+    _, _, top = model.spread_profile(*ring_trace(triangle(20000, 0.005, 7936, up=True)), 6e9)
+    assert top == pytest.approx(5000, abs=60)
+
+
+@pytest.mark.parametrize("damage", ["flat", "short", "nan", "backwards"])
+def test_spread_refuses_bad_traces(damage):
+    times, phases = ring_trace(triangle(20000, 0.005, 7936))
+    if damage == "flat":
+        times, phases = ring_trace(np.full(20000, 6e9))
+    elif damage == "short":
+        times, phases = times[:300], phases[:300]
+    elif damage == "nan":
+        phases[500] = np.nan
+    else:
+        times = times[::-1].copy()
+    with pytest.raises(ValueError):
+        model.spread_profile(times, phases, 6e9)
+
+
+def test_window_error_known_answer():
+    errors = model.window_errors(*ring_trace(np.full(100, 6e9 * (1 + 200e-6))), 6e9)
+    assert errors == pytest.approx(np.full(errors.size, 200.0), rel=1e-6)
+    errors = model.window_errors(*ring_trace(np.full(100, 6e9 * (1 - 300e-6))), 6e9)
+    assert errors == pytest.approx(np.full(errors.size, -300.0), rel=1e-6)
+
+
+def test_settle_time_known_answer():
+    # 3000 ppm for 50 cycles from the start, then exact: the first clean window ends 16 cycles later
+    frequencies = np.full(400, 6e9)
+    frequencies[:50] *= 1 + 3000e-6
+    times, phases = ring_trace(frequencies)
+    found = model.settle_time(times, phases, 6e9, times[0])
+    assert found == pytest.approx(66 * 4e-9, abs=4e-9)
+    later = model.settle_time(times, phases, 6e9, times[10])
+    assert later == pytest.approx(56 * 4e-9, abs=4e-9)
+
+
+def test_settle_time_waits_for_the_phase_error():
+    times, phases = ring_trace(np.full(400, 6e9))
+    errors = np.zeros(times.size)
+    errors[:120] = 3.0
+    found = model.settle_time(times, phases, 6e9, times[0], errors_lsb=errors, limit_lsb=2.0)
+    assert found == pytest.approx(136 * 4e-9, abs=4e-9)
+
+
+def test_settle_time_fails_without_a_lasting_lock():
+    frequencies = np.full(400, 6e9)
+    frequencies[380:] *= 1 + 1000e-6
+    with pytest.raises(ValueError):
+        model.settle_time(*ring_trace(frequencies), 6e9, 1e-9)
+    frequencies = np.full(400, 6e9 * (1 + 1000e-6))
+    frequencies[-40:] = 6e9
+    with pytest.raises(ValueError):
+        model.settle_time(*ring_trace(frequencies), 6e9, 1e-9)
+
+
+def test_lock_spread_known_answer():
+    # a 16-cycle square wave of +-100 ppm gives windows from -100 to +100 ppm
+    frequencies = 6e9 * (1 + 100e-6 * np.where((np.arange(1024) // 16) % 2, 1, -1))
+    worst, rms = model.lock_spread(*ring_trace(frequencies), 6e9)
+    assert worst == pytest.approx(100, rel=1e-6)
+    assert rms == pytest.approx(100 / np.sqrt(3), rel=0.02)
+
+
+def test_ring_period_adds_band_capacitance():
+    # 5 ps a unit of band capacitance, 25.6 ps over the fine range
+    ring = model.Ring((2, 4, 8, 16), (100e-12, 5e-12, 0, 0), (25.6e-12, 0, 0), (0, 0), drift=(5e-4, 0.0))
+    assert float(ring.period(0, 0)) == pytest.approx(100e-12)
+    assert float(ring.period(31, 0)) == pytest.approx(255e-12)
+    assert float(ring.period(6, 100)) == pytest.approx(140e-12)
+    assert float(ring.period(9, 0)) == pytest.approx(145e-12)
+    assert float(ring.period(0, 0, warming=20)) == pytest.approx(101e-12)
+    assert float(ring.period(0, 0, warming=-20)) == pytest.approx(99e-12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_plant_settles_vinsco_loop_on_its_word(tmp_path):
+    from vinsco import logic
+
+    plant = tmp_path / "plant.json"
+    plant.write_text(json.dumps({
+        "corner": "tt", "temperature": 25.0,
+        "ring": {"band_weights": [2, 4, 8, 16], "polynomial": [95.75e-12, 7e-12, 0, 0],
+                 "slope": [256 * 0.174e-12, 0, 0], "curvature": [-256 ** 2 * 7.5e-17, 0],
+                 "drift": [5e-4, 0.0], "startup_s": 2e-11},
+        "thresholds": [1e-10 + index * 15.25e-12 for index in range(32)], "done_delay_s": 9e-10,
+        "divider_delay_s": {"15": 4.7e-11, "16": 4.7e-11, "24": 4.7e-11},
+        "fb_width_s": {"15": 6.7e-10, "16": 1e-9, "24": 1.2e-9},
+        "restart_edges": 9, "clk_to_q_s": 3.8e-11, "setup_s": 5e-12}))
+    sources = sorted((logic.spice.ROOT / "rtl").glob("*.sv")) + \
+        [logic.COCOTB / "loop_top.sv"]
+    records = logic.cocotb_run(tmp_path, "loop_check", {"VINSCO_PLANT": plant, "VINSCO_WORD": 23.7,
+                                                         "VINSCO_BAND": 7, "VINSCO_CYCLES": 300},
+                               top="loop_top", sources=sources)
+    record = records["preset"]
+    assert abs(record["error_ppm"]) < 50
+    assert record["fb"] == pytest.approx(record["cycles"], abs=8)
+
+
+def synthetic_record(settle_cycle=500, wake_settle=30):
+    """A word-24 record whose ring is 3000 ppm fast until settle_cycle and after each wake until
+    wake_settle cycles later, with a spread profile in between."""
+    word, count = 24.0, 1800 + 2 * 320 + 20000
+    frequencies = np.full(count, word * REFERENCE)
+    frequencies[:settle_cycle] *= 1 + 3000e-6
+    spread = slice(1800, 1800 + 20000)
+    frequencies[spread] = triangle(20000, 0.005, 7936, nominal=word * REFERENCE)
+    wakes = {}
+    for number, name in enumerate(("+20", "-20")):
+        start = 1800 + 20000 + number * 320
+        frequencies[start:start + 20] = 0
+        frequencies[start + 20:start + 20 + wake_settle] *= 1 + 3000e-6
+        wakes[name] = {"standby": start, "wake": start + 20, "time": 1e-9 + (start + 20) * 4e-9,
+                       "end": start + 320}
+    times, phases = ring_trace(frequencies)
+    rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0} for time, phase in zip(times, phases)]
+    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "k_logic": 11.0, "g_logic": 0.02,
+            "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows}
+
+
+def test_record_figures_known_answers():
+    from vinsco import fit
+
+    fitted = fit.Fit(corner="tt", temperature=25.0,
+                     ring={"band_weights": [2, 4, 8, 16], "polynomial": [166.7e-12 - 7 * 5e-12, 5e-12, 0, 0],
+                           "slope": [256 * 0.2e-12, 0, 0], "curvature": [0, 0], "drift": [0, 0], "startup_s": 0},
+                     thresholds=[1e-10 + index * 15e-12 for index in range(32)], done_delay_s=9e-10,
+                     divider_delay_s={"24": 5e-11}, fb_width_s={"24": 1e-9}, restart_edges=9, clk_to_q_s=4e-11,
+                     setup_s=5e-12)
+    figures, notes = model.record_figures(synthetic_record(), fitted)
+    assert not notes
+    assert figures["coldlock_us"] == pytest.approx(516 * 4e-3, abs=4e-3)
+    assert figures["relock"]["+20"] == pytest.approx(46 * 4, abs=4)
+    assert figures["spread_pct"] == pytest.approx(0.5, abs=0.012)
+    assert figures["spread_khz"] == pytest.approx(31.5, rel=0.003)
+    assert figures["lock_spread_ppm"] < 1
+    assert figures["band"] == 7
+
+
+def test_record_figures_bound_a_loop_that_never_settles():
+    from vinsco import fit
+
+    record = synthetic_record(settle_cycle=1800, wake_settle=300)
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
+    figures, notes = model.record_figures(record, fitted)
+    assert figures["coldlock_us"] == pytest.approx(1799 * 4e-3, abs=8e-3)
+    assert figures["relock"]["+20"] > 1000
+    assert len(notes) == 3
+
+
+def test_settle_time_counts_an_unknown_phase_error_as_outside():
+    times, phases = ring_trace(np.full(400, 6e9))
+    errors = np.zeros(times.size)
+    errors[150] = np.nan
+    found = model.settle_time(times, phases, 6e9, times[0], errors_lsb=errors, limit_lsb=2.0)
+    assert found == pytest.approx(167 * 4e-9, abs=4e-9)
+
+
+def test_plant_ring_keeps_its_edges_through_retune_stop_and_start():
+    sys.path.insert(0, str(os.path.join(os.path.dirname(__file__), "cocotb")))
+    from plant import Ring
+
+    ring = Ring()
+    ring.start(0.0, 100e-12, 0.0)
+    assert ring.edge(3) == pytest.approx(300e-12)
+    assert ring.first_after(250e-12) == 3
+    assert ring.last_before(250e-12) == 2
+    # a new period at 250 ps leaves edge 3 where the old one put it
+    ring.retune(250e-12, 200e-12)
+    assert ring.edge(3) == pytest.approx(300e-12)
+    assert ring.edge(4) == pytest.approx(500e-12)
+    assert ring.phase(280e-12) == pytest.approx(2.8)
+    assert ring.phase(400e-12) == pytest.approx(3.5)
+    ring.stop(450e-12)
+    assert ring.last_index == 3
+    assert ring.phase(800e-12) == pytest.approx(3.0)
+    ring.start(1000e-12, 150e-12, 20e-12)
+    assert ring.edge(4) == pytest.approx(1020e-12)
+    assert ring.edge(6) == pytest.approx(1320e-12)
