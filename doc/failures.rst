@@ -97,7 +97,40 @@ Dummies regenerating during reset
 Comparator upsizing did not reduce DNL
    Raising the comparator input pair from 8 to 32 fins did not move the worst mismatch seeds, whose error
    comes from the chain buffers, and it added about 3 ps of state-dependent stage delay along the chains.
-   The mismatch rows remain open.
+   The chain buffers were then scaled by 12 (next note).
+
+DNL and INL from chain stage mismatch
+   With 16-fin chain buffers the 20-seed mismatch run at tt gave a worst DNL of 1.28 LSB and a worst
+   INL of 1.02 LSB (seed 17), against 0.6 and 1 LSB. A row wrap sums five x and six y stage delays,
+   so it carries about 21 times a stage's relative delay sigma, and raising the comparator input pair
+   had not moved the worst seed. The chain buffer was scaled by 12 (Np1 96 fins, Nn1, Np2 and Nn2
+   192 fins). The comparator inputs on a tap do not scale with it, so the tap loads were set again on
+   the arrival transient (43835 and 35811 fins) to bring tx and ty back to 7D and 6D with D = 14.4 ps
+   at tt. The same run now gives 0.450 and 0.393 LSB. The comparator inputs are now a small part of
+   each tap load, so the stage delay no longer falls along the chain as comparators change state
+   (0.2 ps spread against 2.2 ps), and the nominal DNL at tt fell from 0.25 to 0.02 LSB.
+
+Operating point at ff with a larger input stage
+   The input stage's 8-fin output inverter was raised to 24 fins to sharpen its edge into the larger
+   first buffer (62 ps to 28 ps at tt). The operating point then needed source stepping at tt and ss
+   and failed at ff: dynamic and true gmin stepping and source stepping all failed, and the transient
+   operating point ended with "timestep too small" and every node at NaN. The singular-matrix warnings
+   named internal nodes of the tap load devices, but the loads were not the cause. With the 24-fin
+   inverter, gmin and source stepping failed at ff with the old loads as well as the new ones, and with
+   each load split into eight devices. With the 8-fin inverter the scaled buffers and new loads
+   converge by dynamic gmin stepping at tt, ss and ff, so the output inverter stays at 8 fins. Its
+   62 ps edge at tt (49 ps at ff) is still far faster than the 200 to 290 ps tap edges that drive every
+   later buffer, and the input stage's delay cancels between the chains.
+
+TDC bench over its time-out at ss
+   With the chain stage sigma added as four extra arrival runs (central differences) and one
+   conversion extended over a whole reference period for the supply power, the tdc bench at ss did
+   not finish inside its 20 minutes while the machine carried about ten simultaneous simulations, and
+   neither did the doubled-wire run beside it. The 16 conversions alone took about 15 minutes there.
+   The sensitivities are now one-sided differences against the nominal arrival run, which needs two
+   extra runs instead of four and reads within 1% of the central difference at tt (0.494 against
+   0.499 ps of x stage sigma). Run alone at ss, the bench took 880 s. Its time-out under sign-off is now
+   30 minutes.
 
 Time step of the closed loop
    At a maximum step of 5 ps or more the transient stopped with "timestep too small" when many latches

@@ -168,8 +168,50 @@ Pins
 ``locked`` is the lock detector, forced low while the loop is open. ``lol`` is the STATUS bit. ``cal_err``
 is set when no band reaches the word or the ring does not start, and stays set, with the loop open and
 the band held, until the enable bit is cleared or ``rst_n`` is asserted. ``dco_en`` low stops the ring. ``div_rst`` holds the
-divider and is released on a rising ``ckr`` edge, so the divider restarts on the first ring edge after
-a reference edge.
+divider and is released on a rising ``ckr`` edge, that is on the first ring edge after a reference edge.
+
+Divider restart
+---------------
+
+The transistor divider ends its first division 9 ring edges after ``div_rst`` falls, whatever modulus
+it holds, and fb follows the ring edge by 47 ps at tt and 68 ps at ss. A release on a ``ckr`` edge
+therefore puts the first fb about ten ring periods after ref, well outside the TDC window. The modulus
+register supplies two fixed divisions after every release. The first goes straight to the divider
+while it is held, and the first fall of fb loads the second. With the 9 edges they make up twice the
+word, rounded, so the third fb after the release lands one ring phase (0 to 1 DCO period) plus the
+divider delay after ref. The accumulator's modulus of the first ``ckr`` edge after the release sets
+the fourth division, which keeps the residue's three-edge delay.
+
+.. list-table:: Restart divisions (N is the word's integer part)
+   :header-rows: 1
+
+   * - Word
+     - First
+     - Second
+   * - under 13
+     - accumulator
+     - accumulator
+   * - 13 to 15
+     - 8
+     - round(2 word) - 17
+   * - 16 and above
+     - N - 8
+     - round(2 word) - 9 - (N - 8)
+
+The conversions while the divider is held and the five after its release hold the integrator and add
+no proportional term. The third conversion after the release is the first from an fb that the
+accumulator times. Its phase error in DCO periods (e/K) is subtracted from the accumulator once, its
+whole periods through the carry into the modulus, so the loop closes with no phase step whatever the
+ring's phase at the release. When that conversion is saturated while the loop is closed and not
+frozen, the divider is held for one cycle and released again, at another ring phase. The release that
+follows reset is neither held nor aligned, so ``vinsco_loop`` run straight from reset (``div_hold``
+tied low) keeps its start.
+
+A code of 0 or 31 holds the integrator and also drops the proportional term. Code 0 reads alike for an
+fb up to 2 ns early and for one more than about 1.3 ns late (its ``done`` comes after ref falls and
+captures a cleared word), so a proportional kick on it can push the phase further out. In a cocotb
+trace of the tt cold start around the fitted plant without this rule, the proportional term on code 0
+raised the fine code by 9 while fb was 1.6 ns late, so the phase moved further out.
 
 Cold start
 ----------
@@ -214,14 +256,15 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - 318
    * - 6
      - LEARN
-     - Divider restarted aligned to ref, loop closed with the word offset by 1/32, K learnt over 128
-       cycles after 32 cycles of settling.
+     - Divider restarted and aligned, loop closed with the word offset by 1/8, 32 cycles of settling
+       (the first 16 at doubled gains), then K learnt over 128 cycles. The fine code is summed over the
+       last 64.
      - 162
    * - 7
      - REFINE
-     - Fine code averaged over 64 cycles at the offset word and over 64 cycles at the word, 32 cycles
-       after the step back. The lock detector is armed at the step back.
-     - 161
+     - Word stepped back and the fine centre moved by 1/(8 G) codes, fine code summed over 64 cycles
+       from 32 cycles after the step. The lock detector is armed at the step back.
+     - 97
    * - 8
      - RUN
      - Loop closed at the word, spread as enabled, K tracked.
@@ -236,9 +279,9 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - until wake
    * - 11
      - WAKE
-     - Ring restarted, four divider restarts measure the drift, the fine code is corrected once, and the
+     - Ring restarted, three divider restarts measure the drift, the fine code is corrected once, and the
        loop closes.
-     - 26 and the ring start
+     - 23 and the ring start
    * - 12
      - CAL_ERR
      - Loop open, band held, ring running.
@@ -248,22 +291,31 @@ The frequency count compares the count over 2^L cycles at modulus 8 with the wor
 1/G follows from the counts c16 and c240 at fine codes 16 and 240 as 112 (c16 + c240) / (word (c16 - c240)),
 and the fine centre is interpolated between them in period, which is near linear in the fine
 capacitance while the frequency is not: fine = 16 + 224 (c16 - T) c240 / (T (c16 - c240)), with T = 16
-word. Without this preset the ring is left up to half a band from the word, the phase runs through the
+word, where word is the learning word (the word plus or minus 1/8). Without this preset the ring is left up to half a band from the word, the phase runs through the
 TDC window in a few cycles, and the integrator is held on every saturated code. In the closed-loop
 testbench with the fine centre left at 128, the cold starts at 24.0, at 20.5 and at 24.0 on the slow
 ring did not lock within 6 us, and the one at 16.0 did.
 
-The fine code settles to a change of 1/(32 G) codes across the 1/32 word step, so 1/G is refined as
-64 times the change of the two 64-cycle sums. The fine code is averaged rather than the integrator,
+The fine code settles to a change of 1/(8 G) codes across the 1/8 word step, so 1/G is refined as 16
+times the change of the two 64-cycle sums. The fine code is averaged rather than the integrator,
 because at an integer word the integrator crawls through the TDC's dead zone for well over the 32
 settling cycles while the fine code has settled. A refined value more than a factor of 2 from the
-coarse one is discarded. At words of 30 and above the offset is -1/32, because the accumulator cannot
-take the carry above modulus 31.
+coarse one is discarded. At words of 30 and above the offset is -1/8, because the accumulator cannot
+take the carry above modulus 31. The step back also moves the fine centre by the coarse 1/(8 G)
+codes, so the loop makes up only the error of the coarse G. Without it the 0.8% step at ff and 16.0
+(3 LSB a cycle against a window of about 4 LSB either side) saturated the code at once and the loop
+never came back.
+
+The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error is a 31 MHz sawtooth,
+four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
+LMS a small gradient. In a cocotb trace of the ss cold start around the fitted plant with the aligned
+restart, K still stood 12% high after the 128 cycles with the 1/32 offset and a step of 1/4. The larger
+offset and a step of 1/2 bring it within 5% at every corner (see Logic bench results).
 
 Normalization
 -------------
 
-K is learnt by LMS correlation of e against r - 1/2, with a step of 1/4 while learning and 1/64 when
+K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 while learning and 1/64 when
 tracking. In RUN, K is updated only while the word's fraction is more than 1/64 from an integer. K
 stays within 4 to 30 and is held in any cycle whose code is 0 or 31, as is the integrator. 1/K is
 recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (32 - K)/2. The PI
@@ -290,17 +342,21 @@ Standby and wake
 ``standby`` is synchronised to ``ref_clk`` and taken in RUN. During a cold start the request waits
 until RUN. The integrator is frozen and the divider held for 4 cycles, then ``dco_en`` falls. On wake
 the ring is restarted, the word is set to its nearest integer N with the dither off, r is held at 0
-and the setpoint at 16. The divider is released in cycles 0, 4, 8 and 12 and runs two divisions each
-time. The ring's phase at the release (0 to 1 DCO period) enters both codes of a pair alike, so their
-difference is one cycle of drift plus K (N - word), and pairs with a code of 0 or 31 are discarded. The
-mean drift corrects the fine centre once through 1/K and 1/G, the divider is restarted aligned to ref
-and the loop closes. For the first 8 cycles the proportional gain is doubled and the integral gain is 0,
-then both are doubled for 16 cycles before the normal gains. The restart leaves a phase error of up to
-half a DCO period against the accumulator's residue. With both gains doubled from the first cycle the
-integrator took up that error and then unwound it with the time constant of the PI zero (kp/ki, about
-43 cycles), and relock after a 1% speed-up at 16.3 took 296 ns. With the proportional pull-in first it
-took 164 ns. A single code against the setpoint of 16 was not used, because the ring phase at the
-release moves it by up to K LSB, more than a 1% drift (about 3 LSB).
+and the setpoint at 16. The divider is released in cycles 0, 5 and 10, and the third and fourth
+conversions after each release form a pair, read 5 and 6 cycles after it. The ring's phase at the
+release (0 to 1 DCO period) enters both codes of a pair alike, so their difference is one cycle of
+drift plus K (N - word), and pairs with a code of 0 or 31 are discarded. The mean drift corrects the
+fine centre once through 1/K and 1/G, and the divider is restarted, aligned as under Divider restart,
+as the loop closes. For 8 cycles from the release the proportional gain is doubled and the integral
+gain is 0, then both are doubled for 16 cycles before the normal gains. The first five conversions of
+the 8 are held by the restart. A single code against the setpoint of 16 is not used for the drift,
+because the ring phase at the release moves it by up to K LSB.
+
+With the real restart the pair spans two reference cycles from the release before its first code, so
+the first code carries twice the drift on top of the ring phase. A drift of 100 ps a cycle (20 C at tt
+near 6 GHz, about 7 LSB) or 130 ps at ff near 4 GHz (12 LSB, half a DCO period) leaves few or no pairs
+inside the 32-code window, and the one-shot correction then misses. The wake therefore does not meet
+200 ns at the drift measured on the ring (see Logic bench results).
 
 Time-outs
 ---------
@@ -378,9 +434,10 @@ Clock-domain crossings
        later.
    * - ckr
      - fb
-     - modulus
+     - modulus, restart moduli
      - Timing alone. Loaded on the falling edge of fb, four or more DCO periods after its rise and after
-       the ``ckr`` edge that set it.
+       the ``ckr`` edge that set it. The first restart modulus reaches the divider directly and is
+       static while the divider is held.
 
 The timing-alone crossings are timing exceptions for the flow's constraints. The ref-to-ckr and
 ckr-to-ref paths are constrained as paths between two clocks of one period with the retime delay
@@ -393,12 +450,12 @@ Closed-loop results
 These figures come from the RTL in Icarus around the behavioural plant of the closed-loop testbench
 (``tests/rtl/tb_logic_plant.sv``), not from the fitted model or from transistors. The plant has a
 capacitor-tuned ring (band 0 at mid fine code 9.2 GHz, 31 bands over a period ratio of 3.1, the fine
-bank 4 band steps wide), a retime flop, a divider with 140 ps of delay taking its modulus at each
-division boundary, and a 14 ps TDC. Scale stretches every ring period (1.55 stands in for a slow ring,
-0.75 for a fast one). Cold lock is the time from the enable write to the ``locked`` pin, which needs
-64 cycles under 2 LSB. Relock is the time from the standby release to the start of 16 cycles under
-2 LSB. Each ring drift is 1% of the period. K and 1/G are compared with the plant's own values at the
-locked codes.
+bank 4 band steps wide), a retime flop, a divider that ends its first division 9 edges after a release
+and then takes its modulus at each division boundary, with 47 ps from the ring edge to fb, and a 14 ps
+TDC. Scale stretches every ring period (1.55 stands in for a slow ring, 0.75 for a fast one). Cold lock
+is the time from the enable write to the ``locked`` pin, which needs 64 cycles under 2 LSB. Relock is
+the time from the standby release to the start of 16 cycles under 2 LSB. Each ring drift is 1% of the
+period. K and 1/G are compared with the plant's own values at the locked codes.
 
 .. list-table:: Closed-loop testbench results
    :header-rows: 1
@@ -406,26 +463,83 @@ locked codes.
    * - Case
      - Result
    * - cold start at 16.0, 20.5, 24.0
-     - locked in 4784, 4792, 4744 ns. K error -0.5%, +1.4%, +4.3%. 1/G error +6.6%, +6.7%, -0.4%.
+     - locked in 4368, 4392, 4368 ns. K error +1.0%, -1.4%, -2.0%. 1/G error -1.2%, +0.6%, -0.4%.
    * - cold start at 24.0, ring scaled by 1.55 (no band reaches the word at mid fine code)
-     - band 0 kept, locked in 4760 ns, cal_err low
-   * - cold start at 16.0 to 16.4 in 16 steps, ring scaled by 0.75
-     - band 30 up to 16.24 and band 29 from 16.27, locked in 4792 to 4848 ns
+     - band 0 kept, locked in 4376 ns, cal_err low
+   * - cold start at 16.0, 16.1333, 16.2667 and 16.4, ring scaled by 0.75
+     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4368 to 4392 ns
    * - 10.0, and 31.0 with the ring scaled by 1.55 (out of reach)
-     - cal_err set at 2156 ns, band 31 and band 0 held
+     - cal_err set at 2212 ns, band 31 and band 0 held
    * - ring never starts
      - CAL_ERR with cal_err and timeout at 288 ns
-   * - wake at 24.0 and 16.0 after a 1% slow-down, at 16.3 and 20.7 after a 1% speed-up
-     - relock in 164, 160, 164, 160 ns, ``locked`` at 432 ns
+   * - wake at 24.0 and 16.0 after a 1% slow-down, at 20.7 after a 1% speed-up
+     - relock in 140, 132, 144 ns, ``locked`` at 400 to 416 ns
+   * - wake at 16.3 after a 1% speed-up
+     - no relock within 400 cycles (miss)
    * - 3% frequency step in lock at 24.0
      - lol set, cleared by one STATUS read
    * - spread on at 24.0, 36 windows of 256 cycles
-     - locked throughout without lol, depth 0.472% between the extreme windows
+     - locked throughout without lol, depth 0.488% between the extreme windows
+
+At 16.3 the wake word is 16, so each pair carries K (16 - 16.3) on top of the speed-up, and the
+first code of a pair sits two cycles (about 0.9 DCO period, 16 LSB) early. No pair lands inside the
+window, the fine centre is left uncorrected, and the closed loop saturates and holds.
 
 The spread profile alone gives 0.49999% at words 16 and 24, with its peak at cycle 3968 and the
 nominal word again at cycle 7936. The 256-cycle windows of the closed-loop case blunt the apex.
-Cold lock sits within 160 ns of the 5 us budget. The five band-search counts take about 1 us, and the
-128-cycle count pairs of the nearest-band decision and of the coarse G about 1.1 and 1.3 us.
+
+Logic bench results
+-------------------
+
+The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocotb around the plant
+fitted to the transistor block benches at tt, ss and ff. It checks lock to 100 ppm within 5 us, K
+within 5% of Tdco/D and relock within 200 ns. The table gives the bench's own figures for the RTL
+before and after the changes described under Divider restart, Cold start and Standby and wake.
+Neither column comes from the model or the schematic.
+
+.. list-table:: Logic bench cases (RTL, fitted plants)
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - After
+   * - cold start tt 24.00
+     - locked in 4.96 us, K 7.91 against 11.56 (miss)
+     - K 11.83 against 11.57 (+2.2%), never held 100 ppm (miss)
+   * - cold start ss 24.00
+     - no lock, K 10.86 against 8.25 (miss)
+     - K 8.58 against 8.24 (+4.1%), never held 100 ppm (miss)
+   * - cold start ff 16.00
+     - locked in 4.71 us, K 16.07 against 23.69 (miss)
+     - locked in 4.26 us, K 23.22 against 23.71 (-2.1%)
+   * - band search sweep ff, 16 words around 16.00
+     - 6 of 16 words without lock (miss)
+     - 15.9594 never held 100 ppm, 16.0406 at 5.49 us (miss)
+   * - wake ff 16.00, +20 and -20 C
+     - never, 504 ns (miss)
+     - never, 428 ns (miss)
+   * - wake tt 24.00, +20 and -20 C
+     - never, 628 ns (miss)
+     - never, 216 ns (miss)
+   * - unreachable ss 29.00
+     - cal_err after 547 cycles
+     - cal_err after 547 cycles
+   * - spread on and off tt 24.00
+     - 0.495%, 31.50 kHz
+     - 0.495%, 31.50 kHz
+   * - loss of lock ff 16.00
+     - lol after 24 cycles
+     - lol after 13 cycles
+
+Every after case but the wakes reaches lock with the right K. The cold-start misses that remain are
+on the 100 ppm criterion alone, which asks every later 16-cycle window to stay inside. In RUN at an
+integer word the code toggles between two TDC codes and the fine code between two or three codes, and
+single windows reach 100 to 180 ppm (about 0.4 LSB of phase over 64 ns). One fine code is about
+900 ppm at tt and 1260 ppm at ss near 6 GHz, so the first-order dither alone can leave up to 80 ppm in
+a window. An earlier state of this RTL, before the rounded restart, the retry and the overlap of the first
+fine-code sum with learning, locked tt at 4.87 us in the same bench with the same RUN loop, which shows
+how thin the margin is. The wake misses follow from the drift itself, as set out under
+Standby and wake.
 
 Verification signals
 --------------------

@@ -7,6 +7,7 @@ module vinsco_accumulator #(
   input  logic                 rst_n,
   input  logic [FRAC_BITS+4:0] fcw,
   input  logic                 dither_en,
+  input  logic signed [20:0]   shift,
   output logic [4:0]           modulus,
   output logic [FRAC_BITS:0]   residue
 );
@@ -28,13 +29,16 @@ module vinsco_accumulator #(
   logic [FRAC_BITS-1:0] history [RESIDUE_DELAY-1];
   logic [LFSR_BITS-1:0] lfsr;
   logic                 dither;
-  logic [FRAC_BITS:0]   sum;
-  logic [5:0]           target;
+  logic signed [FRAC_BITS+6:0] sum;
+  logic signed [7:0]           target;
 
   assign acc     = history[0];
   assign dither  = dither_en & lfsr[0];
-  assign sum     = {1'b0, acc} + {1'b0, fcw[FRAC_BITS-1:0]} + (FRAC_BITS+1)'(dither);
-  assign target  = {1'b0, fcw[FRAC_BITS+4:FRAC_BITS]} + 6'(sum[FRAC_BITS]);
+  // shift (dco periods, Q4.16) moves the reference phase once after a restart. its whole periods
+  // reach the modulus through the carry, its fraction stays in the accumulator.
+  assign sum     = $signed({7'b0, acc}) + $signed({7'b0, fcw[FRAC_BITS-1:0]}) + $signed({26'b0, dither})
+                   - ($signed(shift) <<< (FRAC_BITS - 16));
+  assign target  = $signed({3'b0, fcw[FRAC_BITS+4:FRAC_BITS]}) + $signed(sum[FRAC_BITS+6:FRAC_BITS]);
   assign residue = (FRAC_BITS+1)'(1 << FRAC_BITS) - {1'b0, history[RESIDUE_DELAY-2]};
 
   always_ff @(posedge ckr or negedge rst_n) begin
@@ -49,9 +53,9 @@ module vinsco_accumulator #(
       // x^23 + x^18 + 1
       lfsr <= {lfsr[0] ^ lfsr[LFSR_TAP], lfsr[LFSR_BITS-1:1]};
 
-      if (target < 6'(MODULUS_MIN))      modulus <= 5'(MODULUS_MIN);
-      else if (target > 6'(MODULUS_MAX)) modulus <= 5'(MODULUS_MAX);
-      else                               modulus <= target[4:0];
+      if (target < 8'sd0 + MODULUS_MIN)      modulus <= 5'(MODULUS_MIN);
+      else if (target > 8'sd0 + MODULUS_MAX) modulus <= 5'(MODULUS_MAX);
+      else                                   modulus <= target[4:0];
     end
   end
 

@@ -20,7 +20,7 @@ module vinsco_gain_k (
   localparam int K_MIN       = 4 << K_FRAC;
   localparam int K_MAX       = 30 << K_FRAC;
   // e (Q.8) times r - 1/2 (Q.20) is Q.28; K is Q.16
-  localparam int LEARN_SHIFT = 28 - K_FRAC + 2;
+  localparam int LEARN_SHIFT = 28 - K_FRAC + 1;
   localparam int TRACK_SHIFT = 28 - K_FRAC + 6;
   localparam int CODE_MAX    = 31;
   localparam int FRAC_BITS   = 20;

@@ -32,8 +32,10 @@ module vinsco_loop (
   output logic [20:0]        r
 );
 
-  localparam int CODE_MAX   = 31;
-  localparam int BAND_RESET = 16;
+  localparam int CODE_MAX      = 31;
+  localparam int BAND_RESET    = 16;
+  localparam int FRAC_BITS     = 20;
+  localparam int RESTART_EDGES = 9;
 
   logic [31:0]        word;
   logic [4:0]         code_now;
@@ -44,6 +46,16 @@ module vinsco_loop (
   logic [20:0]        residue_kr;
   logic signed [37:0] tune;
   logic               hold;
+  logic [2:0]         restart_count;
+  logic               armed;
+  logic               restart_ready;
+  logic               align;
+  logic signed [20:0] phase_shift;
+  logic [5:0]         twice;
+  logic [4:0]         whole;
+  logic               retry;
+  logic [4:0]         restart_first;
+  logic [4:0]         restart_second;
 
   // done domain
   vinsco_capture capture (
@@ -66,6 +78,7 @@ module vinsco_loop (
     .rst_n     (rst_n),
     .fcw       (fcw),
     .dither_en (dither_en),
+    .shift     (phase_shift),
     .modulus   (modulus),
     .residue   (residue)
   );
@@ -82,10 +95,23 @@ module vinsco_loop (
     .phi      (phi)
   );
 
-  // freeze holds the integrator and drops the proportional term, so the fine code stays at the
-  // integrator's value while the controller restarts the divider
-  assign hold       = (code_now == 5'd0) || (code_now == 5'(CODE_MAX)) || freeze;
-  assign phi_filter = freeze ? '0 : phi;
+  // a saturated code holds the integrator and drops the proportional term too, because code 0
+  // reads alike for an fb up to 2 ns early and one over 1.3 ns late. freeze does the same while the
+  // controller restarts the divider, and so does the restart count below.
+  assign hold       = (code_now == 5'd0) || (code_now == 5'(CODE_MAX)) || freeze || (restart_count != '0);
+  assign phi_filter = hold ? '0 : phi;
+
+  // restart alignment
+  // the release that follows reset is left out, so a core run straight from reset keeps its start.
+  // the third conversion after a release is the first from an fb that the accumulator will time.
+  // its phase error, in dco periods, is taken out of the accumulator once, so the loop closes three
+  // edges later with no phase step whatever the ring's phase was at the release.
+  assign align       = (restart_count == 3'd3) && (code_now != 5'd0) && (code_now != 5'(CODE_MAX));
+  assign phase_shift = align ? phi : '0;
+
+  // an fb outside the window at that conversion cannot be aligned, so the divider is released again
+  // a cycle later, at another ring phase
+  assign retry = (restart_count == 3'd3) && !align && loop_en && !freeze;
 
   vinsco_pi_filter pi_filter (
     .ckr     (ckr),
@@ -111,33 +137,53 @@ module vinsco_loop (
     .fine        (fine)
   );
 
+  // restart divisions
+  // the divider runs 9 edges after a release whatever its modulus. two fixed divisions then make up
+  // twice the word, rounded, so the third fb lands near ref with the ring's phase at the release,
+  // and the accumulator's modulus of the first edge after the release sets the fourth division.
+  assign twice          = 6'((fcw + 25'(1 << (FRAC_BITS - 2))) >> (FRAC_BITS - 1));
+  assign whole          = fcw[FRAC_BITS+4:FRAC_BITS];
+  // the release after reset follows no hold of the controller's and takes the accumulator's moduli
+  assign restart_first  = (whole < 5'd13 || !restart_ready) ? modulus :
+                          (whole < 5'd16) ? 5'd8 : whole - 5'd8;
+  assign restart_second = (whole < 5'd13 || !restart_ready) ? modulus :
+                          5'(twice - 6'(RESTART_EDGES) - 6'(restart_first));
+
   // band, divider reset and debug; r is the residue behind e
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      band       <= 5'(BAND_RESET);
-      div_rst    <= 1'b1;
-      code       <= '0;
-      e          <= '0;
-      residue_kr <= '0;
-      r          <= '0;
+      restart_count  <= '0;
+      armed          <= 1'b0;
+      restart_ready  <= 1'b0;
+      band           <= 5'(BAND_RESET);
+      div_rst        <= 1'b1;
+      code           <= '0;
+      e              <= '0;
+      residue_kr     <= '0;
+      r              <= '0;
     end else begin
-      band       <= band_in;
-      div_rst    <= div_hold;
-      code       <= code_now;
-      e          <= e_now;
-      residue_kr <= residue;
-      r          <= residue_kr;
+      restart_count  <= (div_rst && armed) ? 3'd5 : (restart_count != '0) ? restart_count - 1'b1 : '0;
+      armed          <= 1'b1;
+      restart_ready  <= restart_ready | (div_rst & armed);
+      band           <= band_in;
+      div_rst        <= div_hold | retry;
+      code           <= code_now;
+      e              <= e_now;
+      residue_kr     <= residue;
+      r              <= residue_kr;
     end
   end
 
   // fb domain
   vinsco_modulus modulus_register (
-    .fb      (fb),
-    .rst_n   (rst_n),
-    .div_rst (div_rst),
-    .modulus (modulus),
-    .p       (p),
-    .ext     (ext)
+    .fb             (fb),
+    .rst_n          (rst_n),
+    .div_rst        (div_rst),
+    .modulus        (modulus),
+    .restart_first  (restart_first),
+    .restart_second (restart_second),
+    .p              (p),
+    .ext            (ext)
   );
 
 endmodule

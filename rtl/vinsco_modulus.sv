@@ -5,13 +5,21 @@ module vinsco_modulus (
   input  logic       rst_n,
   input  logic       div_rst,
   input  logic [4:0] modulus,
+  input  logic [4:0] restart_first,
+  input  logic [4:0] restart_second,
   output logic [3:0] p,
   output logic       ext
 );
 
+  logic [4:0] next_modulus;
   logic [3:0] p_held;
   logic       ext_held;
   logic       bypass;
+
+  // the divider's first division after a release is fixed at 9 edges. while it runs there is no fb
+  // fall to load the register, so the first restart modulus goes straight through, and that first
+  // fall loads the second one. the accumulator's modulus follows from the next fall on.
+  assign next_modulus = bypass ? restart_second : modulus;
 
   // modulus crosses from the ckr domain without a synchroniser. in lock ckr rises at most 0.2 ns
   // after ref and fb falls four or more dco periods after its own rise, so modulus is settled here.
@@ -19,17 +27,15 @@ module vinsco_modulus (
     if (!rst_n) begin
       ext_held <= 1'b0;
       p_held   <= 4'd0;
-    end else if (modulus >= 5'd16) begin
+    end else if (next_modulus >= 5'd16) begin
       ext_held <= 1'b0;
-      p_held   <= modulus[3:0];
+      p_held   <= next_modulus[3:0];
     end else begin
       ext_held <= 1'b1;
-      p_held   <= {1'b0, modulus[2:0]};
+      p_held   <= {1'b0, next_modulus[2:0]};
     end
   end
 
-  // While the divider is held, and until its first fb fall after release, there is no fb edge to
-  // load the register, so the divider takes the modulus straight from the accumulator.
   logic held;
   assign held = div_rst | ~rst_n;
 
@@ -38,9 +44,9 @@ module vinsco_modulus (
     else      bypass <= 1'b0;
   end
 
-  assign ext = !bypass          ? ext_held :
-               (modulus >= 5'd16) ? 1'b0 : 1'b1;
-  assign p   = !bypass          ? p_held :
-               (modulus >= 5'd16) ? modulus[3:0] : {1'b0, modulus[2:0]};
+  assign ext = !bypass                  ? ext_held :
+               (restart_first >= 5'd16) ? 1'b0 : 1'b1;
+  assign p   = !bypass                  ? p_held :
+               (restart_first >= 5'd16) ? restart_first[3:0] : {1'b0, restart_first[2:0]};
 
 endmodule

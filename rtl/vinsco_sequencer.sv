@@ -74,16 +74,17 @@ module vinsco_sequencer (
   localparam int REFINE_AVERAGE = 64;
   localparam int REFINE_SETTLE  = 32;
   localparam int SLEEP_CYCLES   = 4;
-  localparam int WAKE_SETTLE    = 4;
-  localparam int WAKE_RESTARTS  = 4;
-  localparam int WAKE_PERIOD    = 4;
+  localparam int WAKE_SETTLE    = 2;
+  localparam int WAKE_RESTARTS  = 3;
+  localparam int WAKE_PERIOD    = 5;
   localparam int WAKE_LAST_READ = WAKE_RESTARTS * WAKE_PERIOD;
+  localparam int WAKE_LAST_HOLD = WAKE_LAST_READ - 2;
   localparam int GEAR_CYCLES    = 16;
   localparam int PULL_CYCLES    = 8;
   localparam int COLD_LIMIT     = 2048;
   localparam int WAKE_LIMIT     = 256;
   localparam int CODE_MAX       = 31;
-  localparam int WORD_OFFSET    = 1 << (FRAC_BITS - 5);
+  localparam int WORD_OFFSET    = 1 << (FRAC_BITS - 3);
   localparam int WORD_TOP       = 30 << FRAC_BITS;
 
   // count engine
@@ -176,22 +177,25 @@ module vinsco_sequencer (
 
   // the fine code for the target, interpolated in period between the two counts, because the
   // period and not the frequency is near linear in the fine capacitance:
-  // fine = 16 +- 224 |c16 - T| c240 / (T (c16 - c240)), with T = 16 word and counts in units of 2^-16
+  // fine = 16 +- 224 |c16 - T| c240 / (T (c16 - c240)), with T = 16 times the learning word and counts
+  // in units of 2^-16
   logic        divide_fine;
+  logic [24:0] learn_word;
   logic [28:0] fine_distance;
   logic        fine_above;
   logic [15:0] fine_interpolated;
 
   assign count_spread      = count_first - count_second;
-  assign fine_above        = {1'b0, count_first, 16'b0} >= {4'b0, word};
-  assign fine_distance     = fine_above ? {1'b0, count_first, 16'b0} - {4'b0, word}
-                                        : {4'b0, word} - {1'b0, count_first, 16'b0};
+  assign learn_word        = (word >= 25'(WORD_TOP)) ? word - 25'(WORD_OFFSET) : word + 25'(WORD_OFFSET);
+  assign fine_above        = {1'b0, count_first, 16'b0} >= {4'b0, learn_word};
+  assign fine_distance     = fine_above ? {1'b0, count_first, 16'b0} - {4'b0, learn_word}
+                                        : {4'b0, learn_word} - {1'b0, count_first, 16'b0};
   assign fine_interpolated = fine_above ? 16'(FINE_LOW) + divide_quotient
                                         : (divide_quotient > 16'(FINE_LOW)) ? '0 : 16'(FINE_LOW) - divide_quotient;
 
   assign gain_numerator   = divide_fine ? {21'b0, fine_distance} * 50'd224 * {38'b0, count_second}
                                         : (({38'b0, count_first} + {38'b0, count_second}) * 50'd112) << (FRAC_BITS + 7);
-  assign gain_denominator = {12'b0, word} * {25'b0, count_spread};
+  assign gain_denominator = {12'b0, divide_fine ? learn_word : word} * {25'b0, count_spread};
 
   vinsco_divide #(.NUM_BITS(50), .DEN_BITS(37), .QUO_BITS(16)) gain_divide (
     .clk         (ref_clk),
@@ -215,10 +219,10 @@ module vinsco_sequencer (
   assign distance_first  = first_scaled > word_wide ? first_scaled - word_wide : word_wide - first_scaled;
   assign distance_second = second_scaled > word_wide ? second_scaled - word_wide : word_wide - second_scaled;
 
-  // closed-loop fine-step gain from the settled change of the fine code across the 1/32 word step.
+  // closed-loop fine-step gain from the settled change of the fine code across the 1/8 word step.
   // the fine code is averaged rather than the integrator, because the fine code settles once the
   // frequency does, while the integrator crawls through the TDC's dead zone at an integer word.
-  // the change is 1/(32 G) codes, so g_inv in Q9.7 is 64 times the change of the 64-cycle sums.
+  // the change is 1/(8 G) codes, so g_inv in Q9.7 is 16 times the change of the 64-cycle sums.
   logic        offset_down;
   logic [14:0] sum_offset;
   logic [14:0] sum_nominal;
@@ -228,7 +232,14 @@ module vinsco_sequencer (
 
   assign sum_change = offset_down ? {1'b0, sum_offset} - {1'b0, sum_nominal}
                                   : {1'b0, sum_nominal} - {1'b0, sum_offset};
-  assign refined    = {sum_change, 6'b0};
+  assign refined    = {2'b0, sum_change, 4'b0};
+
+  logic [6:0]        fine_share;
+  logic signed [9:0] fine_stepped;
+
+  assign fine_share   = 7'(({1'b0, g_inv} + 17'd512) >> 10);
+  assign fine_stepped = offset_down ? $signed({1'b0, fine_center}) - $signed({3'b0, fine_share})
+                                    : $signed({1'b0, fine_center}) + $signed({3'b0, fine_share});
   assign refined_ok = !sum_change[15] && (refined >= 22'(g_inv >> 1)) && (refined <= {5'b0, g_inv, 1'b0})
                       && (refined != '0) && (refined < 22'(1 << 16));
 
@@ -239,6 +250,7 @@ module vinsco_sequencer (
   logic signed [14:0] wake_first;
   logic               wake_first_valid;
   logic [2:0]         wake_valid;
+  logic [2:0]         wake_slot;
   logic signed [17:0] wake_mean;
   logic signed [17:0] wake_drift;
   logic signed [34:0] wake_product;
@@ -310,6 +322,7 @@ module vinsco_sequencer (
       wake_first      <= '0;
       wake_first_valid <= 1'b0;
       wake_valid      <= '0;
+      wake_slot       <= '0;
       wake_mean       <= '0;
       wake_drift      <= '0;
       wake_product    <= '0;
@@ -526,38 +539,46 @@ module vinsco_sequencer (
                 div_hold  <= 1'b1;
                 // the offset goes downwards at the top modulus, where a carry could not be taken
                 offset_down <= word >= 25'(WORD_TOP);
-                core_word <= (word >= 25'(WORD_TOP)) ? word - 25'(WORD_OFFSET) : word + 25'(WORD_OFFSET);
+                core_word <= learn_word;
                 dither_core <= dither_en;
               end
             endcase
           end
 
-          // loop closed at word + 1/32, K learnt
+          // loop closed at word + 1/8, K learnt, fine code summed over the last 64 cycles
           S_LEARN: begin
             if (step == 11'(LEARN_RELEASE - 1)) begin
-              div_hold <= 1'b0;
-              loop_en  <= 1'b1;
+              div_hold   <= 1'b0;
+              loop_en    <= 1'b1;
+              gear_count <= 5'(GEAR_CYCLES);
             end
             if (step == 11'(LEARN_RELEASE + LEARN_SETTLE - 1)) k_learn <= 1'b1;
-            if (step == 11'(LEARN_RELEASE + LEARN_SETTLE + LEARN_CYCLES - 1)) begin
-              k_learn     <= 1'b0;
-              state       <= S_REFINE;
-              step        <= '0;
+            if (step == 11'(LEARN_RELEASE + LEARN_SETTLE)) begin
               sum_offset  <= '0;
               sum_nominal <= '0;
             end
+            if (step >= 11'(LEARN_RELEASE + LEARN_SETTLE + LEARN_CYCLES - REFINE_AVERAGE))
+              sum_offset <= sum_offset + 15'(fine_code);
+            if (step == 11'(LEARN_RELEASE + LEARN_SETTLE + LEARN_CYCLES - 1)) begin
+              k_learn <= 1'b0;
+              state   <= S_REFINE;
+              step    <= '0;
+            end
           end
 
-          // G from the settled change of the fine code across the 1/32 step
+          // G from the settled change of the fine code across the 1/8 step
           S_REFINE: begin
-            if (step < 11'(REFINE_AVERAGE)) sum_offset <= sum_offset + 15'(fine_code);
-            if (step == 11'(REFINE_AVERAGE - 1)) begin
-              core_word <= word;
-              lock_arm  <= 1'b1;
+            // the fine centre takes the step's share through the coarse 1/G, so the loop only makes
+            // up the error of 1/G and the phase stays inside the tdc window
+            if (step == '0) begin
+              core_word   <= word;
+              lock_arm    <= 1'b1;
+              fine_center <= (fine_stepped < 10'sd0)              ? 9'd0 :
+                             (fine_stepped > 10'sd0 + FINE_UNITS) ? 9'(FINE_UNITS) : fine_stepped[8:0];
             end
-            if (step >= 11'(REFINE_AVERAGE + REFINE_SETTLE) && step < 11'(2 * REFINE_AVERAGE + REFINE_SETTLE))
+            if (step >= 11'(REFINE_SETTLE) && step < 11'(REFINE_AVERAGE + REFINE_SETTLE))
               sum_nominal <= sum_nominal + 15'(fine_code);
-            if (step == 11'(2 * REFINE_AVERAGE + REFINE_SETTLE)) begin
+            if (step == 11'(REFINE_AVERAGE + REFINE_SETTLE)) begin
               if (refined_ok) g_inv <= refined[15:0];
               state   <= S_RUN;
               k_track <= 1'b1;
@@ -625,20 +646,23 @@ module vinsco_sequencer (
                 phase      <= 3'd2;
                 step       <= '0;
                 div_hold         <= 1'b0;
+                wake_slot        <= '0;
                 wake_sum         <= '0;
                 wake_valid       <= '0;
                 wake_first_valid <= 1'b0;
               end
-              // the divider is released in cycles 0, 4, 8 and 12 and runs two divisions each time.
-              // the ring phase at the release enters both codes alike, so their difference is one
-              // cycle of drift alone; the two codes are read in the third and fourth cycles.
+              // the divider is released every 5 cycles, three times. the third and fourth conversions
+              // after a release come from fb edges one division apart, and the ring's phase at the
+              // release enters both alike, so their difference is one cycle of drift alone. the pair
+              // is read 5 and 6 cycles after the release, and the divider is held again in between.
               3'd2: begin
-                div_hold <= (step + 11'd1 >= 11'(WAKE_LAST_READ)) || (step[1:0] == 2'd2);
-                if (step[1:0] == 2'd3) begin
+                wake_slot <= (wake_slot == 3'(WAKE_PERIOD - 1)) ? '0 : wake_slot + 1'b1;
+                div_hold  <= (step >= 11'(WAKE_LAST_HOLD)) || (wake_slot == 3'(WAKE_PERIOD - 2));
+                if (wake_slot == 3'(WAKE_PERIOD - 1)) begin
                   wake_first       <= e;
                   wake_first_valid <= valid_code;
                 end
-                if (step != '0 && step[1:0] == 2'd0 && wake_first_valid && valid_code) begin
+                if (step != '0 && wake_slot == '0 && wake_first_valid && valid_code) begin
                   wake_sum   <= wake_sum + 18'(e) - 18'(wake_first);
                   wake_valid <= wake_valid + 1'b1;
                 end

@@ -16,6 +16,9 @@ FINE_UNITS = 256
 MODULUS_MIN = 8
 MODULUS_MAX = 31
 CODE_MAX = 31
+RESTART_EDGES = 9
+RESTART_COUNT = 5
+RESTART_ALIGN = 3
 
 LFSR_BITS = 23
 LFSR_SEED = 1
@@ -70,11 +73,12 @@ def phase_error(code, setpoint, kr, k_inv):
 
 
 def pi_step(integ, phi, kp, ki, loop_en, hold):
-    """Return (integ_next, tune): integ in Q4.32, tune in Q5.32, both signed."""
+    """Return (integ_next, tune): integ in Q4.32, tune in Q5.32, both signed. hold keeps the integrator
+    and drops the proportional term."""
     if not loop_en:
         integ_next = 0
     elif hold:
-        integ_next = integ
+        return integ, integ
     else:
         integ_next = saturate(integ + ki * phi, INTEG_WIDTH)
     return integ_next, integ_next + kp * phi
@@ -117,6 +121,17 @@ def divider_setting(modulus):
     return 1, modulus - 8
 
 
+def restart_moduli(fcw, modulus):
+    """(first, second) fixed divisions after a divider release, which with its 9-edge first division
+    make up twice the word, rounded; the modulus below a word of 13."""
+    whole = fcw >> FRAC_BITS
+    if whole < 13:
+        return modulus, modulus
+    twice = ((fcw + (1 << (FRAC_BITS - 2))) >> (FRAC_BITS - 1)) & 0x3F
+    first = 8 if whole < 16 else whole - 8
+    return first, (twice - RESTART_EDGES - first) & 0x1F
+
+
 def lfsr_next(state):
     """One step of the x^23 + x^18 + 1 Fibonacci LFSR, shifting towards bit 0."""
     feedback = (state ^ (state >> 18)) & 1
@@ -137,8 +152,16 @@ class Loop:
     fine_residual: int = 0
     code: int = 0
     e: int = 0
+    settle: int = 0
+    div_rst: bool = True
+    armed: bool = False
+    restart_ready: bool = False
+    aligned: bool = False
+    retried: bool = False
+    bypass: bool = True
+    setting: tuple = (0, 0)
 
-    def step(self, word, fcw, setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, loop_en, dither_en):
+    def step(self, word, fcw, setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, loop_en, dither_en, div_hold=0):
         """Apply one ckr edge with the capture register holding word.
 
         K r is registered one edge ahead from the accumulator as it stood RESIDUE_DELAY - 2 updates
@@ -148,7 +171,18 @@ class Loop:
         code = encode(word)
         e, phi = phase_error(code, setpoint, self.kr, k_inv)
         self.kr = residue_term(k_gain, residue((self.older + [self.acc])[0]))
-        hold = code in (0, CODE_MAX)
+        saturated = code in (0, CODE_MAX)
+        hold = saturated or self.settle > 0
+        # the third conversion after the release moves the accumulator by its phase error, or when it
+        # is saturated, releases the divider again
+        align = self.settle == RESTART_ALIGN and not saturated
+        shift = phi if align else 0
+        retry = self.settle == RESTART_ALIGN and not align and bool(loop_en)
+        self.settle = RESTART_COUNT if self.div_rst and self.armed else max(0, self.settle - 1)
+        self.restart_ready = self.restart_ready or (self.div_rst and self.armed)
+        self.div_rst = bool(div_hold) or retry
+        self.armed = True
+        self.aligned, self.retried = align, retry
         integ, tune = pi_step(self.integ, phi, kp, ki, loop_en, hold)
         self.fine_code, self.fine_residual = fine_code(tune, g_inv, fine_center, loop_en, dither_en,
                                                        self.fine_residual)
@@ -158,19 +192,30 @@ class Loop:
 
         frac = fcw & ((1 << FRAC_BITS) - 1)
         dither = (self.lfsr & 1) if dither_en else 0
-        total = self.acc + frac + dither
+        total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]
         self.acc = total & ((1 << FRAC_BITS) - 1)
         self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (fcw >> FRAC_BITS) + carry))
         self.lfsr = lfsr_next(self.lfsr)
 
+    def fb_fall(self, fcw):
+        """Load the modulus register on a fall of fb after this edge; the first fall after the
+        release loads the second restart modulus. Returns (ext, p) after the fall, the first restart
+        modulus while the divider is held. The release after reset, which no hold of the controller's
+        came before, takes the accumulator's modulus instead."""
+        first, second = (restart_moduli(fcw, self.modulus) if self.restart_ready
+                         else (self.modulus, self.modulus))
+        self.setting = divider_setting(second if self.bypass else self.modulus)
+        self.bypass = self.div_rst
+        return divider_setting(first) if self.bypass else self.setting
+
 
 K_FRAC = 16
 K_INIT = 16 << K_FRAC
 K_MIN = 4 << K_FRAC
 K_MAX = 30 << K_FRAC
-K_LEARN_SHIFT = 28 - K_FRAC + 2
+K_LEARN_SHIFT = 28 - K_FRAC + 1
 K_TRACK_SHIFT = 28 - K_FRAC + 6
 K_EDGE = 1 << (FRAC_BITS - 6)
 RECIPROCAL_STEPS = 16

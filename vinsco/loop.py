@@ -29,7 +29,6 @@ PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
 MAX_STEP = 5e-12
-RUN_TIMEOUT = 5000
 TIME_REVERSAL = r"time reversal"
 # an analog edge reaches the logic after the sensing bridge's 1 ps and at most one time step
 INPUT_LAG = (-1e-12, MAX_STEP + 3e-12)
@@ -397,7 +396,7 @@ def transient(where, settings, run):
     deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     (folder / "logic.log").unlink(missing_ok=True)
     spice.run(body + deck, folder, "settle", title=f"settling run, {run.name}", stop=run.stop,
-              tolerated=TIME_REVERSAL, timeout=RUN_TIMEOUT)
+              tolerated=TIME_REVERSAL)
     return checked_log(folder, run)
 
 

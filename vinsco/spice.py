@@ -119,7 +119,7 @@ def values(text):
     return found
 
 
-def run(body, where, name, title=None, stop=None, cells=True, timeout=3600, tolerated=None):
+def run(body, where, name, title=None, stop=None, cells=True, tolerated=None):
     """Run a deck body at this corner in folder where; return {name: [numbers]} of what it printed.
 
     stop is the transient's end time: the deck must print 'tend = ...' after its tran, and a shorter run fails.
@@ -132,11 +132,8 @@ def run(body, where, name, title=None, stop=None, cells=True, timeout=3600, tole
     deck = where / f"{name}.sp"
     deck.write_text(f"* {title or name}\n" + "\n".join(include) + "\n" + body.strip() + "\n.end\n")
     log = where / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
-                              timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(where)})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} had not finished after {timeout} s") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(where)})
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:

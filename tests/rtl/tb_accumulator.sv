@@ -15,7 +15,7 @@ module tb_accumulator;
   int          checks = 0;
 
   vinsco_accumulator dut (
-    .ckr(ckr), .rst_n(rst_n), .fcw(fcw), .dither_en(dither_en),
+    .ckr(ckr), .rst_n(rst_n), .fcw(fcw), .dither_en(dither_en), .shift(21'sd0),
     .modulus(modulus), .residue(residue)
   );
 

@@ -10,9 +10,10 @@ module tb_logic_plant;
   localparam real CAP_BAND    = 0.0684;
   localparam real CAP_FINE    = 0.001068;
   localparam real PERIOD_UNIT = 108.7;
-  // fb leaves the divider this long after the ring edge that ends the division; it centres the
-  // restarted fb near code 16 as the design assumes
-  localparam real DIVIDER_PS  = 140.0;
+  // the transistor divider: fb follows the ring edge that ends a division by 47 ps (tt), and the
+  // first division after a release is 9 edges whatever the modulus
+  localparam real DIVIDER_PS  = 47.0;
+  localparam int  RESTART     = 9;
 
   logic         ref_clk = 1'b0;
   logic         ckr = 1'b0;
@@ -80,12 +81,12 @@ module tb_logic_plant;
 
   // divider: takes its modulus at each division boundary, fb high for four input periods
   int div_count = 0;
-  int div_modulus = 16;
+  int div_modulus = RESTART;
   always @(posedge dco) begin
     if (div_rst) begin
       div_count = 0;
       fb <= #(DIVIDER_PS) 1'b0;
-      div_modulus = ext ? 8 + p[2:0] : 16 + p;
+      div_modulus = RESTART;
     end else begin
       div_count++;
       if (div_count == div_modulus) begin

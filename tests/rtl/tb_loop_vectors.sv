@@ -38,7 +38,7 @@ module tb_loop_vectors;
     string  vector_path, result_path;
     int     vectors, results, fields;
     logic [31:0] next_q;
-    int     next_loop_en, next_dither_en;
+    int     next_loop_en, next_dither_en, next_div_hold;
 
     if (!$value$plusargs("vectors=%s", vector_path) || !$value$plusargs("results=%s", result_path))
       $fatal(1, "vectors and results plusargs are required");
@@ -49,11 +49,12 @@ module tb_loop_vectors;
     #1 rst_n = 1'b0;
     #10 rst_n = 1'b1;
     while (!$feof(vectors)) begin
-      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %d %d\n", next_q, fcw, setpoint, k_gain,
-                       k_inv, kp, ki, g_inv, fine_center, next_loop_en, next_dither_en);
-      if (fields != 11) break;
+      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %d %d %d\n", next_q, fcw, setpoint, k_gain,
+                       k_inv, kp, ki, g_inv, fine_center, next_loop_en, next_dither_en, next_div_hold);
+      if (fields != 12) break;
       loop_en = next_loop_en[0];
       dither_en = next_dither_en[0];
+      div_hold = next_div_hold[0];
 
       // conversion of the previous reference edge
       q = next_q;
