@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks loop cycles plots signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles plots signoff clean
 
 all: build test
 
@@ -19,7 +19,7 @@ build: build/rtl/vinsco_logic.vvp
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-dco tdc divider blocks loop cycles:
+dco tdc divider blocks model logic loop cycles:
 	$(BENCH) vinsco.$@
 
 tdc_mismatch:

@@ -31,25 +31,35 @@ Plan faults
        half a band of search error, 1% drift and the 0.5% spread.
      - high
      - Fine bank of 256 units spanning about four band steps.
-     - ``dco`` bench prints the fine span in band steps. The wake runs at tt and ff are to come.
+     - ``dco`` bench prints the fine span in band steps. The logic bench's wakes at tt 24.00 and
+       ff 16.00 check that the fine code stays inside 0 to 256, and the model bench prints the fine
+       code's range after each wake. The cases with spread at its bottom and a target half a band
+       off centre are still to come.
    * - R3
      - One 0.78% count at 4 GHz against 2% bands lets the binary search keep a band whose fine
        range stops short of the target.
      - high
      - Nearest-band decision between the last two bands on 128-cycle counts.
-     - To come: cocotb cold start at ff with the word swept across one band near 16.00.
+     - Logic bench, 16 words across one band step near 16.00 at ff. 14 of 16 lock within 5 us,
+       and the misses stand in ``signoff/pending``.
    * - R4
      - At ss every band counted at mid fine reads below a 6 GHz target that fine code 55 of the
        top band reaches, so cal_err is set for a reachable target.
      - high
      - The end band is counted once more at its far fine code before cal_err is set.
-     - To come: cocotb at ss, lock at 24.00 with cal_err low, cal_err at 25.00.
+     - Logic bench at ss: cal_err stays low at 24.00, and a word of 29.00 ends in cal_err with
+       the loop open and the band held. The fitted ss ring reaches 6.91 GHz, so 25.00 is
+       reachable there.
    * - R5
      - The four-cycle wake slope is fitted to clipped codes at ff 4 GHz, so relock takes about
        400 ns.
      - high
      - Divider and ring restarted aligned to ref for each measured cycle at an integer modulus.
-     - To come: model ``relock_ns`` and cocotb wake at tt and ff.
+       The divider's first division after a release is 9 edges whatever its modulus, so the logic
+       adds two fixed divisions and takes the drift from the difference of two codes of one
+       restart.
+     - Model ``relock_ns`` at tt, ss and ff at +20 and -20 C, and the logic bench's wakes. Relock
+       misses 200 ns (``signoff/pending``).
    * - R6
      - Below modulus 16 fb lasts about 0.67 ns, and at ss the falling STOP reaches Y tap 1 before
        the conversion ends.
@@ -62,12 +72,15 @@ Plan faults
        from about 4 to 15 MHz.
      - high
      - The PI filter takes e/K and gains divided by G, set on the sampled model with the latency.
-     - The settling run uses these gains. Model ``bandwidth_mhz`` and ``peaking_db`` are to come.
+     - Model ``bandwidth_mhz`` and ``peaking_db`` at tt, ss and ff at 16.00 and 24.00, with the K
+       and G that the RTL learnt. The settling runs use the same gains.
    * - R8
      - At integer words the residue barely moves, so an LMS estimate of K learns nothing.
      - high
-     - K learnt at cold start with the word offset by 1/32.
-     - To come: model cold start at ss and ff at 16.00 and 24.00.
+     - K learnt at cold start with the word offset (1/8, not the planned 1/32, because a 1/32
+       sweep lies inside the loop bandwidth and slows the learning; see the design failures).
+     - Model cold starts at 16.00 and 24.00 at every corner print K's error, and the logic bench
+       fails a cold start whose K is more than 5% off.
    * - R9
      - At ff 4 GHz a 128-cycle count of fb at modulus 8 makes G 13 to 26% wrong.
      - medium
@@ -95,7 +108,7 @@ Plan faults
      - A loss-of-lock threshold of 8 LSB can never fire where K exceeds 16.
      - medium
      - Threshold (32 - K)/4 LSB for 16 cycles, besides four saturated codes.
-     - To come: cocotb forced frequency step at ff, 4 GHz.
+     - Logic bench: a 1% step in lock at ff 16.00 raises lol within 13 cycles.
 
 Second review
 -------------
@@ -115,9 +128,11 @@ A second reading of the plan gave six more cases. Each held for the plan as writ
        7 LSB low with no drift at all, so the logic slows a correct ring by 2.4% and the loop
        closes slipping 98 ps a cycle. Restarting only the divider also leaves later codes
        showing accumulated drift.
-     - Not built yet. The wake sequence must restart ring and divider together for each measured
-       cycle and subtract K (N - F) from its code.
-     - To come: relock at a half-integer word as well as an integer one.
+     - Built: the wake sequence restarts the divider aligned to ref for each measurement and takes
+       the drift from the difference of two codes of one restart, which the word's fraction does
+       not bias.
+     - RTL testbench wakes at 24.0, 16.0, 20.7 and 16.3. The wake at 16.3 does not relock and is a
+       listed miss.
    * - S2
      - At 4 GHz with spread on the modulus alternates between 15 and 16. During a 15 the bypassed
        fourth cell is clocked once and left half way, so the next 16 can end after 8 periods.
@@ -136,20 +151,22 @@ A second reading of the plan gave six more cases. Each held for the plan as writ
    * - S4
      - Refining G over about two fine codes leaves it up to 50% wrong, and a bandwidth analysed
        with ideal normalization hides it.
-     - Not built yet. G is to be refined over at least 16 codes, and bandwidth computed with the
-       K and G that the RTL learnt.
-     - To come: model bandwidth from the RTL's own K and G.
+     - Built: G is refined from the change of the fine code averaged over 64 cycles across the
+       known word step, and the bandwidth is computed with the K and G that the RTL learnt.
+     - Model ``bandwidth_mhz`` at every corner.
    * - S5
      - In standby the ring and ckr stop, so ``locked`` freezes high, and a failed ring never
        sets ``lol``.
-     - Not built yet. ``locked`` must be cleared from the ref domain when ckr is missing.
-     - To come: cocotb standby and ring-failure cases.
+     - Built: ``locked`` is gated in the ref domain by the sequencer, and a ring that gives no
+       ckr within 64 reference cycles ends in CAL_ERR with the time-out flag.
+     - RTL testbench case with a ring that never starts; the logic bench's wakes pass through
+       standby.
    * - S6
      - A 200 ppm step moves fb by 0.8 ps a cycle at 6 GHz, below one TDC step and one fine step,
        so the model comparison would compare quantization.
-     - Not built yet. The comparison run uses a step of about 4000 ppm and must fail a model
-       whose gain is 30% wrong. The 200 ppm step stays in the settling run's lock rows.
-     - To come: ``loop.freq_step_pct``.
+     - Built: the step run's step is sized on the model at each corner (1076 to 2476 ppm) and the
+       comparison fails a model whose gain is 30% wrong (``tests/test_loop.py``).
+     - ``loop.freq_step_pct`` at tt, ss and ff.
 
 Review of the first transistor loop
 -----------------------------------
@@ -188,25 +205,28 @@ parts of the plan were reviewed once more. No requirement was eased.
        mismatch with 16-fin buffers.
      - high
      - Chain buffers scaled by about 12, tap loads set again for tx and ty (V1).
-     - To come: ``tdc_mismatch`` with each chain's stage delay sigma printed.
+     - ``tdc_mismatch``: worst DNL 0.450 LSB and INL 0.393 LSB over 20 seeds, each chain's stage
+       delay sigma printed.
    * - L4
      - The capture word crosses from done to ckr by timing alone.
      - medium
      - The margin is printed at each corner and stated as a timing exception.
-     - ``loop`` bench prints ``capture_margin_ns``. The flow's SDC is to come.
+     - ``loop`` bench prints ``capture_margin_ns`` at each corner, and the datasheet states the
+       exception. The flow's SDC is to come.
    * - L5
      - A 16-cycle lock window is 64 ns, so 100 ppm is 6.4 ps, under half a TDC step, and a fine
        code toggling between two 0.07% codes can limit-cycle near the lock limit.
      - high
      - First-order sigma-delta dither of the fine code's fraction at the ckr rate, with the spread
        predicted by the fitted model.
-     - To come: model bench steady-state spread. The lock rows at tt bind now.
+     - Model bench ``lock_spread_ppm`` at each corner, and the ``loop`` bench's lock rows. The
+       lock row misses at ss (``signoff/pending``).
    * - V1
      - Scaling the tap loads with the chain buffers breaks tx:ty, because the comparator inputs on
        each tap do not scale.
      - high
      - Load fins set again on the arrival bench, wraps checked at every corner before the seeds.
-     - To come with L3: ``tdc`` bench wrap steps at tt, ss and ff.
+     - ``tdc`` bench wrap steps at tt, ss and ff, checked before the seeds.
    * - V2
      - Junction capacitance pulls the ss top band below 6.10 GHz, and the divider has little
        margin at ss.
@@ -218,14 +238,13 @@ parts of the plan were reviewed once more. No requirement was eased.
        after 40 cycles.
      - high
      - A 72-cycle lock run beside a separate step run for the model comparison.
-     - To come with the model comparison. The settling run is 64 cycles with a 200 ppm step at
-       cycle 32.
+     - ``loop`` bench: a 74-cycle lock run and a 32-cycle step run side by side at each corner.
    * - V4
      - A fixed 4000 ppm step saturates the code at ff near 4 GHz and the held integrator never
        recovers.
      - high
      - The step is sized at each corner from (32 - K)/4 LSB.
-     - To come with ``loop.freq_step_pct``.
+     - ``loop`` bench prints the step, the run's peak error and (32 - K)/4 at each corner.
    * - V5
      - A fiftieth of a DCO period is 3.3 ps at 6 GHz, and the CI time was understated.
      - medium

@@ -204,6 +204,54 @@ Residue paired with the wrong cycle
    after release, the modulus register passes the accumulator's modulus straight through, because no
    fb edge exists to load it.
 
+Restart outside the TDC window
+   The transistor divider runs 9 input edges after its reset falls, whatever modulus it holds, and its
+   delay from the ring edge to fb is 47 ps at tt and 68 ps at ss. The logic had been tuned on a
+   testbench plant with a full first division and 140 ps of delay. Around the fitted plant the first
+   fb after a release landed about ten DCO periods after ref, so K was learnt from codes 0 and 31
+   alone (13 to 32% off), and on code 0 the proportional term pushed the fine code the wrong way.
+   After a release the modulus register now supplies two fixed divisions that make up twice the word
+   with the 9-edge first one, the third conversion's phase error is taken out of the accumulator once,
+   and a saturated code holds the integrator and drops the proportional term. K is then learnt within
+   5% at tt, ss and ff. The release after reset, which follows no hold of the sequencer's, keeps the
+   accumulator's moduli, as the settling and cycles runs start their divider preset and running.
+
+K learning slowed by the loop
+   With the word offset by 1/32 the residue sweeps at 7.8 MHz, inside the loop bandwidth, so the loop
+   follows most of the K r error and the correlation gradient is small: K was still 12% high at ss
+   after 128 cycles. The offset is now 1/8 and the learning step doubled.
+
+Fine centre from counts
+   The fine centre was first interpolated in frequency between the counts at fine 16 and 240. The
+   period, not the frequency, is close to linear in the fine code, so near 6 GHz at tt the centre came
+   out 14 codes (0.9%) off, beyond what the TDC window pulls in. It is interpolated in period.
+
+Drift three times the plan
+   The ring's period rises 2.4% (band 0) to 3.5% (band 31) from 25 to 45 C at tt, against the planned
+   1%. At 6 GHz that is about 100 ps of fb movement a reference cycle, about 7 TDC steps, and each
+   wake code taken two cycles after a release carries twice that. Relock after +20 C is not reached
+   within 200 ns at any corner (see the pending list).
+
+Model
+-----
+
+Ring period not additive in band capacitance
+   At tt and fine 0 the band bits add 4.7, 10.2, 23.5, 57.8 and 142 ps of period (bits 0 to 4), not a
+   doubling series, and the fine range adds 30 ps in band 0 and 45 ps in band 31. A model linear in
+   switched capacitance missed measured points by 16%. The fit takes the period as a cubic in band
+   capacitance, with the weights of band bits 1 to 4 fitted, plus fine-code terms whose coefficients
+   are polynomials in band capacitance. Leaving one point out moves its prediction by at most 0.9% at
+   tt.
+
+Temperature of the drift run
+   A ``.temp`` card after the corner's header overrides it, and ``.options temp=`` loses to ``.temp``
+   in either order. The drift run therefore appends ``.temp`` to the dco deck. At ss a run 20 C hotter
+   would leave the specified range, so the drift there is measured 20 C colder.
+
+First register write lost
+   rst_n passes the logic's two-flop reset synchroniser before the register block leaves reset, so a
+   write in the first cycles after release was lost. The cocotb harness waits four reference cycles.
+
 Loop benches
 ------------
 
@@ -232,7 +280,8 @@ Cycles run placed late at ss
    The cycles run places its first fb from a short phase run, meaning to start 3 LSB late. It started
    3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB (about 200 ps) late at ss. Every cycle still counted
    right and corrected with the right sign, and the logic's error followed the analog one within
-   0.8 LSB. The cause is not found yet. This is open.
+   0.8 LSB. With the scaled TDC chains the tt run starts 3.1 LSB late and the ss run 11.2 LSB late,
+   again with ten correct cycles. The cause is not found yet. This is open.
 
 Logic that cannot step back
    When ngspice rejects a time step after Icarus has advanced, the d_cosim shim prints "Error: time

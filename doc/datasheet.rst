@@ -1,0 +1,326 @@
+VINSCO datasheet
+================
+
+VINSCO is a spread-spectrum fractional-N clock generator for the ASAP7 predictive FinFET kit at 0.7 V.
+It synthesises 4.0 to 6.0 GHz from a 250 MHz reference as a divider-based all-digital PLL. A 32-step
+two-dimensional Vernier TDC compares the reference with the divided clock of a three-stage ring DCO,
+and synthesised logic filters the phase error, cancels the divider's known residue and steers the
+ring's band and fine capacitor banks. The logic starts, calibrates and relocks the loop by itself.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``ref_in``
+     - input
+     - 250 MHz reference, driven through 50 ohm
+   * - ``clk_out``
+     - output
+     - 4.0 to 6.0 GHz clock into a 100 fF spine
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low, released in step with the reference
+   * - ``standby``
+     - input
+     - high requests standby (ring stopped, codes held), low requests wake
+   * - ``reg_sel``, ``reg_we``, ``reg_addr[3:0]``, ``reg_wdata[31:0]``, ``reg_rdata[31:0]``
+     - mixed
+     - register port on the reference clock
+   * - ``locked``
+     - output
+     - phase error under 2 LSB for 64 cycles
+   * - ``lol``
+     - output
+     - loss of lock, held until the status register is read
+   * - ``cal_err``
+     - output
+     - no band reaches the target; the loop stays open with the band held
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V +-5%
+
+The register map, the start-up sequence, normalization, spread, standby and wake, the time-outs and
+every clock-domain crossing are described in *Loop logic*.
+
+Operation
+---------
+
+After reset the loop waits for the enable bit of CONTROL. It then searches the band by counting fb at
+modulus 8, decides between the last two bands on 128-cycle counts, measures the fine-code gain G
+from two counts, closes the loop with the control word offset by 1/32 while K (the DCO period in TDC
+steps) is learnt, steps the word back and refines G. The loop then tracks with a PI filter whose input
+is the phase error in DCO periods (e/K) and whose gains are divided by G, so that the bandwidth is
+about 8 MHz in every band at every corner. A first-order sigma-delta dithers the fine code's fraction
+at the ckr rate. With spread enabled the control word follows a triangle of 7936 reference cycles
+(31.50 kHz) down to 0.50% below the nominal word.
+
+Timing exceptions
+-----------------
+
+Two loop paths cross clock domains by timing alone and must be constrained as exceptions:
+
+* The capture word, from ``done`` (the TDC's end of conversion) to the next rising ``ckr``. ``done``
+  rises 0.83 ns (ff) to 1.59 ns (ss) after the reference edge (``tdc`` bench, schematic), and the
+  settling runs print the least time from ``done`` to the next ``ckr`` edge as
+  ``loop.capture_margin_ns`` (table below).
+* The modulus, from ``ckr`` to the falling edge of ``fb`` that loads it, four or more DCO periods
+  after ``fb`` rises.
+
+Model against transistors
+-------------------------
+
+The loop bench compares the fitted model with two settling transients at each corner: a lock run of
+74 cycles from an 8 LSB phase error, and a step run started in lock with a frequency step at its
+fourth cycle. The step is sized on the model so that its peak phase error is 0.7 of (32 - K)/4 LSB.
+Over the 24 cycles after each stimulus the bench takes, for the fb edge times and for the
+integrator word, the rms difference between the run and the model, divided by the rms of the
+model's own response (the model with the stimulus less the model without it). For the step run the
+mean difference over the three settled cycles before the step is taken out first, so that a constant
+phase offset between the transistor TDC and its fitted thresholds does not count. The larger of the
+two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. With the tt settings, a
+model whose loop gain is 30% high or low against the reference model gives 24 to 35%, and an
+integrator one cycle late gives 22%, and the loop tests check that both exceed 20%.
+
+Figures
+-------
+
+Every figure below was printed by a bench of ``signoff/vinsco.toml``. Schematic figures come from
+transistor netlists with junction geometry and wire loads and no layout. Settling-run figures come
+from the transistor reference receiver and TDC in closed loop with the RTL and a ring, divider and
+retime flop fitted at the corner. Model figures come from the RTL in Icarus around the plant fitted
+to the corner's block benches. The figures are those printed by the
+clean-clone run of ``.ci/run`` on commit 3d9e4cb, except the retime flop's, which
+come from the ``blocks`` target at each corner. The settling runs take a 5 ps largest step (95,086
+time points and 4022 CPU seconds for the tt lock and step runs together) and printed no "time
+reversal".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench, source
+   * - lowest frequency, GHz
+     - at most 3.95
+     - 2.17
+     - 1.24
+     - 3.71
+     - ``dco``, schematic
+   * - highest frequency, GHz
+     - at least 6.10
+     - 10.40
+     - 6.88
+     - 15.14
+     - ``dco``, schematic
+   * - least band overlap, % of a band
+     - at least 25
+     - 70.3
+     - 69.9
+     - 71.0
+     - ``dco``, schematic
+   * - fine step near 6 GHz, %
+     -
+     - 0.092
+     - 0.126
+     - 0.057
+     - ``dco``, schematic
+   * - DCO power near 6 GHz, mW
+     -
+     - 1.10
+     - 0.64
+     - 1.84
+     - ``dco``, schematic
+   * - TDC range, ps
+     - at least 300
+     - 460.8
+     - 647.0
+     - 337.6
+     - ``tdc``, schematic
+   * - TDC step, ps
+     - at most 25 at ss
+     - 14.40
+     - 20.22 (20.24 with wire loads doubled)
+     - 10.55
+     - ``tdc``, schematic
+   * - TDC DNL / INL without mismatch, LSB
+     - 0.6 / 1.0 (stretch)
+     - 0.016 / 0.017
+     - 0.127 / 0.107
+     - 0.092 / 0.056
+     - ``tdc``, schematic
+   * - TDC wrap steps (codes 7 to 8, 14 to 15, 21 to 22, 28 to 29), ps
+     -
+     - 14.17, 14.25, 14.39, 14.57
+     - 17.65, 17.77, 18.00, 18.33
+     - 11.25, 11.31, 11.40, 11.53
+     - ``tdc``, schematic
+   * - TDC chain stage delay sigma, X / Y, LSB
+     -
+     - 0.034 / 0.029
+     - 0.034 / 0.029
+     - 0.034 / 0.029
+     - ``tdc``, schematic and device sensitivities
+   * - TDC end of conversion after ref, ns
+     - before ref falls (2 ns)
+     - 1.14
+     - 1.59
+     - 0.83
+     - ``tdc``, schematic
+   * - TDC power, mW
+     -
+     - 3.84
+     - 3.02
+     - 5.08
+     - ``tdc``, schematic
+   * - TDC DNL / INL, worst of 20 seeds, LSB
+     - 0.6 / 1.0
+     - 0.450 / 0.393
+     -
+     -
+     - ``tdc_mismatch``, schematic
+   * - divider miscounts, moduli 8 to 31 and 15/16 switching
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``divider``, schematic
+   * - divider input frequency with no miscount, GHz
+     -
+     - 13
+     - 8.5
+     - 18
+     - ``divider``, schematic
+   * - retime flop clock to q, ps
+     -
+     - 38.4
+     - 57.1
+     - 26.7
+     - ``blocks`` target, schematic
+   * - bandwidth at 16.00 / 24.00, MHz
+     - 5.6 to 10.4
+     - 8.16 / 7.87
+     - 8.06 / 7.45
+     - 8.10 / 8.31
+     - ``model``, model
+   * - peaking at 16.00 / 24.00, dB
+     - at most 2
+     - 1.05 / 1.07
+     - 1.06 / 1.11
+     - 1.05 / 1.04
+     - ``model``, model
+   * - K learnt, error against Tdco/D at 16.00, %
+     -
+     - -2.4
+     - +0.1
+     - -2.0
+     - ``model``, model
+   * - cold lock at 16.00 / 24.00, us
+     - at most 5
+     - 4.30 / no lock (13.36 run)
+     - 5.48 / no lock (14.43 run)
+     - 4.26 / 4.23
+     - ``model``, model
+   * - relock after +20 C / -20 C at 16.00, ns
+     - at most 200
+     - none in 1200 / 216
+     - 896 / none in 1200
+     - none in 1200 / 416
+     - ``model``, model
+   * - relock after +20 C / -20 C at 24.00, ns
+     - at most 200
+     - none in 1200 / 216
+     - 704 / none in 1200
+     - none in 1200 / 216
+     - ``model``, model
+   * - ring drift, ppm of period a kelvin
+     -
+     - 1500
+     - 941
+     - 1920
+     - ``model``, schematic
+   * - down-spread depth, %
+     - 0.45 to 0.55
+     - 0.495
+     - 0.496
+     - 0.494
+     - ``model``, model
+   * - spread profile frequency, kHz
+     - 31.34 to 31.66
+     - 31.502
+     - 31.502
+     - 31.502
+     - ``model``, model
+   * - highest frequency above the nominal with spread, ppm
+     - at most 100
+     - -20
+     - -11
+     - -26
+     - ``model``, model
+   * - worst 16-cycle frequency error in lock at 16.00 / 24.00, ppm
+     -
+     - 55 / 101
+     - 85 / 125
+     - 65 / 21
+     - ``model``, model
+   * - lock: frequency error over the last 16 of 74 cycles, ppm
+     - at most 100
+     - 46.4
+     - 114.6 (missed)
+     - 52.0
+     - ``loop``, settling run
+   * - lock: largest phase error over the last 16 cycles, LSB
+     - at most 2
+     - 0.68
+     - 0.83
+     - 1.00
+     - ``loop``, settling run
+   * - model against the run, phase step of 8 LSB, %
+     - at most 20
+     - 5.3
+     - 6.5
+     - 5.0
+     - ``loop``, settling run and model
+   * - model against the run, frequency step, %
+     - at most 20
+     - 7.5
+     - 8.6
+     - 6.7
+     - ``loop``, settling run and model
+   * - frequency step / its peak phase error / (32 - K)/4, ppm / LSB / LSB
+     -
+     - 1635 / 3.34 / 5.07
+     - 2476 / 3.51 / 5.91
+     - 1076 / 3.00 / 4.00
+     - ``loop``, settling run
+   * - capture margin, done to the next ckr edge, ns
+     -
+     - 3.01
+     - 2.72
+     - 3.19
+     - ``loop``, settling run
+   * - ten transistor cycles with the right count and sign
+     - 10
+     - 10
+     - 10
+     - 10
+     - ``cycles``, schematic
+   * - logic bench, failed cases of 9
+     - 0
+     - 5
+     -
+     -
+     - ``logic``, RTL
+   * - logic outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - ``logic``, RTL

@@ -18,63 +18,33 @@ tdc --q[31:0], done--> logic --band[4:0], fine[255:0], en--> dco
 
 ## Results
 
-Figures at the typical corner (tt, 0.70 V, 25 C) unless a corner is named. Each figure names the bench that
-printed it and says whether it comes from the schematic (transistors with junction geometry and wire loads, no
-layout), the settling run (transistor refrx and TDC with a ring, divider and retime flop fitted at the corner) or
-the model. No layout exists yet.
+The [VINSCO datasheet](doc/datasheet.rst) gives every figure at tt, ss and ff with the bench
+that printed it and its source: schematic (transistors with junction geometry and wire loads, no layout),
+settling run (transistor refrx and TDC in closed loop with the RTL and a ring, divider and retime flop fitted at
+the corner) or model (the RTL in Icarus around the plant fitted to the corner's block benches). No layout
+exists yet. The loop logic, its registers and its clock-domain crossings are described in
+[Loop logic](doc/registers.rst).
 
-| Figure | Limit | tt | ss | ff | Run | Source |
-|---|---|---|---|---|---|---|
-| lowest frequency, GHz | at most 3.95 | 2.17 | 1.24 | 3.71 | `dco` bench | schematic |
-| highest frequency, GHz | at least 6.10 | 10.40 | 6.88 | 15.14 | `dco` bench | schematic |
-| least band overlap, % of a band | at least 25 | 70.3 | 69.9 | 71.0 | `dco` bench | schematic |
-| fine step near 6 GHz, % | | 0.092 | 0.126 | 0.057 | `dco` bench | schematic |
-| DCO power near 6 GHz, mW | | 1.10 | 0.64 | 1.84 | `dco` bench | schematic |
-| TDC range, ps | at least 300 | 488.0 | 686.9 | 357.1 | `tdc` bench | schematic |
-| TDC step, ps | at most 25 at ss | 15.25 | 21.47 | 11.16 | `tdc` bench | schematic |
-| TDC DNL / INL without mismatch, LSB | 0.6 / 1.0 (stretch) | 0.25 / 0.15 | 0.22 / 0.24 | 0.36 / 0.19 | `tdc` bench | schematic |
-| TDC wrong codes with a 0.67 ns stop | 0 | 0 | 0 | 0 | `tdc` bench | schematic |
-| TDC DNL / INL, worst of 20 seeds, LSB | 0.6 / 1.0 | 1.28 / 1.02 (missed) | | | `tdc_mismatch` bench | schematic |
-| divider miscounts, moduli 8 to 31 and 15/16 switching | 0 | 0 | 0 | 0 | `divider` bench | schematic |
-| divider input frequency with no miscount, GHz | | 13 | 8.5 | 18 | `divider` bench | schematic |
-| retime flop clock to q, ps | | 38.4 | 57.1 | 26.7 | `blocks` bench | schematic |
-| logic outputs unknown after reset | 0 | 0 | | | `logic` bench | RTL |
-| lock: frequency error, last 16 of 64 cycles, ppm | at most 100 | 37.6 | no figure | 2.9 | `loop` bench | settling run |
-| lock: largest phase error, last 16 cycles, LSB | at most 2 | 0.57 | no figure | 0.49 | `loop` bench | settling run |
-| capture margin, done to the next ckr edge, ns | | 3.17 | | 3.35 | `loop` bench | settling run |
-| ten transistor cycles with right count and sign | 10 | 10 | 10 | 10 | `cycles` bench | schematic |
-
-The settling run steps at 5 ps at most (54,555 time points and 2048 CPU seconds at tt), and the cycles run at
-3 ps (18,471 points and 1553 CPU seconds). Both run the logic in Icarus through ngspice's d_cosim, whose Icarus
-side cannot step back when ngspice rejects a time step and then prints "time reversal" (25 times in the tt
-settling run, 5 times in the tt cycles run). Each run therefore checks every ref, done, fb and ckr edge that the
-logic logged against the analog waveform, every captured word against the TDC's q levels at done, and, in the
-cycles run, the divider setting and fine window that the analog side holds after each change. An input edge
-must reach the logic within one time step and 3 ps, and an output edge must arrive with a lag that strays by no
-more than one time step. A run with a single difference fails. At ss the settling run's check found four
-captured words that differ from the TDC's q at done, so that run gives no figure (see the pending file).
-The cycles run is meant to start 3 LSB late. It started 3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB late at
-ss, where it still counted right and corrected with the right sign in every cycle (see the design failures).
-
-The lock transient of the tt settling run is in [doc/plots/lock_transient_tt.png](doc/plots/lock_transient_tt.png)
-and the DCO tuning curves at tt in [doc/plots/dco_tuning_tt.png](doc/plots/dco_tuning_tt.png), both from the
-schematic runs named above.
-
-The figures above were printed by `signoff sim signoff/vinsco.toml BENCH --corner CORNER` and the benches run one
-at a time (`CORNER=ss make dco` and so on) on this design. The clean-clone CI run below printed the same lock,
-phase and cycles figures and the same worst-corner block figures.
-Every row of the specification that is not met or not built yet is listed, with its reason, in
-[signoff/pending](signoff/pending). CI prints that list.
+In short, every DCO, TDC and divider row is met at every corner, and the TDC's DNL and INL are met over 20
+mismatch seeds. The settling runs lock at tt and ff and agree with the model within 9% on a phase step
+and a frequency step at every corner. The model gives 7.5 to 8.3 MHz of bandwidth with the K and G that the
+logic learnt, and a 0.50% down-spread at 31.50 kHz. Lock at ss misses its 100 ppm window, cold lock misses
+5 us at tt and ss, relock misses 200 ns, and five of the logic bench's nine cases fail. Every row of the
+specification that is not met or not built yet is listed, with its reason, in
+the [pending list](signoff/pending), which CI prints. The plots show the
+[lock transient of the tt settling run](doc/plots/lock_transient_tt.png) and the
+[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png).
 
 ## Getting started
 
 The project needs these tools on the PATH, as the `chip` machine image provides them: `signoff` (the sign-off
 command), ngspice 45 with the XSPICE d_cosim model and Icarus Verilog's libvvp, Icarus Verilog, Yosys with
-read_slang, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`. Python packages are installed from
-`requirements.txt` by the Makefile.
+read_slang, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`. Python packages, cocotb among them,
+are installed from `requirements.txt` by the Makefile and by `.ci/run`, which also installs `make` and `patch`
+from Debian when they are missing and stops with a message naming any tool of the image that is not there.
 
-The closed loop at the typical corner, from a fresh clone (prints the settling run's figures, after about
-40 minutes on one core):
+The closed loop at the typical corner, from a fresh clone (prints the settling runs' figures and the model
+comparison, after about an hour on two cores):
 
     make setup loop
 
@@ -82,12 +52,15 @@ The tests:
 
     make test
 
-`make test` installs the Python packages, builds the logic with Icarus Verilog and Yosys, and runs pytest.
-`CORNER=ss make tdc` runs one bench at another corner. Bench targets: `dco`, `tdc`, `tdc_mismatch`,
-`divider`, `blocks` (retime flop and output buffer), `loop` (settling run) and `cycles` (ten transistor cycles).
-Each writes its run folder under `build/BENCH/CORNER/`. Measured on one core of this 8-core machine with other runs
-beside it, through `signoff sim`: `tdc_mismatch` 16 minutes, `loop` 41 minutes at tt, 42 at ss and 46 at ff,
-and `cycles` 34 minutes at tt, 34 at ss and 42 at ff.
+`make test` installs the Python packages, compiles the logic with Icarus Verilog, and runs pytest, whose
+synthesis test takes the logic through Yosys (about 7 minutes). `CORNER=ss make tdc` runs one bench at another
+corner. Bench targets: `dco`, `tdc`, `tdc_mismatch`, `divider`, `blocks` (retime flop and output buffer),
+`model` (block fits, linear analysis and cocotb runs of the logic around the fitted plant), `logic` (reset test
+and self-checking cocotb cases), `loop` (lock and step settling runs, side by side, and the model comparison)
+and `cycles` (ten transistor cycles). Each writes its run folder under `build/BENCH/CORNER/`. Measured through
+`signoff sim` on this 8-core machine with about ten other runs beside them: `tdc` about 15 minutes a corner,
+`tdc_mismatch` 24 minutes, `model` 9 minutes a corner, `logic` 3 minutes, `loop` 60 to 67 minutes a corner
+and `cycles` about 35 minutes a corner.
 
 ## Sign-off
 
@@ -109,6 +82,6 @@ at the three corners set that time, so CI misses its 30-minute aim while staying
 | benches/ | ngspice decks of the benches, and the behavioural plant and logic wrappers of the loop benches |
 | rtl/ | SystemVerilog loop logic, one module a file |
 | vinsco/ | Python bench drivers, measurements, the loop model and plots |
-| tests/ | pytest tests and the RTL testbenches |
+| tests/ | pytest tests, the RTL testbenches (tests/rtl), the cocotb plant and cases (tests/cocotb), the fitted plant tables (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the limits copy and the pending list |
-| doc/ | design review, design failures, the records of attempts at unmet rows, and plots |
+| doc/ | datasheet, loop logic manual, design review, design failures, the records of attempts at unmet rows, and plots |
