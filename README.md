@@ -69,10 +69,14 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last `.ci/run` on a clean clone, with an empty HOME, took 2966 s (49 minutes) on this 8-core machine. Its
-tests passed (140) and its sign-off run, whose specification checks took 2803 s, ended SIGNOFF OPEN with
-lock_tt, lock_phase_tt and cycles_tt met and every failed row on the pending list. The settling and cycles runs
-at the three corners set that time, so CI misses its 30-minute aim while staying inside the 120-minute limit.
+The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit 3d9e4cb and took 4563 s
+(76 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 304 s) and the sign-off run.
+The sign-off run printed every figure of the datasheet and ended SIGNOFF FAIL, on one check alone: the
+band capacitor fault was not a catch, because with the fault the model bench stops at ss (see the pending
+list). That fault now stands in `signoff/pending`, as the logic fault already did, which the same run
+reported as open. The whole run was not repeated after that change. The settling runs (lock and step runs
+side by side at each corner, about an hour each with the other benches beside them) set the time, so CI misses
+its 30-minute aim while staying inside the 120-minute limit.
 
 ## Layout of the repository
 
