@@ -176,7 +176,9 @@ Divider restart
 The transistor divider ends its first division 9 ring edges after ``div_rst`` falls, whatever modulus
 it holds, and fb follows the ring edge by 47 ps at tt and 68 ps at ss. A release on a ``ckr`` edge
 therefore puts the first fb about ten ring periods after ref, well outside the TDC window. The modulus
-register supplies two fixed divisions after every release. The first goes straight to the divider
+register supplies two fixed divisions after every release that follows a hold of the sequencer's. The
+release at the end of reset follows none and keeps the accumulator's moduli, as the settling and cycles
+runs start their divider preset and running. The first fixed division goes straight to the divider
 while it is held, and the first fall of fb loads the second. With the 9 edges they make up twice the
 word, rounded, so the third fb after the release lands one ring phase (0 to 1 DCO period) plus the
 divider delay after ref. The accumulator's modulus of the first ``ckr`` edge after the release sets
@@ -333,8 +335,8 @@ during the wake measurement.
 Lock detection
 --------------
 
-``locked`` is set after 64 consecutive cycles with |e| under 2 LSB. The lock is lost after 4
-consecutive codes of 0 or 31, or 16 consecutive cycles with |e| over (32 - K)/4 LSB, which sets lol.
+``locked`` is set after 64 consecutive cycles with ``|e|`` under 2 LSB. The lock is lost after 4
+consecutive codes of 0 or 31, or 16 consecutive cycles with ``|e|`` over (32 - K)/4 LSB, which sets lol.
 
 Standby and wake
 ----------------
