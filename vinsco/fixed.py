@@ -210,6 +210,16 @@ class Loop:
         self.bypass = self.div_rst
         return divider_setting(first) if self.bypass else self.setting
 
+    def divider_modulus(self, fcw):
+        """The modulus that the divider takes at a division boundary now: the first restart modulus
+        while the register is bypassed, the held one after an fb fall."""
+        if self.bypass:
+            first, _ = (restart_moduli(fcw, self.modulus) if self.restart_ready
+                        else (self.modulus, self.modulus))
+            return first
+        ext, p = self.setting
+        return MODULUS_MIN + p if ext else 16 + p
+
 
 K_FRAC = 16
 K_INIT = 16 << K_FRAC

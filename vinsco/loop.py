@@ -79,20 +79,25 @@ def fixed(value, fraction_bits, width):
     return number
 
 
-def registers(settings, kp, ki):
-    """The loop's register values, in the RTL's number formats."""
+def register_values(settings, kp, ki):
+    """{name: (width, value)} of the loop's registers, in the RTL's number formats."""
     return {
-        "FCW": f"25'd{fixed(settings.word, 20, 25)}",
-        "SETPOINT": f"13'd{fixed(settings.setpoint, 8, 13)}",
-        "K_GAIN": f"13'd{fixed(settings.k_gain, 8, 13)}",
-        "K_INV": f"16'd{fixed(1 / settings.k_gain, 16, 16)}",
-        "KP": f"16'd{fixed(kp, 16, 16)}",
-        "KI": f"16'd{fixed(ki, 16, 16)}",
-        "G_INV": f"16'd{fixed(1 / settings.gain_g, 7, 16)}",
-        "FINE_CENTER": f"9'd{settings.fine_center}",
-        "BAND": f"5'd{settings.band}",
-        "DITHER": "1'b1",
+        "FCW": (25, fixed(settings.word, 20, 25)),
+        "SETPOINT": (13, fixed(settings.setpoint, 8, 13)),
+        "K_GAIN": (13, fixed(settings.k_gain, 8, 13)),
+        "K_INV": (16, fixed(1 / settings.k_gain, 16, 16)),
+        "KP": (16, fixed(kp, 16, 16)),
+        "KI": (16, fixed(ki, 16, 16)),
+        "G_INV": (16, fixed(1 / settings.gain_g, 7, 16)),
+        "FINE_CENTER": (9, settings.fine_center),
+        "BAND": (5, settings.band),
     }
+
+
+def registers(settings, kp, ki):
+    """The loop's register values as Verilog literals."""
+    values = {name: f"{width}'d{value}" for name, (width, value) in register_values(settings, kp, ki).items()}
+    return values | {"DITHER": "1'b1"}
 
 
 def verilog_header(values):
@@ -298,9 +303,8 @@ def settings_at_corner(where, word=WORD):
 
 
 def logic_registers(settings, kp, ki):
-    """The register values of registers(), as the numbers the bit-exact logic takes."""
-    values = {name: int(value.split("'d")[1]) for name, value in registers(settings, kp, ki).items()
-              if "'d" in value}
+    """The register values, as the numbers the bit-exact logic takes."""
+    values = {name: value for name, (_, value) in register_values(settings, kp, ki).items()}
     return model.Registers(fcw=values["FCW"], setpoint=values["SETPOINT"], k_gain=values["K_GAIN"],
                            k_inv=values["K_INV"], kp=values["KP"], ki=values["KI"], g_inv=values["G_INV"],
                            fine_center=values["FINE_CENTER"], dither_en=True)

@@ -158,8 +158,6 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
     last_edge = 0.0
     word = 0
     ckr = 0
-    held_modulus = None
-    bypass = True
     stop = ref_delay + cycles * ref_period
 
     while events:
@@ -192,15 +190,14 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
                 post(time + plant.divider_delay_s, "fb", 1)
                 post(time + plant.divider_delay_s + plant.fb_width_s, "fb", 0)
                 count = 0
-                modulus = logic.modulus if bypass else held_modulus
+                modulus = logic.divider_modulus(registers.fcw)
         elif kind == "fb":
             if value:
                 log["fb"].append({"time": time})
                 lag = time + plant.stop_delay_s - last_ref if last_ref is not None else -1.0
                 post(time + plant.done_delay_s, "done", thermometer_word(plant.code(lag)) if ref_level else 0)
             else:
-                held_modulus = logic.modulus
-                bypass = False
+                logic.fb_fall(registers.fcw)
         elif kind == "done":
             word = value
             log["done"].append({"time": time, "q": f"{word:08x}"})
