@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles plots signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep plots signoff clean
 
 all: build test
 
@@ -24,6 +24,10 @@ dco tdc divider blocks model logic loop cycles:
 
 tdc_mismatch:
 	$(BENCH) vinsco.tdc --mismatch
+
+count-sweep: CORNER = ff
+count-sweep:
+	$(BENCH) vinsco.count_sweep
 
 plots:
 	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png

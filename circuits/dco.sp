@@ -1,55 +1,25 @@
 * sixteen fine units on one ring node
-* the switch sits between the ring node and its capacitor, so an open unit leaves only the drain of a one-fin
-* device on the ring and the unit's own wire load stays behind the switch
+* each unit is a pmos varactor with its gate on the ring node and source and drain on the fine bit: with the bit
+* high its channel inverts over the low half of the swing, with the bit low it stays off. seven fins give
+* 0.063% a unit at ss near 6 GHz, half the step of the earlier switched 0.25 fF unit, whose own node and
+* wire (0.4 fF) set a floor on its size. no node hangs off the ring behind a switch
 .subckt dco_fine_row node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
-Ns0 node f0 x0 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu0 x0 vss {0.25f*cscale}
-Cw_x0 x0 vss {cwire*cscale}
-Ns1 node f1 x1 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu1 x1 vss {0.25f*cscale}
-Cw_x1 x1 vss {cwire*cscale}
-Ns2 node f2 x2 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu2 x2 vss {0.25f*cscale}
-Cw_x2 x2 vss {cwire*cscale}
-Ns3 node f3 x3 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu3 x3 vss {0.25f*cscale}
-Cw_x3 x3 vss {cwire*cscale}
-Ns4 node f4 x4 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu4 x4 vss {0.25f*cscale}
-Cw_x4 x4 vss {cwire*cscale}
-Ns5 node f5 x5 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu5 x5 vss {0.25f*cscale}
-Cw_x5 x5 vss {cwire*cscale}
-Ns6 node f6 x6 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu6 x6 vss {0.25f*cscale}
-Cw_x6 x6 vss {cwire*cscale}
-Ns7 node f7 x7 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu7 x7 vss {0.25f*cscale}
-Cw_x7 x7 vss {cwire*cscale}
-Ns8 node f8 x8 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu8 x8 vss {0.25f*cscale}
-Cw_x8 x8 vss {cwire*cscale}
-Ns9 node f9 x9 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu9 x9 vss {0.25f*cscale}
-Cw_x9 x9 vss {cwire*cscale}
-Ns10 node f10 x10 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu10 x10 vss {0.25f*cscale}
-Cw_x10 x10 vss {cwire*cscale}
-Ns11 node f11 x11 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu11 x11 vss {0.25f*cscale}
-Cw_x11 x11 vss {cwire*cscale}
-Ns12 node f12 x12 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu12 x12 vss {0.25f*cscale}
-Cw_x12 x12 vss {cwire*cscale}
-Ns13 node f13 x13 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu13 x13 vss {0.25f*cscale}
-Cw_x13 x13 vss {cwire*cscale}
-Ns14 node f14 x14 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu14 x14 vss {0.25f*cscale}
-Cw_x14 x14 vss {cwire*cscale}
-Ns15 node f15 x15 vss nmos_lvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
-Cu15 x15 vss {0.25f*cscale}
-Cw_x15 x15 vss {cwire*cscale}
+Nv0 f0 node f0 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv1 f1 node f1 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv2 f2 node f2 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv3 f3 node f3 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv4 f4 node f4 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv5 f5 node f5 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv6 f6 node f6 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv7 f7 node f7 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv8 f8 node f8 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv9 f9 node f9 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv10 f10 node f10 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv11 f11 node f11 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv12 f12 node f12 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv13 f13 node f13 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv14 f14 node f14 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
+Nv15 f15 node f15 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
 .ends
 
 * band bank of one ring node, eight fins a unit for a switch time constant far below a stage delay
@@ -92,7 +62,7 @@ Cw_x4 x4 vss {cwire*cscale}
 
 * ring, first stage gated by en
 * en low holds n1 high, n2 low, n3 high and out high
-* l=40n for lower flicker noise, and wide devices so that the one-fin switches of the fine bank are small
+* l=40n for lower flicker noise, and wide devices so that the fine bank's varactors are small
 * against the node capacitance
 Np1 n1 n3 vdd vdd pmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
 Np1en n1 en vdd vdd pmos_rvt l=40n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
@@ -105,13 +75,13 @@ Np3 n3 n2 vdd vdd pmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} 
 Nn3 n3 n2 vss vss nmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} psej={120*8.1e-8} pdej={120*8.1e-8}
 
 * fixed load sets the top band
-* sized so that band 0 at ss clears 6.10 GHz by 12% and band 31 at ff stays 6% under 3.95 GHz
-* n1 gets less because its drain junctions (about 870 fins against 490 on n2 and n3) already load it more
+* sized so that band 0 at ss clears 6.10 GHz by 13% and band 31 at ff stays 5% under 3.95 GHz
+* n1 gets almost none because the fine bank's 1792 varactor fins already load it when off
 * against tt the ring runs 0.66x (ss) and 1.46x (ff) in band 0 and 0.57x and 1.71x at the lowest frequency,
 * wider than the planned 0.67x and 1.33x, so tt spans 10.4 to 2.17 GHz (ratio 4.8)
-Cfix_n1 n1 vss {8f*cscale}
-Cfix_n2 n2 vss {21f*cscale}
-Cfix_n3 n3 vss {21f*cscale}
+Cfix_n1 n1 vss {0.5f*cscale}
+Cfix_n2 n2 vss {14f*cscale}
+Cfix_n3 n3 vss {14f*cscale}
 
 * band banks
 Xband_n1 n1 band0 band1 band2 band3 band4 vdd vss dco_band

@@ -52,7 +52,7 @@ Operation
 
 After reset the loop waits for the enable bit of CONTROL. It then searches the band by counting fb at
 modulus 8, decides between the last two bands on 128-cycle counts, measures the fine-code gain G
-from two counts, closes the loop with the control word offset by 1/32 while K (the DCO period in TDC
+from two counts, closes the loop with the control word offset by 1/8 while K (the DCO period in TDC
 steps) is learnt, steps the word back and refines G. The loop then tracks with a PI filter whose input
 is the phase error in DCO periods (e/K) and whose gains are divided by G, so that the bandwidth is
 about 8 MHz in every band at every corner. A first-order sigma-delta dithers the fine code's fraction
@@ -86,6 +86,21 @@ two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. Wit
 model whose loop gain is 30% high or low against the reference model gives 24 to 35%, and an
 integrator one cycle late gives 22%, and the loop tests check that both exceed 20%.
 
+Lock window
+-----------
+
+Lock is judged on the ring's mean frequency over 16 reference cycles, and 100 ppm over that window is
+6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor. Taking
+their errors as white, the TDC's step (over root 12, through the closed loop and the window's
+difference over 16 cycles) puts 27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the
+8 MHz gains. The fine code's first-order sigma-delta adds the fine step times the reference period
+over root 12, through the loop's high-pass and the window. The fine bank is built from varactor units
+because the earlier switched units (0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds
+about 17 ppm. Windows over 100 ppm still occur in lock: 0.5% of the windows in three 1200-cycle
+model runs at the ss settling run's settings. At words where K times the word's distance from an integer
+comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
+follows it, which the logic bench's record of attempts describes.
+
 Figures
 -------
 
@@ -110,32 +125,32 @@ reversal".
      - Bench, source
    * - lowest frequency, GHz
      - at most 3.95
-     - 2.17
-     - 1.24
-     - 3.71
+     - 2.26
+     - 1.32
+     - 3.75
      - ``dco``, schematic
    * - highest frequency, GHz
      - at least 6.10
-     - 10.40
-     - 6.88
-     - 15.14
+     - 10.19
+     - 6.91
+     - 14.56
      - ``dco``, schematic
    * - least band overlap, % of a band
      - at least 25
-     - 70.3
-     - 69.9
-     - 71.0
+     - 45.5
+     - 28.4
+     - 61.0
      - ``dco``, schematic
    * - fine step near 6 GHz, %
      -
-     - 0.092
-     - 0.126
-     - 0.057
+     - 0.054
+     - 0.062
+     - 0.041
      - ``dco``, schematic
    * - DCO power near 6 GHz, mW
      -
-     - 1.10
-     - 0.64
+     - 1.11
+     - 0.65
      - 1.84
      - ``dco``, schematic
    * - TDC range, ps
@@ -206,50 +221,50 @@ reversal".
      - ``blocks`` target, schematic
    * - bandwidth at 16.00 / 24.00, MHz
      - 5.6 to 10.4
-     - 8.16 / 7.87
-     - 8.06 / 7.45
-     - 8.10 / 8.31
+     - 8.05 / 7.96
+     - 7.92 / 7.44
+     - 8.21 / 8.18
      - ``model``, model
    * - peaking at 16.00 / 24.00, dB
      - at most 2
-     - 1.05 / 1.07
-     - 1.06 / 1.11
-     - 1.05 / 1.04
+     - 1.06 / 1.07
+     - 1.07 / 1.11
+     - 1.04 / 1.05
      - ``model``, model
    * - K learnt, error against Tdco/D at 16.00, %
      -
-     - -2.4
-     - +0.1
-     - -2.0
+     - -2.8
+     - +0.7
+     - -3.6
      - ``model``, model
    * - cold lock at 16.00 / 24.00, us
      - at most 5
-     - 4.30 / no lock (13.36 run)
-     - 5.48 / no lock (14.43 run)
-     - 4.26 / 4.23
+     - 4.37 / 4.23
+     - 4.45 / 4.55
+     - 4.20 / 4.21
      - ``model``, model
    * - relock after +20 C / -20 C at 16.00, ns
      - at most 200
+     - 440 / none in 1200
+     - none in 1200 / 256
      - none in 1200 / 216
-     - 896 / none in 1200
-     - none in 1200 / 416
      - ``model``, model
    * - relock after +20 C / -20 C at 24.00, ns
      - at most 200
-     - none in 1200 / 216
-     - 704 / none in 1200
-     - none in 1200 / 216
+     - 660 / none in 1200
+     - 552 / 232
+     - none in 1200 / 204
      - ``model``, model
    * - ring drift, ppm of period a kelvin
      -
-     - 1500
-     - 941
-     - 1920
+     - 1488
+     - 925
+     - 1945
      - ``model``, schematic
    * - down-spread depth, %
      - 0.45 to 0.55
      - 0.495
-     - 0.496
+     - 0.494
      - 0.494
      - ``model``, model
    * - spread profile frequency, kHz
@@ -260,45 +275,45 @@ reversal".
      - ``model``, model
    * - highest frequency above the nominal with spread, ppm
      - at most 100
-     - -20
-     - -11
+     - -23
      - -26
+     - -25
      - ``model``, model
    * - worst 16-cycle frequency error in lock at 16.00 / 24.00, ppm
      -
-     - 55 / 101
-     - 85 / 125
-     - 65 / 21
+     - 62 / 76
+     - 74 / 99
+     - 61 / 58
      - ``model``, model
    * - lock: frequency error over the last 16 of 74 cycles, ppm
      - at most 100
-     - 46.4
-     - 114.6 (missed)
-     - 52.0
+     - 81.6
+     - 82.4
+     - 1.0
      - ``loop``, settling run
    * - lock: largest phase error over the last 16 cycles, LSB
      - at most 2
-     - 0.68
-     - 0.83
+     - 0.86
      - 1.00
+     - 0.80
      - ``loop``, settling run
    * - model against the run, phase step of 8 LSB, %
      - at most 20
-     - 5.3
-     - 6.5
-     - 5.0
+     - 5.6
+     - 7.4
+     - 6.1
      - ``loop``, settling run and model
    * - model against the run, frequency step, %
      - at most 20
-     - 7.5
-     - 8.6
-     - 6.7
+     - 6.2
+     - 7.4
+     - 7.3
      - ``loop``, settling run and model
    * - frequency step / its peak phase error / (32 - K)/4, ppm / LSB / LSB
      -
-     - 1635 / 3.34 / 5.07
-     - 2476 / 3.51 / 5.91
-     - 1076 / 3.00 / 4.00
+     - 1512 / 3.35 / 5.07
+     - 2476 / 3.50 / 5.91
+     - 1000 / 3.00 / 4.00
      - ``loop``, settling run
    * - capture margin, done to the next ckr edge, ns
      -
@@ -314,7 +329,7 @@ reversal".
      - ``cycles``, schematic
    * - logic bench, failed cases of 9
      - 0
-     - 5
+     - 4
      -
      -
      - ``logic``, RTL

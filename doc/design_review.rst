@@ -30,8 +30,10 @@ Plan faults
      - At ff near 4 GHz a band step is 2%, so a fine bank of 1.75 band steps clips on wake with
        half a band of search error, 1% drift and the 0.5% spread.
      - high
-     - Fine bank of 256 units spanning about four band steps.
-     - ``dco`` bench prints the fine span in band steps. The logic bench's wakes at tt 24.00 and
+     - Fine bank of 256 units spanning about four band steps. With the varactor units that halve
+       the fine step (L5) it spans 1.4 (ss) to 2.6 (ff) band steps at the worst band, and the -20 C
+       wake at tt, 16.00, clips the fine code at 0.
+     - ``dco`` bench prints the least band overlap. The logic bench's wakes at tt 24.00 and
        ff 16.00 check that the fine code stays inside 0 to 256, and the model bench prints the fine
        code's range after each wake. The cases with spread at its bottom and a target half a band
        off centre are still to come.
@@ -85,11 +87,16 @@ Plan faults
      - At ff 4 GHz a 128-cycle count of fb at modulus 8 makes G 13 to 26% wrong.
      - medium
      - Coarse G from counts across a wide fine range, refined in closed loop.
-     - To come: model at ff, 16.00, with the count start swept.
+     - ``make count-sweep``: 16 model cold starts at ff, 16.00 (the RTL in cocotb around the fitted
+       ff plant) with the ring's edges moved by half a DCO period each over one fb period. Every
+       start locks, the G error is at most 2.5% and the bandwidth 7.7 to 8.2 MHz. The first
+       sweep found 3 starts that never locked (see the design failures, dead-lock at the step
+       back).
    * - R10
      - Fine-code quantization jitter was 2.0 ps, not 1.0 ps, with 0.104% steps.
      - medium
-     - 256 units, 0.07% at 6 GHz, about 1.4 ps.
+     - 256 units, 0.07% at 6 GHz, about 1.4 ps. The units are now varactors with 0.054% (tt) to
+       0.062% (ss) at 6 GHz, because the lock window needed a finer step (L5).
      - ``dco`` bench prints the fine step. The jitter bench is to come.
    * - R11
      - A 64-cycle transistor loop overruns 30 minutes a corner.
@@ -218,9 +225,10 @@ parts of the plan were reviewed once more. No requirement was eased.
        code toggling between two 0.07% codes can limit-cycle near the lock limit.
      - high
      - First-order sigma-delta dither of the fine code's fraction at the ckr rate, with the spread
-       predicted by the fitted model.
-     - Model bench ``lock_spread_ppm`` at each corner, and the ``loop`` bench's lock rows. The
-       lock row misses at ss (``signoff/pending``).
+       predicted by the fitted model. With 0.126% switched units the sigma-delta alone put about
+       34 ppm rms on the window at ss, so the units are now varactors with half that step.
+     - Model bench ``lock_spread_ppm`` and ``coldlock_us`` at each corner, and the ``loop``
+       bench's lock rows.
    * - V1
      - Scaling the tap loads with the chain buffers breaks tx:ty, because the comparator inputs on
        each tap do not scale.

@@ -43,6 +43,20 @@ Time step at ff
    With a 10 ps maximum step the run stopped when all 256 fine units switched at once. The bench uses a
    5 ps maximum step.
 
+Fine step at the floor of the lock window
+   The first fine unit was a one-fin switch with 0.25 fF behind it. Its own node carried another 0.4 fF
+   of junction and wire, so the unit could not be made much smaller, and the step near 6 GHz was 0.092%
+   at tt and 0.126% at ss. The fine code's first-order sigma-delta then put about 34 ppm rms on the
+   16-cycle window at ss, as much as the TDC's 39 ppm, and the model's worst window in lock reached
+   85 to 125 ppm at ss, so cold lock at 24.00 never held 100 ppm at tt or ss. Halving the fine terms
+   of the fitted plants met cold lock at every corner in the model. Each unit is now a seven-fin pmos
+   varactor on n1 whose source and drain take the fine bit, with no node behind it, and the fixed
+   load was cut to 0.5 fF on n1 and 14 fF on n2 and n3 for the varactors' off-state load. The step is
+   0.054% at tt, 0.062% at ss and 0.041% at ff, and the least band overlap fell to 45% at tt, 28% at
+   ss and 61% at ff (``dco`` bench). The varactor's swing-averaged capacitance falls at ss, where the
+   old unit's step was largest. The price is the fine range, which now spans 1.4 to 2.6 band steps at
+   the worst band, so the -20 C wake at tt and 16.00 clips the fine code at 0.
+
 Supply port left open on a long instance line
    On an instance line of about a hundred nodes or more, ngspice reads a node whose name equals a
    parameter (``vdd``) as that parameter's value and leaves the port open, with no message. Every node
@@ -231,6 +245,15 @@ Drift three times the plan
    1%. At 6 GHz that is about 100 ps of fb movement a reference cycle, about 7 TDC steps, and each
    wake code taken two cycles after a release carries twice that. Relock after +20 C is not reached
    within 200 ns at any corner (see the pending list).
+
+Dead-lock at the step back
+   The fine centre took its 1/(8 G) share in the same cycle as the step back from word + 1/8, but the
+   divider takes a new modulus one division after the accumulator, so the ring slowed a division early
+   and fb came K/8 LSB (about 3 LSB at ff) late. In 3 of 16 ff cold starts at 16.0 with the ring's start
+   moved over one fb period, that step met a residue near 1 and saturated the code at 31, where the held
+   integrator left the ring about 190 ppm slow and never locked. The fine centre now moves one cycle
+   after the word, and code 31, which is always late, is taken as the largest late error instead of a
+   hold.
 
 Model
 -----

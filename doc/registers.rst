@@ -209,11 +209,13 @@ frozen, the divider is held for one cycle and released again, at another ring ph
 follows reset is neither held nor aligned, so ``vinsco_loop`` run straight from reset (``div_hold``
 tied low) keeps its start.
 
-A code of 0 or 31 holds the integrator and also drops the proportional term. Code 0 reads alike for an
+A code of 0 holds the integrator and also drops the proportional term. Code 0 reads alike for an
 fb up to 2 ns early and for one more than about 1.3 ns late (its ``done`` comes after ref falls and
 captures a cleared word), so a proportional kick on it can push the phase further out. In a cocotb
 trace of the tt cold start around the fitted plant without this rule, the proportional term on code 0
-raised the fine code by 9 while fb was 1.6 ns late, so the phase moved further out.
+raised the fine code by 9 while fb was 1.6 ns late, so the phase moved further out. Code 31 is always
+late and is taken as the largest late error, with both terms. A hold there left a slow ring slow while
+fb drifted further out, and the loop did not come back.
 
 Cold start
 ----------
@@ -264,8 +266,9 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - 162
    * - 7
      - REFINE
-     - Word stepped back and the fine centre moved by 1/(8 G) codes, fine code summed over 64 cycles
-       from 32 cycles after the step. The lock detector is armed at the step back.
+     - Word stepped back and, one cycle later, the fine centre moved by 1/(8 G) codes. The fine code
+       is summed over 64 cycles from 32 cycles after the step. The lock detector is armed at the step
+       back.
      - 97
    * - 8
      - RUN
@@ -306,7 +309,9 @@ coarse one is discarded. At words of 30 and above the offset is -1/8, because th
 take the carry above modulus 31. The step back also moves the fine centre by the coarse 1/(8 G)
 codes, so the loop makes up only the error of the coarse G. Without it the 0.8% step at ff and 16.0
 (3 LSB a cycle against a window of about 4 LSB either side) saturated the code at once and the loop
-never came back.
+never came back. The fine centre moves one cycle after the word, because the divider takes a new
+modulus one division after the accumulator. Moved in the same cycle, the ring stepped one division
+early and fb came K/8 LSB late (about 3 LSB at ff).
 
 The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error is a 31 MHz sawtooth,
 four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
@@ -319,7 +324,7 @@ Normalization
 
 K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 while learning and 1/64 when
 tracking. In RUN, K is updated only while the word's fraction is more than 1/64 from an integer. K
-stays within 4 to 30 and is held in any cycle whose code is 0 or 31, as is the integrator. 1/K is
+stays within 4 to 30 and is held in any cycle whose code is 0 or 31 (the integrator only on 0). 1/K is
 recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (32 - K)/2. The PI
 gains are kp = 0.1332 and ki = 0.003079 (8729 and 202 in Q0.16). After a wake they change as described
 under Standby and wake.

@@ -95,10 +95,11 @@ module vinsco_loop (
     .phi      (phi)
   );
 
-  // a saturated code holds the integrator and drops the proportional term too, because code 0
-  // reads alike for an fb up to 2 ns early and one over 1.3 ns late. freeze does the same while the
-  // controller restarts the divider, and so does the restart count below.
-  assign hold       = (code_now == 5'd0) || (code_now == 5'(CODE_MAX)) || freeze || (restart_count != '0);
+  // code 0 holds the integrator and drops the proportional term, because it reads alike for an fb
+  // up to 2 ns early and one over 1.3 ns late. code 31 is always late, so it acts as the largest late
+  // error instead. a hold there would keep a slow ring slow while fb drifts further out. freeze holds
+  // while the controller restarts the divider, and so does the restart count below.
+  assign hold       = (code_now == 5'd0) || freeze || (restart_count != '0);
   assign phi_filter = hold ? '0 : phi;
 
   // restart alignment

@@ -568,11 +568,15 @@ module vinsco_sequencer (
 
           // G from the settled change of the fine code across the 1/8 step
           S_REFINE: begin
-            // the fine centre takes the step's share through the coarse 1/G, so the loop only makes
-            // up the error of 1/G and the phase stays inside the tdc window
             if (step == '0) begin
-              core_word   <= word;
-              lock_arm    <= 1'b1;
+              core_word <= word;
+              lock_arm  <= 1'b1;
+            end
+            // the fine centre takes the step's share through the coarse 1/G, so the loop only makes
+            // up the error of 1/G. it moves a cycle after the word, because the divider takes a new
+            // modulus one division after the accumulator, and an earlier ring step leaves 1/8 of a
+            // dco period of phase error (K/8 lsb) at the step.
+            if (step == 11'd1) begin
               fine_center <= (fine_stepped < 10'sd0)              ? 9'd0 :
                              (fine_stepped > 10'sd0 + FINE_UNITS) ? 9'(FINE_UNITS) : fine_stepped[8:0];
             end

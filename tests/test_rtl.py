@@ -192,7 +192,7 @@ def test_loop_matches_reference(tmp_path):
     assert len(lines) == 9 * len(rows), "bench stopped early"
 
     loop = fixed.Loop()
-    saturated = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "aligned": 0, "retried": 0}
+    saturated = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "late": 0, "aligned": 0, "retried": 0}
     dithered = {0: 0, 1: 0}
     residual_seen = set()
     for m, row in enumerate(rows):
@@ -208,7 +208,8 @@ def test_loop_matches_reference(tmp_path):
         saturated["integ"] += abs(loop.integ) >= (1 << 36) - 1
         saturated["fine_low"] += loop.fine_code == 0
         saturated["fine_high"] += loop.fine_code == 256
-        saturated["held"] += loop.code in (0, 31)
+        saturated["held"] += loop.code == 0
+        saturated["late"] += loop.code == 31
         saturated["aligned"] += loop.aligned
         saturated["retried"] += loop.retried
     # the vectors must reach every saturation, align and retry after releases, run with the dither on

@@ -172,7 +172,8 @@ class Loop:
         e, phi = phase_error(code, setpoint, self.kr, k_inv)
         self.kr = residue_term(k_gain, residue((self.older + [self.acc])[0]))
         saturated = code in (0, CODE_MAX)
-        hold = saturated or self.settle > 0
+        # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
+        hold = code == 0 or self.settle > 0
         # the third conversion after the release moves the accumulator by its phase error, or when it
         # is saturated, releases the divider again
         align = self.settle == RESTART_ALIGN and not saturated

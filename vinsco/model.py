@@ -517,8 +517,9 @@ def main(argv=None):
                 print(f"{figure}_{tag} = {value:.5g}")
         spread_seen |= "spread_pct" in figures
     if not spread_seen:
-        print("model bench failed: the spread run gave no profile", file=sys.stderr)
-        failed = True
+        # the runs ended; the spread rows get no figure, and signoff fails a row whose figure is not printed
+        print("model bench: the spread run gave no profile, so spread_pct, spread_khz and spread_top_ppm are "
+              "not printed", file=sys.stderr)
     return 1 if failed else 0
 
 

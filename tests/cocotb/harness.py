@@ -79,9 +79,9 @@ async def read(dut, address):
 class Bench:
     """A plant around the logic, with a row of logic state at every reference edge."""
 
-    def __init__(self, dut, fitted, warming=0.0):
+    def __init__(self, dut, fitted, warming=0.0, skew=0, delay=0.0):
         self.dut = dut
-        self.plant = Plant(dut, fitted, warming)
+        self.plant = Plant(dut, fitted, warming, skew, delay)
         self.rows = []
         self.plant.on_reference.append(self.sample)
         self.probes = {name: handle(dut, path) for name, path in INTERNAL.items()}

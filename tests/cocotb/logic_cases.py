@@ -113,7 +113,11 @@ async def case_sweep(dut, corner, word, steps=16):
     ring = fitted.ring_model()
     target = word * model.REFERENCE_HZ
     band = min(range(32), key=lambda number: abs(float(ring.frequency(number, 128)) / target - 1))
-    step = float(ring.frequency(band, 128) / ring.frequency(min(band + 1, 31), 128)) - 1
+    # the step to the next band down in frequency, or from the one above at the last band
+    lower, upper = (band, band + 1) if band < 31 else (band - 1, band)
+    step = float(ring.frequency(lower, 128) / ring.frequency(upper, 128)) - 1
+    if not step > 0:
+        raise ValueError(f"no band step at band {band}")
     words = [word * (1 + step * (index / (steps - 1) - 0.5)) for index in range(steps)]
     outcome.figures |= {"band_step_pct": 100 * step, "first_word": words[0], "last_word": words[-1]}
     slowest = 0.0

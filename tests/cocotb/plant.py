@@ -87,11 +87,15 @@ class Ring:
 class Plant:
     """Drives ref_clk, ckr, fb, done and q of the logic from a fitted plant (vinsco.fit.Fit)."""
 
-    def __init__(self, dut, fitted, warming=0.0):
+    def __init__(self, dut, fitted, warming=0.0, skew=0, delay=0.0):
         self.dut = dut
         self.fit = fitted
         self.ring_model = fitted.ring_model()
         self.warming = warming
+        # ring edges added to the divider's first run and delay added to the ring's first start, both
+        # only to move the fb edges against the count windows
+        self.skew = skew
+        self.delay = delay
         self.scale = 1.0
         self.ring = Ring()
         self.now = 0.0
@@ -139,7 +143,8 @@ class Plant:
         enabled, codes, held = self.read_outputs()
         if enabled and not self.enabled:
             self.codes = codes
-            self.ring.start(time, self.period(), self.ring_model.startup_s)
+            self.ring.start(time, self.period(), self.ring_model.startup_s + self.delay)
+            self.delay = 0.0
         elif self.enabled and not enabled:
             self.ring.stop(time)
         elif codes != self.codes:
@@ -150,7 +155,8 @@ class Plant:
         if held and not self.held:
             self.boundary = None
         elif self.held and not held:
-            self.boundary = self.ring.last_before(time) + self.fit.restart_edges
+            self.boundary = self.ring.last_before(time) + self.fit.restart_edges + self.skew
+            self.skew = 0
             self.modulus = None
         self.held = held
 

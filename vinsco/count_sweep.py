@@ -1,0 +1,124 @@
+"""Count-start sweep: G and loop bandwidth after cold starts with the fb edges moved over one fb period."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vinsco import fit, logic, model, spice
+
+COUNT_MODULUS = 8
+# steps a DCO period at the target, so the sweep covers one fb period at the counting modulus
+DIVISIONS = 2
+
+
+def step_figures(record, fitted):
+    """Figures of one cold start and the notes that fail it."""
+    notes = []
+    if not record["reached"]:
+        notes.append(f"the sequencer did not reach its run state in {record['run_cycles']} cycles")
+    if record["cal_err"]:
+        notes.append("cal_err set")
+    if not record["locked"]:
+        notes.append("locked low at the end of the hold")
+    if len(record["bands"]) != 1:
+        notes.append(f"band moved in lock ({record['bands']})")
+
+    word = record["word"]
+    band = record["band"]
+    fine = float(np.mean(record["fines"]))
+    ring = fitted.ring_model()
+    k_true = float(ring.period(band, fine)) / fitted.step_s
+    g_true = float(ring.gain(band, fine, word))
+    figures = {"band": band, "fine": fine, "k_logic": record["k_logic"], "k_true": k_true,
+               "g_logic": record["g_logic"], "g_true": g_true,
+               "g_error_pct": 100 * (record["g_logic"] / g_true - 1),
+               "k_error_pct": 100 * (record["k_logic"] / k_true - 1)}
+    if record["g_coarse"] is not None:
+        figures["g_coarse_error_pct"] = 100 * (record["g_coarse"] / g_true - 1)
+    worst, _ = model.lock_spread(record["times"], record["phases"], word * model.REFERENCE_HZ)
+    figures["lock_spread_ppm"] = worst
+
+    kp, ki = model.rtl_gains()
+    try:
+        bandwidth, peaking = model.bandwidth_peaking(kp, ki, model.loop_gain_error(
+            k_true, record["k_logic"], g_true, record["g_logic"]))
+        figures |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
+    except ValueError as error:
+        notes.append(f"no bandwidth: {error}")
+    return figures, notes
+
+
+def line(record, figures):
+    offsets = " ".join(f"{value:.3f}" for value in record["offsets"]) or "none"
+    counts = "none" if record["counts"] is None else f"{record['counts'][0]}/{record['counts'][1]}"
+    text = (f"skew {record['skew']:g}: gain windows {offsets} fb periods after fb, counts {counts}, "
+            f"band {figures['band']}, fine {figures['fine']:.1f}, G {figures['g_logic']:.4f} "
+            f"(true {figures['g_true']:.4f}, coarse error {figures.get('g_coarse_error_pct', float('nan')):+.2f}%), "
+            f"G error {figures['g_error_pct']:+.2f}%, K error {figures['k_error_pct']:+.2f}%, "
+            f"lock {figures['lock_spread_ppm']:.1f} ppm, locked {record['locked']}, last code {record['codes'][-1]}")
+    if "bandwidth_mhz" in figures:
+        text += f", bandwidth {figures['bandwidth_mhz']:.3f} MHz, peaking {figures['peaking_db']:.3f} dB"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="count-start sweep: cold starts of the RTL around a fitted plant")
+    parser.add_argument("--plant", help="plant fit (default tests/cases/plant_CORNER.json)")
+    parser.add_argument("--word", type=float, default=16.0, help="divide ratio of every cold start")
+    args = parser.parse_args(argv)
+    try:
+        where = spice.folder("count_sweep")
+        plant = Path(args.plant) if args.plant else spice.ROOT / "tests" / "cases" / f"plant_{spice.corner().name}.json"
+        fitted = fit.load(plant)
+        skews = [index / DIVISIONS for index in range(COUNT_MODULUS * DIVISIONS)]
+        records = logic.cocotb_run(where, "count_sweep", {
+            "VINSCO_PLANT": plant, "VINSCO_WORD": f"{args.word:g}",
+            "VINSCO_SKEWS": ",".join(f"{skew:g}" for skew in skews)})
+    except (spice.SimulationError, ValueError, RuntimeError, OSError) as error:
+        print(f"count sweep failed: {error}", file=sys.stderr)
+        return 1
+
+    failed = False
+    found = []
+    lines = []
+    unlocked = 0
+    for skew in skews:
+        name = f"skew {skew:g}"
+        if name not in records:
+            print(f"count sweep failed: no record for {name}", file=sys.stderr)
+            failed = True
+            continue
+        try:
+            figures, notes = step_figures(records[name], fitted)
+        except (ValueError, KeyError, IndexError) as error:
+            print(f"count sweep failed at {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        unlocked += not records[name]["locked"]
+        lines.append(line(records[name], figures))
+        print(lines[-1])
+        for note in notes:
+            print(f"{name}: {note}", file=sys.stderr)
+        failed |= bool(notes)
+        found.append(figures)
+    (where / "sweep.txt").write_text("".join(text + "\n" for text in lines))
+
+    bandwidths = [figures["bandwidth_mhz"] for figures in found if "bandwidth_mhz" in figures]
+    if found:
+        print(f"g_error_worst_pct = {max(abs(figures['g_error_pct']) for figures in found):.4g}")
+    coarse = [abs(figures["g_coarse_error_pct"]) for figures in found if "g_coarse_error_pct" in figures]
+    if coarse:
+        print(f"g_coarse_error_worst_pct = {max(coarse):.4g}")
+    if bandwidths:
+        print(f"bandwidth_min_mhz = {min(bandwidths):.5g}")
+        print(f"bandwidth_max_mhz = {max(bandwidths):.5g}")
+        print(f"peaking_max_db = {max(figures['peaking_db'] for figures in found if 'peaking_db' in figures):.4g}")
+    print(f"steps = {len(found)}")
+    print(f"unlocked_steps = {unlocked}")
+    return 1 if failed or len(bandwidths) != len(skews) else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
