@@ -108,11 +108,13 @@ Every figure below was printed by a bench of ``signoff/vinsco.toml``. Schematic 
 transistor netlists with junction geometry and wire loads and no layout. Settling-run figures come
 from the transistor reference receiver and TDC in closed loop with the RTL and a ring, divider and
 retime flop fitted at the corner. Model figures come from the RTL in Icarus around the plant fitted
-to the corner's block benches. The figures are those printed by the
-clean-clone run of ``.ci/run`` on commit 3d9e4cb, except the retime flop's, which
-come from the ``blocks`` target at each corner. The settling runs take a 5 ps largest step (95,086
-time points and 4022 CPU seconds for the tt lock and step runs together) and printed no "time
-reversal".
+to the corner's block benches. The DCO, model, settling-run, cycles and logic figures were printed
+by ``signoff sim`` runs of each bench at each corner on the design of commit b24d600. The ss settling
+run was made before code 31 stopped holding the integrator, and no code 31 occurred in it. The TDC and
+divider figures, which that commit did not touch, are those of the clean-clone run of ``.ci/run`` on
+commit 3d9e4cb, and the retime flop's come from the ``blocks`` target at each corner. The settling
+runs take a 5 ps largest step (95,081 time points and 2923 CPU seconds for the tt lock and step runs
+together) and printed no "time reversal".
 
 .. list-table::
    :header-rows: 1

@@ -304,7 +304,8 @@ Cycles run placed late at ss
    3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB (about 200 ps) late at ss. Every cycle still counted
    right and corrected with the right sign, and the logic's error followed the analog one within
    0.8 LSB. With the scaled TDC chains the tt run starts 3.1 LSB late and the ss run 11.2 LSB late,
-   again with ten correct cycles. The cause is not found yet. This is open.
+   again with ten correct cycles. With the varactor fine bank the runs start 9.0 (tt), 8.1 (ss) and
+   4.0 (ff) LSB late, with ten correct cycles at each corner. The cause is not found yet. This is open.
 
 Logic that cannot step back
    When ngspice rejects a time step after Icarus has advanced, the d_cosim shim prints "Error: time

@@ -86,16 +86,11 @@ def main(argv=None):
     unlocked = 0
     for skew in skews:
         name = f"skew {skew:g}"
-        if name not in records:
-            print(f"count sweep failed: no record for {name}", file=sys.stderr)
+        found_here = logic.record_figures(records, name, lambda record: step_figures(record, fitted), "count sweep")
+        if found_here is None:
             failed = True
             continue
-        try:
-            figures, notes = step_figures(records[name], fitted)
-        except (ValueError, KeyError, IndexError) as error:
-            print(f"count sweep failed at {name}: {error}", file=sys.stderr)
-            failed = True
-            continue
+        figures, notes = found_here
         unlocked += not records[name]["locked"]
         lines.append(line(records[name], figures))
         print(lines[-1])

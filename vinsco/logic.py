@@ -37,6 +37,18 @@ def rtl_sources():
     return sources
 
 
+def record_figures(records, name, figures_of, bench):
+    """figures_of(record) for the cocotb record called name, or None after printing why there is none."""
+    if name not in records:
+        print(f"{bench} failed: no cocotb record for {name}", file=sys.stderr)
+        return None
+    try:
+        return figures_of(records[name])
+    except (ValueError, KeyError, IndexError) as error:
+        print(f"{bench} failed at {name}: {error}", file=sys.stderr)
+        return None
+
+
 def cocotb_run(where, module, environment, top=TOP, sources=None):
     """Run one cocotb module against the RTL in Icarus; returns the records its tests saved.
 

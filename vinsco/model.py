@@ -488,17 +488,12 @@ def main(argv=None):
 
     spread_seen = False
     for word in WORDS:
-        name = f"word {word:g}"
-        if name not in records:
-            print(f"model bench failed: no cocotb record for {name}", file=sys.stderr)
+        found = logic.record_figures(records, f"word {word:g}", lambda record: record_figures(record, fitted),
+                                     "model bench")
+        if found is None:
             failed = True
             continue
-        try:
-            figures, notes = record_figures(records[name], fitted)
-        except (ValueError, KeyError, IndexError) as error:
-            print(f"model bench failed at {name}: {error}", file=sys.stderr)
-            failed = True
-            continue
+        figures, notes = found
         for note in notes:
             print(f"word {word:g}: {note}", file=sys.stderr)
         failed |= any(note.startswith("no bandwidth") for note in notes)

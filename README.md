@@ -26,10 +26,11 @@ exists yet. The loop logic, its registers and its clock-domain crossings are des
 [Loop logic](doc/registers.rst).
 
 In short, every DCO, TDC and divider row is met at every corner, and the TDC's DNL and INL are met over 20
-mismatch seeds. The settling runs lock at tt and ff and agree with the model within 9% on a phase step
-and a frequency step at every corner. The model gives 7.5 to 8.3 MHz of bandwidth with the K and G that the
-logic learnt, and a 0.50% down-spread at 31.50 kHz. Lock at ss misses its 100 ppm window, cold lock misses
-5 us at tt and ss, relock misses 200 ns, and five of the logic bench's nine cases fail. Every row of the
+mismatch seeds. The settling runs lock at tt, ss and ff (81.6, 82.4 and 1.0 ppm over the last 16 cycles,
+against 100 ppm, so the tt and ss margins are thin) and agree with the model within 8% on a phase step and
+a frequency step at every corner. The model gives 7.4 to 8.2 MHz of bandwidth with the K and G that the
+logic learnt, cold lock in 4.2 to 4.6 us at every corner, and a 0.50% down-spread at 31.50 kHz. Relock
+misses 200 ns, and four of the logic bench's nine cases fail. Every row of the
 specification that is not met or not built yet is listed, with its reason, in
 the [pending list](signoff/pending), which CI prints. The plots show the
 [lock transient of the tt settling run](doc/plots/lock_transient_tt.png) and the
@@ -57,7 +58,9 @@ synthesis test takes the logic through Yosys (about 7 minutes). `CORNER=ss make 
 corner. Bench targets: `dco`, `tdc`, `tdc_mismatch`, `divider`, `blocks` (retime flop and output buffer),
 `model` (block fits, linear analysis and cocotb runs of the logic around the fitted plant), `logic` (reset test
 and self-checking cocotb cases), `loop` (lock and step settling runs, side by side, and the model comparison)
-and `cycles` (ten transistor cycles). Each writes its run folder under `build/BENCH/CORNER/`. Measured through
+and `cycles` (ten transistor cycles). `count-sweep` is a sweep outside CI: model cold starts at ff and
+16.00 with the count start moved over one fb period, printing the G error and the bandwidth of each.
+Each writes its run folder under `build/BENCH/CORNER/`. Measured through
 `signoff sim` on this 8-core machine with about ten other runs beside them: `tdc` about 15 minutes a corner,
 `tdc_mismatch` 24 minutes, `model` 9 minutes a corner, `logic` 3 minutes, `loop` 60 to 67 minutes a corner
 and `cycles` about 35 minutes a corner.
