@@ -1,7 +1,7 @@
 * sixteen fine units on one ring node
 * each unit is a pmos varactor with its gate on the ring node and source and drain on the fine bit: with the bit
 * high its channel inverts over the low half of the swing, with the bit low it stays off. seven fins give
-* 0.063% a unit at ss near 6 GHz, half the step of the earlier switched 0.25 fF unit, whose own node and
+* 0.062% a unit at ss near 6 GHz, half the step of the earlier switched 0.25 fF unit, whose own node and
 * wire (0.4 fF) set a floor on its size. no node hangs off the ring behind a switch
 .subckt dco_fine_row node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
 Nv0 f0 node f0 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}

@@ -251,7 +251,10 @@ parts of the plan were reviewed once more. No requirement was eased.
      - A fixed 4000 ppm step saturates the code at ff near 4 GHz and the held integrator never
        recovers.
      - high
-     - The step is sized at each corner from (32 - K)/4 LSB.
+     - The step is sized at each corner from (32 - K)/4 LSB. Code 31 is now taken as the largest
+       late error instead of a hold, so a late saturation pulls the ring back (design failures,
+       dead-lock at the step back). Code 0, which fb too early and fb very late both give, still
+       holds.
      - ``loop`` bench prints the step, the run's peak error and (32 - K)/4 at each corner.
    * - V5
      - A fiftieth of a DCO period is 3.3 ps at 6 GHz, and the CI time was understated.

@@ -72,14 +72,15 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit 3d9e4cb and took 4563 s
-(76 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 304 s) and the sign-off run.
-The sign-off run printed every figure of the datasheet and ended SIGNOFF FAIL, on one check alone: the
-band capacitor fault was not a catch, because with the fault the model bench stops at ss (see the pending
-list). That fault now stands in `signoff/pending`, as the logic fault already did, which the same run
-reported as open. The whole run was not repeated after that change. The settling runs (lock and step runs
-side by side at each corner, about an hour each with the other benches beside them) set the time, so CI misses
-its 30-minute aim while staying inside the 120-minute limit.
+The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit ee43a75 and took 4520 s
+(75 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 431 s) and the sign-off run,
+whose figures equal those of the datasheet. The specification check ended OPEN, with only pending rows failing,
+and the sign-off run ended SIGNOFF FAIL on the faults check: with the band capacitor fault the model bench
+stops at tt, where the faulted ring's start-up fits below zero, so signoff counts a crash. That fault stands in
+`signoff/pending` again, beside the logic fault aimed at the logic bench, and a second entry aims the logic
+fault at cold lock, which the model bench's cold starts fail with it at tt, ss and ff. The settling runs (lock
+and step runs side by side at each corner, about an hour each with the other benches beside them) set the
+time, so CI misses its 30-minute aim while staying inside the 120-minute limit.
 
 ## Layout of the repository
 
