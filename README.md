@@ -72,15 +72,14 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit ee43a75 and took 4520 s
-(75 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 431 s) and the sign-off run,
-whose figures equal those of the datasheet. The specification check ended OPEN, with only pending rows failing,
-and the sign-off run ended SIGNOFF FAIL on the faults check: with the band capacitor fault the model bench
-stops at tt, where the faulted ring's start-up fits below zero, so signoff counts a crash. That fault stands in
-`signoff/pending` again, beside the logic fault aimed at the logic bench, and a second entry aims the logic
-fault at cold lock, which the model bench's cold starts fail with it at tt, ss and ff. The settling runs (lock
-and step runs side by side at each corner, about an hour each with the other benches beside them) set the
-time, so CI misses its 30-minute aim while staying inside the 120-minute limit.
+The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit f0baf30 and took 4788 s
+(80 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 433 s) and the sign-off run,
+whose figures equal those of the datasheet. It ended SIGNOFF OPEN: every check that failed is on the pending
+list. The logic fault aimed at cold lock is caught. The same fault aimed at the logic bench is not, because
+that bench fails without it, and the band capacitor fault is not, because with it the model bench stops at tt,
+where the faulted ring's start-up fits below zero, so signoff counts a crash. The settling runs (lock and step
+runs side by side at each corner, about an hour each with the other benches beside them) set the time, so CI
+misses its 30-minute aim while staying inside the 120-minute limit.
 
 ## Layout of the repository
 
