@@ -28,9 +28,7 @@ def step_figures(record, fitted):
     word = record["word"]
     band = record["band"]
     fine = float(np.mean(record["fines"]))
-    ring = fitted.ring_model()
-    k_true = float(ring.period(band, fine)) / fitted.step_s
-    g_true = float(ring.gain(band, fine, word))
+    k_true, g_true, found, error = model.learnt_loop(fitted, band, fine, word, record["k_logic"], record["g_logic"])
     figures = {"band": band, "fine": fine, "k_logic": record["k_logic"], "k_true": k_true,
                "g_logic": record["g_logic"], "g_true": g_true,
                "g_error_pct": 100 * (record["g_logic"] / g_true - 1),
@@ -40,13 +38,10 @@ def step_figures(record, fitted):
     worst, _ = model.lock_spread(record["times"], record["phases"], word * model.REFERENCE_HZ)
     figures["lock_spread_ppm"] = worst
 
-    kp, ki = model.rtl_gains()
-    try:
-        bandwidth, peaking = model.bandwidth_peaking(kp, ki, model.loop_gain_error(
-            k_true, record["k_logic"], g_true, record["g_logic"]))
-        figures |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
-    except ValueError as error:
+    if found is None:
         notes.append(f"no bandwidth: {error}")
+    else:
+        figures |= {"bandwidth_mhz": found[0] / 1e6, "peaking_db": found[1]}
     return figures, notes
 
 
@@ -86,7 +81,7 @@ def main(argv=None):
     unlocked = 0
     for skew in skews:
         name = f"skew {skew:g}"
-        found_here = logic.record_figures(records, name, lambda record: step_figures(record, fitted), "count sweep")
+        found_here = logic.figures_of_record(records, name, lambda record: step_figures(record, fitted), "count sweep")
         if found_here is None:
             failed = True
             continue

@@ -37,7 +37,7 @@ def rtl_sources():
     return sources
 
 
-def record_figures(records, name, figures_of, bench):
+def figures_of_record(records, name, figures_of, bench):
     """figures_of(record) for the cocotb record called name, or None after printing why there is none."""
     if name not in records:
         print(f"{bench} failed: no cocotb record for {name}", file=sys.stderr)

@@ -377,6 +377,20 @@ def rtl_gains(kp=None, ki=None):
     return round(kp * 65536) / 65536, round(ki * 65536) / 65536
 
 
+def learnt_loop(fitted, band, fine, word, k_logic, g_logic):
+    """(K, G, (bandwidth Hz, peaking dB), error): K and G of the fitted ring at band and fine code, and the
+    jitter transfer of the loop with the K and G that the logic learnt, or None and the reason when it
+    has no -3 dB point."""
+    ring = fitted.ring_model()
+    k_true = float(ring.period(band, fine)) / fitted.step_s
+    g_true = float(ring.gain(band, fine, word))
+    kp, ki = rtl_gains()
+    try:
+        return k_true, g_true, bandwidth_peaking(kp, ki, loop_gain_error(k_true, k_logic, g_true, g_logic)), None
+    except ValueError as error:
+        return k_true, g_true, None, error
+
+
 def settle_or_bound(times, phases, target, start, **options):
     """(time, settled): the settling time, or the trace's length after start as a lower bound when the loop
     never settles inside it."""
@@ -415,17 +429,12 @@ def record_figures(record, fitted, hold=64):
 
     fines = np.array([row["fine"] for row in rows[locked]], float)
     band = rows[record["locked"]]["band"]
-    ring = fitted.ring_model()
     fine = float(np.mean(fines))
-    k_true = float(ring.period(band, fine)) / fitted.step_s
-    g_true = float(ring.gain(band, fine, word))
-    kp, ki = rtl_gains()
-    try:
-        bandwidth, peaking = bandwidth_peaking(kp, ki, loop_gain_error(k_true, record["k_logic"], g_true,
-                                                                      record["g_logic"]))
-        figures |= {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
-    except ValueError as error:
+    k_true, g_true, found, error = learnt_loop(fitted, band, fine, word, record["k_logic"], record["g_logic"])
+    if found is None:
         notes.append(f"no bandwidth: {error}")
+    else:
+        figures |= {"bandwidth_mhz": found[0] / 1e6, "peaking_db": found[1]}
     figures |= {"k_gain": record["k_logic"], "k_error_pct": 100 * (record["k_logic"] / k_true - 1),
                 "g": record["g_logic"], "g_error_pct": 100 * (record["g_logic"] / g_true - 1), "band": band,
                 "fine": fine}
@@ -488,7 +497,7 @@ def main(argv=None):
 
     spread_seen = False
     for word in WORDS:
-        found = logic.record_figures(records, f"word {word:g}", lambda record: record_figures(record, fitted),
+        found = logic.figures_of_record(records, f"word {word:g}", lambda record: record_figures(record, fitted),
                                      "model bench")
         if found is None:
             failed = True

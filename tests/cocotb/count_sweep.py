@@ -5,7 +5,6 @@ import os
 
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
-from cocotb.utils import get_sim_time
 
 import harness
 from vinsco import fit, model
@@ -15,10 +14,6 @@ S_LEARN = 6
 S_RUN = 8
 RUN_LIMIT = 2500
 HOLD_CYCLES = 512
-
-
-def now():
-    return get_sim_time(unit="fs") * 1e-15
 
 
 def state(bench):
@@ -31,7 +26,7 @@ def state(bench):
 async def watch(signal, times, bench=None, states=None):
     while True:
         await RisingEdge(signal)
-        times.append(now())
+        times.append(harness.now())
         if states is not None:
             states.append(state(bench))
 

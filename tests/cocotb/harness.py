@@ -5,6 +5,7 @@ import os
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from plant import Plant, REF_PERIOD
 
@@ -27,6 +28,10 @@ INTERNAL = {
 E_FRACTION = 8
 K_FRACTION = 8
 G_INV_FRACTION = 7
+
+
+def now():
+    return get_sim_time(unit="fs") * 1e-15
 
 
 def handle(dut, path):

@@ -6,7 +6,6 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.triggers import Timer
-from cocotb.utils import get_sim_time
 
 import harness
 from plant import REF_PERIOD
@@ -30,10 +29,6 @@ LOL_CYCLES = 64
 
 def plant(corner):
     return fit.load(CASES / f"plant_{corner}.json")
-
-
-def now():
-    return get_sim_time(unit="fs") * 1e-15
 
 
 def shown(value, scale, unit):
@@ -150,7 +145,7 @@ async def case_wake(dut, corner, word, drifts=(20.0, -20.0)):
         bench.plant.set_warming(warming)
         await bench.cycles(4)
         dut.standby.value = 0
-        start = now()
+        start = harness.now()
         first = len(bench.rows)
         await bench.cycles(300)
         time = settled(bench, word, start, first, errors=True)
@@ -210,7 +205,7 @@ async def case_spread(dut, corner, word):
     outcome.check(top <= 100, f"spread top {top:.1f} ppm above the nominal")
 
     await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER)
-    start = now()
+    start = harness.now()
     first = len(bench.rows)
     await bench.cycles(SPREAD_OFF_CYCLES + HOLD_CYCLES)
     time = settled(bench, word, start, first)
