@@ -6,6 +6,7 @@ import json
 import math
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +30,8 @@ PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
 MAX_STEP = 5e-12
+PROGRESS_CYCLES = 8
+PROGRESS_POLL_S = 10.0
 TIME_REVERSAL = r"time reversal"
 # an analog edge reaches the logic after the sensing bridge's 1 ps and at most one time step
 INPUT_LAG = (-1e-12, MAX_STEP + 3e-12)
@@ -273,14 +276,39 @@ def require_agreement(where, problems):
                                        f"run, first: {problems[0]}; see {Path(where) / 'edges.txt'}")
 
 
-def capture_margin(log):
-    """Least time from done to the next ckr edge, which reads the captured word without a synchroniser."""
-    ckrs = np.array([entry["time"] for entry in log["ckr"]])
-    margins = [ckrs[ckrs > entry["time"]][0] - entry["time"] for entry in log["done"]
-               if np.any(ckrs > entry["time"])]
+def capture_margin(*logs):
+    """Least time from done to the next ckr edge over the logs, which reads the captured word without a
+    synchroniser."""
+    margins = []
+    for log in logs:
+        ckrs = np.array([entry["time"] for entry in log["ckr"]])
+        margins += [ckrs[ckrs > entry["time"]][0] - entry["time"] for entry in log["done"]
+                    if np.any(ckrs > entry["time"])]
     if not margins:
         raise measure.MeasurementError("no done edge is followed by a ckr edge")
     return min(margins)
+
+
+def progress(text):
+    print(f"loop bench: {text}", file=sys.stderr, flush=True)
+
+
+def reference_cycles(path):
+    """Reference edges written so far to a cycle log, 0 before the log exists."""
+    try:
+        return sum(line.startswith("ref ") for line in Path(path).read_text().splitlines())
+    except OSError:
+        return 0
+
+
+def watch(folder, run, finished, every=PROGRESS_CYCLES, poll_s=PROGRESS_POLL_S):
+    """Print a progress line every `every` reference cycles that the running transient logs."""
+    shown = 0
+    while not finished.wait(poll_s):
+        reached = reference_cycles(Path(folder) / "logic.log")
+        while shown + every <= reached:
+            shown += every
+            progress(f"{run.name} run at reference cycle {shown} of {run.cycles}")
 
 
 def settings_at_corner(where, word=WORD):
@@ -288,12 +316,17 @@ def settings_at_corner(where, word=WORD):
     from vinsco import blocks, dco, divider, tdc
 
     target = word / REF_PERIOD
+    progress("dco bench (band search)")
     band, fit = dco.find_band(where / "dco", target)
     fine_center = model.fine_for_period(fit["coefficients"], 1 / target)
+    progress(f"dco bench done, band {band}, fine code {fine_center}; tdc bench")
     thresholds = tdc.thresholds(where / "tdc")
     step = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+    progress(f"tdc bench done, step {step * 1e12:.2f} ps; divider bench")
     timing = divider.delays(where / "divider")
+    progress("divider bench done; retime bench")
     retime = blocks.retime_timing(where / "retime")
+    progress("retime bench done")
     return Settings(band=band, fine_center=fine_center, period_fit=tuple(fit["coefficients"]), step_s=step,
                     offset_s=thresholds[0] - step, divider_delay_s=float(np.mean(list(timing["delay_s"].values()))),
                     fb_width_s=float(np.mean(list(timing["width_s"].values()))),
@@ -399,8 +432,17 @@ def transient(where, settings, run):
     body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
     deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     (folder / "logic.log").unlink(missing_ok=True)
-    spice.run(body + deck, folder, "settle", title=f"settling run, {run.name}", stop=run.stop,
-              tolerated=TIME_REVERSAL)
+    progress(f"{run.name} run started, {run.cycles} reference cycles")
+    finished = threading.Event()
+    watcher = threading.Thread(target=watch, args=(folder, run, finished), daemon=True)
+    watcher.start()
+    try:
+        spice.run(body + deck, folder, "settle", title=f"settling run, {run.name}", stop=run.stop,
+                  tolerated=TIME_REVERSAL)
+    finally:
+        finished.set()
+        watcher.join()
+    progress(f"{run.name} run finished")
     return checked_log(folder, run)
 
 
@@ -444,7 +486,6 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
     last = CYCLES - 1
     frequency = mean_frequency(refs, last - WINDOW + 1, last + 1)
     target = settings.word / REF_PERIOD
-    errors = cycle_errors(refs, lock_log["ckr"], last - WINDOW + 1, last)
 
     # model against the runs, from the delays of this deck's fb driver and the TDC's done
     plant = plant_of(settings, lock_log["stop_delay_s"], lock_log["done_delay_s"])
@@ -459,7 +500,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
     seconds, points = zip(*(spice.cpu_seconds(Path(where) / name, "settle") for name in ("lock", "step")))
     return {
         "freq_error_ppm": abs(frequency / target - 1) * 1e6,
-        "phase_error_lsb": max(abs(error) for error in errors),
+        "phase_error_lsb": peak_error(lock_log, last - WINDOW + 1, last),
         "phase_step_pct": phase_pct,
         "phase_step_fb_pct": phase_parts["fb"],
         "phase_step_integ_pct": phase_parts["ckr"],
@@ -475,7 +516,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "time_reversals": sum(spice.occurrences(Path(where) / name, "settle", TIME_REVERSAL)
                               for name in ("lock", "step")),
         "edges_checked": sum(len(log[kind]) for log in (lock_log, step_log) for kind in ("ref", "done", "fb")),
-        "capture_margin_ns": min(capture_margin(lock_log), capture_margin(step_log)) * 1e9,
+        "capture_margin_ns": capture_margin(lock_log, step_log) * 1e9,
         "k_gain": settings.k_gain,
         "step_ps": settings.step_s * 1e12,
         "fine_center": settings.fine_center,
