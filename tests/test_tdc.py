@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vinsco import tdc
+from vinsco import measure, tdc
 
 
 def test_points_cover_every_code_once():
@@ -227,3 +227,36 @@ def test_cycle_power_needs_the_whole_period():
         tdc.cycle_power(time, np.zeros(300), 0.7, 0.1e-9, period=1e-9)
     with pytest.raises(tdc.measure.MeasurementError):
         tdc.cycle_power(time, np.full(301, np.nan), 0.7, 0.1e-9, period=1e-9)
+
+
+def seed_table(moves):
+    table = np.arange(1, 33) * 15e-12
+    for code, shift in moves.items():
+        table[code] += shift * 15e-12
+    return table
+
+
+# one seed with a sharp step (large DNL), one with a bow (large INL, small DNL)
+SHARP = seed_table({12: 0.35})
+BOW = np.arange(1, 33) * 15e-12 - 0.6 * 15e-12 * np.sin(np.pi * np.arange(32) / 31)
+
+
+@pytest.mark.parametrize("tables", [[SHARP, BOW], [BOW, SHARP]])
+def test_seed_worst_takes_each_figure_from_its_own_seed_in_either_order(tables):
+    dnl, inl, rows = tdc.seed_linearity(tables)
+    assert dnl == pytest.approx(0.35, rel=1e-6)
+    assert inl == pytest.approx(0.6 * np.sin(np.pi * 15 / 31), rel=1e-6)
+    assert [row.split()[1] for row in rows] == ["1", "2"]
+
+
+def test_seed_worst_takes_the_magnitude_of_a_negative_error():
+    dnl, inl, _ = tdc.seed_linearity([seed_table({12: 0.2}), seed_table({20: -0.45})])
+    assert dnl == pytest.approx(0.45, rel=1e-6)
+    assert inl == pytest.approx(0.45, rel=1e-6)
+
+
+def test_seed_worst_needs_a_seed_and_a_rising_table():
+    with pytest.raises(measure.MeasurementError):
+        tdc.seed_linearity([])
+    with pytest.raises(measure.MeasurementError):
+        tdc.seed_linearity([SHARP, SHARP[::-1]])

@@ -45,6 +45,24 @@ def step_figures(record, fitted):
     return figures, notes
 
 
+def summary(found):
+    """Worst G errors (magnitude), bandwidth range and largest peaking over the steps' figures, each
+    left out when no step has it."""
+    result = {}
+    errors = [abs(figures["g_error_pct"]) for figures in found]
+    coarse = [abs(figures["g_coarse_error_pct"]) for figures in found if "g_coarse_error_pct" in figures]
+    bandwidths = [figures["bandwidth_mhz"] for figures in found if "bandwidth_mhz" in figures]
+    peaking = [figures["peaking_db"] for figures in found if "peaking_db" in figures]
+    if errors:
+        result["g_error_worst_pct"] = max(errors)
+    if coarse:
+        result["g_coarse_error_worst_pct"] = max(coarse)
+    if bandwidths:
+        result |= {"bandwidth_min_mhz": min(bandwidths), "bandwidth_max_mhz": max(bandwidths),
+                   "peaking_max_db": max(peaking)}
+    return result
+
+
 def line(record, figures):
     offsets = " ".join(f"{value:.3f}" for value in record["offsets"]) or "none"
     counts = "none" if record["counts"] is None else f"{record['counts'][0]}/{record['counts'][1]}"
@@ -95,19 +113,12 @@ def main(argv=None):
         found.append(figures)
     (where / "sweep.txt").write_text("".join(text + "\n" for text in lines))
 
-    bandwidths = [figures["bandwidth_mhz"] for figures in found if "bandwidth_mhz" in figures]
-    if found:
-        print(f"g_error_worst_pct = {max(abs(figures['g_error_pct']) for figures in found):.4g}")
-    coarse = [abs(figures["g_coarse_error_pct"]) for figures in found if "g_coarse_error_pct" in figures]
-    if coarse:
-        print(f"g_coarse_error_worst_pct = {max(coarse):.4g}")
-    if bandwidths:
-        print(f"bandwidth_min_mhz = {min(bandwidths):.5g}")
-        print(f"bandwidth_max_mhz = {max(bandwidths):.5g}")
-        print(f"peaking_max_db = {max(figures['peaking_db'] for figures in found if 'peaking_db' in figures):.4g}")
+    for name, value in summary(found).items():
+        print(f"{name} = {value:.5g}")
     print(f"steps = {len(found)}")
     print(f"unlocked_steps = {unlocked}")
-    return 1 if failed or len(bandwidths) != len(skews) else 0
+    bandwidths = sum("bandwidth_mhz" in figures for figures in found)
+    return 1 if failed or bandwidths != len(skews) else 0
 
 
 if __name__ == "__main__":

@@ -534,6 +534,20 @@ def nominal():
     return figures
 
 
+def seed_linearity(tables):
+    """(worst |DNL|, worst |INL|, one report line a seed) over the threshold tables of seeds 1, 2 and on."""
+    if not tables:
+        raise measure.MeasurementError("no mismatch seed to judge")
+    worst_dnl = worst_inl = 0.0
+    rows = []
+    for seed, table in enumerate(tables, 1):
+        step_size, dnl, inl = measure.linearity(table)
+        dnl, inl = float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+        worst_dnl, worst_inl = max(worst_dnl, dnl), max(worst_inl, inl)
+        rows.append(f"seed {seed} step_ps {step_size * 1e12:.3f} dnl {dnl:.3f} inl {inl:.3f}")
+    return worst_dnl, worst_inl, rows
+
+
 def mismatch():
     where = spice.folder("tdc_mismatch")
     began = time.time()
@@ -556,7 +570,7 @@ def mismatch():
         [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV" for device, value in sensitivity.items()] + \
         [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV" for chain in chains
          for device, value in chains[chain].items()] + [f"{key} {value:.4f}" for key, value in stages.items()]
-    worst_dnl, worst_inl = 0.0, 0.0
+    tables = []
     for seed in range(1, SEEDS + 1):
         name = f"tdc_seed{seed}"
         text, offsets = mismatched_tdc(seed, name)
@@ -567,13 +581,9 @@ def mismatch():
             prefix = f"Nl{i}_{j}_"
             comparator[k - 1] = base + sum(sensitivity[device] * offsets[prefix + device.lower()]
                                            for device in devices)
-        table = threshold_table(found, comparator)
-        step_size, dnl, inl = measure.linearity(table)
-        worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl))))
-        worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
-        lines.append(f"seed {seed} step_ps {step_size * 1e12:.3f} dnl {np.max(np.abs(dnl)):.3f} "
-                     f"inl {np.max(np.abs(inl)):.3f}")
-    lines.append(f"wall_s {time.time() - began:.0f}")
+        tables.append(threshold_table(found, comparator))
+    worst_dnl, worst_inl, rows = seed_linearity(tables)
+    lines += rows + [f"wall_s {time.time() - began:.0f}"]
     (where / "tdc_mismatch_report.txt").write_text("\n".join(lines) + "\n")
     return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "seeds": SEEDS} | stages
 
