@@ -63,29 +63,6 @@ def test_read_table_missing_fails(tmp_path):
         measure.read_table(tmp_path / "none.txt", 1)
 
 
-def test_worst_upper_limit_both_orders():
-    assert measure.worst({"a": 0.2, "b": 0.5}, limit_max=0.6) == (0.5, "b")
-    assert measure.worst({"b": 0.5, "a": 0.2}, limit_max=0.6) == (0.5, "b")
-
-
-def test_worst_lower_limit_both_orders():
-    assert measure.worst({"ss": 310.0, "ff": 420.0}, limit_min=300) == (310.0, "ss")
-    assert measure.worst({"ff": 420.0, "ss": 310.0}, limit_min=300) == (310.0, "ss")
-
-
-def test_worst_two_sided_and_not_finite():
-    assert measure.worst({"low": 5.7, "high": 10.2}, limit_min=5.6, limit_max=10.4) == (5.7, "low")
-    value, key = measure.worst({"good": 8.0, "bad": float("nan")}, limit_min=5.6, limit_max=10.4)
-    assert key == "bad"
-
-
-def test_worst_needs_limit_and_values():
-    with pytest.raises(MeasurementError):
-        measure.worst({"a": 1.0})
-    with pytest.raises(MeasurementError):
-        measure.worst({}, limit_max=1.0)
-
-
 def word(ones, size=32):
     return [1] * ones + [0] * (size - ones)
 

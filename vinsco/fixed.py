@@ -23,7 +23,6 @@ RESTART_ALIGN = 3
 LFSR_BITS = 23
 LFSR_SEED = 1
 
-E_WIDTH = 15
 PHI_WIDTH = 1 + PHI_INT + COEF_FRAC
 INTEG_WIDTH = 1 + INTEG_INT + INTEG_FRAC
 
@@ -32,12 +31,6 @@ def saturate(value, width):
     """Clamp a signed integer to a two's-complement width."""
     top = (1 << (width - 1)) - 1
     return max(-top - 1, min(top, value))
-
-
-def signed(value, width):
-    """Read a raw width-bit word as two's complement."""
-    value &= (1 << width) - 1
-    return value - (1 << width) if value >> (width - 1) else value
 
 
 def encode(word):

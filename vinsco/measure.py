@@ -45,22 +45,6 @@ def crossings(time, voltage, level, edge="rise"):
     return time[changes] + share * (time[changes + 1] - time[changes])
 
 
-def worst(values, limit_min=None, limit_max=None):
-    """(value, key) of the entry of values ({key: number}) with least margin to its limits."""
-    if limit_min is None and limit_max is None:
-        raise MeasurementError("worst needs a lower or an upper limit")
-    if not values:
-        raise MeasurementError("worst of nothing")
-
-    def margin(number):
-        if not np.isfinite(number):
-            return -np.inf
-        return min(sign * (number - bar) for sign, bar in ((1, limit_min), (-1, limit_max)) if bar is not None)
-
-    key = min(values, key=lambda name: margin(values[name]))
-    return values[key], key
-
-
 def thermometer(bits, size=None, window=3):
     """Phase code (count of ones, 0..len) of a thermometer word with bubbles near its edge.
 
