@@ -14,6 +14,9 @@ module tb_logic_plant;
   // first division after a release is 9 edges whatever the modulus
   localparam real DIVIDER_PS  = 47.0;
   localparam int  RESTART     = 9;
+  // mean ring frequency in lock, timed over whole ring periods
+  localparam int  FREQUENCY_CYCLES    = 256;
+  localparam real FREQUENCY_BOUND_PPM = 100.0;
 
   logic         ref_clk = 1'b0;
   logic         ckr = 1'b0;
@@ -75,6 +78,16 @@ module tb_logic_plant;
       #(period_ps(band, $countones(fine)) / 2.0) dco = ~dco;
     end
   end
+
+  task automatic mean_frequency_error(output real error_ppm);
+    int  periods;
+    real start;
+    periods = int'(FREQUENCY_CYCLES * word_real);
+    @(posedge dco);
+    start = $realtime;
+    repeat (periods) @(posedge dco);
+    error_ppm = 1.0e6 * (real'(periods) * 2.0 * REF_HALF_PS / (word_real * ($realtime - start)) - 1.0);
+  endtask
 
   // retime flop
   always @(posedge dco) ckr <= ref_clk;
@@ -224,8 +237,15 @@ module tb_logic_plant;
       checks++;
       if (g_error > 0.2 || g_error < -0.2) fail($sformatf("G error %f", g_error));
       repeat (64) @(posedge ref_clk);
-      frequency_error = 1.0e6 * (4000.0 / word_real - period_ps(band, dut.fine_code)) / (4000.0 / word_real);
-      $display("band %0d fine %0d period error %f ppm", band, dut.fine_code, frequency_error);
+      // the spread moves the mean frequency on purpose, so only its depth is checked
+      if (scenario != "spread") begin
+        mean_frequency_error(frequency_error);
+        $display("band %0d fine %0d frequency error %f ppm over %0d reference cycles", band, dut.fine_code,
+                 frequency_error, FREQUENCY_CYCLES);
+        checks++;
+        if (frequency_error > FREQUENCY_BOUND_PPM || frequency_error < -FREQUENCY_BOUND_PPM)
+          fail($sformatf("frequency error %f ppm, bound %0.1f ppm", frequency_error, FREQUENCY_BOUND_PPM));
+      end
 
       if (scenario == "spread") begin
         int  first, lowest, highest, windows;
