@@ -243,20 +243,20 @@ BOW = np.arange(1, 33) * 15e-12 - 0.6 * 15e-12 * np.sin(np.pi * np.arange(32) / 
 
 @pytest.mark.parametrize("tables", [[SHARP, BOW], [BOW, SHARP]])
 def test_seed_worst_takes_each_figure_from_its_own_seed_in_either_order(tables):
-    dnl, inl, rows = tdc.seed_linearity(tables)
+    dnl, inl, rows = tdc.worst_linearity(tables)
     assert dnl == pytest.approx(0.35, rel=1e-6)
     assert inl == pytest.approx(0.6 * np.sin(np.pi * 15 / 31), rel=1e-6)
     assert [row.split()[1] for row in rows] == ["1", "2"]
 
 
 def test_seed_worst_takes_the_magnitude_of_a_negative_error():
-    dnl, inl, _ = tdc.seed_linearity([seed_table({12: 0.2}), seed_table({20: -0.45})])
+    dnl, inl, _ = tdc.worst_linearity([seed_table({12: 0.2}), seed_table({20: -0.45})])
     assert dnl == pytest.approx(0.45, rel=1e-6)
     assert inl == pytest.approx(0.45, rel=1e-6)
 
 
 def test_seed_worst_needs_a_seed_and_a_rising_table():
     with pytest.raises(measure.MeasurementError):
-        tdc.seed_linearity([])
+        tdc.worst_linearity([])
     with pytest.raises(measure.MeasurementError):
-        tdc.seed_linearity([SHARP, SHARP[::-1]])
+        tdc.worst_linearity([SHARP, SHARP[::-1]])

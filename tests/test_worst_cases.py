@@ -130,3 +130,32 @@ def test_sweep_summary_picks_worst_and_range_in_any_order(order):
 def test_sweep_summary_leaves_out_what_no_step_has():
     assert count_sweep.summary([{"g_error_pct": -0.7}]) == {"g_error_worst_pct": pytest.approx(0.7)}
     assert count_sweep.summary([]) == {}
+
+
+# wake fine-code range and the first standby of a model record
+
+def wake_record():
+    word, count = 24.0, 1000 + 2 * 320
+    frequencies = np.full(count, word * 250e6)
+    fines = np.full(count, 147)
+    wakes = {}
+    # the later wake is listed first, so the cold start must end at the earliest standby, not the first listed
+    for name, start, span in (("+20", 1320, (141, 171)), ("-20", 1000, (118, 131))):
+        frequencies[start:start + 20] = 0
+        fines[start + 20:start + 320] = np.linspace(span[1], span[0], 300).round()
+        fines[start + 20 + 150] = span[0] - 1 if name == "+20" else span[1] + 1
+        wakes[name] = {"standby": start, "wake": start + 20, "time": (start + 20) * REFERENCE_PERIOD,
+                       "end": start + 320}
+    times, phases = ring_phases(frequencies)
+    rows = [{"time": time, "phase": phase, "band": 8, "fine": int(fine), "e": 0.0}
+            for time, phase, fine in zip(times, phases, np.append(fines, fines[-1]))]
+    return {"word": word, "release": 0.0, "enabled": 4, "locked": 100, "k_logic": 11.7, "g_logic": 0.0125,
+            "wakes": wakes, "rows": rows}
+
+
+def test_record_figures_take_each_wake_range_and_the_earliest_standby():
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
+    figures, _ = model.record_figures(wake_record(), fitted)
+    assert (figures["wake_fine_min_plus20"], figures["wake_fine_max_plus20"]) == (140, 171)
+    assert (figures["wake_fine_min_minus20"], figures["wake_fine_max_minus20"]) == (118, 132)
+    assert figures["lock_spread_ppm"] < 1

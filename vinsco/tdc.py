@@ -523,8 +523,9 @@ def nominal():
          for device, value in sensitivity[chain].items()] + \
         [f"runs {bench.runs + 1} wall_s {time.time() - began:.0f}"]
     (where / "tdc_report.txt").write_text("\n".join(report) + "\n")
+    worst_dnl, worst_inl, _ = worst_linearity([table])
     figures = {"range_ps": CODES * step_size * 1e12, "step_ps": step_size * 1e12,
-               "dnl_lsb": np.max(np.abs(dnl)), "inl_lsb": np.max(np.abs(inl))}
+               "dnl_lsb": worst_dnl, "inl_lsb": worst_inl}
     for number, code in enumerate((7, 14, 21, 28), 1):
         figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
     figures |= {"t0_ps": t0 * 1e12, "done_ns": latest * 1e9, "conversion_errors": long_errors,
@@ -534,8 +535,9 @@ def nominal():
     return figures
 
 
-def seed_linearity(tables):
-    """(worst |DNL|, worst |INL|, one report line a seed) over the threshold tables of seeds 1, 2 and on."""
+def worst_linearity(tables):
+    """(worst |DNL|, worst |INL|, one report line a table) over threshold tables, the mismatch run's seeds 1, 2
+    and on."""
     if not tables:
         raise measure.MeasurementError("no mismatch seed to judge")
     worst_dnl = worst_inl = 0.0
@@ -582,7 +584,7 @@ def mismatch():
             comparator[k - 1] = base + sum(sensitivity[device] * offsets[prefix + device.lower()]
                                            for device in devices)
         tables.append(threshold_table(found, comparator))
-    worst_dnl, worst_inl, rows = seed_linearity(tables)
+    worst_dnl, worst_inl, rows = worst_linearity(tables)
     lines += rows + [f"wall_s {time.time() - began:.0f}"]
     (where / "tdc_mismatch_report.txt").write_text("\n".join(lines) + "\n")
     return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "seeds": SEEDS} | stages
