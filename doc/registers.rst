@@ -317,7 +317,8 @@ The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error
 four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
 LMS a small gradient. In a cocotb trace of the ss cold start around the fitted plant with the aligned
 restart, K still stood 12% high after the 128 cycles with the 1/32 offset and a step of 1/4. The larger
-offset and a step of 1/2 bring it within 5% at every corner (see Logic bench results).
+offset and a step of 1/2 bring it within 5% at tt and ff, while at ss it still stands 6.4% high (see
+Logic bench results).
 
 Normalization
 -------------
@@ -462,7 +463,10 @@ and then takes its modulus at each division boundary, with 47 ps from the ring e
 TDC. Scale stretches every ring period (1.55 stands in for a slow ring, 0.75 for a fast one). Cold lock
 is the time from the enable write to the ``locked`` pin, which needs 64 cycles under 2 LSB. Relock is
 the time from the standby release to the start of 16 cycles under 2 LSB. Each ring drift is 1% of the
-period. K and 1/G are compared with the plant's own values at the locked codes.
+period. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles after lock
+the ring's mean frequency over 256 reference cycles, timed over whole ring periods, must lie within
+100 ppm of the word. It lay within 1.9 ppm in every case that locked. The table gives the runs of the
+testbench on commit 961369a, whose RTL is that of commit 7e84e42.
 
 .. list-table:: Closed-loop testbench results
    :header-rows: 1
@@ -470,11 +474,11 @@ period. K and 1/G are compared with the plant's own values at the locked codes.
    * - Case
      - Result
    * - cold start at 16.0, 20.5, 24.0
-     - locked in 4368, 4392, 4368 ns. K error +1.0%, -1.4%, -2.0%. 1/G error -1.2%, +0.6%, -0.4%.
+     - locked in 4368 ns each. K error +1.0%, -1.5%, -2.0%. 1/G error -1.1%, +0.6%, -0.4%.
    * - cold start at 24.0, ring scaled by 1.55 (no band reaches the word at mid fine code)
      - band 0 kept, locked in 4376 ns, cal_err low
    * - cold start at 16.0, 16.1333, 16.2667 and 16.4, ring scaled by 0.75
-     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4368 to 4392 ns
+     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4368 ns each
    * - 10.0, and 31.0 with the ring scaled by 1.55 (out of reach)
      - cal_err set at 2212 ns, band 31 and band 0 held
    * - ring never starts
@@ -499,54 +503,50 @@ Logic bench results
 -------------------
 
 The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocotb around the plant
-fitted to the transistor block benches at tt, ss and ff. It checks lock to 100 ppm within 5 us, K
-within 5% of Tdco/D and relock within 200 ns. The table gives the bench's own figures for the RTL
-before and after the changes described under Divider restart, Cold start and Standby and wake.
-Neither column comes from the model or the schematic.
+fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
+within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
+each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic --corner tt`` on
+commit 7e84e42, which ended with reset_unknowns = 0, failures = 4 and cases = 9. The figures come from
+the RTL around the fitted plant, not from the model's z-domain analysis or from transistors.
 
-.. list-table:: Logic bench cases (RTL, fitted plants)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit 7e84e42)
    :header-rows: 1
 
    * - Case
-     - Before
-     - After
+     - Outcome
+     - Figures
    * - cold start tt 24.00
-     - locked in 4.96 us, K 7.91 against 11.56 (miss)
-     - K 11.83 against 11.57 (+2.2%), never held 100 ppm (miss)
+     - pass
+     - locked in 4.23 us, K 11.629 against 11.57, G 0.013072 against 0.01308
    * - cold start ss 24.00
-     - no lock, K 10.86 against 8.25 (miss)
-     - K 8.58 against 8.24 (+4.1%), never held 100 ppm (miss)
+     - fail: K 8.770 is more than 5% from Tdco/D 8.243
+     - locked in 4.554 us, K 8.7695 against 8.243, G 0.015094 against 0.015076
    * - cold start ff 16.00
-     - locked in 4.71 us, K 16.07 against 23.69 (miss)
-     - locked in 4.26 us, K 23.22 against 23.71 (-2.1%)
-   * - band search sweep ff, 16 words around 16.00
-     - 6 of 16 words without lock (miss)
-     - 15.9594 never held 100 ppm, 16.0406 at 5.49 us (miss)
+     - pass
+     - locked in 4.202 us, K 22.84 against 23.695, G 0.0046593 against 0.0045911
+   * - band search sweep ff, words 15.794 to 16.206
+     - fail: 15.9587 never held 100 ppm, 16.0413 locked at 5.25 us
+     - band step 2.5793%
    * - wake ff 16.00, +20 and -20 C
-     - never, 504 ns (miss)
-     - never, 428 ns (miss)
+     - fail: +20 C never relocked, -20 C relocked in 216 ns
+     -
    * - wake tt 24.00, +20 and -20 C
-     - never, 628 ns (miss)
-     - never, 216 ns (miss)
+     - fail: +20 C relocked in 660 ns, -20 C never relocked
+     -
    * - unreachable ss 29.00
-     - cal_err after 547 cycles
+     - pass
      - cal_err after 547 cycles
    * - spread on and off tt 24.00
-     - 0.495%, 31.50 kHz
-     - 0.495%, 31.50 kHz
+     - pass
+     - 0.49432%, 31.502 kHz, top -23.756 ppm, settled 15.766 us after the spread is cleared
    * - loss of lock ff 16.00
-     - lol after 24 cycles
-     - lol after 13 cycles
+     - pass
+     - lol after 12 cycles
 
-Every after case but the wakes reaches lock with the right K. The cold-start misses that remain are
-on the 100 ppm criterion alone, which asks every later 16-cycle window to stay inside. In RUN at an
-integer word the code toggles between two TDC codes and the fine code between two or three codes, and
-single windows reach 100 to 180 ppm (about 0.4 LSB of phase over 64 ns). One fine code is about
-900 ppm at tt and 1260 ppm at ss near 6 GHz, so the first-order dither alone can leave up to 80 ppm in
-a window. An earlier state of this RTL, before the rounded restart, the retry and the overlap of the first
-fine-code sum with learning, locked tt at 4.87 us in the same bench with the same RUN loop, which shows
-how thin the margin is. The wake misses follow from the drift itself, as set out under
-Standby and wake.
+The ss cold start reaches lock, but the K that it learns stands 6.4% above Tdco/D. The two sweep words
+that fail lie where K times the fraction's distance from an integer nears a whole TDC step, so the
+TDC quantization beats inside the loop bandwidth. The wake misses follow from the drift itself, as set
+out under Standby and wake.
 
 Verification signals
 --------------------
