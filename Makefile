@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep plots signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep plots plant-tables signoff clean
 
 all: build test
 
@@ -28,6 +28,16 @@ tdc_mismatch:
 count-sweep: CORNER = ff
 count-sweep:
 	$(BENCH) vinsco.count_sweep
+
+# plant tables of the logic bench's cases and the count sweep, from the model bench at each corner
+PLANT_TABLES ?= tests/cases
+PLANT_CORNERS ?= tt ss ff
+
+plant-tables:
+	mkdir -p $(PLANT_TABLES)
+	for corner in $(PLANT_CORNERS); do \
+		VINSCO_CORNER=$$corner $(PYTHON) -m vinsco.model --table $(PLANT_TABLES)/plant_$$corner.json || exit 1; \
+	done
 
 plots:
 	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png

@@ -159,3 +159,49 @@ def test_fb_width_scales_with_the_ring_period():
     assert fitted.fb_width(24) == pytest.approx(1.1e-9)
     assert fitted.fb_width(24, 1 / 6e9) == pytest.approx(1.1e-9)
     assert fitted.fb_width(8, 1 / 12e9) == pytest.approx(0.335e-9)
+
+
+def test_plant_starts_a_ring_whose_startup_fits_below_zero():
+    data = plant_data()
+    data["ring"]["startup_s"] = -1.6e-12
+    fitted = fit.plant(data)
+    assert fitted.ring["startup_s"] == 0.0
+    assert fitted.checks["startup_measured_s"] == -1.6e-12
+    assert data["ring"]["startup_s"] == -1.6e-12
+    assert fit.plant(plant_data()).ring["startup_s"] == 2e-11
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data["ring"].update(startup_s=float("nan")),
+    lambda data: data["ring"].update(startup_s=2e-9),
+    lambda data: data["thresholds"].reverse(),
+    lambda data: data.pop("setup_s"),
+])
+def test_plant_refusal_keeps_what_was_measured(damage):
+    from vinsco import model
+
+    data = plant_data()
+    damage(data)
+    with pytest.raises(fit.Refused) as refused:
+        fit.plant(data)
+    figures = model.block_figures(refused.value.data)
+    assert abs(figures["tdc_step_ps"]) == pytest.approx(15, rel=1e-9)
+    assert figures["f_top_ghz"] == pytest.approx(1e-9 / float(known_ring().period(0, 0)), rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_plant_tables_say_how_they_are_made(corner):
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / f"plant_{corner}.json")
+    assert fitted.generated_by == "make plant-tables"
+    assert fitted.corner == corner
+
+
+def test_plant_tables_target_runs_the_model_bench(tmp_path):
+    import subprocess
+
+    root = fit.Path(__file__).resolve().parent.parent
+    done = subprocess.run(["make", "-n", "plant-tables", "PLANT_CORNERS=tt ss", f"PLANT_TABLES={tmp_path}"],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "vinsco.model --table" in done.stdout
+    assert f"$(PLANT_TABLES)" not in done.stdout and str(tmp_path) in done.stdout

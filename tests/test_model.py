@@ -162,6 +162,42 @@ def test_lock_spread_known_answer():
     assert rms == pytest.approx(100 / np.sqrt(3), rel=0.02)
 
 
+def two_blocks(first_ppm, second_ppm, cycles=4096):
+    """A ring on 6 GHz but for two 16-cycle blocks, the first at cycle 1000 and the second at 3000."""
+    frequencies = np.full(cycles, 6e9)
+    frequencies[1000:1016] *= 1 + first_ppm * 1e-6
+    frequencies[3000:3016] *= 1 + second_ppm * 1e-6
+    return ring_trace(frequencies)
+
+
+@pytest.mark.parametrize("first, second", [(50, -80), (-80, 50), (-50, 80), (80, -50)])
+def test_lock_window_takes_the_largest_magnitude(first, second):
+    rms, worst = model.lock_window(*two_blocks(first, second), 6e9)
+    assert worst == pytest.approx(80, rel=1e-6)
+    # each block gives 31 windows, a triangle of sixteenths of its error, over 4081 windows in all
+    assert rms == pytest.approx(np.sqrt((1 + 2 * 1240 / 256) * (50 ** 2 + 80 ** 2) / 4081), rel=1e-4)
+
+
+def test_lock_window_needs_its_cycles():
+    times, phases = two_blocks(50, -80)
+    with pytest.raises(ValueError):
+        model.lock_window(times[:-1], phases[:-1], 6e9)
+    assert model.lock_window(times[:1001], phases[:1001], 6e9, cycles=1000)[1] == pytest.approx(0, abs=1e-6)
+    phases[2000] = np.nan
+    with pytest.raises(ValueError):
+        model.lock_window(times, phases, 6e9)
+
+
+def test_spread_extent_of_a_flat_run():
+    frequencies = np.full(2000, 6e9 * (1 - 40e-6))
+    frequencies[1000:1200] = 6e9 * (1 - 540e-6)
+    depth, top = model.spread_extent(*ring_trace(frequencies), 6e9)
+    assert depth == pytest.approx(0.05, rel=1e-3)
+    assert top == pytest.approx(-40, abs=0.01)
+    with pytest.raises(ValueError):
+        model.spread_extent(*ring_trace(frequencies[:400]), 6e9)
+
+
 def test_ring_period_adds_band_capacitance():
     # 5 ps a unit of band capacitance, 25.6 ps over the fine range
     ring = model.Ring((2, 4, 8, 16), (100e-12, 5e-12, 0, 0), (25.6e-12, 0, 0), (0, 0), drift=(5e-4, 0.0))
@@ -214,7 +250,8 @@ def synthetic_record(settle_cycle=500, wake_settle=30):
                        "end": start + 320}
     times, phases = ring_trace(frequencies)
     rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0} for time, phase in zip(times, phases)]
-    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "k_logic": 11.0, "g_logic": 0.02,
+    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "lock_end": 1700, "k_logic": 11.0,
+            "g_logic": 0.02,
             "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows}
 
 
@@ -234,7 +271,36 @@ def test_record_figures_known_answers():
     assert figures["spread_pct"] == pytest.approx(0.5, abs=0.012)
     assert figures["spread_khz"] == pytest.approx(31.5, rel=0.003)
     assert figures["lock_spread_ppm"] < 1
+    assert figures["window_worst_ppm"] < 1
     assert figures["band"] == 7
+
+
+def test_record_figures_window_and_missing_lock_end():
+    from vinsco import fit
+
+    record = synthetic_record()
+    # a phase step of 90 ppm over one window puts 90 ppm on the 16 of 985 windows that span it
+    for row in record["rows"][1200:]:
+        row["phase"] += 16 * 24 * 4e-9 * REFERENCE * 90e-6
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
+    figures, _ = model.record_figures(record, fitted)
+    assert figures["window_worst_ppm"] == pytest.approx(90, rel=1e-3)
+    assert figures["window_rms_ppm"] == pytest.approx(90 * np.sqrt(16 / 985), rel=1e-3)
+    del record["lock_end"]
+    with pytest.raises(KeyError):
+        model.record_figures(record, fitted)
+
+
+def test_record_figures_print_a_failing_bandwidth_for_an_unstable_loop():
+    from vinsco import fit
+
+    record = synthetic_record()
+    record["g_logic"] = 1e-4
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
+    figures, notes = model.record_figures(record, fitted)
+    assert figures["bandwidth_mhz"] == 0.0
+    assert "peaking_db" not in figures
+    assert any(note.startswith("no bandwidth") for note in notes)
 
 
 def test_record_figures_bound_a_loop_that_never_settles():

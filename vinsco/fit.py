@@ -37,6 +37,7 @@ class Fit:
     setup_s: float
     source: str = ""
     checks: dict = field(default_factory=dict)
+    generated_by: str = ""
 
     def __post_init__(self):
         check(self)
@@ -257,6 +258,30 @@ def measure_timing(where):
             "clk_to_q_s": float(retime["clk_to_q_s"]), "setup_s": float(retime["setup_s"])}
 
 
+class Refused(ValueError):
+    """Block measurements that give no usable plant; data holds them as measured."""
+
+    def __init__(self, reason, data):
+        super().__init__(reason)
+        self.data = data
+
+
+def plant(data):
+    """A Fit from block measurements in its fields, checks among them.
+
+    A start-up delay below zero is kept in checks as measured and the plant starts the ring at once,
+    because no ring edge can come before its enable. Any other fit out of range is refused."""
+    ring = dict(data["ring"])
+    checks = dict(data.get("checks", {}), startup_measured_s=ring["startup_s"])
+    if isinstance(ring["startup_s"], float) and math.isfinite(ring["startup_s"]) and ring["startup_s"] < 0:
+        ring["startup_s"] = 0.0
+    data = dict(data, ring=ring, checks=checks)
+    try:
+        return Fit(**data)
+    except (ValueError, TypeError) as error:
+        raise Refused(str(error), data) from None
+
+
 def measure_corner(where):
     """Fit of this corner from its block benches, two ngspice runs at a time."""
     where = Path(where)
@@ -267,5 +292,5 @@ def measure_corner(where):
         ring, timing = ring.result(), timing.result()
     checks = {"ring_residual": ring.pop("residual"), "drift_c": ring.pop("drift_c"),
               "ring_points": ring.pop("measured")}
-    return Fit(corner=corner.name, temperature=corner.temp, ring=ring, checks=checks,
-               source=f"model bench block runs at {corner.name} (schematic)", **timing)
+    return plant(dict(corner=corner.name, temperature=corner.temp, ring=ring, checks=checks,
+                      source=f"model bench block runs at {corner.name} (schematic)", **timing))

@@ -7,7 +7,7 @@ Normalization makes the product of the plant's G and the logic's 1/G one, so the
 L(z) = (kp + ki z / (z - 1)) z^-1 / (z - 1).
 """
 
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
@@ -322,6 +322,26 @@ def lock_spread(times, phases, target_hz, window=16):
     return float(np.max(np.abs(errors))), float(np.sqrt(np.mean(errors ** 2)))
 
 
+def lock_window(times, phases, target_hz, cycles=4096, window=16):
+    """(rms, worst) of the window frequency error in ppm over exactly cycles reference cycles in lock; the
+    worst is the largest magnitude, of either sign."""
+    times, phases = checked_trace(times, phases)
+    if times.size != cycles + 1:
+        raise ValueError(f"the lock trace holds {times.size - 1} cycles, not {cycles}")
+    errors = window_errors(times, phases, target_hz, window)
+    return float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
+
+
+def spread_extent(times, phases, nominal_hz, smoothing=128):
+    """(depth %, top ppm) of the smoothed frequency over a trace, for a run that gives no profile."""
+    times, phases = checked_trace(times, phases)
+    if times.size <= 4 * smoothing:
+        raise ValueError("the trace is too short for the smoothing window")
+    frequency = (phases[smoothing:] - phases[:-smoothing]) / (times[smoothing:] - times[:-smoothing])
+    top, bottom = float(np.max(frequency)), float(np.min(frequency))
+    return 100 * (top - bottom) / nominal_hz, (top / nominal_hz - 1) * 1e6
+
+
 def spread_profile(times, phases, nominal_hz, smoothing=128):
     """(depth %, rate Hz, top ppm) of a spread profile, from the ring's phase at reference edges.
 
@@ -426,13 +446,18 @@ def record_figures(record, fitted, hold=64):
     worst, rms = lock_spread(times[locked], phases[locked], target)
     figures["lock_spread_ppm"] = worst
     figures["lock_spread_rms_ppm"] = rms
+    steady = slice(record["locked"], record["lock_end"] + 1)
+    figures["window_rms_ppm"], figures["window_worst_ppm"] = lock_window(times[steady], phases[steady], target,
+                                                                         record["lock_end"] - record["locked"])
 
     fines = np.array([row["fine"] for row in rows[locked]], float)
     band = rows[record["locked"]]["band"]
     fine = float(np.mean(fines))
     k_true, g_true, found, error = learnt_loop(fitted, band, fine, word, record["k_logic"], record["g_logic"])
     if found is None:
-        notes.append(f"no bandwidth: {error}")
+        # no -3 dB point: the row fails on a printed 0, and peaking, unbounded, is left unprinted
+        notes.append(f"no bandwidth: {error}; bandwidth_mhz is printed as 0")
+        figures["bandwidth_mhz"] = 0.0
     else:
         figures |= {"bandwidth_mhz": found[0] / 1e6, "peaking_db": found[1]}
     figures |= {"k_gain": record["k_logic"], "k_error_pct": 100 * (record["k_logic"] / k_true - 1),
@@ -459,12 +484,41 @@ def record_figures(record, fitted, hold=64):
             depth, rate, top = spread_profile(times[part], phases[part], target)
             figures |= {"spread_pct": depth, "spread_khz": rate / 1e3, "spread_top_ppm": top}
         except ValueError as error:
-            notes.append(f"no spread profile: {error}")
+            notes.append(f"no spread profile: {error}; spread_khz is printed as 0")
+            depth, top = spread_extent(times[part], phases[part], target)
+            figures |= {"spread_pct": depth, "spread_khz": 0.0, "spread_top_ppm": top}
     return figures, notes
 
 
 WORDS = (16.0, 24.0)
 SPREAD_WORD = 24.0
+# rows of the specification that the model bench must print a figure for
+ROW_FIGURES = ("bandwidth_mhz", "coldlock_us", "relock_ns", "spread_pct", "spread_khz", "spread_top_ppm")
+JUDGED = ("bandwidth_mhz", "peaking_db", "coldlock_us", "lock_spread_ppm", "spread_pct", "spread_khz",
+          "spread_top_ppm")
+
+
+def block_figures(data):
+    """Figures of the block fits, from a plant's fields as measured, whether the plant was built or refused."""
+    ring = Ring(*(tuple(data["ring"][name]) for name in ("band_weights", "polynomial", "slope", "curvature")),
+                tuple(data["ring"]["drift"]), data["ring"]["startup_s"])
+    checks = data.get("checks", {})
+    found = {}
+    thresholds = np.asarray(data["thresholds"], float)
+    if thresholds.size >= 2:
+        found["tdc_step_ps"] = 1e12 * (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
+    found["ring_fit_error_pct"] = 100 * checks.get("ring_residual", float("nan"))
+    found["ring_drift_ppm_per_c"] = 1e6 * (data["ring"]["drift"][0] + 16 * data["ring"]["drift"][1])
+    found["ring_startup_ps"] = 1e12 * checks.get("startup_measured_s", data["ring"]["startup_s"])
+    found["f_top_ghz"] = float(ring.frequency(0, 0)) / 1e9
+    found["f_bottom_ghz"] = float(ring.frequency(31, FINE_UNITS)) / 1e9
+    return found
+
+
+def print_figures(figures, tag=""):
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name}{tag} = {value:.5g}")
 
 
 def main(argv=None):
@@ -475,56 +529,70 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="model bench: block fits at the corner and cocotb runs of the RTL")
     parser.add_argument("--plant", help="a saved plant fit to use instead of running the block benches")
+    parser.add_argument("--table", help="also write the fitted plant here as a plant table")
     args = parser.parse_args(argv)
     where = spice.folder("model")
-    failed = False
     try:
         fitted = fit.load(args.plant) if args.plant else fit.measure_corner(where)
-        fitted.save(where / "plant.json")
-        ring = fitted.ring_model()
-        print(f"tdc_step_ps = {fitted.step_s * 1e12:.4f}")
-        print(f"ring_fit_error_pct = {100 * fitted.checks.get('ring_residual', float('nan')):.4f}")
-        print(f"ring_drift_ppm_per_c = {1e6 * (fitted.ring['drift'][0] + 16 * fitted.ring['drift'][1]):.2f}")
-        print(f"ring_startup_ps = {ring.startup_s * 1e12:.2f}")
-        print(f"f_top_ghz = {float(ring.frequency(0, 0)) / 1e9:.4f}")
-        print(f"f_bottom_ghz = {float(ring.frequency(31, FINE_UNITS)) / 1e9:.4f}")
+    except fit.Refused as refused:
+        print_figures(block_figures(refused.data))
+        print(f"model bench: the block fits give no plant ({refused}), so no loop figure is printed",
+              file=sys.stderr)
+        return 1
+    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    fitted.save(where / "plant.json")
+    if args.table:
+        replace(fitted, generated_by="make plant-tables").save(args.table)
+    blocks = block_figures(asdict(fitted))
+    print_figures(blocks)
+    if fitted.ring["startup_s"] != fitted.checks.get("startup_measured_s", fitted.ring["startup_s"]):
+        print(f"model bench: the ring's start-up fits at {blocks['ring_startup_ps']:.2f} ps, below zero, so the "
+              "plant starts it at once", file=sys.stderr)
+    try:
         records = logic.cocotb_run(where, "model_runs", {
             "VINSCO_PLANT": where / "plant.json", "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
             "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}"})
-    except (spice.SimulationError, measure.MeasurementError, ValueError, RuntimeError, OSError) as error:
+    except (ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    spread_seen = False
+    printed = set()
+    windows = {}
     for word in WORDS:
         found = logic.figures_of_record(records, f"word {word:g}", lambda record: record_figures(record, fitted),
-                                     "model bench")
+                                        "model bench")
         if found is None:
-            failed = True
             continue
         figures, notes = found
         for note in notes:
             print(f"word {word:g}: {note}", file=sys.stderr)
-        failed |= any(note.startswith("no bandwidth") for note in notes)
         relocks = figures.pop("relock")
         tag = f"{word:g}".replace(".", "_")
-        judged = ("bandwidth_mhz", "peaking_db", "coldlock_us", "lock_spread_ppm", "spread_pct", "spread_khz",
-                  "spread_top_ppm")
-        for figure in judged:
+        for figure in JUDGED:
             if figure in figures:
                 print(f"{figure} = {figures[figure]:.5g}")
+                printed.add(figure)
         for case, value in relocks.items():
             print(f"relock_ns = {value:.5g}")
             print(f"relock_ns_{tag}_{'plus' if case.startswith('+') else 'minus'}20 = {value:.5g}")
+            printed.add("relock_ns")
         for figure, value in figures.items():
-            if figure not in judged:
+            if figure not in JUDGED:
                 print(f"{figure}_{tag} = {value:.5g}")
-        spread_seen |= "spread_pct" in figures
-    if not spread_seen:
-        # the runs ended; the spread rows get no figure, and signoff fails a row whose figure is not printed
-        print("model bench: the spread run gave no profile, so spread_pct, spread_khz and spread_top_ppm are "
-              "not printed", file=sys.stderr)
-    return 1 if failed else 0
+        windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"])
+
+    # the larger of the two words
+    if len(windows) == len(WORDS):
+        print(f"window_rms_ppm = {max(rms for rms, _ in windows.values()):.5g}")
+        print(f"window_worst_ppm = {max(worst for _, worst in windows.values()):.5g}")
+    missing = [name for name in ROW_FIGURES if name not in printed] + \
+        (["window_rms_ppm", "window_worst_ppm"] if len(windows) < len(WORDS) else [])
+    if missing:
+        print(f"model bench: no figure for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

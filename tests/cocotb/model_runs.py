@@ -10,7 +10,7 @@ import harness
 from vinsco import fit
 
 COLD_CYCLES = 2500
-LOCK_CYCLES = 1100
+LOCK_CYCLES = 4096
 STANDBY_CYCLES = 16
 WAKE_CYCLES = 300
 DRIFT_C = 20.0
@@ -51,8 +51,9 @@ async def loop_runs(dut):
         await bench.cycles(COLD_CYCLES)
         locked = mark(bench)
         await bench.cycles(LOCK_CYCLES)
+        lock_end = mark(bench)
         k, g = bench.gains()
-        record = {"word": word, "release": release, "enabled": enabled, "locked": locked,
+        record = {"word": word, "release": release, "enabled": enabled, "locked": locked, "lock_end": lock_end,
                   "k_logic": k, "g_logic": g, "wakes": {}}
         if word == spread_word:
             await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER | harness.SPREAD)
