@@ -250,7 +250,8 @@ def synthetic_record(settle_cycle=500, wake_settle=30):
                        "end": start + 320}
     times, phases = ring_trace(frequencies)
     rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0} for time, phase in zip(times, phases)]
-    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "lock_end": 1700, "k_logic": 11.0,
+    window = {"times": list(times[700:1701]), "phases": list(phases[700:1701]), "cycles": 1000}
+    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "window": window, "k_logic": 11.0,
             "g_logic": 0.02,
             "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows}
 
@@ -275,18 +276,21 @@ def test_record_figures_known_answers():
     assert figures["band"] == 7
 
 
-def test_record_figures_window_and_missing_lock_end():
+def test_record_figures_window_and_missing_window():
     from vinsco import fit
 
     record = synthetic_record()
     # a phase step of 90 ppm over one window puts 90 ppm on the 16 of 985 windows that span it
-    for row in record["rows"][1200:]:
-        row["phase"] += 16 * 24 * 4e-9 * REFERENCE * 90e-6
+    phases = record["window"]["phases"]
+    record["window"]["phases"] = phases[:500] + [phase + 16 * 24 * 4e-9 * REFERENCE * 90e-6 for phase in phases[500:]]
     fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
     figures, _ = model.record_figures(record, fitted)
     assert figures["window_worst_ppm"] == pytest.approx(90, rel=1e-3)
     assert figures["window_rms_ppm"] == pytest.approx(90 * np.sqrt(16 / 985), rel=1e-3)
-    del record["lock_end"]
+    record["window"]["cycles"] = 4096
+    with pytest.raises(ValueError):
+        model.record_figures(record, fitted)
+    del record["window"]
     with pytest.raises(KeyError):
         model.record_figures(record, fitted)
 

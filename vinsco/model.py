@@ -446,9 +446,9 @@ def record_figures(record, fitted, hold=64):
     worst, rms = lock_spread(times[locked], phases[locked], target)
     figures["lock_spread_ppm"] = worst
     figures["lock_spread_rms_ppm"] = rms
-    steady = slice(record["locked"], record["lock_end"] + 1)
-    figures["window_rms_ppm"], figures["window_worst_ppm"] = lock_window(times[steady], phases[steady], target,
-                                                                         record["lock_end"] - record["locked"])
+    steady = record["window"]
+    figures["window_rms_ppm"], figures["window_worst_ppm"] = lock_window(steady["times"], steady["phases"], target,
+                                                                         steady["cycles"])
 
     fines = np.array([row["fine"] for row in rows[locked]], float)
     band = rows[record["locked"]]["band"]
@@ -535,7 +535,10 @@ def main(argv=None):
     try:
         fitted = fit.load(args.plant) if args.plant else fit.measure_corner(where)
     except fit.Refused as refused:
-        print_figures(block_figures(refused.data))
+        try:
+            print_figures(block_figures(refused.data))
+        except (KeyError, TypeError, ValueError) as error:
+            print(f"model bench: the block fits are garbled ({error!r})", file=sys.stderr)
         print(f"model bench: the block fits give no plant ({refused}), so no loop figure is printed",
               file=sys.stderr)
         return 1

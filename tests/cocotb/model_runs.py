@@ -10,7 +10,8 @@ import harness
 from vinsco import fit
 
 COLD_CYCLES = 2500
-LOCK_CYCLES = 4096
+LOCK_CYCLES = 1100
+WINDOW_CYCLES = 4096
 STANDBY_CYCLES = 16
 WAKE_CYCLES = 300
 DRIFT_C = 20.0
@@ -51,9 +52,8 @@ async def loop_runs(dut):
         await bench.cycles(COLD_CYCLES)
         locked = mark(bench)
         await bench.cycles(LOCK_CYCLES)
-        lock_end = mark(bench)
         k, g = bench.gains()
-        record = {"word": word, "release": release, "enabled": enabled, "locked": locked, "lock_end": lock_end,
+        record = {"word": word, "release": release, "enabled": enabled, "locked": locked,
                   "k_logic": k, "g_logic": g, "wakes": {}}
         if word == spread_word:
             await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER | harness.SPREAD)
@@ -66,6 +66,20 @@ async def loop_runs(dut):
         record["wakes"]["+20"] = await wake(bench, DRIFT_C)
         record["wakes"]["-20"] = await wake(bench, 0.0)
         record["rows"] = bench.rows
+        bench.stop()
+        await Timer(10, unit="ns")
+
+        # The window run repeats the cold start from reset and stays in lock, apart from the run above
+        # so that its wakes and spread start where they always have.
+        bench = harness.Bench(dut, fitted)
+        await bench.start()
+        await harness.write(dut, harness.FCW, harness.word(word))
+        await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER)
+        await bench.cycles(COLD_CYCLES)
+        steady = mark(bench)
+        await bench.cycles(WINDOW_CYCLES + 1)
+        times, phases = bench.trace(steady, steady + WINDOW_CYCLES + 1)
+        record["window"] = {"times": times, "phases": phases, "cycles": WINDOW_CYCLES}
         harness.save(f"word {word:g}", record)
         bench.stop()
         await Timer(10, unit="ns")
