@@ -178,6 +178,13 @@ def test_lock_window_takes_the_largest_magnitude(first, second):
     assert rms == pytest.approx(np.sqrt((1 + 2 * 1240 / 256) * (50 ** 2 + 80 ** 2) / 4081), rel=1e-4)
 
 
+def test_larger_window_of_two_words_in_both_orders():
+    assert model.larger_window([(26.0, 62.0), (25.5, 76.0)]) == (26.0, 76.0)
+    assert model.larger_window([(25.5, 76.0), (26.0, 62.0)]) == (26.0, 76.0)
+    with pytest.raises(ValueError):
+        model.larger_window([])
+
+
 def test_lock_window_needs_its_cycles():
     times, phases = two_blocks(50, -80)
     with pytest.raises(ValueError):

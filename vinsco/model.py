@@ -515,6 +515,13 @@ def block_figures(data):
     return found
 
 
+def larger_window(windows):
+    """(rms, worst) of the lock window over several words: the larger rms and the larger worst of any word."""
+    if not windows:
+        raise ValueError("no word gave a lock window")
+    return max(rms for rms, _ in windows), max(worst for _, worst in windows)
+
+
 def print_figures(figures, tag=""):
     for name, value in figures.items():
         if np.isfinite(value):
@@ -586,10 +593,10 @@ def main(argv=None):
                 print(f"{figure}_{tag} = {value:.5g}")
         windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"])
 
-    # the larger of the two words
     if len(windows) == len(WORDS):
-        print(f"window_rms_ppm = {max(rms for rms, _ in windows.values()):.5g}")
-        print(f"window_worst_ppm = {max(worst for _, worst in windows.values()):.5g}")
+        rms, worst = larger_window(list(windows.values()))
+        print(f"window_rms_ppm = {rms:.5g}")
+        print(f"window_worst_ppm = {worst:.5g}")
     missing = [name for name in ROW_FIGURES if name not in printed] + \
         (["window_rms_ppm", "window_worst_ppm"] if len(windows) < len(WORDS) else [])
     if missing:
