@@ -216,8 +216,8 @@ def test_ring_period_adds_band_capacitance():
     assert float(ring.period(0, 0, warming=-20)) == pytest.approx(99e-12)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_plant_settles_vinsco_loop_on_its_word(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog (iverilog) is not on PATH"
     from vinsco import logic
 
     plant = tmp_path / "plant.json"
