@@ -215,3 +215,55 @@ def test_deck_sets_every_control():
     assert "Vband1 band1 0 pwl(0 0 " in text
     assert "Vfine255 fine255 0 pwl(0 0 " in text
     assert "{" not in text.replace("{vdd}", "").replace("{2f*cscale}", "").replace("{cwire*cscale}", "")
+
+
+def test_drift_known_answer_and_worst_in_either_order():
+    cool = {(0, 128): 10.0e9, (16, 128): 6.0e9, (31, 128): 4.0e9}
+    warm = {(0, 128): 9.8e9, (16, 128): 5.7e9, (31, 128): 3.9e9}
+    shares, worst = dco.drift_pct(cool, warm)
+    assert shares == pytest.approx({0: 2.0, 16: 5.0, 31: 2.5})
+    assert worst == pytest.approx(5.0)
+    warm = {(0, 128): 9.4e9, (16, 128): 5.7e9, (31, 128): 3.9e9}
+    assert dco.drift_pct(cool, warm)[1] == pytest.approx(6.0)
+    # a frequency that rises drifts by the same size
+    assert dco.drift_pct({(0, 128): 10.0e9}, {(0, 128): 10.3e9})[1] == pytest.approx(3.0)
+
+
+def test_drift_refuses_mismatched_or_bad_points():
+    with pytest.raises(ValueError):
+        dco.drift_pct({(0, 128): 10e9}, {(16, 128): 10e9})
+    with pytest.raises(ValueError):
+        dco.drift_pct({}, {})
+    with pytest.raises(ValueError):
+        dco.drift_pct({(0, 128): 10e9}, {(0, 128): float("nan")})
+
+
+def test_drift_temperature_stays_in_range():
+    assert dco.drift_temperature(25) == 45
+    assert dco.drift_temperature(-20) == 0
+    assert dco.drift_temperature(105) == 85
+
+
+def test_span_known_answer_and_least_side():
+    up, down, least = dco.span_pct(6.0e9, 6.6e9, 5.7e9)
+    assert (up, down, least) == pytest.approx((10.0, 5.0, 5.0))
+    up, down, least = dco.span_pct(6.0e9, 6.3e9, 5.4e9)
+    assert (up, down, least) == pytest.approx((5.0, 10.0, 5.0))
+
+
+def test_span_refuses_swapped_or_bad_ends():
+    with pytest.raises(ValueError):
+        dco.span_pct(6.0e9, 5.7e9, 6.6e9)
+    with pytest.raises(ValueError):
+        dco.span_pct(6.0e9, float("nan"), 5.7e9)
+    with pytest.raises(ValueError):
+        dco.span_pct(6.0e9, 6.6e9, -1.0)
+
+
+def test_fine_need_known_answer():
+    assert dco.fine_need_pct(4.2, 3.8) == pytest.approx(4.2 + 1.9 + dco.SPREAD_PCT)
+    assert dco.SPREAD_PCT == 0.5
+    with pytest.raises(ValueError):
+        dco.fine_need_pct(-0.1, 3.8)
+    with pytest.raises(ValueError):
+        dco.fine_need_pct(1.0, 0.0)

@@ -104,12 +104,6 @@ def test_nearest_modulus_keeps_the_divider_configuration():
     assert fit.nearest({"16": 1.0, "24": 1.0}, 15) == 16
 
 
-def test_drift_temperature_stays_in_range():
-    assert fit.drift_temperature(25) == 45
-    assert fit.drift_temperature(-20) == 0
-    assert fit.drift_temperature(105) == 85
-
-
 def plant_data():
     return {"corner": "tt", "temperature": 25.0,
             "ring": {**KNOWN, "drift": [4e-4, 0.0], "startup_s": 2e-11},

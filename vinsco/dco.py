@@ -12,6 +12,11 @@ BANDS = 32
 FINES = 256
 DECK = spice.ROOT / "benches" / "dco.sp"
 TARGET_HZ = 6.0e9
+LOW_TARGET_HZ = 4.0e9
+DRIFT_BANDS = (0, 16, 31)
+DRIFT_C = 20.0
+TEMPERATURE_RANGE = (-20.0, 105.0)
+SPREAD_PCT = 0.5
 EDGE = 20e-12
 STEP = 5e-12
 
@@ -98,10 +103,11 @@ def period_in(rises, start, stop, least=3):
     return (inside[-1] - inside[0]) / (inside.size - 1), inside
 
 
-def sweep(where, points, name, startup=False, periods=None):
+def sweep(where, points, name, startup=False, periods=None, temperature=None):
     """One transient through points; returns frequencies, and the supply power and start-up of the first.
 
-    periods holds an upper period estimate for each point and sets its time window.
+    periods holds an upper period estimate for each point and sets its time window. A temperature other than
+    the corner's goes in as a .temp card after its header.
     """
     for band, fine in points:
         check_point(band, fine)
@@ -113,7 +119,10 @@ def sweep(where, points, name, startup=False, periods=None):
     corner = spice.corner()
     windows, stop = schedule(periods, startup)
     table = f"{name}.txt"
-    spice.run(deck(points, windows, stop, corner.vdd, table), where, name, stop=stop)
+    body = deck(points, windows, stop, corner.vdd, table)
+    if temperature is not None:
+        body += f"\n.temp {temperature:g}\n"
+    spice.run(body, where, name, stop=stop)
     time, out, current = measure.read_table(where / table, 2)
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")
     found = []
@@ -273,6 +282,52 @@ def plot(path):
     figure.savefig(path)
 
 
+def drift_temperature(temperature):
+    """The second temperature of a drift run: 20 C hotter, or colder where that leaves the range."""
+    hotter = temperature + DRIFT_C
+    return hotter if hotter <= TEMPERATURE_RANGE[1] else temperature - DRIFT_C
+
+
+def drift_pct(cool, warm):
+    """({band: percent}, worst percent) of the frequency change between two runs of the same points.
+
+    Each drift is the size of the change as a share of the first run's frequency."""
+    if set(cool) != set(warm) or not cool:
+        raise ValueError("drift needs the same tuning points in both runs")
+    values = [cool[point] for point in cool] + [warm[point] for point in warm]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError("drift frequencies must be positive and finite")
+    shares = {point[0]: 100 * abs(warm[point] / cool[point] - 1) for point in sorted(cool)}
+    return shares, max(shares.values())
+
+
+def span_pct(centre, top, bottom):
+    """(up, down, least) reach in percent from the centre frequency to the fastest and slowest codes."""
+    if not all(np.isfinite(value) and value > 0 for value in (centre, top, bottom)):
+        raise ValueError("span frequencies must be positive and finite")
+    if not top > centre > bottom:
+        raise ValueError(f"span frequencies out of order: {top:g}, {centre:g}, {bottom:g}")
+    up, down = 100 * (top / centre - 1), 100 * (1 - bottom / centre)
+    return up, down, min(up, down)
+
+
+def fine_need_pct(drift, band_step):
+    """Reach needed either side of mid code: the drift, half a band step and the spread."""
+    if drift < 0 or band_step <= 0:
+        raise ValueError("drift must not be negative and the band step must be positive")
+    return drift + band_step / 2 + SPREAD_PCT
+
+
+def near(edges, target_hz):
+    """Operating point, fine step points and span points of one target frequency."""
+    band, code = operating_point(edges, target_hz)
+    below, above = max(code - 16, 0), min(code + 16, FINES)
+    neighbour = band + 1 if band < BANDS - 1 else band - 1
+    return {"band": band, "code": code, "below": below, "above": above,
+            "points": [(band, code), (band, below), (band, above), (neighbour, code),
+                       (band, FINES // 2), (band, 0), (band, FINES)]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the tuning plot to this file instead of the figures")
@@ -281,6 +336,7 @@ def main(argv=None):
         plot(args.plot)
         return 0
     where = spice.folder("dco")
+    corner = spice.corner()
     ends = extremes(where)
 
     edges = tuning(where, [(band, fine) for band in range(BANDS) for fine in (0, FINES)], ends)
@@ -289,18 +345,52 @@ def main(argv=None):
     print(f"f_high_ghz = {edges[(0, 0)] / 1e9:.4f}")
     print(f"overlap_pct = {share:.2f}")
 
-    band, code = operating_point(edges, TARGET_HZ)
-    below, above = max(code - 16, 0), min(code + 16, FINES)
-    neighbour = band + 1 if band < BANDS - 1 else band - 1
-    points = [(band, code), (band, below), (band, above), (neighbour, code)]
+    # 6 GHz first, so that its first point gives the power and start-up
+    targets = {"6ghz": near(edges, TARGET_HZ), "4ghz": near(edges, LOW_TARGET_HZ)}
+    points = [point for target in targets.values() for point in target["points"]]
     found, extra = sweep(where, points, "detail", startup=True,
                          periods=[estimate(band, fine, ends) for band, fine in points])
-    fine_step = 100 * (found[1] / found[2] - 1) / (above - below)
-    band_step = 100 * abs(found[0] / found[3] - 1)
-    print(f"fine_step_pct_6ghz = {fine_step:.4f}")
-    print(f"band_step_pct = {band_step:.3f}")
+    measured = {}
+    for name, target in targets.items():
+        values = dict(zip(target["points"], found[:len(target["points"])]))
+        found = found[len(target["points"]):]
+        band, code = target["band"], target["code"]
+        below, above = target["below"], target["above"]
+        neighbour = target["points"][3][0]
+        measured[name] = {
+            "fine_step": 100 * (values[(band, below)] / values[(band, above)] - 1) / (above - below),
+            "band_step": 100 * abs(values[(band, code)] / values[(neighbour, code)] - 1),
+            "span": span_pct(values[(band, FINES // 2)], values[(band, 0)], values[(band, FINES)]),
+            "band": band}
+
+    warm = drift_temperature(corner.temp)
+    drift_points = [(band, FINES // 2) for band in DRIFT_BANDS]
+    periods = [estimate(band, fine, ends) for band, fine in drift_points]
+    cool, _ = sweep(where, drift_points, "drift_cool", periods=periods)
+    hot, _ = sweep(where, drift_points, "drift_warm", periods=[1.2 * value for value in periods], temperature=warm)
+    drifts, worst = drift_pct(dict(zip(drift_points, cool)), dict(zip(drift_points, hot)))
+
+    for name, values in measured.items():
+        print(f"fine_step_pct_{name} = {values['fine_step']:.4f}")
+    for name, values in measured.items():
+        print(f"band_step_pct_{name} = {values['band_step']:.3f}")
     print(f"power_mw_6ghz = {extra['power_w'] * 1e3:.3f}")
     print(f"startup_ns = {extra['startup_s'] * 1e9:.4f}")
+    print(f"drift_c = {warm - corner.temp:g}")
+    for band, value in drifts.items():
+        print(f"drift_pct_band{band} = {value:.3f}")
+    print(f"drift_pct_max = {worst:.3f}")
+    spans, needs = [], []
+    for name, values in measured.items():
+        up, down, least = values["span"]
+        need = fine_need_pct(worst, values["band_step"])
+        spans.append(least)
+        needs.append(need)
+        print(f"fine_span_up_pct_{name} = {up:.3f}")
+        print(f"fine_span_down_pct_{name} = {down:.3f}")
+        print(f"fine_need_pct_{name} = {need:.3f}")
+    print(f"fine_span_pct = {min(spans):.3f}")
+    print(f"fine_need_pct = {max(needs):.3f}")
     return 0
 
 

@@ -14,8 +14,6 @@ from vinsco import dco, measure, model, spice
 TABLE_POINTS = [(band, fine) for band in (16, 1, 2, 4, 8, 11, 22) for fine in (0, dco.FINES)] + \
     [(0, 128), (16, 128), (31, 128)]
 DRIFT_POINTS = [(0, 128), (16, 128), (31, 128)]
-DRIFT_C = 20.0
-TEMPERATURE_RANGE = (-20.0, 105.0)
 RING_TERMS = {"band_weights": 4, "polynomial": 4, "slope": 3, "curvature": 2}
 # divider.delays times its divisions with a 6 GHz input
 DIVIDER_BENCH_HZ = 6.0e9
@@ -222,11 +220,6 @@ def ring_sweep(where, points, name, ends, temperature=None, startup=False):
     return found, startup_delay(rises, enable, found[points[0]], windows[0][1])
 
 
-def drift_temperature(temperature):
-    """The second temperature of the drift run: 20 C hotter, or colder where that leaves the range."""
-    return temperature + DRIFT_C if temperature + DRIFT_C <= TEMPERATURE_RANGE[1] else temperature - DRIFT_C
-
-
 def measure_ring(where):
     where = Path(where)
     corner = spice.corner()
@@ -235,7 +228,7 @@ def measure_ring(where):
     table, startup = ring_sweep(where, TABLE_POINTS, "table", ends, startup=True)
     periods |= table
     terms, residual = fit_ring(periods)
-    other = drift_temperature(corner.temp)
+    other = dco.drift_temperature(corner.temp)
     drifted = ring_sweep(where, DRIFT_POINTS, "drift", ends, temperature=other)
     drift = fit_drift({point: periods[point] for point in DRIFT_POINTS}, drifted, other - corner.temp)
     return {**terms, "drift": list(drift), "startup_s": startup,
