@@ -15,7 +15,8 @@ Cload_outb outb 0 {{2f*cscale}}
 Cw_out out 0 {{cwire*cscale}}
 Cw_outb outb 0 {{cwire*cscale}}
 
-.options method=trap klu
+* rshunt gives the isolated capacitor nodes of open units a dc path
+.options method=trap klu rshunt=1e9
 .control
 tran {step} {stop} uic
 wrdata {table} v(out) i(vdd)

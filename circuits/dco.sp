@@ -23,26 +23,20 @@ Nv15 f15 node f15 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} ps
 .ends
 
 * band bank of one ring node, eight fins a unit for a switch time constant far below a stage delay
-* a 2-fin nmos on the capacitor side, driven by the inverted bit, holds an open unit's capacitor at vss
-.subckt dco_band node b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd vss
+.subckt dco_band node b0 b1 b2 b3 b4 vdd vss
 Ns0 node b0 x0 vss nmos_lvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
-Nh0 x0 bb0 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
 Cu0 x0 vss {11.5f*cscale}
 Cw_x0 x0 vss {cwire*cscale}
 Ns1 node b1 x1 vss nmos_lvt l=20n nfin=16 asej={16*2.2e-16} adej={16*2.2e-16} psej={16*8.1e-8} pdej={16*8.1e-8}
-Nh1 x1 bb1 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
 Cu1 x1 vss {23f*cscale}
 Cw_x1 x1 vss {cwire*cscale}
 Ns2 node b2 x2 vss nmos_lvt l=20n nfin=32 asej={32*2.2e-16} adej={32*2.2e-16} psej={32*8.1e-8} pdej={32*8.1e-8}
-Nh2 x2 bb2 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
 Cu2 x2 vss {46f*cscale}
 Cw_x2 x2 vss {cwire*cscale}
 Ns3 node b3 x3 vss nmos_lvt l=20n nfin=64 asej={64*2.2e-16} adej={64*2.2e-16} psej={64*8.1e-8} pdej={64*8.1e-8}
-Nh3 x3 bb3 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
 Cu3 x3 vss {92f*cscale}
 Cw_x3 x3 vss {cwire*cscale}
 Ns4 node b4 x4 vss nmos_lvt l=20n nfin=128 asej={128*2.2e-16} adej={128*2.2e-16} psej={128*8.1e-8} pdej={128*8.1e-8}
-Nh4 x4 bb4 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
 Cu4 x4 vss {184f*cscale}
 Cw_x4 x4 vss {cwire*cscale}
 .ends
@@ -89,20 +83,10 @@ Cfix_n1 n1 vss {0.5f*cscale}
 Cfix_n2 n2 vss {14f*cscale}
 Cfix_n3 n3 vss {14f*cscale}
 
-* band banks and the inverted bits for their hold devices
-Nbp0 bandb0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbn0 bandb0 band0 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbp1 bandb1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbn1 bandb1 band1 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbp2 bandb2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbn2 bandb2 band2 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbp3 bandb3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbn3 bandb3 band3 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbp4 bandb4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Nbn4 bandb4 band4 vss vss nmos_lvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
-Xband_n1 n1 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 vdd vss dco_band
-Xband_n2 n2 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 vdd vss dco_band
-Xband_n3 n3 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 vdd vss dco_band
+* band banks
+Xband_n1 n1 band0 band1 band2 band3 band4 vdd vss dco_band
+Xband_n2 n2 band0 band1 band2 band3 band4 vdd vss dco_band
+Xband_n3 n3 band0 band1 band2 band3 band4 vdd vss dco_band
 
 * fine bank
 Xfine0 n1 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 vdd vss dco_fine_row
