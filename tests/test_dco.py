@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from vinsco import dco, measure
+from vinsco import dco, fit, measure
 
 
 def band_table(tops, bottoms):
@@ -131,7 +133,15 @@ def test_estimate_is_bilinear_with_margin():
     assert dco.estimate(31, 0, ends) == pytest.approx(dco.MARGIN * 400e-12)
     assert dco.estimate(31, 128, ends) == pytest.approx(dco.MARGIN * 450e-12)
     assert dco.estimate(0, 128, ends) == pytest.approx(dco.MARGIN * 120e-12)
-    assert dco.MARGIN > 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_estimate_bounds_the_fitted_ring(corner):
+    ring = fit.load(Path(__file__).parent / "cases" / f"plant_{corner}.json").ring_model()
+    ends = {(band, fine): float(ring.period(band, fine)) for band in (0, dco.BANDS - 1) for fine in (0, dco.FINES)}
+    for band in range(dco.BANDS):
+        for fine in range(0, dco.FINES + 1, 32):
+            assert dco.estimate(band, fine, ends) > float(ring.period(band, fine))
 
 
 def test_estimate_rejects_missing_or_bad_extremes():
