@@ -14,6 +14,9 @@ Vp1 p1 0 pwl({p1})
 Vp2 p2 0 pwl({p2})
 Vp3 p3 0 pwl({p3})
 Vext ext 0 pwl({ext})
+* breakpoints only, loaded so the source has a branch
+Vgrid grid 0 pwl({grid})
+Rgrid grid 0 1k
 Xdiv in p0 p1 p2 p3 ext rst fb vdiv 0 divider
 Cstop fb 0 {{1f*cscale}}
 Cclock fb 0 {{1f*cscale}}

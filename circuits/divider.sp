@@ -63,6 +63,38 @@ Cw_s2 s2 vss {cwire*cscale}
 Cw_s3 s3 vss {cwire*cscale}
 .ends
 
+* inverter that drives y only while en is high
+.subckt dv_tinv a en enb y vdd vss nf=1
+Nn1 y en mn vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Nn2 mn a vss vss nmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Np1 y enb mp vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Np2 mp a vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*2.2e-16} adej={nf*2.2e-16} psej={nf*8.1e-8} pdej={nf*8.1e-8}
+Cw_mn mn vss {cwire*cscale}
+Cw_mp mp vss {cwire*cscale}
+.ends
+
+* static master-slave flop, q = d at the rising ck edge. Both latches close into a clocked feedback
+* inverter, so q holds through a stopped clock of any length.
+.subckt dv_sff d ck ckb q vdd vss
+* master, transparent while ck is low. One fin each, because p is stable long before the capture.
+Nmn d ckb m vss nmos_rvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
+Nmp d ck m vdd pmos_rvt l=20n nfin=1 asej={1*2.2e-16} adej={1*2.2e-16} psej={1*8.1e-8} pdej={1*8.1e-8}
+Xmi m mb vdd vss dv_inv nf=1
+Xmf mb ck ckb m vdd vss dv_tinv nf=1
+* slave, transparent while ck is high. The pass gate has two fins so s flips well inside the shortest
+* capture pulse (about one input period) at ss.
+Nsn mb ck s vss nmos_rvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
+Nsp mb ckb s vdd pmos_rvt l=20n nfin=2 asej={2*2.2e-16} adej={2*2.2e-16} psej={2*8.1e-8} pdej={2*8.1e-8}
+Xsi s sb vdd vss dv_inv nf=1
+Xsf sb ckb ck s vdd vss dv_tinv nf=1
+* two fins for the p input of cell 1 (about 0.5 fF with the wire)
+Xq s q vdd vss dv_inv nf=2
+Cw_m m vss {cwire*cscale}
+Cw_mb mb vss {cwire*cscale}
+Cw_s s vss {cwire*cscale}
+Cw_sb sb vss {cwire*cscale}
+.ends
+
 * one 2/3 cell: a' = not(a or m and p), m' = a and x
 .subckt dv_cell clk x p a ab m aset_b aclr mset_b mclr vdd vss nf=1
 Xda m p a da vdd vss dv_aoi21 nf={nf}
@@ -96,16 +128,13 @@ Xrsp rst_s rst_sb vdd vss dv_inv nf=2
 * changes after fb falls.
 Xcki a1 m2 capb vdd vss dv_nand2 nf=2
 Xck capb cap vdd vss dv_inv nf=4
-Xpi0 p0 p0b vdd vss dv_inv nf=1
-Xpi1 p1 p1b vdd vss dv_inv nf=1
-Xpi2 p2 p2b vdd vss dv_inv nf=1
-Xpi3 p3 p3b vdd vss dv_inv nf=1
-Xpie ext extb vdd vss dv_inv nf=1
-Xpq0 p0b cap pq0 vdd vss vdd vss dv_tspc nf=2
-Xpq1 p1b cap pq1 vdd vss vdd vss dv_tspc nf=2
-Xpq2 p2b cap pq2 vdd vss vdd vss dv_tspc nf=1
-Xpq3 p3b cap pq3 vdd vss vdd vss dv_tspc nf=1
-Xpqe extb cap extq vdd vss vdd vss dv_tspc nf=1
+* the capture flops are static, so p, ext and the held cells agree after a hold of any length
+Xckn cap capn vdd vss dv_inv nf=4
+Xpq0 p0 cap capn pq0 vdd vss dv_sff
+Xpq1 p1 cap capn pq1 vdd vss dv_sff
+Xpq2 p2 cap capn pq2 vdd vss dv_sff
+Xpq3 p3 cap capn pq3 vdd vss dv_sff
+Xpqe ext cap capn extq vdd vss dv_sff
 
 * cells 1 to 3, held with a = m = 0 during reset
 * m2 must pass from the rising a1 through cell 2 into cell 1's m flop within one input period,
@@ -139,11 +168,7 @@ Cw_rst_s rst_s vss {cwire*cscale}
 Cw_rst_sb rst_sb vss {cwire*cscale}
 Cw_capb capb vss {cwire*cscale}
 Cw_cap cap vss {cwire*cscale}
-Cw_p0b p0b vss {cwire*cscale}
-Cw_p1b p1b vss {cwire*cscale}
-Cw_p2b p2b vss {cwire*cscale}
-Cw_p3b p3b vss {cwire*cscale}
-Cw_extb extb vss {cwire*cscale}
+Cw_capn capn vss {cwire*cscale}
 Cw_pq0 pq0 vss {cwire*cscale}
 Cw_pq1 pq1 vss {cwire*cscale}
 Cw_pq2 pq2 vss {cwire*cscale}

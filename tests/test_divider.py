@@ -125,3 +125,52 @@ def test_fmax_lists_rise_from_the_ring_margin():
     for corner, frequencies in divider.FMAX_GHZ.items():
         assert frequencies == sorted(set(frequencies))
         assert frequencies[0] >= divider.MARGIN * divider.RING_TOP_GHZ[corner] - 1e-9
+
+
+def test_hold_stops_the_input_and_applies_the_next_modulus():
+    period = 1e-9
+    schedule = divider.Schedule(0.7)
+    schedule.add(period, [31], 0.2e-9)
+    end = schedule.now
+    schedule.hold(period, 1e-6, 8)
+    schedule.add(period, [8], 0.2e-9)
+    assert schedule.segments[1]["start"] == pytest.approx(end + 1e-6)
+    assert not [time for time, _ in schedule.clock if end < time < end + 1e-6]
+    assert max(value for time, value in schedule.rst if end <= time <= end + 1e-6) == 0.7
+    ext = [value for time, value in schedule.bits[4] if end < time < end + 1e-6]
+    assert ext and ext[-1] == 0.7
+    with pytest.raises(ValueError):
+        schedule.hold(period, 1.5e-9, 16)
+
+
+def test_grid_is_fine_in_segments_and_coarse_across_a_hold():
+    period = 1e-9
+    schedule = divider.Schedule(0.7)
+    schedule.add(period, [16], 0.2e-9)
+    schedule.hold(period, 10e-6, 16)
+    schedule.add(period, [16], 0.2e-9)
+    times = np.array([time for time, _ in schedule.grid(4e-12, 20e-9)])
+    spacing = np.diff(times)
+    assert np.all(spacing > 0) and times[-1] < schedule.now
+    for segment in schedule.segments:
+        inside = (times[:-1] >= segment["start"]) & (times[1:] <= segment["end"])
+        assert spacing[inside] == pytest.approx(4e-12)
+    assert spacing.max() == pytest.approx(20e-9, rel=0.01)
+    assert np.all(spacing[1:] / spacing[:-1] <= 1.5 + 1e-9)
+    assert times.size < 20000
+
+
+def test_restart_errors_count_a_wrong_restart():
+    assert divider.restart_errors({"errors": 0, "restart": divider.RESTART}) == 0
+    assert divider.restart_errors({"errors": 0, "restart": divider.RESTART + 1}) == 1
+    assert divider.restart_errors({"errors": 2, "restart": None}) == 3
+
+
+def test_restart_errors_of_a_synthetic_run():
+    schedule, waves = synthetic([8, 8, 8])
+    assert divider.restart_errors(divider.analyse(waves, schedule)[0]) == 0
+    time, clock, fb, rst, supply = waves
+    late = np.roll(fb, 40)
+    result = divider.analyse((time, clock, late, rst, supply), schedule)[0]
+    assert result["restart"] == divider.RESTART + 1
+    assert divider.restart_errors(result) == 1

@@ -13,6 +13,10 @@ RESTART = 9
 WIDTH = 4
 HELD = 3
 EDGE = 20e-12
+STANDBY = 10e-6
+# every p and ext bit differs between the two moduli, so a bit that drifts in standby shows in either direction
+STANDBY_MODULI = (31, 8)
+STANDBY_DIVISIONS = 3
 
 SWITCHING = [16, 15, 16, 15, 15, 16, 24, 25, 23, 16, 15, 8, 31]
 EVERY = SWITCHING + [n for n in range(8, 32) if n not in SWITCHING]
@@ -22,6 +26,11 @@ RING_TOP_GHZ = {"tt": 10.0, "ss": 6.5, "ff": 15.0}
 MARGIN = 1.15
 # each list starts at the required margin over the ring's top, so a miscount there fails the bench
 FMAX_GHZ = {"tt": [11.5, 13.0, 14.5, 16.0], "ss": [7.5, 8.5, 9.5, 10.5], "ff": [17.25, 18.0, 19.0]}
+
+
+def pwl(points):
+    pairs = [f"{time:.6e} {value:.4g}" for time, value in points]
+    return "\n+ ".join(" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
 
 
 def setting(modulus):
@@ -84,15 +93,43 @@ class Schedule:
         self.now = start + cycles * period
         self.segments.append({"start": start, "end": self.now, "period": period, "moduli": list(moduli)})
 
-    def fields(self):
-        def pwl(points):
-            pairs = [f"{time:.6e} {value:.4g}" for time, value in points]
-            return "\n+ ".join(" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+    def hold(self, period, duration, modulus):
+        """rst asserted with the input stopped low for duration, the next modulus applied a period in."""
+        if duration <= 2 * period:
+            raise ValueError("a hold must last more than two input periods")
+        self.level(self.rst, self.now, self.vdd)
+        self.modulus(self.now + period, modulus)
+        self.now += duration
 
+    def grid(self, step, coarse):
+        """Breakpoints every step through each segment and a few periods past it, spreading by half again each
+        point to coarse across a hold and closing in the same way before the next segment.
+
+        A run whose largest step is coarse then keeps the fine step wherever the input or rst switches; a jump
+        straight from the coarse step onto an edge stopped the kit's models on a too small timestep."""
+        times = []
+        for index, segment in enumerate(self.segments):
+            times.extend(np.arange(segment["start"], segment["end"] + 4 * segment["period"], step))
+            if index + 1 < len(self.segments):
+                gap = self.segments[index + 1]["start"] - times[-1]
+                spread = [step]
+                while spread[-1] * 1.5 <= coarse:
+                    spread.append(spread[-1] * 1.5)
+                rising = np.cumsum(spread)
+                if 2 * rising[-1] + coarse < gap:
+                    falling = gap - rising[::-1]
+                    count = int(np.ceil((falling[0] - rising[-1]) / coarse))
+                    middle = np.linspace(rising[-1], falling[0], count + 1)[1:-1]
+                    times.extend(times[-1] + np.concatenate([rising, middle, falling]))
+        times = [time for time in times if time < self.now]
+        return [(time, 1e-3 * (index % 2)) for index, time in enumerate(times)]
+
+    def fields(self, grid=None, coarse=None):
         names = ["p0", "p1", "p2", "p3", "ext"]
         found = {name: pwl(points + [(self.now, points[-1][1])]) for name, points in zip(names, self.bits)}
         found["clock"] = pwl(self.clock[1:] if self.clock[0][0] == self.clock[1][0] else self.clock)
         found["rst"] = pwl(self.rst + [(self.now, self.rst[-1][1])])
+        found["grid"] = pwl(self.grid(grid, coarse) + [(self.now, 0.0)] if grid else [(0.0, 0.0), (self.now, 0.0)])
         return found
 
 
@@ -136,15 +173,17 @@ def pulse_widths(fb_rises, fb_falls):
     return np.array(widths)
 
 
-def simulate(where, name, schedule, step):
+def simulate(where, name, schedule, step, coarse=None):
     """Run a schedule; return its waveforms (time, in, fb, rst, divider supply current).
 
-    A run that stops on a too small timestep is repeated once at half the largest step, because the driver
-    inverters can trip the kit's models into that at a coarse step."""
+    With coarse given, the largest step is coarse and breakpoints every step through the segments keep the fine
+    step wherever the input switches. A run that stops on a too small timestep is repeated once at half the
+    step, because the driver inverters can trip the kit's models into that at a coarse step."""
     stop = schedule.now
     title, _, body = (BENCHES / "divider.sp").read_text().partition("\n")
     for attempt in (step, step / 2):
-        deck = body.format(name=name, stop=f"{stop:.6e}", step=f"{attempt:.3e}", **schedule.fields())
+        fields = schedule.fields(attempt, coarse) if coarse else schedule.fields()
+        deck = body.format(name=name, stop=f"{stop:.6e}", step=f"{coarse or attempt:.3e}", **fields)
         try:
             spice.run(deck, where, name, title=title, stop=stop)
             break
@@ -227,6 +266,31 @@ def counting_run(where, frequency=6.0e9):
     return found
 
 
+def restart_errors(result):
+    """Miscounted divisions of a segment, its restart from the release among them."""
+    return result["errors"] + (result["restart"] != RESTART)
+
+
+def standby_run(where, frequency=6.0e9):
+    """(errors, results): divisions miscounted after each STANDBY hold, one hold into each of STANDBY_MODULI.
+
+    The input is stopped through each hold, which is what lets the run take a coarse step there."""
+    period = 1 / frequency
+    schedule = Schedule(spice.corner().vdd)
+    first, second = STANDBY_MODULI
+    schedule.add(period, [first] * STANDBY_DIVISIONS, 150e-12)
+    for modulus in (second, first):
+        schedule.hold(period, STANDBY, modulus)
+        schedule.add(period, [modulus] * STANDBY_DIVISIONS, 150e-12)
+    results = analyse(simulate(where, "standby", schedule, 4e-12, coarse=20e-9), schedule)
+    with open(Path(where) / "standby_table.txt", "w") as table:
+        table.write("held_us modulus restart counts\n")
+        for index, result in enumerate(results):
+            held = STANDBY * 1e6 if index else 0.0
+            table.write(f"{held:g} {result['moduli'][0]} {result['restart']} {' '.join(map(str, result['counts']))}\n")
+    return sum(restart_errors(result) for result in results[1:]), results
+
+
 def highest_passing(frequencies, errors):
     """(frequency, bounded): the highest frequency below the first one with a count error, and whether the
     highest frequency tried passed (so the true limit lies above the list)."""
@@ -287,6 +351,7 @@ def main():
     try:
         counted = counting_run(where)
         top, bounded = fmax_run(where, FMAX_GHZ.get(corner, FMAX_GHZ["tt"]))
+        held, _ = standby_run(where)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
@@ -301,6 +366,7 @@ def main():
                         "fb_rise_ps": np.mean(segment["rise_times"]) * 1e12,
                         "power_mw_6ghz": counted["power_w"] * 1e3})
     figures["fmax_ghz"] = top
+    figures["hold_errors"] = held
     if bounded:
         print(f"fmax_ghz is a lower bound: {top} GHz is the highest frequency tried", file=sys.stderr)
     for name, value in figures.items():
