@@ -67,3 +67,43 @@ def test_edge_times_tell_rise_from_fall():
     assert blocks.edge_times(time, wave, VDD, edge="fall") == pytest.approx([18e-12], abs=0.2e-12)
     with pytest.raises(MeasurementError):
         blocks.edge_times(time, np.zeros_like(time), VDD)
+
+
+def test_sample_response_follows_a_slow_resolution_into_the_next_period():
+    time = np.linspace(0, 6e-9, 6001)
+    clk = clock(time)
+    data = ramp(time, 2.99e-9, 0.02e-9)
+    q = np.where(time < 3.05e-9, 0.0, 0.5 * VDD) + ramp(time, 4.2e-9, 0.1e-9) * 0.5
+    offset, delay, settle, touched = blocks.sample_response(time, clk, data, q, VDD, PERIOD)
+    assert settle == pytest.approx(1.28e-9, abs=3e-12)
+    assert touched
+
+
+def test_settle_share_takes_the_longest_in_any_order():
+    settles = [10e-12, 30e-12, 20e-12]
+    assert blocks.settle_share(settles, 100e-12) == pytest.approx(0.3)
+    assert blocks.settle_share(settles[::-1], 100e-12) == pytest.approx(0.3)
+    for bad in ([], [10e-12, np.nan], [-1e-12]):
+        with pytest.raises(MeasurementError):
+            blocks.settle_share(bad, 100e-12)
+
+
+def pulses(highs, lows, points=50):
+    wave = []
+    for high, low in zip(highs, lows):
+        wave += [high] * points + [low] * points
+    return np.array([0.0] * points + wave + [0.0] * points)
+
+
+def test_swing_takes_the_lowest_high_and_the_highest_low():
+    highs, lows = [0.68, 0.63, 0.69], [0.02, 0.05, 0.01]
+    expected = (0.63 - 0.05) / VDD
+    assert blocks.swing(pulses(highs, lows), VDD) == pytest.approx(expected)
+    assert blocks.swing(pulses(highs[::-1], lows[::-1]), VDD) == pytest.approx(expected)
+
+
+def test_swing_needs_a_clock():
+    with pytest.raises(MeasurementError):
+        blocks.swing(np.full(300, 0.2), VDD)
+    with pytest.raises(MeasurementError):
+        blocks.swing(np.array([0.0, np.nan, 0.7, 0.0]), VDD)
