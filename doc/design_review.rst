@@ -206,7 +206,7 @@ parts of the plan were reviewed once more. No requirement was eased.
      - ``asej``, ``adej``, ``psej`` and ``pdej`` on every device from one per-fin rule (stated in
        ``circuits/vinsco_analog.sp``), and the blocks re-sized where they fell short.
      - Every block bench at tt, ss and ff. How each figure moved is recorded in
-       ``doc/failures.rst``.
+       *Design failures*.
    * - L3
      - The TDC misses DNL and INL in the 20-seed run (1.45 and 1.20 LSB) from chain stage
        mismatch with 16-fin buffers.

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from vinsco import divider
+from vinsco import divider, fit
 from vinsco.measure import MeasurementError
 
 
@@ -121,10 +123,11 @@ def test_by_modulus_averages_each_modulus():
     assert divider.by_modulus(segment, "delays") == {16: 2.0, 15: 5.0}
 
 
-def test_fmax_lists_rise_from_the_ring_margin():
-    for corner, frequencies in divider.FMAX_GHZ.items():
-        assert frequencies == sorted(set(frequencies))
-        assert frequencies[0] >= divider.MARGIN * divider.RING_TOP_GHZ[corner] - 1e-9
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fmax_lists_start_at_the_margin_over_the_fitted_ring_top(corner):
+    top = float(fit.load(Path(__file__).parent / "cases" / f"plant_{corner}.json").ring_model().frequency(0, 0)) / 1e9
+    assert divider.FMAX_GHZ[corner] == sorted(set(divider.FMAX_GHZ[corner]))
+    assert divider.FMAX_GHZ[corner][0] >= divider.MARGIN * top
 
 
 def test_hold_stops_the_input_and_applies_the_next_modulus():
