@@ -261,3 +261,146 @@ parts of the plan were reviewed once more. No requirement was eased.
      - medium
      - The cycles run steps at 3 ps at most, and the measured CI time is recorded.
      - ``cycles`` bench prints its maximum step; the README records the CI time.
+
+Review of the calibrated loop at three corners
+----------------------------------------------
+
+The loop with its full logic, fitted model and three corners met 23 of its 30 binding rows. Its
+netlists, benches, logic and documents were read again, and the ring's drift, the ten-cycle run's
+start and the model's wake were measured on copies. A further reading of the revised wake gave X1 to
+X5. No requirement was eased. The wake, the in-lock band steps and the lock detector (W1, W8, X1 to
+X4, and the wake parts of W2 and W7) are built after the flow, power and jitter benches, and are
+marked *later* below. Items not met stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix and status
+     - Test or run
+   * - W1
+     - The ring drifts 2.4 to 3.5% of period for 20 C at tt, 1.1 to 2.3% at ss and 3.4 to 4.2% at
+       ff, not the planned 1%, so the wake's restart pairs saturate and one drift direction never
+       relocks.
+     - high
+     - *Later*: the wake measures one conversion first, corrects through G and closes at raised
+       gains.
+     - ``dco`` bench prints the drift at bands 0, 16 and 31 (3.36, 2.48 and 4.02% worst at tt, ss
+       and ff). The model's relock at every corner and both drift signs comes with the wake.
+   * - W2
+     - The fine bank spans 5.2% either side of mid code at ff, short of 4.2% of drift, half a band
+       step and the 0.5% spread.
+     - high
+     - Not built. The ``dco`` bench prints the span against the need: 4.29, 5.92 and 3.48% against
+       6.82, 6.35 and 6.45% at tt, ss and ff (the worse side, worse of 6 and 4 GHz). A tracking bank
+       of pmos varactors held at mid code cost about 10% of the ss top band in trial netlists,
+       because the top band carries the least capacitance (*Design failures*, DCO).
+     - ``dco`` bench ``fine_span_pct`` and ``fine_need_pct`` at every corner
+   * - W3
+     - The nmos-only band switches add drift in the upper bands, pass only the low part of the
+       swing and leave their capacitor floating when off.
+     - medium
+     - Not built. Transmission gates break the corner tracking between the metal band capacitors
+       and the varactor fine bank (ss overlap 21.5%, ff bottom 3.952 GHz in trial netlists), and a
+       hold device alone moved the ss cold lock past 5 us (*Design failures*, DCO).
+     - ``dco`` bench ``drift_pct_band0``, ``drift_pct_band16``, ``drift_pct_band31``
+   * - W4
+     - The divider's dynamic modulus capture floats while the divider is held.
+     - high
+     - The capture is a static master-slave flop. On the former dynamic capture the same run read
+       no miscount either, although the held bits leaked to 0.64 V at ss, because the first
+       capture after release comes before any cell reads its bit.
+     - ``divider`` bench: two 10 us holds, then the restart and the first three divisions counted
+       (``divider.hold_errors``, 0 at tt, ss and ff)
+   * - W5
+     - The ten-cycle run does not start in lock (8.1 LSB late at ss), runs at 24.00 and judges
+       each cycle in a way that a reversed steering sign would pass.
+     - high
+     - Not built. The bench's plan and judge now have known-answer tests of their present rules.
+     - ``cycles`` bench at every corner; ``tests/test_cycles.py``
+   * - W6
+     - The settling run's stop comes from a bench inverter, its plant starts from the centre fine
+       code, and its phase error is never checked against the analog waveforms.
+     - medium
+     - Not built. The loop tests now simulate a loop whose integrator is one cycle late (24.6%
+       against the 20% bar on the tt plant).
+     - ``loop`` bench at every corner; ``tests/test_loop.py``
+   * - W7
+     - The 16-cycle window carries 28, 39 and 20 ppm rms of quantization, so some windows at ss
+       exceed 100 ppm in steady lock.
+     - high
+     - The model bench prints the window's rms and worst over 4096 cycles of steady lock at 16.00
+       and 24.00. Cutting the dither's share comes *later*.
+     - ``model`` bench ``window_rms_ppm`` and ``window_worst_ppm``: 26.2 / 76.4, 34.0 / 101.4 and
+       21.8 / 60.9 ppm at tt, ss and ff
+   * - W8
+     - The lock detector allows about 900 ppm, and the time-outs leave the loop in RUN.
+     - medium
+     - *Later*, with the wake.
+     - cocotb cases of the wake that cannot lock and of lol after a forced step
+   * - W9
+     - The band-capacitor fault crashed the model bench at tt, and the patches' comments claimed
+       catches.
+     - medium
+     - A start-up fitted below zero is kept as measured and the ring starts at once, and a bench
+       that cannot fit a block prints what it measured and fails. The patches say only what they
+       do. A second circuit fault puts the code 17 comparator on the wrong y tap.
+     - Sign-off faults check. With the band-capacitor fault the model bench runs at every corner
+       and misses bandwidth at ss (35.0 MHz) and ff (2.9 MHz). The TDC fault fails
+       ``tdc_short_stop`` at tt, ss and ff.
+   * - W10
+     - Tests of the cycles judge were missing, pickers were tested in one order, a test skipped
+       without Icarus, and constants were compared with constants.
+     - medium
+     - Known-answer tests with unequal values in both orders for every worst-case picker, unused
+       measurement code removed, a missing tool fails, tests read the fitted plant tables, and the
+       closed-loop testbench bounds its frequency error at 100 ppm.
+     - pytest
+   * - W11
+     - Documents disagreed with each other and with the pending list, and cited files by name.
+     - low
+     - The loop logic manual's tables are regenerated from named runs, the plant tables are
+       written by ``make plant-tables``, and documents are cited by title.
+     - reading at each review
+   * - W12
+     - CI grew from 2718 to 5082 s over three landings.
+     - medium
+     - Faults are aimed at the shortest bench that shows them, and the README lists each bench's
+       CPU minutes a corner.
+     - ``.ci/run`` wall time in the README
+   * - W13
+     - The retime flop and the output buffer had no sign-off bench.
+     - medium
+     - The ``blocks`` bench is in the sign-off run with rows of the project's own.
+     - ``blocks`` bench at every corner: clock to q, settling at 153.8 ps, output swing and edges
+       at 6.1 GHz into 100 fF
+   * - X1
+     - The revised wake's first conversions leave the window before a modulus move can act.
+     - high
+     - *Later*: measure one conversion with the ring stopped, retry once a period shorter or longer.
+     - model wakes at every corner, both drift signs, four start phases
+   * - X2
+     - Unwrapping the wake's codes without the residue and with a stale K tilts the slope.
+     - high
+     - *Later*: the accumulator runs from the first wake division with its residue set to the
+       landing, and K is rescaled.
+     - model wake at a fractional word with spread at its bottom
+   * - X3
+     - A band step in lock known only from 128-cycle counts is a 4000 to 8000 ppm hit.
+     - high
+     - *Later*: in-lock band steps made as on wake, with the measured step stored.
+     - model temperature ramp in lock; cocotb band-step case
+   * - X4
+     - The 6.5% fine span assumes the fine code near mid at standby.
+     - medium
+     - *Later*: re-centring at standby entry. The span itself is open (W2).
+     - ``dco`` bench fine span; model wakes after a ramp
+   * - X5
+     - A rule on the sign of every fine-code change fails a correct loop and passes a fine port of
+       inverted polarity.
+     - high
+     - Not built, with W5.
+     - ``cycles`` bench; pytest cases with a reversed fine polarity and a late modulus

@@ -63,6 +63,31 @@ Supply port left open on a long instance line
    then sat at 0 V. Benches name the supply net ``supply``, and the analog top level names its supply
    port ``vdda``.
 
+Band capacitor hold devices moved the ss cold lock
+   A 2-fin nmos to vss on each band capacitor, driven by the inverted bit, gives an open unit a
+   defined level. It moved the fitted ss ring only slightly, but the model's worst lock window at ss
+   24.00 already sat near 100 ppm, and cold lock there went from 4.55 to 13.9 us because a late
+   window over 100 ppm now counted. The hold devices were taken out again. A change to the ring must
+   be run through the ss model bench, since the lock window at ss has almost no margin.
+
+Transmission-gate band switches broke the corner tracking
+   The band capacitors are metal and scale with the passives (1.15 at ss, 0.85 at ff), and a switch
+   that passes the whole swing shows all of their capacitance. The fine bank's pmos varactors are
+   relatively weak at ss. The nmos-only switch used to hide more of the band capacitance at ss, which
+   compensated. With transmission gates (4 times 2^k fins a side) the lowest band step against the
+   fine range became 0.81 at ss against 0.40 at ff, so the ss overlap (21.5%), the ff bottom
+   (3.952 GHz) and the fine step ceiling at ss (0.0634%) could not all be met by scaling. These were
+   trial netlists outside the project, and the switches are unchanged. Band units whose capacitance
+   follows the varactor across corners, such as MOS capacitors behind the gate, are the likely fix.
+
+Tracking bank held at mid code cost the top band
+   A 5-bit binary bank of 30-fin pmos varactors on n2 and n3, held at code 16, gave the fine range
+   its reach near 4 GHz at ff (10.0% up and 7.4% down against a need of 6.2%), but its held
+   capacitance cost about 10% of the ss frequency in band 0 (6.66 to 6.00 GHz), because the top band
+   has the least total capacitance. A stronger ring only moves the problem to the ff bottom. The bank
+   was not built. Its reach must be placed where it does not load band 0, or the loop must step the
+   band instead.
+
 TDC
 ---
 
@@ -199,6 +224,19 @@ Output buffer swing
    A 2, 6, 16, 40 fin taper reached only 92% of the swing at 6.1 GHz into 100 fF. The taper is now 8,
    24, 72 and 216 fins.
 
+Hold run stopped on a time step too small
+   The divider bench's 10 us hold run grows its time step while nothing switches. The breakpoints
+   ended with the last counted division, so the step jumped from 20 ns straight onto the rst and
+   input edges and the run stopped with "timestep too small" at the bench's driver inverter. The
+   breakpoints now run four input periods past each counted segment and grow the step by 1.5 times a
+   point into and out of each hold.
+
+Maximum-frequency sweep started below its margin
+   The divider bench's sweep lists were typed from an older ring (10.0, 6.5 and 15.0 GHz tops), and
+   the test compared the lists with those typed tops, so it passed. The fitted rings top out at 10.23,
+   6.93 and 14.61 GHz, so the tt and ss lists started under the 1.15 margin. The lists now start at
+   12.0 and 8.0 GHz and the test reads the tops from the fitted plant tables.
+
 Logic
 -----
 
@@ -274,6 +312,20 @@ Temperature of the drift run
 First register write lost
    rst_n passes the logic's two-flop reset synchroniser before the register block leaves reset, so a
    write in the first cycles after release was lost. The cocotb harness waits four reference cycles.
+
+Cold lock scored over a longer lock run
+   When the cold-lock run was lengthened to 4096 cycles of lock for the window figures, cold lock at
+   ss 24.00 moved to 26.4 us. Cold lock ends at the first window after which every window stays
+   under 100 ppm, so one random exceedance late in a long run set the figure. The window figures now
+   come from a separate run per word that repeats the cold start and then holds lock for 4096 cycles,
+   and the cold-lock run keeps its 1100 cycles of lock.
+
+Ring start-up fitted below zero
+   With the band-capacitor fault the ring's start-up delay fitted at -1.63 ps at tt, the fit refused
+   it, and the model bench exited, which counts as a crash. The measured value is now kept and
+   printed as ``ring_startup_ps``, and the plant starts the ring at once, since no edge can come
+   before the enable. A fit refused for any other reason prints the block figures before the bench
+   exits with an error.
 
 Loop benches
 ------------
