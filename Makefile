@@ -1,8 +1,12 @@
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 1
+WIRELOADS ?=
+CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep plots signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep wireloads \
+	crossings plots signoff clean
 
 all: build test
 
@@ -28,6 +32,12 @@ tdc_mismatch:
 count-sweep: CORNER = ff
 count-sweep:
 	$(BENCH) vinsco.count_sweep
+
+wireloads:
+	$(PYTHON) -m vinsco.wireloads -j $(JOBS) $(WIRELOADS)
+
+crossings:
+	$(PYTHON) -m vinsco.crossings -j $(JOBS) $(CROSSINGS)
 
 plots:
 	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png

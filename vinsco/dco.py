@@ -285,6 +285,8 @@ def main(argv=None):
 
     edges = tuning(where, [(band, fine) for band in range(BANDS) for fine in (0, FINES)], ends)
     share, _ = overlap(edges)
+    (where / "band_ends.csv").write_text("band,fine,frequency_ghz\n" + "".join(
+        f"{band},{fine},{edges[(band, fine)] / 1e9:.5f}\n" for band, fine in sorted(edges)))
     print(f"f_low_ghz = {edges[(BANDS - 1, FINES)] / 1e9:.4f}")
     print(f"f_high_ghz = {edges[(0, 0)] / 1e9:.4f}")
     print(f"overlap_pct = {share:.2f}")

@@ -1,0 +1,565 @@
+"""Wire-load study: every block bench at the normal and the doubled wire load, and its report."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "vinsco.toml"
+RUNS = ROOT / "build" / "wireloads"
+REPORT = ROOT / "doc" / "wire_loads.rst"
+MARGIN_PLOT = ROOT / "doc" / "plots" / "wire_load_margins.png"
+TUNING_PLOT = ROOT / "doc" / "plots" / "dco_tuning_wire_loads.png"
+BENCHES = ["dco", "tdc", "divider", "blocks", "model", "loop"]
+CORNERS = ["tt", "ss", "ff"]
+BENCH_CORNERS = {"loop": ["tt"]}
+LOADS = {"normal": 1, "doubled": 2}
+BAND_ENDS = "band_ends.csv"
+TIMES = re.compile(r"cpu_user_s=(\S+) cpu_sys_s=(\S+) wall_s=(\S+) rc=(\S+)")
+
+
+class ReportError(RuntimeError):
+    """A run, figure or limit that the report needs and cannot read."""
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+    corners: list = None
+    at: dict = field(default_factory=dict)
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f">= {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"<= {self.maximum:g}")
+        return ", ".join(parts) or "reported only"
+
+    def binds_at(self, corner):
+        return self.corners is None or corner in self.corners
+
+    def margin(self, value):
+        """Distance inside the limit in the row's unit: positive when met, negative when not."""
+        if value is None or not math.isfinite(value):
+            raise ReportError(f"row {self.name} has no figure to hold to its limit")
+        sides = []
+        if self.minimum is not None:
+            sides.append(value - self.minimum)
+        if self.maximum is not None:
+            sides.append(self.maximum - value)
+        if not sides:
+            return None
+        return min(sides)
+
+    def margin_share(self, value):
+        """Margin as a share of the nearer limit, in percent, for rows of unlike units."""
+        margin = self.margin(value)
+        if margin is None:
+            return None
+        bars = [bar for bar in (self.minimum, self.maximum) if bar is not None]
+        nearest = min(bars, key=lambda bar: abs(value - bar))
+        return 100 * margin / abs(nearest) if nearest else None
+
+
+@dataclass
+class Configuration:
+    benches: list
+    rows: list
+    corners: dict
+
+    def cwire(self, corner, load):
+        params = self.corners[corner].get("params", {})
+        if "cwire" not in params:
+            raise ReportError(f"corner {corner} sets no cwire")
+        return float(params["cwire"]) * LOADS[load]
+
+
+def configuration(path=CONFIG):
+    """Benches, rows and corners of the sign-off configuration and the files it includes."""
+    path = Path(path)
+    tables, pending = [], [path]
+    while pending:
+        current = pending.pop(0)
+        if not current.exists():
+            raise ReportError(f"configuration file {current} is missing")
+        table = tomllib.loads(current.read_text())
+        tables.append(table)
+        included = table.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            pending.append(ROOT / name if not Path(name).is_absolute() else Path(name))
+    benches = [bench["name"] for table in tables for bench in table.get("bench", [])]
+    corners = {corner["name"]: corner for table in tables for corner in table.get("corner", [])}
+    rows = []
+    for table in tables:
+        for spec in table.get("spec", []):
+            rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                            spec.get("corners"), dict(spec.get("at", {})), bool(spec.get("stretch", False))))
+    return Configuration(benches, rows, corners)
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    label: str
+    at: dict
+    folder: Path
+
+    @property
+    def name(self):
+        return self.folder.name
+
+    def sibling(self, suffix):
+        return self.folder.parent / f"{self.folder.name}.{suffix}"
+
+    def command(self, config=CONFIG):
+        words = ["signoff", "sim", str(Path(config).relative_to(ROOT)) if Path(config).is_relative_to(ROOT)
+                 else str(config), self.bench, "--corner", self.corner]
+        for key, value in self.at.items():
+            words += ["--at", f"{key}={value:g}"]
+        return words + ["-j", "1", "--out", str(self.folder.relative_to(ROOT))]
+
+
+def plan(config, benches=None, corners=None, loads=None, runs=RUNS):
+    """Runs of the study, and notes for benches that the configuration does not define."""
+    runs = Path(runs)
+    chosen, notes = [], []
+    for bench in benches or BENCHES:
+        if bench not in BENCHES:
+            raise ReportError(f"{bench} is not a bench of the wire-load study")
+        if bench not in config.benches:
+            notes.append(f"{bench}: not defined in the sign-off configuration, skipped")
+            continue
+        for corner in BENCH_CORNERS.get(bench, CORNERS):
+            if corners and corner not in corners:
+                continue
+            for load in loads or LOADS:
+                chosen.append(Run(bench, corner, load, {"cwire": config.cwire(corner, load)},
+                                  runs / f"{bench}-{corner}-{load}"))
+    return chosen, notes
+
+
+def commit_state():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True)
+    return head.stdout.strip() + "\n" + changed.stdout
+
+
+def execute(run, config=CONFIG):
+    """One signoff sim run, with its commit, start, processor time and printed lines beside its folder."""
+    run.folder.parent.mkdir(parents=True, exist_ok=True)
+    run.sibling("commit").write_text(commit_state())
+    run.sibling("start").write_text(time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()) + "\n")
+    began = time.time()
+    with open(run.sibling("out"), "w") as out:
+        process = subprocess.Popen(run.command(config), cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own processor time, which the children's total would mix across threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    run.sibling("time").write_text(f"cpu_user_s={usage.ru_utime:.2f} cpu_sys_s={usage.ru_stime:.2f} "
+                                   f"wall_s={time.time() - began:.2f} rc={process.returncode}\n")
+    return process.returncode
+
+
+def execute_all(runs, jobs, config=CONFIG):
+    def one(run):
+        print(f"start {run.name}: {' '.join(run.command(config))}", flush=True)
+        code = execute(run, config)
+        print(f"end {run.name}: exit {code}", flush=True)
+        return code
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, runs))
+
+
+def parse_times(text):
+    """(processor seconds, wall seconds, exit code) of a .time record."""
+    found = TIMES.search(text)
+    if not found:
+        raise ReportError(f"unreadable time record: {text.strip()!r}")
+    user, system, wall, code = found.groups()
+    try:
+        return float(user) + float(system), float(wall), int(code)
+    except ValueError:
+        raise ReportError(f"unreadable time record: {text.strip()!r}") from None
+
+
+def parse_values(text):
+    """{row: [(where, value)]} of signoff's values.csv; a value that is not a number fails."""
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise ReportError("values.csv lacks its row, where and value columns")
+    found = {}
+    for line in reader:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise ReportError(f"row {line['row']} has an unparsed value {line['value']!r}") from None
+        if not math.isfinite(value):
+            raise ReportError(f"row {line['row']} has the value {line['value']}")
+        found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def parse_faults(text):
+    """{row: reason} of the rows that signoff printed as not measured."""
+    return {match[1]: match[2].strip() for match in re.finditer(r"(?m)^row (\S+), not measured: (.*)$", text)}
+
+
+def parse_commit(text):
+    lines = text.splitlines()
+    if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0].strip()):
+        raise ReportError(f"unreadable commit record: {text[:60]!r}")
+    return lines[0].strip()[:7] + ("+modified" if any(line.strip() for line in lines[1:]) else "")
+
+
+@dataclass
+class Outcome:
+    run: Run
+    exists: bool = False
+    commit: str = ""
+    cpu_s: float = math.nan
+    wall_s: float = math.nan
+    code: int = None
+    values: dict = field(default_factory=dict)
+    faults: dict = field(default_factory=dict)
+    problem: str = ""
+
+    def figure(self, row):
+        """The row's value in this run; ReportError when it is missing or not single."""
+        if self.problem:
+            raise ReportError(f"{row.name} in {self.run.name}: {self.problem}")
+        found = self.values.get(row.name)
+        if not found:
+            reason = self.faults.get(row.name, "no value in values.csv")
+            raise ReportError(f"{row.name} in {self.run.name}: {reason}")
+        if len(found) != 1:
+            raise ReportError(f"{row.name} in {self.run.name}: {len(found)} values where one was expected")
+        return found[0][1]
+
+
+def read(run):
+    """What a run left: its records beside the folder and signoff's values.csv inside it."""
+    outcome = Outcome(run)
+    if not run.sibling("time").exists() and not run.folder.exists():
+        return outcome
+    outcome.exists = True
+    try:
+        outcome.commit = parse_commit(run.sibling("commit").read_text())
+        outcome.cpu_s, outcome.wall_s, outcome.code = parse_times(run.sibling("time").read_text())
+        printed = run.sibling("out").read_text()
+        outcome.faults = parse_faults(printed)
+        values = run.folder / "spec" / "values.csv"
+        if not values.exists():
+            raise ReportError(f"{values.relative_to(ROOT)} is missing")
+        outcome.values = parse_values(values.read_text())
+    except (OSError, ReportError) as error:
+        outcome.problem = str(error)
+    return outcome
+
+
+@dataclass
+class Entry:
+    row: Row
+    corner: str
+    values: dict
+    margins: dict
+    notes: dict
+
+    @property
+    def move(self):
+        if any(self.margins.get(load) is None for load in LOADS):
+            return None
+        return self.margins["doubled"] - self.margins["normal"]
+
+
+def load_of_row(row, config, corner):
+    """The one load at which a row with its own cwire is judged, or None for a row of both loads."""
+    if "cwire" not in row.at:
+        return None
+    for load in LOADS:
+        if math.isclose(config.cwire(corner, load), float(row.at["cwire"]), rel_tol=1e-6):
+            return load
+    raise ReportError(f"row {row.name} sets cwire {row.at['cwire']}, which is neither load of the study")
+
+
+def entries(config, outcomes, reasons, benches=None):
+    """Table entries of every row of the study's benches, and the problems that must fail the report."""
+    by_key = {(item.run.bench, item.run.corner, item.run.label): item for item in outcomes}
+    found, problems = [], []
+    for row in config.rows:
+        if row.bench not in (benches or BENCHES) or row.minimum is None and row.maximum is None:
+            continue
+        if row.bench not in config.benches:
+            continue
+        for corner in BENCH_CORNERS.get(row.bench, CORNERS):
+            if not row.binds_at(corner):
+                continue
+            only = load_of_row(row, config, corner)
+            values, margins, notes = {}, {}, {}
+            for load in LOADS:
+                if only and load != only:
+                    notes[load] = "row defined at the other load"
+                    continue
+                outcome = by_key.get((row.bench, corner, load))
+                if outcome is None or not outcome.exists:
+                    notes[load] = "not run"
+                    if row.bench not in reasons:
+                        problems.append(f"{row.name} at {corner}, {load} load: bench {row.bench} was not run "
+                                        "and no reason was given")
+                    continue
+                try:
+                    values[load] = outcome.figure(row)
+                    margins[load] = row.margin(values[load])
+                except ReportError as error:
+                    notes[load] = "missing"
+                    problems.append(str(error))
+            found.append(Entry(row, corner, values, margins, notes))
+    return found, problems
+
+
+def number(value):
+    return f"{value:.4g}" if value is not None else ""
+
+
+def status(entry, load):
+    if load in entry.notes:
+        return entry.notes[load]
+    met = entry.margins[load] >= 0
+    return ("met" if met else "not met") + (" (stretch)" if entry.row.stretch else "")
+
+
+def table(header, lines):
+    """An RST list-table."""
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(text) + "\n"
+
+
+def render(outcomes, found, reasons, notes, command, plotted):
+    """Text of doc/wire_loads.rst."""
+    lines = [f".. generated by make wireloads (vinsco/wireloads.py, here as: {command}); do not edit", "",
+             "Wire-load report", "================", "",
+             "No layout of VINSCO exists, so the wire-load study stands in for extraction. Every local net of "
+             "the schematic carries cwire times cscale of wire load, and cwire is 0.15 fF at every corner. The "
+             "study runs each block bench on the schematic at that load and again with cwire doubled to "
+             "0.3 fF, and holds both to the same limits. The figures are therefore schematic figures with "
+             "doubled wire loads, not figures of an extracted layout.", "",
+             "Margins", "-------", "",
+             "A margin is the distance inside the limit in the row's unit, positive when the row is met and "
+             "negative when it is not. For a row with both limits it is the distance to the nearer one. The "
+             "move is the doubled-load margin less the normal-load margin, so a negative move means that the "
+             "doubled wire load brings the figure closer to its limit. Each row is shown at the corners where "
+             "it binds. A row that sets its own cwire is judged at that load alone.", ""]
+    header = ["Row", "Corner", "Limit", "Normal", "Margin", "Doubled", "Margin", "Move", "Status"]
+    body = []
+    for entry in found:
+        unit = entry.row.unit
+        states = {status(entry, load) for load in LOADS} - {"row defined at the other load"}
+        word = " / ".join(f"{load}: {status(entry, load)}" for load in LOADS
+                          if status(entry, load) != "row defined at the other load") if len(states) > 1 \
+            else states.pop()
+        body.append([entry.row.name, entry.corner, f"{entry.row.limit} {unit}".strip(),
+                     number(entry.values.get("normal")), number(entry.margins.get("normal")),
+                     number(entry.values.get("doubled")), number(entry.margins.get("doubled")),
+                     number(entry.move), word])
+    lines.append(table(header, body))
+    if plotted.get("margins"):
+        lines += [f".. image:: plots/{MARGIN_PLOT.name}", "   :alt: margin of each row at the normal and the "
+                  "doubled wire load, in percent of its limit", ""]
+
+    lines += ["Runs", "----", "",
+              "Each figure above comes from one ``signoff sim`` run of its bench at its corner and load, in "
+              "its own folder under build/wireloads. The commit is the one checked out when the run started.",
+              ""]
+    run_lines = []
+    for outcome in outcomes:
+        run = outcome.run
+        if not outcome.exists:
+            state = f"not run: {reasons[run.bench]}" if run.bench in reasons else "not run"
+            run_lines.append([run.bench, run.corner, f"{run.label} ({run.at['cwire'] * 1e15:g} fF)", "", "",
+                              state])
+            continue
+        state = "read" if not outcome.problem else f"unreadable: {outcome.problem}"
+        if outcome.faults:
+            state += "; not measured: " + ", ".join(sorted(outcome.faults))
+        run_lines.append([run.bench, run.corner, f"{run.label} ({run.at['cwire'] * 1e15:g} fF)", outcome.commit,
+                          f"{outcome.cpu_s / 60:.1f}", state])
+    lines.append(table(["Bench", "Corner", "Wire load", "Commit", "CPU minutes", "Run"], run_lines))
+
+    missing = [bench for bench in BENCHES if bench in reasons]
+    if missing or notes:
+        lines += ["Benches not in this report", "--------------------------", ""]
+        lines += [f"- {bench}: {reasons[bench]}" for bench in missing] + [f"- {note}" for note in notes]
+        lines.append("")
+    if plotted.get("tuning"):
+        lines += ["DCO tuning", "----------", "",
+                  f".. image:: plots/{TUNING_PLOT.name}",
+                  "   :alt: DCO band ends at the normal and the doubled wire load", ""]
+    return "\n".join(lines)
+
+
+def margin_plot(found, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    points = []
+    for entry in found:
+        shares = {load: entry.row.margin_share(entry.values[load]) for load in LOADS if load in entry.values}
+        if shares:
+            points.append((f"{entry.row.name} {entry.corner}", shares))
+    if not points:
+        return False
+    figure, axes = plt.subplots(figsize=(7, 1.2 + 0.28 * len(points)), dpi=100)
+    for index, (_, shares) in enumerate(points):
+        if len(shares) == 2:
+            axes.annotate("", xy=(shares["doubled"], index), xytext=(shares["normal"], index),
+                          arrowprops={"arrowstyle": "->", "color": "0.4"})
+        for load, marker in (("normal", "o"), ("doubled", "s")):
+            if load in shares:
+                axes.plot(shares[load], index, marker, color="tab:blue" if load == "normal" else "tab:red",
+                          label=f"{load} wire load" if index == 0 or load not in points[0][1] else None)
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.set_yticks(range(len(points)), [label for label, _ in points], fontsize=8)
+    axes.invert_yaxis()
+    axes.set_xlabel("margin (% of the nearer limit)")
+    axes.set_title("Margins at 0.15 fF and 0.3 fF cwire (schematic)", fontsize=9)
+    axes.grid(axis="x", alpha=0.3)
+    axes.legend(fontsize=8, loc="best")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return True
+
+
+def parse_band_ends(text):
+    """{(band, fine): GHz} of the dco bench's band-end table."""
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"band", "fine", "frequency_ghz"} <= set(reader.fieldnames):
+        raise ReportError("band-end table lacks its band, fine and frequency_ghz columns")
+    try:
+        return {(int(line["band"]), int(line["fine"])): float(line["frequency_ghz"]) for line in reader}
+    except (TypeError, ValueError):
+        raise ReportError("band-end table holds a value that is not a number") from None
+
+
+def tuning_plot(outcomes, path, corner="tt"):
+    """DCO band ends at both loads, where the dco bench ran at the corner at both."""
+    tables = {}
+    for outcome in outcomes:
+        run = outcome.run
+        if run.bench == "dco" and run.corner == corner and outcome.exists:
+            found = list((run.folder / "spec" / "dco").glob(f"*/{BAND_ENDS}"))
+            if len(found) != 1:
+                raise ReportError(f"{run.name} holds {len(found)} band-end tables where one was expected")
+            tables[run.label] = parse_band_ends(found[0].read_text())
+    if set(tables) != set(LOADS):
+        return False
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    for load, style in (("normal", "-"), ("doubled", "--")):
+        ends = tables[load]
+        for band in sorted({band for band, _ in ends}):
+            codes = sorted(fine for other, fine in ends if other == band)
+            axes.plot(codes, [ends[(band, code)] for code in codes], style, lw=0.8,
+                      color="tab:blue" if load == "normal" else "tab:red",
+                      label=f"{load} wire load" if band == 0 else None)
+    axes.axhspan(3.95, 6.10, color="0.92", zorder=0)
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"DCO band ends at {corner}, 0.15 fF and 0.3 fF cwire (schematic)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return True
+
+
+def reasons_of(pairs):
+    found = {}
+    for pair in pairs or []:
+        if "=" not in pair:
+            raise ReportError(f"--not-run takes BENCH=REASON, not {pair!r}")
+        bench, reason = pair.split("=", 1)
+        if bench not in BENCHES or not reason.strip():
+            raise ReportError(f"--not-run needs a bench of the study and a reason: {pair!r}")
+        found[bench] = reason.strip()
+    return found
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", help="run this bench only (repeat for more)")
+    parser.add_argument("--corner", action="append", help="run this corner only (repeat for more)")
+    parser.add_argument("--report-only", action="store_true", help="rebuild the report from the run folders")
+    parser.add_argument("--not-run", action="append", metavar="BENCH=REASON",
+                        help="a bench left out of this report on purpose, with the reason printed there")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time")
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        config = configuration()
+        reasons = reasons_of(args.not_run)
+        wanted, notes = plan(config, args.bench, args.corner, runs=Path(args.runs))
+        for note in notes:
+            print(f"note: {note}")
+        if not args.report_only:
+            wanted = [run for run in wanted if run.bench not in reasons]
+            execute_all(wanted, args.jobs)
+        everything, _ = plan(config, runs=Path(args.runs))
+        outcomes = [read(run) for run in everything]
+        found, problems = entries(config, outcomes, reasons)
+        MARGIN_PLOT.parent.mkdir(parents=True, exist_ok=True)
+        plotted = {"margins": margin_plot(found, MARGIN_PLOT), "tuning": tuning_plot(outcomes, TUNING_PLOT)}
+        if not plotted["margins"]:
+            problems.append("no row has a figure, so there is no margin plot")
+        for key, path in (("margins", MARGIN_PLOT), ("tuning", TUNING_PLOT)):
+            if plotted[key]:
+                print(f"wrote {path.relative_to(ROOT)}")
+        command = "python3 -m vinsco.wireloads" + "".join(
+            f" {word}" if word.startswith("-") else f" '{word}'" if " " in word else f" {word}"
+            for word in (argv if argv is not None else sys.argv[1:]))
+        REPORT.write_text(render(outcomes, found, reasons, notes, command, plotted))
+    except ReportError as error:
+        print(f"wire-load report failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {REPORT.relative_to(ROOT)}")
+    for problem in problems:
+        print(f"wire-load report: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
