@@ -61,20 +61,34 @@ def results(config, outcomes):
         for row in config.rows:
             if row.bench != run.bench or row.minimum is None and row.maximum is None:
                 continue
+            if any(name in run.at and float(value) != run.at[name] for name, value in row.at.items()):
+                continue
             binds = "every corner" if row.corners is None else ", ".join(row.corners)
-            if "cwire" in row.at:
-                binds += f", at {float(row.at['cwire']) * 1e15:g} fF cwire"
             try:
                 value = outcome.figure(row)
                 margin = row.margin(value)
                 state = ("met" if margin >= 0 else "not met") + (" (stretch)" if row.stretch else "")
                 lines.append([run.bench, run.label, row.name, f"{row.limit} {row.unit}".strip(), binds,
-                              number(value), number(margin), state])
+                              number(value), number(margin, 4), state])
             except ReportError as error:
                 problems.append(str(error))
                 lines.append([run.bench, run.label, row.name, f"{row.limit} {row.unit}".strip(), binds, "",
                               "", "missing"])
     return lines, problems
+
+
+def settings(at):
+    words = []
+    for key, value in at.items():
+        if key == "vdd":
+            words.append(f"{value:g} V")
+        elif key == "temp":
+            words.append(f"{value:g} C")
+        elif key == "cwire":
+            words.append(f"cwire {value * 1e15:g} fF")
+        else:
+            words.append(f"{key} {value:g}")
+    return ", ".join(words)
 
 
 def render(outcomes, lines, reasons, notes, command):
@@ -89,27 +103,30 @@ def render(outcomes, lines, reasons, notes, command):
     text += ["Rows", "----", "",
              "Every row of the bench is held to its limit at every crossing, including rows that the "
              "specification binds at one corner only, which are shown with their own corners. The margin is "
-             "the distance inside the limit in the row's unit, negative when the row is not met.", ""]
+             "the distance inside the limit in the row's unit, negative when the row is not met. A row that "
+             "sets its own wire load (such as tdc_step_doubled) is left out, because every crossing runs at "
+             "the normal load.", ""]
     text.append(table(["Bench", "Crossing", "Row", "Limit", "Binds at", "Figure", "Margin", "Status"], lines))
     text += ["Runs", "----", "",
              "Each run is one ``signoff sim`` run in its own folder under build/crossings. The commit is the "
-             "one checked out when the run started.", ""]
+             "one checked out when the run started. signoff sim exits with 1 when a row is missed at the "
+             "run's settings or a simulation fails.", ""]
     run_lines = []
     for outcome in outcomes:
         run = outcome.run
-        conditions = ", ".join(f"{key} {value:g}" for key, value in run.at.items())
+        conditions = settings(run.at)
         if not outcome.exists:
-            state = f"not run: {reasons[run.bench]}" if run.bench in reasons else "not run"
-            run_lines.append([run.bench, run.label, conditions, "", "", state])
+            if run.bench not in reasons:
+                run_lines.append([run.bench, run.label, conditions, "", "", "not run"])
             continue
-        state = "read" if not outcome.problem else f"unreadable: {outcome.problem}"
+        state = f"exit {outcome.code}" if not outcome.problem else f"unreadable: {outcome.problem}"
         if outcome.faults:
             state += "; not measured: " + "; ".join(f"{row} ({reason})" for row, reason in sorted(
                 outcome.faults.items()))
         run_lines.append([run.bench, run.label, conditions, outcome.commit, f"{outcome.cpu_s / 60:.1f}", state])
     text.append(table(["Bench", "Crossing", "Settings", "Commit", "CPU minutes", "Run"], run_lines))
     if reasons or notes:
-        text += ["Benches not in this report", "--------------------------", ""]
+        text += ["Benches not run", "---------------", ""]
         text += [f"- {bench}: {reason}" for bench, reason in reasons.items()] + [f"- {note}" for note in notes]
         text.append("")
     return "\n".join(text)
@@ -124,6 +141,7 @@ def main(argv=None):
                         help="a bench left out of this report on purpose, with the reason printed there")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    parser.add_argument("--report", default=str(REPORT), help="report to write")
     args = parser.parse_args(argv)
     try:
         config = wireloads.configuration()
@@ -141,11 +159,11 @@ def main(argv=None):
                 problems.append(f"{outcome.run.name} was not run and no reason was given")
         command = "python3 -m vinsco.crossings" + "".join(
             f" '{word}'" if " " in word else f" {word}" for word in (argv if argv is not None else sys.argv[1:]))
-        REPORT.write_text(render(outcomes, lines, reasons, notes, command))
+        Path(args.report).write_text(render(outcomes, lines, reasons, notes, command))
     except ReportError as error:
         print(f"crossings report failed: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {REPORT.relative_to(ROOT)}")
+    print(f"wrote {args.report}")
     for problem in problems:
         print(f"crossings report: {problem}", file=sys.stderr)
     return 1 if problems else 0

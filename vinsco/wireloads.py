@@ -110,7 +110,7 @@ def configuration(path=CONFIG):
     benches = [bench["name"] for table in tables for bench in table.get("bench", [])]
     corners = {corner["name"]: corner for table in tables for corner in table.get("corner", [])}
     rows = []
-    for table in tables:
+    for table in reversed(tables):
         for spec in table.get("spec", []):
             rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
                             spec.get("corners"), dict(spec.get("at", {})), bool(spec.get("stretch", False))))
@@ -222,6 +222,40 @@ def parse_values(text):
     return found
 
 
+def parse_where(text):
+    """(corner, {name: value}) of signoff's label of a run, such as 'ss vdd=0.665 cwire=1.5e-16'."""
+    words = text.split()
+    if not words or "=" in words[0]:
+        raise ReportError(f"unreadable run label {text!r}")
+    changes = {}
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        try:
+            changes[name] = float(value)
+        except ValueError:
+            raise ReportError(f"unreadable run label {text!r}") from None
+    return words[0], changes
+
+
+def parse_summary(text, bench):
+    """{figure: value or None} of the line that signoff sim prints for a bench's run; None where it printed none."""
+    found = re.search(rf"(?m)^{re.escape(bench)} [^:]+: (.*)$", text)
+    if not found:
+        raise ReportError(f"no summary line of the {bench} bench")
+    figures = {}
+    for word in found[1].split(", "):
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name):
+            raise ReportError(f"unparsed summary of the {bench} bench: {found[1][:80]!r}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            if value != "none":
+                raise ReportError(f"unparsed figure {word!r} of the {bench} bench") from None
+            figures[name] = None
+    return figures
+
+
 def parse_faults(text):
     """{row: reason} of the rows that signoff printed as not measured."""
     return {match[1]: match[2].strip() for match in re.finditer(r"(?m)^row (\S+), not measured: (.*)$", text)}
@@ -231,7 +265,8 @@ def parse_commit(text):
     lines = text.splitlines()
     if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0].strip()):
         raise ReportError(f"unreadable commit record: {text[:60]!r}")
-    return lines[0].strip()[:7] + ("+modified" if any(line.strip() for line in lines[1:]) else "")
+    changed = [line.split()[-1] for line in lines[1:] if line.strip()]
+    return lines[0].strip()[:7] + (f" with {', '.join(changed)} changed" if changed else "")
 
 
 @dataclass
@@ -244,6 +279,7 @@ class Outcome:
     code: int = None
     values: dict = field(default_factory=dict)
     faults: dict = field(default_factory=dict)
+    printed: dict = field(default_factory=dict)
     problem: str = ""
 
     def figure(self, row):
@@ -256,7 +292,12 @@ class Outcome:
             raise ReportError(f"{row.name} in {self.run.name}: {reason}")
         if len(found) != 1:
             raise ReportError(f"{row.name} in {self.run.name}: {len(found)} values where one was expected")
-        return found[0][1]
+        where, value = found[0]
+        corner, changes = parse_where(where)
+        if corner != self.run.corner or set(changes) != set(self.run.at) or not all(
+                math.isclose(changes[name], float(self.run.at[name]), rel_tol=1e-9) for name in changes):
+            raise ReportError(f"{row.name} in {self.run.name} was measured at {where}, not at the run's settings")
+        return value
 
 
 def read(run):
@@ -270,9 +311,11 @@ def read(run):
         outcome.cpu_s, outcome.wall_s, outcome.code = parse_times(run.sibling("time").read_text())
         printed = run.sibling("out").read_text()
         outcome.faults = parse_faults(printed)
+        if not outcome.faults:
+            outcome.printed = parse_summary(printed, run.bench)
         values = run.folder / "spec" / "values.csv"
         if not values.exists():
-            raise ReportError(f"{values.relative_to(ROOT)} is missing")
+            raise ReportError(f"spec/values.csv of {run.name} is missing")
         outcome.values = parse_values(values.read_text())
     except (OSError, ReportError) as error:
         outcome.problem = str(error)
@@ -308,10 +351,11 @@ def entries(config, outcomes, reasons, benches=None):
     """Table entries of every row of the study's benches, and the problems that must fail the report."""
     by_key = {(item.run.bench, item.run.corner, item.run.label): item for item in outcomes}
     found, problems = [], []
-    for row in config.rows:
+    order = {bench: index for index, bench in enumerate(BENCHES)}
+    for row in sorted(config.rows, key=lambda row: order.get(row.bench, len(order))):
         if row.bench not in (benches or BENCHES) or row.minimum is None and row.maximum is None:
             continue
-        if row.bench not in config.benches:
+        if row.bench not in config.benches or row.bench in reasons:
             continue
         for corner in BENCH_CORNERS.get(row.bench, CORNERS):
             if not row.binds_at(corner):
@@ -339,8 +383,8 @@ def entries(config, outcomes, reasons, benches=None):
     return found, problems
 
 
-def number(value):
-    return f"{value:.4g}" if value is not None else ""
+def number(value, digits=5):
+    return f"{value:.{digits}g}" if value is not None else ""
 
 
 def status(entry, load):
@@ -359,7 +403,7 @@ def table(header, lines):
     return "\n".join(text) + "\n"
 
 
-def render(outcomes, found, reasons, notes, command, plotted):
+def render(outcomes, found, reasons, notes, command, plotted, rows=()):
     """Text of doc/wire_loads.rst."""
     lines = [f".. generated by make wireloads (vinsco/wireloads.py, here as: {command}); do not edit", "",
              "Wire-load report", "================", "",
@@ -383,27 +427,30 @@ def render(outcomes, found, reasons, notes, command, plotted):
                           if status(entry, load) != "row defined at the other load") if len(states) > 1 \
             else states.pop()
         body.append([entry.row.name, entry.corner, f"{entry.row.limit} {unit}".strip(),
-                     number(entry.values.get("normal")), number(entry.margins.get("normal")),
-                     number(entry.values.get("doubled")), number(entry.margins.get("doubled")),
-                     number(entry.move), word])
+                     number(entry.values.get("normal")), number(entry.margins.get("normal"), 4),
+                     number(entry.values.get("doubled")), number(entry.margins.get("doubled"), 4),
+                     number(entry.move, 3), word])
     lines.append(table(header, body))
     if plotted.get("margins"):
-        lines += [f".. image:: plots/{MARGIN_PLOT.name}", "   :alt: margin of each row at the normal and the "
+        lines += ["The plot gives each margin in percent of the nearer limit. Rows whose limit is zero have no "
+                  "such share and appear in the table alone.", "",
+                  f".. image:: plots/{MARGIN_PLOT.name}", "   :alt: margin of each row at the normal and the "
                   "doubled wire load, in percent of its limit", ""]
 
+    lines += printed_figures(outcomes)
     lines += ["Runs", "----", "",
               "Each figure above comes from one ``signoff sim`` run of its bench at its corner and load, in "
-              "its own folder under build/wireloads. The commit is the one checked out when the run started.",
-              ""]
+              "its own folder under build/wireloads. The commit is the one checked out when the run started. "
+              "signoff sim exits with 1 when a row is missed at the run's settings or a simulation fails.", ""]
     run_lines = []
     for outcome in outcomes:
         run = outcome.run
         if not outcome.exists:
-            state = f"not run: {reasons[run.bench]}" if run.bench in reasons else "not run"
-            run_lines.append([run.bench, run.corner, f"{run.label} ({run.at['cwire'] * 1e15:g} fF)", "", "",
-                              state])
+            if run.bench not in reasons:
+                run_lines.append([run.bench, run.corner, f"{run.label} ({run.at['cwire'] * 1e15:g} fF)", "", "",
+                                  "not run"])
             continue
-        state = "read" if not outcome.problem else f"unreadable: {outcome.problem}"
+        state = f"exit {outcome.code}" if not outcome.problem else f"unreadable: {outcome.problem}"
         if outcome.faults:
             state += "; not measured: " + ", ".join(sorted(outcome.faults))
         run_lines.append([run.bench, run.corner, f"{run.label} ({run.at['cwire'] * 1e15:g} fF)", outcome.commit,
@@ -412,17 +459,44 @@ def render(outcomes, found, reasons, notes, command, plotted):
 
     missing = [bench for bench in BENCHES if bench in reasons]
     if missing or notes:
-        lines += ["Benches not in this report", "--------------------------", ""]
-        lines += [f"- {bench}: {reasons[bench]}" for bench in missing] + [f"- {note}" for note in notes]
+        lines += ["Benches not run", "---------------", "",
+                  "These benches have no runs in this report, so their rows are neither met nor missed here.", ""]
+        for bench in missing:
+            names = ", ".join(dict.fromkeys(row.name for row in rows if row.bench == bench))
+            lines.append(f"- {bench} ({names or 'no rows'}): {reasons[bench]}")
+        lines += [f"- {note}" for note in notes]
         lines.append("")
+    lines += ["DCO tuning", "----------", ""]
     if plotted.get("tuning"):
-        lines += ["DCO tuning", "----------", "",
-                  f".. image:: plots/{TUNING_PLOT.name}",
+        lines += ["The band ends that the dco bench measured at tt, at both loads. Each band is drawn as a "
+                  "straight line between its ends.", "", f".. image:: plots/{TUNING_PLOT.name}",
                   "   :alt: DCO band ends at the normal and the doubled wire load", ""]
+    else:
+        lines += ["The tuning plot is drawn from the dco bench's band ends once that bench has run at tt at "
+                  "both loads, which it has not for this report.", ""]
     return "\n".join(lines)
 
 
+def printed_figures(outcomes):
+    """Sections with every figure that each bench printed, corner by corner and load by load."""
+    lines = []
+    for bench in BENCHES:
+        runs = [outcome for outcome in outcomes if outcome.run.bench == bench and outcome.printed]
+        if not runs:
+            continue
+        names = list(dict.fromkeys(name for outcome in runs for name in outcome.printed))
+        header = ["Figure"] + [f"{outcome.run.corner} {outcome.run.label}" for outcome in runs]
+        body = [[name] + [number(outcome.printed.get(name)) if outcome.printed.get(name) is not None else "none"
+                          for outcome in runs] for name in names]
+        title = f"Figures of the {bench} bench"
+        lines += [title, "-" * len(title), "",
+                  f"Every figure that the {bench} bench printed, as signoff sim gives it (five digits).", ""]
+        lines.append(table(header, body))
+    return lines
+
+
 def margin_plot(found, path):
+    """Margins at both loads in percent of the nearer limit; rows with a zero limit have no such share."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -430,19 +504,21 @@ def margin_plot(found, path):
     points = []
     for entry in found:
         shares = {load: entry.row.margin_share(entry.values[load]) for load in LOADS if load in entry.values}
+        shares = {load: share for load, share in shares.items() if share is not None}
         if shares:
             points.append((f"{entry.row.name} {entry.corner}", shares))
     if not points:
         return False
-    figure, axes = plt.subplots(figsize=(7, 1.2 + 0.28 * len(points)), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 1.4 + 0.28 * len(points)), dpi=100)
     for index, (_, shares) in enumerate(points):
         if len(shares) == 2:
             axes.annotate("", xy=(shares["doubled"], index), xytext=(shares["normal"], index),
-                          arrowprops={"arrowstyle": "->", "color": "0.4"})
-        for load, marker in (("normal", "o"), ("doubled", "s")):
-            if load in shares:
-                axes.plot(shares[load], index, marker, color="tab:blue" if load == "normal" else "tab:red",
-                          label=f"{load} wire load" if index == 0 or load not in points[0][1] else None)
+                          arrowprops={"arrowstyle": "->", "color": "0.5"})
+    for load, marker, colour in (("normal", "o", "tab:blue"), ("doubled", "s", "tab:red")):
+        placed = [(index, shares[load]) for index, (_, shares) in enumerate(points) if load in shares]
+        if placed:
+            axes.plot([share for _, share in placed], [index for index, _ in placed], marker, color=colour,
+                      linestyle="none", label=f"{load} wire load")
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_yticks(range(len(points)), [label for label, _ in points], fontsize=8)
     axes.invert_yaxis()
@@ -524,6 +600,7 @@ def arguments(argv):
                         help="a bench left out of this report on purpose, with the reason printed there")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    parser.add_argument("--report", default=str(REPORT), help="report to write; its plots go to plots/ beside it")
     return parser.parse_args(argv)
 
 
@@ -541,21 +618,24 @@ def main(argv=None):
         everything, _ = plan(config, runs=Path(args.runs))
         outcomes = [read(run) for run in everything]
         found, problems = entries(config, outcomes, reasons)
-        MARGIN_PLOT.parent.mkdir(parents=True, exist_ok=True)
-        plotted = {"margins": margin_plot(found, MARGIN_PLOT), "tuning": tuning_plot(outcomes, TUNING_PLOT)}
+        report = Path(args.report)
+        paths = {"margins": report.parent / "plots" / MARGIN_PLOT.name,
+                 "tuning": report.parent / "plots" / TUNING_PLOT.name}
+        paths["margins"].parent.mkdir(parents=True, exist_ok=True)
+        plotted = {"margins": margin_plot(found, paths["margins"]), "tuning": tuning_plot(outcomes, paths["tuning"])}
         if not plotted["margins"]:
             problems.append("no row has a figure, so there is no margin plot")
-        for key, path in (("margins", MARGIN_PLOT), ("tuning", TUNING_PLOT)):
+        for key, path in paths.items():
             if plotted[key]:
-                print(f"wrote {path.relative_to(ROOT)}")
+                print(f"wrote {path}")
         command = "python3 -m vinsco.wireloads" + "".join(
             f" {word}" if word.startswith("-") else f" '{word}'" if " " in word else f" {word}"
             for word in (argv if argv is not None else sys.argv[1:]))
-        REPORT.write_text(render(outcomes, found, reasons, notes, command, plotted))
+        report.write_text(render(outcomes, found, reasons, notes, command, plotted, config.rows))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {REPORT.relative_to(ROOT)}")
+    print(f"wrote {report}")
     for problem in problems:
         print(f"wire-load report: {problem}", file=sys.stderr)
     return 1 if problems else 0
