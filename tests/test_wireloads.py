@@ -98,6 +98,8 @@ def test_summary_known_answer_and_garbled():
 def test_faults_from_printed_rows():
     text = "row tdc_step, met: 21 ps (at most 25) at ss\nrow tdc_range, not measured: tdc bench failed: no edge\n"
     assert wireloads.parse_faults(text) == {"tdc_range": "tdc bench failed: no edge"}
+    text = f"row tdc_range, not measured: ngspice exit 1; see {wireloads.ROOT}/build/runs/arrival.log\n"
+    assert wireloads.parse_faults(text) == {"tdc_range": "ngspice exit 1; see build/runs/arrival.log"}
 
 
 def test_margin_sign_of_a_max_row():
@@ -299,3 +301,12 @@ def test_runner_records_time_commit_and_exit(tmp_path, monkeypatch, code):
     assert recorded == code and 0 < seconds <= wall + 1
     assert re.fullmatch(r"[0-9a-f]{7}( with .* changed)?", wireloads.parse_commit(run.sibling("commit").read_text()))
     assert wireloads.parse_summary(run.sibling("out").read_text(), "tdc") == {"step_ps": 14.4}
+
+
+def test_log_errors_from_a_fault(tmp_path):
+    (tmp_path / "arrival.log").write_text("Note: Starting source stepping\nWarning: singular matrix:  check node a\n"
+                                          "Error: Transient op failed, timestep too small\n\nError: no such vector\n")
+    reason = f"ngspice exit 1; see {tmp_path}/arrival.log; see {tmp_path}/command.log"
+    assert wireloads.log_errors(reason, most=2) == ["Warning: singular matrix:  check node a",
+                                                    "Error: Transient op failed, timestep too small"]
+    assert wireloads.log_errors("ngspice exit 1; see missing.log", root=tmp_path) == []

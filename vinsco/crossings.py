@@ -120,9 +120,14 @@ def render(outcomes, lines, reasons, notes, command):
                 run_lines.append([run.bench, run.label, conditions, "", "", "not run"])
             continue
         state = f"exit {outcome.code}" if not outcome.problem else f"unreadable: {outcome.problem}"
-        if outcome.faults:
-            state += "; not measured: " + "; ".join(f"{row} ({reason})" for row, reason in sorted(
-                outcome.faults.items()))
+        reasons_given = {}
+        for row, reason in outcome.faults.items():
+            reasons_given.setdefault(reason, []).append(row)
+        for reason, names in reasons_given.items():
+            state += f"; {', '.join(names)} not measured: {reason}"
+            errors = wireloads.log_errors(reason)
+            if errors:
+                state += ". The log gives: " + " / ".join(errors)
         run_lines.append([run.bench, run.label, conditions, outcome.commit, f"{outcome.cpu_s / 60:.1f}", state])
     text.append(table(["Bench", "Crossing", "Settings", "Commit", "CPU minutes", "Run"], run_lines))
     if reasons or notes:

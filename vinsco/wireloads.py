@@ -256,9 +256,23 @@ def parse_summary(text, bench):
     return figures
 
 
-def parse_faults(text):
-    """{row: reason} of the rows that signoff printed as not measured."""
-    return {match[1]: match[2].strip() for match in re.finditer(r"(?m)^row (\S+), not measured: (.*)$", text)}
+def parse_faults(text, root=ROOT):
+    """{row: reason} of the rows that signoff printed as not measured, with paths inside the project made relative."""
+    return {match[1]: match[2].strip().replace(f"{root}/", "")
+            for match in re.finditer(r"(?m)^row (\S+), not measured: (.*)$", text)}
+
+
+def log_errors(reason, root=ROOT, most=3):
+    """The first ngspice error lines of the logs that a fault reason points to."""
+    found = []
+    for name in re.findall(r"see (\S+\.log)", reason):
+        path = Path(name) if Path(name).is_absolute() else Path(root) / name
+        if not path.exists() or path.name == "command.log":
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            if re.match(r"\s*(Error:|doAnalyses:|Warning: singular matrix)", line) and line.strip() not in found:
+                found.append(line.strip())
+    return found[:most]
 
 
 def parse_commit(text):
