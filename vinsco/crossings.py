@@ -107,6 +107,7 @@ def render(outcomes, lines, reasons, notes, command):
              "sets its own wire load (such as tdc_step_doubled) is left out, because every crossing runs at "
              "the normal load.", ""]
     text.append(table(["Bench", "Crossing", "Row", "Limit", "Binds at", "Figure", "Margin", "Status"], lines))
+    text += wireloads.printed_figures(outcomes, lambda run: run.label)
     text += ["Runs", "----", "",
              "Each run is one ``signoff sim`` run in its own folder under build/crossings. The commit is the "
              "one checked out when the run started. signoff sim exits with 1 when a row is missed at the "

@@ -491,15 +491,15 @@ def render(outcomes, found, reasons, notes, command, plotted, rows=()):
     return "\n".join(lines)
 
 
-def printed_figures(outcomes):
-    """Sections with every figure that each bench printed, corner by corner and load by load."""
+def printed_figures(outcomes, heading=lambda run: f"{run.corner} {run.label}"):
+    """Sections with every figure that each bench printed, run by run."""
     lines = []
     for bench in BENCHES:
         runs = [outcome for outcome in outcomes if outcome.run.bench == bench and outcome.printed]
         if not runs:
             continue
         names = list(dict.fromkeys(name for outcome in runs for name in outcome.printed))
-        header = ["Figure"] + [f"{outcome.run.corner} {outcome.run.label}" for outcome in runs]
+        header = ["Figure"] + [heading(outcome.run) for outcome in runs]
         body = [[name] + [number(outcome.printed.get(name)) if outcome.printed.get(name) is not None else "none"
                           for outcome in runs] for name in names]
         title = f"Figures of the {bench} bench"
