@@ -1,6 +1,7 @@
 """Crossings outside the corners: each block's shortest bench where the specification's ranges cross."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -125,10 +126,10 @@ def render(outcomes, lines, reasons, notes, command):
         for row, reason in outcome.faults.items():
             reasons_given.setdefault(reason, []).append(row)
         for reason, names in reasons_given.items():
-            state += f"; {', '.join(names)} not measured: {reason}"
+            state += f"; {', '.join(names)} not measured: " + re.sub(r"(\S+\.log)", r"``\1``", reason)
             errors = wireloads.log_errors(reason)
             if errors:
-                state += ". The log gives: " + " / ".join(errors)
+                state += ". The log gives: " + " / ".join(f"``{error}``" for error in errors)
         run_lines.append([run.bench, run.label, conditions, outcome.commit, f"{outcome.cpu_s / 60:.1f}", state])
     text.append(table(["Bench", "Crossing", "Settings", "Commit", "CPU minutes", "Run"], run_lines))
     if reasons or notes:
