@@ -310,3 +310,11 @@ def test_log_errors_from_a_fault(tmp_path):
     assert wireloads.log_errors(reason, most=2) == ["Warning: singular matrix:  check node a",
                                                     "Error: Transient op failed, timestep too small"]
     assert wireloads.log_errors("ngspice exit 1; see missing.log", root=tmp_path) == []
+
+
+def test_runner_drops_the_last_time_record_while_running(tmp_path, monkeypatch):
+    run = wireloads.Run("tdc", "tt", "normal", {"cwire": 1.5e-16}, tmp_path / "tdc-tt-normal")
+    run.sibling("time").write_text("cpu_user_s=1 cpu_sys_s=0 wall_s=1 rc=0\n")
+    work = f"import os, sys; sys.exit(7 if os.path.exists({str(run.sibling('time'))!r}) else 0)"
+    monkeypatch.setattr(wireloads.Run, "command", lambda self, config=None: [sys.executable, "-c", work])
+    assert wireloads.execute(run) == 0

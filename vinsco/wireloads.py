@@ -169,6 +169,7 @@ def commit_state():
 def execute(run, config=CONFIG):
     """One signoff sim run, with its commit, start, processor time and printed lines beside its folder."""
     run.folder.parent.mkdir(parents=True, exist_ok=True)
+    run.sibling("time").unlink(missing_ok=True)
     run.sibling("commit").write_text(commit_state())
     run.sibling("start").write_text(time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()) + "\n")
     began = time.time()
