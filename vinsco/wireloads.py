@@ -525,15 +525,17 @@ def margin_plot(found, path):
     if not points:
         return False
     figure, axes = plt.subplots(figsize=(7, 1.4 + 0.28 * len(points)), dpi=100)
+    # the two loads sit a little apart on each line, because most moves are far smaller than a marker
+    offsets = {"normal": -0.15, "doubled": 0.15}
     for index, (_, shares) in enumerate(points):
         if len(shares) == 2:
-            axes.annotate("", xy=(shares["doubled"], index), xytext=(shares["normal"], index),
-                          arrowprops={"arrowstyle": "->", "color": "0.5"})
+            axes.plot([shares["normal"], shares["doubled"]], [index + offsets["normal"], index + offsets["doubled"]],
+                      color="0.6", linewidth=0.8)
     for load, marker, colour in (("normal", "o", "tab:blue"), ("doubled", "s", "tab:red")):
         placed = [(index, shares[load]) for index, (_, shares) in enumerate(points) if load in shares]
         if placed:
-            axes.plot([share for _, share in placed], [index for index, _ in placed], marker, color=colour,
-                      linestyle="none", label=f"{load} wire load")
+            axes.plot([share for _, share in placed], [index + offsets[load] for index, _ in placed], marker,
+                      color=colour, markersize=5, linestyle="none", label=f"{load} wire load")
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_yticks(range(len(points)), [label for label, _ in points], fontsize=8)
     axes.invert_yaxis()
