@@ -1,8 +1,12 @@
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 1
+WIRELOADS ?=
+CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep plots plant-tables signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep wireloads \
+	crossings plots plant-tables signoff clean
 
 all: build test
 
@@ -38,6 +42,12 @@ plant-tables:
 	for corner in $(PLANT_CORNERS); do \
 		VINSCO_CORNER=$$corner $(PYTHON) -m vinsco.model --table $(PLANT_TABLES)/plant_$$corner.json || exit 1; \
 	done
+
+wireloads:
+	$(PYTHON) -m vinsco.wireloads -j $(JOBS) $(WIRELOADS)
+
+crossings:
+	$(PYTHON) -m vinsco.crossings -j $(JOBS) $(CROSSINGS)
 
 plots:
 	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png
