@@ -179,6 +179,15 @@ Time step of the closed loop
    done within 1.2 ps of it, at 25 to 32 s a cycle against 54 to 62 s at 2 ps. The whole settling run
    now runs at 5 ps (2048 CPU seconds for 66 cycles at tt).
 
+Operating point lost at slow and cold
+   At ss, 0.665 V and -20 C the tdc bench stops at its first deck: both gmin-stepping methods and
+   source stepping fail with a singular matrix at internal nodes of the tap-load gate capacitors,
+   whose drain, source and bulk all sit on vss, so their internal nodes have almost no conductance
+   when the channel is off and cold. The deck converges at ss and -10 C, at tt and ff at -20 C, and
+   at ss and -20 C with a 1 Tohm shunt on every node, where the TDC converts correctly (step 18.32 ps,
+   no code errors). The bench's chain-sensitivity deck still fails its operating point with the shunt.
+   This is open and stands in the pending list.
+
 Divider, retime flop and output buffer
 --------------------------------------
 

@@ -149,8 +149,10 @@ def wake_record():
     times, phases = ring_phases(frequencies)
     rows = [{"time": time, "phase": phase, "band": 8, "fine": int(fine), "e": 0.0}
             for time, phase, fine in zip(times, phases, np.append(fines, fines[-1]))]
+    steady_times, steady_phases = ring_phases(np.full(4096, word * 250e6))
+    window = {"times": steady_times, "phases": steady_phases, "cycles": 4096}
     return {"word": word, "release": 0.0, "enabled": 4, "locked": 100, "k_logic": 11.7, "g_logic": 0.0125,
-            "wakes": wakes, "rows": rows}
+            "wakes": wakes, "rows": rows, "window": window}
 
 
 def test_record_figures_take_each_wake_range_and_the_earliest_standby():
@@ -159,3 +161,4 @@ def test_record_figures_take_each_wake_range_and_the_earliest_standby():
     assert (figures["wake_fine_min_plus20"], figures["wake_fine_max_plus20"]) == (140, 171)
     assert (figures["wake_fine_min_minus20"], figures["wake_fine_max_minus20"]) == (118, 132)
     assert figures["lock_spread_ppm"] < 1
+    assert figures["window_worst_ppm"] < 1
