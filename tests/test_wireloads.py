@@ -318,3 +318,47 @@ def test_runner_drops_the_last_time_record_while_running(tmp_path, monkeypatch):
     work = f"import os, sys; sys.exit(7 if os.path.exists({str(run.sibling('time'))!r}) else 0)"
     monkeypatch.setattr(wireloads.Run, "command", lambda self, config=None: [sys.executable, "-c", work])
     assert wireloads.execute(run) == 0
+
+
+def test_summary_reads_a_span_of_two_words():
+    text = "model tt cwire=1.5e-16: bandwidth_mhz=7.9552..8.0467, spread_pct=0.49463\n"
+    assert wireloads.parse_summary(text, "model") == {"bandwidth_mhz": (7.9552, 8.0467), "spread_pct": 0.49463}
+    assert wireloads.number((7.9552, 8.0467)) == "7.9552 to 8.0467"
+    with pytest.raises(ReportError):
+        wireloads.parse_summary("model tt: bandwidth_mhz=7.9..x\n", "model")
+
+
+BANDWIDTH = Row("bandwidth", "model.bandwidth_mhz", minimum=5.6, maximum=10.4, unit="MHz")
+COLD = Row("cold_lock", "model.coldlock_us", maximum=5.0, unit="us")
+
+
+@pytest.mark.parametrize("first, second", [("4.23", "4.37"), ("4.37", "4.23")])
+def test_row_printed_once_a_word_is_held_by_its_value_nearest_the_limit(tmp_path, first, second):
+    fake_run(tmp_path, "model-tt-normal", [f"cold_lock,tt cwire=1.5e-16,{first},us,schematic\n",
+                                           f"cold_lock,tt cwire=1.5e-16,{second},us,schematic\n",
+                                           "bandwidth,tt cwire=1.5e-16,9.9,MHz,schematic\n",
+                                           "bandwidth,tt cwire=1.5e-16,6.5,MHz,schematic\n"])
+    config = wireloads.Configuration(["model"], [COLD, BANDWIDTH], config_with().corners)
+    runs, _ = wireloads.plan(config, ["model"], ["tt"], ["normal"], runs=tmp_path)
+    outcome = wireloads.read(runs[0])
+    assert outcome.figure(COLD) == 4.37
+    assert outcome.figure(BANDWIDTH) == 9.9
+
+
+def test_several_values_of_a_row_without_a_limit_fail(tmp_path):
+    area = Row("area", "model.area_um2")
+    fake_run(tmp_path, "model-tt-normal", ["area,tt cwire=1.5e-16,1,um2,schematic\n",
+                                           "area,tt cwire=1.5e-16,2,um2,schematic\n"])
+    config = wireloads.Configuration(["model"], [area], config_with().corners)
+    runs, _ = wireloads.plan(config, ["model"], ["tt"], ["normal"], runs=tmp_path)
+    with pytest.raises(ReportError, match="without a limit"):
+        wireloads.read(runs[0]).figure(area)
+
+
+def test_command_log_known_answer_in_both_orders_and_garbled():
+    assert wireloads.parse_command_log("coldlock_us = 4.37\nnote\ncoldlock_us = 4.23\nspread_pct = 0.49\n") == \
+        {"coldlock_us": (4.23, 4.37), "spread_pct": 0.49}
+    assert wireloads.parse_command_log("coldlock_us = 4.23\ncoldlock_us = 4.37\n")["coldlock_us"] == (4.23, 4.37)
+    for text in ("", "coldlock_us = fast\n"):
+        with pytest.raises(ReportError):
+            wireloads.parse_command_log(text)

@@ -244,17 +244,32 @@ def parse_summary(text, bench):
     if not found:
         raise ReportError(f"no summary line of the {bench} bench")
     figures = {}
-    for word in found[1].split(", "):
+    line = re.sub(r" and \d+ more$", "", found[1])
+    for word in line.split(", "):
         name, equals, value = word.partition("=")
         if not equals or not re.fullmatch(r"\w+", name):
             raise ReportError(f"unparsed summary of the {bench} bench: {found[1][:80]!r}")
+        span = re.fullmatch(r"(\S+)\.\.(\S+)", value)
         try:
-            figures[name] = float(value)
+            figures[name] = (float(span[1]), float(span[2])) if span else float(value)
         except ValueError:
             if value != "none":
                 raise ReportError(f"unparsed figure {word!r} of the {bench} bench") from None
             figures[name] = None
     return figures
+
+
+def parse_command_log(text):
+    """{figure: value, or (least, largest) where a bench printed it more than once} of a bench's own lines."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise ReportError(f"unparsed figure {name} = {value!r} in a command log") from None
+    if not found:
+        raise ReportError("a command log with no 'name = number' line")
+    return {name: values[0] if len(values) == 1 else (min(values), max(values)) for name, values in found.items()}
 
 
 def parse_faults(text, root=ROOT):
@@ -305,14 +320,18 @@ class Outcome:
         if not found:
             reason = self.faults.get(row.name, "no value in values.csv")
             raise ReportError(f"{row.name} in {self.run.name}: {reason}")
-        if len(found) != 1:
-            raise ReportError(f"{row.name} in {self.run.name}: {len(found)} values where one was expected")
-        where, value = found[0]
-        corner, changes = parse_where(where)
-        if corner != self.run.corner or set(changes) != set(self.run.at) or not all(
-                math.isclose(changes[name], float(self.run.at[name]), rel_tol=1e-9) for name in changes):
-            raise ReportError(f"{row.name} in {self.run.name} was measured at {where}, not at the run's settings")
-        return value
+        for where, _ in found:
+            corner, changes = parse_where(where)
+            if corner != self.run.corner or set(changes) != set(self.run.at) or not all(
+                    math.isclose(changes[name], float(self.run.at[name]), rel_tol=1e-9) for name in changes):
+                raise ReportError(f"{row.name} in {self.run.name} was measured at {where}, not at the run's settings")
+        values = [value for _, value in found]
+        if len(values) == 1:
+            return values[0]
+        if row.margin(values[0]) is None:
+            raise ReportError(f"{row.name} in {self.run.name}: {len(values)} values of a row without a limit")
+        # a bench that prints a row once a word is held to it by its value nearest the limit
+        return min(values, key=row.margin)
 
 
 def read(run):
@@ -328,6 +347,11 @@ def read(run):
         outcome.faults = parse_faults(printed)
         if not outcome.faults:
             outcome.printed = parse_summary(printed, run.bench)
+            logs = sorted((run.folder / "spec" / run.bench).glob("*/command.log"))
+            if re.search(rf"(?m)^{re.escape(run.bench)} [^:]+: .* and \d+ more$", printed):
+                if len(logs) != 1:
+                    raise ReportError(f"{run.name}: the summary is cut short and there is no single command.log")
+                outcome.printed = parse_command_log(logs[0].read_text())
         values = run.folder / "spec" / "values.csv"
         if not values.exists():
             raise ReportError(f"spec/values.csv of {run.name} is missing")
@@ -399,6 +423,8 @@ def entries(config, outcomes, reasons, benches=None):
 
 
 def number(value, digits=5):
+    if isinstance(value, tuple):
+        return " to ".join(number(part, digits) for part in value)
     return f"{value:.{digits}g}" if value is not None else ""
 
 
