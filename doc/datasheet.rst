@@ -82,9 +82,12 @@ integrator word, the rms difference between the run and the model, divided by th
 model's own response (the model with the stimulus less the model without it). For the step run the
 mean difference over the three settled cycles before the step is taken out first, so that a constant
 phase offset between the transistor TDC and its fitted thresholds does not count. The larger of the
-two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. With the tt settings, a
-model whose loop gain is 30% high or low against the reference model gives 24 to 35%, and an
-integrator one cycle late gives 22%, and the loop tests check that both exceed 20%.
+two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. The loop tests run the
+metric on models built from the fitted tt plant. A loop gain 30% low gives 22.9% on the phase step and
+30.3% on the frequency step. A loop gain 30% high gives 35.6% on the frequency step but only 18.0% on
+the phase step, under the 20% bar, which stays in the tests as a listed miss. A model whose integrator
+is one cycle late gives 24.6% on the frequency step, almost all of it from the integrator word (the fb
+edge times move 3.5%).
 
 Lock window
 -----------
@@ -96,25 +99,63 @@ difference over 16 cycles) puts 27.7, 38.9 and 20.3 ppm rms on the window at tt,
 8 MHz gains. The fine code's first-order sigma-delta adds the fine step times the reference period
 over root 12, through the loop's high-pass and the window. The fine bank is built from varactor units
 because the earlier switched units (0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds
-about 17 ppm. Windows over 100 ppm still occur in lock: 0.5% of the windows in three 1200-cycle
-model runs at the ss settling run's settings. At words where K times the word's distance from an integer
+about 17 ppm. Windows over 100 ppm still occur in steady lock. The model bench runs the logic around the fitted
+plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the window's rms and worst
+(table below, ``model.window_rms_ppm`` and ``model.window_worst_ppm``): the worst window at ss 24.00 is
+101.4 ppm. At words where K times the word's distance from an integer
 comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
 follows it, which the logic bench's record of attempts describes.
+
+Wire loads
+----------
+
+No layout exists, so every block bench and the model bench were run again on the schematic with every
+local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
+gives every row's figure and margin at both loads. Every row of the specification that is met at the
+normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
+the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the ss bandwidth at 24.00 (7.44 to
+7.26 MHz), the ff cold lock (4.21 to 4.37 us) and the tt settling run's lock (18.0 to 22.6 ppm). The TDC's
+step at ss moves from 20.22 to 20.24 ps, so the stretch row on the doubled wire loads is met. The
+divider is the exception: with doubled wire loads it miscounts at the first frequency of its list at
+every corner (12.0, 8.0 and 17.25 GHz at tt, ss and ff, 1.15 times the ring's top at the normal load),
+so its own rows have no figure at the doubled load. A run of the divider bench with its frequency list
+started lower (10.5, 7.0 and 15.0 GHz, a setting outside the committed bench) counted right up to 11.0,
+7.5 and 16.0 GHz, 1.08, 1.09 and 1.10 times the ring's top at the doubled load, and at ss it miscounted
+two divisions after the 10 us holds, with fb rising in 63 ps against 26 ps at the normal load. The
+divider must be re-sized for the doubled wire loads, and this stands in the pending list.
 
 Figures
 -------
 
-Every figure below was printed by a bench of ``signoff/vinsco.toml``. Schematic figures come from
-transistor netlists with junction geometry and wire loads and no layout. Settling-run figures come
-from the transistor reference receiver and TDC in closed loop with the RTL and a ring, divider and
-retime flop fitted at the corner. Model figures come from the RTL in Icarus around the plant fitted
-to the corner's block benches. The DCO, model, settling-run, cycles and logic figures were printed
-by ``signoff sim`` runs of each bench at each corner on the design of commit b24d600. The ss settling
-run was made before code 31 stopped holding the integrator, and no code 31 occurred in it. The TDC and
-divider figures, which that commit did not touch, are those of the clean-clone run of ``.ci/run`` on
-commit 3d9e4cb, and the retime flop's come from the ``blocks`` target at each corner. The settling
-runs take a 5 ps largest step (95,081 time points and 2923 CPU seconds for the tt lock and step runs
-together) and printed no "time reversal".
+Every figure below was printed by a bench of ``signoff/vinsco.toml`` through ``signoff sim``, one bench
+at one corner. Schematic figures come from transistor netlists with junction geometry and wire loads and no
+layout. Settling-run figures come from the transistor reference receiver and TDC in closed loop with the
+RTL and a ring, divider and retime flop fitted at the corner. Model figures come from the RTL in Icarus
+around the plant fitted to the corner's block benches. The mismatch figures come from the TDC's chains
+simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from first-order
+device sensitivities, not from a transistor run per seed. The runs were made on these commits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Commit
+   * - ``dco``, ``divider``, ``blocks`` (normal wire load of the wire-load study)
+     - 1c8b596
+   * - ``tdc`` (normal wire load of the wire-load study)
+     - 86a6663 (be88bf0 at ss)
+   * - ``model``, ``cycles`` at ss and ff, ``loop`` at ss and ff
+     - 213c50d
+   * - ``loop`` at tt (normal wire load of the wire-load study), ``cycles`` at tt
+     - 213c50d
+   * - ``tdc_mismatch``
+     - 3d9e4cb (clean-clone CI run)
+   * - ``logic``
+     - 7e84e42
+
+The settling runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
+step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
+extracted netlist and the project has no layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +189,24 @@ together) and printed no "time reversal".
      - 0.054
      - 0.062
      - 0.041
+     - ``dco``, schematic
+   * - fine step near 4 GHz, %
+     - 
+     - 0.037
+     - 0.050
+     - 0.028
+     - ``dco``, schematic
+   * - ring drift for 20 C at bands 0 / 16 / 31, %
+     - 
+     - 2.35 / 2.93 / 3.36
+     - 1.31 / 1.85 / 2.48 (20 C colder)
+     - 2.98 / 3.71 / 4.02
+     - ``dco``, schematic
+   * - fine span either side of mid code, worse side of 6 and 4 GHz / need, %
+     - 6.5 (design review)
+     - 4.29 / 6.82
+     - 5.92 / 6.35
+     - 3.48 / 6.45
      - ``dco``, schematic
    * - DCO power near 6 GHz, mW
      -
@@ -209,6 +268,12 @@ together) and printed no "time reversal".
      - 0
      - 0
      - ``divider``, schematic
+   * - divider miscounts after two 10 us holds
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``divider``, schematic
    * - divider input frequency with no miscount, GHz
      -
      - 13
@@ -216,16 +281,34 @@ together) and printed no "time reversal".
      - 18
      - ``divider``, schematic
    * - retime flop clock to q, ps
-     -
-     - 38.4
-     - 57.1
-     - 26.7
-     - ``blocks`` target, schematic
+     - at most 76.9 (half of 153.8)
+     - 39.2
+     - 58.1
+     - 27.4
+     - ``blocks``, schematic
+   * - retime flop settling, % of 153.8 ps (6.5 GHz)
+     - at most 100
+     - 44.7
+     - 82.9
+     - 34.1
+     - ``blocks``, schematic
+   * - output swing at 6.1 GHz into 100 fF, % of vdd
+     - at least 90
+     - 104.4
+     - 103.4
+     - 105.5
+     - ``blocks``, schematic
+   * - output rise / fall at 6.1 GHz (20 to 80%), % of the period
+     - at most 20
+     - 6.7 / 5.6
+     - 11.2 / 8.8
+     - 4.1 / 3.7
+     - ``blocks``, schematic
    * - bandwidth at 16.00 / 24.00, MHz
      - 5.6 to 10.4
      - 8.05 / 7.96
-     - 7.92 / 7.44
-     - 8.21 / 8.18
+     - 7.95 / 7.44
+     - 8.21 / 8.15
      - ``model``, model
    * - peaking at 16.00 / 24.00, dB
      - at most 2
@@ -242,13 +325,13 @@ together) and printed no "time reversal".
    * - cold lock at 16.00 / 24.00, us
      - at most 5
      - 4.37 / 4.23
-     - 4.45 / 4.55
+     - 4.58 / 4.55
      - 4.20 / 4.21
      - ``model``, model
    * - relock after +20 C / -20 C at 16.00, ns
      - at most 200
      - 440 / none in 1200
-     - none in 1200 / 256
+     - 524 / 228
      - none in 1200 / 216
      - ``model``, model
    * - relock after +20 C / -20 C at 24.00, ns
@@ -277,19 +360,25 @@ together) and printed no "time reversal".
      - ``model``, model
    * - highest frequency above the nominal with spread, ppm
      - at most 100
-     - -23
+     - -24
      - -26
      - -25
      - ``model``, model
-   * - worst 16-cycle frequency error in lock at 16.00 / 24.00, ppm
-     -
-     - 62 / 76
-     - 74 / 99
-     - 61 / 58
+   * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 16.00, ppm
+     - 
+     - 26.2 / 62.2
+     - 33.5 / 74.4
+     - 20.8 / 60.9
+     - ``model``, model
+   * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 24.00, ppm
+     - 
+     - 25.5 / 76.4
+     - 34.0 / 101.4
+     - 19.8 / 58.0
      - ``model``, model
    * - lock: frequency error over the last 16 of 74 cycles, ppm
      - at most 100
-     - 81.6
+     - 18.0
      - 82.4
      - 1.0
      - ``loop``, settling run
@@ -301,7 +390,7 @@ together) and printed no "time reversal".
      - ``loop``, settling run
    * - model against the run, phase step of 8 LSB, %
      - at most 20
-     - 5.6
+     - 5.4
      - 7.4
      - 6.1
      - ``loop``, settling run and model

@@ -25,16 +25,22 @@ the corner) or model (the RTL in Icarus around the plant fitted to the corner's 
 exists yet. The loop logic, its registers and its clock-domain crossings are described in
 [Loop logic](doc/registers.rst).
 
-In short, every DCO, TDC and divider row is met at every corner, and the TDC's DNL and INL are met over 20
-mismatch seeds. The settling runs lock at tt, ss and ff (81.6, 82.4 and 1.0 ppm over the last 16 cycles,
-against 100 ppm, so the tt and ss margins are thin) and agree with the model within 8% on a phase step and
-a frequency step at every corner. The model gives 7.4 to 8.2 MHz of bandwidth with the K and G that the
-logic learnt, cold lock in 4.2 to 4.6 us at every corner, and a 0.50% down-spread at 31.50 kHz. Relock
-misses 200 ns, and four of the logic bench's nine cases fail. Every row of the
-specification that is not met or not built yet is listed, with its reason, in
-the [pending list](signoff/pending), which CI prints. The plots show the
-[lock transient of the tt settling run](doc/plots/lock_transient_tt.png) and the
-[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png).
+In short, every DCO, TDC, divider and blocks row is met at every corner, and the TDC's DNL and INL are met
+over 20 mismatch seeds. The settling runs lock at tt, ss and ff (18.0, 82.4 and 1.0 ppm over the last 16
+cycles, against 100 ppm, so the ss margin is thin) and agree with the model within 8% on a phase step and a
+frequency step at every corner. The ten transistor cycles are right at every corner. The model gives 7.4 to
+8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2 to 4.6 us at every corner, and
+a 0.50% down-spread at 31.50 kHz. In steady lock its 16-cycle window carries 26, 34 and 21 ppm rms at tt, ss
+and ff, and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock misses 200 ns, and four of the
+logic bench's nine cases fail. The fine bank spans less than the 6.5% either side of mid code that the wake
+needs, and the band switches are still single nmos devices. Every row of the specification that is not met
+or not built yet, and every open repair, is listed with its reason in the
+[pending list](signoff/pending), which CI prints. The [wire-load report](doc/wire_loads.rst) gives each
+row's margin at the normal and the doubled wire load, and the [crossings report](doc/crossings.rst) each
+block's shortest bench at the crossings of the specification's ranges. The plots show the
+[lock transient of the tt settling run](doc/plots/lock_transient_tt.png), the
+[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png) and the
+[margins at both wire loads](doc/plots/wire_load_margins.png).
 
 ## Getting started
 
@@ -44,26 +50,43 @@ read_slang, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`. Pyt
 are installed from `requirements.txt` by the Makefile and by `.ci/run`, which also installs `make` and `patch`
 from Debian when they are missing and stops with a message naming any tool of the image that is not there.
 
-The closed loop at the typical corner, from a fresh clone (prints the settling runs' figures and the model
-comparison, after about an hour on two cores):
-
-    make setup loop
-
-The tests:
+The tests, from a fresh clone:
 
     make test
 
 `make test` installs the Python packages, compiles the logic with Icarus Verilog, and runs pytest, whose
-synthesis test takes the logic through Yosys (about 7 minutes). `CORNER=ss make tdc` runs one bench at another
-corner. Bench targets: `dco`, `tdc`, `tdc_mismatch`, `divider`, `blocks` (retime flop and output buffer),
-`model` (block fits, linear analysis and cocotb runs of the logic around the fitted plant), `logic` (reset test
-and self-checking cocotb cases), `loop` (lock and step settling runs, side by side, and the model comparison)
-and `cycles` (ten transistor cycles). `count-sweep` is a sweep outside CI: model cold starts at ff and
-16.00 with the count start moved over one fb period, printing the G error and the bandwidth of each.
-Each writes its run folder under `build/BENCH/CORNER/`. Measured through
-`signoff sim` on this 8-core machine with about ten other runs beside them: `tdc` about 15 minutes a corner,
-`tdc_mismatch` 24 minutes, `model` 9 minutes a corner, `logic` 3 minutes, `loop` 60 to 67 minutes a corner
-and `cycles` about 35 minutes a corner.
+synthesis test takes the logic through Yosys (about 7 minutes). A missing tool fails the tests that need it.
+
+One bench at one corner runs through the sign-off command, which also holds its figures to their limits:
+
+    signoff sim signoff/vinsco.toml tdc --corner ss
+
+or through its make target, which only prints the figures (`CORNER=ss make tdc`). Each target writes its run
+folder under `build/BENCH/CORNER/`. The closed loop at the typical corner takes about an hour on two cores and
+prints a progress line on standard error for each block bench and every 8 reference cycles of its settling runs:
+
+    make setup loop
+
+| Target | What it runs | In CI |
+|---|---|---|
+| `dco` | band ends, fine steps, ring drift for 20 C at bands 0, 16 and 31, fine span against its need | yes |
+| `tdc` | tap arrival transient, thresholds, direct conversions, short stop pulses | yes |
+| `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
+| `divider` | every modulus, the switching sequence, the top frequency and two 10 us holds | yes |
+| `blocks` | retime flop clock to q and settling at 6.5 GHz, output buffer at 6.1 GHz into 100 fF | yes |
+| `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, lock window | yes |
+| `logic` | reset test and self-checking cocotb cases | yes |
+| `loop` | lock and step settling runs side by side, and the model comparison | yes |
+| `cycles` | ten transistor reference cycles | yes |
+| `plant-tables` | the model bench at each corner, writing `tests/cases/plant_CORNER.json` | no |
+| `count-sweep` | model cold starts at ff, 16.00, with the count start moved over one fb period | no |
+| `wireloads` | every block bench and the model at both wire loads, the tt loop at both, and the wire-load report | no |
+| `crossings` | each block's shortest bench at the crossings of the specification's ranges, and its report | no |
+| `plots` | the tt tuning curves and lock transient in `doc/plots`, from fresh dco and loop runs | no |
+
+`wireloads` and `crossings` take `JOBS=N` for runs at a time, and their options (`--bench`, `--corner` or
+`--crossing`, `--report-only`) go through `WIRELOADS=` and `CROSSINGS=`. `plant-tables` takes
+`PLANT_CORNERS` and `PLANT_TABLES`.
 
 ## Sign-off
 
@@ -88,7 +111,7 @@ misses its 30-minute aim while staying inside the 120-minute limit.
 | circuits/ | one SPICE subcircuit a block: refrx, tdc, retime, dco, divider, outbuf, and the analog top level vinsco_analog |
 | benches/ | ngspice decks of the benches, and the behavioural plant and logic wrappers of the loop benches |
 | rtl/ | SystemVerilog loop logic, one module a file |
-| vinsco/ | Python bench drivers, measurements, the loop model and plots |
+| vinsco/ | Python bench drivers, measurements, the loop model, plots and the wire-load and crossings runners |
 | tests/ | pytest tests, the RTL testbenches (tests/rtl), the cocotb plant and cases (tests/cocotb), the fitted plant tables (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the limits copy and the pending list |
-| doc/ | datasheet, loop logic manual, design review, design failures, the records of attempts at unmet rows, and plots |
+| doc/ | datasheet, loop logic manual, design review, design failures, the wire-load and crossings reports (generated), the records of attempts at unmet rows, and plots |
