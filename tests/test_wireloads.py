@@ -362,3 +362,8 @@ def test_command_log_known_answer_in_both_orders_and_garbled():
     for text in ("", "coldlock_us = fast\n"):
         with pytest.raises(ReportError):
             wireloads.parse_command_log(text)
+
+
+def test_command_line_quotes_words_with_a_space():
+    assert wireloads.command_line("vinsco.wireloads", ["-j", "2", "--not-run", "loop=too long here"]) == \
+        "python3 -m vinsco.wireloads -j 2 --not-run 'loop=too long here'"

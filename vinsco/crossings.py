@@ -164,8 +164,7 @@ def main(argv=None):
         for outcome in outcomes:
             if not outcome.exists and outcome.run.bench not in reasons:
                 problems.append(f"{outcome.run.name} was not run and no reason was given")
-        command = "python3 -m vinsco.crossings" + "".join(
-            f" '{word}'" if " " in word else f" {word}" for word in (argv if argv is not None else sys.argv[1:]))
+        command = wireloads.command_line("vinsco.crossings", argv)
         Path(args.report).write_text(render(outcomes, lines, reasons, notes, command))
     except ReportError as error:
         print(f"crossings report failed: {error}", file=sys.stderr)

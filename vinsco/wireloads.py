@@ -634,6 +634,12 @@ def reasons_of(pairs):
     return found
 
 
+def command_line(module, argv=None):
+    """The command that made a report, for its header line, with words holding a space quoted."""
+    words = argv if argv is not None else sys.argv[1:]
+    return f"python3 -m {module}" + "".join(f" '{word}'" if " " in word else f" {word}" for word in words)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", help="run this bench only (repeat for more)")
@@ -671,9 +677,7 @@ def main(argv=None):
         for key, path in paths.items():
             if plotted[key]:
                 print(f"wrote {path}")
-        command = "python3 -m vinsco.wireloads" + "".join(
-            f" {word}" if word.startswith("-") else f" '{word}'" if " " in word else f" {word}"
-            for word in (argv if argv is not None else sys.argv[1:]))
+        command = command_line("vinsco.wireloads", argv)
         report.write_text(render(outcomes, found, reasons, notes, command, plotted, config.rows))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)
