@@ -148,12 +148,11 @@ device sensitivities, not from a transistor run per seed. The runs were made on 
      - 213c50d
    * - ``loop`` at tt (normal wire load of the wire-load study), ``cycles`` at tt
      - 213c50d
-   * - ``tdc_mismatch``
-     - 3d9e4cb (clean-clone CI run)
-   * - ``logic``
-     - 7e84e42
+   * - ``tdc_mismatch``, ``logic``
+     - 365e198 (clean-clone CI run)
 
-The settling runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
+The clean-clone CI run on commit 365e198 printed the same figure for every row of the table. The settling
+runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
 step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
 extracted netlist and the project has no layout fault.
 

@@ -95,14 +95,31 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME, ran on commit f0baf30 and took 4788 s
-(80 minutes) on this 8-core machine: the tests (229 passed and one listed miss, in 433 s) and the sign-off run,
-whose figures equal those of the datasheet. It ended SIGNOFF OPEN: every check that failed is on the pending
-list. The logic fault aimed at cold lock is caught. The same fault aimed at the logic bench is not, because
-that bench fails without it, and the band capacitor fault is not, because with it the model bench stops at tt,
-where the faulted ring's start-up fits below zero, so signoff counts a crash. The settling runs (lock and step
-runs side by side at each corner, about an hour each with the other benches beside them) set the time, so CI
-misses its 30-minute aim while staying inside the 120-minute limit.
+The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit 365e198 and took
+3340 s (56 minutes) on this 8-core machine: the tests (343 passed and two listed misses, in 307 s), the
+specification check (2428 s) and the faults check (595 s). It ended SIGNOFF OPEN: every check that failed
+is on the pending list. The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold
+lock are caught. The logic fault aimed at the logic bench is not, because that bench fails without it.
+Its figures equal those of the datasheet. The commits after 365e198 change documents, the pending list's
+own items and the report generators' header helper, which no sign-off bench runs.
+
+Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff).
+The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
+side by side; the others are wall minutes of one-thread benches.
+
+| Bench | Minutes |
+|---|---|
+| `dco` | 3.7 / 5.2 / 2.8 |
+| `tdc` | 6.1 / 7.5 / 5.8, and 7.7 at ss with doubled wire loads |
+| `tdc_mismatch` | 9.5 at tt |
+| `divider` | 11.7 / 12.4 / 7.9 |
+| `blocks` | 0.9 / 0.7 / 0.6 |
+| `model` | 3.6 / 3.9 / 3.7 |
+| `logic` | 1.1, no corner |
+| `loop` | 39.7 / 36.5 / 44.4 (about 30 minutes of wall time) |
+| `cycles` | 17.2 / 14.9 / 19.8 |
+
+The settling runs set the time, so CI misses its 30-minute aim while staying inside its 100-minute budget.
 
 ## Layout of the repository
 
