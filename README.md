@@ -100,8 +100,8 @@ The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran o
 specification check (2428 s) and the faults check (595 s). It ended SIGNOFF OPEN: every check that failed
 is on the pending list. The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold
 lock are caught. The logic fault aimed at the logic bench is not, because that bench fails without it.
-Its figures equal those of the datasheet. The commits after 365e198 change documents, the pending list's
-own items and the report generators' header helper, which no sign-off bench runs.
+Its figures equal those of the datasheet. The commits after 365e198 change documents, plots, the pending list's
+own items, and the report generators' header helper with its test, none of which a sign-off bench runs.
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff).
 The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
