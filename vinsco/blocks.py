@@ -9,8 +9,8 @@ from vinsco import measure, spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 PERIOD = 1 / 6e9
-# the ring's top at ss (the divider bench's ring top), the shortest period ckr must settle within
-FASTEST = 1 / 6.5e9
+# the ring's top at ss (dco bench f_high_ghz, 6.907 GHz), the shortest period ckr must settle within
+FASTEST = 1 / 6.907e9
 SPINE = 6.1e9
 TARGET_EDGE = 3
 LEADS = np.concatenate([np.linspace(-60e-12, -12e-12, 5), np.linspace(-9e-12, 9e-12, 19), np.linspace(15e-12, 60e-12, 4)])
