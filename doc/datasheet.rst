@@ -140,8 +140,10 @@ device sensitivities, not from a transistor run per seed. The runs were made on 
 
    * - Benches
      - Commit
-   * - ``dco``, ``divider``, ``blocks`` (normal wire load of the wire-load study)
+   * - ``dco``, ``divider`` (normal wire load of the wire-load study)
      - 1c8b596
+   * - ``blocks`` (normal wire load of the wire-load study)
+     - 36240fe
    * - ``tdc`` (normal wire load of the wire-load study)
      - 86a6663 (be88bf0 at ss)
    * - ``model``, ``cycles`` at ss and ff, ``loop`` at ss and ff
@@ -151,7 +153,8 @@ device sensitivities, not from a transistor run per seed. The runs were made on 
    * - ``tdc_mismatch``, ``logic``
      - 365e198 (clean-clone CI run)
 
-The clean-clone CI run on commit 365e198 printed the same figure for every row of the table. The settling
+The clean-clone CI run on commit 365e198 printed the same figure for every row of the table, except the
+retime flop's settling, which it judged against the 6.5 GHz period used before 36240fe. The settling
 runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
 step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
 extracted netlist and the project has no layout fault.
@@ -280,16 +283,16 @@ extracted netlist and the project has no layout fault.
      - 18
      - ``divider``, schematic
    * - retime flop clock to q, ps
-     - at most 76.9 (half of 153.8)
+     - at most 72.3 (half of 144.8)
      - 39.2
      - 58.1
      - 27.4
      - ``blocks``, schematic
-   * - retime flop settling, % of 153.8 ps (6.5 GHz)
+   * - retime flop settling, % of 144.8 ps (6.907 GHz, the ring's top at ss)
      - at most 100
-     - 44.7
-     - 82.9
-     - 34.1
+     - 47.5
+     - 88.0
+     - 36.2
      - ``blocks``, schematic
    * - output swing at 6.1 GHz into 100 fF, % of vdd
      - at least 90

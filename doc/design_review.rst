@@ -375,7 +375,7 @@ marked *later* below. Items not met stand in ``signoff/pending``.
      - The retime flop and the output buffer had no sign-off bench.
      - medium
      - The ``blocks`` bench is in the sign-off run with rows of the project's own.
-     - ``blocks`` bench at every corner: clock to q, settling at 153.8 ps, output swing and edges
+     - ``blocks`` bench at every corner: clock to q, settling at 144.8 ps, output swing and edges
        at 6.1 GHz into 100 fF
    * - X1
      - The revised wake's first conversions leave the window before a modulus move can act.

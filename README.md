@@ -73,7 +73,7 @@ prints a progress line on standard error for each block bench and every 8 refere
 | `tdc` | tap arrival transient, thresholds, direct conversions, short stop pulses | yes |
 | `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
 | `divider` | every modulus, the switching sequence, the top frequency and two 10 us holds | yes |
-| `blocks` | retime flop clock to q and settling at 6.5 GHz, output buffer at 6.1 GHz into 100 fF | yes |
+| `blocks` | retime flop clock to q and settling at 6.907 GHz (the ring's top at ss), output buffer at 6.1 GHz into 100 fF | yes |
 | `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, lock window | yes |
 | `logic` | reset test and self-checking cocotb cases | yes |
 | `loop` | lock and step settling runs side by side, and the model comparison | yes |
@@ -101,7 +101,9 @@ specification check (2428 s) and the faults check (595 s). It ended SIGNOFF OPEN
 is on the pending list. The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold
 lock are caught. The logic fault aimed at the logic bench is not, because that bench fails without it.
 Its figures equal those of the datasheet. The commits after 365e198 change documents, plots, the pending list's
-own items, and the report generators' header helper with its test, none of which a sign-off bench runs.
+own items, the report generators' header helper with its test, and the blocks bench, which now judges the
+retime flop against the ring's measured top at ss (6.907 GHz) instead of 6.5 GHz. The blocks bench was run
+again at tt, ss and ff on 36240fe, with every row met (settling 47.5, 88.0 and 36.2% of 144.8 ps).
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff).
 The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
