@@ -38,9 +38,11 @@ or not built yet, and every open repair, is listed with its reason in the
 [pending list](signoff/pending), which CI prints. The [wire-load report](doc/wire_loads.rst) gives each
 row's margin at the normal and the doubled wire load, and the [crossings report](doc/crossings.rst) each
 block's shortest bench at the crossings of the specification's ranges. The plots show the
-[lock transient of the tt settling run](doc/plots/lock_transient_tt.png), the
-[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png) and the
-[margins at both wire loads](doc/plots/wire_load_margins.png).
+[lock transient of the tt settling run](doc/plots/lock_transient_tt.png) and the
+[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png), both drawn by `make plots` on commit 98e8102
+(settling run and schematic), and the [margins at both wire loads](doc/plots/wire_load_margins.png) and the
+[tuning curves at both wire loads](doc/plots/dco_tuning_wire_loads.png), drawn by `make wireloads`
+(schematic).
 
 ## Getting started
 
