@@ -151,10 +151,9 @@ device sensitivities, not from a transistor run per seed. The runs were made on 
    * - ``loop`` at tt (normal wire load of the wire-load study), ``cycles`` at tt
      - 213c50d
    * - ``tdc_mismatch``, ``logic``
-     - 365e198 (clean-clone CI run)
+     - f329742 (clean-clone CI run)
 
-The clean-clone CI run on commit 365e198 printed the same figure for every row of the table, except the
-retime flop's settling, which it judged against the 6.5 GHz period used before 36240fe. The settling
+The clean-clone CI run on commit f329742 printed the same figure for every row of the table. The settling
 runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
 step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
 extracted netlist and the project has no layout fault.

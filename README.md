@@ -97,15 +97,14 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit 365e198 and took
-3340 s (56 minutes) on this 8-core machine: the tests (343 passed and two listed misses, in 307 s), the
-specification check (2428 s) and the faults check (595 s). It ended SIGNOFF OPEN: every check that failed
+The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit f329742 and took
+3156 s (53 minutes) on this 8-core machine: the tests (344 passed and two listed misses, in 307 s), the
+specification check (2219 s) and the faults check (625 s). It ended SIGNOFF OPEN: every check that failed
 is on the pending list. The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold
 lock are caught. The logic fault aimed at the logic bench is not, because that bench fails without it.
-Its figures equal those of the datasheet. The commits after 365e198 change documents, plots, the pending list's
-own items, the report generators' header helper with its test, and the blocks bench, which now judges the
-retime flop against the ring's measured top at ss (6.907 GHz) instead of 6.5 GHz. The blocks bench was run
-again at tt, ss and ff on 36240fe, with every row met (settling 47.5, 88.0 and 36.2% of 144.8 ps).
+Its figures equal those of the datasheet. The one commit after f329742 redraws the lock transient and names
+the runs behind the plots. The run before it, on 365e198, took 3340 s with the same figures but the retime
+flop's settling, which it judged against 6.5 GHz.
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff).
 The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
