@@ -106,7 +106,7 @@ Its figures equal those of the datasheet. The one commit after f329742 redraws t
 the runs behind the plots. The run before it, on 365e198, took 3340 s with the same figures but the retime
 flop's settling, which it judged against 6.5 GHz.
 
-Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff).
+Minutes a corner of each bench in the run on 365e198, with the other benches beside it on 8 cores (tt / ss / ff).
 The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
 side by side; the others are wall minutes of one-thread benches.
 
