@@ -141,25 +141,11 @@ def render(outcomes, lines, reasons, notes, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", action="append", help="run this block's bench only (repeat for more)")
-    parser.add_argument("--crossing", action="append", help="run this crossing only (repeat for more)")
-    parser.add_argument("--report-only", action="store_true", help="rebuild the report from the run folders")
-    parser.add_argument("--not-run", action="append", metavar="BENCH=REASON",
-                        help="a bench left out of this report on purpose, with the reason printed there")
-    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time")
-    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
-    parser.add_argument("--report", default=str(REPORT), help="report to write")
+    wireloads.study_arguments(parser, RUNS, REPORT, "--crossing", "crossing")
     args = parser.parse_args(argv)
     try:
         config = wireloads.configuration()
-        reasons = wireloads.reasons_of(args.not_run)
-        wanted, notes = plan(config, args.bench, args.crossing, Path(args.runs))
-        for note in notes:
-            print(f"note: {note}")
-        if not args.report_only:
-            wireloads.execute_all([run for run in wanted if run.bench not in reasons], args.jobs)
-        everything, _ = plan(config, runs=Path(args.runs))
-        outcomes = [wireloads.read(run) for run in everything]
+        reasons, notes, outcomes = wireloads.gather(plan, config, args, args.crossing)
         lines, problems = results(config, outcomes)
         for outcome in outcomes:
             if not outcome.exists and outcome.run.bench not in reasons:

@@ -640,32 +640,38 @@ def command_line(module, argv=None):
     return f"python3 -m {module}" + "".join(f" '{word}'" if " " in word else f" {word}" for word in words)
 
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+def study_arguments(parser, runs, report, selection, choice, report_help="report to write"):
+    """Arguments that the wire-load and crossings studies share, with the one that picks their runs."""
     parser.add_argument("--bench", action="append", help="run this bench only (repeat for more)")
-    parser.add_argument("--corner", action="append", help="run this corner only (repeat for more)")
+    parser.add_argument(selection, action="append", help=f"run this {choice} only (repeat for more)")
     parser.add_argument("--report-only", action="store_true", help="rebuild the report from the run folders")
     parser.add_argument("--not-run", action="append", metavar="BENCH=REASON",
                         help="a bench left out of this report on purpose, with the reason printed there")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time")
-    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
-    parser.add_argument("--report", default=str(REPORT), help="report to write; its plots go to plots/ beside it")
-    return parser.parse_args(argv)
+    parser.add_argument("--runs", default=str(runs), help="folder of the run folders")
+    parser.add_argument("--report", default=str(report), help=report_help)
+
+
+def gather(planner, config, args, selection):
+    """Run what the arguments select, unless the report alone is wanted, then read every run of the study."""
+    reasons = reasons_of(args.not_run)
+    wanted, notes = planner(config, args.bench, selection, runs=Path(args.runs))
+    for note in notes:
+        print(f"note: {note}")
+    if not args.report_only:
+        execute_all([run for run in wanted if run.bench not in reasons], args.jobs)
+    everything, _ = planner(config, runs=Path(args.runs))
+    return reasons, notes, [read(run) for run in everything]
 
 
 def main(argv=None):
-    args = arguments(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    study_arguments(parser, RUNS, REPORT, "--corner", "corner",
+                    report_help="report to write; its plots go to plots/ beside it")
+    args = parser.parse_args(argv)
     try:
         config = configuration()
-        reasons = reasons_of(args.not_run)
-        wanted, notes = plan(config, args.bench, args.corner, runs=Path(args.runs))
-        for note in notes:
-            print(f"note: {note}")
-        if not args.report_only:
-            wanted = [run for run in wanted if run.bench not in reasons]
-            execute_all(wanted, args.jobs)
-        everything, _ = plan(config, runs=Path(args.runs))
-        outcomes = [read(run) for run in everything]
+        reasons, notes, outcomes = gather(plan, config, args, args.corner)
         found, problems = entries(config, outcomes, reasons)
         report = Path(args.report)
         paths = {"margins": report.parent / "plots" / MARGIN_PLOT.name,
