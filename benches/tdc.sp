@@ -1,5 +1,7 @@
 tdc conversion, reference through the receiver and fb through a driver inverter
-.options method=trap
+* Solved with KLU, because Sparse loses the operating point at ss, 0.665 V and -20 C although every node
+* has a DC path there.
+.options method=trap klu
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 

@@ -151,6 +151,13 @@ def test_tap_loads_have_no_floating_drain():
         assert devices and all(words[1] == words[3] == words[4] == "vss" for words in devices)
 
 
+def test_conversion_deck_solves_with_klu():
+    lines = tdc.DECK.read_text().lower().splitlines()
+    options = [line.split() for line in lines if line.startswith(".option")]
+    assert options and any("klu" in words for words in options)
+    assert not any(word.startswith("rshunt") for words in options for word in words)
+
+
 def test_stage_sigma_known_answer():
     fins = {"p2": 9, "n1": 16}
     assert tdc.stage_sigma({"p2": 3e-10, "n1": 0.0}, fins) == pytest.approx(1.5e-12)
