@@ -180,13 +180,19 @@ Time step of the closed loop
    now runs at 5 ps (2048 CPU seconds for 66 cycles at tt).
 
 Operating point lost at slow and cold
-   At ss, 0.665 V and -20 C the tdc bench stops at its first deck: both gmin-stepping methods and
-   source stepping fail with a singular matrix at internal nodes of the tap-load gate capacitors,
-   whose drain, source and bulk all sit on vss, so their internal nodes have almost no conductance
-   when the channel is off and cold. The deck converges at ss and -10 C, at tt and ff at -20 C, and
-   at ss and -20 C with a 1 Tohm shunt on every node, where the TDC converts correctly (step 18.32 ps,
-   no code errors). The bench's chain-sensitivity deck still fails its operating point with the shunt.
-   This is open and stands in the pending list.
+   At ss, 0.665 V and -20 C the tdc bench stopped at its first deck. Both gmin-stepping methods and
+   source stepping failed, the transient operating point ended with every node at NaN, and the
+   singular-matrix warnings named internal nodes of the tap-load gate capacitors. The loads were not
+   the cause. Their internal drain and source nodes sit 1 milliohm (the model's floor for the
+   geometric series resistance) from vss, and an operating-point deck of the TDC alone failed in the
+   same way with every tap load removed, while the chains with their loads and no comparators
+   converged. A 1 Tohm shunt on every node rescued the arrival deck but not the chain-sensitivity
+   deck. Sparse 1.3, ngspice's default solver, loses this operating point, and KLU finds it without a
+   shunt by dynamic gmin stepping, with the stacks of off devices at defined levels (8 mV in the
+   dummies, 0.575 V in the comparators, 34 mV in the input stages). The bench's conversion deck now
+   selects KLU, as the loop bench already did. The tdc bench's slow-cold crossing run on the schematic
+   now meets every row (step 18.32 ps, range 586.2 ps, no code errors). At tt, ss and ff every figure
+   of the bench stays within 0.013% of the Sparse runs.
 
 Divider, retime flop and output buffer
 --------------------------------------
