@@ -655,12 +655,12 @@ def study_arguments(parser, runs, report, selection, choice, report_help="report
 def gather(planner, config, args, selection):
     """Run what the arguments select, unless the report alone is wanted, then read every run of the study."""
     reasons = reasons_of(args.not_run)
-    wanted, notes = planner(config, args.bench, selection, runs=Path(args.runs))
+    wanted, notes = planner(config, args.bench, selection, runs=Path(args.runs).resolve())
     for note in notes:
         print(f"note: {note}")
     if not args.report_only:
         execute_all([run for run in wanted if run.bench not in reasons], args.jobs)
-    everything, _ = planner(config, runs=Path(args.runs))
+    everything, _ = planner(config, runs=Path(args.runs).resolve())
     return reasons, notes, [read(run) for run in everything]
 
 
