@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module vinsco_dco_code (
+module vinsco_dco_code #(
+  parameter int FINE_RESET = 128
+) (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic signed [37:0] tune,
@@ -13,7 +15,6 @@ module vinsco_dco_code (
 );
 
   localparam int FINE_UNITS  = 256;
-  localparam int FINE_RESET  = 128;
   localparam int TUNE_DROP   = 16;
   localparam int STEER_SHIFT = 23;
   localparam int SD_FRAC     = 10;
@@ -61,7 +62,7 @@ module vinsco_dco_code (
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       fine_code <= 9'(FINE_RESET);
-      fine      <= {{(FINE_UNITS - FINE_RESET){1'b0}}, {FINE_RESET{1'b1}}};
+      fine      <= ~({FINE_UNITS{1'b1}} << FINE_RESET);
       residual  <= '0;
     end else begin
       fine_code <= fine_code_next;

@@ -1,6 +1,9 @@
 `timescale 1ps/1fs
 
-module vinsco_loop (
+module vinsco_loop #(
+  parameter int FINE_RESET = 128,
+  parameter int BAND_RESET = 16
+) (
   input  logic               ckr,
   input  logic               done,
   input  logic               fb,
@@ -33,7 +36,6 @@ module vinsco_loop (
 );
 
   localparam int CODE_MAX      = 31;
-  localparam int BAND_RESET    = 16;
   localparam int FRAC_BITS     = 20;
   localparam int RESTART_EDGES = 9;
 
@@ -126,7 +128,9 @@ module vinsco_loop (
     .tune    (tune)
   );
 
-  vinsco_dco_code dco_code (
+  vinsco_dco_code #(
+    .FINE_RESET (FINE_RESET)
+  ) dco_code (
     .ckr         (ckr),
     .rst_n       (rst_n),
     .tune        (tune),
