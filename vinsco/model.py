@@ -197,7 +197,8 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
                 lag = time + plant.stop_delay_s - last_ref if last_ref is not None else -1.0
                 post(time + plant.done_delay_s, "done", thermometer_word(plant.code(lag)) if ref_level else 0)
             else:
-                logic.fb_fall(registers.fcw)
+                ext, p = logic.fb_fall(registers.fcw)
+                log["fbfall"].append({"time": time, "p": p, "ext": ext})
         elif kind == "done":
             word = value
             log["done"].append({"time": time, "q": f"{word:08x}"})
