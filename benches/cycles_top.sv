@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // Loop logic of the transistor cycles run, with the run's presets: ring enable, the divider's
-// release time and the moment the loop closes all come from cycles.vh. d_cosim garbles a port
+// release time and the moment the loop closes all come from cycles.vh. The band and fine code are
+// the preset ones from reset, so the ring runs at them before the first ckr. d_cosim garbles a port
 // wider than 32 bits, fails with more than eight ports, and libvvp runs one instance a process,
 // so only a 64-bit window of the fine bank (from WINDOW_START in cycles.vh) leaves here.
 module cycles_top (
@@ -26,6 +27,7 @@ module cycles_top (
   logic signed [14:0] error;
   logic [8:0] fine_code;
   logic signed [36:0] integ;
+  logic [20:0] residue;
 
   assign {fine_high, fine_low} = fine[WINDOW_START +: 64];
   assign control = {en, divider_rst, band, p, ext};
@@ -43,13 +45,13 @@ module cycles_top (
     join
   end
 
-  vinsco_loop logic_core (
+  vinsco_loop #(.FINE_RESET(FINE_CENTER), .BAND_RESET(BAND)) logic_core (
     .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),
     .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0), .freeze(1'b0),
     .fine(fine), .band(band), .p(p), .ext(ext), .div_rst(div_rst),
-    .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ)
+    .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r(residue)
   );
 
   // cycle log
@@ -57,8 +59,8 @@ module cycles_top (
   initial log_file = $fopen("logic.log", "w");
 
   always @(posedge ckr) begin
-    $fwrite(log_file, "ckr %0.3f code %0d e %0d fine %0d modulus %0d integ %0d loop %0d\n",
-            $realtime, code, error, fine_code, modulus, integ, loop_en);
+    $fwrite(log_file, "ckr %0.3f code %0d e %0d fine %0d modulus %0d integ %0d r %0d loop %0d\n",
+            $realtime, code, error, fine_code, modulus, integ, residue, loop_en);
     $fflush(log_file);
   end
 

@@ -1,7 +1,9 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from vinsco import cycles, loop, measure
+from vinsco import cycles, loop, measure, model
 
 
 def step(time, moments, levels, vdd=0.7):
@@ -40,66 +42,227 @@ def test_window_start_stays_inside_the_bank():
     assert cycles.window_start(256) == 256 - cycles.WINDOW
 
 
-SETTINGS = loop.Settings(band=8, fine_center=124, period_fit=(157.2e-12, 0.0983e-12, -0.0000374e-12), step_s=14.4e-12,
-                         offset_s=1.0e-12, divider_delay_s=47.4e-12, fb_width_s=675.6e-12, restart_edges=9,
-                         clk_to_q_s=38.4e-12, setup_s=5.0e-12, word=24.0)
-LOCK_LAG = 300e-12
-# phase errors in LSB that shrink more slowly each cycle, so each ring period is longer than the first
-ANALOG_LSB = [3.0, 2.0, 1.5, 1.2, 1.0, 0.9, 0.85, 0.82, 0.8, 0.79, 0.785, 0.78]
+STEP = 14.4e-12
+OFFSET = 1.0e-12
+SETTINGS = loop.Settings(band=8, fine_center=161, period_fit=(157.18e-12, 0.0983e-12, -0.0000374e-12), step_s=STEP,
+                         offset_s=OFFSET, divider_delay_s=47.4e-12, fb_width_s=675.6e-12, restart_edges=9,
+                         clk_to_q_s=38.4e-12, setup_s=5.0e-12, word=cycles.WORD,
+                         thresholds=tuple(OFFSET + STEP * (index + 1) for index in range(32)))
+GAINS = model.pi_gains()
+REF0 = cycles.REF_DELAY + 30e-12
+CLOSE = cycles.REF_DELAY + 1.5 * cycles.REF_PERIOD
 
 
-def judge_case(flip=None, count_cycle=None, fine_step=3):
-    refs = [1e-9 + index * 4e-9 for index in range(cycles.CYCLES + 3)]
-    fbs = [refs[index + 1] + LOCK_LAG + error * SETTINGS.step_s for index, error in enumerate(ANALOG_LSB)]
-    ring = np.concatenate([fbs[index] + np.arange(1, 25) * (fbs[index + 1] - fbs[index]) / 24
-                           for index in range(len(fbs) - 1)])
-    falls = [{"time": fb + 0.5e-9, "p": 9 if index == count_cycle else 8, "ext": 0} for index, fb in enumerate(fbs)]
-    ckrs = [{"time": refs[index + 3] + 0.1e-9, "e": round(256 * error) * (-1 if index == flip else 1),
-             "fine": SETTINGS.fine_center + fine_step} for index, error in enumerate(ANALOG_LSB[:cycles.CYCLES])]
-    edges = {"ref": np.array(refs), "fb": np.array(fbs), "ring": ring}
-    return edges, {"fbfall": falls, "ckr": ckrs}
+def mirrored(settings):
+    """The same ring with its fine port reversed about the preset code."""
+    a0, a1, a2 = settings.period_fit
+    centre = settings.fine_center
+    return dataclasses.replace(settings, period_fit=(a0 + 2 * a1 * centre + 4 * a2 * centre ** 2,
+                                                     -a1 - 4 * a2 * centre, a2))
 
 
-def test_judge_passes_a_cycle_run_that_behaves():
-    results = cycles.judge(SETTINGS, *judge_case(), LOCK_LAG)
-    assert len(results) == cycles.CYCLES
-    assert all(row["count_ok"] and row["tdc_ok"] and row["dco_ok"] for row in results)
-    assert results[0]["analog_lsb"] == pytest.approx(3.0)
-    assert [row["count"] for row in results] == [24] * cycles.CYCLES
+def ring_edges(launches, counts, before):
+    """Ring rises spread evenly over each division, ending on its launch edge, and `before` rises ahead of
+    the first launch at the first division's period."""
+    period = (launches[1] - launches[0]) / counts[0]
+    rises = [launches[0] - index * period for index in range(before, 0, -1)] + [launches[0]]
+    for index, count in enumerate(counts):
+        rises += list(launches[index] + np.arange(1, count + 1) * (launches[index + 1] - launches[index]) / count)
+    return np.array(rises), period
 
 
-def test_judge_finds_a_wrong_sign_a_miscount_and_a_ring_moving_the_wrong_way():
-    results = cycles.judge(SETTINGS, *judge_case(flip=2), LOCK_LAG)
-    assert [row["tdc_ok"] for row in results] == [index != 2 for index in range(cycles.CYCLES)]
-    results = cycles.judge(SETTINGS, *judge_case(count_cycle=4), LOCK_LAG)
-    assert [row["count_ok"] for row in results] == [index != 4 for index in range(cycles.CYCLES)]
-    results = cycles.judge(SETTINGS, *judge_case(fine_step=-3), LOCK_LAG)
-    assert not any(row["dco_ok"] for row in results)
+def synthetic_run(reversed_fine=False, late_modulus=False, late_start=False):
+    """Edges and log of ten cycles, made by the model from the planned start.
+
+    The divisions' counts follow the moduli that the log shows the logic loading, and the ring rises are
+    spread evenly inside each division.
+    """
+    lag = cycles.planned_lag(SETTINGS, GAINS)
+    plant_settings = mirrored(SETTINGS) if reversed_fine else SETTINGS
+    plant = loop.plant_of(plant_settings, 0.0, 0.7e-9)
+    log = model.settle(plant, loop.logic_registers(SETTINGS, *GAINS), cycles.CYCLES + 4,
+                       cycles.REF_PERIOD + lag, ref_delay=REF0, close=CLOSE, reset_release=cycles.RESET_RELEASE)
+    refs = np.array([entry["time"] for entry in log["ref"]])
+    fbs = np.array([entry["time"] for entry in log["fb"]])
+    first = [entry["modulus"] for entry in log["ckr"] if entry["time"] > refs[1]][0]
+    moduli = [first] + [cycles.setting_modulus(entry) for entry in log["fbfall"]][:fbs.size - 2]
+    if late_modulus:
+        applied = [moduli[0]] + moduli[:-1]
+        gaps = np.diff(fbs) * np.array(applied) / np.array(moduli)
+        fbs = fbs[0] + np.concatenate([[0.0], np.cumsum(gaps)])
+        moduli = applied
+    launches = fbs - SETTINGS.divider_delay_s
+    rises, period = ring_edges(launches, moduli, 12)
+    release = launches[0] - (SETTINGS.restart_edges - 0.47 / 2) * period
+    shift = period if late_start else 0.0
+    edges = {"ref": refs, "fb": fbs + shift, "ring": rises + shift, "ring_fall": rises + shift + 0.47 * period,
+             "release": np.array([release + shift])}
+    log["fb"] = [{"time": moment} for moment in edges["fb"]]
+    log["done"] = [{"time": moment + 0.7e-9} for moment in edges["fb"]]
+    return edges, log
 
 
-def test_judge_refuses_short_runs_and_a_fine_code_outside_the_window():
-    edges, log = judge_case()
+def judged(edges, log):
+    predicted = cycles.predict(SETTINGS, GAINS, edges, log, 1.0, CLOSE)
+    results, margin = cycles.judge(SETTINGS, GAINS, edges, log, predicted, SETTINGS.restart_edges)
+    return results, margin
+
+
+def test_judge_passes_a_run_that_follows_the_model():
+    results, margin = judged(*synthetic_run())
+    assert [cycles.passed(row) for row in results] == [True] * cycles.CYCLES
+    assert results[0]["error_lsb"] == pytest.approx(cycles.OFFSET_LSB, abs=1e-6)
+    assert abs(results[-1]["error_lsb"]) < cycles.END_LIMIT_LSB
+    assert cycles.largest_difference(results) == pytest.approx(0, abs=1e-6)
+    assert [row["count"] for row in results[:2]] == [9, 23]
+    assert sorted({row["modulus"] for row in results[1:]}) == [23, 24]
+    assert margin == pytest.approx((SETTINGS.period_s * 0.47) / 2, rel=0.05)
+
+
+def test_judge_fails_a_fine_port_reversed_between_logic_and_ring():
+    results, _ = judged(*synthetic_run(reversed_fine=True))
+    assert all(row["count_ok"] for row in results)
+    assert results[0]["start_ok"]
+    assert not all(row["model_ok"] for row in results)
+    assert not all(row["falling_ok"] for row in results)
+    assert not results[-1]["end_ok"]
+    assert sum(cycles.passed(row) for row in results) < cycles.CYCLES
+
+
+def test_judge_fails_a_modulus_applied_one_division_late():
+    results, _ = judged(*synthetic_run(late_modulus=True))
+    assert not all(row["count_ok"] for row in results)
+    assert not all(row["model_ok"] for row in results)
+    assert sum(cycles.passed(row) for row in results) < cycles.CYCLES
+
+
+def test_judge_fails_a_start_one_period_late():
+    results, _ = judged(*synthetic_run(late_start=True))
+    assert not results[0]["start_ok"]
+    assert results[0]["error_lsb"] == pytest.approx(cycles.OFFSET_LSB + SETTINGS.k_gain, abs=0.3)
+    assert sum(cycles.passed(row) for row in results) < cycles.CYCLES
+
+
+def test_judge_fails_an_integrator_that_moves_against_the_error():
+    edges, log = synthetic_run()
+    for entry in log["ckr"]:
+        entry["integ"] = -entry["integ"]
+    results, _ = judged(edges, log)
+    large = [abs(row["error_lsb"]) >= cycles.SIGN_LIMIT_LSB for row in results]
+    assert [not row["sign_ok"] for row in results] == large
+    assert any(large) and not all(large)
+
+
+def test_judge_pairs_each_modulus_with_the_division_two_fb_edges_on():
+    edges, log = synthetic_run()
+    same, following = cycles.pairings(edges, log)
+    divisions = len(edges["fb"]) - 2
+    assert following == divisions
+    assert same < divisions
+
+
+def test_judge_fails_a_release_on_the_ring_edge():
+    edges, log = synthetic_run()
+    rises = edges["ring"]
+    before = rises[rises < edges["release"][0]][-1]
+    results, margin = judged(dict(edges, release=np.array([before + 2e-12])), log)
+    assert margin == pytest.approx(2e-12)
+    assert not results[0]["start_ok"]
+
+
+def test_judge_ignores_a_ckr_edge_inside_reset():
+    edges, log = synthetic_run()
+    log["ckr"].insert(0, {**log["ckr"][0], "time": 50e-12})
+    results, _ = judged(edges, log)
+    assert [cycles.passed(row) for row in results] == [True] * cycles.CYCLES
+
+
+@pytest.mark.parametrize("damage", ["no_e", "nan_integ", "early_ckr", "two_releases", "short", "no_done"])
+def test_judge_refuses_garbled_or_missing_input(damage):
+    edges, log = synthetic_run()
+    if damage == "no_e":
+        del log["ckr"][5]["e"]
+    elif damage == "nan_integ":
+        log["ckr"][6]["integ"] = float("nan")
+    elif damage == "early_ckr":
+        log["ckr"].insert(0, {**log["ckr"][0], "time": edges["ref"][0] - 1e-9})
+    elif damage == "two_releases":
+        edges["release"] = np.array([edges["release"][0], edges["release"][0] + 1e-9])
+    elif damage == "short":
+        edges["fb"] = edges["fb"][:cycles.CYCLES - 1]
+    elif damage == "no_done":
+        log["done"] = []
     with pytest.raises(measure.MeasurementError):
-        cycles.judge(SETTINGS, dict(edges, ref=edges["ref"][:cycles.CYCLES]), log, LOCK_LAG)
+        judged(edges, log)
+
+
+def test_largest_difference_takes_the_largest_magnitude_in_either_order():
+    rows = [{"difference_lsb": 0.2}, {"difference_lsb": -0.7}, {"difference_lsb": 0.5}]
+    assert cycles.largest_difference(rows) == pytest.approx(0.7)
+    assert cycles.largest_difference(rows[::-1]) == pytest.approx(0.7)
     with pytest.raises(measure.MeasurementError):
-        cycles.judge(SETTINGS, *judge_case(fine_step=60), LOCK_LAG)
+        cycles.largest_difference([])
 
 
-def test_plan_puts_the_first_fb_its_offset_late():
-    period = 170e-12
-    edges = {"ref": [1e-9], "ring": 0.2e-9 + period * np.arange(12) + 0.03e-12 * np.arange(12) ** 2}
-    shift, release, found_period, lock_lag = cycles.plan(SETTINGS, edges)
-    assert lock_lag == pytest.approx(loop.lock_lag(SETTINGS))
-    launch = 1e-9 + loop.REF_PERIOD + lock_lag + cycles.OFFSET_LSB * SETTINGS.step_s - SETTINGS.divider_delay_s
-    last = edges["ring"][-1]
-    assert found_period == pytest.approx(np.mean(np.diff(edges["ring"][-4:])))
-    assert 0 <= shift < found_period
-    assert (launch - last - shift) / found_period == pytest.approx(round((launch - last - shift) / found_period))
-    assert release == pytest.approx(launch - (SETTINGS.restart_edges - 0.25) * found_period)
-
-
-def test_plan_refuses_a_short_phase_run_and_a_late_release():
+def test_shift_error_takes_the_largest_move_in_either_order():
+    phase = {"ring": 1.6e-9 + 172e-12 * np.arange(12)}
+    moved = phase["ring"] + 20e-12
+    for index, offset in ((3, 1.5e-12), (7, -0.5e-12)):
+        moved[index] += offset
+    assert cycles.shift_error(phase, {"ring": moved}, 20e-12, 5e-9) == pytest.approx(1.5e-12)
+    moved = phase["ring"] + 20e-12
+    for index, offset in ((3, -0.5e-12), (7, 1.5e-12)):
+        moved[index] += offset
+    assert cycles.shift_error(phase, {"ring": moved}, 20e-12, 5e-9) == pytest.approx(1.5e-12)
+    early = {"ring": np.concatenate([[3e-12, 0.2e-9], phase["ring"]])}
+    assert cycles.shift_error(early, {"ring": moved}, 20e-12, 5e-9) == pytest.approx(1.5e-12)
     with pytest.raises(measure.MeasurementError):
-        cycles.plan(SETTINGS, {"ref": [1e-9], "ring": 0.2e-9 + 170e-12 * np.arange(4)})
+        cycles.shift_error(phase, {"ring": moved}, 20e-12, 1.7e-9)
+
+
+def test_planned_lag_puts_the_first_error_at_its_offset():
+    lag = cycles.planned_lag(SETTINGS, GAINS)
+    assert lag - cycles.planned_lag(SETTINGS, GAINS, 0.0) == pytest.approx(cycles.OFFSET_LSB * STEP)
+    edges, log = synthetic_run()
+    shown = [entry for entry in log["ckr"] if entry["time"] > edges["ref"][3]][0]
+    assert shown["code"] == int((lag - OFFSET) / STEP)
+    assert abs(shown["e"] / 256 - cycles.OFFSET_LSB) <= 0.5
+
+
+def phase_run(period=172.3e-12, count=17, high=0.47):
+    rises = 1.6e-9 + np.arange(count) * period
+    return {"ref": np.array([3.02e-9]), "ring": rises, "ring_fall": rises + high * period}
+
+
+def test_plan_puts_the_launch_edge_on_the_planned_lag_and_the_release_mid_high():
+    period = 172.3e-12
+    edges = phase_run(period)
+    lag = cycles.planned_lag(SETTINGS, GAINS)
+    start = cycles.plan(SETTINGS, edges, lag, 9)
+    launch = 3.02e-9 + cycles.REF_PERIOD + lag - SETTINGS.divider_delay_s
+    assert start["launch"] == pytest.approx(launch)
+    assert start["period"] == pytest.approx(period)
+    assert start["high"] == pytest.approx(0.47 * period)
+    assert 0 <= start["shift"] < period
+    ahead = (launch - edges["ring"][-1] - start["shift"]) / period
+    assert ahead == pytest.approx(round(ahead))
+    assert start["release"] == pytest.approx(launch - 9 * period + 0.47 * period / 2)
+    assert start["logic_release"] == pytest.approx(start["release"] - cycles.BRIDGE_DELAY)
+
+
+def test_plan_refuses_a_short_phase_run_a_late_one_and_one_without_reference():
+    lag = cycles.planned_lag(SETTINGS, GAINS)
     with pytest.raises(measure.MeasurementError):
-        cycles.plan(SETTINGS, {"ref": [1e-9], "ring": 0.2e-9 + 170e-12 * np.arange(40)})
+        cycles.plan(SETTINGS, phase_run(count=6), lag, 9)
+    with pytest.raises(measure.MeasurementError):
+        cycles.plan(SETTINGS, phase_run(count=40), lag, 9)
+    with pytest.raises(measure.MeasurementError):
+        cycles.plan(SETTINGS, dict(phase_run(), ref=np.array([])), lag, 9)
+
+
+def test_preset_code_moves_by_the_measured_period_error():
+    target = cycles.REF_PERIOD / SETTINGS.word
+    slope = model.period_slope(SETTINGS.period_fit, SETTINGS.fine_center)
+    assert cycles.preset_code(SETTINGS, target) == SETTINGS.fine_center
+    assert cycles.preset_code(SETTINGS, target + 2 * slope) == SETTINGS.fine_center - 2
+    assert cycles.preset_code(SETTINGS, target - 3 * slope) == SETTINGS.fine_center + 3

@@ -1,25 +1,46 @@
 """Ten reference cycles with every analog block on transistors, started in lock with a phase offset."""
 
+import dataclasses
+import json
 import sys
 
 import numpy as np
 
-from vinsco import loop, measure, model, spice
+from vinsco import fixed, loop, measure, model, spice
 
-WORD = 24.0
+# 23.25 moves the modulus (23, 23, 23, 24) while the first two moduli after reset agree. The divider
+# captures the first division's modulus from the live accumulator just before ckr edge 1, so a word
+# whose modulus changes at that edge would leave the first count to a race.
+WORD = 23.25
 OFFSET_LSB = 3.0
 CYCLES = 10
-ENABLE_S = 0.2e-9
-PHASE_STOP = 3e-9
+REF_PERIOD = loop.REF_PERIOD
+REF_DELAY = 3e-9
+RESET_RELEASE = 0.5e-9
+# the ring starts from uic, so it is enabled only once its held nodes have settled, and while ref is
+# low so that the retime flop gives no ckr before the first reference edge
+ENABLE_S = 1.5e-9
+PHASE_STOP = 4.5e-9
 MAX_STEP = 3e-12
 SPINE_LOAD = 100e-15
 CLOCK_LOAD = 5e-15
 WINDOW = 64
+# d_cosim's 10 ps output delay and half the bridge's 20 ps fall
+BRIDGE_DELAY = 20e-12
+START_TOLERANCE_LSB = 1.0
+MODEL_TOLERANCE_LSB = 1.0
+END_LIMIT_LSB = 1.5
+# below a step the TDC's rounding sets the sign of e, so the integrator's sign is judged above it
+SIGN_LIMIT_LSB = 1.0
+# the first correction reaches the ring at the ckr edge just before the second fb, so the error of
+# cycle 2 is still set by the ring's own offset at the preset code and is not judged for growth
+FIRST_ACTING_CYCLE = 3
+RELEASE_MARGIN = 0.25
 
 
 def header(settings, kp, ki, enable, release, close):
     return loop.verilog_header(loop.registers(settings, kp, ki) | {
-        "RESET_RELEASE_PS": f"{loop.REF_DELAY * 0.5e12:.3f}",
+        "RESET_RELEASE_PS": f"{RESET_RELEASE * 1e12:.3f}",
         "ENABLE_PS": f"{enable * 1e12:.3f}",
         "RELEASE_PS": f"{release * 1e12:.3f}",
         "CLOSE_PS": f"{close * 1e12:.3f}",
@@ -46,7 +67,7 @@ def fine_drivers(start):
 
 def control(name, start):
     """The run's control section: the transient, the figures it prints and a raw file of every node checked."""
-    nodes = ["ref", "fb", "ckr", "done", "xip.ring", "p0", "p1", "p2", "p3", "ext"]
+    nodes = ["ref", "fb", "ckr", "done", "xip.ring", "rst", "p0", "p1", "p2", "p3", "ext"]
     nodes += [f"q{bit}" for bit in range(32)] + [f"fine{start + bit}" for bit in range(WINDOW)]
     vectors = " ".join(f"v({node})" for node in nodes)
     return (f".control\nsave {vectors}\nrun\nlet tend = time[length(time)-1]\nprint tend\n"
@@ -56,7 +77,7 @@ def control(name, start):
 def simulate(where, name, settings, gains, enable, release, close, stop):
     (where / "cycles.vh").write_text(header(settings, *gains, enable, release, close))
     loop.compile_logic(where, output="cycles", top="cycles_top", extra=("cycles_top.sv",))
-    parameters = {"ref_delay": loop.REF_DELAY, "ref_period": loop.REF_PERIOD, "pin_load": loop.PIN_LOAD,
+    parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "pin_load": loop.PIN_LOAD,
                   "spine_load": SPINE_LOAD, "clock_load": CLOCK_LOAD, "stop_time": stop, "max_step": MAX_STEP}
     body = "".join(f".param {key}={value:.6g}\n" for key, value in parameters.items())
     body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
@@ -67,8 +88,11 @@ def simulate(where, name, settings, gains, enable, release, close, stop):
     spice.run(body, where, name, title=f"cycles run, {name}", stop=stop, tolerated=loop.TIME_REVERSAL)
     waves = measure.read_raw(where / f"{name}.raw")
     level = spice.corner().vdd / 2
-    edges = {kind: measure.crossings(waves["time"], waves[f"v({node})"], level)
+    time = waves["time"]
+    edges = {kind: measure.crossings(time, waves[f"v({node})"], level)
              for kind, node in (("ref", "ref"), ("fb", "fb"), ("ring", "xip.ring"), ("ckr", "ckr"))}
+    edges["ring_fall"] = measure.crossings(time, waves["v(xip.ring)"], level, "fall")
+    edges["release"] = measure.crossings(time, waves["v(rst)"], level, "fall")
     return edges, waves
 
 
@@ -101,54 +125,244 @@ def output_problems(waves, log, vdd, start, settle=150e-12):
     return problems
 
 
-def plan(settings, edges):
-    """Enable shift and divider release that put the first fb OFFSET_LSB late at reference edge 1."""
-    ring = edges["ring"]
-    if len(ring) < 6 or len(edges["ref"]) < 1:
-        raise measure.MeasurementError("the phase run shows too few ring or reference edges")
-    period = float(np.mean(np.diff(ring[-4:])))
-    lock_lag = settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
-    first_fb = edges["ref"][0] + loop.REF_PERIOD + lock_lag + OFFSET_LSB * settings.step_s
-    launch = first_fb - settings.divider_delay_s
-    shift = (launch - ring[-1]) % period
-    # released a quarter period after a rising ring edge, while the ring output is high, so that the
-    # divider counts restart_edges edges to its first fb
-    release = launch - (settings.restart_edges - 0.25) * period
-    if release < ring[-1] + shift:
-        raise measure.MeasurementError("the divider would be released before the phase run's last ring edge")
-    return shift, release, period, lock_lag
+def first_residue_term(settings, gains):
+    """K r (LSB) behind the first conversion, that of the fb after reference edge 1.
+
+    ckr edge 0 comes at reference edge 0, and the conversion at edge 1 is taken in at ckr edge 2,
+    with the K r that edge 1 registered.
+    """
+    registers = loop.logic_registers(settings, *gains)
+    logic = fixed.Loop()
+    for _ in range(2):
+        logic.step(0, registers.fcw, registers.setpoint, registers.k_gain, registers.k_inv, registers.kp,
+                   registers.ki, registers.g_inv, registers.fine_center, False, registers.dither_en)
+    return logic.kr / 256
 
 
-def judge(settings, edges, log, lock_lag):
-    """Per-cycle checks: the divider's count, and the signs of the logic's error and of the ring's response."""
-    refs, fbs, ring = edges["ref"], edges["fb"], edges["ring"]
-    if len(refs) < CYCLES + 2 or len(fbs) < CYCLES + 2:
-        raise measure.MeasurementError(f"{len(refs)} reference and {len(fbs)} fb edges, too few for {CYCLES} cycles")
-    fbs = [next(edge for edge in fbs if edge > ref) for ref in refs[1:CYCLES + 3]]
-    counts = [int(np.sum((ring > fbs[k]) & (ring <= fbs[k + 1]))) for k in range(CYCLES + 1)]
-    periods = [(fbs[k + 1] - fbs[k]) / counts[k] for k in range(CYCLES + 1)]
-    falls = log["fbfall"]
-    ckrs = log["ckr"]
+def planned_lag(settings, gains, error_lsb=OFFSET_LSB):
+    """Lag of the first fb behind reference edge 1 for a phase error of error_lsb.
+
+    The error is counted from the middle of the TDC bin, so that the logic's e rounds it.
+    """
+    registers = loop.logic_registers(settings, *gains)
+    centre = registers.setpoint / 256 + first_residue_term(settings, gains) + 0.5
+    return settings.offset_s + (centre + error_lsb) * settings.step_s
+
+
+def phase_error(settings, gains, lag, term):
+    """Phase error in TDC steps of an fb lagging its reference edge by lag, with the logic's K r (LSB)."""
+    registers = loop.logic_registers(settings, *gains)
+    return (lag - settings.offset_s) / settings.step_s - 0.5 - registers.setpoint / 256 - term
+
+
+def ring_timing(edges):
+    """(period, high time) of the ring over its last eight cycles in the phase run."""
+    rises, falls = np.asarray(edges["ring"], float), np.asarray(edges["ring_fall"], float)
+    if rises.size < 10 or falls.size < 9:
+        raise measure.MeasurementError(f"the phase run shows {rises.size} ring rises, too few for its period")
+    period = float(np.mean(np.diff(rises[-9:])))
+    highs = [falls[falls > rise][0] - rise for rise in rises[-9:-1]]
+    return period, float(np.mean(highs))
+
+
+def plan(settings, edges, lag, restart_edges):
+    """Enable shift and divider release that put the first fb lag behind reference edge 1.
+
+    The ring's edges of the phase run move with the enable time once its held state has settled. The
+    release is placed mid-way through a high phase, restart_edges rising edges before the launch edge,
+    since the divider leaves reset on a falling input edge.
+    """
+    if len(edges["ref"]) < 1:
+        raise measure.MeasurementError("the phase run shows no reference edge")
+    rises, falls = np.asarray(edges["ring"], float), np.asarray(edges["ring_fall"], float)
+    period, high = ring_timing(edges)
+    launch = edges["ref"][0] + REF_PERIOD + lag - settings.divider_delay_s
+    ahead = int(np.floor((launch - rises[-1]) / period))
+    if ahead < 0:
+        raise measure.MeasurementError("the phase run reaches past the first fb's launch edge")
+    shift = launch - rises[-1] - ahead * period
+
+    # rising edge before the release, counted back from the launch edge
+    back = ahead - restart_edges
+    if back >= 0:
+        rise = rises[-1] + back * period
+    else:
+        if rises.size + back < 4:
+            raise measure.MeasurementError("the release would fall in the ring's first cycles")
+        rise = rises[back - 1]
+        later = falls[falls > rise]
+        high = later[0] - rise if later.size else high
+    release = rise + shift + high / 2
+    return {"shift": shift, "release": release, "logic_release": release - BRIDGE_DELAY, "period": period,
+            "high": high, "launch": launch}
+
+
+def preset_code(settings, period):
+    """The fine code nearest the word's period, moved from the preset by the period the phase run measured
+    there. The dco bench's ring carries none of the deck's loads, so its fit can be several codes off."""
+    slope = model.period_slope(settings.period_fit, settings.fine_center)
+    move = int(round((REF_PERIOD / settings.word - period) / slope))
+    return min(max(settings.fine_center + move, 0), 256)
+
+
+def shift_error(phase, edges, shift, release, enable=ENABLE_S):
+    """Largest move (s) of a ring edge between the enable and the release from its phase-run edge plus the
+    shift. The ring node settles from uic with an edge or two before the enable, which are left out."""
+    expected = np.asarray(phase["ring"], float)
+    expected = expected[expected > enable] + shift
+    expected = expected[expected < release]
+    found = np.asarray(edges["ring"], float)
+    if expected.size < 4 or found.size < 1:
+        raise measure.MeasurementError("too few ring edges before the release to compare with the phase run")
+    return float(max(np.min(np.abs(found - moment)) for moment in expected))
+
+
+def predict(settings, gains, edges, log, scale, close, cycles=CYCLES + 3):
+    """The model's log of the same start: its first fb at the run's first fb, its ring scaled to the
+    period the phase run measured, and the deck's done delay."""
+    refs, fbs = edges["ref"], edges["fb"]
+    if len(refs) < 1 or len(fbs) < 1 or not log["fb"] or not log["done"]:
+        raise measure.MeasurementError("no fb or done edge to start the model from")
+    logged = np.array([entry["time"] for entry in log["fb"]])
+    dones = np.array([entry["time"] for entry in log["done"]])
+    delays = [dones[dones > moment][0] - moment for moment in logged if np.any(dones > moment)]
+    if not delays:
+        raise measure.MeasurementError("no done edge follows a logged fb edge")
+    plant = loop.plant_of(settings, 0.0, float(np.median(delays)))
+    return model.settle(plant, loop.logic_registers(settings, *gains), cycles, fbs[0] - refs[0],
+                        ref_delay=refs[0], close=close, reset_release=RESET_RELEASE, start_scale=scale)
+
+
+def setting_modulus(entry):
+    return 8 + int(entry["p"]) % 8 if int(entry["ext"]) else 16 + int(entry["p"])
+
+
+def entry_after(entries, moment, before=None, what="entry"):
+    """The first logged entry after moment, which must come before `before`."""
+    later = [entry for entry in entries if entry["time"] > moment]
+    if not later or (before is not None and later[0]["time"] >= before):
+        raise measure.MeasurementError(f"no {what} logged between {moment * 1e12:.1f} ps and "
+                                       f"{(before or moment) * 1e12:.1f} ps")
+    return later[0]
+
+
+def judge(settings, gains, edges, log, predicted, restart_edges):
+    """Each of the ten cycles judged on its count, its phase error and the logic's response.
+
+    Cycle n converts the n-th fb after the release (fb n-1, behind reference edge n). Its count is that
+    of the division ending at that fb: the restart from the release for cycle 1, else the division
+    that the modulus loaded at the fb fall two fb edges back governs, because the divider captures p
+    near the end of the division running at that fall. The phase error is read from the fb and ref
+    edges, and the model's from its own edges.
+    """
+    refs, fbs = np.asarray(edges["ref"], float), np.asarray(edges["fb"], float)
+    ring, falls = np.asarray(edges["ring"], float), np.asarray(edges["ring_fall"], float)
+    releases = np.asarray(edges["release"], float)
+    if releases.size != 1:
+        raise measure.MeasurementError(f"the divider was released {releases.size} times, not once")
+    release = releases[0]
+    fbs = fbs[fbs > release]
+    if refs.size < CYCLES + 3 or fbs.size < CYCLES:
+        raise measure.MeasurementError(f"{refs.size} reference and {fbs.size} fb edges, too few for {CYCLES} cycles")
+    model_refs = [entry["time"] for entry in predicted["ref"]]
+    model_fbs = [entry["time"] for entry in predicted["fb"]]
+    if len(model_refs) < CYCLES + 1 or len(model_fbs) < CYCLES:
+        raise measure.MeasurementError("the model's log is too short for ten cycles")
+    # the retime flop's output can rise once while the deck settles from uic, which reset absorbs
+    ckrs = [entry for entry in log["ckr"] if entry["time"] >= RESET_RELEASE]
+    falls_logged = log["fbfall"]
+    if not ckrs or ckrs[0]["time"] < refs[0]:
+        raise measure.MeasurementError("a ckr edge came between reset and the first reference edge, or none came")
+    for entry in ckrs:
+        for key in ("code", "e", "integ", "modulus", "fine"):
+            if key not in entry or not np.isfinite(entry[key]):
+                raise measure.MeasurementError(f"the ckr entry at {entry['time'] * 1e12:.1f} ps lacks {key}")
+    registers = loop.logic_registers(settings, *gains)
+    low = window_start(settings.fine_center)
+
+    # release inside a high phase
+    rise = ring[ring < release]
+    fall = falls[falls > release]
+    if not rise.size or not fall.size:
+        raise measure.MeasurementError("no ring edge around the release")
+    margin = min(release - rise[-1], fall[0] - release)
+    inside = fall[0] < (ring[ring > release][0] if np.any(ring > release) else np.inf)
+    release_ok = bool(inside and margin >= RELEASE_MARGIN * (fall[0] - rise[-1]))
+
     results = []
-    for k in range(CYCLES):
-        command = next(entry for entry in falls if entry["time"] > fbs[k])
-        modulus = 8 + int(command["p"]) % 8 if command["ext"] else 16 + int(command["p"])
-        analog = (fbs[k] - refs[k + 1] - lock_lag) / settings.step_s
-        after = [entry for entry in ckrs if entry["time"] > refs[k + 3]]
-        if not after:
-            raise measure.MeasurementError(f"no ckr edge logged after reference edge {k + 3}")
-        error = after[0]["e"] / 256
-        fine = after[0]["fine"]
-        if not window_start(settings.fine_center) <= fine <= window_start(settings.fine_center) + WINDOW:
-            raise measure.MeasurementError(f"fine code {fine} left the bridged window in cycle {k + 1}")
-        count_ok = counts[k] == modulus
-        tdc_ok = abs(analog) < 1 or np.sign(error) == np.sign(analog)
-        moved = periods[k + 1] - periods[0]
-        dco_ok = fine == settings.fine_center or np.sign(moved) == np.sign(fine - settings.fine_center)
-        results.append({"cycle": k + 1, "count": counts[k], "modulus": modulus, "analog_lsb": analog, "e_lsb": error,
-                        "fine": fine, "period_ps": periods[k + 1] * 1e12, "count_ok": count_ok, "tdc_ok": bool(tdc_ok),
-                        "dco_ok": bool(dco_ok)})
-    return results
+    previous = None
+    for index in range(CYCLES):
+        fb = fbs[index]
+        if not refs[index + 1] < fb < refs[index + 2]:
+            raise measure.MeasurementError(f"fb {index} at {fb * 1e12:.1f} ps is outside reference cycle {index + 1}")
+        start = release if index == 0 else fbs[index - 1]
+        count = int(np.sum((ring > start) & (ring <= fb)))
+        if index == 0:
+            modulus = restart_edges
+        elif index == 1:
+            # the restart modulus comes live from the accumulator, as ckr edges 0 and 1 left it
+            first = [entry_after(ckrs, refs[edge], refs[edge + 1], "ckr edge")["modulus"] for edge in (1, 2)]
+            if first[0] != first[1]:
+                raise measure.MeasurementError("the first division's modulus changes at ckr edge 1, where the "
+                                               "divider captures it")
+            modulus = int(first[0])
+        else:
+            modulus = setting_modulus(entry_after(falls_logged, fbs[index - 2], fbs[index - 1], "fb fall"))
+
+        # conversion and the logic's response
+        taken = entry_after(ckrs, refs[index + 2], refs[index + 3], "ckr edge")
+        shown = entry_after(ckrs, refs[index + 3], refs[index + 4] if index + 4 < refs.size else None, "ckr edge")
+        lag = fb - refs[index + 1]
+        term = (shown["code"] * 256 - registers.setpoint - shown["e"]) / 256
+        error = phase_error(settings, gains, lag, term)
+        model_lag = model_fbs[index] - model_refs[index + 1]
+        difference = (lag - model_lag) / settings.step_s
+        increment = shown["integ"] - taken["integ"]
+        if not low <= shown["fine"] <= low + WINDOW:
+            raise measure.MeasurementError(f"fine code {shown['fine']} left the bridged window in cycle {index + 1}")
+
+        # checks of the cycle
+        count_ok = count == modulus
+        model_ok = abs(difference) <= MODEL_TOLERANCE_LSB
+        falling = index + 1 < FIRST_ACTING_CYCLE or abs(error) <= abs(previous)
+        sign_ok = abs(error) < SIGN_LIMIT_LSB or (np.sign(increment) == np.sign(error) and increment != 0)
+        start_ok = index != 0 or (abs(error - OFFSET_LSB) <= START_TOLERANCE_LSB and release_ok)
+        end_ok = index != CYCLES - 1 or abs(error) < END_LIMIT_LSB
+        results.append({"cycle": index + 1, "count": count, "modulus": modulus, "error_lsb": error,
+                        "model_lsb": error - difference, "difference_lsb": difference, "e_lsb": shown["e"] / 256,
+                        "integ_step": int(increment), "fine": int(shown["fine"]),
+                        "kr_lsb": term, "count_ok": bool(count_ok),
+                        "model_ok": bool(model_ok), "falling_ok": bool(falling), "sign_ok": bool(sign_ok),
+                        "start_ok": bool(start_ok), "end_ok": bool(end_ok)})
+        previous = error
+    return results, margin
+
+
+def pairings(edges, log):
+    """Divisions whose count equals the modulus loaded at the fb fall inside them (same) and at the fall one
+    division earlier (next), over the divisions of the run after the second fb."""
+    fbs = np.asarray(edges["fb"], float)
+    fbs = fbs[fbs > edges["release"][0]]
+    ring = np.asarray(edges["ring"], float)
+    same = following = 0
+    for index in range(2, fbs.size):
+        count = int(np.sum((ring > fbs[index - 1]) & (ring <= fbs[index])))
+        inside = [entry for entry in log["fbfall"] if fbs[index - 1] < entry["time"] < fbs[index]]
+        earlier = [entry for entry in log["fbfall"] if fbs[index - 2] < entry["time"] < fbs[index - 1]]
+        same += bool(inside) and setting_modulus(inside[0]) == count
+        following += bool(earlier) and setting_modulus(earlier[0]) == count
+    return same, following
+
+
+def largest_difference(results):
+    """Largest difference from the model, in TDC steps, over the judged cycles."""
+    if not results:
+        raise measure.MeasurementError("no judged cycle")
+    return max(abs(row["difference_lsb"]) for row in results)
+
+
+def passed(row):
+    return all(value for key, value in row.items() if key.endswith("_ok"))
 
 
 def main():
@@ -157,11 +371,21 @@ def main():
         settings = loop.settings_at_corner(where, word=WORD)
         gains = model.pi_gains()
         far = 1.0
-        phase, _ = simulate(where, "phase", settings, gains, ENABLE_S, far, far, PHASE_STOP)
-        shift, release, period, lock_lag = plan(settings, phase)
-        close = phase["ref"][0] + 1.5 * loop.REF_PERIOD
-        stop = loop.REF_DELAY + (CYCLES + 2) * loop.REF_PERIOD + lock_lag + 0.5e-9
-        edges, waves = simulate(where, "cycles", settings, gains, ENABLE_S + shift, release, close, stop)
+        close = REF_DELAY + 1.5 * REF_PERIOD
+        phase, _ = simulate(where, "phase", settings, gains, ENABLE_S, far, close, PHASE_STOP)
+        preset = preset_code(settings, ring_timing(phase)[0])
+        runs = ["phase"]
+        if preset != settings.fine_center:
+            settings = dataclasses.replace(settings, fine_center=preset)
+            runs.append("preset")
+            phase, _ = simulate(where, "preset", settings, gains, ENABLE_S, far, close, PHASE_STOP)
+        lag = planned_lag(settings, gains)
+        start = plan(settings, phase, lag, settings.restart_edges)
+        (where / "settings.json").write_text(json.dumps(dataclasses.asdict(settings), indent=1))
+        (where / "start.json").write_text(json.dumps({key: float(value) for key, value in start.items()}, indent=1))
+        stop = REF_DELAY + (CYCLES + 2) * REF_PERIOD + 0.6e-9
+        edges, waves = simulate(where, "cycles", settings, gains, ENABLE_S + start["shift"], start["logic_release"],
+                                close, stop)
         log = loop.read_log(where / "logic.log")
         vdd = spice.corner().vdd
         # Icarus cannot step back after ngspice rejects a step, so every edge and level that crossed is checked
@@ -169,24 +393,42 @@ def main():
                                                               ("done", "done")], step=MAX_STEP)
         problems += output_problems(waves, log, vdd, window_start(settings.fine_center))
         loop.require_agreement(where, problems)
-        results = judge(settings, edges, log, lock_lag)
+        moved = shift_error(phase, edges, start["shift"], start["release"])
+        predicted = predict(settings, gains, edges, log, start["period"] / settings.period_s, close)
+        results, margin = judge(settings, gains, edges, log, predicted, settings.restart_edges)
+        same, following = pairings(edges, log)
     except (spice.SimulationError, measure.MeasurementError, ValueError, StopIteration) as error:
         print(f"cycles bench failed: {error!r}", file=sys.stderr)
         return 1
     with open(where / "cycles.txt", "w") as table:
         for row in results:
             table.write(" ".join(f"{key}={value}" for key, value in row.items()) + "\n")
-    seconds, points = spice.cpu_seconds(where, "cycles")
-    print(f"correct = {sum(row['count_ok'] and row['tdc_ok'] and row['dco_ok'] for row in results)}")
-    print(f"count_errors = {sum(not row['count_ok'] for row in results)}")
-    print(f"tdc_sign_errors = {sum(not row['tdc_ok'] for row in results)}")
-    print(f"dco_sign_errors = {sum(not row['dco_ok'] for row in results)}")
-    print(f"first_error_lsb = {results[0]['analog_lsb']:.4g}")
-    print(f"points = {points:.6g}")
-    print(f"cpu_s = {seconds:.6g}")
-    print(f"max_step_ps = {MAX_STEP * 1e12:.3g}")
-    print(f"time_reversals = {spice.occurrences(where, 'cycles', loop.TIME_REVERSAL)}")
-    print(f"edges_checked = {sum(len(log[kind]) for kind in ('ref', 'ckr', 'fb', 'done', 'fbfall'))}")
+    runs.append("cycles")
+    seconds = [spice.cpu_seconds(where, name) for name in runs]
+    figures = {
+        "correct": sum(passed(row) for row in results),
+        "count_errors": sum(not row["count_ok"] for row in results),
+        "model_errors": sum(not row["model_ok"] for row in results),
+        "growth_errors": sum(not row["falling_ok"] for row in results),
+        "sign_errors": sum(not row["sign_ok"] for row in results),
+        "first_error_lsb": results[0]["error_lsb"],
+        "last_error_lsb": results[-1]["error_lsb"],
+        "model_diff_lsb": largest_difference(results),
+        "release_margin_ps": margin * 1e12,
+        "shift_error_ps": moved * 1e12,
+        "pairing_same": same,
+        "pairing_next": following,
+        "word": WORD,
+        "fine_preset": settings.fine_center,
+        "start_ppm": (start["period"] * WORD / REF_PERIOD - 1) * 1e6,
+        "points": sum(points for _, points in seconds),
+        "cpu_s": sum(cpu for cpu, _ in seconds),
+        "max_step_ps": MAX_STEP * 1e12,
+        "time_reversals": sum(spice.occurrences(where, name, loop.TIME_REVERSAL) for name in runs),
+        "edges_checked": sum(len(log[kind]) for kind in ("ref", "ckr", "fb", "done", "fbfall")),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
