@@ -96,12 +96,13 @@ Cw_sb sb vss {cwire*cscale}
 .ends
 
 * one 2/3 cell: a' = not(a or m and p), m' = a and x
-.subckt dv_cell clk x p a ab m aset_b aclr mset_b mclr vdd vss nf=1
+* nm sizes the m nand and flop apart from the a path
+.subckt dv_cell clk x p a ab m aset_b aclr mset_b mclr vdd vss nf=1 nm=1
 Xda m p a da vdd vss dv_aoi21 nf={nf}
 Xfa da clk ab aset_b aclr vdd vss dv_tspc nf={nf}
 Xia ab a vdd vss dv_inv nf={2*nf}
-Xdm a x dm vdd vss dv_nand2 nf={nf}
-Xfm dm clk m mset_b mclr vdd vss dv_tspc nf={nf}
+Xdm a x dm vdd vss dv_nand2 nf={nm}
+Xfm dm clk m mset_b mclr vdd vss dv_tspc nf={nm}
 Cw_da da vss {cwire*cscale}
 Cw_dm dm vss {cwire*cscale}
 .ends
@@ -111,14 +112,17 @@ Cw_dm dm vss {cwire*cscale}
 * input and clock gate
 * eight gate fins on in (about 0.5 fF)
 Xinb in inb vdd vss dv_inv nf=1
-Xgate in rst_sb ck1b vdd vss dv_nand2 nf=3
-* ck1 carries about 44 clock fins (cell 1 and the fb flops), so a fanout of about 4
+Xgate in rsb rstb ck1b vdd vss dv_nand3 nf=3
+* ck1 carries about 52 clock fins (cell 1 and the fb flops), so a fanout of about 4
 Xck1 ck1b ck1 vdd vss dv_inv nf=6
 
-* reset: asserted at once, released on a falling input edge so the first counted edge is a whole one
-Xrsi rst rstb vdd vss dv_inv nf=1
-Xrsf rst inb rsb vdd vss vdd vss dv_tspc nf=1
-Xrsn rstb rsb rst_s vdd vss dv_nand2 nf=2
+* reset: the gate closes at once and opens on a falling input edge, so the first counted edge is a whole one
+* rsb drives the gate itself. Through the set and clear drivers it arrived after the next rising edge at ss
+* with doubled wire loads, and the first pulse was cut to a runt. rsb dips at a rising inb, while in is low.
+* set and clear follow rst and are released while ck1 is still held low
+Xrsi rst rstb vdd vss dv_inv nf=2
+Xrsf rst inb rsb vdd vss vdd vss dv_tspc nf=2
+Xrsn rstb rst_s vdd vss dv_inv nf=2
 Xrsp rst_s rst_sb vdd vss dv_inv nf=2
 
 * modulus capture when a1 and m2 are both high, one input period before m1 rises and two before cell 1
@@ -137,10 +141,10 @@ Xpq3 p3 cap capn pq3 vdd vss dv_sff
 Xpqe ext cap capn extq vdd vss dv_sff
 
 * cells 1 to 3, held with a = m = 0 during reset
-* m2 must pass from the rising a1 through cell 2 into cell 1's m flop within one input period,
-* so cells 1 and 2 are both sized up. Cells 3 and 4 have two input periods or more.
-Xc1 ck1 m2 pq0 a1 ab1 m1 rst_sb vss vdd rst_s vdd vss dv_cell nf=3
-Xc2 a1 m3 pq1 a2 ab2 m2 rst_sb vss vdd rst_s vdd vss dv_cell nf=2
+* m2 must pass from the rising a1 through cell 2 into cell 1's m flop within one input period, so cells 1
+* and 2 are sized up and cell 2's m flop most. Cells 3 and 4 have two input periods or more.
+Xc1 ck1 m2 pq0 a1 ab1 m1 rst_sb vss vdd rst_s vdd vss dv_cell nf=3 nm=3
+Xc2 a1 m3 pq1 a2 ab2 m2 rst_sb vss vdd rst_s vdd vss dv_cell nf=2 nm=4
 Xc3 a2 m4 pq2 a3 ab3 m3 rst_sb vss vdd rst_s vdd vss dv_cell nf=1
 
 * cell 4 is held with a = 1, m = 0 during reset. While bypassed its clock is gated off and it is parked
@@ -150,9 +154,11 @@ Xe4 extq rst_sb e4b vdd vss dv_nand2 nf=1
 Xc4 ck4 vdd pq3 a4 ab4 m4 e4b rst_s e4b rst_s vdd vss dv_cell nf=1
 
 * fb stretched to four input periods and retimed on ck1
-Xs1 m1 ck1 s1b rst_sb vss vdd vss dv_tspc nf=1
+* s1b and s3b dip for a moment after each rising ck1, and fbd follows. Two fins keep the dip clear of the
+* next edge of the fb flop at 1.15 times the ring's top with doubled wire loads.
+Xs1 m1 ck1 s1b rst_sb vss vdd vss dv_tspc nf=2
 Xs2 s1b ck1 s2 vdd rst_s vdd vss dv_tspc nf=1
-Xs3 s2 ck1 s3b rst_sb vss vdd vss dv_tspc nf=1
+Xs3 s2 ck1 s3b rst_sb vss vdd vss dv_tspc nf=2
 Xon m1 s2 early vdd vss dv_nor2 nf=1
 Xod early s1b s3b fbd vdd vss dv_nand3 nf=1
 * the fb flop and driver are sized for the tdc stop input and the logic clock pin (about 2 fF)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vinsco import divider, fit
+from vinsco import divider, fit, spice
 from vinsco.measure import MeasurementError
 
 
@@ -123,11 +123,54 @@ def test_by_modulus_averages_each_modulus():
     assert divider.by_modulus(segment, "delays") == {16: 2.0, 15: 5.0}
 
 
+def test_fmax_list_known_answer():
+    assert divider.fmax_list(10e9) == [11.5, 12.08, 12.65, 13.8]
+    assert divider.fmax_list(6.9068e9) == [7.95, 8.35, 8.75, 9.54]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_fmax_lists_start_at_the_margin_over_the_fitted_ring_top(corner):
-    top = float(fit.load(Path(__file__).parent / "cases" / f"plant_{corner}.json").ring_model().frequency(0, 0)) / 1e9
-    assert divider.FMAX_GHZ[corner] == sorted(set(divider.FMAX_GHZ[corner]))
-    assert divider.FMAX_GHZ[corner][0] >= divider.MARGIN * top
+def test_fmax_list_starts_at_the_margin_over_the_fitted_ring_top(corner):
+    top = float(fit.load(Path(__file__).parent / "cases" / f"plant_{corner}.json").ring_model().frequency(0, 0))
+    frequencies = divider.fmax_list(top)
+    assert frequencies == sorted(set(frequencies))
+    assert divider.MARGIN * top / 1e9 <= frequencies[0] < divider.MARGIN * top / 1e9 + 0.01
+
+
+def test_fmax_list_refuses_a_bad_top():
+    for bad in (0.0, -10e9, float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            divider.fmax_list(bad)
+
+
+def ring_table(monkeypatch, period, cycles=40, vdd=0.7):
+    """spice.run stand-in that writes the dco deck's table for a ring of the given period."""
+    def run(body, where, name, **options):
+        time, out = square(period, cycles, vdd)
+        rows = np.column_stack([time, out, time, np.full_like(time, -1e-4)])
+        np.savetxt(Path(where) / f"{name}.txt", rows)
+        return {"tend": [time[-1]]}
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+@pytest.mark.parametrize("period", [100e-12, 200e-12])
+def test_ring_top_known_answer(monkeypatch, tmp_path, period):
+    ring_table(monkeypatch, period)
+    assert divider.ring_top(tmp_path) == pytest.approx(1 / period, rel=1e-3)
+
+
+def test_ring_top_fails_without_edges(monkeypatch, tmp_path):
+    ring_table(monkeypatch, 100e-12, cycles=4)
+    with pytest.raises(MeasurementError):
+        divider.ring_top(tmp_path)
+
+    def garbled(body, where, name, **options):
+        (Path(where) / f"{name}.txt").write_text("0 0.1 0\n1e-12 oops 1e-12\n")
+        return {}
+
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(MeasurementError):
+        divider.ring_top(tmp_path)
 
 
 def test_hold_stops_the_input_and_applies_the_next_modulus():

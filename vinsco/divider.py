@@ -1,12 +1,13 @@
 """Divider bench: division counts, fb timing, restart and power."""
 
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from vinsco import blocks, measure, spice
+from vinsco import blocks, dco, measure, spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RESTART = 9
@@ -23,8 +24,8 @@ EVERY = SWITCHING + [n for n in range(8, 32) if n not in SWITCHING]
 TOP_MODULI = [15, 31, 8]
 LOOP_MODULI = list(range(15, 26))
 MARGIN = 1.15
-# each list starts at the required margin over the ring's top, so a miscount there fails the bench
-FMAX_GHZ = {"tt": [12.0, 13.0, 14.5, 16.0], "ss": [8.0, 8.5, 9.5, 10.5], "ff": [17.25, 18.0, 19.0]}
+# the top-frequency list as multiples of its first frequency, which is MARGIN over the ring's top
+FMAX_STEPS = (1.0, 1.05, 1.1, 1.2)
 
 
 def pwl(points):
@@ -307,6 +308,24 @@ def highest_passing(frequencies, errors):
     return passed, passed == frequencies[-1]
 
 
+def ring_top(where):
+    """Frequency in Hz of the ring's top tuning point (band 0, fine code 0) at this run's condition.
+
+    The point is measured in a short transient of the dco bench's deck in the same run, so corner, supply,
+    temperature and wire load are the divider's own."""
+    found, _ = dco.sweep(where, [(0, 0)], "ring_top", periods=[dco.ceiling(0, 0)])
+    return found[0]
+
+
+def fmax_list(top_hz):
+    """Input frequencies in GHz for the top-frequency run: MARGIN over the ring's top, rounded up to 10 MHz,
+    then FMAX_STEPS above that."""
+    if not (math.isfinite(top_hz) and top_hz > 0):
+        raise measure.MeasurementError(f"the ring's top {top_hz!r} Hz is not a positive frequency")
+    start = math.ceil(round(MARGIN * top_hz / 1e7, 6)) / 100
+    return [round(start * step, 2) for step in FMAX_STEPS]
+
+
 def fmax_run(where, frequencies):
     """(frequency, bounded) from one run of segments at rising input frequencies, each switching through
     TOP_MODULI."""
@@ -346,10 +365,10 @@ def delays(where):
 
 def main():
     where = spice.folder("divider")
-    corner = spice.corner().name
     try:
         counted = counting_run(where)
-        top, bounded = fmax_run(where, FMAX_GHZ.get(corner, FMAX_GHZ["tt"]))
+        ring = ring_top(where)
+        top, bounded = fmax_run(where, fmax_list(ring))
         held, _ = standby_run(where)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
@@ -364,6 +383,7 @@ def main():
                         "delay_spread_ps": (max(delay.values()) - min(delay.values())) * 1e12,
                         "fb_rise_ps": np.mean(segment["rise_times"]) * 1e12,
                         "power_mw_6ghz": counted["power_w"] * 1e3})
+    figures["ring_top_ghz"] = ring / 1e9
     figures["fmax_ghz"] = top
     figures["hold_errors"] = held
     if bounded:
