@@ -112,16 +112,17 @@ Cw_dm dm vss {cwire*cscale}
 * input and clock gate
 * eight gate fins on in (about 0.5 fF)
 Xinb in inb vdd vss dv_inv nf=1
-Xgate in rsb rstb ck1b vdd vss dv_nand3 nf=3
-* ck1 carries about 52 clock fins (cell 1 and the fb flops), so a fanout of about 4
+Xgate in rsb ck1b vdd vss dv_nand2 nf=3
+* ck1 carries about 44 clock fins (cell 1 and the fb flops), so a fanout of about 4
 Xck1 ck1b ck1 vdd vss dv_inv nf=6
 
 * reset: the gate closes at once and opens on a falling input edge, so the first counted edge is a whole one
 * rsb drives the gate itself. Through the set and clear drivers it arrived after the next rising edge at ss
-* with doubled wire loads, and the first pulse was cut to a runt. rsb dips at a rising inb, while in is low.
+* with doubled wire loads, and the first pulse was cut to a runt. rst clears rsb directly, and while in is
+* low the flop's output stage can hold rsb up against the clear until in rises.
 * set and clear follow rst and are released while ck1 is still held low
 Xrsi rst rstb vdd vss dv_inv nf=2
-Xrsf rst inb rsb vdd vss vdd vss dv_tspc nf=2
+Xrsf rst inb rsb vdd rst vdd vss dv_tspc nf=2
 Xrsn rstb rst_s vdd vss dv_inv nf=2
 Xrsp rst_s rst_sb vdd vss dv_inv nf=2
 
@@ -154,11 +155,9 @@ Xe4 extq rst_sb e4b vdd vss dv_nand2 nf=1
 Xc4 ck4 vdd pq3 a4 ab4 m4 e4b rst_s e4b rst_s vdd vss dv_cell nf=1
 
 * fb stretched to four input periods and retimed on ck1
-* s1b and s3b dip for a moment after each rising ck1, and fbd follows. Two fins keep the dip clear of the
-* next edge of the fb flop at 1.15 times the ring's top with doubled wire loads.
-Xs1 m1 ck1 s1b rst_sb vss vdd vss dv_tspc nf=2
+Xs1 m1 ck1 s1b rst_sb vss vdd vss dv_tspc nf=1
 Xs2 s1b ck1 s2 vdd rst_s vdd vss dv_tspc nf=1
-Xs3 s2 ck1 s3b rst_sb vss vdd vss dv_tspc nf=2
+Xs3 s2 ck1 s3b rst_sb vss vdd vss dv_tspc nf=1
 Xon m1 s2 early vdd vss dv_nor2 nf=1
 Xod early s1b s3b fbd vdd vss dv_nand3 nf=1
 * the fb flop and driver are sized for the tdc stop input and the logic clock pin (about 2 fF)
