@@ -368,11 +368,59 @@ Cycles run stops at a falling reference edge
 
 Cycles run placed late at ss
    The cycles run places its first fb from a short phase run, meaning to start 3 LSB late. It started
-   3.5 LSB late at tt and 3.2 at ff, but 9.3 LSB (about 200 ps) late at ss. Every cycle still counted
-   right and corrected with the right sign, and the logic's error followed the analog one within
-   0.8 LSB. With the scaled TDC chains the tt run starts 3.1 LSB late and the ss run 11.2 LSB late,
-   again with ten correct cycles. With the varactor fine bank the runs start 9.0 (tt), 8.1 (ss) and
-   4.0 (ff) LSB late, with ten correct cycles at each corner. The cause is not found yet. This is open.
+   9.0 (tt), 8.1 (ss) and 4.0 (ff) LSB late with the varactor fine bank, and 9.3 LSB late at ss before
+   it. Three things added up. The ring was enabled at 0.2 ns, before its held nodes had settled from
+   uic, so its edges did not move with the enable time as the plan assumed. The logic ran its reset
+   codes (fine 128, band 16) until the first ckr edge. The divider's release could land in the ring's
+   low phase and cost a whole period. The logic now takes the preset codes as its reset values, the
+   ring is enabled at 1.5 ns while ref is still low, and the release is placed in the middle of a
+   measured high phase. The run starts 3.00, 2.90 and 3.05 LSB late at tt, ss and ff.
+
+Preset fine code off the deck's ring
+   The dco bench's fit put the preset fine code 3 to 6 codes from the code at which the whole deck's
+   ring runs at the word's period (0.2% at tt, about 0.5 LSB of drift a cycle), because the dco
+   bench's ring carries none of the deck's loads. The cycles run measures the ring's period in its
+   phase run, moves the preset by it and repeats the phase run at the new code.
+
+Spurious edges from rest
+   Starting from uic, the retime flop's output rises once at 49 ps at ss and the ring node makes two
+   edges before the enable at tt. Reset absorbs the ckr edge, and the cycles judge ignores ckr edges
+   before reset release and ring edges before the enable.
+
+Divider without fb at 1.15 times the ring's top with doubled wire loads
+   At tt with cwire doubled and 11.7 GHz in, m2 rose 29 ps after a1, which left 34 ps of the 85 ps
+   period for cell 1's m nand and flop setup, so m1 never rose. Cell 2's m nand and m flop went from
+   2 to 4 fins, and m2 now rises 22 ps after a1.
+
+Runt first divider clock after release
+   The release path (inb to rsb, through the set and clear drivers, to the clock gate) took 66 ps at
+   tt, 94 ps at ss and 122 ps at ss with doubled wire loads, against a low input phase of about 83 ps
+   at 6 GHz. The gate opened during a high phase, and at ss with doubled loads the first ck1 was a
+   25 ps runt. It was counted in the first run (restart 9) but not after the 10 us holds (restart 10),
+   which gave 2 hold errors and a 63 ps fb rise. Even at ss with the normal load the 9-edge restart
+   relied on a cut first pulse. rsb now drives the gate directly, rst clears the release flop so that
+   the gate still closes at once, and the set and clear lines follow rst and are released while ck1
+   is still low.
+
+Divider list fixed per corner
+   The divider bench's frequency list was set from the ring's top fitted at each corner, so at the
+   fast-hot crossing (ring top 10.72 GHz) it started at 17.25 GHz and miscounted there. The bench now
+   measures the ring's top in a short transient at its own condition and starts at 1.15 times it.
+
+Divider delay moved the ss cold lock
+   An intermediate divider with a three-input clock gate raised the fb delay from 68.7 to 79.7 ps at
+   ss, and the model's ss cold lock at 24.00 went from 4.55 to 13.54 us (worst window 134 ppm). On the
+   same ss plant with only the delay changed, cold lock at 16.00 / 24.00 was 4.46 / 4.55 us at 69 ps,
+   4.38 / 4.61 us at 70 ps and 8.29 / 4.65 us at 85 ps, so the ss cold lock is neither robust to the
+   divider delay nor monotonic in it. The committed divider keeps the former delay (47.4, 68.7 and
+   34.3 ps at tt, ss and ff).
+
+Dips on the divider's output-stage flops
+   s1b and s3b are dynamic flop outputs. While they hold high they dip for up to about 40 ps after each
+   rising ck1 at ss with doubled wire loads, and fbd follows. Trial netlists with a stronger clock gate
+   and ck1 driver gave extra fb pulses at single frequencies (ss doubled 8.3 GHz, tt doubled 11.69 and
+   12.2 GHz). The committed divider counts right at every frequency of its runs, but the hazard is not
+   removed. This is open.
 
 Logic that cannot step back
    When ngspice rejects a time step after Icarus has advanced, the d_cosim shim prints "Error: time
