@@ -319,8 +319,14 @@ marked *later* below. Items not met stand in ``signoff/pending``.
      - The ten-cycle run does not start in lock (8.1 LSB late at ss), runs at 24.00 and judges
        each cycle in a way that a reversed steering sign would pass.
      - high
-     - Not built. The bench's plan and judge now have known-answer tests of their present rules.
-     - ``cycles`` bench at every corner; ``tests/test_cycles.py``
+     - The logic takes the preset band and fine code as its reset values, the ring is enabled at
+       1.5 ns once its held nodes have settled, the preset is moved by the period a phase run
+       measures, and the divider is released in the middle of a measured high phase. The run is at
+       23.25 (moduli 23, 23, 23, 24), and each modulus is paired with the next division, as the
+       waveforms show for all ten divisions. The first error is 3.00, 2.90 and 3.05 LSB at tt, ss
+       and ff against the planned 3 LSB.
+     - ``cycles`` bench at every corner (``cycles.first_error_lsb``); ``tests/test_cycles.py``
+       with a reversed fine port, a modulus one division late and a start one period late
    * - W6
      - The settling run's stop comes from a bench inverter, its plant starts from the centre fine
        code, and its phase error is never checked against the analog waveforms.
@@ -402,5 +408,53 @@ marked *later* below. Items not met stand in ``signoff/pending``.
      - A rule on the sign of every fine-code change fails a correct loop and passes a fine port of
        inverted polarity.
      - high
-     - Not built, with W5.
-     - ``cycles`` bench; pytest cases with a reversed fine polarity and a late modulus
+     - The phase error is read from the fb and ref edges and must follow the model's prediction of
+       the same start within 1 LSB a cycle, fall in every cycle from the third (the first
+       correction reaches the ring just before the second fb), and end under 1.5 LSB; the
+       integrator's increment must have the error's sign wherever the error is 1 LSB or more, since
+       below that the TDC's rounding sets the sign of e. A copy with the steering reversed in the
+       logic scored 2 of 10 (the old judge gave it 6).
+     - ``cycles`` bench, ``cycles.model_diff_lsb`` (row ``cycles_model``, 0.14, 0.19 and 0.07 LSB
+       at tt, ss and ff); pytest cases with a reversed fine polarity and a late modulus
+
+Wire loads and crossings
+------------------------
+
+With no layout, every block bench and the model were run with cwire doubled, and the block benches
+at slow-cold, fast-hot and both passive crossings (the wire-load report and the crossings report).
+These runs found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix and status
+     - Test or run
+   * - L1
+     - With doubled wire loads the divider gave no fb at 1.15 times the ring's top, and at ss its
+       first clock after release was a runt, so the restart after the 10 us holds counted one edge
+       more.
+     - high
+     - Cell 2's m path is sized up, and the release flop drives the clock gate directly. The
+       divider counts right to 1.21 times the ring's top at every corner with doubled loads.
+     - ``divider`` bench at both loads (wire-load report)
+   * - L2
+     - The divider's frequency list was set per corner, so it missed at fast-hot.
+     - medium
+     - The bench measures the ring's top at its own condition and starts at 1.15 times it.
+     - ``divider`` bench at every crossing (crossings report)
+   * - L3
+     - The TDC bench lost its operating point at slow-cold.
+     - medium
+     - The Sparse solver failed on the whole TDC, not a floating node; the deck uses KLU, and every
+       TDC figure at tt, ss and ff moved by 0.013% at most.
+     - ``tdc`` bench at slow-cold (crossings report)
+   * - L4
+     - The divider's output-stage flops dip for up to 40 ps after each ck1 edge at ss with doubled
+       loads, and stronger clock gates gave extra fb pulses at single frequencies.
+     - medium
+     - Open. The committed divider counts right at every frequency run.
+     - ``divider`` bench at both loads; listed in ``signoff/pending``
