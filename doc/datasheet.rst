@@ -116,13 +116,15 @@ normal load stays met at the doubled load. The largest moves are the ss band ove
 the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the ss bandwidth at 24.00 (7.44 to
 7.26 MHz), the ff cold lock (4.21 to 4.37 us) and the tt settling run's lock (18.0 to 22.6 ppm). The TDC's
 step at ss moves from 20.22 to 20.24 ps, so the stretch row on the doubled wire loads is met. The
-divider is the exception: with doubled wire loads it miscounts at the first frequency of its list at
-every corner (12.0, 8.0 and 17.25 GHz at tt, ss and ff, 1.15 times the ring's top at the normal load),
-so its own rows have no figure at the doubled load. A run of the divider bench with its frequency list
-started lower (10.5, 7.0 and 15.0 GHz, a setting outside the committed bench) counted right up to 11.0,
-7.5 and 16.0 GHz, 1.08, 1.09 and 1.10 times the ring's top at the doubled load, and at ss it miscounted
-two divisions after the 10 us holds, with fb rising in 63 ps against 26 ps at the normal load. The
-divider must be re-sized for the doubled wire loads, and this stands in the pending list.
+divider's rows are met at both loads. Its frequency list starts at 1.15 times the ring's top measured in
+the same run, and with doubled wire loads it counts right up to 12.29, 8.33 and 17.58 GHz at tt, ss and
+ff (1.21 times the ring's top at that load, the divider bench on fc0541e), while its fb delay moves from
+47.4, 68.7 and 34.3 ps to 51.6, 75.9 and 36.8 ps. The margin at the doubled load is thin, since the
+next point of the list (about 1.26 times the top) miscounts at every corner.
+
+The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
+fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff. Every row is met at
+every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, with no code errors.
 
 Figures
 -------
