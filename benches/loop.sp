@@ -61,9 +61,9 @@ alogic [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq
 + dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dref ddone] [dfbb] logic
 adrive [dfbb] [fbb] drive
 
-* divider output stage
-Nfp stop fbb supply supply pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
-Nfn stop fbb vss vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
+* the divider's own output stage drives stop, loaded by the tdc and the logic's fb pin
+xfbout fbb stop supply vss dv_fbout
+cload_fb stop vss {pin_load*cscale}
 
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 * The logic's outputs leave 10 ps after their event, more than the largest time step, so that d_cosim

@@ -4,6 +4,7 @@
 // plant.vh, which the loop bench writes from the block benches run at the same corner.
 module settle_plant (
   input  logic       ref_clk,
+  input  logic [4:0] band,
   input  logic [8:0] fine_code,
   input  logic [3:0] p,
   input  logic       ext,
@@ -21,38 +22,40 @@ module settle_plant (
   integer modulus;
   logic ref_late;
 
-  // the logic's fine code is its reset value until the first ckr edge, so the preset code runs the ring until then
-  logic started;
-  initial started = 1'b0;
-  always @(posedge ckr) started <= 1'b1;
-
-  function automatic integer active_code(input integer code);
-    active_code = started ? code : FINE_CENTER;
+  // The ring runs at the codes the logic drives from reset on. The fit covers the corner's band, and
+  // the reset codes have their own measured period. Any other pair has no period, so the run stops.
+  function automatic real tuned_period(input integer band_code, input integer code);
+    if (band_code == BAND)
+      tuned_period = scale * (PERIOD_A0 + PERIOD_A1 * code + PERIOD_A2 * code * code);
+    else if (band_code == RESET_BAND && code == RESET_FINE)
+      tuned_period = scale * RESET_PERIOD_PS;
+    else begin
+      $display("settle_plant: no period for band %0d, fine code %0d", band_code, code);
+      $fatal(1);
+    end
   endfunction
 
-  function automatic real tuned_period(input integer code);
-    tuned_period = scale * (PERIOD_A0 + PERIOD_A1 * code + PERIOD_A2 * code * code);
-  endfunction
-
-  // ring, started at the first reference edge so that the first fb lags it by FIRST_LAG_PS
-  real lead_ps;
-  integer launch_edges;
+  // ring, started LAUNCH_PS after the first reference edge. Its LAUNCH_EDGES-th edge ends the first
+  // division, where the bench wants the first fb.
+  // The logic changes the codes at ckr, CLK_TO_Q_PS after a rising edge, so the rest of that half period
+  // runs at the new codes. The ring re-reads them 1 fs later to come after the logic's update.
+  real opening;
   initial begin
     dco = 1'b0;
     edges = 0;
     scale = START_SCALE;
     last_edge_ps = 0.0;
-    lead_ps = FIRST_LAG_PS - DIVIDER_DELAY_PS;
-    launch_edges = $rtoi(lead_ps / tuned_period(FINE_CENTER));
     @(posedge ref_clk);
-    #(lead_ps - launch_edges * tuned_period(FINE_CENTER));
+    #(LAUNCH_PS);
     forever begin
       dco = 1'b1;
       edges = edges + 1;
       last_edge_ps = $realtime;
-      #(tuned_period(active_code(fine_code)) / 2.0);
+      opening = tuned_period(band, fine_code);
+      #(CLK_TO_Q_PS + 0.001);
+      #((0.5 - (CLK_TO_Q_PS + 0.001) / opening) * tuned_period(band, fine_code));
       dco = 1'b0;
-      #(tuned_period(active_code(fine_code)) / 2.0);
+      #(tuned_period(band, fine_code) / 2.0);
     end
   end
 
@@ -67,8 +70,7 @@ module settle_plant (
   initial begin
     fb = 1'b0;
     count = 0;
-    modulus = 0;
-    #1 modulus = launch_edges + 1;
+    modulus = LAUNCH_EDGES;
   end
 
   always @(posedge dco) begin

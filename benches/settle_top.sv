@@ -24,6 +24,7 @@ module settle_top (
   logic signed [14:0] error;
   logic [8:0] fine_code;
   logic signed [36:0] integ;
+  logic [20:0] residue;
 
   // fb leaves inverted, into the divider's output stage on the analog side
   assign dout[0] = ~fb;
@@ -44,11 +45,11 @@ module settle_top (
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),
     .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0), .freeze(1'b0),
     .fine(fine), .band(band), .p(p), .ext(ext), .div_rst(div_rst),
-    .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ)
+    .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r(residue)
   );
 
   settle_plant plant (
-    .ref_clk(ref_clk), .fine_code(fine_code), .p(p), .ext(ext), .div_rst(1'b0),
+    .ref_clk(ref_clk), .band(band), .fine_code(fine_code), .p(p), .ext(ext), .div_rst(1'b0),
     .fb(fb), .ckr(ckr), .dco(dco)
   );
 
@@ -57,13 +58,13 @@ module settle_top (
   initial log_file = $fopen("logic.log", "w");
 
   always @(posedge ckr)
-    $fwrite(log_file, "ckr %0.3f code %0d e %0d fine %0d modulus %0d integ %0d\n",
-            $realtime, code, error, fine_code, modulus, integ);
+    $fwrite(log_file, "ckr %0.3f code %0d e %0d r %0d fine %0d modulus %0d integ %0d\n",
+            $realtime, code, error, residue, fine_code, modulus, integ);
   always @(posedge ckr) $fflush(log_file);
 
   always @(posedge ref_clk)
     $fwrite(log_file, "ref %0.3f edges %0d last %0.3f period %0.4f\n",
-            $realtime, plant.edges, plant.last_edge_ps, plant.tuned_period(plant.active_code(fine_code)));
+            $realtime, plant.edges, plant.last_edge_ps, plant.tuned_period(band, fine_code));
 
   always @(posedge fb)
     $fwrite(log_file, "fb %0.3f\n", $realtime);

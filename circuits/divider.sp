@@ -95,6 +95,11 @@ Cw_s s vss {cwire*cscale}
 Cw_sb sb vss {cwire*cscale}
 .ends
 
+* fb output stage, also placed ahead of the tdc's stop input in the settling run
+.subckt dv_fbout fbb fb vdd vss
+Xob fbb fb vdd vss dv_inv nf=3
+.ends
+
 * one 2/3 cell: a' = not(a or m and p), m' = a and x
 .subckt dv_cell clk x p a ab m aset_b aclr mset_b mclr vdd vss nf=1
 Xda m p a da vdd vss dv_aoi21 nf={nf}
@@ -157,7 +162,7 @@ Xon m1 s2 early vdd vss dv_nor2 nf=1
 Xod early s1b s3b fbd vdd vss dv_nand3 nf=1
 * the fb flop and driver are sized for the tdc stop input and the logic clock pin (about 2 fF)
 Xfb fbd ck1 fbb rst_sb vss vdd vss dv_tspc nf=2
-Xob fbb fb vdd vss dv_inv nf=3
+Xob fbb fb vdd vss dv_fbout
 
 Cw_inb inb vss {cwire*cscale}
 Cw_ck1b ck1b vss {cwire*cscale}

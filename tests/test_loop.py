@@ -255,7 +255,8 @@ def plant_settings(corner="tt", word=loop.WORD):
                          divider_delay_s=float(np.mean(list(fitted.divider_delay_s.values()))),
                          fb_width_s=float(np.mean(list(fitted.fb_width_s.values()))),
                          restart_edges=fitted.restart_edges, clk_to_q_s=fitted.clk_to_q_s, setup_s=fitted.setup_s,
-                         word=word, thresholds=tuple(fitted.thresholds))
+                         word=word, thresholds=tuple(fitted.thresholds),
+                         reset_period_s=float(ring.period(fixed.BAND_RESET, fixed.FINE_RESET)))
 
 
 def plant_model(settings, corner="tt"):

@@ -19,6 +19,8 @@ CODE_MAX = 31
 RESTART_EDGES = 9
 RESTART_COUNT = 5
 RESTART_ALIGN = 3
+BAND_RESET = 16
+FINE_RESET = 128
 
 LFSR_BITS = 23
 LFSR_SEED = 1
@@ -138,10 +140,12 @@ class Loop:
     acc: int = 0
     older: list = field(default_factory=lambda: [0] * (RESIDUE_DELAY - 2))
     kr: int = 0
+    kr_residue: int = 0
+    r: int = 0
     lfsr: int = LFSR_SEED
     modulus: int = 16
     integ: int = 0
-    fine_code: int = 128
+    fine_code: int = FINE_RESET
     fine_residual: int = 0
     code: int = 0
     e: int = 0
@@ -163,7 +167,9 @@ class Loop:
         """
         code = encode(word)
         e, phi = phase_error(code, setpoint, self.kr, k_inv)
-        self.kr = residue_term(k_gain, residue((self.older + [self.acc])[0]))
+        behind = self.kr_residue
+        self.kr_residue = residue((self.older + [self.acc])[0])
+        self.kr = residue_term(k_gain, self.kr_residue)
         saturated = code in (0, CODE_MAX)
         # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
         hold = code == 0 or self.settle > 0
@@ -183,6 +189,7 @@ class Loop:
         self.integ = integ
         self.code = code
         self.e = e
+        self.r = behind
 
         frac = fcw & ((1 << FRAC_BITS) - 1)
         dither = (self.lfsr & 1) if dither_en else 0

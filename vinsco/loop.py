@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from vinsco import measure, model, spice
+from vinsco.fixed import BAND_RESET, CODE_MAX, FINE_RESET, residue_term
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -37,6 +38,11 @@ TIME_REVERSAL = r"time reversal"
 INPUT_LAG = (-1e-12, MAX_STEP + 3e-12)
 # fb leaves through the driver bridge and the divider's output stage
 OUTPUT_LAG = (0.0, 80e-12)
+# The logic's code may sit half a step either side of the middle of its bin, and the stop edge of the
+# divider's output stage and the 5 ps time step may move the comparators' decision by up to about one
+# step against the tdc bench's thresholds. The tdc bench's INL (0.11 LSB without mismatch, 0.39 LSB
+# over 20 seeds at tt) lies inside that step.
+PHASE_TOLERANCE_LSB = 1.5
 
 
 @dataclass
@@ -55,6 +61,7 @@ class Settings:
     setup_s: float
     word: float = WORD
     thresholds: tuple = ()
+    reset_period_s: float = None
 
     @property
     def period_s(self):
@@ -151,12 +158,18 @@ def plant_header(settings, kp, ki, run):
     """plant.vh: the loop registers and the fitted plant, in the units the RTL and the plant read."""
     a0, a1, a2 = (coefficient * 1e12 for coefficient in settings.period_fit)
     step_at = run.step_at if run.step_at is not None else 2 * run.stop
+    launch_s, launch_edges = model.launch(plant_of(settings, 0.0, 0.0), settings.fine_center,
+                                          first_lag(settings, run.error_lsb, run.scale), run.scale)
     return verilog_header(registers(settings, kp, ki) | {
         "PERIOD_A0": f"{a0:.6f}",
         "PERIOD_A1": f"{a1:.9f}",
         "PERIOD_A2": f"{a2:.12f}",
         "START_SCALE": f"{run.scale:.12f}",
-        "FIRST_LAG_PS": f"{first_lag(settings, run.error_lsb, run.scale) * 1e12:.3f}",
+        "RESET_BAND": f"{BAND_RESET}",
+        "RESET_FINE": f"{FINE_RESET}",
+        "RESET_PERIOD_PS": f"{settings.reset_period_s * 1e12:.6f}",
+        "LAUNCH_PS": f"{launch_s * 1e12:.3f}",
+        "LAUNCH_EDGES": f"{launch_edges}",
         "DIVIDER_DELAY_PS": f"{settings.divider_delay_s * 1e12:.3f}",
         "FB_WIDTH_PS": f"{settings.fb_width_s * 1e12:.3f}",
         "RESTART_EDGES": f"{settings.restart_edges}",
@@ -207,21 +220,94 @@ def mean_frequency(refs, first, last):
     return (phase(refs[last]) - phase(refs[first])) / (refs[last]["time"] - refs[first]["time"])
 
 
-def cycle_errors(refs, ckrs, first, last):
-    """Phase errors e (LSB) that the logic computed for the conversions at reference edges first..last.
+def conversion_entries(refs, ckrs, first, last):
+    """The logged ckr entries that hold the logic's results for the conversions at reference edges first..last.
 
     The conversion at edge m is captured on done, taken in at ckr edge m + 1, and the log shows the
     registered result at ckr edge m + 2.
     """
-    errors = []
+    entries = []
     for index in range(first, last + 1):
         if index + 2 >= len(refs):
             raise measure.MeasurementError(f"no reference edge {index + 2} in the log")
         later = [entry for entry in ckrs if entry["time"] > refs[index + 2]["time"]]
         if not later:
             raise measure.MeasurementError(f"no ckr edge after reference edge {index + 2}")
-        errors.append(later[0]["e"] / 256.0)
-    return errors
+        entries.append(later[0])
+    return entries
+
+
+def cycle_errors(refs, ckrs, first, last):
+    """Phase errors e (LSB) that the logic computed for the conversions at reference edges first..last."""
+    return [entry["e"] / 256.0 for entry in conversion_entries(refs, ckrs, first, last)]
+
+
+def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
+    """The logic's phase error against the phase of the analog ref and stop waveforms, one row a conversion.
+
+    The phase is the stop rise's lag behind the ref rise at the tdc, in steps above offset_s. The code
+    that the logic converted is rebuilt from its e and its residue r with the setpoint and K (Q5.8), and
+    the disagreement is the middle of that code's bin, half a step above it, less the phase. A code at
+    either end of the range bounds the phase on one side only. Every conversion with a logged result is
+    checked.
+    """
+    if not step_s > 0:
+        raise measure.MeasurementError(f"a tdc step of {step_s!r} s")
+    time = waves["time"]
+    level = vdd / 2
+    ref_rises = measure.crossings(time, waves["v(ref)"], level, "rise")
+    stop_rises = measure.crossings(time, waves["v(stop)"], level, "rise")
+    refs = log["ref"]
+    rows = []
+    for index in range(len(refs) - 2):
+        logged = refs[index]["time"]
+        if not any(entry["time"] > refs[index + 2]["time"] for entry in log["ckr"]):
+            break
+        (entry,) = conversion_entries(refs, log["ckr"], index, index)
+        if "r" not in entry:
+            raise measure.MeasurementError(f"the ckr entry at {entry['time'] * 1e12:.1f} ps has no residue r")
+        lags = logged - ref_rises
+        analog = ref_rises[(lags >= INPUT_LAG[0]) & (lags <= INPUT_LAG[1])]
+        if analog.size != 1:
+            raise measure.MeasurementError(f"logged ref edge at {logged * 1e12:.1f} ps has {analog.size} "
+                                           f"analog partners")
+        near = stop_rises[np.abs(stop_rises - analog[0]) < REF_PERIOD / 2]
+        if near.size != 1:
+            raise measure.MeasurementError(f"{near.size} stop rises within half a reference period of the ref "
+                                           f"rise at {analog[0] * 1e12:.1f} ps")
+        phase = (near[0] - analog[0] - offset_s) / step_s
+        code = (int(entry["e"]) + setpoint + residue_term(k_gain, int(entry["r"]))) / 256.0
+        disagreement = code + 0.5 - phase
+        if code <= 0:
+            disagreement = min(disagreement, 0.5)
+        elif code >= CODE_MAX:
+            disagreement = max(disagreement, -0.5)
+        rows.append({"cycle": index, "time": logged, "phase_lsb": phase, "code": code,
+                     "disagreement_lsb": disagreement})
+    if not rows:
+        raise measure.MeasurementError("no conversion with a logged result to check")
+    return rows
+
+
+def worst_disagreement(*row_lists):
+    """The row of largest |disagreement| over the lists."""
+    rows = [row for rows in row_lists for row in rows]
+    if not rows:
+        raise measure.MeasurementError("no phase check rows")
+    return max(rows, key=lambda row: abs(row["disagreement_lsb"]))
+
+
+def phase_problems(rows, tolerance=PHASE_TOLERANCE_LSB):
+    """One line for each conversion whose disagreement exceeds the tolerance."""
+    return [f"cycle {row['cycle']} (ref at {row['time'] * 1e12:.1f} ps): the logic's code {row['code']:.3f} "
+            f"against a phase of {row['phase_lsb']:.3f} LSB, {row['disagreement_lsb']:+.3f} LSB off"
+            for row in rows if abs(row["disagreement_lsb"]) > tolerance]
+
+
+def write_phase_check(where, rows):
+    (Path(where) / "phase.txt").write_text("".join(
+        f"{row['cycle']} {row['time'] * 1e12:.1f} {row['phase_lsb']:.4f} {row['code']:.4f} "
+        f"{row['disagreement_lsb']:+.4f}\n" for row in rows))
 
 
 def edge_problems(waves, log, vdd, inputs, outputs=(), step=MAX_STEP):
@@ -347,7 +433,18 @@ def plant_of(settings, stop_delay_s, done_delay_s):
     return model.Plant(period_fit=settings.period_fit, thresholds=settings.thresholds,
                        divider_delay_s=settings.divider_delay_s, fb_width_s=settings.fb_width_s,
                        clk_to_q_s=settings.clk_to_q_s, setup_s=settings.setup_s, stop_delay_s=stop_delay_s,
-                       done_delay_s=done_delay_s)
+                       done_delay_s=done_delay_s, reset_period_s=settings.reset_period_s)
+
+
+def reset_period(where, settings):
+    """Ring period at the band and fine code that the logic drives from reset, from the dco bench."""
+    from vinsco import dco
+
+    if settings.band == BAND_RESET:
+        return model.period(settings.period_fit, FINE_RESET)
+    point = (BAND_RESET, FINE_RESET)
+    progress(f"dco bench at the reset codes, band {point[0]}, fine code {point[1]}")
+    return 1 / dco.tuning(Path(where) / "dco_reset", [point])[point]
 
 
 def modelled(settings, run, plant, ref_delay=REF_DELAY, error_lsb=None, step_ppm=None):
@@ -443,11 +540,12 @@ def transient(where, settings, run):
         finished.set()
         watcher.join()
     progress(f"{run.name} run finished")
-    return checked_log(folder, run)
+    return checked_log(folder, run, settings)
 
 
-def checked_log(folder, run):
-    """The cycle log of a finished transient, every edge checked, with the deck's fb and done delays."""
+def checked_log(folder, run, settings):
+    """The cycle log of a finished transient, every edge checked, with the deck's fb and done delays and
+    the phase check of every conversion."""
     log = read_log(folder / "logic.log")
     if len(log["ref"]) < run.cycles:
         raise measure.MeasurementError(f"the {run.name} log has {len(log['ref'])} reference edges, not {run.cycles}")
@@ -462,11 +560,17 @@ def checked_log(folder, run):
     count = min(len(fbs), len(stop_rises), len(dones))
     log["stop_delay_s"] = float(np.median(stop_rises[:count] - fbs[:count]))
     log["done_delay_s"] = float(np.median(dones[:count] - fbs[:count]))
+
+    values = register_values(settings, *model.pi_gains())
+    log["phase_check"] = phase_disagreements(waves, log, spice.corner().vdd, settings.offset_s, settings.step_s,
+                                             values["SETPOINT"][1], values["K_GAIN"][1])
+    write_phase_check(folder, log["phase_check"])
     return log
 
 
 def settle(where, settings):
-    """Lock run and step run side by side, with the model's runs for comparison."""
+    """Lock run and step run side by side, with the model's runs for comparison; returns the figures and
+    both runs' logs."""
     from concurrent.futures import ThreadPoolExecutor
 
     lock = Run("lock", CYCLES + 2, START_ERROR_LSB)
@@ -477,7 +581,7 @@ def settle(where, settings):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(transient, where, settings, run) for run in (lock, stepped)]
         lock_log, step_log = (future.result() for future in futures)
-    return compare(where, settings, lock, stepped, lock_log, step_log), lock_log
+    return compare(where, settings, lock, stepped, lock_log, step_log), lock_log, step_log
 
 
 def compare(where, settings, lock, stepped, lock_log, step_log):
@@ -498,6 +602,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
     freq_pct, freq_parts = step_response_error(step_log, step_model, still_model, stepped.step_at)
 
     seconds, points = zip(*(spice.cpu_seconds(Path(where) / name, "settle") for name in ("lock", "step")))
+    worst = worst_disagreement(lock_log["phase_check"], step_log["phase_check"])
     return {
         "freq_error_ppm": abs(frequency / target - 1) * 1e6,
         "phase_error_lsb": peak_error(lock_log, last - WINDOW + 1, last),
@@ -510,6 +615,8 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "step_ppm": stepped.step_ppm,
         "step_peak_lsb": peak_error(step_log, STEP_CYCLE, STEP_CYCLE + COMPARED),
         "step_peak_limit_lsb": (32 - settings.k_gain) / 4,
+        "phase_check_lsb": abs(worst["disagreement_lsb"]),
+        "phase_checked": len(lock_log["phase_check"]) + len(step_log["phase_check"]),
         "points": sum(points),
         "cpu_s": sum(seconds),
         "max_step_ps": MAX_STEP * 1e12,
@@ -521,6 +628,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "step_ps": settings.step_s * 1e12,
         "fine_center": settings.fine_center,
         "band": settings.band,
+        "reset_period_ps": settings.reset_period_s * 1e12,
     }
 
 
@@ -531,12 +639,18 @@ def main(argv=None):
     where = spice.folder("loop")
     try:
         settings = settings_at_corner(where)
-        figures, log = settle(where, settings)
+        settings = dataclasses.replace(settings, reset_period_s=reset_period(where, settings))
+        figures, log, step_log = settle(where, settings)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    problems = phase_problems(log["phase_check"] + step_log["phase_check"])
+    if problems:
+        print(f"loop bench failed: {len(problems)} conversions disagree with the analog phase by more than "
+              f"{PHASE_TOLERANCE_LSB:g} LSB, first: {problems[0]}", file=sys.stderr)
+        return 1
     if args.plot:
         from vinsco import plots
         plots.lock_transient(log, settings, args.plot, spice.corner().name)

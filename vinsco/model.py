@@ -7,6 +7,7 @@ Normalization makes the product of the plant's G and the logic's 1/G one, so the
 L(z) = (kp + ki z / (z - 1)) z^-1 / (z - 1).
 """
 
+import math
 from dataclasses import asdict, dataclass, replace
 
 import numpy as np
@@ -83,9 +84,16 @@ class Plant:
     setup_s: float
     stop_delay_s: float
     done_delay_s: float
+    reset_period_s: float = None
 
     def period(self, fine, scale=1.0):
         return scale * period(self.period_fit, fine)
+
+    def reset_period(self, scale=1.0):
+        """Ring period at the band and fine code that the logic drives from reset until its first ckr edge."""
+        if self.reset_period_s is None or not self.reset_period_s > 0:
+            raise ValueError("the plant has no ring period at the logic's reset codes")
+        return scale * self.reset_period_s
 
     def code(self, lag):
         """TDC code of an fb edge lagging the reference by lag: the thresholds it passed."""
@@ -112,6 +120,39 @@ def thermometer_word(code):
     return (1 << min(code, 32)) - 1
 
 
+# least time from the retime flop's sampling point to the first ring edge, so that the edge surely samples ref high
+SAMPLE_MARGIN = 1e-12
+# the ring re-reads the codes this long after the logic changes them at ckr
+CODE_NUDGE = 1e-15
+
+
+def code_point(plant):
+    """Time after a rising ring edge at which the ring re-reads the band and fine code."""
+    return plant.clk_to_q_s + CODE_NUDGE
+
+
+def launch(plant, fine, first_lag, scale=1.0):
+    """(delay after the first reference edge, edges of the first division) of a ring that puts its first fb
+    first_lag after that edge.
+
+    The first ring edge comes after the retime flop's sampling point, so it clocks the logic's first ckr
+    edge. The ring runs at the reset codes until that edge's ckr and at fine from then on, and the first
+    division takes as many edges as fit.
+    """
+    first = plant.reset_period(scale)
+    period_now = plant.period(fine, scale)
+    if code_point(plant) >= first / 2:
+        raise ValueError("the first ckr edge comes after the ring's first half period")
+    shift = code_point(plant) * (1 - period_now / first)
+    end = first_lag - plant.divider_delay_s - shift
+    earliest = max(plant.setup_s, 0.0) + SAMPLE_MARGIN
+    whole = math.ceil((end - earliest) / period_now) - 1
+    if whole < 1:
+        raise ValueError(f"a first lag of {first_lag:g} s leaves no room for a first division after the first "
+                         f"ckr edge")
+    return end - whole * period_now, whole + 1
+
+
 def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_delay=1e-9,
            ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0):
     """Settling transient of the loop logic around the fitted plant.
@@ -132,11 +173,10 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
     center = registers.fine_center
     started = False
 
-    def active(fine):
-        return fine if started else center
+    def ring_period(fine):
+        return plant.period(fine, scale) if started else plant.reset_period(scale)
 
-    lead = first_lag - plant.divider_delay_s
-    launch_edges = int(lead / plant.period(center, scale))
+    delay, launch_edges = launch(plant, center, first_lag, scale)
     events = []
     order = iter(range(1 << 62))
 
@@ -147,14 +187,14 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
         moment = ref_delay + index * ref_period
         post(moment, "ref", 1)
         post(moment + ref_period / 2, "ref", 0)
-    post(ref_delay + lead - launch_edges * plant.period(center, scale), "dco", 1)
+    post(ref_delay + delay, "dco", 1)
     if step_at is not None:
         post(step_at, "step")
 
     ref_level = ref_late = 0
     last_ref = None
     edges = count = 0
-    modulus = launch_edges + 1
+    modulus = launch_edges
     last_edge = 0.0
     word = 0
     ckr = 0
@@ -170,19 +210,21 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
             if value:
                 last_ref = time
                 log["ref"].append({"time": time, "edges": edges, "last": last_edge * 1e12,
-                                   "period": plant.period(active(logic.fine_code), scale) * 1e12})
+                                   "period": ring_period(logic.fine_code) * 1e12})
         elif kind == "ref_late":
             ref_late = value
         elif kind == "step":
             scale = start_scale / (1.0 + step_ppm * 1e-6)
+        elif kind == "dco_mid":
+            post(time + (0.5 - code_point(plant) / value) * ring_period(logic.fine_code), "dco", 0)
         elif kind == "dco":
-            half = plant.period(active(logic.fine_code), scale) / 2
-            post(time + half, "dco", 1 - value)
             if not value:
+                post(time + ring_period(logic.fine_code) / 2, "dco", 1)
                 continue
             edges += 1
             last_edge = time
             post(time + plant.clk_to_q_s, "ckr", ref_late)
+            post(time + code_point(plant), "dco_mid", ring_period(logic.fine_code))
 
             # divider
             count += 1
@@ -207,7 +249,7 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
             if not rising or time < reset_release:
                 continue
             loop_en = time >= close
-            log["ckr"].append({"time": time, "code": logic.code, "e": logic.e, "fine": logic.fine_code,
+            log["ckr"].append({"time": time, "code": logic.code, "e": logic.e, "r": logic.r, "fine": logic.fine_code,
                                "modulus": logic.modulus, "integ": logic.integ})
             logic.step(word, registers.fcw, registers.setpoint, registers.k_gain, registers.k_inv, registers.kp,
                        registers.ki, registers.g_inv, center, loop_en, registers.dither_en)
