@@ -1,4 +1,6 @@
 import dataclasses
+import shutil
+import subprocess
 import tomllib
 
 import numpy as np
@@ -404,6 +406,20 @@ def test_progress_line_for_each_block_bench(tmp_path, monkeypatch, capsys):
         assert sum(line.startswith("loop bench: ") and f"{bench} bench done" in line for line in lines) == 1
 
 
+def model_waves(log, stop_delay_s, vdd=0.7):
+    """ref and stop waveforms of a model log: ref 1 ps ahead of its logged edge, stop its delay after fb."""
+    refs = np.array([entry["time"] for entry in log["ref"]]) - 1e-12
+    stops = np.array([entry["time"] for entry in log["fb"]]) + stop_delay_s
+    time = np.arange(0, refs[-1] + 4e-9, 1e-12)
+    return {"time": time, "v(ref)": square(time, refs, 2e-9, vdd), "v(stop)": square(time, stops, 0.6e-9, vdd)}
+
+
+def model_phase_check(settings, log, stop_delay_s):
+    values = loop.register_values(settings, *model.pi_gains())
+    return loop.phase_disagreements(model_waves(log, stop_delay_s), log, 0.7, settings.offset_s, settings.step_s,
+                                    values["SETPOINT"][1], values["K_GAIN"][1])
+
+
 def test_compare_gives_every_figure_from_model_runs(tmp_path):
     settings = plant_settings()
     plant = plant_model(settings)
@@ -414,6 +430,7 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     for run in (lock, stepped):
         log = loop.modelled(settings, run, plant) | {"stop_delay_s": plant.stop_delay_s,
                                                       "done_delay_s": plant.done_delay_s}
+        log["phase_check"] = model_phase_check(settings, log, plant.stop_delay_s)
         (tmp_path / run.name).mkdir()
         (tmp_path / run.name / "settle.log").write_text("Total analysis time (seconds) = 12.5\n"
                                                         "No. of Data Rows : 4000\n")
@@ -429,3 +446,176 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     assert figures["freq_step_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["cpu_s"] == 25.0 and figures["points"] == 8000
     assert figures["freq_error_ppm"] < 100
+    # the model's codes come from the fitted thresholds, so only quantization, their INL and the 1 ps
+    # between the logged and the analog ref edge separate them from the waveform's phase
+    assert 0.3 < figures["phase_check_lsb"] < 0.5 + 0.2
+    assert figures["phase_checked"] == (loop.CYCLES + 2) + loop.STEP_CYCLES
+    assert figures["reset_period_ps"] == pytest.approx(settings.reset_period_s * 1e12)
+
+
+PHASE_OFFSET_S = 5e-12
+PHASE_STEP_S = 14e-12
+PHASE_SETPOINT = 2600
+PHASE_K_GAIN = 3000
+PHASE_CODES = [4, 12, 7, 16, 9, 20]
+PHASE_RESIDUES = [0.2, 0.9, 0.5, 0.7, 0.05, 0.35]
+
+
+def phase_case(offsets, codes=PHASE_CODES, residues=PHASE_RESIDUES, swap_sign=False, ckr_shift=0):
+    """Waveforms and log of conversions whose stop lags ref by the middle of each code's bin plus offsets (LSB).
+
+    The logic's e carries each code through the setpoint and K r, so each cycle's disagreement is -offset."""
+    count = len(codes)
+    refs = [1e-9 + index * 4e-9 for index in range(count + 2)]
+    stops = [ref + PHASE_OFFSET_S + PHASE_STEP_S * (code + 0.5 + offset)
+             for ref, code, offset in zip(refs, codes, offsets)]
+    time = np.arange(0, refs[-1] + 4e-9, 1e-12)
+    waves = {"time": time, "v(ref)": square(time, refs, 2e-9), "v(stop)": square(time, stops, 0.6e-9)}
+    ckrs = []
+    for code, share in zip(codes, residues):
+        r = round(share * 2 ** 20)
+        e = 256 * code - PHASE_SETPOINT - fixed.residue_term(PHASE_K_GAIN, r)
+        ckrs.append({"e": -e if swap_sign else e, "r": r})
+    ckrs = ckrs[ckr_shift:] + ckrs[:ckr_shift]
+    for index, entry in enumerate(ckrs):
+        entry["time"] = refs[index + 2] + 0.1e-9
+    log = {"ref": [{"time": ref + 2e-12} for ref in refs], "ckr": ckrs}
+    return waves, log
+
+
+def phase_rows(waves, log, step_s=PHASE_STEP_S):
+    return loop.phase_disagreements(waves, log, 0.7, PHASE_OFFSET_S, step_s, PHASE_SETPOINT, PHASE_K_GAIN)
+
+
+def test_phase_check_known_answer():
+    offsets = [0.1, -0.3, 0.25, 0.0, -0.45, 0.4]
+    rows = phase_rows(*phase_case(offsets))
+    assert [row["cycle"] for row in rows] == list(range(6))
+    assert [row["code"] for row in rows] == PHASE_CODES
+    assert [row["disagreement_lsb"] for row in rows] == pytest.approx([-offset for offset in offsets], abs=1e-6)
+    assert loop.phase_problems(rows) == []
+    # a step taken twice as large halves the phase
+    assert loop.phase_problems(phase_rows(*phase_case(offsets), step_s=2 * PHASE_STEP_S))
+
+
+def test_phase_check_fails_a_stop_two_steps_off():
+    offsets = [0.0, 0.0, -2.0, 0.0, 0.0, 0.0]
+    problems = loop.phase_problems(phase_rows(*phase_case(offsets)))
+    assert len(problems) == 1 and problems[0].startswith("cycle 2 ")
+    assert loop.phase_problems(phase_rows(*phase_case([0.0, 0.0, 1.45, 0.0, 0.0, 0.0]))) == []
+
+
+def test_phase_check_fails_a_sign_swap():
+    problems = loop.phase_problems(phase_rows(*phase_case([0.0] * 6, swap_sign=True)))
+    assert len(problems) == 6
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_phase_check_fails_a_log_one_cycle_off_the_waveform(shift):
+    problems = loop.phase_problems(phase_rows(*phase_case([0.0] * 6, ckr_shift=shift)))
+    assert len(problems) >= 5
+
+
+def test_phase_check_bounds_the_end_codes_on_one_side():
+    codes = [0, 12, 31, 16, 9, 20]
+    # code 0 with the stop far early and code 31 with it far late both agree
+    rows = phase_rows(*phase_case([-4.0, 0.0, 6.0, 0.0, 0.0, 0.0], codes=codes))
+    assert loop.phase_problems(rows) == []
+    assert rows[0]["disagreement_lsb"] == pytest.approx(0.5) and rows[2]["disagreement_lsb"] == pytest.approx(-0.5)
+    # but not the other way round
+    assert len(loop.phase_problems(phase_rows(*phase_case([3.0, 0.0, -3.0, 0.0, 0.0, 0.0], codes=codes)))) == 2
+
+
+@pytest.mark.parametrize("garble", ["no stop", "no r", "nan", "two stops", "zero step"])
+def test_phase_check_refuses_garbled_input(garble):
+    waves, log = phase_case([0.0] * 6)
+    step = PHASE_STEP_S
+    if garble == "no stop":
+        del waves["v(stop)"]
+    elif garble == "no r":
+        del log["ckr"][3]["r"]
+    elif garble == "nan":
+        waves["v(stop)"][5000] = np.nan
+    elif garble == "two stops":
+        waves["v(stop)"] = waves["v(stop)"] + square(waves["time"], [9.8e-9], 0.1e-9)
+    else:
+        step = 0.0
+    with pytest.raises(measure.MeasurementError):
+        phase_rows(waves, log, step_s=step)
+
+
+def test_phase_check_needs_a_logged_result():
+    waves, log = phase_case([0.0] * 6)
+    log["ckr"] = []
+    with pytest.raises(measure.MeasurementError):
+        phase_rows(waves, log)
+
+
+@pytest.mark.parametrize("values", [[0.2, -1.1, 0.7], [0.7, 0.2, -1.1]])
+def test_worst_disagreement_takes_the_largest_magnitude_in_either_order(values):
+    rows = [{"cycle": index, "disagreement_lsb": value} for index, value in enumerate(values)]
+    assert loop.worst_disagreement(rows)["disagreement_lsb"] == -1.1
+    assert loop.worst_disagreement(rows[:1], rows[1:])["disagreement_lsb"] == -1.1
+    assert loop.worst_disagreement(rows[1:], rows[:1])["disagreement_lsb"] == -1.1
+    with pytest.raises(measure.MeasurementError):
+        loop.worst_disagreement([], [])
+
+
+def tdc_include(settings, plant, run):
+    """tdc.vh of tb_settle: the thresholds as a word function, and the reference, delays and length in ps."""
+    lines = ["function automatic logic [31:0] tdc_word(input real lag);", "  integer count;", "  count = 0;"]
+    lines += [f"  if (lag > {threshold * 1e12:.6f}) count = count + 1;" for threshold in settings.thresholds]
+    lines += ["  tdc_word = (count >= 32) ? 32'hffffffff : (32'd1 << count) - 32'd1;", "endfunction"]
+    values = {"TB_REF_DELAY": loop.REF_DELAY, "TB_REF_PERIOD": loop.REF_PERIOD, "TB_STOP_DELAY": plant.stop_delay_s,
+              "TB_DONE_DELAY": plant.done_delay_s - plant.stop_delay_s, "TB_STOP": run.stop}
+    lines += [f"localparam real {name} = {value * 1e12:.6f};" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("name", ["lock", "step"])
+def test_settling_plant_matches_the_model(tmp_path, corner, name):
+    """The settling run's plant and logic in Icarus, around an ideal TDC, log what the model logs."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    settings = plant_settings(corner)
+    plant = plant_model(settings, corner)
+    kp, ki = model.pi_gains()
+    run = (loop.Run("lock", 24, loop.START_ERROR_LSB) if name == "lock" else
+           loop.Run("step", 24, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, loop.step_size(settings, plant)))
+    (tmp_path / "plant.vh").write_text(loop.plant_header(settings, kp, ki, run))
+    (tmp_path / "tdc.vh").write_text(tdc_include(settings, plant, run))
+    loop.compile_logic(tmp_path, output="tb", top="tb_settle",
+                       extra=("settle_plant.sv", "settle_top.sv", "../tests/rtl/tb_settle.sv"))
+    done = subprocess.run(["vvp", "-n", "tb"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0 and "no period" not in done.stdout, done.stdout + done.stderr
+    found = loop.read_log(tmp_path / "logic.log")
+    wanted = loop.modelled(settings, run, plant)
+    assert len(found["ckr"]) >= run.cycles - 1
+    for logged, modelled in zip(found["ckr"], wanted["ckr"]):
+        assert {key: logged[key] for key in ("e", "r", "fine", "integ")} == \
+            {key: modelled[key] for key in ("e", "r", "fine", "integ")}, logged["time"]
+    for kind in ("fb", "ref"):
+        times = [np.array([entry["time"] for entry in log[kind]]) for log in (found, wanted)]
+        count = min(times[0].size, times[1].size)
+        assert count >= run.cycles - 1
+        # the plant reads its numbers rounded to 1 fs to 1e-6 ps
+        assert np.max(np.abs(times[0][:count] - times[1][:count])) < 1e-12
+    # the first conversion after the -8 LSB start reads that error
+    if name == "lock":
+        assert loop.cycle_errors(found["ref"], found["ckr"], 1, 1)[0] == pytest.approx(loop.START_ERROR_LSB, abs=1.5)
+
+
+def test_settling_plant_stops_on_codes_it_has_no_period_for(tmp_path):
+    # the logic sends band 16 and fine code 128 from reset, and this plant has a period at fine code 100 only
+    settings = dataclasses.replace(plant_settings(), band=3)
+    plant = plant_model(settings)
+    run = loop.Run("lock", 8, loop.START_ERROR_LSB)
+    kp, ki = model.pi_gains()
+    header = loop.plant_header(settings, kp, ki, run)
+    assert "RESET_FINE = 128;" in header
+    (tmp_path / "plant.vh").write_text(header.replace("RESET_FINE = 128;", "RESET_FINE = 100;"))
+    (tmp_path / "tdc.vh").write_text(tdc_include(settings, plant, run))
+    loop.compile_logic(tmp_path, output="tb", top="tb_settle",
+                       extra=("settle_plant.sv", "settle_top.sv", "../tests/rtl/tb_settle.sv"))
+    done = subprocess.run(["vvp", "-n", "tb"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert "no period for band 16, fine code 128" in done.stdout

@@ -253,6 +253,11 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
     """
     if not step_s > 0:
         raise measure.MeasurementError(f"a tdc step of {step_s!r} s")
+    missing = [name for name in ("time", "v(ref)", "v(stop)") if name not in waves]
+    if missing:
+        raise measure.MeasurementError(f"the waveforms lack {', '.join(missing)}")
+    if not all(np.all(np.isfinite(waves[name])) for name in ("time", "v(ref)", "v(stop)")):
+        raise measure.MeasurementError("a ref or stop waveform holds a value that is not finite")
     time = waves["time"]
     level = vdd / 2
     ref_rises = measure.crossings(time, waves["v(ref)"], level, "rise")
