@@ -429,7 +429,7 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     logs = []
     for run in (lock, stepped):
         log = loop.modelled(settings, run, plant) | {"stop_delay_s": plant.stop_delay_s,
-                                                      "done_delay_s": plant.done_delay_s}
+                                                      "done_delay_s": plant.done_delay_s, "ref_lag_s": 0.0}
         log["phase_check"] = model_phase_check(settings, log, plant.stop_delay_s)
         (tmp_path / run.name).mkdir()
         (tmp_path / run.name / "settle.log").write_text("Total analysis time (seconds) = 12.5\n"
@@ -451,6 +451,19 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     assert 0.3 < figures["phase_check_lsb"] < 0.5 + 0.2
     assert figures["phase_checked"] == (loop.CYCLES + 2) + loop.STEP_CYCLES
     assert figures["reset_period_ps"] == pytest.approx(settings.reset_period_s * 1e12)
+    assert figures["ref_lag_ps"] == 0.0
+
+
+def test_reference_lag_is_the_median_of_logged_less_analog_edges():
+    waves, log = phase_case([0.0] * 6)
+    # phase_case logs every ref edge 2 ps after its analog rise
+    assert loop.reference_lag(waves, log, 0.7) == pytest.approx(2e-12, abs=1e-15)
+    log["ref"][4]["time"] += 5e-12
+    log["ref"][1]["time"] += 4e-12
+    assert loop.reference_lag(waves, log, 0.7) == pytest.approx(2e-12, abs=1e-15)
+    log["ref"][2]["time"] += 20e-12
+    with pytest.raises(measure.MeasurementError):
+        loop.reference_lag(waves, log, 0.7)
 
 
 PHASE_OFFSET_S = 5e-12

@@ -294,6 +294,22 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
     return rows
 
 
+def reference_lag(waves, log, vdd):
+    """Median time by which the logic's ref edges trail the analog ref rises at the tdc."""
+    rises = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
+    lags = []
+    for entry in log["ref"]:
+        found = entry["time"] - rises
+        found = found[(found >= INPUT_LAG[0]) & (found <= INPUT_LAG[1])]
+        if found.size != 1:
+            raise measure.MeasurementError(f"logged ref edge at {entry['time'] * 1e12:.1f} ps has {found.size} "
+                                           f"analog partners")
+        lags.append(found[0])
+    if not lags:
+        raise measure.MeasurementError("no logged ref edge")
+    return float(np.median(lags))
+
+
 def worst_disagreement(*row_lists):
     """The row of largest |disagreement| over the lists."""
     rows = [row for rows in row_lists for row in rows]
@@ -565,6 +581,7 @@ def checked_log(folder, run, settings):
     count = min(len(fbs), len(stop_rises), len(dones))
     log["stop_delay_s"] = float(np.median(stop_rises[:count] - fbs[:count]))
     log["done_delay_s"] = float(np.median(dones[:count] - fbs[:count]))
+    log["ref_lag_s"] = reference_lag(waves, log, spice.corner().vdd)
 
     values = register_values(settings, *model.pi_gains())
     log["phase_check"] = phase_disagreements(waves, log, spice.corner().vdd, settings.offset_s, settings.step_s,
@@ -596,8 +613,10 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
     frequency = mean_frequency(refs, last - WINDOW + 1, last + 1)
     target = settings.word / REF_PERIOD
 
-    # model against the runs, from the delays of this deck's fb driver and the TDC's done
-    plant = plant_of(settings, lock_log["stop_delay_s"], lock_log["done_delay_s"])
+    # model against the runs, from the delays of this deck's fb driver and the TDC's done. The model
+    # times its lag from the logic's ref edge, which trails the analog ref at the tdc (where the
+    # thresholds were measured) by the sensing bridge and up to a time step, so that lag is added.
+    plant = plant_of(settings, lock_log["stop_delay_s"] + lock_log["ref_lag_s"], lock_log["done_delay_s"])
     start = refs[0]["time"]
     phase_pct, phase_parts = response_error(lock_log, modelled(settings, lock, plant, start),
                                             modelled(settings, lock, plant, start, error_lsb=0.0), 1, COMPARED)
@@ -634,6 +653,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "fine_center": settings.fine_center,
         "band": settings.band,
         "reset_period_ps": settings.reset_period_s * 1e12,
+        "ref_lag_ps": lock_log["ref_lag_s"] * 1e12,
     }
 
 
