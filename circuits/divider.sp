@@ -96,8 +96,10 @@ Cw_sb sb vss {cwire*cscale}
 .ends
 
 * fb output stage, also placed ahead of the tdc's stop input in the settling run
+* 8 fins, the driver the tdc's thresholds are measured with. With 3 fins the stop edge at ss came late
+* enough that a comparator near its threshold settled after done.
 .subckt dv_fbout fbb fb vdd vss
-Xob fbb fb vdd vss dv_inv nf=3
+Xob fbb fb vdd vss dv_inv nf=8
 .ends
 
 * one 2/3 cell: a' = not(a or m and p), m' = a and x
@@ -165,8 +167,9 @@ Xs2 s1b ck1 s2 vdd rst_s vdd vss dv_tspc nf=1
 Xs3 s2 ck1 s3b rst_sb vss vdd vss dv_tspc nf=1
 Xon m1 s2 early vdd vss dv_nor2 nf=1
 Xod early s1b s3b fbd vdd vss dv_nand3 nf=1
-* the fb flop and driver are sized for the tdc stop input and the logic clock pin (about 2 fF)
-Xfb fbd ck1 fbb rst_sb vss vdd vss dv_tspc nf=2
+* the fb flop drives the 8-fin output stage (about 1 fF of gate), which drives the tdc stop input and the
+* logic clock pin (about 2 fF)
+Xfb fbd ck1 fbb rst_sb vss vdd vss dv_tspc nf=3
 Xob fbb fb vdd vss dv_fbout
 
 Cw_inb inb vss {cwire*cscale}
