@@ -331,9 +331,15 @@ marked *later* below. Items not met stand in ``signoff/pending``.
      - The settling run's stop comes from a bench inverter, its plant starts from the centre fine
        code, and its phase error is never checked against the analog waveforms.
      - medium
-     - Not built. The loop tests now simulate a loop whose integrator is one cycle late (24.6%
-       against the 20% bar on the tt plant).
-     - ``loop`` bench at every corner; ``tests/test_loop.py``
+     - The divider's own fb output stage (its subcircuit ``dv_fbout``) drives the TDC's stop, the
+       plant runs at the band and fine code the logic sends from reset, and every conversion's
+       code, rebuilt from the logic's e and residue, must lie within 1.5 LSB of the phase read from
+       the analog ref and stop edges. The check found the 3-fin output stage too weak for the stop
+       line: at ss a comparator near its threshold settled 2.9 ps after done, and the lock window
+       read 122 ppm. The stage is now 8 fins, the driver the TDC's thresholds are measured with.
+       The loop tests simulate a loop whose integrator is one cycle late (24.6% against the 20%
+       bar on the tt plant).
+     - ``loop`` bench at every corner (``loop.phase_check_lsb``); ``tests/test_loop.py``
    * - W7
      - The 16-cycle window carries 28, 39 and 20 ppm rms of quantization, so some windows at ss
        exceed 100 ppm in steady lock.
