@@ -448,3 +448,23 @@ Captured words that differ from the TDC at ss
 Start error at the edge of the window
    An 8 LSB late start put the first code at 30 of 31 at tt, and the delays of the sensing bridge and the
    fb driver pushed it into saturation. The settling run starts 8 LSB early.
+
+Settling plant at the reset codes
+   With the plant taking band 16 and fine 128 from reset, the ring at ss could not place its first fb
+   8 LSB early behind a first division that ends after the first ckr edge, and a division ending before
+   that edge took the reset modulus 16, from which the loop never recovered. The plant now takes the
+   codes at the ckr edge that makes them, for the rest of that half period, and the plant and the model
+   share one launch function for the first fb.
+
+Stop edge from a 3-fin output stage
+   With the divider's own output stage (3 fins) driving the TDC's stop in the settling run, the TDC's
+   codes read about 0.2 LSB later than its bench, which measures the thresholds with an 8-fin stop
+   driver, and at ss the conversion at 113.04 ns left q13 settling 2.9 ps after done, with the stop
+   5.6 ps from q13's threshold. The edge check stopped the run, and the last 16-cycle window read
+   122.3 ppm (from the run's logs). The stage is now 8 fins. Done still comes from the end of the stop
+   chain and does not wait for a comparator that is resolving, so a stop close enough to a threshold
+   can still settle after done.
+
+Keyword in the settling plant
+   ``before`` is a SystemVerilog keyword, and Icarus reported a syntax error in the variable list that
+   used it as a name.
