@@ -79,7 +79,7 @@ def synthetic_run(reversed_fine=False, late_modulus=False, late_start=False):
     """
     lag = cycles.planned_lag(SETTINGS, GAINS)
     plant_settings = mirrored(SETTINGS) if reversed_fine else SETTINGS
-    plant = loop.plant_of(plant_settings, 0.0, 0.7e-9)
+    plant = cycles.preset_plant(plant_settings, 0.7e-9)
     log = model.settle(plant, loop.logic_registers(SETTINGS, *GAINS), cycles.CYCLES + 4,
                        cycles.REF_PERIOD + lag, ref_delay=REF0, close=CLOSE, reset_release=cycles.RESET_RELEASE)
     refs = np.array([entry["time"] for entry in log["ref"]])

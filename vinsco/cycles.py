@@ -217,6 +217,13 @@ def shift_error(phase, edges, shift, release, enable=ENABLE_S):
     return float(max(np.min(np.abs(found - moment)) for moment in expected))
 
 
+def preset_plant(settings, done_delay_s):
+    """The fitted plant of the run. The logic's reset codes are the preset ones here, so the ring runs at the
+    preset's period from reset."""
+    preset = dataclasses.replace(settings, reset_period_s=model.period(settings.period_fit, settings.fine_center))
+    return loop.plant_of(preset, 0.0, done_delay_s)
+
+
 def predict(settings, gains, edges, log, scale, close, cycles=CYCLES + 3):
     """The model's log of the same start: its first fb at the run's first fb, its ring scaled to the
     period the phase run measured, and the deck's done delay."""
@@ -228,7 +235,7 @@ def predict(settings, gains, edges, log, scale, close, cycles=CYCLES + 3):
     delays = [dones[dones > moment][0] - moment for moment in logged if np.any(dones > moment)]
     if not delays:
         raise measure.MeasurementError("no done edge follows a logged fb edge")
-    plant = loop.plant_of(settings, 0.0, float(np.median(delays)))
+    plant = preset_plant(settings, float(np.median(delays)))
     return model.settle(plant, loop.logic_registers(settings, *gains), cycles, fbs[0] - refs[0],
                         ref_delay=refs[0], close=close, reset_release=RESET_RELEASE, start_scale=scale)
 
