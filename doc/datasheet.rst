@@ -76,7 +76,12 @@ Model against transistors
 
 The loop bench compares the fitted model with two settling transients at each corner: a lock run of
 74 cycles from an 8 LSB phase error, and a step run started in lock with a frequency step at its
-fourth cycle. The step is sized on the model so that its peak phase error is 0.7 of (32 - K)/4 LSB.
+fourth cycle. In both, the divider's own fb output stage drives the TDC's stop and the plant runs at
+the band and fine code that the logic sends from reset. Every conversion's code, rebuilt from the
+logic's phase error and residue, must lie within 1.5 LSB of the middle of the bin of the phase read
+from the analog ref and stop edges (half a step of quantization, and one step for the stop edge and
+the 5 ps time step against the TDC bench's thresholds), or the bench fails; the largest difference is
+printed as ``loop.phase_check_lsb``. The step is sized on the model so that its peak phase error is 0.7 of (32 - K)/4 LSB.
 Over the 24 cycles after each stimulus the bench takes, for the fb edge times and for the
 integrator word, the rms difference between the run and the model, divided by the rms of the
 model's own response (the model with the stimulus less the model without it). For the step run the
@@ -84,10 +89,24 @@ mean difference over the three settled cycles before the step is taken out first
 phase offset between the transistor TDC and its fitted thresholds does not count. The larger of the
 two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. The loop tests run the
 metric on models built from the fitted tt plant. A loop gain 30% low gives 22.9% on the phase step and
-30.3% on the frequency step. A loop gain 30% high gives 35.6% on the frequency step but only 18.0% on
+30.4% on the frequency step. A loop gain 30% high gives 35.8% on the frequency step but only 18.0% on
 the phase step, under the 20% bar, which stays in the tests as a listed miss. A model whose integrator
 is one cycle late gives 24.6% on the frequency step, almost all of it from the integrator word (the fb
 edge times move 3.5%).
+
+Ten transistor cycles
+---------------------
+
+The cycles bench runs every analog block on transistors with the logic in d_cosim for ten reference
+cycles at 23.25 (moduli 23, 23, 23, 24), started 3 LSB late. The logic takes the preset band and fine
+code as its reset values, a first phase run measures the ring's period and moves the preset fine code
+to the word's period, the ring is enabled at 1.5 ns once its held nodes have settled, and the divider
+is released in the middle of a measured high phase. Each cycle must count the modulus loaded at the fb
+fall one division earlier, its phase error read from the fb and ref edges must lie within 1 LSB of the
+model's prediction of the same start and fall in every cycle from the third, and the integrator's
+increment must have the error's sign wherever the error is 1 LSB or more. The first error must lie
+within 1 LSB of 3 LSB and the tenth under 1.5 LSB. ``cycles.correct`` counts the cycles that pass, and
+``cycles.model_diff_lsb`` is the largest difference from the model.
 
 Lock window
 -----------

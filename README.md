@@ -26,14 +26,19 @@ exists yet. The loop logic, its registers and its clock-domain crossings are des
 [Loop logic](doc/registers.rst).
 
 In short, every DCO, TDC, divider and blocks row is met at every corner, and the TDC's DNL and INL are met
-over 20 mismatch seeds. The settling runs lock at tt, ss and ff (18.0, 82.4 and 1.0 ppm over the last 16
-cycles, against 100 ppm, so the ss margin is thin) and agree with the model within 8% on a phase step and a
-frequency step at every corner. The ten transistor cycles are right at every corner. The model gives 7.4 to
-8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2 to 4.6 us at every corner, and
-a 0.50% down-spread at 31.50 kHz. In steady lock its 16-cycle window carries 26, 34 and 21 ppm rms at tt, ss
-and ff, and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock misses 200 ns, and four of the
-logic bench's nine cases fail. The fine bank spans less than the 6.5% either side of mid code that the wake
-needs, and the band switches are still single nmos devices. Every row of the specification that is not met
+over 20 mismatch seeds. Every block row met at the normal wire load stays met with the wire loads doubled, and
+every block row is met at the crossings of the specification's ranges. The settling runs drive the TDC's stop
+from the divider's own output stage and check every conversion against the phase read from the analog ref and
+stop edges (within 0.55 LSB). They lock at tt and ff (83.7 and 50.0 ppm over the last 16 cycles, against
+100 ppm) but miss at ss (121.0 ppm), because one fine code moves the 16-cycle window by about 79 ppm there and
+the run's last window still carries the tail of its start. They agree with the model within 6% on a phase
+step and a frequency step at every corner. The ten transistor cycles start in lock by construction, 3.0 LSB
+late at a fractional word, and follow the model's prediction of the same start within 0.08 LSB at every
+corner. The model gives 7.4 to 8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2
+to 4.8 us at every corner, and a 0.50% down-spread at 31.50 kHz. In steady lock its 16-cycle window carries
+26, 34 and 21 ppm rms at tt, ss and ff, and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock
+misses 200 ns, and four of the logic bench's nine cases fail. The fine bank spans less than the 6.5% either
+side of mid code that the wake needs, and the band switches are still single nmos devices. Every row of the specification that is not met
 or not built yet, and every open repair, is listed with its reason in the
 [pending list](signoff/pending), which CI prints. The [wire-load report](doc/wire_loads.rst) gives each
 row's margin at the normal and the doubled wire load, and the [crossings report](doc/crossings.rst) each
@@ -74,12 +79,12 @@ prints a progress line on standard error for each block bench and every 8 refere
 | `dco` | band ends, fine steps, ring drift for 20 C at bands 0, 16 and 31, fine span against its need | yes |
 | `tdc` | tap arrival transient, thresholds, direct conversions, short stop pulses | yes |
 | `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
-| `divider` | every modulus, the switching sequence, the top frequency and two 10 us holds | yes |
+| `divider` | every modulus, the switching sequence, the top frequency from 1.15 times the ring's top measured in the same run, and two 10 us holds | yes |
 | `blocks` | retime flop clock to q and settling at 6.907 GHz (the ring's top at ss), output buffer at 6.1 GHz into 100 fF | yes |
 | `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, lock window | yes |
 | `logic` | reset test and self-checking cocotb cases | yes |
-| `loop` | lock and step settling runs side by side, and the model comparison | yes |
-| `cycles` | ten transistor reference cycles | yes |
+| `loop` | lock and step settling runs side by side, the phase check against the analog edges, and the model comparison | yes |
+| `cycles` | ten transistor reference cycles started in lock at 23.25, judged against the model's prediction | yes |
 | `plant-tables` | the model bench at each corner, writing `tests/cases/plant_CORNER.json` | no |
 | `count-sweep` | model cold starts at ff, 16.00, with the count start moved over one fb period | no |
 | `wireloads` | every block bench and the model at both wire loads, the tt loop at both, and the wire-load report | no |
