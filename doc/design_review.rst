@@ -337,6 +337,9 @@ marked *later* below. Items not met stand in ``signoff/pending``.
        the analog ref and stop edges. The check found the 3-fin output stage too weak for the stop
        line: at ss a comparator near its threshold settled 2.9 ps after done, and the lock window
        read 122 ppm. The stage is now 8 fins, the driver the TDC's thresholds are measured with.
+       The check holds within 0.55 LSB at every corner, but the lock row at ss, met at 82.4 ppm with
+       the bench inverter, now misses at 121.0 ppm (83.7 and 50.0 ppm at tt and ff): the last
+       window's figure moves with the start's timing, and it stands in the pending list.
        The loop tests simulate a loop whose integrator is one cycle late (24.6% against the 20%
        bar on the tt plant).
      - ``loop`` bench at every corner (``loop.phase_check_lsb``); ``tests/test_loop.py``
