@@ -148,34 +148,15 @@ every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, 
 Figures
 -------
 
-Every figure below was printed by a bench of ``signoff/vinsco.toml`` through ``signoff sim``, one bench
+Every figure below was printed by a bench of ``signoff/vinsco.toml`` through the sign-off command, one bench
 at one corner. Schematic figures come from transistor netlists with junction geometry and wire loads and no
 layout. Settling-run figures come from the transistor reference receiver and TDC in closed loop with the
 RTL and a ring, divider and retime flop fitted at the corner. Model figures come from the RTL in Icarus
 around the plant fitted to the corner's block benches. The mismatch figures come from the TDC's chains
 simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from first-order
-device sensitivities, not from a transistor run per seed. The runs were made on these commits:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Benches
-     - Commit
-   * - ``dco``, ``divider`` (normal wire load of the wire-load study)
-     - 1c8b596
-   * - ``blocks`` (normal wire load of the wire-load study)
-     - 36240fe
-   * - ``tdc`` (normal wire load of the wire-load study)
-     - 86a6663 (be88bf0 at ss)
-   * - ``model``, ``cycles`` at ss and ff, ``loop`` at ss and ff
-     - 213c50d
-   * - ``loop`` at tt (normal wire load of the wire-load study), ``cycles`` at tt
-     - 213c50d
-   * - ``tdc_mismatch``, ``logic``
-     - f329742 (clean-clone CI run)
-
-The clean-clone CI run on commit f329742 printed the same figure for every row of the table. The settling
-runs take a 5 ps largest step (95,059 time points and 2217 CPU seconds for the tt lock and
+device sensitivities, not from a transistor run per seed. Every figure in the table below was printed
+by the clean-clone CI run on commit 48f3f6f (``signoff run``, one bench at one corner at a time). The
+settling runs take a 5 ps largest step (95,132 time points and 1868 CPU seconds for the tt lock and
 step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
 extracted netlist and the project has no layout fault.
 
@@ -296,11 +277,11 @@ extracted netlist and the project has no layout fault.
      - 0
      - 0
      - ``divider``, schematic
-   * - divider input frequency with no miscount, GHz
+   * - divider input frequency with no miscount (highest of a list from 1.15 to 1.38 times the ring's top), GHz
      -
-     - 13
-     - 8.5
-     - 18
+     - at least 14.06
+     - at least 9.54
+     - at least 18.45
      - ``divider``, schematic
    * - retime flop clock to q, ps
      - at most 72.3 (half of 144.8)
@@ -328,38 +309,38 @@ extracted netlist and the project has no layout fault.
      - ``blocks``, schematic
    * - bandwidth at 16.00 / 24.00, MHz
      - 5.6 to 10.4
-     - 8.05 / 7.96
-     - 7.95 / 7.44
-     - 8.21 / 8.15
+     - 8.12 / 7.92
+     - 7.93 / 7.49
+     - 8.22 / 8.17
      - ``model``, model
    * - peaking at 16.00 / 24.00, dB
      - at most 2
-     - 1.06 / 1.07
+     - 1.05 / 1.07
      - 1.07 / 1.11
      - 1.04 / 1.05
      - ``model``, model
    * - K learnt, error against Tdco/D at 16.00, %
      -
-     - -2.8
+     - -3.5
      - +0.7
-     - -3.6
+     - -3.9
      - ``model``, model
    * - cold lock at 16.00 / 24.00, us
      - at most 5
-     - 4.37 / 4.23
-     - 4.58 / 4.55
+     - 4.36 / 4.22
+     - 4.46 / 4.79
      - 4.20 / 4.21
      - ``model``, model
    * - relock after +20 C / -20 C at 16.00, ns
      - at most 200
-     - 440 / none in 1200
-     - 524 / 228
-     - none in 1200 / 216
+     - 464 / none in 1200
+     - 272 / 216
+     - none in 1200 / 228
      - ``model``, model
    * - relock after +20 C / -20 C at 24.00, ns
      - at most 200
      - 660 / none in 1200
-     - 552 / 232
+     - 680 / 288
      - none in 1200 / 204
      - ``model``, model
    * - ring drift, ppm of period a kelvin
@@ -382,64 +363,82 @@ extracted netlist and the project has no layout fault.
      - ``model``, model
    * - highest frequency above the nominal with spread, ppm
      - at most 100
-     - -24
-     - -26
-     - -25
+     - -27
+     - -22
+     - -29
      - ``model``, model
    * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 16.00, ppm
      - 
-     - 26.2 / 62.2
+     - 21.2 / 60.4
      - 33.5 / 74.4
-     - 20.8 / 60.9
+     - 15.6 / 63.4
      - ``model``, model
    * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 24.00, ppm
      - 
-     - 25.5 / 76.4
-     - 34.0 / 101.4
-     - 19.8 / 58.0
+     - 25.2 / 76.4
+     - 35.1 / 101.4
+     - 23.1 / 58.0
      - ``model``, model
    * - lock: frequency error over the last 16 of 74 cycles, ppm
      - at most 100
-     - 18.0
-     - 82.4
-     - 1.0
+     - 83.7
+     - 121.0 (not met)
+     - 50.0
      - ``loop``, settling run
    * - lock: largest phase error over the last 16 cycles, LSB
      - at most 2
-     - 0.86
      - 1.00
-     - 0.80
+     - 1.00
+     - 1.00
      - ``loop``, settling run
    * - model against the run, phase step of 8 LSB, %
      - at most 20
-     - 5.4
-     - 7.4
-     - 6.1
+     - 1.7
+     - 5.3
+     - 6.0
      - ``loop``, settling run and model
    * - model against the run, frequency step, %
      - at most 20
-     - 6.2
-     - 7.4
-     - 7.3
+     - 5.0
+     - 4.0
+     - 2.9
      - ``loop``, settling run and model
    * - frequency step / its peak phase error / (32 - K)/4, ppm / LSB / LSB
      -
-     - 1512 / 3.35 / 5.07
+     - 1512 / 3.18 / 5.07
      - 2476 / 3.50 / 5.91
      - 1000 / 3.00 / 4.00
      - ``loop``, settling run
    * - capture margin, done to the next ckr edge, ns
      -
      - 3.01
-     - 2.72
+     - 2.57
      - 3.19
      - ``loop``, settling run
-   * - ten transistor cycles with the right count and sign
+   * - ten transistor cycles with the right count and correction
      - 10
      - 10
      - 10
      - 10
      - ``cycles``, schematic
+   * - ten cycles: first / tenth phase error, LSB
+     - 2 to 4 / under 1.5
+     - 3.06 / 0.89
+     - 3.02 / 0.81
+     - 3.06 / 0.91
+     - ``cycles``, schematic
+   * - ten cycles: largest difference from the model's prediction, LSB
+     - at most 1
+     - 0.03
+     - 0.06
+     - 0.07
+     - ``cycles``, schematic and model
+   * - settling runs: largest difference between the logic's code and the analog phase, LSB
+     - at most 1.5
+     - 0.53
+     - 0.54
+     - 0.55
+     - ``loop``, settling run
    * - logic bench, failed cases of 9
      - 0
      - 4

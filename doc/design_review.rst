@@ -323,7 +323,7 @@ marked *later* below. Items not met stand in ``signoff/pending``.
        1.5 ns once its held nodes have settled, the preset is moved by the period a phase run
        measures, and the divider is released in the middle of a measured high phase. The run is at
        23.25 (moduli 23, 23, 23, 24), and each modulus is paired with the next division, as the
-       waveforms show for all ten divisions. The first error is 3.00, 2.90 and 3.05 LSB at tt, ss
+       waveforms show for all ten divisions. The first error is 3.06, 3.02 and 3.06 LSB at tt, ss
        and ff against the planned 3 LSB.
      - ``cycles`` bench at every corner (``cycles.first_error_lsb``); ``tests/test_cycles.py``
        with a reversed fine port, a modulus one division late and a start one period late
@@ -423,7 +423,7 @@ marked *later* below. Items not met stand in ``signoff/pending``.
        integrator's increment must have the error's sign wherever the error is 1 LSB or more, since
        below that the TDC's rounding sets the sign of e. A copy with the steering reversed in the
        logic scored 2 of 10 (the old judge gave it 6).
-     - ``cycles`` bench, ``cycles.model_diff_lsb`` (row ``cycles_model``, 0.14, 0.19 and 0.07 LSB
+     - ``cycles`` bench, ``cycles.model_diff_lsb`` (row ``cycles_model``, 0.03, 0.06 and 0.07 LSB
        at tt, ss and ff); pytest cases with a reversed fine polarity and a late modulus
 
 Wire loads and crossings

@@ -374,7 +374,8 @@ Cycles run placed late at ss
    codes (fine 128, band 16) until the first ckr edge. The divider's release could land in the ring's
    low phase and cost a whole period. The logic now takes the preset codes as its reset values, the
    ring is enabled at 1.5 ns while ref is still low, and the release is placed in the middle of a
-   measured high phase. The run starts 3.00, 2.90 and 3.05 LSB late at tt, ss and ff.
+   measured high phase. The run starts 3.06, 3.02 and 3.06 LSB late at tt, ss and ff (clean-clone CI
+   run on 48f3f6f).
 
 Preset fine code off the deck's ring
    The dco bench's fit put the preset fine code 3 to 6 codes from the code at which the whole deck's

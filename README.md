@@ -34,7 +34,7 @@ stop edges (within 0.55 LSB). They lock at tt and ff (83.7 and 50.0 ppm over the
 the run's last window still carries the tail of its start. They agree with the model within 6% on a phase
 step and a frequency step at every corner. The ten transistor cycles start in lock by construction, 3.0 LSB
 late at a fractional word, and follow the model's prediction of the same start within 0.08 LSB at every
-corner. The model gives 7.4 to 8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2
+corner. The model gives 7.5 to 8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2
 to 4.8 us at every corner, and a 0.50% down-spread at 31.50 kHz. In steady lock its 16-cycle window carries
 26, 34 and 21 ppm rms at tt, ss and ff, and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock
 misses 200 ns, and four of the logic bench's nine cases fail. The fine bank spans less than the 6.5% either
@@ -43,9 +43,10 @@ or not built yet, and every open repair, is listed with its reason in the
 [pending list](signoff/pending), which CI prints. The [wire-load report](doc/wire_loads.rst) gives each
 row's margin at the normal and the doubled wire load, and the [crossings report](doc/crossings.rst) each
 block's shortest bench at the crossings of the specification's ranges. The plots show the
-[lock transient of the tt settling run](doc/plots/lock_transient_tt.png) and the
-[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png), both drawn by `make plots` on commit 98e8102
-(settling run and schematic), and the [margins at both wire loads](doc/plots/wire_load_margins.png) and the
+[lock transient of the tt settling run](doc/plots/lock_transient_tt.png), drawn by `vinsco.plots` from
+the lock run of the clean-clone CI run on 48f3f6f (settling run), the
+[DCO tuning curves at tt](doc/plots/dco_tuning_tt.png), drawn by `make plots` on commit 98e8102
+(schematic), and the [margins at both wire loads](doc/plots/wire_load_margins.png) and the
 [tuning curves at both wire loads](doc/plots/dco_tuning_wire_loads.png), drawn by `make wireloads`
 (schematic).
 
@@ -111,21 +112,21 @@ Its figures equal those of the datasheet. The one commit after f329742 redraws t
 the runs behind the plots. The run before it, on 365e198, took 3340 s with the same figures but the retime
 flop's settling, which it judged against 6.5 GHz.
 
-Minutes a corner of each bench in the run on 365e198, with the other benches beside it on 8 cores (tt / ss / ff).
-The loop and cycles figures are ngspice's processor time, which for the loop adds up its two settling runs
-side by side; the others are wall minutes of one-thread benches.
+Minutes a corner of each bench in the clean-clone run on 48f3f6f, with the other benches beside it on 8 cores
+(tt / ss / ff). The loop and cycles figures are ngspice's processor time, which for the loop adds up its two
+settling runs side by side; the others are wall minutes of one-thread benches.
 
 | Bench | Minutes |
 |---|---|
-| `dco` | 3.7 / 5.2 / 2.8 |
-| `tdc` | 6.1 / 7.5 / 5.8, and 7.7 at ss with doubled wire loads |
-| `tdc_mismatch` | 9.5 at tt |
-| `divider` | 11.7 / 12.4 / 7.9 |
-| `blocks` | 0.9 / 0.7 / 0.6 |
-| `model` | 3.6 / 3.9 / 3.7 |
-| `logic` | 1.1, no corner |
-| `loop` | 39.7 / 36.5 / 44.4 (about 30 minutes of wall time) |
-| `cycles` | 17.2 / 14.9 / 19.8 |
+| `dco` | 3.0 / 4.4 / 2.4 |
+| `tdc` | 4.4 / 5.1 / 4.1, and 5.4 at ss with doubled wire loads |
+| `tdc_mismatch` | 6.4 at tt |
+| `divider` | 9.2 / 9.3 / 7.1 |
+| `blocks` | 0.8 / 0.6 / 0.6 |
+| `model` | 3.2 / 3.1 / 2.9 |
+| `logic` | 0.9, no corner |
+| `loop` | 31.1 / 28.8 / 33.7 (about 25 minutes of wall time) |
+| `cycles` | 14.9 / 13.5 / 16.2 |
 
 The settling runs set the time, so CI misses its 30-minute aim while staying inside its 100-minute budget.
 
