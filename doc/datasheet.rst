@@ -132,14 +132,16 @@ No layout exists, so every block bench and the model bench were run again on the
 local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
 gives every row's figure and margin at both loads. Every row of the specification that is met at the
 normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
-the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the ss bandwidth at 24.00 (7.44 to
-7.26 MHz), the ff cold lock (4.21 to 4.37 us) and the tt settling run's lock (18.0 to 22.6 ppm). The TDC's
+the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff
+(47.5 to 55.1% and 36.2 to 43.4% of 144.8 ps) and its clock to q at ss (58.1 to 64.5 ps), and the tt
+cold lock (4.36 to 4.48 us). The tt settling run's lock moves from 83.7 to 20.6 ppm, which shows how far
+its last 16-cycle window depends on the start's timing (see Lock window). The TDC's
 step at ss moves from 20.22 to 20.24 ps, so the stretch row on the doubled wire loads is met. The
 divider's rows are met at both loads. Its frequency list starts at 1.15 times the ring's top measured in
 the same run, and with doubled wire loads it counts right up to 12.29, 8.33 and 17.58 GHz at tt, ss and
-ff (1.21 times the ring's top at that load, the divider bench on fc0541e), while its fb delay moves from
-47.4, 68.7 and 34.3 ps to 51.6, 75.9 and 36.8 ps. The margin at the doubled load is thin, since the
-next point of the list (about 1.26 times the top) miscounts at every corner.
+ff (1.21 times the ring's top at that load, the divider bench on 97c15a3 in the wire-load study), while
+its fb delay moves from 43.8, 61.4 and 32.7 ps to 47.2, 67.1 and 34.9 ps. The margin at the doubled load
+is thin, since the next point of the list (1.26 times the top) miscounts at every corner.
 
 The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
 fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff. Every row is met at
