@@ -413,8 +413,10 @@ Divider delay moved the ss cold lock
    ss, and the model's ss cold lock at 24.00 went from 4.55 to 13.54 us (worst window 134 ppm). On the
    same ss plant with only the delay changed, cold lock at 16.00 / 24.00 was 4.46 / 4.55 us at 69 ps,
    4.38 / 4.61 us at 70 ps and 8.29 / 4.65 us at 85 ps, so the ss cold lock is neither robust to the
-   divider delay nor monotonic in it. The committed divider keeps the former delay (47.4, 68.7 and
-   34.3 ps at tt, ss and ff).
+   divider delay nor monotonic in it. The re-sized divider kept the former delay (47.4, 68.7 and
+   34.3 ps at tt, ss and ff). The 8-fin fb output stage then cut it to 43.8, 61.4 and 32.7 ps, and
+   the ss cold lock moved from 4.55 / 4.58 to 4.46 / 4.79 us (model bench, clean-clone CI run on
+   48f3f6f).
 
 Dips on the divider's output-stage flops
    s1b and s3b are dynamic flop outputs. While they hold high they dip for up to about 40 ps after each
