@@ -103,14 +103,14 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit f329742 and took
-3156 s (53 minutes) on this 8-core machine: the tests (344 passed and two listed misses, in 307 s), the
-specification check (2219 s) and the faults check (625 s). It ended SIGNOFF OPEN: every check that failed
-is on the pending list. The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold
-lock are caught. The logic fault aimed at the logic bench is not, because that bench fails without it.
-Its figures equal those of the datasheet. The one commit after f329742 redraws the lock transient and names
-the runs behind the plots. The run before it, on 365e198, took 3340 s with the same figures but the retime
-flop's settling, which it judged against 6.5 GHz.
+The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit 48f3f6f and took
+2426 s (40 minutes) on this 8-core machine: the tests (387 passed and two listed misses, in 233 s), the
+specification check (1825 s) and the faults check (363 s). It ended SIGNOFF OPEN: every check that failed
+is on the pending list (relock, lock at ss, the logic bench, and the jitter, power and flow rows not built
+yet). The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold lock are caught.
+The logic fault aimed at the logic bench is not, because that bench fails without it. Its figures equal
+those of the datasheet. The commits after 48f3f6f change only documents, the lock-transient plot (drawn
+from that run) and the wire-load and crossings reports.
 
 Minutes a corner of each bench in the clean-clone run on 48f3f6f, with the other benches beside it on 8 cores
 (tt / ss / ff). The loop and cycles figures are ngspice's processor time, which for the loop adds up its two
