@@ -271,16 +271,12 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
         (entry,) = conversion_entries(refs, log["ckr"], index, index)
         if "r" not in entry:
             raise measure.MeasurementError(f"the ckr entry at {entry['time'] * 1e12:.1f} ps has no residue r")
-        lags = logged - ref_rises
-        analog = ref_rises[(lags >= INPUT_LAG[0]) & (lags <= INPUT_LAG[1])]
-        if analog.size != 1:
-            raise measure.MeasurementError(f"logged ref edge at {logged * 1e12:.1f} ps has {analog.size} "
-                                           f"analog partners")
-        near = stop_rises[np.abs(stop_rises - analog[0]) < REF_PERIOD / 2]
+        analog = analog_partner(logged, ref_rises)
+        near = stop_rises[np.abs(stop_rises - analog) < REF_PERIOD / 2]
         if near.size != 1:
             raise measure.MeasurementError(f"{near.size} stop rises within half a reference period of the ref "
-                                           f"rise at {analog[0] * 1e12:.1f} ps")
-        phase = (near[0] - analog[0] - offset_s) / step_s
+                                           f"rise at {analog * 1e12:.1f} ps")
+        phase = (near[0] - analog - offset_s) / step_s
         code = (int(entry["e"]) + setpoint + residue_term(k_gain, int(entry["r"]))) / 256.0
         disagreement = code + 0.5 - phase
         if code <= 0:
@@ -294,17 +290,19 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
     return rows
 
 
+def analog_partner(logged, rises):
+    """The one analog ref rise that a logged ref edge follows within the input lag."""
+    lags = logged - rises
+    found = rises[(lags >= INPUT_LAG[0]) & (lags <= INPUT_LAG[1])]
+    if found.size != 1:
+        raise measure.MeasurementError(f"logged ref edge at {logged * 1e12:.1f} ps has {found.size} analog partners")
+    return float(found[0])
+
+
 def reference_lag(waves, log, vdd):
     """Median time by which the logic's ref edges trail the analog ref rises at the tdc."""
     rises = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
-    lags = []
-    for entry in log["ref"]:
-        found = entry["time"] - rises
-        found = found[(found >= INPUT_LAG[0]) & (found <= INPUT_LAG[1])]
-        if found.size != 1:
-            raise measure.MeasurementError(f"logged ref edge at {entry['time'] * 1e12:.1f} ps has {found.size} "
-                                           f"analog partners")
-        lags.append(found[0])
+    lags = [entry["time"] - analog_partner(entry["time"], rises) for entry in log["ref"]]
     if not lags:
         raise measure.MeasurementError("no logged ref edge")
     return float(np.median(lags))
