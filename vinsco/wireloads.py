@@ -41,6 +41,8 @@ class Row:
     corners: list = None
     at: dict = field(default_factory=dict)
     stretch: bool = False
+    about: str = ""
+    own: bool = False
 
     @property
     def bench(self):
@@ -80,6 +82,21 @@ class Row:
         nearest = min(bars, key=lambda bar: abs(value - bar))
         return 100 * margin / abs(nearest) if nearest else None
 
+    def worst(self, values, place=""):
+        """The value nearest the limit, or furthest past it; a row without a limit takes a single value."""
+        if len(values) == 1:
+            return values[0]
+        if not values or self.margin(values[0]) is None:
+            raise ReportError(f"{self.name}{place}: {len(values)} values of a row without a limit")
+        # a bench that prints a row once a word is held to it by its value nearest the limit
+        return min(values, key=self.margin)
+
+
+def same_settings(changes, settings):
+    """True when a value's label sets exactly the names and values of a run's or a row's settings."""
+    return set(changes) == set(settings) and all(
+        math.isclose(changes[name], float(settings[name]), rel_tol=1e-9) for name in changes)
+
 
 @dataclass
 class Configuration:
@@ -113,7 +130,8 @@ def configuration(path=CONFIG):
     for table in reversed(tables):
         for spec in table.get("spec", []):
             rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                            spec.get("corners"), dict(spec.get("at", {})), bool(spec.get("stretch", False))))
+                            spec.get("corners"), dict(spec.get("at", {})), bool(spec.get("stretch", False)),
+                            spec.get("about", ""), table is tables[0]))
     return Configuration(benches, rows, corners)
 
 
@@ -322,16 +340,9 @@ class Outcome:
             raise ReportError(f"{row.name} in {self.run.name}: {reason}")
         for where, _ in found:
             corner, changes = parse_where(where)
-            if corner != self.run.corner or set(changes) != set(self.run.at) or not all(
-                    math.isclose(changes[name], float(self.run.at[name]), rel_tol=1e-9) for name in changes):
+            if corner != self.run.corner or not same_settings(changes, self.run.at):
                 raise ReportError(f"{row.name} in {self.run.name} was measured at {where}, not at the run's settings")
-        values = [value for _, value in found]
-        if len(values) == 1:
-            return values[0]
-        if row.margin(values[0]) is None:
-            raise ReportError(f"{row.name} in {self.run.name}: {len(values)} values of a row without a limit")
-        # a bench that prints a row once a word is held to it by its value nearest the limit
-        return min(values, key=row.margin)
+        return row.worst([value for _, value in found], f" in {self.run.name}")
 
 
 def read(run):
