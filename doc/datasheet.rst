@@ -44,20 +44,112 @@ Pins
      - supply
      - 0.7 V +-5%
 
-The register map, the start-up sequence, normalization, spread, standby and wake, the time-outs and
-every clock-domain crossing are described in *Loop logic*.
-
-Operation
+Registers
 ---------
 
-After reset the loop waits for the enable bit of CONTROL. It then searches the band by counting fb at
-modulus 8, decides between the last two bands on 128-cycle counts, measures the fine-code gain G
-from two counts, closes the loop with the control word offset by 1/8 while K (the DCO period in TDC
-steps) is learnt, steps the word back and refines G. The loop then tracks with a PI filter whose input
-is the phase error in DCO periods (e/K) and whose gains are divided by G, so that the bandwidth is
-about 8 MHz in every band at every corner. A first-order sigma-delta dithers the fine code's fraction
-at the ckr rate. With spread enabled the control word follows a triangle of 7936 reference cycles
-(31.50 kHz) down to 0.50% below the nominal word.
+The register port runs on the reference clock. *Loop logic* (Register port) gives every field, its reset
+value and its format, and the timing of an access.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x0
+     - CONTROL
+     - read/write
+     - enable, spread enable, dither enable
+   * - 0x1
+     - WORD
+     - read/write
+     - frequency control word, integer part (24:20) and fraction in units of 2^-20 (19:0)
+   * - 0x2
+     - STATUS
+     - read, a read clears lol
+     - sequencer state, locked, lol, cal_err, time-out
+   * - 0x3
+     - CODES
+     - read
+     - band, fine code, fine centre
+   * - 0x4
+     - K
+     - read
+     - K (the DCO period in TDC steps) and 1/K
+   * - 0x5
+     - G
+     - read
+     - 1/G (fine codes a DCO period a reference cycle)
+   * - 0x6
+     - INTEG
+     - read
+     - PI integrator
+   * - 0x7
+     - COUNT
+     - read
+     - last frequency count
+   * - 0x8 to 0xF
+     - none
+     - read
+     - 0
+
+Modes
+-----
+
+A write of 1 to the enable bit of CONTROL starts a cold start. The loop searches the band by counting fb
+at modulus 8, decides between the last two bands on 128-cycle counts, measures the fine-code gain G
+from two counts, closes the loop with the control word offset by 1/8 while K is learnt, steps the word
+back and refines G. It then tracks with a PI filter whose input is the phase error in DCO periods (e/K)
+and whose gains are divided by G, so that the bandwidth is about 8 MHz in every band at every corner. A
+first-order sigma-delta dithers the fine code's fraction at the ckr rate. With spread enabled the
+control word follows a triangle of 7936 reference cycles (31.50 kHz) down to 0.50% below the nominal
+word. In standby the ring is stopped with its band, integrator, K and 1/G held, and a wake measures the
+drift over three divider restarts and corrects the fine code once before the loop closes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Sequencer states
+     - Pins and STATUS bits
+   * - idle
+     - ``rst_n`` asserted, or 0 written to the enable bit
+     - IDLE (0)
+     - ``locked`` low, ring stopped
+   * - cold start
+     - 1 written to the enable bit
+     - START, SEARCH, NEAREST, END_BAND, GAIN, LEARN, REFINE (1 to 7)
+     - ``locked`` rises after 64 cycles with ``|e|`` under 2 LSB. Without lock 2048 cycles after the enable
+       write, the timeout bit is set and the loop is left running.
+   * - calibration error
+     - no band reaches the word, or no ``ckr`` within 64 cycles of the enable write or a wake
+     - CAL_ERR (12)
+     - ``cal_err`` pin and bit set, and timeout as well when the ring did not start. The loop stays open
+       with the band held until the enable bit is cleared or ``rst_n`` is asserted.
+   * - lock
+     - end of the cold start or of a wake
+     - RUN (8)
+     - ``locked`` high. Four codes of 0 or 31 in a row, or 16 cycles with ``|e|`` over (32 - K)/4 LSB,
+       drop ``locked`` and set ``lol`` until STATUS is read.
+   * - spread on and off
+     - spread enable bit set or cleared in RUN
+     - RUN (8)
+     - No pin or bit of its own. The profile finishes its period when the bit is cleared. ``locked``
+       stayed high without ``lol`` through the profile in the closed-loop testbench (*Loop logic*,
+       Closed-loop results).
+   * - standby
+     - ``standby`` high, taken in RUN (a request during a cold start waits for RUN)
+     - SLEEP (9), STANDBY (10)
+     - ``locked`` low without ``lol``, since the lock detector is disarmed as the integrator freezes
+   * - wake
+     - ``standby`` low
+     - WAKE (11), then RUN
+     - ``locked`` rises after 64 cycles with ``|e|`` under 2 LSB from the loop's close. Without lock 256
+       cycles after the release, the timeout bit is set and the loop is left running.
+
+*Loop logic* (Cold start, Standby and wake, Time-outs) gives the states' lengths and actions.
 
 Timing exceptions
 -----------------
@@ -67,9 +159,71 @@ Two loop paths cross clock domains by timing alone and must be constrained as ex
 * The capture word, from ``done`` (the TDC's end of conversion) to the next rising ``ckr``. ``done``
   rises 0.83 ns (ff) to 1.59 ns (ss) after the reference edge (``tdc`` bench, schematic), and the
   settling runs print the least time from ``done`` to the next ``ckr`` edge as
-  ``loop.capture_margin_ns`` (table below).
+  ``loop.capture_margin_ns`` (see Other figures).
 * The modulus, from ``ckr`` to the falling edge of ``fb`` that loads it, four or more DCO periods
   after ``fb`` rises.
+
+Specification rows
+------------------
+
+The table below holds every row of the specification and the project's own rows, as the sign-off
+command judged them in the run that its first line names. It is generated by ``python3 -m
+vinsco.datasheet`` from that run's folder. A margin is the distance inside the limit in the row's unit,
+positive when the row is met and negative when it is not, and for a row with both limits it is the
+distance to the nearer one. Where a bench prints a row more than once at a corner (once a word or a
+wake case), the figure is the value nearest its limit or furthest past it. A blank cell is a corner at
+which the row does not bind. A row with no figure in the run says so, with its reason from the pending
+list. Stretch rows are printed and gate nothing.
+
+The source is one of these:
+
+* schematic: transistor netlists with junction geometry and wire loads, no layout
+* settling run: the transistor reference receiver and TDC in closed loop with the RTL and a ring,
+  divider and retime flop fitted at the corner
+* model: the RTL in Icarus around the plant fitted to the corner's block benches
+* estimate: device noise and simulated sensitivities, not a noise simulation
+* routed logic: the logic through the kit's stock OpenROAD flow
+* RTL: the logic bench and reset test in Icarus
+
+.. include:: rows.rst
+
+Lock window
+-----------
+
+Lock is judged on the ring's mean frequency over 16 reference cycles, and 100 ppm over that window is
+6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor. Taking
+their errors as white, the TDC's step (over root 12, through the closed loop and the window's
+difference over 16 cycles) puts 27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the
+8 MHz gains. The fine code's first-order sigma-delta adds the fine step times the reference period
+over root 12, through the loop's high-pass and the window. The fine bank is built from varactor units
+because the earlier switched units (0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds
+about 17 ppm. Windows over 100 ppm still occur in steady lock. The model bench runs the logic around the fitted
+plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the rms and the worst of the
+window over those cycles (``model.window_rms_ppm`` and ``model.window_worst_ppm``). The table
+sets them beside the settling run's lock row, whose 74 cycles give a single window at each corner.
+Both come from the clean-clone CI run on 48f3f6f. At words where K times the word's distance from an integer
+comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
+follows it, which the logic bench's record of attempts describes.
+
+.. list-table:: Lock window, ppm
+   :header-rows: 1
+
+   * - Corner
+     - ``lock``, last 16 of 74 cycles (settling run)
+     - rms at 16.00 / 24.00 (model)
+     - worst at 16.00 / 24.00 (model)
+   * - tt
+     - 83.7
+     - 21.2 / 25.2
+     - 60.4 / 76.4
+   * - ss
+     - 121.0 (not met)
+     - 33.5 / 35.1
+     - 74.4 / 101.4
+   * - ff
+     - 50.0
+     - 15.6 / 23.1
+     - 63.4 / 58.0
 
 Model against transistors
 -------------------------
@@ -108,29 +262,13 @@ increment must have the error's sign wherever the error is 1 LSB or more. The fi
 within 1 LSB of 3 LSB and the tenth under 1.5 LSB. ``cycles.correct`` counts the cycles that pass, and
 ``cycles.model_diff_lsb`` is the largest difference from the model.
 
-Lock window
------------
-
-Lock is judged on the ring's mean frequency over 16 reference cycles, and 100 ppm over that window is
-6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor. Taking
-their errors as white, the TDC's step (over root 12, through the closed loop and the window's
-difference over 16 cycles) puts 27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the
-8 MHz gains. The fine code's first-order sigma-delta adds the fine step times the reference period
-over root 12, through the loop's high-pass and the window. The fine bank is built from varactor units
-because the earlier switched units (0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds
-about 17 ppm. Windows over 100 ppm still occur in steady lock. The model bench runs the logic around the fitted
-plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the window's rms and worst
-(table below, ``model.window_rms_ppm`` and ``model.window_worst_ppm``): the worst window at ss 24.00 is
-101.4 ppm. At words where K times the word's distance from an integer
-comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
-follows it, which the logic bench's record of attempts describes.
-
 Wire loads
 ----------
 
 No layout exists, so every block bench and the model bench were run again on the schematic with every
 local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
-gives every row's figure and margin at both loads. Every row of the specification that is met at the
+gives every row's figure and margin at both loads and lists each run with its commit, and the figures
+of this section come from those runs. Every row of the specification that is met at the
 normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
 the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff
 (47.5 to 55.1% and 36.2 to 43.4% of 144.8 ps) and its clock to q at ss (58.1 to 64.5 ps), and the tt
@@ -144,23 +282,21 @@ its fb delay moves from 43.8, 61.4 and 32.7 ps to 47.2, 67.1 and 34.9 ps. The ma
 is thin, since the next point of the list (1.26 times the top) miscounts at every corner.
 
 The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
-fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff. Every row is met at
-every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, with no code errors.
+fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff, on the schematic,
+and lists each run with its commit. Every row is met at every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, with no code errors.
 
-Figures
--------
+Other figures
+-------------
 
-Every figure below was printed by a bench of ``signoff/vinsco.toml`` through the sign-off command, one bench
-at one corner. Schematic figures come from transistor netlists with junction geometry and wire loads and no
-layout. Settling-run figures come from the transistor reference receiver and TDC in closed loop with the
-RTL and a ring, divider and retime flop fitted at the corner. Model figures come from the RTL in Icarus
-around the plant fitted to the corner's block benches. The mismatch figures come from the TDC's chains
-simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from first-order
-device sensitivities, not from a transistor run per seed. Every figure in the table below was printed
-by the clean-clone CI run on commit 48f3f6f (``signoff run``, one bench at one corner at a time). The
-settling runs take a 5 ps largest step (95,132 time points and 1868 CPU seconds for the tt lock and
-step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
-extracted netlist and the project has no layout fault.
+The benches print these figures beside their rows. They bind no row, or they give a row's figure word
+by word or case by case. Every one was printed by the clean-clone CI run on commit 48f3f6f (``signoff
+run``, one bench at one corner at a time), and the sources are those of the row table. The mismatch
+figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
+chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
+first-order device sensitivities, not from a transistor run per seed. The settling runs take a 5 ps
+largest step (95,132 time points and 1868 CPU seconds for the tt lock and step runs together) and
+printed no "time reversal". No layout exists, so no figure comes from an extracted netlist and the
+project has no layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -171,24 +307,6 @@ extracted netlist and the project has no layout fault.
      - ss
      - ff
      - Bench, source
-   * - lowest frequency, GHz
-     - at most 3.95
-     - 2.26
-     - 1.32
-     - 3.75
-     - ``dco``, schematic
-   * - highest frequency, GHz
-     - at least 6.10
-     - 10.19
-     - 6.91
-     - 14.56
-     - ``dco``, schematic
-   * - least band overlap, % of a band
-     - at least 25
-     - 45.5
-     - 28.4
-     - 61.0
-     - ``dco``, schematic
    * - fine step near 6 GHz, %
      -
      - 0.054
@@ -219,23 +337,11 @@ extracted netlist and the project has no layout fault.
      - 0.65
      - 1.84
      - ``dco``, schematic
-   * - TDC range, ps
-     - at least 300
-     - 460.8
-     - 647.0
-     - 337.6
-     - ``tdc``, schematic
    * - TDC step, ps
      - at most 25 at ss
      - 14.40
      - 20.22 (20.24 with wire loads doubled)
      - 10.55
-     - ``tdc``, schematic
-   * - TDC DNL / INL without mismatch, LSB
-     - 0.6 / 1.0 (stretch)
-     - 0.016 / 0.017
-     - 0.127 / 0.107
-     - 0.092 / 0.056
      - ``tdc``, schematic
    * - TDC wrap steps (codes 7 to 8, 14 to 15, 21 to 22, 28 to 29), ps
      -
@@ -261,54 +367,12 @@ extracted netlist and the project has no layout fault.
      - 3.02
      - 5.08
      - ``tdc``, schematic
-   * - TDC DNL / INL, worst of 20 seeds, LSB
-     - 0.6 / 1.0
-     - 0.450 / 0.393
-     -
-     -
-     - ``tdc_mismatch``, schematic
-   * - divider miscounts, moduli 8 to 31 and 15/16 switching
-     - 0
-     - 0
-     - 0
-     - 0
-     - ``divider``, schematic
-   * - divider miscounts after two 10 us holds
-     - 0
-     - 0
-     - 0
-     - 0
-     - ``divider``, schematic
    * - divider input frequency with no miscount (highest of a list from 1.15 to 1.38 times the ring's top), GHz
      -
      - at least 14.06
      - at least 9.54
      - at least 18.45
      - ``divider``, schematic
-   * - retime flop clock to q, ps
-     - at most 72.3 (half of 144.8)
-     - 39.2
-     - 58.1
-     - 27.4
-     - ``blocks``, schematic
-   * - retime flop settling, % of 144.8 ps (6.907 GHz, the ring's top at ss)
-     - at most 100
-     - 47.5
-     - 88.0
-     - 36.2
-     - ``blocks``, schematic
-   * - output swing at 6.1 GHz into 100 fF, % of vdd
-     - at least 90
-     - 104.4
-     - 103.4
-     - 105.5
-     - ``blocks``, schematic
-   * - output rise / fall at 6.1 GHz (20 to 80%), % of the period
-     - at most 20
-     - 6.7 / 5.6
-     - 11.2 / 8.8
-     - 4.1 / 3.7
-     - ``blocks``, schematic
    * - bandwidth at 16.00 / 24.00, MHz
      - 5.6 to 10.4
      - 8.12 / 7.92
@@ -351,60 +415,6 @@ extracted netlist and the project has no layout fault.
      - 925
      - 1945
      - ``model``, schematic
-   * - down-spread depth, %
-     - 0.45 to 0.55
-     - 0.495
-     - 0.494
-     - 0.494
-     - ``model``, model
-   * - spread profile frequency, kHz
-     - 31.34 to 31.66
-     - 31.502
-     - 31.502
-     - 31.502
-     - ``model``, model
-   * - highest frequency above the nominal with spread, ppm
-     - at most 100
-     - -27
-     - -22
-     - -29
-     - ``model``, model
-   * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 16.00, ppm
-     - 
-     - 21.2 / 60.4
-     - 33.5 / 74.4
-     - 15.6 / 63.4
-     - ``model``, model
-   * - rms / worst 16-cycle frequency error over 4096 cycles in lock at 24.00, ppm
-     - 
-     - 25.2 / 76.4
-     - 35.1 / 101.4
-     - 23.1 / 58.0
-     - ``model``, model
-   * - lock: frequency error over the last 16 of 74 cycles, ppm
-     - at most 100
-     - 83.7
-     - 121.0 (not met)
-     - 50.0
-     - ``loop``, settling run
-   * - lock: largest phase error over the last 16 cycles, LSB
-     - at most 2
-     - 1.00
-     - 1.00
-     - 1.00
-     - ``loop``, settling run
-   * - model against the run, phase step of 8 LSB, %
-     - at most 20
-     - 1.7
-     - 5.3
-     - 6.0
-     - ``loop``, settling run and model
-   * - model against the run, frequency step, %
-     - at most 20
-     - 5.0
-     - 4.0
-     - 2.9
-     - ``loop``, settling run and model
    * - frequency step / its peak phase error / (32 - K)/4, ppm / LSB / LSB
      -
      - 1512 / 3.18 / 5.07
@@ -417,39 +427,43 @@ extracted netlist and the project has no layout fault.
      - 2.57
      - 3.19
      - ``loop``, settling run
-   * - ten transistor cycles with the right count and correction
-     - 10
-     - 10
-     - 10
-     - 10
-     - ``cycles``, schematic
    * - ten cycles: first / tenth phase error, LSB
      - 2 to 4 / under 1.5
      - 3.06 / 0.89
      - 3.02 / 0.81
      - 3.06 / 0.91
      - ``cycles``, schematic
-   * - ten cycles: largest difference from the model's prediction, LSB
-     - at most 1
-     - 0.03
-     - 0.06
-     - 0.07
-     - ``cycles``, schematic and model
-   * - settling runs: largest difference between the logic's code and the analog phase, LSB
-     - at most 1.5
-     - 0.53
-     - 0.54
-     - 0.55
-     - ``loop``, settling run
-   * - logic bench, failed cases of 9
-     - 0
-     - 4
-     -
-     -
-     - ``logic``, RTL
-   * - logic outputs unknown after reset
-     - 0
-     - 0
-     -
-     -
-     - ``logic``, RTL
+
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Shows
+     - Run, source
+   * - ``plots/dco_tuning_tt.png``
+     - frequency of bands 0 to 31 at fine codes 0, 64, 128, 192 and 256, at tt
+     - ``make plots`` (``vinsco.dco --plot``, its own ngspice runs) on commit 98e8102, schematic. The
+       DCO's netlist is the same on 48f3f6f.
+   * - ``plots/lock_transient_tt.png``
+     - phase error and fine code at each conversion of the tt lock run, from an 8 LSB start error
+     - ``vinsco.plots`` on the log of the loop bench's tt lock run in the clean-clone CI run on 48f3f6f,
+       settling run
+   * - ``plots/wire_load_margins.png``
+     - margin of each row of the block benches, the model and the tt settling run at 0.15 and 0.3 fF
+       of cwire, in percent of its nearer limit (rows whose limit is zero are in the report alone)
+     - ``make wireloads``, from the runs that the *Wire-load report* lists with their commits (1c8b596
+       to 536246b), schematic, model and settling run
+   * - ``plots/dco_tuning_wire_loads.png``
+     - band ends of every band at tt at 0.15 and 0.3 fF of cwire
+     - ``make wireloads``, from the dco bench's tt runs at both loads on commit 1c8b596, schematic
+
+The phase noise plot by source comes with the jitter bench, which is not built yet.
+
+Area
+----
+
+No layout of the analog blocks exists. The logic's core area comes with the flow bench, which is not
+built yet, as the reported-only row ``area``.
