@@ -5,8 +5,8 @@ WIRELOADS ?=
 CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep wireloads \
-	crossings plots plant-tables signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles jitter count-sweep \
+	wireloads crossings plots plant-tables signoff clean
 
 all: build test
 
@@ -23,7 +23,7 @@ build: build/rtl/vinsco_logic.vvp
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-dco tdc divider blocks model logic loop cycles:
+dco tdc divider blocks model logic loop cycles jitter:
 	$(BENCH) vinsco.$@
 
 tdc_mismatch:
@@ -52,6 +52,7 @@ crossings:
 plots:
 	$(BENCH) vinsco.dco --plot doc/plots/dco_tuning_tt.png
 	$(BENCH) vinsco.loop --plot doc/plots/lock_transient_tt.png
+	VINSCO_CORNER=tt $(PYTHON) -m vinsco.jitter --plot doc/plots/phase_noise_tt.png
 
 signoff: setup build
 	signoff run signoff/vinsco.toml

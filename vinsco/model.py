@@ -33,11 +33,16 @@ def fine_for_period(coefficients, target, low=0, high=256):
     return int(codes[np.argmin(np.abs(period(coefficients, codes) - target))])
 
 
-def closed_loop(kp, ki, frequency, gain_error=1.0, reference=REFERENCE_HZ):
-    """Jitter transfer |H| at these frequencies; gain_error scales the loop gain (plant G over the logic's G)."""
+def loop_transfer(kp, ki, frequency, gain_error=1.0, reference=REFERENCE_HZ):
+    """Complex jitter transfer H from the reference side to the output; the ring's own noise sees 1 - H."""
     z = np.exp(2j * np.pi * np.asarray(frequency, float) / reference)
     loop = gain_error * (kp + ki * z / (z - 1)) / z / (z - 1)
-    return np.abs(loop / (1 + loop))
+    return loop / (1 + loop)
+
+
+def closed_loop(kp, ki, frequency, gain_error=1.0, reference=REFERENCE_HZ):
+    """Jitter transfer |H| at these frequencies; gain_error scales the loop gain (plant G over the logic's G)."""
+    return np.abs(loop_transfer(kp, ki, frequency, gain_error, reference))
 
 
 def poles(kp, ki, gain_error=1.0):
