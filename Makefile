@@ -5,7 +5,7 @@ WIRELOADS ?=
 CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep wireloads \
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles power count-sweep wireloads \
 	crossings plots plant-tables signoff clean
 
 all: build test
@@ -23,7 +23,7 @@ build: build/rtl/vinsco_logic.vvp
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-dco tdc divider blocks model logic loop cycles:
+dco tdc divider blocks model logic loop cycles power:
 	$(BENCH) vinsco.$@
 
 tdc_mismatch:

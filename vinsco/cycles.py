@@ -36,6 +36,7 @@ SIGN_LIMIT_LSB = 1.0
 # cycle 2 is still set by the ring's own offset at the preset code and is not judged for growth
 FIRST_ACTING_CYCLE = 3
 RELEASE_MARGIN = 0.25
+DECK = spice.ROOT / "benches" / "cycles.sp"
 
 
 def header(settings, kp, ki, enable, release, close):
@@ -65,33 +66,40 @@ def fine_drivers(start):
     return "\n".join(lines) + "\n"
 
 
-def control(name, start):
-    """The run's control section: the transient, the figures it prints and a raw file of every node checked."""
-    nodes = ["ref", "fb", "ckr", "done", "xip.ring", "rst", "p0", "p1", "p2", "p3", "ext"]
+def control(name, start, ring="xip.ring", saved=()):
+    """The run's control section: the transient, the figures it prints and a raw file of every node checked
+    and of the vectors in saved."""
+    nodes = ["ref", "fb", "ckr", "done", ring, "rst", "p0", "p1", "p2", "p3", "ext"]
     nodes += [f"q{bit}" for bit in range(32)] + [f"fine{start + bit}" for bit in range(WINDOW)]
-    vectors = " ".join(f"v({node})" for node in nodes)
+    vectors = " ".join([f"v({node})" for node in nodes] + list(saved))
     return (f".control\nsave {vectors}\nrun\nlet tend = time[length(time)-1]\nprint tend\n"
             f"set filetype=binary\nwrite {name}.raw {vectors}\nrusage totiter\nrusage time\n.endc\n")
 
 
-def simulate(where, name, settings, gains, enable, release, close, stop):
+def simulate(where, name, settings, gains, enable, release, close, stop, deck=DECK, top=True, ring="xip.ring",
+             saved=()):
+    """One run of deck, with the analog top level included when top is set and ring the ring's node.
+
+    Returns the edges of the run and its waves, which hold the vectors in saved as well.
+    """
     (where / "cycles.vh").write_text(header(settings, *gains, enable, release, close))
     loop.compile_logic(where, output="cycles", top="cycles_top", extra=("cycles_top.sv",))
     parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "pin_load": loop.PIN_LOAD,
                   "spine_load": SPINE_LOAD, "clock_load": CLOCK_LOAD, "stop_time": stop, "max_step": MAX_STEP}
     body = "".join(f".param {key}={value:.6g}\n" for key, value in parameters.items())
-    body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
-    body += (spice.ROOT / "benches" / "cycles.sp").read_text().split("\n", 1)[1]
+    if top:
+        body += f".include {spice.ROOT / 'circuits' / 'vinsco_analog.sp'}\n"
+    body += deck.read_text().split("\n", 1)[1]
     start = window_start(settings.fine_center)
-    body += fine_drivers(start) + control(name, start)
+    body += fine_drivers(start) + control(name, start, ring, saved)
     (where / "logic.log").unlink(missing_ok=True)
-    spice.run(body, where, name, title=f"cycles run, {name}", stop=stop, tolerated=loop.TIME_REVERSAL)
+    spice.run(body, where, name, title=f"{deck.stem} run, {name}", stop=stop, tolerated=loop.TIME_REVERSAL)
     waves = measure.read_raw(where / f"{name}.raw")
     level = spice.corner().vdd / 2
     time = waves["time"]
     edges = {kind: measure.crossings(time, waves[f"v({node})"], level)
-             for kind, node in (("ref", "ref"), ("fb", "fb"), ("ring", "xip.ring"), ("ckr", "ckr"))}
-    edges["ring_fall"] = measure.crossings(time, waves["v(xip.ring)"], level, "fall")
+             for kind, node in (("ref", "ref"), ("fb", "fb"), ("ring", ring), ("ckr", "ckr"))}
+    edges["ring_fall"] = measure.crossings(time, waves[f"v({ring})"], level, "fall")
     edges["release"] = measure.crossings(time, waves["v(rst)"], level, "fall")
     return edges, waves
 
@@ -368,6 +376,32 @@ def largest_difference(results):
     return max(abs(row["difference_lsb"]) for row in results)
 
 
+def prepare(where, word, error_lsb, **deck):
+    """Settings at the corner, the phase runs and the start that puts the first fb error_lsb from lock.
+
+    The phase run holds the divider and leaves the loop open. When its ring misses the word's period by a
+    code or more, the preset moves and the phase run is repeated at the new preset. deck goes to simulate.
+    Returns the settings, the PI gains, the loop's closing time, the phase run's edges, the start and the
+    names of the runs.
+    """
+    settings = loop.settings_at_corner(where, word=word)
+    gains = model.pi_gains()
+    far = 1.0
+    close = REF_DELAY + 1.5 * REF_PERIOD
+    phase, _ = simulate(where, "phase", settings, gains, ENABLE_S, far, close, PHASE_STOP, **deck)
+    preset = preset_code(settings, ring_timing(phase)[0])
+    runs = ["phase"]
+    if preset != settings.fine_center:
+        settings = dataclasses.replace(settings, fine_center=preset)
+        runs.append("preset")
+        phase, _ = simulate(where, "preset", settings, gains, ENABLE_S, far, close, PHASE_STOP, **deck)
+    lag = planned_lag(settings, gains, error_lsb)
+    start = plan(settings, phase, lag, settings.restart_edges)
+    (where / "settings.json").write_text(json.dumps(dataclasses.asdict(settings), indent=1))
+    (where / "start.json").write_text(json.dumps({key: float(value) for key, value in start.items()}, indent=1))
+    return settings, gains, close, phase, start, runs
+
+
 def passed(row):
     return all(value for key, value in row.items() if key.endswith("_ok"))
 
@@ -375,21 +409,7 @@ def passed(row):
 def main():
     where = spice.folder("cycles")
     try:
-        settings = loop.settings_at_corner(where, word=WORD)
-        gains = model.pi_gains()
-        far = 1.0
-        close = REF_DELAY + 1.5 * REF_PERIOD
-        phase, _ = simulate(where, "phase", settings, gains, ENABLE_S, far, close, PHASE_STOP)
-        preset = preset_code(settings, ring_timing(phase)[0])
-        runs = ["phase"]
-        if preset != settings.fine_center:
-            settings = dataclasses.replace(settings, fine_center=preset)
-            runs.append("preset")
-            phase, _ = simulate(where, "preset", settings, gains, ENABLE_S, far, close, PHASE_STOP)
-        lag = planned_lag(settings, gains)
-        start = plan(settings, phase, lag, settings.restart_edges)
-        (where / "settings.json").write_text(json.dumps(dataclasses.asdict(settings), indent=1))
-        (where / "start.json").write_text(json.dumps({key: float(value) for key, value in start.items()}, indent=1))
+        settings, gains, close, phase, start, runs = prepare(where, WORD, OFFSET_LSB)
         stop = REF_DELAY + (CYCLES + 2) * REF_PERIOD + 0.6e-9
         edges, waves = simulate(where, "cycles", settings, gains, ENABLE_S + start["shift"], start["logic_release"],
                                 close, stop)
