@@ -87,8 +87,8 @@ def linearity(thresholds):
     return step, dnl, inl
 
 
-def read_raw(path):
-    """{name: array} of a binary ngspice raw file of real vectors, time included."""
+def read_raw(path, scale="time"):
+    """{name: array} of a binary ngspice raw file of real vectors, its scale (time or frequency) included."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"no file {path}")
@@ -107,8 +107,8 @@ def read_raw(path):
         raise MeasurementError(f"{path} does not hold real vectors")
     start = header.index("Variables:") + 1 if "Variables:" in header else None
     names = [line.split()[1].lower() for line in header[start:start + count]] if start else []
-    if len(names) != count or not names or names[0] != "time":
-        raise MeasurementError(f"{path} lists {len(names)} of {count} variables, time first")
+    if len(names) != count or not names or names[0] != scale:
+        raise MeasurementError(f"{path} lists {len(names)} of {count} variables, {scale} first")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != 8 * count * points or points < 2:
         raise MeasurementError(f"{path} holds {len(body)} bytes, not {points} points of {count} variables")
