@@ -466,6 +466,8 @@ def main(argv=None):
     found = ring_spectra(spice.folder("ring_noise"), args.band, args.fine, offsets)
     print(f"f0_ghz = {found.f0_hz / 1e9:.4f}")
     for node in NODES:
+        print(f"capacitance_ff_{node} = {found.bias['capacitance'][node] * 1e15:.2f}")
+        print(f"swing_v_{node} = {found.bias['swing'][node]:.4f}")
         print(f"q_max_fc_{node} = {found.q_max[node] * 1e15:.2f}")
         print(f"isf_rms_{node} = {found.isf_rms[node]:.4f}")
         print(f"isf_dc_{node} = {found.isf_dc[node]:.4f}")
