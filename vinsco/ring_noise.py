@@ -317,6 +317,8 @@ def combine(bias_phases, isf_phases, shifts, noise, frequencies):
     frequencies = check_frequencies(frequencies)
     grid = 2 * math.pi * np.arange(GRID) / GRID
     spectra = {name: np.zeros(frequencies.size) for name in SOURCES}
+    # linear interpolation over phase as a matrix, so that every frequency goes in one product
+    weights = np.array([sample_periodic(bias_phases, unit, grid) for unit in np.eye(len(bias_phases))]).T
     for node in NODES:
         points = noise[node]
         if len(points) != len(bias_phases):
@@ -327,9 +329,8 @@ def combine(bias_phases, isf_phases, shifts, noise, frequencies):
         sensitivity = sample_periodic(isf_phases[node], shifts[node], grid)
         for device in sorted(devices):
             group = device_group(device)
-            white = sample_periodic(bias_phases, [point[device][0] for point in points], grid)
-            flicker = np.array([point[device][1] for point in points])
-            flicker = np.array([sample_periodic(bias_phases, column, grid) for column in flicker.T]).T
+            white = weights @ np.array([point[device][0] for point in points])
+            flicker = weights @ np.array([point[device][1] for point in points]).reshape(len(points), -1)
             white_part, flicker_part = source_spectra(grid, sensitivity, white, flicker, frequencies)
             if group == "ring":
                 spectra["ring thermal"] += white_part
