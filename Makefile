@@ -6,7 +6,7 @@ CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
 .PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles count-sweep wireloads \
-	crossings plots plant-tables signoff clean
+	crossings plots plant-tables flow signoff clean
 
 all: build test
 
@@ -25,6 +25,9 @@ test: setup build
 
 dco tdc divider blocks model logic loop cycles:
 	$(BENCH) vinsco.$@
+
+flow:
+	$(PYTHON) -m vinsco.flow
 
 tdc_mismatch:
 	$(BENCH) vinsco.tdc --mismatch

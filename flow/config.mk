@@ -1,0 +1,42 @@
+VINSCO_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = vinsco_logic
+export DESIGN_NICKNAME = vinsco_logic
+
+export VERILOG_FILES      = $(sort $(wildcard $(VINSCO_FLOW)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(VINSCO_FLOW)/vinsco_logic.sdc
+
+# the sdc is read again after the clock tree, when SDC_FILE is no longer set
+export VINSCO_SDC    = $(VINSCO_FLOW)/vinsco_logic.sdc
+export POST_CTS_TCL  = $(VINSCO_FLOW)/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+
+# synthesis at the slow corner; the platform's default is the fast one
+export CORNER  = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 15
+
+# the floorplan's sizing-only repair grinds on the unbuffered synthesis netlist: remove the abc
+# buffers there instead, and leave repair to the placed design
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_LAST_GASP     = 1
+
+# the loop core's arithmetic is several ns longer than the ckr cycle at the slow corner, so setup
+# repair is bounded to the worst 5% of endpoints to keep the run within its time-out, and the
+# repair after global routing, which can stop the router on a far-missed clock, is left out
+export TNS_END_PERCENT        = 5
+export SKIP_INCREMENTAL_REPAIR = 1
+
+export OR_SEED   ?= 7
+export NUM_CORES ?= 2
