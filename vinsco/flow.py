@@ -55,7 +55,7 @@ def make_variable(work, name):
 
 def run_flow(work):
     """Runs the flow in work to its final database and returns its wall and processor minutes."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     command, environment = flow_environment(work)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -225,7 +225,7 @@ def cell_models():
 
 def activity_run(where, netlist):
     """The routed netlist beside the RTL in the closed-loop testbench at 24.0, with its VCD over steady lock."""
-    where = Path(where)
+    where = Path(where).resolve()
     text = Path(netlist).read_text()
     renamed, count = re.subn(rf"^module {DESIGN}\s*\(", f"module {DESIGN}_routed(", text, flags=re.M)
     if count != 1:
@@ -279,12 +279,12 @@ def logic_power_mw(folder, run=None):
     is simulated at zero delay beside the RTL, which closes the loop, so every pin gets its own activity and the
     outputs of the two are compared. Returns the total with its internal, switching and leakage parts in mW,
     and the share of pins annotated from the VCD."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if run is None:
         run = folder / "flow"
         run_flow(run)
-    paths = run_paths(run)
+    paths = run_paths(Path(run).resolve())
     vcd = activity_run(folder, paths["netlist"])
     environment = {"VINSCO_ODB": str(paths["odb"]), "VINSCO_SPEF": str(paths["spef"]),
                    "VINSCO_SDC": str(FLOW / "vinsco_logic.sdc"),
