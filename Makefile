@@ -5,8 +5,8 @@ WIRELOADS ?=
 CROSSINGS ?=
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles jitter power count-sweep \
-	wireloads crossings plots plant-tables signoff clean
+.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles jitter power flow \
+	count-sweep wireloads crossings plots plant-tables signoff clean
 
 all: build test
 
@@ -25,6 +25,9 @@ test: setup build
 
 dco tdc divider blocks model logic loop cycles jitter power:
 	$(BENCH) vinsco.$@
+
+flow:
+	$(PYTHON) -m vinsco.flow
 
 tdc_mismatch:
 	$(BENCH) vinsco.tdc --mismatch
