@@ -136,6 +136,11 @@ def analog_run(frequency=RING_HZ):
             "cpu_s": 1.0}
 
 
+def logic_parts(total):
+    """What vinsco.flow.logic_power_mw returns, with a known total."""
+    return {"internal_mw": total / 2, "switching_mw": total / 2, "leakage_mw": 0.0, "total_mw": total}
+
+
 def run_main(monkeypatch, logic, frequency=RING_HZ):
     """main at tt with its analog run and the logic flow replaced by known answers."""
     flow = types.ModuleType("vinsco.flow")
@@ -154,7 +159,7 @@ def printed(text):
 
 
 def test_total_adds_the_logic(monkeypatch, capsys):
-    assert run_main(monkeypatch, lambda folder: 1.5) == 0
+    assert run_main(monkeypatch, lambda folder: logic_parts(1.5)) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["total_mw"] == pytest.approx(expected_mw(sum(SCALES.values())) + 1.5, rel=1e-5)
     assert figures["logic_mw"] == 1.5
@@ -167,10 +172,11 @@ def test_failed_logic_flow_fails(monkeypatch):
         raise RuntimeError("no routed netlist")
 
     assert run_main(monkeypatch, broken) == 1
-    assert run_main(monkeypatch, lambda folder: 0.0) == 1
-    assert run_main(monkeypatch, lambda folder: float("nan")) == 1
+    assert run_main(monkeypatch, lambda folder: logic_parts(0.0)) == 1
+    assert run_main(monkeypatch, lambda folder: logic_parts(float("nan"))) == 1
+    assert run_main(monkeypatch, lambda folder: {"internal_mw": 1.5}) == 1
 
 
 @pytest.mark.parametrize("frequency, code", [(6.02e9, 0), (5.98e9, 0), (6.04e9, 1), (5.96e9, 1), (float("nan"), 1)])
 def test_ring_off_frequency_fails(monkeypatch, frequency, code):
-    assert run_main(monkeypatch, lambda folder: 1.5, frequency) == code
+    assert run_main(monkeypatch, lambda folder: logic_parts(1.5), frequency) == code

@@ -143,7 +143,7 @@ def main():
             print(f"power bench failed: {error!r}", file=sys.stderr)
             return 1
         try:
-            logic_mw = float(logic.result())
+            logic_mw = float(logic.result()["total_mw"])
         except Exception as error:
             print(f"power bench failed in the logic flow: {error!r}", file=sys.stderr)
             return 1
