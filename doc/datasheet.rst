@@ -154,7 +154,11 @@ drift over three divider restarts and corrects the fine code once before the loo
 Timing exceptions
 -----------------
 
-Two loop paths cross clock domains by timing alone and must be constrained as exceptions:
+The logic's constraints are in ``flow/vinsco_logic.sdc``, which the flow bench reads. Every clock runs
+at 250 MHz. ``ckr`` lags the reference by 40 to 322 ps (the retime flop's clock to q at ff, up to one
+4 GHz period plus the 72.3 ps bound of ``retime_clock_to_q``), ``done`` rises 1.0 to 1.7 ns after the
+reference, and in lock ``fb`` rises 0 to 650 ps after it and falls at least 667 ps later. The lag ranges
+are clock uncertainties between the clock pairs. Two loop paths cross clock domains by timing alone:
 
 * The capture word, from ``done`` (the TDC's end of conversion) to the next rising ``ckr``. ``done``
   rises 0.83 ns (ff) to 1.59 ns (ss) after the reference edge (``tdc`` bench, schematic), and the
@@ -162,6 +166,11 @@ Two loop paths cross clock domains by timing alone and must be constrained as ex
   ``loop.capture_margin_ns`` (see Other figures).
 * The modulus, from ``ckr`` to the falling edge of ``fb`` that loads it, four or more DCO periods
   after ``fb`` rises.
+
+Both are timed in the SDC as paths between clocks of one period with those lags. The two-flop
+synchronisers and the asynchronous resets of the *Loop logic* crossings table are false paths, and so
+are the first restart modulus to ``p`` and ``ext`` (static while the divider is held) and the capture
+register's reset from ``ckr``. Each exception carries its reason beside it in the SDC.
 
 Specification rows
 ------------------
@@ -284,6 +293,99 @@ is thin, since the next point of the list (1.26 times the top) miscounts at ever
 The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
 fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff, on the schematic,
 and lists each run with its commit. Every row is met at every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, with no code errors.
+
+Random jitter
+-------------
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The jitter bench runs at tt near 6 GHz at the settling run's word 23.7
+(5.925 GHz), since an integer word leaves no residue for a K error to act on. The ring's phase noise
+comes from its impulse sensitivity, read from 45 small charge kicks in one transient, and from the
+.noise of its devices at 16 bias points of its cycle (*Ring phase noise*). The TDC's quantization is
+white at the reference rate with the tdc bench's step, and the reference receiver's and the TDC's first
+chain stages' thermal noise comes from .noise at their switching bias. The residue term applies the
+difference between the K that the logic learnt in a cold start around the fitted plant and the fitted
+ring's own K to the accumulator's residue pattern, and the fine-code term is the first-order
+sigma-delta at the ckr rate on the measured fine step. Each source is shaped by the loop transfer of
+the model fitted at tt with the K and G that the logic learnt (7.87 MHz, 1.07 dB), and the sources are
+added as uncorrelated. The TDC's stretch stage, the comparators and the divider's output stage are not
+in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench on
+53be19e, tt).
+
+.. list-table:: Integrated jitter from 10 kHz to 100 MHz at tt, 5.925 GHz, spread off (estimate)
+   :header-rows: 1
+
+   * - Source
+     - ps rms
+   * - TDC quantization (14.40 ps step)
+     - 1.28
+   * - ring devices, white noise
+     - 0.77
+   * - fine-code sigma-delta (527 ppm step)
+     - 0.50
+   * - band switches
+     - 0.30
+   * - ring devices, flicker noise
+     - 0.27
+   * - ring enable devices
+     - 0.17
+   * - residue of the learnt K's 1.09% error
+     - 0.06
+   * - reference receiver and TDC thermal noise
+     - 0.01
+   * - fine varactors, output buffer
+     - under 0.01
+   * - total (limit 5)
+     - 1.64
+
+The free-running ring alone gives -87.1 dBc/Hz at 1 MHz at 6.02 GHz. The loop's high-pass leaves the
+TDC's quantization as the largest share, which only a finer TDC step reduces.
+
+Power
+-----
+
+The power bench runs every analog block on transistors at tt in lock at 24.00 (6.0 GHz), started as the
+cycles run starts, with the logic in d_cosim steering the codes and each block on its own supply. Power
+is the supply's mean over four whole reference cycles after the loop has closed. The logic's share
+comes from its routed netlist, simulated at zero delay beside the RTL in a locked cold start at 24.00,
+with OpenROAD's report at the typical corner, so it leaves out glitch power. The row binds tt alone,
+and the bench runs nothing at ss and ff.
+
+.. list-table:: Power at 6 GHz at tt, mW
+   :header-rows: 1
+
+   * - Block
+     - mW
+   * - TDC (its tap-load buffers draw about 25 mA for 0.8 ns after each reference edge)
+     - 3.85
+   * - DCO
+     - 1.11
+   * - output buffer into 100 fF
+     - 0.51
+   * - divider
+     - 0.05
+   * - retime flop and reference receiver
+     - 0.01
+   * - logic (routed netlist, activity of a locked run)
+     - 1.22
+   * - total (limit 30)
+     - 6.74
+
+The analog figures come from the power bench at tt on commit 8c10e76 (schematic) and the logic's from
+the flow bench's routed run on b788a40.
+
+Logic flow
+----------
+
+The flow bench takes the loop logic through the kit's stock OpenROAD flow on the asap7 platform with
+``flow/config.mk`` and the SDC, synthesised at the slow corner and repaired at the slow and the fast
+one. It then times the final database at each corner alone with a 5% derate. The run on b788a40 routed
+27,890 cells in a 6314 um2 core with no DRC or antenna violation, and hold is met (+0.052 ns at slow,
++0.021 ns at fast). Setup is not met: -6.33 ns at slow and -1.96 ns at fast. The fine register is
+loaded at every ``ckr`` edge from the capture word through the encoder, the phase error, the PI
+filter, the 1/G scaling and the fine-code sigma-delta in one path of about 8.7 ns at the slow corner,
+so the loop core needs registers, and with them a longer loop delay in the model. The flow takes about
+45 minutes on 2 cores.
 
 Other figures
 -------------
@@ -459,11 +561,13 @@ Plots
    * - ``plots/dco_tuning_wire_loads.png``
      - band ends of every band at tt at 0.15 and 0.3 fF of cwire
      - ``make wireloads``, from the dco bench's tt runs at both loads on commit 1c8b596, schematic
-
-The phase noise plot by source comes with the jitter bench, which is not built yet.
+   * - ``plots/phase_noise_tt.png``
+     - L(f) of each source and the total after the loop, 10 kHz to 100 MHz, at tt, 5.925 GHz
+     - ``make plots`` (``vinsco.jitter --plot``) on commit 53be19e, estimate from the schematic and the
+       model
 
 Area
 ----
 
-No layout of the analog blocks exists. The logic's core area comes with the flow bench, which is not
-built yet, as the reported-only row ``area``.
+No layout of the analog blocks exists. The logic's routed core is 6314 um2 (27,890 cells at 45%
+utilisation, flow bench on b788a40), reported by the row ``area`` and not bound.

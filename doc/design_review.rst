@@ -467,3 +467,39 @@ These runs found the following.
      - medium
      - Open. The committed divider counts right at every frequency run.
      - ``divider`` bench at both loads; listed in ``signoff/pending``
+
+Flow, power and jitter
+----------------------
+
+The flow, power and jitter benches found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix and status
+     - Test or run
+   * - F1
+     - The fine register is loaded at every ``ckr`` edge from the capture word through the encoder,
+       the phase error, the PI filter, the 1/G scaling and the sigma-delta, about 8.7 ns at the slow
+       corner against a 4 ns cycle, and the restart modulus misses the fb fall by 1.3 ns.
+     - high
+     - Open. The loop core needs registers, and the model, the settling plant and the cycles judge
+       must follow the added loop delay. Listed in ``signoff/pending`` with its attempts.
+     - ``flow`` bench (``flow.setup_slack_ns``, -6.33 ns at slow, -1.96 ns at fast)
+   * - F2
+     - An RTL activity file annotates only the ports of a flat netlist, which gave 89 mW for the
+       logic.
+     - medium
+     - The power run simulates the routed netlist beside the RTL and checks that 99% of the pins take
+       their activity from the VCD.
+     - ``power`` bench (``power.logic_mw``); ``tests/test_flow.py``
+   * - F3
+     - Output noise over the output slope at a DC switching bias counted noise that no edge sees, and
+       gave 3.9 ps for each TDC chain buffer.
+     - medium
+     - The input-referred density is weighted by the small-signal gain over the edge's gain.
+     - ``jitter`` bench (``jitter.refrx_tdc_thermal_ps``); ``tests/test_jitter.py``

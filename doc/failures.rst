@@ -471,3 +471,51 @@ Stop edge from a 3-fin output stage
 Keyword in the settling plant
    ``before`` is a SystemVerilog keyword, and Icarus reported a syntax error in the variable list that
    used it as a name.
+
+Logic flow
+----------
+
+Floorplan repair on a far-missed clock
+   With setup 6 ns short at the slow corner, the floorplan's sizing-only repair ran over 990 iterations
+   on the unbuffered synthesis netlist without progress. The flow now removes ABC's buffers there
+   (``REMOVE_ABC_BUFFERS``), skips the last-gasp repair, bounds setup repair to the worst 5% of
+   endpoints and skips the repair after global routing, which can stop the router on a far-missed
+   clock.
+
+Loop core in one ckr cycle
+   The routed logic misses setup by 6.33 ns at the slow corner. The fine register is loaded at every
+   ``ckr`` edge from the capture word through the encoder, the phase error, the PI filter, the 1/G
+   scaling and the fine-code sigma-delta, about 8.7 ns at the slow corner against a 4 ns cycle, and the
+   restart modulus misses the fb fall by 1.3 ns. It stays open until the loop core has registers and
+   the model follows the added loop delay.
+
+RTL activity on a flat netlist
+   ``read_vcd`` looks up instance pins by their path, so an RTL VCD annotated only the 379 port pins,
+   and OpenSTA's propagation through the adder chains gave 89 mW for the logic. The power run now
+   simulates the routed netlist at zero delay beside the RTL, which closes the loop, and every pin takes
+   its activity from that VCD (1.22 mW).
+
+Kit flop model in Icarus
+   The asap7 flop model samples ``delayed_*`` nets that only ``$setuphold`` drives in a timing
+   simulator, so in Icarus the flops never loaded. ``flow/asap7_flops.v`` is a zero-delay model of the
+   one flop the flow uses.
+
+Fast Liberty of another release
+   The asap7 fast SIMPLE Liberty file dated 211120 holds a library dated 250407, whose HAxp5, XOR2 and
+   XNOR2 arcs do not match the slow library, and a two-corner OpenSTA session warns on every one. The
+   flow bench times each corner in a session of its own.
+
+Jitter bench
+------------
+
+Thermal noise at the switching point
+   The first thermal estimate divided the output noise at the DC switching bias by the output slope and
+   gave 1.28 ps for the reference receiver and 3.9 ps for each chain buffer. Two inverters have a
+   small-signal gain of about 1500 at that bias, far above the 0.2 to 2.3 that a passing edge shows, so
+   it counted noise that no edge sees. The input-referred density is now weighted by the small-signal
+   gain over the edge's gain, at most one, and divided by the input slope (33, 13 and 13 fs).
+
+Noise spectra after a summary
+   In ngspice, ``write`` right after ``noise`` saves the integrated-noise plot. The ring's bias deck
+   selects the spectrum plot with ``setplot`` and clears plots between runs so that their names stay
+   the same.

@@ -54,7 +54,8 @@ the lock run of the clean-clone CI run on 48f3f6f (settling run), the
 
 The project needs these tools on the PATH, as the `chip` machine image provides them: `signoff` (the sign-off
 command), ngspice 45 with the XSPICE d_cosim model and Icarus Verilog's libvvp, Icarus Verilog, Yosys with
-read_slang, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`. Python packages, cocotb among them,
+read_slang, OpenROAD, and Python 3.11. The ASAP7 kit must lie under `$PDK_ROOT/asap7`, and
+OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`. Python packages, cocotb among them,
 are installed from `requirements.txt` by the Makefile and by `.ci/run`, which also installs `make` and `patch`
 from Debian when they are missing and stops with a message naming any tool of the image that is not there.
 
@@ -86,11 +87,14 @@ prints a progress line on standard error for each block bench and every 8 refere
 | `logic` | reset test and self-checking cocotb cases | yes |
 | `loop` | lock and step settling runs side by side, the phase check against the analog edges, and the model comparison | yes |
 | `cycles` | ten transistor reference cycles started in lock at 23.25, judged against the model's prediction | yes |
+| `jitter` | at tt: block fits, the logic's cold start at 23.7 around the fitted plant, the ring's impulse sensitivity and .noise, the refrx and TDC noise deck, and the loop-shaped phase noise by source (estimate) | yes |
+| `power` | at tt: every analog block on transistors on its own supply in lock at 24.00 (6 GHz), and the logic's power from its routed netlist | yes |
+| `flow` | the loop logic through the stock OpenROAD flow on asap7, each of the slow and fast corners timed alone with 5% derate | yes |
 | `plant-tables` | the model bench at each corner, writing `tests/cases/plant_CORNER.json` | no |
 | `count-sweep` | model cold starts at ff, 16.00, with the count start moved over one fb period | no |
 | `wireloads` | every block bench and the model at both wire loads, the tt loop at both, and the wire-load report | no |
 | `crossings` | each block's shortest bench at the crossings of the specification's ranges, and its report | no |
-| `plots` | the tt tuning curves and lock transient in `doc/plots`, from fresh dco and loop runs | no |
+| `plots` | the tt tuning curves, lock transient and phase noise by source in `doc/plots`, from fresh dco, loop and jitter runs | no |
 
 `wireloads` and `crossings` take `JOBS=N` for runs at a time, and their options (`--bench`, `--corner` or
 `--crossing`, `--report-only`) go through `WIRELOADS=` and `CROSSINGS=`. `plant-tables` takes
@@ -140,4 +144,5 @@ The settling runs set the time, so CI misses its 30-minute aim while staying ins
 | vinsco/ | Python bench drivers, measurements, the loop model, plots and the wire-load and crossings runners |
 | tests/ | pytest tests, the RTL testbenches (tests/rtl), the cocotb plant and cases (tests/cocotb), the fitted plant tables (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the limits copy and the pending list |
-| doc/ | datasheet, loop logic manual, design review, design failures, the wire-load and crossings reports (generated), the records of attempts at unmet rows, and plots |
+| flow/ | the loop logic's OpenROAD flow configuration, its SDC and the timing and power scripts of the flow bench |
+| doc/ | datasheet with its generated row table, loop logic manual, ring phase-noise estimate, design review, design failures, the wire-load and crossings reports (generated), the records of attempts at unmet rows, and plots |
