@@ -210,7 +210,7 @@ about 17 ppm. Windows over 100 ppm still occur in steady lock. The model bench r
 plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the rms and the worst of the
 window over those cycles (``model.window_rms_ppm`` and ``model.window_worst_ppm``). The table
 sets them beside the settling run's lock row, whose 74 cycles give a single window at each corner.
-Both come from the clean-clone CI run on 48f3f6f. At words where K times the word's distance from an integer
+Both come from the clean-clone CI run on beda599. At words where K times the word's distance from an integer
 comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
 follows it, which the logic bench's record of attempts describes.
 
@@ -309,8 +309,8 @@ ring's own K to the accumulator's residue pattern, and the fine-code term is the
 sigma-delta at the ckr rate on the measured fine step. Each source is shaped by the loop transfer of
 the model fitted at tt with the K and G that the logic learnt (7.87 MHz, 1.07 dB), and the sources are
 added as uncorrelated. The TDC's stretch stage, the comparators and the divider's output stage are not
-in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench on
-53be19e, tt).
+in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench in the
+clean-clone CI run on beda599, tt, the same figures as its run on 53be19e).
 
 .. list-table:: Integrated jitter from 10 kHz to 100 MHz at tt, 5.925 GHz, spread off (estimate)
    :header-rows: 1
@@ -371,27 +371,27 @@ and the bench runs nothing at ss and ff.
    * - total (limit 30)
      - 6.74
 
-The analog figures come from the power bench at tt on commit 8c10e76 (schematic) and the logic's from
-the flow bench's routed run on b788a40.
+Every figure comes from the power bench at tt in the clean-clone CI run on beda599 (schematic, and the
+routed logic).
 
 Logic flow
 ----------
 
 The flow bench takes the loop logic through the kit's stock OpenROAD flow on the asap7 platform with
 ``flow/config.mk`` and the SDC, synthesised at the slow corner and repaired at the slow and the fast
-one. It then times the final database at each corner alone with a 5% derate. The run on b788a40 routed
+one. It then times the final database at each corner alone with a 5% derate. The run in the clean-clone CI run on beda599 routed
 27,890 cells in a 6314 um2 core with no DRC or antenna violation, and hold is met (+0.052 ns at slow,
 +0.021 ns at fast). Setup is not met: -6.33 ns at slow and -1.96 ns at fast. The fine register is
 loaded at every ``ckr`` edge from the capture word through the encoder, the phase error, the PI
 filter, the 1/G scaling and the fine-code sigma-delta in one path of about 8.7 ns at the slow corner,
-so the loop core needs registers, and with them a longer loop delay in the model. The flow takes about
-45 minutes on 2 cores.
+so the loop core needs registers, and with them a longer loop delay in the model. The flow took 48.6 minutes on 2
+cores in that run.
 
 Other figures
 -------------
 
 The benches print these figures beside their rows. They bind no row, or they give a row's figure word
-by word or case by case. Every one was printed by the clean-clone CI run on commit 48f3f6f (``signoff
+by word or case by case. Every one was printed by the clean-clone CI run on commit beda599 (``signoff
 run``, one bench at one corner at a time), and the sources are those of the row table. The mismatch
 figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
 chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
@@ -548,10 +548,10 @@ Plots
    * - ``plots/dco_tuning_tt.png``
      - frequency of bands 0 to 31 at fine codes 0, 64, 128, 192 and 256, at tt
      - ``make plots`` (``vinsco.dco --plot``, its own ngspice runs) on commit 98e8102, schematic. The
-       DCO's netlist is the same on 48f3f6f.
+       DCO's netlist is the same on beda599.
    * - ``plots/lock_transient_tt.png``
      - phase error and fine code at each conversion of the tt lock run, from an 8 LSB start error
-     - ``vinsco.plots`` on the log of the loop bench's tt lock run in the clean-clone CI run on 48f3f6f,
+     - ``vinsco.plots`` on the log of the loop bench's tt lock run in the clean-clone CI run on beda599,
        settling run
    * - ``plots/wire_load_margins.png``
      - margin of each row of the block benches, the model and the tt settling run at 0.15 and 0.3 fF
@@ -570,4 +570,4 @@ Area
 ----
 
 No layout of the analog blocks exists. The logic's routed core is 6314 um2 (27,890 cells at 45%
-utilisation, flow bench on b788a40), reported by the row ``area`` and not bound.
+utilisation, flow bench in the clean-clone CI run on beda599), reported by the row ``area`` and not bound.

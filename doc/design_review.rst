@@ -487,8 +487,12 @@ The flow, power and jitter benches found the following.
        the phase error, the PI filter, the 1/G scaling and the sigma-delta, about 8.7 ns at the slow
        corner against a 4 ns cycle, and the restart modulus misses the fb fall by 1.3 ns.
      - high
-     - Open. The loop core needs registers, and the model, the settling plant and the cycles judge
-       must follow the added loop delay. Listed in ``signoff/pending`` with its attempts.
+     - Open. A trial copy with a phase register after the capture word and a tune register ahead of
+       the 1/G product routed at -0.46 ns (slow) and -0.003 ns (fast), two reference cycles more
+       loop delay, for which gains of KP 6703 and KI 119 keep 8.0 MHz and 1.24 dB in the linear
+       model. The done window and the spread step are still short. The model, the settling plant and
+       the cycles judge must follow the added delay before the split enters the product. Listed in
+       ``signoff/pending`` with its attempts.
      - ``flow`` bench (``flow.setup_slack_ns``, -6.33 ns at slow, -1.96 ns at fast)
    * - F2
      - An RTL activity file annotates only the ports of a flat netlist, which gave 89 mW for the

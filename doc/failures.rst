@@ -489,6 +489,17 @@ Loop core in one ckr cycle
    restart modulus misses the fb fall by 1.3 ns. It stays open until the loop core has registers and
    the model follows the added loop delay.
 
+Short paths hidden behind the loop core
+   A trial copy of the logic with the loop core split by two ckr registers routed at -0.46 ns instead of
+   -6.33 ns at the slow corner, and showed the paths that the loop core had hidden. The spread step (a
+   25 by 13 bit product and a 50-bit sum, launched on the falling ref edge) misses its half cycle by
+   0.46 ns. 1/G, the gear, pull-in and wake mode are also launched on the falling ref edge, which leaves
+   the products they feed half a cycle. Registering the spread step on ``ckr`` and taking ckr copies
+   of those settings one edge late closes both in a synthesis estimate. The encoder, the code product and
+   the sum from ``done`` to the phase register take about 2.4 ns against a 2.28 ns window, which needs a
+   faster ones count or a third register. The trial is not in the product, because the model does not
+   follow its loop delay yet.
+
 RTL activity on a flat netlist
    ``read_vcd`` looks up instance pins by their path, so an RTL VCD annotated only the 379 port pins,
    and OpenSTA's propagation through the adder chains gave 89 mW for the logic. The power run now

@@ -36,15 +36,21 @@ step and a frequency step at every corner. The ten transistor cycles start in lo
 late at a fractional word, and follow the model's prediction of the same start within 0.08 LSB at every
 corner. The model gives 7.5 to 8.2 MHz of bandwidth with the K and G that the logic learnt, cold lock in 4.2
 to 4.8 us at every corner, and a 0.50% down-spread at 31.50 kHz. In steady lock its 16-cycle window carries
-26, 34 and 21 ppm rms at tt, ss and ff, and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock
+25, 35 and 23 ppm rms at tt, ss and ff (the worse of 16.00 and 24.00), and its worst window over 4096 cycles at ss 24.00 is 101 ppm. Relock
 misses 200 ns, and four of the logic bench's nine cases fail. The fine bank spans less than the 6.5% either
-side of mid code that the wake needs, and the band switches are still single nmos devices. Every row of the specification that is not met
+side of mid code that the wake needs, and the band switches are still single nmos devices. The estimated
+random jitter at tt near 6 GHz is 1.64 ps from 10 kHz to 100 MHz, mostly TDC quantization (estimate from
+impulse sensitivity and .noise, see [Ring phase noise](doc/ring_noise.rst)). Power at 6 GHz at tt is 6.74 mW,
+1.22 mW of it the routed logic. The logic routes on asap7 with no violation in 6314 um2 and meets hold, but
+misses setup by 6.33 ns at the slow corner, because its loop core computes the fine code in one ckr cycle.
+Every row of the specification that is not met
 or not built yet, and every open repair, is listed with its reason in the
 [pending list](signoff/pending), which CI prints. The [wire-load report](doc/wire_loads.rst) gives each
 row's margin at the normal and the doubled wire load, and the [crossings report](doc/crossings.rst) each
 block's shortest bench at the crossings of the specification's ranges. The plots show the
 [lock transient of the tt settling run](doc/plots/lock_transient_tt.png), drawn by `vinsco.plots` from
-the lock run of the clean-clone CI run on 48f3f6f (settling run), the
+the lock run of the clean-clone CI run on beda599 (settling run), the
+[phase noise by source at tt](doc/plots/phase_noise_tt.png), drawn by `make plots` on 53be19e (estimate), the
 [DCO tuning curves at tt](doc/plots/dco_tuning_tt.png), drawn by `make plots` on commit 98e8102
 (schematic), and the [margins at both wire loads](doc/plots/wire_load_margins.png) and the
 [tuning curves at both wire loads](doc/plots/dco_tuning_wire_loads.png), drawn by `make wireloads`
@@ -107,32 +113,33 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit 48f3f6f and took
-2426 s (40 minutes) on this 8-core machine: the tests (387 passed and two listed misses, in 233 s), the
-specification check (1825 s) and the faults check (363 s). It ended SIGNOFF OPEN: every check that failed
-is on the pending list (relock, lock at ss, the logic bench, and the jitter, power and flow rows not built
-yet). The band-capacitor fault, the TDC comparator fault and the logic fault aimed at cold lock are caught.
-The logic fault aimed at the logic bench is not, because that bench fails without it. Its figures equal
-those of the datasheet. The commits after 48f3f6f change only documents, the lock-transient plot (drawn
-from that run) and the wire-load and crossings reports.
+The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit beda599 and took
+4223 s (70 minutes) on this 8-core machine: the tests (506 passed and two listed misses, in 213 s), the
+specification check (3643 s) and the faults check (340 s). It ended SIGNOFF OPEN: every check that failed
+is on the pending list (relock, lock at ss, the logic bench and the flow's setup slack). The band-capacitor
+fault, the TDC comparator fault and the logic fault aimed at cold lock are caught. The logic fault aimed at
+the logic bench is not, because that bench fails without it. The commits after beda599 change only
+documents, which take their figures from that run.
 
-Minutes a corner of each bench in the clean-clone run on 48f3f6f, with the other benches beside it on 8 cores
-(tt / ss / ff). The loop and cycles figures are ngspice's processor time, which for the loop adds up its two
-settling runs side by side; the others are wall minutes of one-thread benches.
+Wall minutes a corner of each bench in the clean-clone run on beda599, with the other benches beside it on
+8 cores (tt / ss / ff). The loop bench runs its two settling runs side by side, and the flow uses 2 cores.
 
 | Bench | Minutes |
 |---|---|
-| `dco` | 3.0 / 4.4 / 2.4 |
-| `tdc` | 4.4 / 5.1 / 4.1, and 5.4 at ss with doubled wire loads |
-| `tdc_mismatch` | 6.4 at tt |
-| `divider` | 9.2 / 9.3 / 7.1 |
-| `blocks` | 0.8 / 0.6 / 0.6 |
-| `model` | 3.2 / 3.1 / 2.9 |
-| `logic` | 0.9, no corner |
-| `loop` | 31.1 / 28.8 / 33.7 (about 25 minutes of wall time) |
-| `cycles` | 14.9 / 13.5 / 16.2 |
+| `dco` | 2.3 / 3.3 / 1.7 |
+| `tdc` | 3.1 / 3.7 / 2.8, and 3.8 at ss with doubled wire loads |
+| `tdc_mismatch` | 5.0 at tt |
+| `divider` | 6.3 / 6.5 / 6.0 |
+| `blocks` | 0.5 / 0.5 / 0.5 |
+| `model` | 2.7 / 2.7 / 2.6 |
+| `logic` | 1.1, no corner |
+| `loop` | 21.1 / 19.7 / 23.5 |
+| `cycles` | 16.3 / 14.7 / 18.3 |
+| `jitter` | 8.1 at tt |
+| `power` | 53.6 at tt (its logic flow sets it) |
+| `flow` | 48.6, no corner |
 
-The settling runs set the time, so CI misses its 30-minute aim while staying inside its 100-minute budget.
+The logic flow, which the flow bench and the power bench each run, sets the time, so CI misses its 30-minute aim while staying inside its 100-minute budget.
 
 ## Layout of the repository
 
