@@ -513,8 +513,8 @@ Kit flop model in Icarus
 
 Fast Liberty of another release
    The asap7 fast SIMPLE Liberty file dated 211120 holds a library dated 250407, whose HAxp5, XOR2 and
-   XNOR2 arcs do not match the slow library, and a two-corner OpenSTA session warns on every one. The
-   flow bench times each corner in a session of its own.
+   XNOR2 arcs do not match the slow library, and a two-corner OpenSTA run warns on every one. The
+   flow bench times each corner in a run of its own.
 
 Jitter bench
 ------------
