@@ -1,8 +1,24 @@
 CORNER ?= tt
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV ?= .venv
 JOBS ?= 1
 WIRELOADS ?=
 CROSSINGS ?=
+
+# python packages go into the interpreter's own site when it can take them (CI runs as root), else into a
+# virtual environment whose bin folder leads the PATH, so that the benches that signoff starts find it too
+OWN_SITE := $(shell $(SYSTEM_PYTHON) -c "import os, sysconfig; \
+	managed = os.path.exists(os.path.join(sysconfig.get_path('stdlib'), 'EXTERNALLY-MANAGED')); \
+	print('yes' if os.access(sysconfig.get_path('purelib'), os.W_OK) and not managed else 'no')")
+ifeq ($(OWN_SITE),yes)
+PYTHON ?= $(SYSTEM_PYTHON)
+SETUP_NEEDS =
+else
+PYTHON ?= $(abspath $(VENV))/bin/python3
+SETUP_NEEDS = $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+endif
+
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
 .PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles jitter power flow \
@@ -10,8 +26,11 @@ BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
 all: build test
 
-setup:
+setup: $(SETUP_NEEDS)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+$(VENV)/bin/python3:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 
 build/rtl/vinsco_logic.vvp: rtl/*.sv
 	mkdir -p build/rtl
