@@ -1,7 +1,7 @@
-* sixteen fine units on one ring node
-* each unit is a pmos varactor with its gate on the ring node and source and drain on the fine bit: with the bit
-* high its channel inverts over the low half of the swing, with the bit low it stays off. seven fins give
-* 0.062% a unit at ss near 6 GHz, half the step of the earlier switched 0.25 fF unit, whose own node and
+* fine bank row, sixteen pmos varactor units on one ring node
+* each unit has its gate on the ring node and its source and drain on the fine bit. with the bit high its
+* channel inverts over the low half of the swing, with the bit low it stays off. seven fins give 0.062% a
+* unit at ss near 6 GHz (dco bench, beda599), half the step of a switched 0.25 fF unit, whose own node and
 * wire (0.4 fF) set a floor on its size. no node hangs off the ring behind a switch
 .subckt dco_fine_row node f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
 Nv0 f0 node f0 vdd pmos_lvt l=20n nfin=7 asej={7*2.2e-16} adej={7*2.2e-16} psej={7*8.1e-8} pdej={7*8.1e-8}
@@ -77,8 +77,8 @@ Nn3 n3 n2 vss vss nmos_rvt l=40n nfin=120 asej={120*2.2e-16} adej={120*2.2e-16} 
 * fixed load sets the top band
 * sized so that band 0 at ss clears 6.10 GHz by 13% and band 31 at ff stays 5% under 3.95 GHz
 * n1 gets almost none because the fine bank's 1792 varactor fins already load it when off
-* against tt the ring runs 0.66x (ss) and 1.46x (ff) in band 0 and 0.57x and 1.71x at the lowest frequency,
-* wider than the planned 0.67x and 1.33x, so tt spans 10.4 to 2.17 GHz (ratio 4.8)
+* against tt the ring runs 0.68x (ss) and 1.43x (ff) at the top and 0.58x and 1.66x at the bottom, wider
+* than the planned 0.67x and 1.33x, so tt spans 2.26 to 10.19 GHz, a ratio of 4.5 (dco bench, beda599)
 Cfix_n1 n1 vss {0.5f*cscale}
 Cfix_n2 n2 vss {14f*cscale}
 Cfix_n3 n3 vss {14f*cscale}

@@ -5,7 +5,8 @@ Nn y a vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16
 
 * Chain buffer, shared by both chains so that only the tap loads set tx and ty. It is sized for matching,
 * not speed: a row wrap sums eleven stage delays, and each stage's delay sigma falls as one over the root
-* of its fins.
+* of its fins. Scaled by 12 from the earlier 16-fin buffer, it gives a stage delay sigma of 0.034 LSB (x)
+* and 0.029 LSB (y) at every corner (tdc bench, beda599).
 .subckt tdc_buf a y vdd vss
 Np1 m a vdd vdd pmos_rvt l=20n nfin=96 asej={96*2.2e-16} adej={96*2.2e-16} psej={96*8.1e-8} pdej={96*8.1e-8}
 Nn1 m a vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ falling m starts every rising tap
@@ -30,9 +31,9 @@ Cw_pm pm vss {cwire*cscale}
 Cw_nm nm vss {cwire*cscale}
 .ends
 
-* The feedback drives the nmos next to the output and the chain input the one next to ground. With the
-* wiring reversed the x stage delay fell from 96.45 to 95.81 ps along the chain as comparators flipped,
-* against a spread of 0.17 ps (96.79 to 96.96 ps) in this wiring (capacitor tap loads, 261 ps lag, tt).
+* The feedback drives the nmos next to the output and the chain input the one next to ground. Wired the
+* other way, the first-cut chain (capacitor tap loads, tt) dropped its x stage delay from 96.45 to
+* 95.81 ps along the chain as comparators flipped, against a spread of 0.17 ps in this wiring.
 .subckt tdc_nand in fb y vdd vss
 Np1 y in vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Np2 y fb vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
@@ -100,7 +101,8 @@ Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
 * The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
-* and the comparator inputs on each tap. They set tx = 100.8 ps and ty = 86.4 ps at tt.
+* and the comparator inputs on each tap. They set tx = 100.8 ps and ty = 86.4 ps at tt, seven and six
+* times the 14.40 ps step (tdc bench, beda599).
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each fault below was shown with a failing case, and the plan was changed as the table says. No
 requirement was eased. The last column names the test or run that covers the fault. A run marked
-*to come* does not exist yet, and its item stands in ``signoff/pending``.
+*to come* does not exist yet, and its item stands in ``signoff/pending``. Later reviews follow in their
+own sections, and every item keeps its name.
 
 Plan faults
 -----------
@@ -22,10 +23,12 @@ Plan faults
      - With ring stages 0.67 times typical at ss and 1.33 times at ff, a 3.1 to 8.1 GHz typical
        span tops out near 5.4 GHz at ss and bottoms near 4.1 GHz at ff.
      - high
-     - Band range set from the corner spread measured on the ring itself (0.56 to 0.63 times typical
-       at ss, 1.53 to 1.74 times at ff), so the typical span is 2.2 to 10.3 GHz.
-     - ``dco`` bench at tt, ss and ff (``dco.f_low_ghz``, ``dco.f_high_ghz``). The slow-cold and
-       fast-hot crossings are to come.
+     - Band range set from the corner spread measured on the ring itself (0.58 to 0.68 times
+       typical at ss and 1.43 to 1.66 times at ff), so the typical span is 2.26 to 10.19 GHz (``dco``
+       bench in the clean-clone CI run on beda599, schematic).
+     - ``dco`` bench at tt, ss and ff (``dco.f_low_ghz``, ``dco.f_high_ghz``), met at every corner in
+       the clean-clone CI run on beda599. The *Crossings report* runs the same DCO netlist on 1c8b596
+       outside CI, where the slow-cold top is 7.83 GHz and the fast-hot bottom 2.58 GHz.
    * - R2
      - At ff near 4 GHz a band step is 2%, so a fine bank of 1.75 band steps clips on wake with
        half a band of search error, 1% drift and the 0.5% spread.
@@ -97,7 +100,8 @@ Plan faults
      - medium
      - 256 units, 0.07% at 6 GHz, about 1.4 ps. The units are now varactors with 0.054% (tt) to
        0.062% (ss) at 6 GHz, because the lock window needed a finer step (L5).
-     - ``dco`` bench prints the fine step. The jitter bench is to come.
+     - ``dco`` bench prints the fine step. The ``jitter`` bench prints the fine-code term by source,
+       0.50 ps of the 1.64 ps total at tt near 6 GHz in the clean-clone CI run on beda599 (estimate).
    * - R11
      - A 64-cycle transistor loop overruns 30 minutes a corner.
      - medium
@@ -218,8 +222,10 @@ parts of the plan were reviewed once more. No requirement was eased.
      - The capture word crosses from done to ckr by timing alone.
      - medium
      - The margin is printed at each corner and stated as a timing exception.
-     - ``loop`` bench prints ``capture_margin_ns`` at each corner, and the datasheet states the
-       exception. The flow's SDC is to come.
+     - ``loop`` bench prints ``capture_margin_ns`` at each corner (3.01, 2.57 and 3.19 ns at tt, ss
+       and ff in the clean-clone CI run on beda599), and the datasheet states the exception. The
+       flow's SDC times the path between the ``done`` and ``ckr`` clocks, and the ``flow`` bench runs it
+       in CI. Its lag bounds are corrected under Y7.
    * - L5
      - A 16-cycle lock window is 64 ns, so 100 ppm is 6.4 ps, under half a TDC step, and a fine
        code toggling between two 0.07% codes can limit-cycle near the lock limit.
@@ -348,9 +354,10 @@ marked *later* below. Items not met stand in ``signoff/pending``.
        exceed 100 ppm in steady lock.
      - high
      - The model bench prints the window's rms and worst over 4096 cycles of steady lock at 16.00
-       and 24.00. Cutting the dither's share comes *later*.
-     - ``model`` bench ``window_rms_ppm`` and ``window_worst_ppm``: 26.2 / 76.4, 34.0 / 101.4 and
-       21.8 / 60.9 ppm at tt, ss and ff
+       and 24.00. The quantization's share is cut by the 64-step plane (Y3).
+     - ``model`` bench ``window_rms_ppm`` and ``window_worst_ppm``, the worse of 16.00 and 24.00:
+       25.2 / 76.4, 35.1 / 101.4 and 23.1 / 63.4 ppm at tt, ss and ff in the clean-clone CI run on
+       beda599
    * - W8
      - The lock detector allows about 900 ppm, and the time-outs leave the loop in RUN.
      - medium
@@ -363,9 +370,9 @@ marked *later* below. Items not met stand in ``signoff/pending``.
      - A start-up fitted below zero is kept as measured and the ring starts at once, and a bench
        that cannot fit a block prints what it measured and fails. The patches say only what they
        do. A second circuit fault puts the code 17 comparator on the wrong y tap.
-     - Sign-off faults check. With the band-capacitor fault the model bench runs at every corner
-       and misses bandwidth at ss (35.0 MHz) and ff (2.9 MHz). The TDC fault fails
-       ``tdc_short_stop`` at tt, ss and ff.
+     - Sign-off faults check, in which the clean-clone CI run on beda599 caught both circuit faults.
+       Rerun at the review after flow, power and jitter, the band-capacitor fault runs the model bench
+       at every corner and misses bandwidth at ff alone (2.94 MHz), and the TDC fault fails its row.
    * - W10
      - Tests of the cycles judge were missing, pickers were tested in one order, a test skipped
        without Icarus, and constants were compared with constants.
@@ -431,7 +438,8 @@ Wire loads and crossings
 
 With no layout, every block bench and the model were run with cwire doubled, and the block benches
 at slow-cold, fast-hot and both passive crossings (the wire-load report and the crossings report).
-These runs found the following.
+These runs found the following. Their items were first named L1 to L4, which the review of the
+first transistor loop already uses, and are now C1 to C4.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +450,7 @@ These runs found the following.
      - Severity
      - Fix and status
      - Test or run
-   * - L1
+   * - C1
      - With doubled wire loads the divider gave no fb at 1.15 times the ring's top, and at ss its
        first clock after release was a runt, so the restart after the 10 us holds counted one edge
        more.
@@ -450,18 +458,18 @@ These runs found the following.
      - Cell 2's m path is sized up, and the release flop drives the clock gate directly. The
        divider counts right to 1.21 times the ring's top at every corner with doubled loads.
      - ``divider`` bench at both loads (wire-load report)
-   * - L2
+   * - C2
      - The divider's frequency list was set per corner, so it missed at fast-hot.
      - medium
      - The bench measures the ring's top at its own condition and starts at 1.15 times it.
      - ``divider`` bench at every crossing (crossings report)
-   * - L3
+   * - C3
      - The TDC bench lost its operating point at slow-cold.
      - medium
      - The Sparse solver failed on the whole TDC, not a floating node; the deck uses KLU, and every
        TDC figure at tt, ss and ff moved by 0.013% at most.
      - ``tdc`` bench at slow-cold (crossings report)
-   * - L4
+   * - C4
      - The divider's output-stage flops dip for up to 40 ps after each ck1 edge at ss with doubled
        loads, and stronger clock gates gave extra fb pulses at single frequencies.
      - medium
@@ -487,12 +495,10 @@ The flow, power and jitter benches found the following.
        the phase error, the PI filter, the 1/G scaling and the sigma-delta, about 8.7 ns at the slow
        corner against a 4 ns cycle, and the restart modulus misses the fb fall by 1.3 ns.
      - high
-     - Open. A trial copy with a phase register after the capture word and a tune register ahead of
-       the 1/G product routed at -0.46 ns (slow) and -0.003 ns (fast), two reference cycles more
-       loop delay, for which gains of KP 6703 and KI 119 keep 8.0 MHz and 1.24 dB in the linear
-       model. The done window and the spread step are still short. The model, the settling plant and
-       the cycles judge must follow the added delay before the split enters the product. Listed in
-       ``signoff/pending`` with its attempts.
+     - Open, and replaced by Y1. A trial copy with a phase register after the capture word and a
+       tune register ahead of the 1/G product routed at -0.46 ns (slow) and -0.003 ns (fast), but its
+       two added cycles of loop delay put windows over 100 ppm at ss. Listed in ``signoff/pending``
+       with its attempts.
      - ``flow`` bench (``flow.setup_slack_ns``, -6.33 ns at slow, -1.96 ns at fast)
    * - F2
      - An RTL activity file annotates only the ports of a flat netlist, which gave 89 mW for the
@@ -507,3 +513,142 @@ The flow, power and jitter benches found the following.
      - medium
      - The input-referred density is weighted by the small-signal gain over the edge's gain.
      - ``jitter`` bench (``jitter.refrx_tdc_thermal_ps``); ``tests/test_jitter.py``
+
+Review after flow, power and jitter
+-----------------------------------
+
+In the clean-clone CI run on beda599 the loop with its flow, power and jitter benches left relock, lock at
+ss, the logic bench and the flow's setup slack open, and three of its four faults were catches. The logic's
+critical path, the lock window and the learnt gain were then worked through on the RTL, the synthesized
+netlist and the fitted plants. The ten-cycle run with a reversed fine polarity and with a reversed phase
+error scored 2 and 0 of 10, and a new clone passed ``make test`` with an empty HOME. A further reading of the
+revised parts gave Z1 to Z3. No requirement was eased. The figures of the failing cases come from model runs
+on the fitted plants, the RTL and a synthesized trial of the logic made for the review, outside CI. Items
+marked *open, in work* are brought up to date after the next whole CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 18 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Y1
+     - The fine register is loaded from the capture word through the encoder, e, the 1/K product, two
+       PI products, the 1/G product, the sigma-delta, the clamp and the thermometer in one path of
+       about 8.7 ns at the slow corner, against about 2.3 ns from the capture register to the next
+       ``ckr`` edge (setup -6.33 ns slow and -1.96 ns fast in the clean-clone CI run on beda599). Two
+       registers close it within 0.5 ns but
+       add two cycles of loop delay, which put 0.3% of the 16-cycle windows at ss over 100 ppm and
+       limit-cycle at integer words (9.2% of windows at 16.00).
+     - high
+     - One product a cycle. KP/(K G), KI/(K G) and their sum are held in ``ckr`` registers and
+       recomputed when K, G, the gear or pull-in change, K r is formed a cycle ahead, and e is
+       registered after ``done``, which adds one cycle of loop delay. The gains are retuned for about
+       8.0 MHz and 1.15 dB with that cycle. The spread step, the restart select, the word-to-modulus
+       path and the sequencer's divider are registered too. A synthesized trial closed the loop core
+       with 0.78 ns to spare at the slow corner.
+     - ``flow`` bench slack at slow and fast; the RTL against the bit-exact model on random words;
+       model bandwidth, peaking and windows with the added cycle
+     - Open, in work
+   * - Y2
+     - The lock run at ss ends before its start has settled. The loop's slow pole (0.972 a cycle at
+       ss) leaves 44 to 78 ppm of the 8 LSB start in the window that ends at cycle 72, even with ideal
+       quantizers. The row's figure moved from 82.4 ppm with the former stop driver to 121.0 ppm in
+       the clean-clone CI run on beda599, and 11% of model starts exceed 100 ppm.
+     - high
+     - The lock run lasts until the model's run from the same start leaves under 10 ppm of it in the
+       last window (about 150 cycles at ss), and the bench prints that share. Z3 shortens it.
+     - ``loop`` bench at every corner
+     - Open, in work
+   * - Y3
+     - With one added cycle of delay the 32-step plane leaves 2.4% of windows over 100 ppm at ss 16.00
+       (worst 132 ppm). A faster fine-code dither alone leaves 0.055%, and a second-order dither at
+       the ``ckr`` rate is worse at every corner.
+     - high
+     - The 64-step plane, with half the step over the same range. On the fitted plants no window
+       exceeds 100 ppm at 16.00, 16.30, 20.45, 23.70 or 24.00 at any corner (worst 98 ppm at ss).
+     - ``model`` bench window distribution at those words and every corner
+     - Comes with the 64-step plane
+   * - Y4
+     - K is learnt at the word plus 1/8, so r takes eight values. At ss K/8 is 1.03, every sample
+       lands at nearly the same quantization phase, and the learnt K is off by -2.9 to +15.5% with
+       the fb phase. The logic bench's cold start at ss 24.00 fails at 6.4% against 5%. The TDC's
+       uneven wraps, which the record of attempts blamed, add only 0.4%.
+     - medium
+     - A learning offset that does not alias (1/8 + 1/256 gives -1.6 to +1.9%), or a dither of r
+       during learning that the residue cancels (Z1).
+     - ``model`` bench learnt-K error at every corner over four fb phases; ``logic`` bench cold start
+       at ss 24.00
+     - Open, in work
+   * - Y5
+     - Within about 0.05 of an integer word the fb phase moves nearly one TDC step a cycle, so the
+       quantization error becomes a 5 to 6 MHz sawtooth inside the loop. At ff 15.9587 and 16.0413
+       the windows reach 110 to 134 ppm, and no bandwidth inside the specification moves the beat
+       out.
+     - high
+     - The 64-step plane halves the sawtooth.
+     - ``logic`` bench sweep words at ff; model windows at both words
+     - Comes with the 64-step plane
+   * - Y6
+     - The power bench routes the logic again for its share (53.6 minutes) beside the flow bench
+       (48.6 minutes) in the clean-clone CI run on beda599, while the power row names the
+       synthesized logic.
+     - medium
+     - The logic's power comes from the synthesized netlist with a locked run's activity, so the flow
+       runs once in CI.
+     - ``.ci/run`` wall time
+     - Open, in work
+   * - Y7
+     - Documents ran ahead of the runs. The pending lock row quoted 79 ppm a fine code where the
+       varactor bank gives about 38, and the relock row's figures predated the last CI run. The
+       datasheet said that the logic relocks by itself and that the bandwidth is 8 MHz in every band,
+       from two words. The SDC takes a ``ckr`` lag of 40 ps and ``done`` at 1.0 ns where the benches
+       give 27 ps and 0.83 ns at ff. The README's results were a paragraph without a table, R1, R10
+       and L4 still said their parts were to come, and L1 to L4 were used twice.
+     - low
+     - Figures regenerated from the last run, and the README opens with a results table that the
+       datasheet's generator writes. The SDC's bounds come from the measured figures with their run.
+       Stale items are closed, and the second L1 to L4 are now C1 to C4.
+     - reading at each review; ``tests/test_datasheet.py`` holds the README's table to the
+       datasheet's row table
+     - Open, in work
+   * - Z1
+     - The learning offset is a word step of 0.13 DCO period a cycle, 8060 ppm at 16.00 and 5370 ppm
+       at 24.00. Without a fed-forward fine code its peak phase error is about 0.96 of a DCO period,
+       23 to 26 LSB at ff near 4 GHz against a window of 2.5 to 4.1 LSB either side, so the code
+       saturates, the integrator is held and cold lock fails. The step is the same at 1/8 + 1/256, and
+       the added cycle moves the cycle at which a feed-forward must act.
+     - high
+     - K is learnt with a dither of r that the residue cancels, so that the word never moves.
+       Otherwise the expected fine-code change is fed forward through G at the cycle the new word
+       acts.
+     - ``model`` cold start at every corner and four fb phases; ``logic`` bench cold-start cases
+     - Open, in work
+   * - Z2
+     - With two cycles of loop delay the wake's 4x proportional gear leaves about 20 degrees of phase
+       margin (15 with the logic's nanosecond) and 12.5 to 15 dB of peaking, and the loop is unstable
+       from 4.9 to 5.2x, so a gain 22% high at 4x oscillates. From a landing residual of 0.5 LSB a
+       cycle and 0.5 LSB at ss, 92 of 220 starts fail the relock read at cycle 50 (worst 232 ppm).
+     - high
+     - The gear set is retuned on the sampled model with the real delay (KP times 2.5 with KI times
+       12 for 12 cycles, then normal, gave a worst 47 ppm on the same grid), and every raised-gain
+       mode of cold start and wake is checked for peaking with the added cycle.
+     - model bandwidth and peaking of every gear; model wakes at every corner
+     - Cold start's gears open, in work. The wake's gears come with the wake.
+   * - Z3
+     - The settled lock run needs about 149 cycles at ss with the new loop (155 at -10% gain), 65
+       minutes at 26 s a cycle. The 64-step plane adds about 500 devices (about 1.4 times the cost of
+       a cycle), and at a 5 ps step ``done`` moves 1.7 ps, a quarter of the finer step against the
+       plan's eighth. At 2 ps the run would take 3 hours a corner, over CI's limit.
+     - medium
+     - The integrator is preset, as one of the start's codes, to the model's value for the same
+       start, so that only the fast modes remain (about 50 cycles, 100 at -10% gain). The time step
+       and cost are measured on the new plane before CI is planned, and the bench prints the start's
+       share of its last window.
+     - ``loop`` bench at every corner; ``.ci/run`` wall time
+     - Integrator preset and start share open, in work. The time step and cost on the 64-step plane
+       come with the plane.
