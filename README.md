@@ -78,7 +78,8 @@ Each source names what was simulated. Schematic figures come from transistor net
 and estimated wire loads. A settling run puts the transistor reference receiver and TDC in closed loop with the
 RTL and a ring, divider and retime flop fitted at the corner. Model figures come from the RTL in Icarus around
 the plant fitted to the corner's block benches. Random jitter is an estimate from simulated sensitivities and
-device noise, because ngspice has no periodic noise analysis. No layout exists, so no figure comes from an
+device noise, because ngspice has no periodic noise analysis. Routed logic is the loop logic through the
+stock OpenROAD flow, and RTL is the logic bench in Icarus. No layout exists, so no figure comes from an
 extracted netlist.
 
 Every row that is not met and every open repair stands in the [pending list](signoff/pending) with its best
