@@ -1,4 +1,4 @@
-// zero-delay model of the one flop the flow maps to, for activity runs of the routed netlist.
+// zero-delay model of the one flop the flow maps to, for activity runs of the gate netlist.
 // The kit's model samples delayed copies of its pins that only a timing simulator drives.
 `timescale 1ps/1fs
 

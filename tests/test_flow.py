@@ -1,3 +1,5 @@
+import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -5,6 +7,8 @@ import pytest
 from vinsco import flow
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
+# Total row of power_synth.txt, the synthesized netlist's report at tt
+POWER_SYNTH_TOTAL_MW = 0.7436718
 
 
 def case(name):
@@ -104,3 +108,103 @@ def test_annotated_share():
     assert flow.annotated_share(case("power_half_annotated.txt")) == pytest.approx(85643 / 95643)
     with pytest.raises(flow.FlowError):
         flow.annotated_share(case("power_no_total.txt").replace("vcd ", "sim "))
+
+
+# power of the synthesized netlist
+
+def synthesized(work):
+    results = work / "results" / flow.PLATFORM / flow.DESIGN / "base"
+    results.mkdir(parents=True)
+    (results / "1_synth.odb").write_bytes(b"odb")
+    (results / "1_2_yosys.v").write_text(f"module {flow.DESIGN}(a);\nendmodule\n")
+    return results
+
+
+def test_synth_paths(tmp_path):
+    results = synthesized(tmp_path)
+    paths = flow.synth_paths(tmp_path)
+    assert paths == {"odb": results / "1_synth.odb", "netlist": results / "1_2_yosys.v"}
+
+
+@pytest.mark.parametrize("name", ["1_synth.odb", "1_2_yosys.v"])
+def test_synth_paths_fail_without_an_output(tmp_path, name):
+    (synthesized(tmp_path) / name).unlink()
+    with pytest.raises(flow.FlowError, match=name):
+        flow.synth_paths(tmp_path)
+
+
+def power_run(tmp_path, monkeypatch, report, outputs=True):
+    """logic_power_mw with the synth step, the activity run and openroad replaced; returns its calls."""
+    calls = {}
+
+    def run_flow(work, target=None, minutes=flow.FLOW_MINUTES):
+        calls["flow"] = (work, target, minutes)
+        if outputs:
+            synthesized(work)
+        return 4.5, 4.4
+
+    def activity_run(where, netlist):
+        calls["netlist"] = netlist
+        return where / "logic.vcd"
+
+    def openroad(script, where, environment, name):
+        calls["openroad"] = (script, environment)
+        return report
+
+    monkeypatch.setattr(flow, "run_flow", run_flow)
+    monkeypatch.setattr(flow, "activity_run", activity_run)
+    monkeypatch.setattr(flow, "openroad", openroad)
+    monkeypatch.setattr(flow, "make_variable", lambda work, name: [f"{name}.lib"])
+    return flow.logic_power_mw(tmp_path / "logic"), calls
+
+
+def test_logic_power_from_the_synth_step(tmp_path, monkeypatch):
+    parts, calls = power_run(tmp_path, monkeypatch, case("power_synth.txt"))
+    work, target, minutes = calls["flow"]
+    assert (work, target, minutes) == (tmp_path / "logic" / "synth", "synth", flow.SYNTH_MINUTES)
+    assert calls["netlist"].name == "1_2_yosys.v"
+    script, environment = calls["openroad"]
+    assert environment["VINSCO_ODB"].endswith("1_synth.odb")
+    assert "VINSCO_SPEF" not in environment
+    assert environment["VINSCO_LIBS"] == "TC_NLDM_LIB_FILES.lib"
+    assert parts["total_mw"] == pytest.approx(POWER_SYNTH_TOTAL_MW)
+    assert parts["internal_mw"] == pytest.approx(0.5627041)
+    assert parts["switching_mw"] == pytest.approx(0.1780527)
+    assert parts["leakage_mw"] == pytest.approx(0.002915012)
+    assert parts["annotated_share"] >= flow.ANNOTATED_SHARE
+    assert parts["synth_minutes"] == 4.5
+
+
+def test_logic_power_fails_without_the_synthesized_netlist(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match="synth step left no"):
+        power_run(tmp_path, monkeypatch, case("power_synth.txt"), outputs=False)
+
+
+@pytest.mark.parametrize("name", ["power_no_total.txt", "power_half_annotated.txt"])
+def test_logic_power_fails_on_a_short_or_thin_report(tmp_path, monkeypatch, name):
+    with pytest.raises(flow.FlowError):
+        power_run(tmp_path, monkeypatch, case(name))
+
+
+def test_logic_power_fails_on_an_empty_report(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError):
+        power_run(tmp_path, monkeypatch, "")
+
+
+def test_logic_power_fails_on_a_cut_total_row(tmp_path, monkeypatch):
+    text = case("power_synth.txt").replace("7.436718e-04 100.0%", "7.436718e-04")
+    with pytest.raises(flow.FlowError, match="Total row"):
+        power_run(tmp_path, monkeypatch, text)
+
+
+def test_run_flow_runs_one_target_and_fails_on_a_bad_exit(tmp_path, monkeypatch):
+    def environment(work, exit_code=0):
+        script = f"import sys; open('args', 'w').write(' '.join(sys.argv[1:])); sys.exit({exit_code})"
+        return [sys.executable, "-c", script], dict(os.environ)
+
+    monkeypatch.setattr(flow, "flow_environment", environment)
+    flow.run_flow(tmp_path / "synth", "synth", 1)
+    assert (tmp_path / "synth" / "args").read_text() == "synth"
+    monkeypatch.setattr(flow, "flow_environment", lambda work: environment(work, 2))
+    with pytest.raises(flow.FlowError, match="exit code 2"):
+        flow.run_flow(tmp_path / "synth", "synth", 1)

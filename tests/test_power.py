@@ -160,21 +160,25 @@ def printed(text):
 
 def test_total_adds_the_logic(monkeypatch, capsys):
     assert run_main(monkeypatch, lambda folder: logic_parts(1.5)) == 0
-    figures = printed(capsys.readouterr().out)
+    out, err = capsys.readouterr()
+    assert "no clock tree and no wire parasitics" in err
+    figures = printed(out)
     assert figures["total_mw"] == pytest.approx(expected_mw(sum(SCALES.values())) + 1.5, rel=1e-5)
     assert figures["logic_mw"] == 1.5
     assert figures["tdc_mw"] == pytest.approx(expected_mw(SCALES["tdc"]), rel=1e-5)
     assert figures["f_ghz"] == pytest.approx(6.0)
 
 
-def test_failed_logic_flow_fails(monkeypatch):
+def test_failed_logic_run_fails_with_no_figure(monkeypatch, capsys):
     def broken(folder):
-        raise RuntimeError("no routed netlist")
+        raise RuntimeError("the synth step left no 1_2_yosys.v")
 
     assert run_main(monkeypatch, broken) == 1
+    assert capsys.readouterr().out == ""
+    assert run_main(monkeypatch, lambda folder: {"internal_mw": 1.5}) == 1
+    assert capsys.readouterr().out == ""
     assert run_main(monkeypatch, lambda folder: logic_parts(0.0)) == 1
     assert run_main(monkeypatch, lambda folder: logic_parts(float("nan"))) == 1
-    assert run_main(monkeypatch, lambda folder: {"internal_mw": 1.5}) == 1
 
 
 @pytest.mark.parametrize("frequency, code", [(6.02e9, 0), (5.98e9, 0), (6.04e9, 1), (5.96e9, 1), (float("nan"), 1)])

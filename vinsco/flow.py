@@ -1,4 +1,5 @@
-"""The loop logic on the stock OpenROAD flow (asap7): routing and antenna violations, slacks and power."""
+"""The loop logic on the stock OpenROAD flow (asap7): routing and antenna violations and slacks, and the power
+of its synthesized netlist."""
 
 import os
 import re
@@ -13,6 +14,7 @@ FLOW = ROOT / "flow"
 DESIGN = "vinsco_logic"
 PLATFORM = "asap7"
 FLOW_MINUTES = 100
+SYNTH_MINUTES = 30
 STA_MINUTES = 10
 SIM_MINUTES = 10
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
@@ -53,19 +55,22 @@ def make_variable(work, name):
     return match[1].split()
 
 
-def run_flow(work):
-    """Runs the flow in work to its final database and returns its wall and processor minutes."""
+def run_flow(work, target=None, minutes=FLOW_MINUTES):
+    """Runs the flow in work to its final database, or to target alone, and returns its wall and processor
+    minutes."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     command, environment = flow_environment(work)
+    if target:
+        command.append(target)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
         try:
             run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment, cwd=work,
-                                 timeout=FLOW_MINUTES * 60)
+                                 timeout=minutes * 60)
         except subprocess.TimeoutExpired as error:
-            raise FlowError(f"the flow ran past {FLOW_MINUTES} minutes") from error
+            raise FlowError(f"the flow{' ' + target if target else ''} ran past {minutes} minutes") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if run.returncode != 0:
         tail = (work / "flow.log").read_text(errors="replace")[-3000:]
@@ -85,6 +90,15 @@ def run_paths(work):
     for name in ("odb", "spef", "netlist", "drc", "route_log"):
         if not paths[name].exists():
             raise FlowError(f"the flow left no {paths[name].name}")
+    return paths
+
+
+def synth_paths(work):
+    results = Path(work) / "results" / PLATFORM / DESIGN / "base"
+    paths = {"odb": results / "1_synth.odb", "netlist": results / "1_2_yosys.v"}
+    for path in paths.values():
+        if not path.exists():
+            raise FlowError(f"the synth step left no {path.name}")
     return paths
 
 
@@ -224,20 +238,20 @@ def cell_models():
 
 
 def activity_run(where, netlist):
-    """The routed netlist beside the RTL in the closed-loop testbench at 24.0, with its VCD over steady lock."""
+    """The gate netlist beside the RTL in the closed-loop testbench at 24.0, with its VCD over steady lock."""
     where = Path(where).resolve()
     text = Path(netlist).read_text()
-    renamed, count = re.subn(rf"^module {DESIGN}\s*\(", f"module {DESIGN}_routed(", text, flags=re.M)
+    renamed, count = re.subn(rf"^module {DESIGN}\s*\(", f"module {DESIGN}_gates(", text, flags=re.M)
     if count != 1:
         raise FlowError(f"the netlist {netlist} does not hold one module {DESIGN}")
-    routed = where / f"{DESIGN}_routed.v"
-    routed.write_text(renamed)
+    gates = where / f"{DESIGN}_gates.v"
+    gates.write_text(renamed)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     program = where / "power.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "tb_logic_plant",
                                   "-s", "power_window", f"-Ppower_window.CYCLES={POWER_CYCLES}", *sources,
                                   str(ROOT / "tests" / "rtl" / "tb_logic_plant.sv"),
-                                  str(ROOT / "tests" / "rtl" / "power_window.sv"), str(routed),
+                                  str(ROOT / "tests" / "rtl" / "power_window.sv"), str(gates),
                                   *map(str, cell_models())],
                                  capture_output=True, text=True, timeout=300)
     if compile_run.returncode != 0:
@@ -271,30 +285,30 @@ def annotated_share(text):
     return int(annotated[0]) / total
 
 
-def logic_power_mw(folder, run=None):
-    """The logic's power at the typical corner with the routed netlist's activity in steady lock at 6 GHz.
+def logic_power_mw(folder):
+    """The logic's power at the typical corner from its synthesized netlist with the activity of steady lock
+    at 6 GHz.
 
-    folder holds the activity run and the power report. run names a finished flow run folder (the flow bench's
-    orfs folder) to take the routed database from; without it the flow is run in folder/flow first. The netlist
-    is simulated at zero delay beside the RTL, which closes the loop, so every pin gets its own activity and the
-    outputs of the two are compared. Returns the total with its internal, switching and leakage parts in mW,
-    and the share of pins annotated from the VCD."""
+    The flow's synth step runs alone in folder/synth. Its netlist is simulated at zero delay beside the RTL,
+    which closes the loop, so every pin gets its own activity and the outputs of the two are compared. The
+    netlist has no clock tree and no wire, so every net carries only its pin loads (the asap7 Liberty has no
+    wire-load model). Returns the total with its internal, switching and leakage parts in mW, the share of
+    pins annotated from the VCD and the synth step's wall minutes."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if run is None:
-        run = folder / "flow"
-        run_flow(run)
-    paths = run_paths(Path(run).resolve())
+    synth = folder / "synth"
+    minutes, _ = run_flow(synth, "synth", SYNTH_MINUTES)
+    paths = synth_paths(synth)
     vcd = activity_run(folder, paths["netlist"])
-    environment = {"VINSCO_ODB": str(paths["odb"]), "VINSCO_SPEF": str(paths["spef"]),
-                   "VINSCO_SDC": str(FLOW / "vinsco_logic.sdc"),
-                   "VINSCO_LIBS": " ".join(make_variable(run, TYPICAL)), "VINSCO_VCD": str(vcd),
+    environment = {"VINSCO_ODB": str(paths["odb"]), "VINSCO_SDC": str(FLOW / "vinsco_logic.sdc"),
+                   "VINSCO_LIBS": " ".join(make_variable(synth, TYPICAL)), "VINSCO_VCD": str(vcd),
                    "VINSCO_SCOPE": "power_window/gates"}
     text = openroad(FLOW / "power.tcl", folder, environment, "power")
     parts = power_parts(text)
     parts["annotated_share"] = annotated_share(text)
     if parts["annotated_share"] < ANNOTATED_SHARE:
         raise FlowError(f"only {parts['annotated_share']:.1%} of the pins have an activity from the VCD")
+    parts["synth_minutes"] = minutes
     return parts
 
 

@@ -1,4 +1,5 @@
-"""Power at 6 GHz at the typical corner: every analog block in lock on its own supply, and the logic."""
+"""Power at 6 GHz at the typical corner: every analog block in lock on its own supply, and the synthesized
+logic."""
 
 import concurrent.futures
 import sys
@@ -18,6 +19,10 @@ FIRST_EDGE = 2
 WINDOW_CYCLES = 4
 STOP = cycles.REF_DELAY + (FIRST_EDGE + WINDOW_CYCLES) * loop.REF_PERIOD + 0.3e-9
 RAW = "power"
+# The logic's share comes from its synthesized netlist, which leaves out the routed netlist's clock tree,
+# repair buffers and wires. On the RTL of commit beda599 it gave 0.744 mW at tt against 1.22 mW routed.
+LOGIC_NOTE = ("the logic's figure is from its synthesized netlist with a locked run's activity, with no clock "
+              "tree and no wire parasitics (every net carries only its pin loads)")
 
 
 def supply(block):
@@ -121,7 +126,7 @@ def report(run, logic_mw):
                 "window_stop_ns": run["window"][1] * 1e9, "band": run["band"], "fine_preset": run["fine_preset"],
                 "cpu_s": run["cpu_s"]}
     if not np.isfinite(logic_mw) or logic_mw <= 0:
-        return figures, f"the logic flow gave {logic_mw} mW"
+        return figures, f"the logic's power run gave {logic_mw} mW"
     if not abs(run["frequency"] / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
         return figures, (f"the ring ran at {run['frequency'] / 1e9:.4f} GHz in the window, more than "
                          f"{FREQUENCY_TOLERANCE:.1%} from {TARGET_HZ / 1e9:.2f} GHz")
@@ -134,7 +139,7 @@ def main():
     where = spice.folder("power")
     from vinsco import flow
 
-    # the logic flow runs beside the transistor runs
+    # synthesis and the activity run go beside the transistor runs
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         logic = pool.submit(flow.logic_power_mw, where / "logic")
         try:
@@ -145,12 +150,13 @@ def main():
         try:
             logic_mw = float(logic.result()["total_mw"])
         except Exception as error:
-            print(f"power bench failed in the logic flow: {error!r}", file=sys.stderr)
+            print(f"power bench failed in the logic's synthesis or activity run: {error!r}", file=sys.stderr)
             return 1
 
     figures, failure = report(run, logic_mw)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"power bench: {LOGIC_NOTE}", file=sys.stderr)
     if failure:
         print(f"power bench failed: {failure}", file=sys.stderr)
         return 1

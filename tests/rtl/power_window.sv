@@ -15,8 +15,8 @@ module power_window #(
   logic         lol;
   logic         cal_err;
 
-  // the routed netlist beside the RTL, on the same inputs
-  vinsco_logic_routed gates (
+  // the gate netlist beside the RTL, on the same inputs
+  vinsco_logic_gates gates (
     .ref_clk   (tb_logic_plant.ref_clk),
     .ckr       (tb_logic_plant.ckr),
     .done      (tb_logic_plant.done),
