@@ -8,19 +8,26 @@ set period 4000.0
 create_clock -name ref_clk -period $period -waveform {0 2000} [get_ports ref_clk]
 
 # ckr is ref retimed by the ring: its first edge after ref plus the retime flop's clock to q. The
-# lag runs from 40 ps (the retime bench's clock to q at ff, blocks.clk_to_q_ps, rounded down) to
-# one 4 GHz period plus the 72.3 ps bound of retime_clock_to_q, 322 ps.
-set ckr_early 40.0
-set ckr_late 322.0
+# lag runs from the clock to q at ff, 27.35 ps, to one 4 GHz period plus the clock to q at ss,
+# 58.11 ps, so 309 ps. When ref falls in the flop's aperture q resolves within 127.4 ps at ss,
+# inside that bound. Figures from the blocks bench on the schematic (clk_to_q_ps and resolve_ps,
+# runs blocks_ff and blocks_ss on commit 1d2d49b, whose circuits are those of beda599; the CI run
+# on beda599 gave 39.2, 58.1 and 27.4 ps at tt, ss and ff).
+set ckr_early 27.0
+set ckr_late 309.0
 create_clock -name ckr -period $period -waveform [list $ckr_early [expr {$ckr_early + 2000}]] [get_ports ckr]
 
-# done rises 1.0 to 1.7 ns after ref and falls when the tdc is cleared on the falling ref edge
-set done_early 1000.0
-set done_late 1700.0
+# done follows fb through the stop chain. It comes earliest at ff with fb on ref (497 ps at code 0
+# with fb 5.5 ps after ref) and latest at ss at the top code (1.589 ns, 1.593 ns at doubled wire
+# load). It falls when the tdc is cleared on the falling ref edge. Figures from the tdc bench on
+# the schematic (done_ns and the conversion log of tdc_report.txt, runs tdc_ff and tdc_ss on
+# commit 1d2d49b).
+set done_early 490.0
+set done_late 1600.0
 create_clock -name done -period $period -waveform [list $done_early 2000] [get_ports done]
 
-# in lock fb rises inside the tdc window after ref, 0 to 650 ps (32 steps of up to 20 ps at ss).
-# fb falls four or more dco periods after it rises, 667 ps at 6 GHz.
+# in lock fb rises inside the tdc window after ref, 0 to 650 ps (top threshold 648.6 ps at ss in
+# run tdc_ss). fb falls four or more dco periods after it rises, 667 ps at 6 GHz.
 set fb_late 650.0
 set fb_high 667.0
 create_clock -name fb -period $period -waveform [list 0 $fb_high] [get_ports fb]
