@@ -19,9 +19,9 @@ FIRST_EDGE = 2
 WINDOW_CYCLES = 4
 STOP = cycles.REF_DELAY + (FIRST_EDGE + WINDOW_CYCLES) * loop.REF_PERIOD + 0.3e-9
 RAW = "power"
-# The logic's share comes from its synthesized netlist, which leaves out the routed netlist's clock tree,
+# the logic's share comes from its synthesized netlist, which leaves out the routed netlist's clock tree,
 # repair buffers and wires. On the RTL of commit beda599 it gave 0.744 mW at tt (power bench on commit
-# d36e8ba) against 1.22 mW from the routed netlist in the CI run on beda599.
+# 27338c2) against 1.22 mW from the routed netlist in the CI run on beda599.
 LOGIC_NOTE = ("the logic's figure is from its synthesized netlist with a locked run's activity, with no clock "
               "tree and no wire parasitics (every net carries only its pin loads)")
 
