@@ -45,7 +45,7 @@ module cycles_top (
     join
   end
 
-  vinsco_loop #(.FINE_RESET(FINE_CENTER), .BAND_RESET(BAND)) logic_core (
+  vinsco_loop #(.FINE_RESET(FINE_CENTER), .BAND_RESET(BAND), .FCW_RESET(FCW)) logic_core (
     .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),

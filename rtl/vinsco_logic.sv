@@ -24,9 +24,14 @@ module vinsco_logic (
   output logic         cal_err
 );
 
-  localparam logic [15:0] KP = 16'd8729;
-  localparam logic [15:0] KI = 16'd202;
-  localparam int FRAC_BITS   = 20;
+  // loop gains in Q0.16 for 8 MHz at damping 1.2 with two reference cycles of loop delay. the raised
+  // modes keep the peaking near the normal loop's: the learning gear takes KP x1.5 and KI x2, the
+  // wake's pull-in KP x1.5 alone. a proportional gain of x2 or more peaks by several dB here.
+  localparam logic [15:0] KP        = 16'd7563;
+  localparam logic [15:0] KI        = 16'd152;
+  localparam logic [15:0] KP_RAISED = KP + (KP >> 1);
+  localparam logic [15:0] KI_RAISED = KI << 1;
+  localparam int FRAC_BITS          = 20;
 
   // resets
   logic rst_ref_n;
@@ -301,8 +306,8 @@ module vinsco_logic (
     .setpoint    (wake_mode_ckr ? 13'(16 << 8) : setpoint),
     .k_gain      (wake_mode_ckr ? 13'd0 : k_gain),
     .k_inv       (k_inv),
-    .kp          (gear_ckr ? 16'(KP << 1) : KP),
-    .ki          (pull_in_ckr ? 16'd0 : gear_ckr ? 16'(KI << 1) : KI),
+    .kp          (gear_ckr ? KP_RAISED : KP),
+    .ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI),
     .g_inv       (g_inv_ckr),
     .fine_center (fine_center_ckr),
     .band_in     (band_ckr),

@@ -2,7 +2,9 @@
 
 module vinsco_loop #(
   parameter int FINE_RESET = 128,
-  parameter int BAND_RESET = 16
+  parameter int BAND_RESET = 16,
+  parameter logic signed [36:0] INTEG_RESET = '0,
+  parameter logic [24:0]        FCW_RESET   = '0
 ) (
   input  logic               ckr,
   input  logic               done,
@@ -37,25 +39,43 @@ module vinsco_loop #(
 
   localparam int CODE_MAX      = 31;
   localparam int FRAC_BITS     = 20;
+  localparam int GAIN_FRAC     = 8;
+  localparam int PHI_WIDTH     = 21;
   localparam int RESTART_EDGES = 9;
+  localparam int RESTART_COUNT = 6;
+  localparam int RESTART_ALIGN = 4;
+  localparam logic signed [30:0] PHI_MAX = (31'sd1 <<< (PHI_WIDTH - 1)) - 31'sd1;
+  localparam logic signed [30:0] PHI_MIN = -(31'sd1 <<< (PHI_WIDTH - 1));
 
   logic [31:0]        word;
   logic [4:0]         code_now;
   logic [20:0]        residue;
   logic signed [14:0] e_now;
-  logic signed [20:0] phi;
-  logic signed [20:0] phi_filter;
   logic [20:0]        residue_kr;
-  logic signed [37:0] tune;
+  logic               hold_now;
   logic               hold;
+  logic               align_now;
+  logic               align;
   logic [2:0]         restart_count;
   logic               armed;
   logic               restart_ready;
-  logic               align;
+  logic               restart_ready_next;
+  logic               retry;
+  logic signed [30:0] phi_product;
+  logic signed [30:0] phi_rounded;
+  logic signed [20:0] phi;
   logic signed [20:0] phase_shift;
+  logic [27:0]        ci;
+  logic [28:0]        cs;
+  logic signed [44:0] steer;
+  logic [24:0]        fcw_held;
   logic [5:0]         twice;
   logic [4:0]         whole;
-  logic               retry;
+  logic [4:0]         first_next;
+  logic [4:0]         second_next;
+  logic               restart_fixed;
+  logic [4:0]         restart_first_held;
+  logic [4:0]         restart_second_held;
   logic [4:0]         restart_first;
   logic [4:0]         restart_second;
 
@@ -78,7 +98,7 @@ module vinsco_loop #(
   vinsco_accumulator accumulator (
     .ckr       (ckr),
     .rst_n     (rst_n),
-    .fcw       (fcw),
+    .fcw       (fcw_held),
     .dither_en (dither_en),
     .shift     (phase_shift),
     .modulus   (modulus),
@@ -92,40 +112,59 @@ module vinsco_loop #(
     .setpoint (setpoint),
     .k_gain   (k_gain),
     .residue  (residue),
-    .k_inv    (k_inv),
-    .e        (e_now),
-    .phi      (phi)
+    .e        (e_now)
   );
 
+  // phase register
+  // only the encoder and e lie between done and the next ckr edge. the filter, the fine code and the
+  // alignment's shift take the registered e, hold and align one edge later.
   // code 0 holds the integrator and drops the proportional term, because it reads alike for an fb
   // up to 2 ns early and one over 1.3 ns late. code 31 is always late, so it acts as the largest late
   // error instead. a hold there would keep a slow ring slow while fb drifts further out. freeze holds
   // while the controller restarts the divider, and so does the restart count below.
-  assign hold       = (code_now == 5'd0) || freeze || (restart_count != '0);
-  assign phi_filter = hold ? '0 : phi;
+  assign hold_now = (code_now == 5'd0) || freeze || (restart_count != '0);
 
   // restart alignment
   // the release that follows reset is left out, so a core run straight from reset keeps its start.
-  // the third conversion after a release is the first from an fb that the accumulator will time.
-  // its phase error, in dco periods, is taken out of the accumulator once, so the loop closes three
-  // edges later with no phase step whatever the ring's phase was at the release.
-  assign align       = (restart_count == 3'd3) && (code_now != 5'd0) && (code_now != 5'(CODE_MAX));
-  assign phase_shift = align ? phi : '0;
+  // the third conversion after a release, seen at count 4, is the first from an fb that the
+  // accumulator will time. its phase error, in dco periods, is taken out of the accumulator once at
+  // the next edge, and the count holds the filter until the conversions that follow the shift.
+  assign align_now = (restart_count == 3'(RESTART_ALIGN)) && (code_now != 5'd0) && (code_now != 5'(CODE_MAX));
 
   // an fb outside the window at that conversion cannot be aligned, so the divider is released again
   // a cycle later, at another ring phase
-  assign retry = (restart_count == 3'd3) && !align && loop_en && !freeze;
+  assign retry = (restart_count == 3'(RESTART_ALIGN)) && !align_now && loop_en && !freeze;
 
-  vinsco_pi_filter pi_filter (
+  assign phi_product = e * $signed({1'b0, k_inv});
+  assign phi_rounded = (phi_product + 31'sd128) >>> GAIN_FRAC;
+  assign phi         = (phi_rounded > PHI_MAX) ? PHI_MAX[PHI_WIDTH-1:0] :
+                       (phi_rounded < PHI_MIN) ? PHI_MIN[PHI_WIDTH-1:0] :
+                                                 phi_rounded[PHI_WIDTH-1:0];
+  assign phase_shift = align ? phi : '0;
+
+  vinsco_coefficients coefficients (
+    .ckr   (ckr),
+    .rst_n (rst_n),
+    .k_inv (k_inv),
+    .g_inv (g_inv),
+    .kp    (kp),
+    .ki    (ki),
+    .ci    (ci),
+    .cs    (cs)
+  );
+
+  vinsco_pi_filter #(
+    .INTEG_RESET (INTEG_RESET)
+  ) pi_filter (
     .ckr     (ckr),
     .rst_n   (rst_n),
-    .phi     (phi_filter),
-    .kp      (kp),
-    .ki      (ki),
+    .e       (e),
+    .ci      (ci),
+    .cs      (cs),
     .loop_en (loop_en),
     .hold    (hold),
     .integ   (integ),
-    .tune    (tune)
+    .steer   (steer)
   );
 
   vinsco_dco_code #(
@@ -133,8 +172,7 @@ module vinsco_loop #(
   ) dco_code (
     .ckr         (ckr),
     .rst_n       (rst_n),
-    .tune        (tune),
-    .g_inv       (g_inv),
+    .steer       (steer),
     .fine_center (fine_center),
     .loop_en     (loop_en),
     .dither_en   (dither_en),
@@ -146,36 +184,52 @@ module vinsco_loop #(
   // the divider runs 9 edges after a release whatever its modulus. two fixed divisions then make up
   // twice the word, rounded, so the third fb lands near ref with the ring's phase at the release,
   // and the accumulator's modulus of the first edge after the release sets the fourth division.
-  assign twice          = 6'((fcw + 25'(1 << (FRAC_BITS - 2))) >> (FRAC_BITS - 1));
-  assign whole          = fcw[FRAC_BITS+4:FRAC_BITS];
-  // the release after reset follows no hold of the controller's and takes the accumulator's moduli
-  assign restart_first  = (whole < 5'd13 || !restart_ready) ? modulus :
-                          (whole < 5'd16) ? 5'd8 : whole - 5'd8;
-  assign restart_second = (whole < 5'd13 || !restart_ready) ? modulus :
-                          5'(twice - 6'(RESTART_EDGES) - 6'(restart_first));
+  // they are registered beside the held word from the same input, so the fb-side select is a mux.
+  assign twice       = 6'((fcw + 25'(1 << (FRAC_BITS - 2))) >> (FRAC_BITS - 1));
+  assign whole       = fcw[FRAC_BITS+4:FRAC_BITS];
+  assign first_next  = (whole < 5'd16) ? 5'd8 : whole - 5'd8;
+  assign second_next = 5'(twice - 6'(RESTART_EDGES) - 6'(first_next));
 
-  // band, divider reset and debug; r is the residue behind e
+  // the release after reset follows no hold of the controller's and takes the accumulator's moduli
+  assign restart_ready_next = restart_ready | (div_rst & armed);
+  assign restart_first      = restart_fixed ? restart_first_held : modulus;
+  assign restart_second     = restart_fixed ? restart_second_held : modulus;
+
+  // band, divider reset, word and debug; r is the residue behind e
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      restart_count  <= '0;
-      armed          <= 1'b0;
-      restart_ready  <= 1'b0;
-      band           <= 5'(BAND_RESET);
-      div_rst        <= 1'b1;
-      code           <= '0;
-      e              <= '0;
-      residue_kr     <= '0;
-      r              <= '0;
+      restart_count       <= '0;
+      armed               <= 1'b0;
+      restart_ready       <= 1'b0;
+      restart_fixed       <= 1'b0;
+      restart_first_held  <= '0;
+      restart_second_held <= '0;
+      fcw_held            <= FCW_RESET;
+      band                <= 5'(BAND_RESET);
+      div_rst             <= 1'b1;
+      code                <= '0;
+      e                   <= '0;
+      hold                <= 1'b0;
+      align               <= 1'b0;
+      residue_kr          <= '0;
+      r                   <= '0;
     end else begin
-      restart_count  <= (div_rst && armed) ? 3'd5 : (restart_count != '0) ? restart_count - 1'b1 : '0;
-      armed          <= 1'b1;
-      restart_ready  <= restart_ready | (div_rst & armed);
-      band           <= band_in;
-      div_rst        <= div_hold | retry;
-      code           <= code_now;
-      e              <= e_now;
-      residue_kr     <= residue;
-      r              <= residue_kr;
+      restart_count       <= (div_rst && armed) ? 3'(RESTART_COUNT) :
+                             (restart_count != '0) ? restart_count - 1'b1 : '0;
+      armed               <= 1'b1;
+      restart_ready       <= restart_ready_next;
+      restart_fixed       <= (whole >= 5'd13) && restart_ready_next;
+      restart_first_held  <= first_next;
+      restart_second_held <= second_next;
+      fcw_held            <= fcw;
+      band                <= band_in;
+      div_rst             <= div_hold | retry;
+      code                <= code_now;
+      e                   <= e_now;
+      hold                <= hold_now;
+      align               <= align_now;
+      residue_kr          <= residue;
+      r                   <= residue_kr;
     end
   end
 

@@ -1,46 +1,46 @@
 `timescale 1ps/1fs
 
-module vinsco_pi_filter (
+module vinsco_pi_filter #(
+  parameter logic signed [36:0] INTEG_RESET = '0
+) (
   input  logic               ckr,
   input  logic               rst_n,
-  input  logic signed [20:0] phi,
-  input  logic [15:0]        kp,
-  input  logic [15:0]        ki,
+  input  logic signed [14:0] e,
+  input  logic [27:0]        ci,
+  input  logic [28:0]        cs,
   input  logic               loop_en,
   input  logic               hold,
   output logic signed [36:0] integ,
-  output logic signed [37:0] tune
+  output logic signed [44:0] steer
 );
 
+  // integ is Q9.27 fine codes and saturates at +-512 codes; ci e and cs e land in Q.27
   localparam int INTEG_WIDTH = 37;
-  localparam logic signed [38:0] INTEG_MAX = (39'sd1 <<< (INTEG_WIDTH - 1)) - 39'sd1;
-  localparam logic signed [38:0] INTEG_MIN = -(39'sd1 <<< (INTEG_WIDTH - 1));
+  localparam logic signed [44:0] INTEG_MAX = (45'sd1 <<< (INTEG_WIDTH - 1)) - 45'sd1;
+  localparam logic signed [44:0] INTEG_MIN = -(45'sd1 <<< (INTEG_WIDTH - 1));
 
-  logic signed [38:0] phi_wide;
-  logic signed [38:0] ki_phi;
-  logic signed [38:0] kp_phi;
-  logic signed [38:0] sum;
+  logic signed [43:0] ci_e;
+  logic signed [44:0] cs_e;
+  logic signed [44:0] sum;
   logic signed [36:0] integ_next;
-  logic signed [38:0] tune_wide;
 
-  assign phi_wide = phi;
-  assign ki_phi   = phi_wide * $signed({23'b0, ki});
-  assign kp_phi   = phi_wide * $signed({23'b0, kp});
-  assign sum      = integ + ki_phi;
+  assign ci_e = e * $signed({1'b0, ci});
+  assign cs_e = e * $signed({1'b0, cs});
+  assign sum  = integ + ci_e;
 
   // integrator
-  assign integ_next = !loop_en         ? '0 :
+  assign integ_next = !loop_en         ? INTEG_RESET :
                       hold             ? integ :
                       sum > INTEG_MAX  ? INTEG_MAX[INTEG_WIDTH-1:0] :
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :
                                          sum[INTEG_WIDTH-1:0];
 
-  // the proportional term adds to the updated integrator, so a new error acts in the same cycle
-  assign tune_wide = integ_next + kp_phi;
-  assign tune      = tune_wide[37:0];
+  // cs = ci + kp, so the steer from the integrator before its update is the updated integrator plus
+  // the proportional term, with a single product in the path
+  assign steer = hold ? 45'(integ) : integ + cs_e;
 
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) integ <= '0;
+    if (!rst_n) integ <= INTEG_RESET;
     else        integ <= integ_next;
   end
 

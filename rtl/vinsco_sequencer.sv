@@ -197,12 +197,29 @@ module vinsco_sequencer (
                                         : (({38'b0, count_first} + {38'b0, count_second}) * 50'd112) << (FRAC_BITS + 7);
   assign gain_denominator = {12'b0, divide_fine ? learn_word : word} * {25'b0, count_spread};
 
+  // the operands' products take a cycle of their own, so the divider starts a cycle after the request
+  logic [49:0] numerator_held;
+  logic [36:0] denominator_held;
+  logic        divide_go;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      numerator_held   <= '0;
+      denominator_held <= '0;
+      divide_go        <= 1'b0;
+    end else begin
+      numerator_held   <= gain_numerator;
+      denominator_held <= gain_denominator;
+      divide_go        <= divide_start;
+    end
+  end
+
   vinsco_divide #(.NUM_BITS(50), .DEN_BITS(37), .QUO_BITS(16)) gain_divide (
     .clk         (ref_clk),
     .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (gain_numerator),
-    .denominator (gain_denominator),
+    .start       (divide_go),
+    .numerator   (numerator_held),
+    .denominator (denominator_held),
     .busy        (divide_busy),
     .valid       (divide_valid),
     .quotient    (divide_quotient)
@@ -573,10 +590,11 @@ module vinsco_sequencer (
               lock_arm  <= 1'b1;
             end
             // the fine centre takes the step's share through the coarse 1/G, so the loop only makes
-            // up the error of 1/G. it moves a cycle after the word, because the divider takes a new
-            // modulus one division after the accumulator, and an earlier ring step leaves 1/8 of a
-            // dco period of phase error (K/8 lsb) at the step.
-            if (step == 11'd1) begin
+            // up the error of 1/G. it moves two cycles after the word, because the core registers the
+            // word ahead of its accumulator and the divider takes a new modulus one division after
+            // the accumulator. an earlier ring step leaves 1/8 of a dco period of phase error (K/8 lsb)
+            // at the step.
+            if (step == 11'd2) begin
               fine_center <= (fine_stepped < 10'sd0)              ? 9'd0 :
                              (fine_stepped > 10'sd0 + FINE_UNITS) ? 9'(FINE_UNITS) : fine_stepped[8:0];
             end

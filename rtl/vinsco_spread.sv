@@ -20,8 +20,14 @@ module vinsco_spread (
   logic [49:0] depth;
   logic        running;
 
-  assign step    = word * 13'(STEP_COEF);
   assign running = (enable || phase != '0) && !hold;
+
+  // the word arrives on the falling ref edge, so its product gets a register of its own and the
+  // ramp moves by the word of the edge before
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) step <= '0;
+    else        step <= word * 13'(STEP_COEF);
+  end
 
   // the profile runs to the end of its period after the enable falls, so the word returns to
   // nominal along the ramp instead of jumping by up to 0.5%

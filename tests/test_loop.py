@@ -275,12 +275,13 @@ def gain_scaled(settings, factor):
                                                      factor * a1, factor * a2))
 
 
-PHASE_GAIN_MISS = pytest.mark.xfail(
-    reason="on the tt plant fitted to the block benches a loop gain 30% high moves the phase-step response by "
-           "18%, under the 20% limit; the frequency-step comparison catches it", strict=True)
+FREQUENCY_GAIN_MISS = pytest.mark.xfail(
+    reason="on the tt plant fitted to the block benches a loop gain 30% low moves the frequency-step response "
+           "by 19.7%, under the 20% limit, with two cycles of loop delay; the phase-step comparison catches it",
+    strict=True)
 
 
-@pytest.mark.parametrize("factor", [pytest.param(1.3, marks=PHASE_GAIN_MISS), 1 / 1.3])
+@pytest.mark.parametrize("factor", [1.3, 1 / 1.3])
 def test_a_loop_gain_off_by_30_percent_fails_the_phase_comparison(factor):
     settings = plant_settings()
     plant = plant_model(settings)
@@ -291,7 +292,7 @@ def test_a_loop_gain_off_by_30_percent_fails_the_phase_comparison(factor):
     assert phase > limit("agree_phase")
 
 
-@pytest.mark.parametrize("factor", [1.3, 1 / 1.3])
+@pytest.mark.parametrize("factor", [1.3, pytest.param(1 / 1.3, marks=FREQUENCY_GAIN_MISS)])
 def test_a_loop_gain_off_by_30_percent_fails_the_frequency_comparison(factor):
     settings = plant_settings()
     plant = plant_model(settings)
@@ -308,26 +309,26 @@ def test_a_loop_gain_off_by_30_percent_fails_the_frequency_comparison(factor):
 
 class LateIntegrator:
     """fixed.pi_step with one more ckr edge of latency in the integrator: it adds the phase error of the
-    edge before, integ[m] = integ[m - 1] + ki phi[m - 1], while the proportional path stays on time."""
+    edge before, integ[m] = integ[m - 1] + ci e[m - 1], while the proportional path stays on time."""
 
     def __init__(self):
         self.pending = 0
 
-    def __call__(self, integ, phi, kp, ki, loop_en, hold):
-        earlier, self.pending = self.pending, 0 if hold or not loop_en else phi
+    def __call__(self, integ, e, ci, cs, loop_en, hold, integ_reset=0):
+        earlier, self.pending = self.pending, 0 if hold or not loop_en else e
         if hold or not loop_en:
-            return ON_TIME_PI_STEP(integ, phi, kp, ki, loop_en, hold)
-        integ_next, _ = ON_TIME_PI_STEP(integ, earlier, kp, ki, loop_en, hold)
-        return integ_next, integ_next + kp * phi
+            return ON_TIME_PI_STEP(integ, e, ci, cs, loop_en, hold, integ_reset)
+        integ_next, _ = ON_TIME_PI_STEP(integ, earlier, ci, cs, loop_en, hold, integ_reset)
+        return integ_next, integ_next + (cs - ci) * e
 
 
 def test_the_late_integrator_lags_by_exactly_one_update():
-    kp, ki = 8729, 202
+    ci, cs = 152, 7715
     late = LateIntegrator()
-    assert late(5000, 300, kp, ki, True, False) == (5000, 5000 + kp * 300)
-    assert late(5000, -40, kp, ki, True, False) == (5000 + ki * 300, 5000 + ki * 300 - kp * 40)
-    assert late(7000, 90, kp, ki, True, True) == (7000, 7000)
-    assert late(7000, 10, kp, ki, True, False) == (7000, 7000 + kp * 10)
+    assert late(5000, 300, ci, cs, True, False) == (5000, 5000 + (cs - ci) * 300)
+    assert late(5000, -40, ci, cs, True, False) == (5000 + ci * 300, 5000 + ci * 300 - (cs - ci) * 40)
+    assert late(7000, 90, ci, cs, True, True) == (7000, 7000)
+    assert late(7000, 10, ci, cs, True, False) == (7000, 7000 + (cs - ci) * 10)
 
 
 def test_an_integrator_one_cycle_late_fails_the_step_comparison(monkeypatch):

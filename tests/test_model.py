@@ -36,7 +36,8 @@ def test_bandwidth_known_answer_of_a_slow_loop():
 
 
 def test_bandwidth_follows_the_gain_error():
-    kp, ki = gains_for(200e3, 3.0)
+    # a slow loop (0.64 MHz), so that the two cycles of delay leave the bandwidth near proportional to the gain
+    kp, ki = gains_for(100e3, 3.0)
     nominal, _ = model.bandwidth_peaking(kp, ki)
     doubled, _ = model.bandwidth_peaking(kp, ki, gain_error=2.0)
     halved, _ = model.bandwidth_peaking(kp, ki, gain_error=0.5)

@@ -68,19 +68,30 @@ def test_reference_encoder():
 
 
 def test_reference_arithmetic():
-    # code 20, setpoint 8, K 16 at r = 1/2: e = 20 - 8 - 8 = 4 LSB, phi = 4/16 period
+    # code 20, setpoint 8, K 16 at r = 1/2: e = 20 - 8 - 8 = 4 LSB, a shift of 4/16 period
     kr = fixed.residue_term(16 << 8, 1 << 19)
     assert kr == 8 << 8
-    e, phi = fixed.phase_error(20, 8 << 8, kr, 1 << 12)
+    e = fixed.phase_error(20, 8 << 8, kr)
     assert e == 4 << 8
-    assert phi == 1 << 14
+    assert fixed.alignment_shift(e, 1 << 12) == 1 << 14
     # fb early gives a negative error
-    e, phi = fixed.phase_error(2, 8 << 8, kr, 1 << 12)
+    e = fixed.phase_error(2, 8 << 8, kr)
     assert e == -(14 << 8)
-    assert phi == -(14 << 12)
-    # a positive error lowers the fine code
-    _, tune = fixed.pi_step(0, phi=1 << 14, kp=1 << 15, ki=0, loop_en=True, hold=False)
-    assert fixed.fine_code(tune, 100 << 7, 128, True) == (128 - 13, 0)
+    assert fixed.alignment_shift(e, 1 << 12) == -(14 << 12)
+    # KP 1/2 and KI 0 at K 16 and 1/G 100 give cs = 0.5 / 16 * 100 codes a LSB
+    ci, cs = fixed.coefficients(1 << 15, 0, (1 << 12) * (100 << 7))
+    assert (ci, cs) == (0, round(0.5 / 16 * 100 * (1 << 19)))
+    ci, cs = fixed.coefficients(0, 1 << 10, (1 << 12) * (100 << 7))
+    assert ci == cs == round(100 / 64 / 16 * (1 << 19))
+    # a positive error lowers the fine code: 4 LSB at 3.125 codes a LSB is 12.5 codes, rounded up
+    integ, steer = fixed.pi_step(0, 4 << 8, 0, round(0.5 / 16 * 100 * (1 << 19)), loop_en=True, hold=False)
+    assert integ == 0 and steer == 12.5 * (1 << 27)
+    assert fixed.fine_code(steer, 128, True) == (128 - 13, 0)
+    # the integrator moves by ci e and saturates at 512 codes; a hold keeps it and drops the proportional term
+    assert fixed.pi_step(5, 3, 7, 11, True, False) == (5 + 21, 5 + 33)
+    assert fixed.pi_step(5, 3, 7, 11, True, True) == (5, 5)
+    assert fixed.pi_step(5, 3, 7, 11, False, False, integ_reset=-9)[0] == -9
+    assert fixed.pi_step((1 << 36) - 2, 1000, 1000, 1000, True, False)[0] == (1 << 36) - 1
     assert fixed.residue(0) == 1 << 20
     assert fixed.residue((1 << 20) - 1) == 1
     with pytest.raises(ValueError):
@@ -91,25 +102,54 @@ def test_reference_arithmetic():
 
 
 def test_reference_sigma_delta():
+    quarter = 1 << 25
     # steer of -1/4 unit: 128, 128, 128, 129, and the residual back at zero after four edges
     codes, residual = [], 0
     for _ in range(8):
-        code, residual = fixed.fine_code(-(1 << 26), 16 << 7, 128, True, True, residual)
+        code, residual = fixed.fine_code(-quarter, 128, True, True, residual)
         codes.append(code)
     assert codes == [128, 128, 128, 129] * 2
     assert residual == 0
     # a steer of +1/4 unit the other way: 127 once in four
     codes, residual = [], 0
     for _ in range(4):
-        code, residual = fixed.fine_code(1 << 26, 16 << 7, 128, True, True, residual)
+        code, residual = fixed.fine_code(quarter, 128, True, True, residual)
         codes.append(code)
     assert codes == [127, 128, 128, 128]
-    # dither off rounds the same steer away, and an open loop clears the residual
-    assert fixed.fine_code(-(1 << 26), 16 << 7, 128, True, False, 700) == (128, 0)
-    assert fixed.fine_code(-(1 << 26), 16 << 7, 300, False, True, 700) == (256, 0)
+    # dither off rounds the same steer away, a steer of half a code rounds up, and an open loop clears the
+    # residual
+    assert fixed.fine_code(-quarter, 128, True, False, 700) == (128, 0)
+    assert fixed.fine_code(-(1 << 26), 128, True, False) == (128, 0)
+    assert fixed.fine_code(1 << 26, 128, True, False) == (127, 0)
+    assert fixed.fine_code(-quarter, 300, False, True, 700) == (256, 0)
     # clamps hold with the dither on
-    assert fixed.fine_code(3 << 32, 100 << 7, 128, True, True, 1023)[0] == 0
-    assert fixed.fine_code(-(3 << 32), 100 << 7, 128, True, True, 1023)[0] == 256
+    assert fixed.fine_code(300 << 27, 128, True, True, 1023)[0] == 0
+    assert fixed.fine_code(-(300 << 27), 128, True, True, 1023)[0] == 256
+
+
+def test_reference_coefficients_take_three_edges():
+    loop = fixed.Loop()
+    settings = dict(fcw=20 << 20, setpoint=8 << 8, k_gain=16 << 8, k_inv=1 << 12, kp=1 << 15, ki=1 << 10,
+                    g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
+    for edge in range(fixed.COEF_LATENCY + 1):
+        assert (loop.ci, loop.cs) == ((0, 0) if edge < fixed.COEF_LATENCY else
+                                      fixed.coefficients(1 << 15, 1 << 10, (1 << 12) * (100 << 7)))
+        loop.step((1 << 24) - 1, **settings)
+
+
+def test_reference_fine_code_follows_two_edges_after_done():
+    # one late conversion at edge 5 among conversions at the setpoint moves the fine code at edge 6 only
+    # through its proportional share, and the integrator keeps its ci e
+    loop = fixed.Loop()
+    settings = dict(fcw=20 << 20, setpoint=8 << 8, k_gain=16 << 8, k_inv=1 << 12, kp=1 << 15, ki=1 << 13,
+                    g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
+    fines, integs = [], []
+    for edge in range(9):
+        loop.step((1 << (24 + (4 if edge == 5 else 0))) - 1, **settings)
+        fines.append(loop.fine_code)
+        integs.append(loop.integ)
+    assert fines[:6] == [128] * 6 and fines[6] < 128 and fines[7:] == [fines[7]] * 2 and fines[6] < fines[7] < 128
+    assert integs[:6] == [0] * 6 and integs[6] == loop.ci * (4 << 8) == integs[8]
 
 
 # bit-exact comparison of the whole loop
@@ -127,27 +167,44 @@ def clean_word(rng):
     return word
 
 
-def nominal_segment(rng, cycles, dither_en):
+def nominal_settings(rng, dither_en):
     k = rng.uniform(6, 28)
-    params = dict(
+    gear = rng.choice([(1.0, 1.0), (1.5, 2.0), (1.5, 0.0)])
+    return dict(
         fcw=(rng.randint(15, 24) << 20) | rng.getrandbits(20),
         setpoint=round((32 - k) / 2 * 256),
         k_gain=round(k * 256),
         k_inv=round(65536 / k),
-        kp=round(0.17 * 65536),
-        ki=round(0.005 * 65536),
+        kp=int(7563 * gear[0]),
+        ki=int(152 * gear[1]),
         g_inv=round(rng.uniform(20, 500) * 128),
         fine_center=rng.randint(0, 256),
+        band_in=rng.getrandbits(5),
         loop_en=1,
         dither_en=dither_en,
     )
-    # the divider is held for a few cycles now and then, so releases align or retry
-    rows, hold = [], 0
+
+
+def nominal_segment(rng, cycles, dither_en):
+    params = nominal_settings(rng, dither_en)
+    # the divider is held for a few cycles now and then, so releases align or retry; the settings move
+    # now and then as K, 1/G and the gear do, and the loop is frozen or opened for a few cycles
+    rows, hold, frozen, opened = [], 0, 0, 0
     for _ in range(cycles):
         if hold == 0 and rng.random() < 0.02:
             hold = rng.randint(1, 4)
-        rows.append(dict(params, word=clean_word(rng), div_hold=int(hold > 0)))
-        hold = max(0, hold - 1)
+        if frozen == 0 and rng.random() < 0.005:
+            frozen = rng.randint(1, 8)
+        if opened == 0 and rng.random() < 0.003:
+            opened = rng.randint(1, 5)
+        if rng.random() < 0.01:
+            moved = nominal_settings(rng, dither_en)
+            name = rng.choice(["k", "g_inv", "gear", "fcw", "fine_center"])
+            keys = {"k": ("setpoint", "k_gain", "k_inv"), "gear": ("kp", "ki")}.get(name, (name,))
+            params = params | {key: moved[key] for key in keys}
+        rows.append(dict(params, word=clean_word(rng), div_hold=int(hold > 0), freeze=int(frozen > 0),
+                         loop_en=int(opened == 0)))
+        hold, frozen, opened = max(0, hold - 1), max(0, frozen - 1), max(0, opened - 1)
     return rows
 
 
@@ -164,17 +221,38 @@ def extreme_segment(rng, cycles):
             ki=rng.choice([65535, rng.getrandbits(16)]),
             g_inv=rng.choice([0, 65535, rng.getrandbits(16)]),
             fine_center=rng.getrandbits(9),
+            band_in=rng.getrandbits(5),
             loop_en=int(rng.random() < 0.9),
             dither_en=rng.randint(0, 1),
             div_hold=int(rng.random() < 0.03),
+            freeze=int(rng.random() < 0.03),
         ))
     return rows
 
 
 def vector_line(row):
     return (f"{row['word']:08x} {row['fcw']:07x} {row['setpoint']:04x} {row['k_gain']:04x} {row['k_inv']:04x} "
-            f"{row['kp']:04x} {row['ki']:04x} {row['g_inv']:04x} {row['fine_center']:03x} "
-            f"{row['loop_en']} {row['dither_en']} {row.get('div_hold', 0)}\n")
+            f"{row['kp']:04x} {row['ki']:04x} {row['g_inv']:04x} {row['fine_center']:03x} {row.get('band_in', 0):02x} "
+            f"{row['loop_en']} {row['dither_en']} {row.get('div_hold', 0)} {row.get('freeze', 0)}\n")
+
+
+RESULT_FIELDS = 12
+
+
+def loop_results(tmp_path, rows):
+    """The RTL's outputs after each row, one list of RESULT_FIELDS numbers a row."""
+    vectors = tmp_path / "vectors.txt"
+    results = tmp_path / "results.txt"
+    vectors.write_text("".join(vector_line(row) for row in rows))
+    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
+    lines = results.read_text().splitlines()
+    assert len(lines) == len(rows), "bench stopped early"
+    found = []
+    for line in lines:
+        fields = line.split()
+        assert len(fields) == RESULT_FIELDS, line
+        found.append([int(value, 16) if index == 8 else int(value) for index, value in enumerate(fields)])
+    return found
 
 
 def test_loop_matches_reference(tmp_path):
@@ -184,77 +262,75 @@ def test_loop_matches_reference(tmp_path):
         rows += nominal_segment(rng, 600, segment % 2)
     rows += extreme_segment(rng, 1500)
     rows += nominal_segment(rng, 600, 1)
-    vectors = tmp_path / "vectors.txt"
-    results = tmp_path / "results.txt"
-    vectors.write_text("".join(vector_line(row) for row in rows))
-    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
-    lines = results.read_text().split()
-    assert len(lines) == 9 * len(rows), "bench stopped early"
+    found = loop_results(tmp_path, rows)
 
     loop = fixed.Loop()
-    saturated = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "late": 0, "aligned": 0, "retried": 0}
+    names = ("code", "e", "integ", "fine code", "modulus", "ext", "p", "residual", "fine", "r", "div_rst", "band")
+    seen = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "late": 0, "aligned": 0, "retried": 0,
+            "frozen": 0, "opened": 0, "gains_moved": 0}
     dithered = {0: 0, 1: 0}
     residual_seen = set()
+    previous = None
     for m, row in enumerate(rows):
         loop.step(row["word"], row["fcw"], row["setpoint"], row["k_gain"], row["k_inv"], row["kp"], row["ki"],
-                  row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"], row["div_hold"])
-        ext, p = loop.fb_fall(row["fcw"])
+                  row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"], row["div_hold"], row["freeze"])
+        ext, p = loop.fb_fall()
         expected = [loop.code, loop.e, loop.integ, loop.fine_code, loop.modulus, ext, p, loop.fine_residual,
-                    fixed.thermometer(loop.fine_code)]
-        got = [int(v) for v in lines[9 * m:9 * m + 8]] + [int(lines[9 * m + 8], 16)]
-        assert got == expected, f"cycle {m}: rtl {got[:8]} reference {expected[:8]}"
+                    fixed.thermometer(loop.fine_code), loop.r, int(loop.div_rst), row["band_in"]]
+        differ = [name for name, got, want in zip(names, found[m], expected) if got != want]
+        assert not differ, f"cycle {m}: {', '.join(differ)} differ; rtl {found[m][:8]} reference {expected[:8]}"
         dithered[row["dither_en"] & row["loop_en"]] += 1
         residual_seen.add(loop.fine_residual)
-        saturated["integ"] += abs(loop.integ) >= (1 << 36) - 1
-        saturated["fine_low"] += loop.fine_code == 0
-        saturated["fine_high"] += loop.fine_code == 256
-        saturated["held"] += loop.code == 0
-        saturated["late"] += loop.code == 31
-        saturated["aligned"] += loop.aligned
-        saturated["retried"] += loop.retried
-    # the vectors must reach every saturation, align and retry after releases, run with the dither on
-    # and off, and move the residual
-    assert all(count > 0 for count in saturated.values()), saturated
+        seen["integ"] += abs(loop.integ) >= (1 << 36) - 1
+        seen["fine_low"] += loop.fine_code == 0
+        seen["fine_high"] += loop.fine_code == 256
+        seen["held"] += loop.code == 0
+        seen["late"] += loop.code == 31
+        seen["aligned"] += loop.aligned
+        seen["retried"] += loop.retried
+        seen["frozen"] += row["freeze"]
+        seen["opened"] += not row["loop_en"]
+        seen["gains_moved"] += previous is not None and any(row[key] != previous[key]
+                                                             for key in ("k_inv", "g_inv", "kp", "ki"))
+        previous = row
+    # the vectors must reach every saturation, align and retry after releases, freeze and open the loop,
+    # move the gains mid-run, run with the dither on and off, and move the residual
+    assert all(count > 0 for count in seen.values()), seen
     assert min(dithered.values()) > 1000, dithered
     assert len(residual_seen) > 100, len(residual_seen)
 
 
 def test_residue_comes_from_three_updates_back(tmp_path):
-    # dither off, constant word and gains: e(m) = code - setpoint - K (2^20 - acc after edge m-3) / 2^20
+    # dither off, constant word and gains: e(m) = code - setpoint - K (2^20 - acc after edge m-3) / 2^20.
+    # the word is registered ahead of the accumulator, which adds nothing at the first edge after reset
     k_gain, setpoint, frac = 5000, 1500, 300_001
     base = dict(fcw=(18 << 20) | frac, setpoint=setpoint, k_gain=k_gain, k_inv=3000, kp=0, ki=0, g_inv=0,
                 fine_center=128, loop_en=1, dither_en=0)
     rng = random.Random(7)
     rows = [dict(base, word=(1 << rng.randint(1, 30)) - 1) for _ in range(200)]
-    vectors = tmp_path / "vectors.txt"
-    results = tmp_path / "results.txt"
-    vectors.write_text("".join(vector_line(row) for row in rows))
-    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
-    lines = results.read_text().splitlines()
-    assert len(lines) == len(rows)
-    after = [(frac * (m + 1)) % (1 << 20) for m in range(len(rows))]
+    found = loop_results(tmp_path, rows)
+    after = [(frac * m) % (1 << 20) for m in range(len(rows))]
     for m in range(3, len(rows)):
-        code, e = (int(v) for v in lines[m].split()[:2])
+        code, e = found[m][:2]
         r = ((1 << 20) - after[m - 3]) / (1 << 20)
         assert code == bin(rows[m]["word"]).count("1")
         assert abs(e / 256 - (code - setpoint / 256 - k_gain / 256 * r)) <= 0.5 / 256, m
 
 
 def test_loop_corrects_phase_in_the_right_direction(tmp_path):
-    # fb late by 6 LSB against the setpoint at r = 1 with nominal gains: the fine code must fall
+    # fb late by 6 LSB against the setpoint at r = 1 with nominal gains: the fine code must fall from the
+    # second ckr edge after the conversion, and rise once the error turns early. The loop is open at
+    # first while the coefficients fill, with conversions at the setpoint.
     k = 16
-    base = dict(fcw=20 << 20, setpoint=8 << 8, k_gain=k << 8, k_inv=65536 // k, kp=round(0.17 * 65536),
-                ki=round(0.005 * 65536), g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
+    base = dict(fcw=20 << 20, setpoint=8 << 8, k_gain=k << 8, k_inv=65536 // k, kp=7563, ki=152,
+                g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
+    still = [dict(base, loop_en=0, word=(1 << (8 + k)) - 1) for _ in range(4)]
     late = [dict(base, word=(1 << (8 + k + 6)) - 1) for _ in range(4)]
-    early = [dict(base, word=(1 << (8 + k - 6)) - 1) for _ in range(4)]
-    vectors = tmp_path / "vectors.txt"
-    results = tmp_path / "results.txt"
-    vectors.write_text("".join(vector_line(row) for row in late + early))
-    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
-    fine_codes = [int(line.split()[3]) for line in results.read_text().splitlines()]
-    assert len(fine_codes) == 8
-    assert all(code < 128 for code in fine_codes[1:4]), fine_codes
-    assert all(code > 128 for code in fine_codes[5:8]), fine_codes
+    early = [dict(base, word=(1 << (8 + k - 6)) - 1) for _ in range(5)]
+    fine_codes = [row[3] for row in loop_results(tmp_path, still + late + early)]
+    assert fine_codes[:5] == [128] * 5, fine_codes
+    assert all(code < 128 for code in fine_codes[5:9]), fine_codes
+    assert all(code > 128 for code in fine_codes[10:13]), fine_codes
 
 
 # bit-exact comparison of K learning, spread and lock detection

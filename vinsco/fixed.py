@@ -7,9 +7,6 @@ RESIDUE_DELAY = 3
 GAIN_FRAC = 8
 COEF_FRAC = 16
 PHI_INT = 4
-INTEG_INT = 4
-INTEG_FRAC = 32
-STEER_FRAC = 16
 G_INV_FRAC = 7
 SD_FRAC = 10
 FINE_UNITS = 256
@@ -17,16 +14,31 @@ MODULUS_MIN = 8
 MODULUS_MAX = 31
 CODE_MAX = 31
 RESTART_EDGES = 9
-RESTART_COUNT = 5
-RESTART_ALIGN = 3
+RESTART_COUNT = 6
+RESTART_ALIGN = 4
 BAND_RESET = 16
 FINE_RESET = 128
+INTEG_RESET = 0
+
+# loop coefficients ci = KI/(K G) and cs = (KP + KI)/(K G) in fine codes a TDC LSB, unsigned Q9.19 and
+# Q10.19, from k_inv (Q0.16) times g_inv (Q9.7), a Q9.23 product, times the gain (Q0.16 or Q1.16)
+NORM_FRAC = COEF_FRAC + G_INV_FRAC
+STEER_COEF_FRAC = 19
+COEF_SHIFT = COEF_FRAC + NORM_FRAC - STEER_COEF_FRAC
+CI_WIDTH = 28
+CS_WIDTH = 29
+# edges from a change of k_inv, g_inv, kp or ki to the first filter update that uses it
+COEF_LATENCY = 2
+
+# integrator and steer in fine codes, Q9.27 and wider; the integrator saturates at +-512 codes
+INTEG_INT = 9
+INTEG_FRAC = STEER_COEF_FRAC + GAIN_FRAC
+INTEG_WIDTH = 1 + INTEG_INT + INTEG_FRAC
 
 LFSR_BITS = 23
 LFSR_SEED = 1
 
 PHI_WIDTH = 1 + PHI_INT + COEF_FRAC
-INTEG_WIDTH = 1 + INTEG_INT + INTEG_FRAC
 
 
 def saturate(value, width):
@@ -60,45 +72,53 @@ def residue_term(k_gain, residue_value):
     return (k_gain * residue_value + (1 << (FRAC_BITS - 1))) >> FRAC_BITS
 
 
-def phase_error(code, setpoint, kr, k_inv):
-    """Return (e, phi): e in Q6.8 TDC LSB, phi in Q4.16 DCO periods, both signed."""
-    e = (code << GAIN_FRAC) - setpoint - kr
-    phi = (e * k_inv + (1 << (GAIN_FRAC - 1))) >> GAIN_FRAC
-    return e, saturate(phi, PHI_WIDTH)
+def phase_error(code, setpoint, kr):
+    """e = code - setpoint - K r in Q6.8 TDC LSB, signed."""
+    return (code << GAIN_FRAC) - setpoint - kr
 
 
-def pi_step(integ, phi, kp, ki, loop_en, hold):
-    """Return (integ_next, tune): integ in Q4.32, tune in Q5.32, both signed. hold keeps the integrator
-    and drops the proportional term."""
+def alignment_shift(e, k_inv):
+    """e k_inv in Q4.16 DCO periods, rounded and saturated: the restart alignment's shift."""
+    return saturate((e * k_inv + (1 << (GAIN_FRAC - 1))) >> GAIN_FRAC, PHI_WIDTH)
+
+
+def coefficients(kp, ki, norm):
+    """(ci, cs) from the gains (Q0.16) and norm = k_inv g_inv (Q9.23), each rounded to Q.19."""
+    half = 1 << (COEF_SHIFT - 1)
+    return (ki * norm + half) >> COEF_SHIFT, ((kp + ki) * norm + half) >> COEF_SHIFT
+
+
+def pi_step(integ, e, ci, cs, loop_en, hold, integ_reset=INTEG_RESET):
+    """Return (integ_next, steer) in fine codes, Q9.27 and Q.27, both signed.
+
+    integ += ci e and steer = integ + cs e from the integrator before the update, which is the
+    updated integrator plus the proportional term. hold keeps the integrator and drops the
+    proportional term, and an open loop loads the integrator with its reset value.
+    """
     if not loop_en:
-        integ_next = 0
-    elif hold:
+        return integ_reset, integ
+    if hold:
         return integ, integ
-    else:
-        integ_next = saturate(integ + ki * phi, INTEG_WIDTH)
-    return integ_next, integ_next + kp * phi
+    return saturate(integ + ci * e, INTEG_WIDTH), integ + cs * e
 
 
-def fine_code(tune, g_inv, fine_center, loop_en, dither_en=False, residual=0):
-    """Return (code, residual): the fine code 0..256 from tune (Q5.32) through g_inv (Q9.7), and the
+def fine_code(steer, fine_center, loop_en, dither_en=False, residual=0):
+    """Return (code, residual): the fine code 0..256 for fine_center less the steer (Q.27), and the
     sigma-delta's next residual (SD_FRAC bits).
 
     With dither on, the steer keeps SD_FRAC fraction bits and its fraction is carried in the residual
-    from one edge to the next (first-order error feedback). With dither off the steer is rounded.
+    from one edge to the next (first-order error feedback). With dither off the steer is rounded. Both
+    sums put the centre, the residual and the rounding constant side by side in one operand.
     """
     if not loop_en:
         return min(fine_center, FINE_UNITS), 0
-    coarse = tune >> (INTEG_FRAC - STEER_FRAC)
-    shift = STEER_FRAC + G_INV_FRAC
-    product = coarse * g_inv
+    sd_shift = INTEG_FRAC - SD_FRAC
     if dither_en:
-        sd_shift = shift - SD_FRAC
-        steer = (product + (1 << (sd_shift - 1))) >> sd_shift
-        total = (fine_center << SD_FRAC) - steer + residual
-        target, residual = total >> SD_FRAC, total & ((1 << SD_FRAC) - 1)
+        total = ((fine_center << INTEG_FRAC) | (residual << sd_shift) | ((1 << (sd_shift - 1)) - 1)) - steer
+        target, residual = total >> INTEG_FRAC, (total >> sd_shift) & ((1 << SD_FRAC) - 1)
     else:
-        steer = (product + (1 << (shift - 1))) >> shift
-        target, residual = fine_center - steer, 0
+        total = ((fine_center << INTEG_FRAC) | ((1 << (INTEG_FRAC - 1)) - 1)) - steer
+        target, residual = total >> INTEG_FRAC, 0
     return max(0, min(FINE_UNITS, target)), residual
 
 
@@ -135,8 +155,15 @@ def lfsr_next(state):
 
 @dataclass
 class Loop:
-    """Register state of vinsco_loop, advanced one ckr edge at a time."""
+    """Register state of vinsco_loop, advanced one ckr edge at a time.
 
+    A conversion's e, hold and alignment are registered at the first edge after done, and the
+    filter, the fine code and the alignment's shift act on them one edge later. The word is
+    registered ahead of the accumulator and the restart moduli, and the gains pass through a
+    two-stage coefficient pipeline (COEF_LATENCY).
+    """
+
+    integ_reset: int = INTEG_RESET
     acc: int = 0
     older: list = field(default_factory=lambda: [0] * (RESIDUE_DELAY - 2))
     kr: int = 0
@@ -144,11 +171,18 @@ class Loop:
     r: int = 0
     lfsr: int = LFSR_SEED
     modulus: int = 16
-    integ: int = 0
+    fcw: int = 0
+    integ: int = None
     fine_code: int = FINE_RESET
     fine_residual: int = 0
     code: int = 0
     e: int = 0
+    hold: bool = False
+    align: bool = False
+    norm: int = 0
+    gain_pair: tuple = (0, 0)
+    ci: int = 0
+    cs: int = 0
     settle: int = 0
     div_rst: bool = True
     armed: bool = False
@@ -158,7 +192,12 @@ class Loop:
     bypass: bool = True
     setting: tuple = (0, 0)
 
-    def step(self, word, fcw, setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, loop_en, dither_en, div_hold=0):
+    def __post_init__(self):
+        if self.integ is None:
+            self.integ = self.integ_reset
+
+    def step(self, word, fcw, setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, loop_en, dither_en, div_hold=0,
+             freeze=0):
         """Apply one ckr edge with the capture register holding word.
 
         K r is registered one edge ahead from the accumulator as it stood RESIDUE_DELAY - 2 updates
@@ -166,58 +205,67 @@ class Loop:
         of edge m - 1.
         """
         code = encode(word)
-        e, phi = phase_error(code, setpoint, self.kr, k_inv)
-        behind = self.kr_residue
-        self.kr_residue = residue((self.older + [self.acc])[0])
-        self.kr = residue_term(k_gain, self.kr_residue)
+        e = phase_error(code, setpoint, self.kr)
         saturated = code in (0, CODE_MAX)
         # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
-        hold = code == 0 or self.settle > 0
-        # the third conversion after the release moves the accumulator by its phase error, or when it
-        # is saturated, releases the divider again
+        hold = code == 0 or bool(freeze) or self.settle > 0
+        # the fourth count after the release moves the accumulator by that conversion's phase error one
+        # edge later, or when it is saturated, releases the divider again
         align = self.settle == RESTART_ALIGN and not saturated
-        shift = phi if align else 0
-        retry = self.settle == RESTART_ALIGN and not align and bool(loop_en)
+        retry = self.settle == RESTART_ALIGN and not align and bool(loop_en) and not freeze
+        shift = alignment_shift(self.e, k_inv) if self.align else 0
+
+        # filter and fine code on the registered conversion
+        integ, steer = pi_step(self.integ, self.e, self.ci, self.cs, loop_en, self.hold, self.integ_reset)
+        self.fine_code, self.fine_residual = fine_code(steer, fine_center, loop_en, dither_en, self.fine_residual)
+        self.integ = integ
+
+        # coefficient pipeline
+        self.ci, self.cs = coefficients(*self.gain_pair, self.norm)
+        self.norm = k_inv * g_inv
+        self.gain_pair = (kp, ki)
+
         self.settle = RESTART_COUNT if self.div_rst and self.armed else max(0, self.settle - 1)
         self.restart_ready = self.restart_ready or (self.div_rst and self.armed)
         self.div_rst = bool(div_hold) or retry
         self.armed = True
         self.aligned, self.retried = align, retry
-        integ, tune = pi_step(self.integ, phi, kp, ki, loop_en, hold)
-        self.fine_code, self.fine_residual = fine_code(tune, g_inv, fine_center, loop_en, dither_en,
-                                                       self.fine_residual)
-        self.integ = integ
-        self.code = code
-        self.e = e
-        self.r = behind
+        self.code, self.e, self.hold, self.align = code, e, hold, align
+        self.r = self.kr_residue
+        self.kr_residue = residue((self.older + [self.acc])[0])
+        self.kr = residue_term(k_gain, self.kr_residue)
 
-        frac = fcw & ((1 << FRAC_BITS) - 1)
+        held = self.fcw
+        frac = held & ((1 << FRAC_BITS) - 1)
         dither = (self.lfsr & 1) if dither_en else 0
         total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]
         self.acc = total & ((1 << FRAC_BITS) - 1)
-        self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (fcw >> FRAC_BITS) + carry))
+        self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + carry))
         self.lfsr = lfsr_next(self.lfsr)
+        self.fcw = fcw
 
-    def fb_fall(self, fcw):
+    def restart(self):
+        """(first, second) restart moduli as the registers hold them: from the held word, or the
+        accumulator's modulus before the first release or below a word of 13."""
+        return restart_moduli(self.fcw, self.modulus) if self.restart_ready else (self.modulus, self.modulus)
+
+    def fb_fall(self):
         """Load the modulus register on a fall of fb after this edge; the first fall after the
         release loads the second restart modulus. Returns (ext, p) after the fall, the first restart
         modulus while the divider is held. The release after reset, which no hold of the controller's
         came before, takes the accumulator's modulus instead."""
-        first, second = (restart_moduli(fcw, self.modulus) if self.restart_ready
-                         else (self.modulus, self.modulus))
+        first, second = self.restart()
         self.setting = divider_setting(second if self.bypass else self.modulus)
         self.bypass = self.div_rst
         return divider_setting(first) if self.bypass else self.setting
 
-    def divider_modulus(self, fcw):
+    def divider_modulus(self):
         """The modulus that the divider takes at a division boundary now: the first restart modulus
         while the register is bypassed, the held one after an fb fall."""
         if self.bypass:
-            first, _ = (restart_moduli(fcw, self.modulus) if self.restart_ready
-                        else (self.modulus, self.modulus))
-            return first
+            return self.restart()[0]
         ext, p = self.setting
         return MODULUS_MIN + p if ext else 16 + p
 
@@ -303,10 +351,12 @@ class GainK:
 
 @dataclass
 class Spread:
-    """Register state of vinsco_spread: the triangle offset subtracted from the word."""
+    """Register state of vinsco_spread: the triangle offset subtracted from the word. The step, the word
+    times SPREAD_COEF, is registered, so the ramp moves by the word of the edge before."""
 
     phase: int = 0
     depth: int = 0
+    change: int = 0
 
     @property
     def offset(self):
@@ -317,10 +367,10 @@ class Spread:
             if self.phase == SPREAD_PERIOD - 1:
                 self.phase, self.depth = 0, 0
             else:
-                change = (word * SPREAD_COEF) & ((1 << 38) - 1)
                 sign = 1 if self.phase < SPREAD_PERIOD // 2 else -1
-                self.depth = (self.depth + sign * change) & ((1 << 50) - 1)
+                self.depth = (self.depth + sign * self.change) & ((1 << 50) - 1)
                 self.phase += 1
+        self.change = (word * SPREAD_COEF) & ((1 << 38) - 1)
 
 
 @dataclass

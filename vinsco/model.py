@@ -1,10 +1,11 @@
 """Sampled z-domain model of the normalized loop.
 
 The phase x is the fb edge's lag in DCO periods. With the fine code c active during a division,
-x[n+1] = x[n] + G (c[n] - c_lock). The logic sees the lag of the previous edge, phi[m] = x[m-1],
-and sets c[m] = c_center - (integ[m] + kp phi[m]) / G with integ[m] = integ[m-1] + ki phi[m].
+x[n+1] = x[n] + G (c[n] - c_lock). The logic registers the lag of the previous edge, e[m] = x[m-1],
+and acts on it one edge later: c[m] = c_center - (integ[m-1] + (kp + ki) e[m-1]) / G with
+integ[m] = integ[m-1] + ki e[m-1], so the fine code follows the conversion by two reference cycles.
 Normalization makes the product of the plant's G and the logic's 1/G one, so the loop gain is
-L(z) = (kp + ki z / (z - 1)) z^-1 / (z - 1).
+L(z) = (kp + ki z / (z - 1)) z^-2 / (z - 1).
 """
 
 import math
@@ -15,6 +16,11 @@ import numpy as np
 REFERENCE_HZ = 250e6
 BANDWIDTH_HZ = 8e6
 DAMPING = 1.2
+# reference cycles from a conversion to the fine code it sets
+LOOP_DELAY = 2
+# raised gains of the learning gear and the wake's pull-in, as multiples of kp and ki; the logic forms them
+# from its Q0.16 constants by a shift and an add, rounding down
+MODE_GAINS = {"gear": (1.5, 2.0), "pull": (1.5, 0.0)}
 
 
 def period(coefficients, fine):
@@ -36,7 +42,7 @@ def fine_for_period(coefficients, target, low=0, high=256):
 def loop_transfer(kp, ki, frequency, gain_error=1.0, reference=REFERENCE_HZ):
     """Complex jitter transfer H from the reference side to the output; the ring's own noise sees 1 - H."""
     z = np.exp(2j * np.pi * np.asarray(frequency, float) / reference)
-    loop = gain_error * (kp + ki * z / (z - 1)) / z / (z - 1)
+    loop = gain_error * (kp + ki * z / (z - 1)) / z ** LOOP_DELAY / (z - 1)
     return loop / (1 + loop)
 
 
@@ -46,8 +52,11 @@ def closed_loop(kp, ki, frequency, gain_error=1.0, reference=REFERENCE_HZ):
 
 
 def poles(kp, ki, gain_error=1.0):
-    """Closed-loop poles: roots of z^3 - 2 z^2 + (1 + a kp + a ki) z - a kp, with a the gain error."""
-    return np.roots([1.0, -2.0, 1.0 + gain_error * (kp + ki), -gain_error * kp])
+    """Closed-loop poles: roots of z^4 - 2 z^3 + z^2 + a (kp + ki) z - a kp, with a the gain error. Without
+    ki the root at z = 1 cancels against the loop's zero there, and the poles are those of z^3 - z^2 + a kp."""
+    if ki == 0:
+        return np.roots([1.0, -1.0, 0.0, gain_error * kp])
+    return np.roots([1.0, -2.0, 1.0, gain_error * (kp + ki), -gain_error * kp])
 
 
 def bandwidth_peaking(kp, ki, gain_error=1.0, reference=REFERENCE_HZ):
@@ -172,7 +181,7 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
     from vinsco import fixed
 
     close = ref_delay + ref_period / 2 if close is None else close
-    logic = fixed.Loop()
+    logic = fixed.Loop(fcw=registers.fcw)
     log = {"ref": [], "ckr": [], "fb": [], "done": [], "fbfall": []}
     scale = start_scale
     center = registers.fine_center
@@ -237,14 +246,14 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
                 post(time + plant.divider_delay_s, "fb", 1)
                 post(time + plant.divider_delay_s + plant.fb_width_s, "fb", 0)
                 count = 0
-                modulus = logic.divider_modulus(registers.fcw)
+                modulus = logic.divider_modulus()
         elif kind == "fb":
             if value:
                 log["fb"].append({"time": time})
                 lag = time + plant.stop_delay_s - last_ref if last_ref is not None else -1.0
                 post(time + plant.done_delay_s, "done", thermometer_word(plant.code(lag)) if ref_level else 0)
             else:
-                ext, p = logic.fb_fall(registers.fcw)
+                ext, p = logic.fb_fall()
                 log["fbfall"].append({"time": time, "p": p, "ext": ext})
         elif kind == "done":
             word = value
@@ -445,6 +454,22 @@ def rtl_gains(kp=None, ki=None):
     return round(kp * 65536) / 65536, round(ki * 65536) / 65536
 
 
+def mode_gains(mode, kp=None, ki=None):
+    """kp and ki of a raised-gain mode ("gear" or "pull") as the logic forms them from its Q0.16 gains."""
+    kp, ki = rtl_gains(kp, ki)
+    kp_scale, ki_scale = MODE_GAINS[mode]
+    return (math.floor(kp * 65536 * kp_scale) / 65536, math.floor(ki * 65536 * ki_scale) / 65536)
+
+
+def mode_figures(gain_error=1.0):
+    """{name: value} of the bandwidth (MHz) and peaking (dB) of each raised-gain mode at this gain error."""
+    found = {}
+    for mode in MODE_GAINS:
+        bandwidth, peaking = bandwidth_peaking(*mode_gains(mode), gain_error)
+        found |= {f"{mode}_bandwidth_mhz": bandwidth / 1e6, f"{mode}_peaking_db": peaking}
+    return found
+
+
 def learnt_loop(fitted, band, fine, word, k_logic, g_logic):
     """(K, G, (bandwidth Hz, peaking dB), error): K and G of the fitted ring at band and fine code, and the
     jitter transfer of the loop with the K and G that the logic learnt, or None and the reason when it
@@ -511,6 +536,10 @@ def record_figures(record, fitted, hold=64):
     figures |= {"k_gain": record["k_logic"], "k_error_pct": 100 * (record["k_logic"] / k_true - 1),
                 "g": record["g_logic"], "g_error_pct": 100 * (record["g_logic"] / g_true - 1), "band": band,
                 "fine": fine}
+    try:
+        figures |= mode_figures(loop_gain_error(k_true, record["k_logic"], g_true, record["g_logic"]))
+    except ValueError as error:
+        notes.append(f"no bandwidth for the raised-gain modes with the learnt K and G: {error}")
 
     relocks = {}
     for name, wake in record["wakes"].items():
@@ -605,6 +634,7 @@ def main(argv=None):
         replace(fitted, generated_by="make plant-tables").save(args.table)
     blocks = block_figures(asdict(fitted))
     print_figures(blocks)
+    print_figures(mode_figures())
     if fitted.ring["startup_s"] != fitted.checks.get("startup_measured_s", fitted.ring["startup_s"]):
         print(f"model bench: the ring's start-up fits at {blocks['ring_startup_ps']:.2f} ps, below zero, so the "
               "plant starts it at once", file=sys.stderr)

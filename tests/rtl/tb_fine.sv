@@ -4,8 +4,7 @@ module tb_fine;
 
   logic               ckr = 1'b0;
   logic               rst_n = 1'b1;
-  logic signed [37:0] tune = '0;
-  logic [15:0]        g_inv = 16'd0;
+  logic signed [44:0] steer = '0;
   logic [8:0]         fine_center = 9'd0;
   logic               loop_en = 1'b0;
   logic               dither_en = 1'b0;
@@ -15,7 +14,7 @@ module tb_fine;
   int                 checks = 0;
 
   vinsco_dco_code dut (
-    .ckr(ckr), .rst_n(rst_n), .tune(tune), .g_inv(g_inv), .fine_center(fine_center),
+    .ckr(ckr), .rst_n(rst_n), .steer(steer), .fine_center(fine_center),
     .loop_en(loop_en), .dither_en(dither_en), .fine_code(fine_code), .fine(fine)
   );
 
@@ -51,29 +50,27 @@ module tb_fine;
       check_thermometer(center > 256 ? 256 : center, "open loop");
     end
 
-    // sign: positive tune lowers the code
+    // sign: a positive steer lowers the code
     loop_en = 1'b1;
     fine_center = 9'd128;
-    g_inv = 16'd100 << 7;
-    tune = 38'sd1 <<< 30;
+    steer = 45'sd25 <<< 27;
     tick();
-    check_thermometer(128 - 25, "positive tune");
-    tune = -(38'sd1 <<< 30);
+    check_thermometer(128 - 25, "positive steer");
+    steer = -(45'sd25 <<< 27);
     tick();
-    check_thermometer(128 + 25, "negative tune");
+    check_thermometer(128 + 25, "negative steer");
 
     // clamps
-    tune = 38'sd3 <<< 32;
+    steer = 45'sd300 <<< 27;
     tick();
     check_thermometer(0, "low clamp");
-    tune = -(38'sd3 <<< 32);
+    steer = -(45'sd300 <<< 27);
     tick();
     check_thermometer(256, "high clamp");
 
-    // dither: a steer of -1/4 unit (tune -1/64 at g_inv 16) must give 128 three times in four and 129 once
+    // dither: a steer of -1/4 unit must give 128 three times in four and 129 once
     dither_en = 1'b1;
-    g_inv = 16'd16 << 7;
-    tune = -(38'sd1 <<< 26);
+    steer = -(45'sd1 <<< 25);
     begin
       int total, low, high;
       total = 0;
@@ -93,19 +90,18 @@ module tb_fine;
     end
 
     // dither keeps the clamps and never passes them
-    g_inv = 16'd100 << 7;
-    tune = 38'sd3 <<< 32;
+    steer = 45'sd300 <<< 27;
     repeat (4) tick();
     check_thermometer(0, "low clamp, dither on");
-    tune = -(38'sd3 <<< 32);
+    steer = -(45'sd300 <<< 27);
     repeat (4) tick();
     check_thermometer(256, "high clamp, dither on");
 
     // dither off again: rounded steer, residual cleared
     dither_en = 1'b0;
-    tune = 38'sd1 <<< 30;
+    steer = (45'sd25 <<< 27) - (45'sd1 <<< 25);
     tick();
-    check_thermometer(128 - 25, "positive tune after dither");
+    check_thermometer(128 - 25, "positive steer after dither");
     checks++;
     if (dut.residual !== '0) begin
       errors++;

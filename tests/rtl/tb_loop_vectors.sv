@@ -38,7 +38,7 @@ module tb_loop_vectors;
     string  vector_path, result_path;
     int     vectors, results, fields;
     logic [31:0] next_q;
-    int     next_loop_en, next_dither_en, next_div_hold;
+    int     next_loop_en, next_dither_en, next_div_hold, next_freeze;
 
     if (!$value$plusargs("vectors=%s", vector_path) || !$value$plusargs("results=%s", result_path))
       $fatal(1, "vectors and results plusargs are required");
@@ -49,12 +49,14 @@ module tb_loop_vectors;
     #1 rst_n = 1'b0;
     #10 rst_n = 1'b1;
     while (!$feof(vectors)) begin
-      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %d %d %d\n", next_q, fcw, setpoint, k_gain,
-                       k_inv, kp, ki, g_inv, fine_center, next_loop_en, next_dither_en, next_div_hold);
-      if (fields != 12) break;
+      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %h %d %d %d %d\n", next_q, fcw, setpoint, k_gain,
+                       k_inv, kp, ki, g_inv, fine_center, band_in, next_loop_en, next_dither_en, next_div_hold,
+                       next_freeze);
+      if (fields != 14) break;
       loop_en = next_loop_en[0];
       dither_en = next_dither_en[0];
       div_hold = next_div_hold[0];
+      freeze = next_freeze[0];
 
       // conversion of the previous reference edge
       q = next_q;
@@ -65,8 +67,8 @@ module tb_loop_vectors;
       #100 fb = 1'b1;
       #700 fb = 1'b0;
       #100;
-      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h", code, e, integ, fine_code, modulus,
-                ext, p, dut.dco_code.residual, fine);
+      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d", code, e, integ, fine_code, modulus,
+                ext, p, dut.dco_code.residual, fine, r, div_rst, band);
       #900 ckr = 1'b0;
     end
     $fclose(vectors);
