@@ -58,6 +58,26 @@ def test_design_gains_give_eight_megahertz():
     assert peaking < 2
 
 
+def test_raised_gain_modes_peak_modestly_over_the_gain_error():
+    # the learning gear and the wake's pull-in, as the logic forms them, at the design point and 30% off
+    assert model.mode_gains("gear") == (11344 / 65536, 304 / 65536)
+    assert model.mode_gains("pull") == (11344 / 65536, 0.0)
+    for gain_error in (0.7, 1.0, 1.3):
+        figures = model.mode_figures(gain_error)
+        assert figures["gear_peaking_db"] < 1.5 and figures["pull_peaking_db"] < 0.5, figures
+    figures = model.mode_figures()
+    assert figures["gear_bandwidth_mhz"] == pytest.approx(15.3, abs=0.1)
+    assert figures["pull_bandwidth_mhz"] == pytest.approx(14.1, abs=0.1)
+
+
+def test_proportional_loop_poles_leave_out_the_cancelled_root():
+    # without ki the loop is z^3 - z^2 + kp; a pole at z = 1 would read as unstable
+    assert np.max(np.abs(model.poles(0.17, 0.0))) < 0.75
+    assert np.max(np.abs(model.poles(0.6, 0.0))) > 0.99
+    with pytest.raises(ValueError):
+        model.bandwidth_peaking(0.7, 0.0)
+
+
 def test_unstable_loop_fails():
     with pytest.raises(ValueError):
         model.bandwidth_peaking(1.5, 0.3)

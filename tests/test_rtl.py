@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from vinsco import fixed
+from vinsco import fixed, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -489,6 +489,17 @@ def test_frequency_step_raises_lol(tmp_path):
 def test_spread_holds_lock(tmp_path):
     output = plant_run(tmp_path, "+scenario=spread", "+word=24.0")
     assert 0.45 <= float(re.search(r"^spread_depth_percent = ([\d.]+)$", output, re.M)[1]) <= 0.55, output
+
+
+def test_logic_gains_are_the_model_gains():
+    # the gains the model bench and the loop bench use, and the raised modes as the model forms them
+    text = (ROOT / "rtl" / "vinsco_logic.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"localparam logic \[15:0\] (KP|KI)\s*= 16'd(\d+);", text)}
+    assert found == {"KP": round(model.rtl_gains()[0] * 65536), "KI": round(model.rtl_gains()[1] * 65536)}
+    assert "KP_RAISED = KP + (KP >> 1);" in text and "KI_RAISED = KI << 1;" in text
+    assert ".kp          (gear_ckr ? KP_RAISED : KP)" in text
+    assert ".ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI)" in text
+    assert model.MODE_GAINS == {"gear": (1.5, 2.0), "pull": (1.5, 0.0)}
 
 
 @pytest.mark.parametrize("top", ["vinsco_logic", "vinsco_loop"])
