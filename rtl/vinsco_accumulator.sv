@@ -28,12 +28,15 @@ module vinsco_accumulator #(
   logic [FRAC_BITS-1:0] acc;
   logic [FRAC_BITS-1:0] history [RESIDUE_DELAY-1];
   logic [LFSR_BITS-1:0] lfsr;
+  logic                 dither_held;
   logic                 dither;
   logic signed [FRAC_BITS+6:0] sum;
   logic signed [7:0]           target;
 
   assign acc     = history[0];
-  assign dither  = dither_en & lfsr[0];
+  // the enable arrives on the falling ref edge and is taken a cycle late, which keeps it out of the
+  // carry chain's half cycle
+  assign dither  = dither_held & lfsr[0];
   // shift (dco periods, Q4.16) moves the reference phase once after a restart. its whole periods
   // reach the modulus through the carry, its fraction stays in the accumulator.
   assign sum     = $signed({7'b0, acc}) + $signed({7'b0, fcw[FRAC_BITS-1:0]}) + $signed({26'b0, dither})
@@ -44,11 +47,14 @@ module vinsco_accumulator #(
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < RESIDUE_DELAY - 1; k++) history[k] <= '0;
-      lfsr    <= LFSR_BITS'(1);
-      modulus <= 5'(MODULUS_RESET);
+      lfsr        <= LFSR_BITS'(1);
+      dither_held <= 1'b0;
+      modulus     <= 5'(MODULUS_RESET);
     end else begin
       history[0] <= sum[FRAC_BITS-1:0];
       for (int k = 1; k < RESIDUE_DELAY - 1; k++) history[k] <= history[k-1];
+
+      dither_held <= dither_en;
 
       // x^23 + x^18 + 1
       lfsr <= {lfsr[0] ^ lfsr[LFSR_TAP], lfsr[LFSR_BITS-1:1]};

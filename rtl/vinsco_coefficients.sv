@@ -16,24 +16,31 @@ module vinsco_coefficients (
   // codes a tdc lsb. One product a stage, so an input reaches the filter two edges later.
   localparam int SHIFT = 20;
 
+  logic [23:0] norm_low;
+  logic [23:0] norm_high;
   logic [31:0] norm;
   logic [16:0] gain_sum;
   logic [15:0] gain_integral;
   logic [47:0] ci_product;
   logic [48:0] cs_product;
 
+  // g_inv arrives on the falling ref edge, so its product with k_inv is split over its two bytes to
+  // fit the half cycle, and the halves are summed in the next stage
+  assign norm       = {norm_high, 8'b0} + {8'b0, norm_low};
   assign ci_product = gain_integral * norm;
   assign cs_product = gain_sum * norm;
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      norm          <= '0;
+      norm_low      <= '0;
+      norm_high     <= '0;
       gain_sum      <= '0;
       gain_integral <= '0;
       ci            <= '0;
       cs            <= '0;
     end else begin
-      norm          <= k_inv * g_inv;
+      norm_low      <= k_inv * g_inv[7:0];
+      norm_high     <= k_inv * g_inv[15:8];
       gain_sum      <= kp + ki;
       gain_integral <= ki;
       ci            <= 28'((ci_product + 48'(1 << (SHIFT - 1))) >> SHIFT);

@@ -182,6 +182,7 @@ module vinsco_sequencer (
   logic        divide_fine;
   logic [24:0] learn_word;
   logic [28:0] fine_distance;
+  logic [28:0] distance_held;
   logic        fine_above;
   logic [15:0] fine_interpolated;
 
@@ -193,21 +194,25 @@ module vinsco_sequencer (
   assign fine_interpolated = fine_above ? 16'(FINE_LOW) + divide_quotient
                                         : (divide_quotient > 16'(FINE_LOW)) ? '0 : 16'(FINE_LOW) - divide_quotient;
 
-  assign gain_numerator   = divide_fine ? {21'b0, fine_distance} * 50'd224 * {38'b0, count_second}
+  assign gain_numerator   = divide_fine ? {21'b0, distance_held} * 50'd224 * {38'b0, count_second}
                                         : (({38'b0, count_first} + {38'b0, count_second}) * 50'd112) << (FRAC_BITS + 7);
   assign gain_denominator = {12'b0, divide_fine ? learn_word : word} * {25'b0, count_spread};
 
-  // the operands' products take a cycle of their own, so the divider starts a cycle after the request
+  // the operands' products take a cycle of their own, so the divider starts a cycle after the request.
+  // the fine distance is registered on every cycle as well. its count and word are still for a whole
+  // count window before the request, so the held copy is current when the product takes it.
   logic [49:0] numerator_held;
   logic [36:0] denominator_held;
   logic        divide_go;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      distance_held    <= '0;
       numerator_held   <= '0;
       denominator_held <= '0;
       divide_go        <= 1'b0;
     end else begin
+      distance_held    <= fine_distance;
       numerator_held   <= gain_numerator;
       denominator_held <= gain_denominator;
       divide_go        <= divide_start;

@@ -19,11 +19,12 @@ def tool(name):
     return path
 
 
-def simulate(bench, tmp_path, *plusargs):
+def simulate(bench, tmp_path, *plusargs, parameters=None):
     assert RTL, "no RTL sources"
     image = tmp_path / f"{bench}.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", bench, str(BENCHES / f"{bench}.sv"),
-                            *map(str, RTL)], capture_output=True, text=True)
+    overrides = [f"-P{bench}.{name}={value}" for name, value in (parameters or {}).items()]
+    build = subprocess.run([tool("iverilog"), "-g2012", *overrides, "-o", str(image), "-s", bench,
+                            str(BENCHES / f"{bench}.sv"), *map(str, RTL)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([tool("vvp"), "-n", str(image), *plusargs], capture_output=True, text=True,
                          timeout=600)
@@ -239,12 +240,12 @@ def vector_line(row):
 RESULT_FIELDS = 12
 
 
-def loop_results(tmp_path, rows):
+def loop_results(tmp_path, rows, parameters=None):
     """The RTL's outputs after each row, one list of RESULT_FIELDS numbers a row."""
     vectors = tmp_path / "vectors.txt"
     results = tmp_path / "results.txt"
     vectors.write_text("".join(vector_line(row) for row in rows))
-    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}")
+    simulate("tb_loop_vectors", tmp_path, f"+vectors={vectors}", f"+results={results}", parameters=parameters)
     lines = results.read_text().splitlines()
     assert len(lines) == len(rows), "bench stopped early"
     found = []
@@ -255,16 +256,8 @@ def loop_results(tmp_path, rows):
     return found
 
 
-def test_loop_matches_reference(tmp_path):
-    rng = random.Random(20260)
-    rows = []
-    for segment in range(6):
-        rows += nominal_segment(rng, 600, segment % 2)
-    rows += extreme_segment(rng, 1500)
-    rows += nominal_segment(rng, 600, 1)
-    found = loop_results(tmp_path, rows)
-
-    loop = fixed.Loop()
+def compare_loop(rows, found, loop):
+    """Step the reference beside the RTL's outputs; returns the counts of the cases the rows reached."""
     names = ("code", "e", "integ", "fine code", "modulus", "ext", "p", "residual", "fine", "r", "div_rst", "band")
     seen = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "late": 0, "aligned": 0, "retried": 0,
             "frozen": 0, "opened": 0, "gains_moved": 0}
@@ -293,11 +286,34 @@ def test_loop_matches_reference(tmp_path):
         seen["gains_moved"] += previous is not None and any(row[key] != previous[key]
                                                              for key in ("k_inv", "g_inv", "kp", "ki"))
         previous = row
+    return seen, dithered, residual_seen
+
+
+def test_loop_matches_reference(tmp_path):
+    rng = random.Random(20260)
+    rows = []
+    for segment in range(6):
+        rows += nominal_segment(rng, 600, segment % 2)
+    rows += extreme_segment(rng, 1500)
+    rows += nominal_segment(rng, 600, 1)
+    seen, dithered, residual_seen = compare_loop(rows, loop_results(tmp_path, rows), fixed.Loop())
     # the vectors must reach every saturation, align and retry after releases, freeze and open the loop,
     # move the gains mid-run, run with the dither on and off, and move the residual
     assert all(count > 0 for count in seen.values()), seen
     assert min(dithered.values()) > 1000, dithered
     assert len(residual_seen) > 100, len(residual_seen)
+
+
+def test_loop_presets_match_reference(tmp_path):
+    # the integrator and the word preset from reset, as the settling run starts them; the loop opens
+    # now and then and reloads the integrator's preset
+    rng = random.Random(4242)
+    integ_reset, fcw_reset = -(37 << 27) - 12345, (21 << 20) | 777_777
+    rows = nominal_segment(rng, 800, 1)
+    found = loop_results(tmp_path, rows, {"INTEG_RESET": integ_reset, "FCW_RESET": fcw_reset})
+    assert found[0][2] == integ_reset
+    seen, _, _ = compare_loop(rows, found, fixed.Loop(fcw=fcw_reset, integ_reset=integ_reset))
+    assert seen["opened"] > 0 and seen["aligned"] > 0, seen
 
 
 def test_residue_comes_from_three_updates_back(tmp_path):

@@ -159,8 +159,8 @@ class Loop:
 
     A conversion's e, hold and alignment are registered at the first edge after done, and the
     filter, the fine code and the alignment's shift act on them one edge later. The word is
-    registered ahead of the accumulator and the restart moduli, and the gains pass through a
-    two-stage coefficient pipeline (COEF_LATENCY).
+    registered ahead of the accumulator and the restart moduli, the accumulator takes the dither
+    enable one edge late, and the gains pass through a two-stage coefficient pipeline (COEF_LATENCY).
     """
 
     integ_reset: int = INTEG_RESET
@@ -170,6 +170,7 @@ class Loop:
     kr_residue: int = 0
     r: int = 0
     lfsr: int = LFSR_SEED
+    dither: bool = False
     modulus: int = 16
     fcw: int = 0
     integ: int = None
@@ -237,13 +238,14 @@ class Loop:
 
         held = self.fcw
         frac = held & ((1 << FRAC_BITS) - 1)
-        dither = (self.lfsr & 1) if dither_en else 0
+        dither = (self.lfsr & 1) if self.dither else 0
         total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]
         self.acc = total & ((1 << FRAC_BITS) - 1)
         self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + carry))
         self.lfsr = lfsr_next(self.lfsr)
+        self.dither = bool(dither_en)
         self.fcw = fcw
 
     def restart(self):

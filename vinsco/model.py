@@ -168,12 +168,13 @@ def launch(plant, fine, first_lag, scale=1.0):
 
 
 def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_delay=1e-9,
-           ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0):
+           ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0, integ_reset=0):
     """Settling transient of the loop logic around the fitted plant.
 
     The ring starts at the first reference edge so that the first fb edge lags it by first_lag. Its period is
     start_scale times the fit's until its frequency rises by step_ppm at step_at. The logic is the bit-exact
-    copy in vinsco.fixed. Time is advanced one reference cycle at a time, through the ring's half periods
+    copy in vinsco.fixed, with the word and the integrator preset from reset (FCW_RESET and INTEG_RESET,
+    the latter in Q9.27 fine codes). Time is advanced one reference cycle at a time, through the ring's half periods
     inside it, and every rule below mirrors the settling run's event-driven plant. Returns the cycle log in the form of loop.read_log.
     """
     import heapq
@@ -181,7 +182,7 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
     from vinsco import fixed
 
     close = ref_delay + ref_period / 2 if close is None else close
-    logic = fixed.Loop(fcw=registers.fcw)
+    logic = fixed.Loop(fcw=registers.fcw, integ_reset=integ_reset)
     log = {"ref": [], "ckr": [], "fb": [], "done": [], "fbfall": []}
     scale = start_scale
     center = registers.fine_center

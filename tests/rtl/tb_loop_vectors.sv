@@ -1,6 +1,9 @@
 `timescale 1ps/1fs
 
-module tb_loop_vectors;
+module tb_loop_vectors #(
+  parameter longint INTEG_RESET = 0,
+  parameter longint FCW_RESET = 0
+);
 
   logic               ckr = 1'b0;
   logic               done = 1'b0;
@@ -32,7 +35,7 @@ module tb_loop_vectors;
   logic signed [36:0] integ;
   logic [20:0]        r;
 
-  vinsco_loop dut (.*);
+  vinsco_loop #(.INTEG_RESET(37'(INTEG_RESET)), .FCW_RESET(25'(FCW_RESET))) dut (.*);
 
   initial begin
     string  vector_path, result_path;
