@@ -16,17 +16,23 @@ module vinsco_spread (
   localparam int STEP_SHIFT = 32;
 
   logic [12:0] phase;
+  logic [24:0] word_held;
   logic [37:0] step;
   logic [49:0] depth;
   logic        running;
 
   assign running = (enable || phase != '0) && !hold;
 
-  // the word arrives on the falling ref edge, so its product gets a register of its own and the
-  // ramp moves by the word of the edge before
+  // the word arrives on the falling ref edge, so it is registered before its product, and the product
+  // after it. the ramp moves by the word of two edges before.
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) step <= '0;
-    else        step <= word * 13'(STEP_COEF);
+    if (!rst_n) begin
+      word_held <= '0;
+      step      <= '0;
+    end else begin
+      word_held <= word;
+      step      <= word_held * 13'(STEP_COEF);
+    end
   end
 
   // the profile runs to the end of its period after the enable falls, so the word returns to

@@ -353,11 +353,13 @@ class GainK:
 
 @dataclass
 class Spread:
-    """Register state of vinsco_spread: the triangle offset subtracted from the word. The step, the word
-    times SPREAD_COEF, is registered, so the ramp moves by the word of the edge before."""
+    """Register state of vinsco_spread: the triangle offset subtracted from the word. The word and then
+    its step, the word times SPREAD_COEF, are registered, so the ramp moves by the word of two edges
+    before."""
 
     phase: int = 0
     depth: int = 0
+    word: int = 0
     change: int = 0
 
     @property
@@ -372,7 +374,8 @@ class Spread:
                 sign = 1 if self.phase < SPREAD_PERIOD // 2 else -1
                 self.depth = (self.depth + sign * self.change) & ((1 << 50) - 1)
                 self.phase += 1
-        self.change = (word * SPREAD_COEF) & ((1 << 38) - 1)
+        self.change = (self.word * SPREAD_COEF) & ((1 << 38) - 1)
+        self.word = word
 
 
 @dataclass
