@@ -39,7 +39,7 @@ module settle_top (
     join
   end
 
-  vinsco_loop logic_core (
+  vinsco_loop #(.INTEG_RESET(INTEG_RESET)) logic_core (
     .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),

@@ -1,8 +1,9 @@
 `timescale 1ps/1fs
 
 module vinsco_loop #(
-  parameter int FINE_RESET = 128,
-  parameter int BAND_RESET = 16
+  parameter int                 FINE_RESET  = 128,
+  parameter int                 BAND_RESET  = 16,
+  parameter logic signed [36:0] INTEG_RESET = '0
 ) (
   input  logic               ckr,
   input  logic               done,
@@ -116,7 +117,9 @@ module vinsco_loop #(
   // a cycle later, at another ring phase
   assign retry = (restart_count == 3'd3) && !align && loop_en && !freeze;
 
-  vinsco_pi_filter pi_filter (
+  vinsco_pi_filter #(
+    .INTEG_RESET (INTEG_RESET)
+  ) pi_filter (
     .ckr     (ckr),
     .rst_n   (rst_n),
     .phi     (phi_filter),

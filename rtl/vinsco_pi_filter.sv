@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module vinsco_pi_filter (
+module vinsco_pi_filter #(
+  parameter logic signed [36:0] INTEG_RESET = '0
+) (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic signed [20:0] phi,
@@ -29,7 +31,8 @@ module vinsco_pi_filter (
   assign sum      = integ + ki_phi;
 
   // integrator
-  assign integ_next = !loop_en         ? '0 :
+  // an open loop keeps the reset value, so a preset survives the ckr edges before the loop closes
+  assign integ_next = !loop_en         ? INTEG_RESET :
                       hold             ? integ :
                       sum > INTEG_MAX  ? INTEG_MAX[INTEG_WIDTH-1:0] :
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :
@@ -40,7 +43,7 @@ module vinsco_pi_filter (
   assign tune      = tune_wide[37:0];
 
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) integ <= '0;
+    if (!rst_n) integ <= INTEG_RESET;
     else        integ <= integ_next;
   end
 

@@ -593,8 +593,12 @@ def test_settling_plant_matches_the_model(tmp_path, corner, name):
     settings = plant_settings(corner)
     plant = plant_model(settings, corner)
     kp, ki = model.pi_gains()
-    run = (loop.Run("lock", 24, loop.START_ERROR_LSB) if name == "lock" else
-           loop.Run("step", 24, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, loop.step_size(settings, plant)))
+    if name == "lock":
+        planned, _, _ = loop.start_plan(settings, plant)
+        run = dataclasses.replace(planned, cycles=24)
+        assert run.integ_preset != 0
+    else:
+        run = loop.Run("step", 24, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, loop.step_size(settings, plant))
     (tmp_path / "plant.vh").write_text(loop.plant_header(settings, kp, ki, run))
     (tmp_path / "tdc.vh").write_text(tdc_include(settings, plant, run))
     loop.compile_logic(tmp_path, output="tb", top="tb_settle",

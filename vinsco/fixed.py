@@ -145,6 +145,7 @@ class Loop:
     lfsr: int = LFSR_SEED
     modulus: int = 16
     integ: int = 0
+    integ_reset: int = 0
     fine_code: int = FINE_RESET
     fine_residual: int = 0
     code: int = 0
@@ -184,6 +185,8 @@ class Loop:
         self.armed = True
         self.aligned, self.retried = align, retry
         integ, tune = pi_step(self.integ, phi, kp, ki, loop_en, hold)
+        if not loop_en:
+            integ = self.integ_reset
         self.fine_code, self.fine_residual = fine_code(tune, g_inv, fine_center, loop_en, dither_en,
                                                        self.fine_residual)
         self.integ = integ
@@ -220,6 +223,22 @@ class Loop:
             return first
         ext, p = self.setting
         return MODULUS_MIN + p if ext else 16 + p
+
+
+def code_delay(edges=8):
+    """ckr edges from the one that reads a new capture word to the one whose fine code shows it, 0 when
+    the fine code follows the conversion at the same edge."""
+    settings = {"fcw": 24 << FRAC_BITS, "setpoint": 12 << GAIN_FRAC, "k_gain": 8 << GAIN_FRAC,
+                "k_inv": (1 << COEF_FRAC) // 8, "kp": 1 << (COEF_FRAC - 3), "ki": 1 << (COEF_FRAC - 6),
+                "g_inv": 64 << G_INV_FRAC, "fine_center": FINE_RESET, "loop_en": True, "dither_en": False}
+    changed = edges // 2
+    quiet, moved = Loop(), Loop()
+    for edge in range(edges):
+        quiet.step((1 << 12) - 1, **settings)
+        moved.step((1 << (20 if edge == changed else 12)) - 1, **settings)
+        if moved.fine_code != quiet.fine_code:
+            return edge - changed
+    raise ValueError(f"a new capture word moved no fine code within {edges} ckr edges")
 
 
 K_FRAC = 16

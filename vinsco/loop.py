@@ -13,13 +13,19 @@ from pathlib import Path
 import numpy as np
 
 from vinsco import measure, model, spice
-from vinsco.fixed import BAND_RESET, CODE_MAX, FINE_RESET, residue_term
+from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, INTEG_FRAC, INTEG_WIDTH, code_delay, residue_term,
+                          saturate)
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
-CYCLES = 72
 WINDOW = 16
 START_ERROR_LSB = -8.0
+# the lock run lasts until the start leaves under START_SHARE_PPM in its last window
+START_SHARE_PPM = 10.0
+LOCK_SHORTEST = 40
+LOCK_LONGEST = 160
+SETTLED_CYCLES = 384
+SETTLED_TAIL = 256
 STEP_CYCLES = 32
 STEP_CYCLE = 4
 COMPARED = 24
@@ -136,7 +142,8 @@ def exact_scale(settings):
 
 @dataclass
 class Run:
-    """One settling transient: its length, start error, initial ring scale and frequency step."""
+    """One settling transient: its length, start error, initial ring scale, frequency step and the
+    integrator's preset, in the logic's own format."""
 
     name: str
     cycles: int
@@ -144,6 +151,7 @@ class Run:
     scale: float = 1.0
     step_cycle: int = 0
     step_ppm: float = 0.0
+    integ_preset: int = 0
 
     @property
     def step_at(self):
@@ -161,6 +169,7 @@ def plant_header(settings, kp, ki, run):
     launch_s, launch_edges = model.launch(plant_of(settings, 0.0, 0.0), settings.fine_center,
                                           first_lag(settings, run.error_lsb, run.scale), run.scale)
     return verilog_header(registers(settings, kp, ki) | {
+        "INTEG_RESET": integ_literal(run.integ_preset),
         "PERIOD_A0": f"{a0:.6f}",
         "PERIOD_A1": f"{a1:.9f}",
         "PERIOD_A2": f"{a2:.12f}",
@@ -180,6 +189,14 @@ def plant_header(settings, kp, ki, run):
         "RESET_RELEASE_PS": f"{REF_DELAY * 0.5e12:.3f}",
         "CLOSE_PS": f"{(REF_DELAY + REF_PERIOD / 2) * 1e12:.3f}",
     })
+
+
+def integ_literal(value):
+    """A signed integrator word as a Verilog literal of the integrator's width."""
+    width = INTEG_WIDTH
+    if saturate(value, width) != value:
+        raise ValueError(f"an integrator preset of {value} does not fit in {width} bits")
+    return f"{'-' if value < 0 else ''}{width}'sd{abs(value)}"
 
 
 def compile_logic(where, output="settle", top="settle_top", extra=()):
@@ -473,7 +490,86 @@ def modelled(settings, run, plant, ref_delay=REF_DELAY, error_lsb=None, step_ppm
     step_ppm = run.step_ppm if step_ppm is None else step_ppm
     return model.settle(plant, logic_registers(settings, kp, ki), run.cycles + 2,
                         first_lag(settings, error_lsb, run.scale), step_at=run.step_at if step_ppm else None,
-                        step_ppm=step_ppm, ref_delay=ref_delay, start_scale=run.scale)
+                        step_ppm=step_ppm, ref_delay=ref_delay, start_scale=run.scale,
+                        integ_preset=run.integ_preset)
+
+
+def window_shares(lags, word, window=WINDOW):
+    """Frequency error (ppm) that a trace of fb lags (DCO periods, one a reference edge) puts in the window
+    ending at each edge; NaN for edges before the first whole window."""
+    lags = np.asarray(lags, float)
+    if lags.ndim != 1 or lags.size <= window:
+        raise measure.MeasurementError(f"a lag trace of shape {lags.shape} holds no {window}-cycle window")
+    if not np.all(np.isfinite(lags)):
+        raise measure.MeasurementError("a lag trace holds a value that is not finite")
+    if not (np.isfinite(word) and word > 0):
+        raise measure.MeasurementError(f"a divide ratio of {word!r}")
+    shares = np.full(lags.size, np.nan)
+    shares[window:] = 1e6 * np.abs(lags[window:] - lags[:-window]) / (window * word)
+    return shares
+
+
+def lock_length(lags, word, limit=START_SHARE_PPM, shortest=LOCK_SHORTEST, longest=LOCK_LONGEST):
+    """Shortest lock run, in reference cycles, from which the start's share of every later window of the
+    trace stays under limit; longest when none does. The trace must run a window past longest."""
+    shares = window_shares(lags, word)
+    if shares.size < longest + WINDOW + 1:
+        raise measure.MeasurementError(f"a lag trace of {shares.size} edges does not reach a window past "
+                                       f"{longest} cycles")
+    if not WINDOW <= shortest <= longest:
+        raise measure.MeasurementError(f"lock runs of {shortest} to {longest} cycles")
+    for length in range(shortest, longest + 1):
+        if np.all(shares[length:] < limit):
+            return length
+    return longest
+
+
+def integ_periods(value):
+    """An integrator word in DCO periods a cycle."""
+    return value / (1 << INTEG_FRAC)
+
+
+def settled_integ(settings, plant):
+    """Mean integrator word over the last SETTLED_TAIL cycles of the model's run from the lock run's start."""
+    log = modelled(settings, Run("settled", SETTLED_CYCLES, START_ERROR_LSB), plant)
+    values = [entry["integ"] for entry in log["ckr"]][-SETTLED_TAIL:]
+    if len(values) < SETTLED_TAIL:
+        raise measure.MeasurementError(f"the model's run logged {len(values)} ckr edges, not {SETTLED_TAIL}")
+    return int(round(np.mean(values)))
+
+
+def linear_loop(settings):
+    """(kp, ki, gain error) of the loop as its registers hold it, with perfect quantizers."""
+    values = {name: value for name, (_, value) in register_values(settings, *model.pi_gains()).items()}
+    gain = (settings.k_gain * values["K_INV"] / (1 << 16)) * (settings.gain_g * values["G_INV"] / (1 << 7))
+    return values["KP"] / (1 << 16), values["KI"] / (1 << 16), gain
+
+
+def start_plan(settings, plant):
+    """(lock run, the start's share of its last window in ppm, share without the preset).
+
+    The integrator is preset to its settled value on the model, moved by the offset that leaves the 8 LSB
+    start nothing in the slow closed-loop pole. The share is taken on the loop with perfect quantizers
+    (registers' gains, the core's delay from the bit-exact model) from the same start, so that
+    quantization, which the bit-exact run would add, does not count as start.
+    """
+    kp, ki, gain = linear_loop(settings)
+    delay = code_delay()
+    settled = settled_integ(settings, plant)
+    phase = START_ERROR_LSB / settings.k_gain
+    drift = gain * integ_periods(settled)
+    offset = model.slow_free_offset(kp, ki, phase, drift, delay, gain)
+    preset = settled + int(round(offset * (1 << INTEG_FRAC)))
+    edges = LOCK_LONGEST + 2 * WINDOW
+
+    def trace(start):
+        return model.start_phases(kp, ki, phase, integ_periods(start - settled), drift, edges, delay, gain)
+
+    lags = trace(preset)
+    length = lock_length(lags, settings.word)
+    share = window_shares(lags, settings.word)[length]
+    free = window_shares(trace(0), settings.word)[length]
+    return Run("lock", length + 2, START_ERROR_LSB, integ_preset=preset), share, free
 
 
 def peak_error(log, first, last):
@@ -593,21 +689,26 @@ def settle(where, settings):
     both runs' logs."""
     from concurrent.futures import ThreadPoolExecutor
 
-    lock = Run("lock", CYCLES + 2, START_ERROR_LSB)
     (Path(where) / "settings.json").write_text(json.dumps(dataclasses.asdict(settings), indent=1))
     guess = plant_of(settings, 0.0, 0.7e-9)
+    lock, share, free = start_plan(settings, guess)
+    progress(f"lock run of {lock.cycles - 2} cycles, integrator preset {integ_periods(lock.integ_preset):.6f} "
+             f"periods, start share {share:.2f} ppm ({free:.2f} ppm without the preset)")
     step_ppm = step_size(settings, guess)
     stepped = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, step_ppm)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(transient, where, settings, run) for run in (lock, stepped)]
         lock_log, step_log = (future.result() for future in futures)
-    return compare(where, settings, lock, stepped, lock_log, step_log), lock_log, step_log
+    figures = compare(where, settings, lock, stepped, lock_log, step_log)
+    figures |= {"start_share_ppm": share, "start_share_free_ppm": free,
+                "integ_preset_periods": integ_periods(lock.integ_preset)}
+    return figures, lock_log, step_log
 
 
 def compare(where, settings, lock, stepped, lock_log, step_log):
     """Lock figures of the lock run, and the model against both runs."""
     refs = lock_log["ref"]
-    last = CYCLES - 1
+    last = lock.cycles - 3
     frequency = mean_frequency(refs, last - WINDOW + 1, last + 1)
     target = settings.word / REF_PERIOD
 
@@ -628,6 +729,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
     return {
         "freq_error_ppm": abs(frequency / target - 1) * 1e6,
         "phase_error_lsb": peak_error(lock_log, last - WINDOW + 1, last),
+        "lock_cycles": last + 1,
         "phase_step_pct": phase_pct,
         "phase_step_fb_pct": phase_parts["fb"],
         "phase_step_integ_pct": phase_parts["ckr"],

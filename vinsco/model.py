@@ -77,6 +77,58 @@ def pi_gains(bandwidth=BANDWIDTH_HZ, damping=DAMPING, reference=REFERENCE_HZ):
     return float(2 * damping * np.sqrt(ki)), float(ki)
 
 
+def start_matrix(kp, ki, delay=0, gain_error=1.0):
+    """State update of the loop with perfect quantizers, as it departs from lock, from one closed edge to the next.
+
+    The state is the fb lag at this edge and the delay + 1 before it (DCO periods), then the integrator's
+    offset from its settled value (periods a cycle). The logic acts on the lag delay + 1 edges old.
+    """
+    size = delay + 3
+    matrix = np.zeros((size, size))
+    matrix[0, 0] = 1.0
+    matrix[0, delay + 1] = -gain_error * (kp + ki)
+    matrix[0, size - 1] = -gain_error
+    for row in range(1, delay + 2):
+        matrix[row, row - 1] = 1.0
+    matrix[size - 1, delay + 1] = ki
+    matrix[size - 1, size - 1] = 1.0
+    return matrix
+
+
+def start_state(phase, integ_offset, drift, delay=0):
+    """State at the first closed edge: the first fb lags by phase, the first division runs open at the preset
+    fine code, drifting by drift periods, and no older lag reaches the logic."""
+    state = np.zeros(delay + 3)
+    state[0] = phase + drift
+    state[1] = phase
+    state[-1] = integ_offset
+    return state
+
+
+def start_phases(kp, ki, phase, integ_offset, drift, edges, delay=0, gain_error=1.0):
+    """fb lag in DCO periods at reference edges 0 to edges of the loop with perfect quantizers from this start."""
+    matrix = start_matrix(kp, ki, delay, gain_error)
+    state = start_state(phase, integ_offset, drift, delay)
+    lags = [phase]
+    for _ in range(edges):
+        lags.append(state[0])
+        state = matrix @ state
+    return np.array(lags)
+
+
+def slow_free_offset(kp, ki, phase, drift, delay=0, gain_error=1.0):
+    """Integrator offset from its settled value (periods a cycle) that leaves the start nothing in the slow
+    closed-loop pole, so that only the fast modes remain."""
+    values, vectors = np.linalg.eig(start_matrix(kp, ki, delay, gain_error).T)
+    slow = int(np.argmax(np.abs(values)))
+    if abs(values[slow].imag) > 1e-12:
+        raise ValueError(f"the slowest closed-loop pole {values[slow]:.4f} is not real")
+    left = np.real(vectors[:, slow])
+    if abs(left[-1]) < 1e-12:
+        raise ValueError("the integrator does not reach the slow closed-loop pole")
+    return float(-(left @ start_state(phase, 0.0, drift, delay)) / left[-1])
+
+
 @dataclass
 class Plant:
     """Ring, divider, retime flop and TDC of one corner, each as fitted to its own bench."""
@@ -159,11 +211,12 @@ def launch(plant, fine, first_lag, scale=1.0):
 
 
 def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_delay=1e-9,
-           ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0):
+           ref_period=4e-9, reset_release=0.5e-9, close=None, start_scale=1.0, integ_preset=0):
     """Settling transient of the loop logic around the fitted plant.
 
     The ring starts at the first reference edge so that the first fb edge lags it by first_lag. Its period is
-    start_scale times the fit's until its frequency rises by step_ppm at step_at. The logic is the bit-exact
+    start_scale times the fit's until its frequency rises by step_ppm at step_at. The integrator starts at
+    integ_preset, in its own format, and holds it while the loop is open. The logic is the bit-exact
     copy in vinsco.fixed. Time is advanced one reference cycle at a time, through the ring's half periods
     inside it, and every rule below mirrors the settling run's event-driven plant. Returns the cycle log in the form of loop.read_log.
     """
@@ -172,7 +225,7 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
     from vinsco import fixed
 
     close = ref_delay + ref_period / 2 if close is None else close
-    logic = fixed.Loop()
+    logic = fixed.Loop(integ=integ_preset, integ_reset=integ_preset)
     log = {"ref": [], "ckr": [], "fb": [], "done": [], "fbfall": []}
     scale = start_scale
     center = registers.fine_center
