@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from vinsco import cycles, loop, measure, model
+from vinsco import cycles, fixed, loop, measure, model
 
 
 def step(time, moments, levels, vdd=0.7):
@@ -80,7 +80,7 @@ def synthetic_run(reversed_fine=False, late_modulus=False, late_start=False):
     lag = cycles.planned_lag(SETTINGS, GAINS)
     plant_settings = mirrored(SETTINGS) if reversed_fine else SETTINGS
     plant = cycles.preset_plant(plant_settings, 0.7e-9)
-    log = model.settle(plant, loop.logic_registers(SETTINGS, *GAINS), cycles.CYCLES + 4,
+    log = model.settle(plant, loop.logic_registers(SETTINGS, *GAINS), cycles.run_length() + 2,
                        cycles.REF_PERIOD + lag, ref_delay=REF0, close=CLOSE, reset_release=cycles.RESET_RELEASE)
     refs = np.array([entry["time"] for entry in log["ref"]])
     fbs = np.array([entry["time"] for entry in log["fb"]])
@@ -266,3 +266,38 @@ def test_preset_code_moves_by_the_measured_period_error():
     assert cycles.preset_code(SETTINGS, target) == SETTINGS.fine_center
     assert cycles.preset_code(SETTINGS, target + 2 * slope) == SETTINGS.fine_center - 2
     assert cycles.preset_code(SETTINGS, target - 3 * slope) == SETTINGS.fine_center + 3
+
+
+class LateCore(fixed.Loop):
+    """The bit-exact core behind one more register: every ckr edge works on the word the edge before took in,
+    with the residue behind it one edge older to match."""
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.older = self.older + [0]
+
+    def step(self, word, *args, **options):
+        earlier = getattr(self, "captured", 0)
+        self.captured = word
+        super().step(earlier, *args, **options)
+
+
+def test_the_core_delay_comes_from_the_bit_exact_model(monkeypatch):
+    assert cycles.core_delay() == 0
+    assert cycles.run_length() == cycles.CYCLES + 2
+    monkeypatch.setattr(fixed, "Loop", LateCore)
+    assert cycles.core_delay() == 1
+    assert cycles.run_length() == cycles.CYCLES + 3
+
+
+def test_judge_follows_a_core_one_edge_later(monkeypatch):
+    monkeypatch.setattr(fixed, "Loop", LateCore)
+    edges, log = synthetic_run()
+    results, _ = judged(edges, log)
+    assert [cycles.passed(row) for row in results] == [True] * cycles.CYCLES
+    assert cycles.largest_difference(results) == pytest.approx(0, abs=1e-6)
+
+    # the same run judged with the former rules, which take the response one edge early
+    monkeypatch.setattr(cycles, "core_delay", lambda: 0)
+    results, _ = judged(edges, log)
+    assert sum(cycles.passed(row) for row in results) < cycles.CYCLES

@@ -423,7 +423,7 @@ def model_phase_check(settings, log, stop_delay_s):
 def test_compare_gives_every_figure_from_model_runs(tmp_path):
     settings = plant_settings()
     plant = plant_model(settings)
-    lock = loop.Run("lock", loop.CYCLES + 2, loop.START_ERROR_LSB)
+    lock, _, _ = loop.start_plan(settings, plant)
     stepped = loop.Run("step", loop.STEP_CYCLES, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE,
                        loop.step_size(settings, plant))
     logs = []
@@ -436,7 +436,8 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
                                                         "No. of Data Rows : 4000\n")
         logs.append(log)
     figures = loop.compare(tmp_path, settings, lock, stepped, *logs)
-    last = loop.CYCLES - 1
+    last = lock.cycles - 3
+    assert figures["lock_cycles"] == lock.cycles - 2
     assert figures["phase_error_lsb"] == pytest.approx(loop.peak_error(logs[0], last - loop.WINDOW + 1, last))
     assert figures["phase_error_lsb"] == max(abs(error) for error in loop.cycle_errors(
         logs[0]["ref"], logs[0]["ckr"], last - loop.WINDOW + 1, last))
@@ -449,7 +450,7 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     # the model's codes come from the fitted thresholds, so only quantization, their INL and the 1 ps
     # between the logged and the analog ref edge separate them from the waveform's phase
     assert 0.3 < figures["phase_check_lsb"] < 0.5 + 0.2
-    assert figures["phase_checked"] == (loop.CYCLES + 2) + loop.STEP_CYCLES
+    assert figures["phase_checked"] == lock.cycles + loop.STEP_CYCLES
     assert figures["reset_period_ps"] == pytest.approx(settings.reset_period_s * 1e12)
     assert figures["ref_lag_ps"] == 0.0
 
@@ -636,3 +637,82 @@ def test_settling_plant_stops_on_codes_it_has_no_period_for(tmp_path):
                        extra=("settle_plant.sv", "settle_top.sv", "../tests/rtl/tb_settle.sv"))
     done = subprocess.run(["vvp", "-n", "tb"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "no period for band 16, fine code 128" in done.stdout
+
+
+def decaying(edges=220, size=1.0, pole=0.9, word=20.0):
+    lags = size * pole ** np.arange(edges + 1)
+    return lags, word
+
+
+def test_window_share_of_a_known_decaying_start():
+    lags, word = decaying()
+    shares = loop.window_shares(lags, word)
+    assert np.all(np.isnan(shares[:loop.WINDOW]))
+    for end in (16, 40, 100):
+        assert shares[end] == pytest.approx(1e6 * (0.9 ** (end - 16) - 0.9 ** end) / (16 * word))
+
+
+def test_lock_length_is_the_first_run_whose_later_windows_stay_under_the_limit():
+    lags, word = decaying(pole=0.95)
+    # 1e6 (1 - 0.95^16) 0.95^(n - 16) / 320 falls under 10 ppm after n = 16 + ln(4.54e-3) / ln(0.95)
+    assert loop.lock_length(lags, word) == 16 + int(np.ceil(np.log(10 * 320 / 1e6 / (1 - 0.95 ** 16)) / np.log(0.95)))
+    assert loop.lock_length(lags * 1e-6, word) == loop.LOCK_SHORTEST
+    assert loop.lock_length(lags * 1e3, word) == loop.LOCK_LONGEST
+
+
+def test_lock_length_waits_for_a_ringing_start_to_stay_under():
+    edges = np.arange(221)
+    lags = 0.5 * 0.93 ** edges * np.cos(np.pi * edges / 16)
+    # every 16-cycle window of a 32-cycle ringing holds almost nothing, but its later windows do not
+    shares = loop.window_shares(lags, 20.0)
+    length = loop.lock_length(lags, 20.0)
+    assert np.all(shares[length:] < loop.START_SHARE_PPM)
+    assert shares[length - 1] >= loop.START_SHARE_PPM
+    dips = [end for end in range(loop.LOCK_SHORTEST, length) if shares[end] < loop.START_SHARE_PPM]
+    assert dips and all(abs(end % 16 - 8) <= 1 for end in dips)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "matrix", "word", "unreached"])
+def test_share_and_length_refuse_garbled_input(garble):
+    lags, word = decaying()
+    if garble == "short":
+        lags = lags[:loop.WINDOW]
+    elif garble == "nan":
+        lags[50] = np.nan
+    elif garble == "matrix":
+        lags = np.vstack([lags, lags])
+    elif garble == "word":
+        word = 0.0
+    elif garble == "unreached":
+        lags = lags[:loop.LOCK_LONGEST + loop.WINDOW]
+    with pytest.raises(measure.MeasurementError):
+        loop.lock_length(lags, word)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_preset_leaves_only_the_fast_modes(corner):
+    settings = plant_settings(corner)
+    plant = plant_model(settings, corner)
+    lock, share, free = loop.start_plan(settings, plant)
+    assert share < loop.START_SHARE_PPM < free
+    assert loop.LOCK_SHORTEST <= lock.cycles - 2 < 80
+    kp, ki, gain = loop.linear_loop(settings)
+    slow = np.max(np.abs(model.poles(kp, ki, gain)))
+    settled = loop.settled_integ(settings, plant)
+    lags = model.start_phases(kp, ki, loop.START_ERROR_LSB / settings.k_gain,
+                              loop.integ_periods(lock.integ_preset - settled), gain * loop.integ_periods(settled),
+                              400, fixed.code_delay(), gain)
+    # what remains after 300 cycles is far below what the slow pole alone would leave of the start
+    assert abs(lags[300]) < 1e-3 * slow ** 300 * abs(lags[0])
+
+
+def test_the_preset_reaches_the_logic_as_its_reset_value():
+    settings = plant_settings()
+    plant = plant_model(settings)
+    lock, _, _ = loop.start_plan(settings, plant)
+    header = loop.plant_header(settings, *model.pi_gains(), lock)
+    assert f"localparam INTEG_RESET = {'-' if lock.integ_preset < 0 else ''}37'sd{abs(lock.integ_preset)};" in header
+    log = loop.modelled(settings, lock, plant)
+    assert log["ckr"][0]["integ"] == lock.integ_preset
+    with pytest.raises(ValueError):
+        loop.integ_literal(1 << 36)

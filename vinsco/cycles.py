@@ -32,11 +32,23 @@ MODEL_TOLERANCE_LSB = 1.0
 END_LIMIT_LSB = 1.5
 # below a step the TDC's rounding sets the sign of e, so the integrator's sign is judged above it
 SIGN_LIMIT_LSB = 1.0
-# the first correction reaches the ring at the ckr edge just before the second fb, so the error of
-# cycle 2 is still set by the ring's own offset at the preset code and is not judged for growth
+# With a fine code that follows its conversion at the same ckr edge, the first correction reaches the
+# ring at the ckr edge just before the second fb, so the error of cycle 2 is still set by the ring's own
+# offset at the preset code and is not judged for growth. Each edge of core delay moves this one cycle on.
 FIRST_ACTING_CYCLE = 3
 RELEASE_MARGIN = 0.25
 DECK = spice.ROOT / "benches" / "cycles.sp"
+
+
+def core_delay():
+    """ckr edges by which the core's fine code trails the edge that takes in a conversion, from the
+    bit-exact model."""
+    return fixed.code_delay()
+
+
+def run_length(delay=None):
+    """Reference edges the deck must hold after the first for ten judged cycles and their responses."""
+    return CYCLES + 2 + (core_delay() if delay is None else delay)
 
 
 def header(settings, kp, ki, enable, release, close):
@@ -137,11 +149,11 @@ def first_residue_term(settings, gains):
     """K r (LSB) behind the first conversion, that of the fb after reference edge 1.
 
     ckr edge 0 comes at reference edge 0, and the conversion at edge 1 is taken in at ckr edge 2,
-    with the K r that edge 1 registered.
+    with the K r that edge 1 registered; both move on by the core's delay.
     """
     registers = loop.logic_registers(settings, *gains)
     logic = fixed.Loop()
-    for _ in range(2):
+    for _ in range(2 + core_delay()):
         logic.step(0, registers.fcw, registers.setpoint, registers.k_gain, registers.k_inv, registers.kp,
                    registers.ki, registers.g_inv, registers.fine_center, False, registers.dither_en)
     return logic.kr / 256
@@ -232,9 +244,10 @@ def preset_plant(settings, done_delay_s):
     return loop.plant_of(preset, 0.0, done_delay_s)
 
 
-def predict(settings, gains, edges, log, scale, close, cycles=CYCLES + 3):
+def predict(settings, gains, edges, log, scale, close, cycles=None):
     """The model's log of the same start: its first fb at the run's first fb, its ring scaled to the
     period the phase run measured, and the deck's done delay."""
+    cycles = run_length() + 1 if cycles is None else cycles
     refs, fbs = edges["ref"], edges["fb"]
     if len(refs) < 1 or len(fbs) < 1 or not log["fb"] or not log["done"]:
         raise measure.MeasurementError("no fb or done edge to start the model from")
@@ -268,8 +281,11 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
     of the division ending at that fb: the restart from the release for cycle 1, else the division
     that the modulus loaded at the fb fall two fb edges back governs, because the divider captures p
     near the end of the division running at that fall. The phase error is read from the fb and ref
-    edges, and the model's from its own edges.
+    edges, and the model's from its own edges. The logic takes the conversion in at the ckr edge after
+    reference edge n + 1 and shows its response at the next, both later by the core's delay.
     """
+    delay = core_delay()
+    acting = FIRST_ACTING_CYCLE + delay
     refs, fbs = np.asarray(edges["ref"], float), np.asarray(edges["fb"], float)
     ring, falls = np.asarray(edges["ring"], float), np.asarray(edges["ring_fall"], float)
     releases = np.asarray(edges["release"], float)
@@ -277,7 +293,7 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
         raise measure.MeasurementError(f"the divider was released {releases.size} times, not once")
     release = releases[0]
     fbs = fbs[fbs > release]
-    if refs.size < CYCLES + 3 or fbs.size < CYCLES:
+    if refs.size < run_length(delay) + 1 or fbs.size < CYCLES:
         raise measure.MeasurementError(f"{refs.size} reference and {fbs.size} fb edges, too few for {CYCLES} cycles")
     model_refs = [entry["time"] for entry in predicted["ref"]]
     model_fbs = [entry["time"] for entry in predicted["fb"]]
@@ -325,8 +341,9 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
             modulus = setting_modulus(entry_after(falls_logged, fbs[index - 2], fbs[index - 1], "fb fall"))
 
         # conversion and the logic's response
-        taken = entry_after(ckrs, refs[index + 2], refs[index + 3], "ckr edge")
-        shown = entry_after(ckrs, refs[index + 3], refs[index + 4] if index + 4 < refs.size else None, "ckr edge")
+        taken = entry_after(ckrs, refs[index + 2 + delay], refs[index + 3 + delay], "ckr edge")
+        later = index + 4 + delay
+        shown = entry_after(ckrs, refs[later - 1], refs[later] if later < refs.size else None, "ckr edge")
         lag = fb - refs[index + 1]
         term = (shown["code"] * 256 - registers.setpoint - shown["e"]) / 256
         error = phase_error(settings, gains, lag, term)
@@ -339,7 +356,7 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
         # checks of the cycle
         count_ok = count == modulus
         model_ok = abs(difference) <= MODEL_TOLERANCE_LSB
-        falling = index + 1 < FIRST_ACTING_CYCLE or abs(error) <= abs(previous)
+        falling = index + 1 < acting or abs(error) <= abs(previous)
         sign_ok = abs(error) < SIGN_LIMIT_LSB or (np.sign(increment) == np.sign(error) and increment != 0)
         start_ok = index != 0 or (abs(error - OFFSET_LSB) <= START_TOLERANCE_LSB and release_ok)
         end_ok = index != CYCLES - 1 or abs(error) < END_LIMIT_LSB
@@ -410,7 +427,7 @@ def main():
     where = spice.folder("cycles")
     try:
         settings, gains, close, phase, start, runs = prepare(where, WORD, OFFSET_LSB)
-        stop = REF_DELAY + (CYCLES + 2) * REF_PERIOD + 0.6e-9
+        stop = REF_DELAY + run_length() * REF_PERIOD + 0.6e-9
         edges, waves = simulate(where, "cycles", settings, gains, ENABLE_S + start["shift"], start["logic_release"],
                                 close, stop)
         log = loop.read_log(where / "logic.log")
