@@ -29,6 +29,7 @@ module vinsco_pi_filter #(
   assign sum  = integ + ci_e;
 
   // integrator
+  // an open loop keeps the reset value, so a preset survives the ckr edges before the loop closes
   assign integ_next = !loop_en         ? INTEG_RESET :
                       hold             ? integ :
                       sum > INTEG_MAX  ? INTEG_MAX[INTEG_WIDTH-1:0] :

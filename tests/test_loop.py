@@ -424,7 +424,7 @@ def model_phase_check(settings, log, stop_delay_s):
 def test_compare_gives_every_figure_from_model_runs(tmp_path):
     settings = plant_settings()
     plant = plant_model(settings)
-    lock = loop.Run("lock", loop.CYCLES + 2, loop.START_ERROR_LSB)
+    lock, _, _ = loop.start_plan(settings, plant)
     stepped = loop.Run("step", loop.STEP_CYCLES, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE,
                        loop.step_size(settings, plant))
     logs = []
@@ -437,7 +437,8 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
                                                         "No. of Data Rows : 4000\n")
         logs.append(log)
     figures = loop.compare(tmp_path, settings, lock, stepped, *logs)
-    last = loop.CYCLES - 1
+    last = lock.cycles - 3
+    assert figures["lock_cycles"] == lock.cycles - 2
     assert figures["phase_error_lsb"] == pytest.approx(loop.peak_error(logs[0], last - loop.WINDOW + 1, last))
     assert figures["phase_error_lsb"] == max(abs(error) for error in loop.cycle_errors(
         logs[0]["ref"], logs[0]["ckr"], last - loop.WINDOW + 1, last))
@@ -450,7 +451,7 @@ def test_compare_gives_every_figure_from_model_runs(tmp_path):
     # the model's codes come from the fitted thresholds, so only quantization, their INL and the 1 ps
     # between the logged and the analog ref edge separate them from the waveform's phase
     assert 0.3 < figures["phase_check_lsb"] < 0.5 + 0.2
-    assert figures["phase_checked"] == (loop.CYCLES + 2) + loop.STEP_CYCLES
+    assert figures["phase_checked"] == lock.cycles + loop.STEP_CYCLES
     assert figures["reset_period_ps"] == pytest.approx(settings.reset_period_s * 1e12)
     assert figures["ref_lag_ps"] == 0.0
 
@@ -594,8 +595,12 @@ def test_settling_plant_matches_the_model(tmp_path, corner, name):
     settings = plant_settings(corner)
     plant = plant_model(settings, corner)
     kp, ki = model.pi_gains()
-    run = (loop.Run("lock", 24, loop.START_ERROR_LSB) if name == "lock" else
-           loop.Run("step", 24, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, loop.step_size(settings, plant)))
+    if name == "lock":
+        planned, _, _ = loop.start_plan(settings, plant)
+        run = dataclasses.replace(planned, cycles=24)
+        assert run.integ_preset != 0
+    else:
+        run = loop.Run("step", 24, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, loop.step_size(settings, plant))
     (tmp_path / "plant.vh").write_text(loop.plant_header(settings, kp, ki, run))
     (tmp_path / "tdc.vh").write_text(tdc_include(settings, plant, run))
     loop.compile_logic(tmp_path, output="tb", top="tb_settle",
@@ -605,15 +610,33 @@ def test_settling_plant_matches_the_model(tmp_path, corner, name):
     found = loop.read_log(tmp_path / "logic.log")
     wanted = loop.modelled(settings, run, plant)
     assert len(found["ckr"]) >= run.cycles - 1
-    for logged, modelled in zip(found["ckr"], wanted["ckr"]):
-        assert {key: logged[key] for key in ("e", "r", "fine", "integ")} == \
-            {key: modelled[key] for key in ("e", "r", "fine", "integ")}, logged["time"]
-    for kind in ("fb", "ref"):
-        times = [np.array([entry["time"] for entry in log[kind]]) for log in (found, wanted)]
-        count = min(times[0].size, times[1].size)
-        assert count >= run.cycles - 1
-        # the plant reads its numbers rounded to 1 fs to 1e-6 ps
-        assert np.max(np.abs(times[0][:count] - times[1][:count])) < 1e-12
+    keys = ("e", "r", "fine", "integ")
+    pairs = list(zip(found["ckr"], wanted["ckr"]))
+    fork = next((index for index, (logged, modelled) in enumerate(pairs)
+                 if any(logged[key] != modelled[key] for key in keys)), len(pairs))
+    fork_time = pairs[fork][0]["time"] if fork < len(pairs) else float("inf")
+
+    # the plant rounds every edge to 1 fs, so its fb drifts from the model's by some tens of fs. a
+    # conversion that the model places closer than that to a threshold may read the next code, and the
+    # two runs part there: that is accepted only on such a conversion, and after 12 equal edges
+    fbs = [np.array([entry["time"] for entry in log["fb"] if entry["time"] < fork_time]) for log in (found, wanted)]
+    count = min(fbs[0].size, fbs[1].size)
+    assert count >= min(fork, run.cycles - 1) - 1
+    drift = np.max(np.abs(fbs[0][:count] - fbs[1][:count]))
+    assert drift < 1e-12
+    if fork < len(pairs):
+        assert fork >= 12, (fork, pairs[fork])
+        refs = np.array([entry["time"] for entry in wanted["ref"]])
+        lags = [fb + plant.stop_delay_s - refs[refs < fb][-1] for fb in fbs[1][:count] if np.any(refs < fb)]
+        nearest = min(np.min(np.abs(np.asarray(settings.thresholds) - lag)) for lag in lags)
+        assert nearest < drift + 10e-15, (fork, nearest, drift)
+    else:
+        for kind in ("fb", "ref"):
+            times = [np.array([entry["time"] for entry in log[kind]]) for log in (found, wanted)]
+            count = min(times[0].size, times[1].size)
+            assert count >= run.cycles - 1
+            # the plant reads its numbers rounded to 1 fs to 1e-6 ps
+            assert np.max(np.abs(times[0][:count] - times[1][:count])) < 1e-12
     # the first conversion after the -8 LSB start reads that error
     if name == "lock":
         assert loop.cycle_errors(found["ref"], found["ckr"], 1, 1)[0] == pytest.approx(loop.START_ERROR_LSB, abs=1.5)
@@ -633,3 +656,82 @@ def test_settling_plant_stops_on_codes_it_has_no_period_for(tmp_path):
                        extra=("settle_plant.sv", "settle_top.sv", "../tests/rtl/tb_settle.sv"))
     done = subprocess.run(["vvp", "-n", "tb"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "no period for band 16, fine code 128" in done.stdout
+
+
+def decaying(edges=220, size=1.0, pole=0.9, word=20.0):
+    lags = size * pole ** np.arange(edges + 1)
+    return lags, word
+
+
+def test_window_share_of_a_known_decaying_start():
+    lags, word = decaying()
+    shares = loop.window_shares(lags, word)
+    assert np.all(np.isnan(shares[:loop.WINDOW]))
+    for end in (16, 40, 100):
+        assert shares[end] == pytest.approx(1e6 * (0.9 ** (end - 16) - 0.9 ** end) / (16 * word))
+
+
+def test_lock_length_is_the_first_run_whose_later_windows_stay_under_the_limit():
+    lags, word = decaying(pole=0.95)
+    # 1e6 (1 - 0.95^16) 0.95^(n - 16) / 320 falls under 10 ppm after n = 16 + ln(4.54e-3) / ln(0.95)
+    assert loop.lock_length(lags, word) == 16 + int(np.ceil(np.log(10 * 320 / 1e6 / (1 - 0.95 ** 16)) / np.log(0.95)))
+    assert loop.lock_length(lags * 1e-6, word) == loop.LOCK_SHORTEST
+    assert loop.lock_length(lags * 1e3, word) == loop.LOCK_LONGEST
+
+
+def test_lock_length_waits_for_a_ringing_start_to_stay_under():
+    edges = np.arange(221)
+    lags = 0.5 * 0.93 ** edges * np.cos(np.pi * edges / 16)
+    # every 16-cycle window of a 32-cycle ringing holds almost nothing, but its later windows do not
+    shares = loop.window_shares(lags, 20.0)
+    length = loop.lock_length(lags, 20.0)
+    assert np.all(shares[length:] < loop.START_SHARE_PPM)
+    assert shares[length - 1] >= loop.START_SHARE_PPM
+    dips = [end for end in range(loop.LOCK_SHORTEST, length) if shares[end] < loop.START_SHARE_PPM]
+    assert dips and all(abs(end % 16 - 8) <= 1 for end in dips)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "matrix", "word", "unreached"])
+def test_share_and_length_refuse_garbled_input(garble):
+    lags, word = decaying()
+    if garble == "short":
+        lags = lags[:loop.WINDOW]
+    elif garble == "nan":
+        lags[50] = np.nan
+    elif garble == "matrix":
+        lags = np.vstack([lags, lags])
+    elif garble == "word":
+        word = 0.0
+    elif garble == "unreached":
+        lags = lags[:loop.LOCK_LONGEST + loop.WINDOW]
+    with pytest.raises(measure.MeasurementError):
+        loop.lock_length(lags, word)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_preset_leaves_only_the_fast_modes(corner):
+    settings = plant_settings(corner)
+    plant = plant_model(settings, corner)
+    lock, share, free = loop.start_plan(settings, plant)
+    assert share < loop.START_SHARE_PPM < free
+    assert loop.LOCK_SHORTEST <= lock.cycles - 2 < 80
+    kp, ki, gain = loop.linear_loop(settings)
+    slow = np.max(np.abs(model.poles(kp, ki, gain)))
+    settled = loop.settled_integ(settings, plant)
+    lags = model.start_phases(kp, ki, loop.START_ERROR_LSB / settings.k_gain,
+                              loop.integ_periods(lock.integ_preset - settled, settings),
+                              gain * loop.integ_periods(settled, settings), 400, fixed.code_delay(), gain)
+    # what remains after 300 cycles is far below what the slow pole alone would leave of the start
+    assert abs(lags[300]) < 1e-3 * slow ** 300 * abs(lags[0])
+
+
+def test_the_preset_reaches_the_logic_as_its_reset_value():
+    settings = plant_settings()
+    plant = plant_model(settings)
+    lock, _, _ = loop.start_plan(settings, plant)
+    header = loop.plant_header(settings, *model.pi_gains(), lock)
+    assert f"localparam INTEG_RESET = {'-' if lock.integ_preset < 0 else ''}37'sd{abs(lock.integ_preset)};" in header
+    log = loop.modelled(settings, lock, plant)
+    assert log["ckr"][0]["integ"] == lock.integ_preset
+    with pytest.raises(ValueError):
+        loop.integ_literal(1 << 36)
