@@ -21,6 +21,10 @@ module vinsco_gain_k (
   localparam int K_MAX       = 30 << K_FRAC;
   // e (Q.8) times r - 1/2 (Q.20) is Q.28; K is Q.16
   localparam int LEARN_SHIFT = 28 - K_FRAC + 1;
+  // a quarter of the step after the first 64 learning cycles, which averages the tdc's quantization
+  // over more of r's values once K has left its start value
+  localparam int SETTLE_SHIFT  = LEARN_SHIFT + 2;
+  localparam int COARSE_CYCLES = 64;
   localparam int TRACK_SHIFT = 28 - K_FRAC + 6;
   localparam int CODE_MAX    = 31;
   localparam int FRAC_BITS   = 20;
@@ -38,11 +42,14 @@ module vinsco_gain_k (
   logic               divide_busy;
   logic               divide_valid;
   logic [15:0]        quotient;
+  logic [6:0]         learn_count;
 
   // LMS correlation of e against the residue
   assign centered    = $signed({1'b0, r}) - 22'sd524288;
   assign correlation = e * centered;
-  assign step        = learn ? correlation >>> LEARN_SHIFT : correlation >>> TRACK_SHIFT;
+  assign step        = !learn                            ? correlation >>> TRACK_SHIFT :
+                       (learn_count < 7'(COARSE_CYCLES)) ? correlation >>> LEARN_SHIFT :
+                                                           correlation >>> SETTLE_SHIFT;
   assign k_next      = $signed({17'b0, k_value}) + 38'(step);
 
   // after cold start K moves only while r sweeps, that is while the word is over 1/64 from an integer
@@ -50,6 +57,12 @@ module vinsco_gain_k (
   assign off_integer = (fraction > 20'(EDGE)) && (fraction < 20'((1 << FRAC_BITS) - EDGE));
   assign valid_code  = (code != 5'd0) && (code != 5'(CODE_MAX));
   assign update      = valid_code && (learn || (track && off_integer));
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)                 learn_count <= '0;
+    else if (!learn)            learn_count <= '0;
+    else if (learn_count != '1) learn_count <= learn_count + 1'b1;
+  end
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n)                            k_value <= 21'(K_INIT);

@@ -84,7 +84,15 @@ module vinsco_sequencer (
   localparam int COLD_LIMIT     = 2048;
   localparam int WAKE_LIMIT     = 256;
   localparam int CODE_MAX       = 31;
-  localparam int WORD_OFFSET    = 1 << (FRAC_BITS - 3);
+  // the learning offset is 33/256 and not 1/8, because r then does not repeat every eight cycles and
+  // the fb edge samples every quantization phase of the tdc whatever K is. with 1/8, K/8 near a whole
+  // tdc step puts every sample at one phase and biases the learnt K by up to 15%.
+  localparam int WORD_OFFSET    = 33 << (FRAC_BITS - 8);
+  // the fine code's share of the step back is the offset over G, fed forward this many cycles after
+  // the word, when the new word's first modulus starts its division
+  localparam int FORWARD_STEP   = 1;
+  // g_inv from the change of the 64-cycle sums, (512/33) in Q.16
+  localparam int REFINE_SCALE   = 1016801;
   localparam int WORD_TOP       = 30 << FRAC_BITS;
 
   // count engine
@@ -181,12 +189,17 @@ module vinsco_sequencer (
   // in units of 2^-16
   logic        divide_fine;
   logic [24:0] learn_word;
+  logic        learn_down;
   logic [28:0] fine_distance;
   logic        fine_above;
   logic [15:0] fine_interpolated;
 
   assign count_spread      = count_first - count_second;
-  assign learn_word        = (word >= 25'(WORD_TOP)) ? word - 25'(WORD_OFFSET) : word + 25'(WORD_OFFSET);
+  // the offset goes towards the middle of the word's fraction, so the learning word's fraction stays
+  // 33/256 or more from an integer and r sweeps. it goes downwards at the top modulus, where a carry
+  // could not be taken.
+  assign learn_down        = (word >= 25'(WORD_TOP)) || word[FRAC_BITS-1];
+  assign learn_word        = learn_down ? word - 25'(WORD_OFFSET) : word + 25'(WORD_OFFSET);
   assign fine_above        = {1'b0, count_first, 16'b0} >= {4'b0, learn_word};
   assign fine_distance     = fine_above ? {1'b0, count_first, 16'b0} - {4'b0, learn_word}
                                         : {4'b0, learn_word} - {1'b0, count_first, 16'b0};
@@ -219,25 +232,29 @@ module vinsco_sequencer (
   assign distance_first  = first_scaled > word_wide ? first_scaled - word_wide : word_wide - first_scaled;
   assign distance_second = second_scaled > word_wide ? second_scaled - word_wide : word_wide - second_scaled;
 
-  // closed-loop fine-step gain from the settled change of the fine code across the 1/8 word step.
+  // closed-loop fine-step gain from the settled change of the fine code across the word step back.
   // the fine code is averaged rather than the integrator, because the fine code settles once the
   // frequency does, while the integrator crawls through the TDC's dead zone at an integer word.
-  // the change is 1/(8 G) codes, so g_inv in Q9.7 is 16 times the change of the 64-cycle sums.
+  // the change is 33/(256 G) codes, so g_inv in Q9.7 is 512/33 times the change of the 64-cycle sums.
   logic        offset_down;
   logic [14:0] sum_offset;
   logic [14:0] sum_nominal;
   logic [15:0] sum_change;
   logic [21:0] refined;
+  logic [37:0] refined_wide;
   logic        refined_ok;
 
   assign sum_change = offset_down ? {1'b0, sum_offset} - {1'b0, sum_nominal}
                                   : {1'b0, sum_nominal} - {1'b0, sum_offset};
-  assign refined    = {2'b0, sum_change, 4'b0};
+  assign refined_wide = {22'b0, sum_change} * 38'(REFINE_SCALE) + 38'(1 << 15);
+  assign refined      = refined_wide[37:16];
 
   logic [6:0]        fine_share;
+  logic [21:0]       share_wide;
   logic signed [9:0] fine_stepped;
 
-  assign fine_share   = 7'(({1'b0, g_inv} + 17'd512) >> 10);
+  assign share_wide   = {6'b0, g_inv} * 22'd33 + 22'(1 << 14);
+  assign fine_share   = 7'(share_wide >> 15);
   assign fine_stepped = offset_down ? $signed({1'b0, fine_center}) - $signed({3'b0, fine_share})
                                     : $signed({1'b0, fine_center}) + $signed({3'b0, fine_share});
   assign refined_ok = !sum_change[15] && (refined >= 22'(g_inv >> 1)) && (refined <= {5'b0, g_inv, 1'b0})
@@ -537,15 +554,14 @@ module vinsco_sequencer (
                 phase     <= 3'd0;
                 step      <= '0;
                 div_hold  <= 1'b1;
-                // the offset goes downwards at the top modulus, where a carry could not be taken
-                offset_down <= word >= 25'(WORD_TOP);
+                offset_down <= learn_down;
                 core_word <= learn_word;
                 dither_core <= dither_en;
               end
             endcase
           end
 
-          // loop closed at word + 1/8, K learnt, fine code summed over the last 64 cycles
+          // loop closed at word + 33/256, K learnt, fine code summed over the last 64 cycles
           S_LEARN: begin
             if (step == 11'(LEARN_RELEASE - 1)) begin
               div_hold   <= 1'b0;
@@ -566,7 +582,7 @@ module vinsco_sequencer (
             end
           end
 
-          // G from the settled change of the fine code across the 1/8 step
+          // G from the settled change of the fine code across the step back
           S_REFINE: begin
             if (step == '0) begin
               core_word <= word;
@@ -574,9 +590,9 @@ module vinsco_sequencer (
             end
             // the fine centre takes the step's share through the coarse 1/G, so the loop only makes
             // up the error of 1/G. it moves a cycle after the word, because the divider takes a new
-            // modulus one division after the accumulator, and an earlier ring step leaves 1/8 of a
-            // dco period of phase error (K/8 lsb) at the step.
-            if (step == 11'd1) begin
+            // modulus one division after the accumulator, and a ring step a cycle early or late leaves
+            // 33/256 of a dco period of phase error (0.13 K lsb) at the step.
+            if (step == 11'(FORWARD_STEP)) begin
               fine_center <= (fine_stepped < 10'sd0)              ? 9'd0 :
                              (fine_stepped > 10'sd0 + FINE_UNITS) ? 9'(FINE_UNITS) : fine_stepped[8:0];
             end

@@ -227,6 +227,8 @@ K_INIT = 16 << K_FRAC
 K_MIN = 4 << K_FRAC
 K_MAX = 30 << K_FRAC
 K_LEARN_SHIFT = 28 - K_FRAC + 1
+K_SETTLE_SHIFT = K_LEARN_SHIFT + 2
+K_COARSE_CYCLES = 64
 K_TRACK_SHIFT = 28 - K_FRAC + 6
 K_EDGE = 1 << (FRAC_BITS - 6)
 RECIPROCAL_STEPS = 16
@@ -253,7 +255,8 @@ def setpoint_of(k_gain):
 
 @dataclass
 class GainK:
-    """Register state of vinsco_gain_k: K by LMS and 1/K by a back-to-back sequential divider."""
+    """Register state of vinsco_gain_k: K by LMS, at a quarter of the learning step after the first
+    K_COARSE_CYCLES cycles of learning, and 1/K by a back-to-back sequential divider."""
 
     k_value: int = K_INIT
     k_inv: int = 65536 // 16
@@ -262,6 +265,7 @@ class GainK:
     divisor: int = 0
     valid: bool = False
     quotient: int = 0
+    learn_count: int = 0
 
     @property
     def k_gain(self):
@@ -274,7 +278,12 @@ class GainK:
     def step(self, init, learn, track, word, code, e, r):
         """Apply one ckr edge; e is signed Q6.8 and r the Q1.20 residue behind it."""
         correlation = e * (r - (1 << (FRAC_BITS - 1)))
-        change = correlation >> (K_LEARN_SHIFT if learn else K_TRACK_SHIFT)
+        if not learn:
+            change = correlation >> K_TRACK_SHIFT
+        elif self.learn_count < K_COARSE_CYCLES:
+            change = correlation >> K_LEARN_SHIFT
+        else:
+            change = correlation >> K_SETTLE_SHIFT
         fraction = word & ((1 << FRAC_BITS) - 1)
         off_integer = K_EDGE < fraction < (1 << FRAC_BITS) - K_EDGE
         update = code not in (0, CODE_MAX) and (learn or (track and off_integer))
@@ -299,6 +308,7 @@ class GainK:
             self.k_value = K_INIT
         elif update:
             self.k_value = max(K_MIN, min(K_MAX, self.k_value + change))
+        self.learn_count = min(self.learn_count + 1, 127) if learn else 0
 
 
 @dataclass
