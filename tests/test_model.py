@@ -260,7 +260,9 @@ def synthetic_record(settle_cycle=500, wake_settle=30):
     window = {"times": list(times[700:1701]), "phases": list(phases[700:1701]), "cycles": 1000}
     return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "window": window, "k_logic": 11.0,
             "g_logic": 0.02,
-            "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows}
+            "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows,
+            "phases": [{"delay_s": 0.0, "k_logic": 11.0 * scale, "band": 7, "fine": 147, "learnt": True}
+                       for scale in (1.02, 0.97, 1.0)]}
 
 
 def test_record_figures_known_answers():
@@ -281,6 +283,10 @@ def test_record_figures_known_answers():
     assert figures["lock_spread_ppm"] < 1
     assert figures["window_worst_ppm"] < 1
     assert figures["band"] == 7
+    # each fb phase's K is judged against the same ring period as the main run's
+    base = 1 + figures["k_error_pct"] / 100
+    for index, scale in enumerate((1.02, 0.97, 1.0), 1):
+        assert figures[f"k_error_pct_phase{index}"] == pytest.approx(100 * (scale * base - 1), abs=1e-9)
 
 
 def test_record_figures_window_and_missing_window():

@@ -511,6 +511,11 @@ def record_figures(record, fitted, hold=64):
     figures |= {"k_gain": record["k_logic"], "k_error_pct": 100 * (record["k_logic"] / k_true - 1),
                 "g": record["g_logic"], "g_error_pct": 100 * (record["g_logic"] / g_true - 1), "band": band,
                 "fine": fine}
+    for index, run in enumerate(record["phases"], 1):
+        k_phase = fitted.k_gain(run["band"], run["fine"])
+        figures[f"k_error_pct_phase{index}"] = 100 * (run["k_logic"] / k_phase - 1)
+        if not run["learnt"]:
+            notes.append(f"the cold start at fb phase {index} never reached the closed loop; its K is the run's last")
 
     relocks = {}
     for name, wake in record["wakes"].items():
@@ -618,6 +623,7 @@ def main(argv=None):
 
     printed = set()
     windows = {}
+    k_errors = []
     for word in WORDS:
         found = logic.figures_of_record(records, f"word {word:g}", lambda record: record_figures(record, fitted),
                                         "model bench")
@@ -640,7 +646,10 @@ def main(argv=None):
             if figure not in JUDGED:
                 print(f"{figure}_{tag} = {value:.5g}")
         windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"])
+        k_errors += [value for name, value in figures.items() if name.startswith("k_error_pct")]
 
+    if k_errors:
+        print(f"k_error_pct_max = {max(abs(value) for value in k_errors):.5g}")
     if len(windows) == len(WORDS):
         rms, worst = larger_window(list(windows.values()))
         print(f"window_rms_ppm = {rms:.5g}")

@@ -17,6 +17,12 @@ WAKE_CYCLES = 300
 DRIFT_C = 20.0
 SPREAD_PERIOD = 7936
 SPREAD_CYCLES = SPREAD_PERIOD * 5 // 2
+# the learnt K is also read from cold starts whose ring starts a quarter, a half and three quarters of a
+# tdc step later, which moves the fb edge against the tdc's thresholds while K is learnt
+K_PHASES = 4
+S_REFINE = 7
+S_RUN = 8
+REFINE_ROWS = 64
 
 
 def mark(bench):
@@ -36,6 +42,24 @@ async def wake(bench, warming):
     index = mark(bench)
     await bench.cycles(WAKE_CYCLES)
     return {"standby": standby, "wake": index, "time": moment, "end": mark(bench)}
+
+
+async def learnt_gain(dut, fitted, word, delay):
+    """K from a cold start run until the closed loop, with the band and the mean fine code of the step
+    back's last cycles, where the ring runs at the word."""
+    bench = harness.Bench(dut, fitted, delay=delay)
+    await bench.start()
+    await harness.write(dut, harness.FCW, harness.word(word))
+    await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER)
+    reached = await bench.until(lambda: bench.rows[-1]["state"] == S_RUN, COLD_CYCLES)
+    k, _ = bench.gains()
+    refine = [row for row in bench.rows if row["state"] == S_REFINE][-REFINE_ROWS:]
+    rows = refine or bench.rows[-REFINE_ROWS:]
+    bench.stop()
+    await Timer(10, unit="ns")
+    return {"delay_s": delay, "k_logic": k, "band": rows[-1]["band"],
+            "fine": sum(row["fine"] for row in rows) / len(rows), "learnt": reached is not None,
+            "step_rows": [{"e": row["e"], "code": row["code"]} for row in refine]}
 
 
 @cocotb.test()
@@ -80,6 +104,9 @@ async def loop_runs(dut):
         await bench.cycles(WINDOW_CYCLES + 1)
         times, phases = bench.trace(steady, steady + WINDOW_CYCLES + 1)
         record["window"] = {"times": times, "phases": phases, "cycles": WINDOW_CYCLES}
-        harness.save(f"word {word:g}", record)
         bench.stop()
         await Timer(10, unit="ns")
+
+        record["phases"] = [await learnt_gain(dut, fitted, word, index * fitted.step_s / K_PHASES)
+                            for index in range(1, K_PHASES)]
+        harness.save(f"word {word:g}", record)
