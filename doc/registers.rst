@@ -260,13 +260,13 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - 318
    * - 6
      - LEARN
-     - Divider restarted and aligned, loop closed with the word offset by 1/8, 32 cycles of settling
-       (the first 16 at doubled gains), then K learnt over 128 cycles. The fine code is summed over the
-       last 64.
+     - Divider restarted and aligned, loop closed with the word offset by 33/256, 32 cycles of
+       settling (the first 16 at doubled gains), then K learnt over 128 cycles. The fine code is summed
+       over the last 64.
      - 162
    * - 7
      - REFINE
-     - Word stepped back and, one cycle later, the fine centre moved by 1/(8 G) codes. The fine code
+     - Word stepped back and, one cycle later, the fine centre moved by 33/(256 G) codes. The fine code
        is summed over 64 cycles from 32 cycles after the step. The lock detector is armed at the step
        back.
      - 97
@@ -296,36 +296,48 @@ The frequency count compares the count over 2^L cycles at modulus 8 with the wor
 1/G follows from the counts c16 and c240 at fine codes 16 and 240 as 112 (c16 + c240) / (word (c16 - c240)),
 and the fine centre is interpolated between them in period, which is near linear in the fine
 capacitance while the frequency is not: fine = 16 + 224 (c16 - T) c240 / (T (c16 - c240)), with T = 16
-word, where word is the learning word (the word plus or minus 1/8). Without this preset the ring is left up to half a band from the word, the phase runs through the
+word, where word is the learning word (the word plus or minus 33/256). Without this preset the ring is left up to half a band from the word, the phase runs through the
 TDC window in a few cycles, and the integrator is held on every saturated code. In the closed-loop
 testbench with the fine centre left at 128, the cold starts at 24.0, at 20.5 and at 24.0 on the slow
 ring did not lock within 6 us, and the one at 16.0 did.
 
-The fine code settles to a change of 1/(8 G) codes across the 1/8 word step, so 1/G is refined as 16
-times the change of the two 64-cycle sums. The fine code is averaged rather than the integrator,
-because at an integer word the integrator crawls through the TDC's dead zone for well over the 32
+The fine code settles to a change of 33/(256 G) codes across the word step back, so 1/G is refined as
+512/33 times the change of the two 64-cycle sums (a multiply by 1016801 in Q.16). The fine code is
+averaged rather than the integrator, because at an integer word the integrator crawls through the TDC's dead zone for well over the 32
 settling cycles while the fine code has settled. A refined value more than a factor of 2 from the
-coarse one is discarded. At words of 30 and above the offset is -1/8, because the accumulator cannot
-take the carry above modulus 31. The step back also moves the fine centre by the coarse 1/(8 G)
-codes, so the loop makes up only the error of the coarse G. Without it the 0.8% step at ff and 16.0
+coarse one is discarded. The offset is added when the word's fraction is under 1/2 and subtracted
+otherwise, so the learning word's fraction stays 33/256 or more from an integer and r keeps sweeping
+(at 15.8762, an upward offset gave a learning word of 16.0051 and K stayed at 16.7 against 23.9 at ff).
+At words of 30 and above it is subtracted, because the accumulator cannot take the carry above
+modulus 31. The step back also moves the fine centre by the coarse 33/(256 G) codes, so the loop makes up only the error of the coarse G. Without it the 0.8% step at ff and 16.0
 (3 LSB a cycle against a window of about 4 LSB either side) saturated the code at once and the loop
 never came back. The fine centre moves one cycle after the word, because the divider takes a new
 modulus one division after the accumulator. Moved in the same cycle, the ring stepped one division
-early and fb came K/8 LSB late (about 3 LSB at ff).
+early and fb came K/8 LSB late (about 3 LSB at ff). The cycle is the localparam ``FORWARD_STEP`` of the
+sequencer, and it must follow any register added between the fine centre and the ring or between the
+word and the modulus.
 
-The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error is a 31 MHz sawtooth,
-four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
-LMS a small gradient. In a cocotb trace of the ss cold start around the fitted plant with the aligned
-restart, K still stood 12% high after the 128 cycles with the 1/32 offset and a step of 1/4. The larger
-offset and a step of 1/2 bring it within 5% at tt and ff, while at ss it still stands 6.4% high (see
-Logic bench results).
+The offset is near 1/8 rather than 1/32, so r sweeps about every 8 cycles and the K r error is a
+31 MHz sawtooth, four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error,
+which leaves the LMS a small gradient. The offset is 33/256 and not 1/8 itself, because with 1/8 r
+takes only eight values, and where K/8 lies near a whole TDC step (1.03 at ss) every sample falls at
+nearly the same quantization phase of the TDC and the LMS learns that phase's local slope. With 33/256,
+r does not repeat within the 128 learning cycles and each sweep starts 1/32 of a DCO period later than the one before, so the samples
+cover the TDC step at every K. The step back is the same 0.13 DCO period a cycle as with 1/8.
+
+A dither of the reference phase (a random offset added to the accumulator and cancelled through r)
+cannot take the place of the word offset. The divider moves fb only in whole DCO periods, so an offset
+added to the accumulator moves r by its fraction while fb stays, and e carries K times the offset. In
+cocotb cold starts around the ss plant table with such a dither, the learnt K stood -42 to +4% from
+Tdco/D.
 
 Normalization
 -------------
 
-K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 while learning and 1/64 when
-tracking. In RUN, K is updated only while the word's fraction is more than 1/64 from an integer. K
-stays within 4 to 30 and is held in any cycle whose code is 0 or 31 (the integrator only on 0). 1/K is
+K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 for the first 64 cycles of
+learning, 1/8 for the remaining 64, and 1/64 when tracking. The smaller step averages the TDC's
+quantization over the last 64 cycles, once K has left its start value. In RUN, K is updated only
+while the word's fraction is more than 1/64 from an integer. K stays within 4 to 30 and is held in any cycle whose code is 0 or 31 (the integrator only on 0). 1/K is
 recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (32 - K)/2. The PI
 gains are kp = 0.1332 and ki = 0.003079 (8729 and 202 in Q0.16). After a wake they change as described
 under Standby and wake.
