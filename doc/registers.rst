@@ -3,8 +3,8 @@ Loop logic
 
 The loop logic (``vinsco_logic``) is synchronous logic in four clock domains. The reference domain
 (``ref_clk``) holds the reset synchroniser, the register block, the sequencer and the standby control.
-The retimed clock ``ckr`` holds the loop core (encoder, phase error, PI filter, fine-code sigma-delta,
-accumulator), the learning of K, the spread profile and the lock detector. ``done`` clocks the 32-bit
+The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficients, PI filter, fine-code
+sigma-delta, accumulator), the learning of K, the spread profile and the lock detector. ``done`` clocks the 32-bit
 capture register, and ``fb`` clocks the modulus register and the frequency counter. ``ckr`` runs only
 while the ring runs, so every sequence is controlled from the reference domain.
 
@@ -153,7 +153,7 @@ addresses are ignored, and unused addresses read 0.
      - 31:0
      - integ
      - 0
-     - PI integrator bits 36:5, DCO periods a reference cycle in Q4.27.
+     - PI integrator bits 36:5, fine codes in Q9.22.
    * - COUNT
      - 11:0
      - count
@@ -169,6 +169,136 @@ Pins
 is set when no band reaches the word or the ring does not start, and stays set, with the loop open and
 the band held, until the enable bit is cleared or ``rst_n`` is asserted. ``dco_en`` low stops the ring. ``div_rst`` holds the
 divider and is released on a rising ``ckr`` edge, that is on the first ring edge after a reference edge.
+
+Loop core
+---------
+
+The capture word is encoded at the first ``ckr`` edge after ``done``, and the phase error
+e = code - setpoint - K r is registered there with its hold and restart-alignment decisions. K r comes
+from a register loaded one edge ahead, so only the ones count and one subtraction lie between the
+capture register and that edge. At the next edge the PI filter acts on the registered e, and the
+fine code, after the first-order sigma-delta, the clamp to 0 to 256 and the thermometer decode, is
+registered. The fine code for an fb edge is therefore loaded at the second ``ckr`` edge after it, two
+reference cycles of loop delay, and the loop gain is L(z) = (kp + ki z/(z - 1)) z^-2/(z - 1).
+
+The filter holds its integrator in fine codes. With ci = KI/(K G) and cs = (KP + KI)/(K G),
+
+* integ += ci e,
+* steer = integ + cs e, taken from the integrator before its update,
+* fine code = fine centre - steer.
+
+cs e is the proportional term plus this cycle's integral step, so one product lies in the path from e
+to the fine code. A held conversion (code 0, a restart or ``freeze``) keeps the integrator and drops
+the proportional term, so the steer is the integrator alone. While the loop is open the fine code is
+the fine centre and the integrator is loaded with its reset value.
+
+ci and cs are computed from ``k_inv``, ``g_inv``, ``kp`` and ``ki`` by a free-running pipeline of
+two ``ckr`` stages, one product each: k_inv g_inv, then the two gains times that product. g_inv
+arrives on the falling ``ref_clk`` edge, so the first product is formed as two 16 by 8 products over
+its bytes and summed in the second stage. A change of any input reaches the filter two edges later. K changes at most every 17 edges and G once a
+calibration, and the raised-gain modes last 8 cycles or more.
+
+.. list-table:: Number formats of the loop core
+   :header-rows: 1
+
+   * - Quantity
+     - Format
+     - Unit
+   * - e
+     - Q6.8, signed
+     - TDC LSB
+   * - ``k_inv``
+     - Q0.16
+     - DCO periods a TDC LSB
+   * - ``g_inv``
+     - Q9.7
+     - fine codes a DCO period a reference cycle
+   * - ``kp``, ``ki``
+     - Q0.16
+     - gains of the normalized loop
+   * - k_inv g_inv
+     - Q9.23
+     - fine codes a TDC LSB
+   * - ci
+     - Q9.19, rounded
+     - fine codes a TDC LSB
+   * - cs
+     - Q10.19, rounded
+     - fine codes a TDC LSB
+   * - integrator
+     - Q9.27, signed, saturating at 512 codes either side
+     - fine codes
+   * - steer
+     - Q17.27, signed
+     - fine codes
+   * - sigma-delta residual
+     - 10 fraction bits
+     - fine codes
+
+At K 27 and 1/G 80, the smallest values in use, ci is 0.0069 codes a LSB, held to 1.4e-4 of its
+value, and cs to 3e-6. The products ci e and cs e are exact in Q.27, so the integrator neither loses
+nor biases a step, and neither rounding moves the bandwidth or the peaking by a visible amount.
+
+The word is registered ahead of the accumulator, and the two restart moduli and their select are
+registered beside it from the same input, so a new word reaches the accumulator, and its modulus the
+divider, one edge after it reaches the core. The accumulator also takes the dither enable one edge
+late, and the spread profile registers the word and then its step (word x 5412), so its ramp moves by
+the word of two edges before. ``vinsco_logic`` passes the wake mode's setpoint of 16 and K of 0 to
+the core from a ``ckr`` copy of the mode, one edge after the word. Each of these inputs is launched
+on the falling ``ref_clk`` edge, and the registers keep the sums and products behind them out of that
+half cycle.
+
+.. list-table:: Parameters of ``vinsco_loop``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``FINE_RESET``
+     - 128
+     - fine code from reset
+   * - ``BAND_RESET``
+     - 16
+     - band from reset
+   * - ``INTEG_RESET``
+     - 0
+     - integrator from reset and while the loop is open, Q9.27 fine codes
+   * - ``FCW_RESET``
+     - 0
+     - held word from reset, Q5.20, so that a core run straight from reset takes its word at the first edge
+
+``vinsco_logic`` drives the gains as constants selected by mode, formed by a shift and an add. They
+were set on the sampled loop with its two cycles of delay. With that delay a proportional gain of x4
+alone peaks by 11 dB on the model, so every raised mode is held near the normal loop's peaking. The figures are those of the z-domain model at the design K and G.
+
+.. list-table:: Loop gains (Q0.16)
+   :header-rows: 1
+
+   * - Mode
+     - KP
+     - KI
+     - Bandwidth
+     - Peaking
+   * - normal
+     - 7563
+     - 152
+     - 8.0 MHz
+     - 1.15 dB
+   * - learning gear (KP x1.5, KI x2)
+     - 11344
+     - 304
+     - 15.3 MHz
+     - 1.21 dB
+   * - wake pull-in (KP x1.5)
+     - 11344
+     - 0
+     - 14.1 MHz
+     - 0.0 dB
+
+The pull-in's proportional gain of x1.5 gives the fastest decay on the model (slowest pole 0.70 a
+cycle, against 0.75 at x2 and 0.80 at x2.5, which peaks by 2.4 dB). In the gear, KI x2 is the shift
+nearest the x2.25 that would keep the normal loop's damping, and it leaves the peaking at 1.21 dB. With the loop gain 30% high or low
+the gear peaks by 1.38 and 1.45 dB and the pull-in by 0.31 dB at most.
 
 Divider restart
 ---------------
@@ -200,11 +330,11 @@ the fourth division, which keeps the residue's three-edge delay.
      - N - 8
      - round(2 word) - 9 - (N - 8)
 
-The conversions while the divider is held and the five after its release hold the integrator and add
+The conversions while the divider is held and the six after its release hold the integrator and add
 no proportional term. The third conversion after the release is the first from an fb that the
-accumulator times. Its phase error in DCO periods (e/K) is subtracted from the accumulator once, its
-whole periods through the carry into the modulus, so the loop closes with no phase step whatever the
-ring's phase at the release. When that conversion is saturated while the loop is closed and not
+accumulator times. Its phase error in DCO periods (e/K, formed from the registered e) is subtracted
+from the accumulator once at the next edge, its whole periods through the carry into the modulus, so
+the loop closes with no phase step whatever the ring's phase at the release. When that conversion is saturated while the loop is closed and not
 frozen, the divider is held for one cycle and released again, at another ring phase. The release that
 follows reset is neither held nor aligned, so ``vinsco_loop`` run straight from reset (``div_hold``
 tied low) keeps its start.
@@ -257,16 +387,16 @@ sequencer states in order, with their lengths in reference cycles as run in the 
    * - 5
      - GAIN
      - Counts at fine codes 16 and 240 give 1/G and the fine centre for the word.
-     - 318
+     - 320
    * - 6
      - LEARN
      - Divider restarted and aligned, loop closed with the word offset by 1/8, 32 cycles of settling
-       (the first 16 at doubled gains), then K learnt over 128 cycles. The fine code is summed over the
+       (the first 16 in the learning gear), then K learnt over 128 cycles. The fine code is summed over the
        last 64.
      - 162
    * - 7
      - REFINE
-     - Word stepped back and, one cycle later, the fine centre moved by 1/(8 G) codes. The fine code
+     - Word stepped back and, two cycles later, the fine centre moved by 1/(8 G) codes. The fine code
        is summed over 64 cycles from 32 cycles after the step. The lock detector is armed at the step
        back.
      - 97
@@ -309,9 +439,13 @@ coarse one is discarded. At words of 30 and above the offset is -1/8, because th
 take the carry above modulus 31. The step back also moves the fine centre by the coarse 1/(8 G)
 codes, so the loop makes up only the error of the coarse G. Without it the 0.8% step at ff and 16.0
 (3 LSB a cycle against a window of about 4 LSB either side) saturated the code at once and the loop
-never came back. The fine centre moves one cycle after the word, because the divider takes a new
-modulus one division after the accumulator. Moved in the same cycle, the ring stepped one division
-early and fb came K/8 LSB late (about 3 LSB at ff).
+never came back. The fine centre moves two cycles after the word, because the core registers the word
+ahead of its accumulator and the divider takes a new modulus one division after the accumulator.
+Moved in the same cycle, the ring stepped one division early and fb came K/8 LSB late (about 3 LSB at
+ff). In cocotb cold starts around the fitted plants at 16.0 and 24.0, the largest ``|e|`` in the 24
+cycles from the step back was 0.79 to 1.38 LSB with the move two cycles after the word, against 1.79
+to 3.05 LSB one cycle after it and 1.00 to 3.95 LSB three cycles after it. The loop with one cycle of
+delay, moving one cycle after the word, gave 0.55 to 2.05 LSB.
 
 The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error is a 31 MHz sawtooth,
 four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
@@ -327,8 +461,8 @@ K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 while le
 tracking. In RUN, K is updated only while the word's fraction is more than 1/64 from an integer. K
 stays within 4 to 30 and is held in any cycle whose code is 0 or 31 (the integrator only on 0). 1/K is
 recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (32 - K)/2. The PI
-gains are kp = 0.1332 and ki = 0.003079 (8729 and 202 in Q0.16). After a wake they change as described
-under Standby and wake.
+gains are kp = 0.1154 and ki = 0.002319 (7563 and 152 in Q0.16, see Loop core). During the first 16
+cycles of learning and after a wake they are raised as described there and under Standby and wake.
 
 Spread profile
 --------------
@@ -355,9 +489,9 @@ conversions after each release form a pair, read 5 and 6 cycles after it. The ri
 release (0 to 1 DCO period) enters both codes of a pair alike, so their difference is one cycle of
 drift plus K (N - word), and pairs with a code of 0 or 31 are discarded. The mean drift corrects the
 fine centre once through 1/K and 1/G, and the divider is restarted, aligned as under Divider restart,
-as the loop closes. For 8 cycles from the release the proportional gain is doubled and the integral
-gain is 0, then both are doubled for 16 cycles before the normal gains. The first five conversions of
-the 8 are held by the restart. A single code against the setpoint of 16 is not used for the drift,
+as the loop closes. For 8 cycles from the release the loop runs in the pull-in mode (KP x1.5, no
+integral gain), then for 16 cycles in the learning gear (KP x1.5, KI x2) before the normal gains. The
+first six conversions of the 8 are held by the restart. A single code against the setpoint of 16 is not used for the drift,
 because the ring phase at the release moves it by up to K LSB.
 
 With the real restart the pair spans two reference cycles from the release before its first code, so
@@ -385,7 +519,7 @@ Time-outs
      - 256
      - timeout set, loop left running in RUN
    * - every other state
-     - fixed length, at most 318
+     - fixed length, at most 320
      - the next state in the table
 
 Clock-domain crossings
@@ -444,8 +578,9 @@ Clock-domain crossings
      - fb
      - modulus, restart moduli
      - Timing alone. Loaded on the falling edge of fb, four or more DCO periods after its rise and after
-       the ``ckr`` edge that set it. The first restart modulus reaches the divider directly and is
-       static while the divider is held.
+       the ``ckr`` edge that set it. The restart moduli come from ``ckr`` registers through a select.
+       The first reaches the divider directly; it is static while the divider is held and changes at
+       most at the releasing edge, 9 ring edges before the divider takes it.
 
 The timing-alone crossings are timing exceptions for the flow's constraints. The ref-to-ckr and
 ckr-to-ref paths are constrained as paths between two clocks of one period with the retime delay
@@ -570,7 +705,7 @@ A testbench can read these signals by hierarchy under the ``vinsco_logic`` insta
      - Q9.7
    * - ``integ``
      - ckr
-     - Q4.32, signed
+     - Q9.27 fine codes, signed
    * - ``fine_code``, ``fine_center``
      - ckr, ref
      - 0 to 256

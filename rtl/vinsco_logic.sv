@@ -295,7 +295,16 @@ module vinsco_logic (
     .setpoint (setpoint)
   );
 
-  // loop core; in wake mode r is held at 0 and the setpoint at 16
+  // loop core; in wake mode r is held at 0 and the setpoint at 16. the core takes wake mode from a
+  // ckr copy, a cycle after the word, because k_gain goes into the K r product and a select from the
+  // falling ref edge left that product too little of its half cycle.
+  logic wake_core;
+
+  always_ff @(posedge ckr or negedge rst_ckr_n) begin
+    if (!rst_ckr_n) wake_core <= 1'b0;
+    else            wake_core <= wake_mode_ckr;
+  end
+
   vinsco_loop core (
     .ckr         (ckr),
     .done        (done),
@@ -303,8 +312,8 @@ module vinsco_logic (
     .rst_n       (rst_ckr_n),
     .q           (q),
     .fcw         (fcw),
-    .setpoint    (wake_mode_ckr ? 13'(16 << 8) : setpoint),
-    .k_gain      (wake_mode_ckr ? 13'd0 : k_gain),
+    .setpoint    (wake_core ? 13'(16 << 8) : setpoint),
+    .k_gain      (wake_core ? 13'd0 : k_gain),
     .k_inv       (k_inv),
     .kp          (gear_ckr ? KP_RAISED : KP),
     .ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI),
