@@ -3,10 +3,11 @@ Loop logic
 
 The loop logic (``vinsco_logic``) is synchronous logic in four clock domains. The reference domain
 (``ref_clk``) holds the reset synchroniser, the register block, the sequencer and the standby control.
-The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficients, PI filter, fine-code
-sigma-delta, accumulator), the learning of K, the spread profile and the lock detector. ``done`` clocks the 32-bit
-capture register, and ``fb`` clocks the modulus register and the frequency counter. ``ckr`` runs only
-while the ring runs, so every sequence is controlled from the reference domain.
+The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficients, PI filter,
+fine-code sigma-delta, accumulator), the learning of K, the spread profile and the lock detector.
+``done`` clocks the 32-bit capture register, and ``fb`` clocks the modulus register and the frequency
+counter. ``ckr`` runs only while the ring runs, so every sequence is controlled from the reference
+domain.
 
 Register port
 -------------
@@ -165,10 +166,11 @@ The fields read back from the ``ckr`` domain (CODES, K, INTEG) are static while 
 Pins
 ----
 
-``locked`` is the lock detector, forced low while the loop is open. ``lol`` is the STATUS bit. ``cal_err``
-is set when no band reaches the word or the ring does not start, and stays set, with the loop open and
-the band held, until the enable bit is cleared or ``rst_n`` is asserted. ``dco_en`` low stops the ring. ``div_rst`` holds the
-divider and is released on a rising ``ckr`` edge, that is on the first ring edge after a reference edge.
+``locked`` is the lock detector, forced low while the loop is open. ``lol`` is the STATUS bit.
+``cal_err`` is set when no band reaches the word or the ring does not start, and stays set, with the
+loop open and the band held, until the enable bit is cleared or ``rst_n`` is asserted. ``dco_en`` low
+stops the ring. ``div_rst`` holds the divider and is released on a rising ``ckr`` edge, that is on the
+first ring edge after a reference edge.
 
 Loop core
 ---------
@@ -192,11 +194,11 @@ to the fine code. A held conversion (code 0, a restart or ``freeze``) keeps the 
 the proportional term, so the steer is the integrator alone. While the loop is open the fine code is
 the fine centre and the integrator is loaded with its reset value.
 
-ci and cs are computed from ``k_inv``, ``g_inv``, ``kp`` and ``ki`` by a free-running pipeline of
-two ``ckr`` stages, one product each: k_inv g_inv, then the two gains times that product. g_inv
-arrives on the falling ``ref_clk`` edge, so the first product is formed as two 16 by 8 products over
-its bytes and summed in the second stage. A change of any input reaches the filter two edges later. K changes at most every 17 edges and G once a
-calibration, and the raised-gain modes last 8 cycles or more.
+ci and cs are computed from ``k_inv``, ``g_inv``, ``kp`` and ``ki`` by a free-running pipeline of two
+``ckr`` stages, one product each: k_inv g_inv, then the two gains times that product. g_inv arrives on
+the falling ``ref_clk`` edge, so the first product is formed as two 16 by 8 products over its bytes
+and summed in the second stage. A change of any input reaches the filter two edges later. K changes at
+most every 17 edges and G once a calibration, and the raised-gain modes last 8 cycles or more.
 
 .. list-table:: Number formats of the loop core
    :header-rows: 1
@@ -269,7 +271,8 @@ half cycle.
 
 ``vinsco_logic`` drives the gains as constants selected by mode, formed by a shift and an add. They
 were set on the sampled loop with its two cycles of delay. With that delay a proportional gain of x4
-alone peaks by 11 dB on the model, so every raised mode is held near the normal loop's peaking. The figures are those of the z-domain model at the design K and G.
+alone peaks by 11 dB on the model, so every raised mode is held near the normal loop's peaking. The
+figures are those of the z-domain model at the design K and G.
 
 .. list-table:: Loop gains (Q0.16)
    :header-rows: 1
@@ -297,8 +300,9 @@ alone peaks by 11 dB on the model, so every raised mode is held near the normal 
 
 The pull-in's proportional gain of x1.5 gives the fastest decay on the model (slowest pole 0.70 a
 cycle, against 0.75 at x2 and 0.80 at x2.5, which peaks by 2.4 dB). In the gear, KI x2 is the shift
-nearest the x2.25 that would keep the normal loop's damping, and it leaves the peaking at 1.21 dB. With the loop gain 30% high or low
-the gear peaks by 1.38 and 1.45 dB and the pull-in by 0.31 dB at most.
+nearest the x2.25 that would keep the normal loop's damping, and it leaves the peaking at 1.21 dB.
+With the loop gain 30% high or low the gear peaks by 1.38 and 1.45 dB and the pull-in by 0.31 dB at
+most.
 
 Divider restart
 ---------------
@@ -330,14 +334,14 @@ the fourth division, which keeps the residue's three-edge delay.
      - N - 8
      - round(2 word) - 9 - (N - 8)
 
-The conversions while the divider is held and the six after its release hold the integrator and add
-no proportional term. The third conversion after the release is the first from an fb that the
-accumulator times. Its phase error in DCO periods (e/K, formed from the registered e) is subtracted
-from the accumulator once at the next edge, its whole periods through the carry into the modulus, so
-the loop closes with no phase step whatever the ring's phase at the release. When that conversion is saturated while the loop is closed and not
-frozen, the divider is held for one cycle and released again, at another ring phase. The release that
-follows reset is neither held nor aligned, so ``vinsco_loop`` run straight from reset (``div_hold``
-tied low) keeps its start.
+The conversions while the divider is held and the six after its release hold the integrator and add no
+proportional term. The third conversion after the release is the first from an fb that the accumulator
+times. Its phase error in DCO periods (e/K, formed from the registered e) is subtracted from the
+accumulator once at the next edge, its whole periods through the carry into the modulus, so the loop
+closes with no phase step whatever the ring's phase at the release. When that conversion is saturated
+while the loop is closed and not frozen, the divider is held for one cycle and released again, at
+another ring phase. The release that follows reset is neither held nor aligned, so ``vinsco_loop`` run
+straight from reset (``div_hold`` tied low) keeps its start.
 
 A code of 0 holds the integrator and also drops the proportional term. Code 0 reads alike for an
 fb up to 2 ns early and for one more than about 1.3 ns late (its ``done`` comes after ref falls and
@@ -423,13 +427,14 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - until enable is cleared
 
 The frequency count compares the count over 2^L cycles at modulus 8 with the word times 2^L / 8.
-1/G follows from the counts c16 and c240 at fine codes 16 and 240 as 112 (c16 + c240) / (word (c16 - c240)),
-and the fine centre is interpolated between them in period, which is near linear in the fine
-capacitance while the frequency is not: fine = 16 + 224 (c16 - T) c240 / (T (c16 - c240)), with T = 16
-word, where word is the learning word (the word plus or minus 1/8). Without this preset the ring is left up to half a band from the word, the phase runs through the
-TDC window in a few cycles, and the integrator is held on every saturated code. In the closed-loop
-testbench with the fine centre left at 128, the cold starts at 24.0, at 20.5 and at 24.0 on the slow
-ring did not lock within 6 us, and the one at 16.0 did.
+1/G follows from the counts c16 and c240 at fine codes 16 and 240 as
+112 (c16 + c240) / (word (c16 - c240)), and the fine centre is interpolated between them in period,
+which is near linear in the fine capacitance while the frequency is not:
+fine = 16 + 224 (c16 - T) c240 / (T (c16 - c240)), with T = 16 word, where word is the learning word
+(the word plus or minus 1/8). Without this preset the ring is left up to half a band from the word,
+the phase runs through the TDC window in a few cycles, and the integrator is held on every saturated
+code. In the closed-loop testbench with the fine centre left at 128, the cold starts at 24.0, at 20.5
+and at 24.0 on the slow ring did not lock within 6 us, and the one at 16.0 did.
 
 The fine code settles to a change of 1/(8 G) codes across the 1/8 word step, so 1/G is refined as 16
 times the change of the two 64-cycle sums. The fine code is averaged rather than the integrator,
@@ -451,8 +456,9 @@ The offset is 1/8 rather than 1/32, so r sweeps every 8 cycles and the K r error
 four times the loop bandwidth. At 1/32 (7.8 MHz) the loop follows most of the error, which leaves the
 LMS a small gradient. In a cocotb trace of the ss cold start around the fitted plant with the aligned
 restart, K still stood 12% high after the 128 cycles with the 1/32 offset and a step of 1/4. The larger
-offset and a step of 1/2 bring it within 5% at tt and ff, while at ss it still stands 6.4% high (see
-Logic bench results).
+offset and a step of 1/2 bring it within 5% at tt and ff. At ss it stood 6.4% high with one cycle of
+loop delay and 2.2% high with two (see Logic bench results). The 1/8 offset aliases against the TDC's
+steps at ss, so this figure moves with the fb phase.
 
 Normalization
 -------------
@@ -491,8 +497,8 @@ drift plus K (N - word), and pairs with a code of 0 or 31 are discarded. The mea
 fine centre once through 1/K and 1/G, and the divider is restarted, aligned as under Divider restart,
 as the loop closes. For 8 cycles from the release the loop runs in the pull-in mode (KP x1.5, no
 integral gain), then for 16 cycles in the learning gear (KP x1.5, KI x2) before the normal gains. The
-first six conversions of the 8 are held by the restart. A single code against the setpoint of 16 is not used for the drift,
-because the ring phase at the release moves it by up to K LSB.
+first six conversions of the 8 are held by the restart. A single code against the setpoint of 16 is
+not used for the drift, because the ring phase at the release moves it by up to K LSB.
 
 With the real restart the pair spans two reference cycles from the release before its first code, so
 the first code carries twice the drift on top of the ring phase. A drift of 100 ps a cycle (20 C at tt
@@ -640,11 +646,12 @@ Logic bench results
 The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocotb around the plant
 fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
 within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
-each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic --corner tt`` on
-commit 7e84e42, which ended with reset_unknowns = 0, failures = 4 and cases = 9. The figures come from
-the RTL around the fitted plant, not from the model's z-domain analysis or from transistors.
+each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on commit
+ecad66b (run folder ``build/runs/logic_final``), which ended with reset_unknowns = 0, failures = 4 and
+cases = 9. The figures come from the RTL around the fitted plant, not from the model's z-domain
+analysis or from transistors.
 
-.. list-table:: Logic bench cases (RTL, fitted plants, commit 7e84e42)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit ecad66b)
    :header-rows: 1
 
    * - Case
@@ -652,36 +659,40 @@ the RTL around the fitted plant, not from the model's z-domain analysis or from 
      - Figures
    * - cold start tt 24.00
      - pass
-     - locked in 4.23 us, K 11.629 against 11.57, G 0.013072 against 0.01308
+     - locked in 4.214 us, K 11.438 against 11.582, G 0.013093 against 0.013045
    * - cold start ss 24.00
-     - fail: K 8.770 is more than 5% from Tdco/D 8.243
-     - locked in 4.554 us, K 8.7695 against 8.243, G 0.015094 against 0.015076
+     - fail: no lock to 100 ppm within 5 us
+     - K 8.4219 against 8.243, G 0.014815 against 0.015076
    * - cold start ff 16.00
      - pass
-     - locked in 4.202 us, K 22.84 against 23.695, G 0.0046593 against 0.0045911
+     - locked in 4.214 us, K 22.961 against 23.701, G 0.0046539 against 0.0045862
    * - band search sweep ff, words 15.794 to 16.206
-     - fail: 15.9587 never held 100 ppm, 16.0413 locked at 5.25 us
+     - fail: 15.9587 locked at 5.04 us
      - band step 2.5793%
    * - wake ff 16.00, +20 and -20 C
-     - fail: +20 C never relocked, -20 C relocked in 216 ns
+     - fail: +20 C never relocked, -20 C relocked in 220 ns
      -
    * - wake tt 24.00, +20 and -20 C
-     - fail: +20 C relocked in 660 ns, -20 C never relocked
+     - fail: +20 C relocked in 804 ns, -20 C never relocked
      -
    * - unreachable ss 29.00
      - pass
      - cal_err after 547 cycles
    * - spread on and off tt 24.00
      - pass
-     - 0.49432%, 31.502 kHz, top -23.756 ppm, settled 15.766 us after the spread is cleared
+     - 0.49465%, 31.502 kHz, top -23.433 ppm, settled 15.822 us after the spread is cleared
    * - loss of lock ff 16.00
      - pass
      - lol after 12 cycles
 
-The ss cold start reaches lock, but the K that it learns stands 6.4% above Tdco/D. The two sweep words
-that fail lie where K times the fraction's distance from an integer nears a whole TDC step, so the
-TDC quantization beats inside the loop bandwidth. The wake misses follow from the drift itself, as set
-out under Standby and wake.
+The ss cold start now learns K within 2.2%, but its lock does not hold 100 ppm. In a cocotb cold start
+of 3500 cycles around the ss plant at 24.00, 47 of the 2296 16-cycle windows from 64 cycles after RUN
+exceeded 100 ppm (worst 132 ppm, rms 39 ppm), and 8 of 2296 at 16.00 (worst 101 ppm). The loop with one
+cycle of delay gave none in the same runs (worst 99.5 and 72 ppm). This is the TDC's quantization with
+the added cycle of delay, and the finer TDC plane is its cure (VINSCO architecture, TDC plan). Of
+the sweep words near 16.00 at ff, 15.9587 still beats inside the loop bandwidth and locks at 5.04 us,
+while 16.0413 now locks. The wake misses follow from the drift itself, as set out under Standby and
+wake.
 
 Verification signals
 --------------------
