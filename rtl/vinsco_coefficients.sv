@@ -13,7 +13,7 @@ module vinsco_coefficients (
 
   // k_inv (Q0.16) times g_inv (Q9.7) is norm in Q9.23, so a gain in Q0.16 times norm is Q.39,
   // rounded here to Q.19: ci = KI/(K G) in Q9.19 and cs = (KP + KI)/(K G) in Q10.19, both in fine
-  // codes a tdc lsb. One product a stage, so an input reaches the filter two edges later.
+  // codes a tdc lsb. one product a stage, so an input reaches the filter two edges later.
   localparam int SHIFT = 20;
 
   logic [23:0] norm_low;
