@@ -152,7 +152,7 @@ def wake_record():
     steady_times, steady_phases = ring_phases(np.full(4096, word * 250e6))
     window = {"times": steady_times, "phases": steady_phases, "cycles": 4096}
     return {"word": word, "release": 0.0, "enabled": 4, "locked": 100, "k_logic": 11.7, "g_logic": 0.0125,
-            "wakes": wakes, "rows": rows, "window": window}
+            "wakes": wakes, "rows": rows, "window": window, "phases": []}
 
 
 def test_record_figures_take_each_wake_range_and_the_earliest_standby():
