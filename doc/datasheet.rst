@@ -100,17 +100,31 @@ Modes
 -----
 
 A write of 1 to the enable bit of CONTROL starts a cold start. The loop searches the band by counting fb
-at modulus 8, decides between the last two bands on 128-cycle counts, measures the fine-code gain G
-from two counts, closes the loop with the control word offset by 1/8 while K is learnt, steps the word
-back and refines G. It then tracks with a PI filter whose input is the phase error in DCO periods (e/K)
-and whose gains are divided by G, which normalizes the loop gain for the ring's band and corner. The
-model bench measures the bandwidth at 16.00 and 24.00 at every corner (row ``bandwidth`` and Other
-figures), and no other word or band is run. A first-order sigma-delta dithers the fine code's fraction
-at the ckr rate. With spread enabled the control word follows a triangle of 7936 reference cycles (31.50 kHz) down to 0.50% below the nominal
-word. In standby the ring is stopped with its band, integrator, K and 1/G held, and a wake measures the
-drift over three divider restarts and corrects the fine code once before the loop closes. With the ring's
-measured drift the restart codes saturate in one drift direction, no correction is made, and that wake
-does not relock within the model's 1200 ns run (Other figures).
+at modulus 8, decides between the last two bands on 128-cycle counts and measures the fine-code gain G
+from two counts. It then closes the loop with the control word offset by 33/256 (1/8 + 1/256) and learns
+K by LMS over 128 cycles, with a step of 1/2 for the first 64 and 1/8 for the rest. The offset is added
+when the word's fraction is under 1/2 and subtracted otherwise and at words of 30 and above, so the
+residue r does not repeat within the learning cycles and its samples cover every quantization phase of
+the TDC. The word then steps back, the fine centre follows two cycles later by the change that the
+coarse 1/G predicts, and G is refined as 512/33 times the change of two 64-cycle sums of the fine code.
+
+In lock the loop tracks with a PI filter that works in fine codes. The phase error e is registered at
+the first ``ckr`` edge after the TDC's ``done``, and the filter and the fine code act one edge later, so
+the loop has two reference cycles of delay. The filter's coefficients are KI/(K G) and (KP + KI)/(K G),
+which normalize the loop gain for the ring's band and corner. KP is 7563 and KI 152 in Q0.16, set on the
+sampled loop with its delay for 8.0 MHz and 1.15 dB of peaking. The first 16 cycles of learning run in
+a gear of KP x1.5 and KI x2 (15.3 MHz, 1.21 dB), and a wake closes in a pull-in of KP x1.5 without KI
+(14.1 MHz, 0 dB) before that gear. With the loop gain 30% off, the gear peaks by at most 1.45 dB and
+the pull-in by 0.31 dB. These gain figures come from the sampled model at the design K and G. The model
+bench measures the bandwidth at 16.00 and 24.00 at every corner (row ``bandwidth`` and Other figures),
+and no other word or band is run. A first-order sigma-delta dithers the fine code's fraction at the
+ckr rate.
+
+With spread enabled the control word follows a triangle of 7936 reference cycles (31.50 kHz) down to
+0.50% below the nominal word. In standby the ring is stopped with its band, integrator, K and 1/G held,
+and a wake measures the drift over three divider restarts and corrects the fine code once before the
+loop closes. With the ring's measured drift the restart codes saturate in one drift direction, no
+correction is made, and that wake does not relock within the model's 1200 ns run (Other figures).
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +174,8 @@ Timing exceptions
 -----------------
 
 The logic's constraints are in ``flow/vinsco_logic.sdc``, which the flow bench reads. Every clock runs
-at 250 MHz. The edges that the constraints bound lie at these times after the reference edge.
+at 250 MHz. The edges that the constraints bound lie at these times after the reference edge, and the
+SDC takes each range as measured, rounded outwards.
 
 .. list-table::
    :header-rows: 1
@@ -168,33 +183,40 @@ at 250 MHz. The edges that the constraints bound lie at these times after the re
    * - Edge
      - Earliest
      - Latest
+     - In the SDC
      - From
    * - ``ckr`` rise
      - 27.35 ps (ff)
-     - 322 ps
-     - the retime flop's clock to q (row ``retime_clock_to_q``), and at the latest one 4 GHz period
-       plus that row's 72.3 ps bound
+     - 308.11 ps (ss)
+     - 27 to 309 ps
+     - the retime flop's clock to q at ff, and at ss one 4 GHz period plus its clock to q of 58.11 ps
+       (``blocks`` bench)
    * - ``done`` rise
-     - 0.83 ns (ff)
-     - 1.59 ns (ss)
+     - 0.497 ns (ff, code 0)
+     - 1.589 ns (ss, top code)
+     - 490 to 1600 ps
      - ``tdc`` bench
    * - ``fb`` rise in lock
      - 0
-     - 650 ps
-     - the TDC window, 32 steps of up to 20 ps at ss
+     - 648.6 ps (ss, top threshold)
+     - 0 to 650 ps
+     - ``tdc`` bench
    * - ``fb`` fall after its rise
      - 667 ps
      -
+     - 667 ps
      - four DCO periods at 6 GHz
 
-The bench figures come from the clean-clone CI run on beda599 (schematic). The SDC gives each range as a
-clock uncertainty between the clock pairs. In that run it took 40 ps as the earliest ``ckr`` edge and
-1.0 ns as the earliest ``done`` edge, later than the benches give, so the flow timed those crossings over
-narrower ranges than measured. Two loop paths cross clock domains by timing alone:
+The blocks and tdc figures come from those benches' runs at ff and ss on commit 1d2d49b (schematic),
+whose circuits are those of beda599. When ref falls in the retime flop's aperture, its q resolves within
+127.4 ps at ss, inside the ``ckr`` bound. The SDC gives each range as a clock uncertainty between the
+clock pairs, so the flow times every crossing over the whole measured range. The constraints before
+commit 27338c2 took 40 ps as the earliest ``ckr`` edge and 1.0 ns as the earliest ``done`` edge, and the
+clean-clone CI run on beda599 was timed with them. Two loop paths cross clock domains by timing alone:
 
-* The capture word, from ``done`` (the TDC's end of conversion) to the next rising ``ckr``. The
-  settling runs print the least time from ``done`` to the next ``ckr`` edge as
-  ``loop.capture_margin_ns`` (see Other figures).
+* The capture word, from ``done`` (the TDC's end of conversion) to the next rising ``ckr``, where the
+  ones count and one subtraction form e into its register. The settling runs print the least time
+  from ``done`` to the next ``ckr`` edge as ``loop.capture_margin_ns`` (see Other figures).
 * The modulus, from ``ckr`` to the falling edge of ``fb`` that loads it, four or more DCO periods
   after ``fb`` rises.
 
@@ -232,62 +254,91 @@ Lock window
 -----------
 
 Lock is judged on the ring's mean frequency over 16 reference cycles, and 100 ppm over that window is
-6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor. Taking
-their errors as white (an analysis, not a run), the TDC's step (over root 12, through the closed loop and the window's
-difference over 16 cycles) puts 27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the
-8 MHz gains. The fine code's first-order sigma-delta adds the fine step times the reference period
-over root 12, through the loop's high-pass and the window. The fine bank is built from varactor units
-because the earlier switched units (0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds
-about 17 ppm. Windows over 100 ppm still occur in steady lock. The model bench runs the logic around the fitted
-plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the rms and the worst of the
-window over those cycles (``model.window_rms_ppm`` and ``model.window_worst_ppm``). The table
-sets them beside the settling run's lock row, whose 74 cycles give a single window at each corner.
-Both come from the clean-clone CI run on beda599. At words where K times the word's distance from an integer
-comes close to a whole TDC step, the quantization error beats below the loop bandwidth and the ring
-follows it, which the logic bench's record of attempts describes.
+6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor.
+Taking their errors as white (an analysis of the former core with one cycle of delay, not a run), the
+TDC's step (over root 12, through the closed loop and the window's difference over 16 cycles) puts
+27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the 8 MHz gains. The fine code's
+first-order sigma-delta adds the fine step times the reference period over root 12, through the loop's
+high-pass and the window. The fine bank is built from varactor units because the earlier switched units
+(0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds about 17 ppm. The model bench runs the
+logic around the fitted plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the
+rms and the worst of the window over those cycles (``model.window_rms_ppm`` and
+``model.window_worst_ppm``, the larger of the two words).
+
+The registered core's second cycle of delay raises the window's quantization noise, and windows over
+100 ppm occur in steady lock at ss. In a cocotb cold start around the ss plant at 24.00, 47 of 2296
+windows exceeded 100 ppm, against none with the former core. No point of the model's 14.43 us cold-start
+run at ss is then followed only by windows under 100 ppm, so the row ``cold_lock`` is not met at ss
+(model bench on commit 74a6206). The 64-step TDC plane is the planned cure (*Design review*, Review
+after flow, power and jitter, Y3). A bandwidth of 6.5 MHz (KP 6568, KI 114) left 1 of the 2296 windows
+over (101 ppm) in the same cocotb run, but it was not taken, because it leaves the loop 0.9 MHz from the
+5.6 MHz lower limit and departs from the specification's 8 MHz. At words where K times the word's
+distance from an integer comes close to a whole TDC step, the quantization error beats below the loop
+bandwidth and the ring follows it, which the logic bench's record of attempts describes.
+
+The table sets the model's windows beside the settling run's lock row. In the clean-clone CI run on
+beda599 the lock run lasted 74 cycles from its 8 LSB start and gave one window at each corner. The lock
+run now presets the integrator and lasts until the start's share of the window is under 10 ppm (see
+Model against transistors). Its runs with the preset on the former core come from the lock row's record
+of attempts (attempt 6), and ff was not run. The registered core's lock figures: see the row table.
 
 .. list-table:: Lock window, ppm
    :header-rows: 1
 
    * - Corner
-     - ``lock``, last 16 of 74 cycles (settling run)
-     - rms at 16.00 / 24.00 (model)
-     - worst at 16.00 / 24.00 (model)
+     - ``lock``, last 16 of 74 cycles, no preset (settling run, beda599, former core)
+     - ``lock`` with the preset (settling run, attempt 6, former core)
+     - rms, larger of 16.00 and 24.00 (model, 74a6206)
+     - worst, larger of 16.00 and 24.00 (model, 74a6206)
    * - tt
      - 83.7
-     - 21.2 / 25.2
-     - 60.4 / 76.4
+     - 50.2 (54 cycles)
+     - 41.7
+     - 91.4
    * - ss
      - 121.0 (not met)
-     - 33.5 / 35.1
-     - 74.4 / 101.4
+     - 67.4 (57 cycles)
+     - 52.0
+     - 140.8
    * - ff
      - 50.0
-     - 15.6 / 23.1
-     - 63.4 / 58.0
+     - not run
+     - 26.4
+     - 62.1
 
 Model against transistors
 -------------------------
 
-The loop bench compares the fitted model with two settling transients at each corner: a lock run of
-74 cycles from an 8 LSB phase error, and a step run started in lock with a frequency step at its
-fourth cycle. In both, the divider's own fb output stage drives the TDC's stop and the plant runs at
-the band and fine code that the logic sends from reset. Every conversion's code, rebuilt from the
-logic's phase error and residue, must lie within 1.5 LSB of the middle of the bin of the phase read
-from the analog ref and stop edges (half a step of quantization, and one step for the stop edge and
-the 5 ps time step against the TDC bench's thresholds), or the bench fails; the largest difference is
-printed as ``loop.phase_check_lsb``. The step is sized on the model so that its peak phase error is 0.7 of (32 - K)/4 LSB.
-Over the 24 cycles after each stimulus the bench takes, for the fb edge times and for the
-integrator word, the rms difference between the run and the model, divided by the rms of the
-model's own response (the model with the stimulus less the model without it). For the step run the
-mean difference over the three settled cycles before the step is taken out first, so that a constant
-phase offset between the transistor TDC and its fitted thresholds does not count. The larger of the
-two ratios is printed as ``loop.phase_step_pct`` and ``loop.freq_step_pct``. The loop tests run the
-metric on models built from the fitted tt plant. A loop gain 30% low gives 22.9% on the phase step and
-30.4% on the frequency step. A loop gain 30% high gives 35.8% on the frequency step but only 18.0% on
-the phase step, under the 20% bar, which stays in the tests as a listed miss. A model whose integrator
-is one cycle late gives 24.6% on the frequency step, almost all of it from the integrator word (the fb
-edge times move 3.5%).
+The loop bench compares the fitted model with two settling transients at each corner: a lock run from
+an 8 LSB phase error, and a step run started in lock with a frequency step at its fourth cycle. In both,
+the divider's own fb output stage drives the TDC's stop and the plant runs at the band and fine code
+that the logic sends from reset. Every conversion's code, rebuilt from the logic's phase error and
+residue, must lie within 1.5 LSB of the middle of the bin of the phase read from the analog ref and stop
+edges (half a step of quantization, and one step for the stop edge and the 5 ps time step against the
+TDC bench's thresholds), or the bench fails; the largest difference is printed as
+``loop.phase_check_lsb``. The step is sized on the model so that its peak phase error is 0.7 of
+(32 - K)/4 LSB.
+
+In the lock run the integrator is preset (``vinsco_loop`` parameter ``INTEG_RESET``, held while the loop
+is open) to its settled value on the bit-exact model, moved by the offset that leaves the start nothing
+in the loop's slow closed-loop pole. The settled value alone does not shorten the run, because the
+phase start itself excites the slow pole. The run is the shortest, from 40 to 160 cycles, after which
+every later window holds under 10 ppm of the start on the sampled loop with perfect quantizers. The
+bench prints its length as ``loop.lock_cycles``, the start's share as ``loop.start_share_ppm`` and the
+share without the preset as ``loop.start_share_free_ppm``. On the former core this gave 54 cycles at tt
+(share 9.9 ppm, 71.7 ppm without the preset) and 57 at ss (9.1 ppm against 107.7), at about 15 s of CPU
+a cycle (lock row's record of attempts, attempt 6).
+
+Over the 24 cycles after each stimulus the bench takes, for the fb edge times and for the integrator
+word, the rms difference between the run and the model, divided by the rms of the model's own response
+(the model with the stimulus less the model without it). For the step run the mean difference over the
+three settled cycles before the step is taken out first, so that a constant phase offset between the
+transistor TDC and its fitted thresholds does not count. The larger of the two ratios is printed as
+``loop.phase_step_pct`` and ``loop.freq_step_pct``. The loop tests run the metric on models built from
+the fitted tt plant with the core's two cycles of delay. A loop gain 30% high or low fails the
+phase-step comparison. A loop gain 30% low moves the frequency-step comparison by 19.7%, under the 20%
+bar, which stays in the tests as a listed miss. A model whose integrator is one cycle late fails the
+frequency-step comparison, and its integrator word alone exceeds the bar.
 
 Ten transistor cycles
 ---------------------
@@ -309,8 +360,8 @@ Wire loads
 No layout exists, so every block bench and the model bench were run again on the schematic with every
 local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
 gives every row's figure and margin at both loads and lists each run with its commit, and the figures
-of this section come from those runs. Every row of the specification that is met at the
-normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
+of this section come from those runs, all of them on the former loop core. Every row of the
+specification that is met at the normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
 the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff
 (47.5 to 55.1% and 36.2 to 43.4% of 144.8 ps) and its clock to q at ss (58.1 to 64.5 ps), and the tt
 cold lock (4.36 to 4.48 us). The tt settling run's lock moves from 83.7 to 20.6 ppm, which shows how far
@@ -342,7 +393,8 @@ sigma-delta at the ckr rate on the measured fine step. Each source is shaped by 
 the model fitted at tt with the K and G that the logic learnt (7.87 MHz, 1.07 dB), and the sources are
 added as uncorrelated. The TDC's stretch stage, the comparators and the divider's output stage are not
 in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench in the
-clean-clone CI run on beda599, tt, the same figures as its run on 53be19e).
+clean-clone CI run on beda599, tt, the same figures as its run on 53be19e). Both runs predate the
+registered loop core and its two cycles of delay.
 
 .. list-table:: Integrated jitter from 10 kHz to 100 MHz at tt, 5.925 GHz, spread off (estimate)
    :header-rows: 1
@@ -378,10 +430,14 @@ Power
 
 The power bench runs every analog block on transistors at tt in lock at 24.00 (6.0 GHz), started as the
 cycles run starts, with the logic in d_cosim steering the codes and each block on its own supply. Power
-is the supply's mean over four whole reference cycles after the loop has closed. The logic's share
-comes from its routed netlist, simulated at zero delay beside the RTL in a locked cold start at 24.00,
-with OpenROAD's report at the typical corner, so it leaves out glitch power. The row binds tt alone,
+is the supply's mean over four whole reference cycles after the loop has closed. The row binds tt alone,
 and the bench runs nothing at ss and ff.
+
+The logic's share comes from its synthesized netlist, the output of the flow's synth step, with the
+switching activity of a locked cold start at 24.00 simulated at zero delay beside the RTL and OpenROAD's
+power report at the typical corner. That netlist has no clock tree and no repair buffers, and no wire
+parasitics are read, so each net carries only its pin loads. The zero-delay activity also leaves out
+glitch power. The flow bench is the only run that routes the logic, and the flow runs once in CI.
 
 .. list-table:: Power at 6 GHz at tt, mW
    :header-rows: 1
@@ -398,33 +454,70 @@ and the bench runs nothing at ss and ff.
      - 0.05
    * - retime flop and reference receiver
      - 0.01
-   * - logic (routed netlist, activity of a locked run)
-     - 1.22
+   * - logic (synthesized netlist, activity of a locked run)
+     - 0.744
    * - total (limit 30)
-     - 6.74
+     - 6.26
 
-Every figure comes from the power bench at tt in the clean-clone CI run on beda599 (schematic, and the
-routed logic).
+The blocks' figures come from the power bench at tt in the clean-clone CI run on beda599 (schematic).
+The logic's figure and the total come from the power bench's run on commit 27338c2, whose circuits and
+RTL are those of beda599, and that bench took 9.9 minutes against 53.6 when it routed the logic again.
+The routed netlist on beda599 gave 1.22 mW for the logic and 6.74 mW in all. Every figure of this
+section predates the registered loop core.
 
 Logic flow
 ----------
 
 The flow bench takes the loop logic through the kit's stock OpenROAD flow on the asap7 platform with
 ``flow/config.mk`` and the SDC, synthesised at the slow corner and repaired at the slow and the fast
-one. It then times the final database at each corner alone with a 5% derate. The run in the clean-clone CI run on beda599 routed
-27,890 cells in a 6314 um2 core with no DRC or antenna violation, and hold is met (+0.052 ns at slow,
-+0.021 ns at fast). Setup is not met: -6.33 ns at slow and -1.96 ns at fast. The fine register is
-loaded at every ``ckr`` edge from the capture word through the encoder, the phase error, the PI
-filter, the 1/G scaling and the fine-code sigma-delta in one path of about 8.7 ns at the slow corner,
-so the loop core needs registers, and with them a longer loop delay in the model. The flow took 48.6 minutes on 2
-cores in that run.
+one. It then times the final database at each corner alone with a 5% derate. Routed figures of the
+registered loop core (violations, setup and hold slack, area): see the row table.
+
+The loop core registers e, the hold and the restart alignment at the first ``ckr`` edge after ``done``,
+and the filter and fine code act one edge later, with one product in each path (*Loop logic*, Loop
+core). The word ahead of the accumulator, the restart moduli, the spread's word and step, the
+accumulator's dither enable, the wake mode, the sequencer's gain divider operands and the fine distance
+are registered as well. A synthesized estimate of that core at the slow corner, made on the loop core's
+branch before its merge with the flow's synth step and OpenSTA, the flow's SDC and a 5% derate, with
+ideal clocks and no wires, gave these worst slacks.
+
+.. list-table:: Synthesized estimate at the slow corner (not routed)
+   :header-rows: 1
+
+   * - Launch to capture
+     - Slack, ps
+   * - ``done`` to ``ckr``
+     - +857
+   * - ``ckr`` to ``ckr``
+     - +690
+   * - ``ref_clk`` to ``ckr``
+     - +310
+   * - ``ckr`` to ``fb``
+     - +46
+   * - ``ref_clk`` to ``ref_clk``
+     - +880
+   * - TDC word input ``q`` at ``done``
+     - -35
+
+The constraint on ``q`` is unchanged and takes the word as settled when ``done`` rises.
+
+The former core, routed in the clean-clone CI run on beda599, loaded the fine register at every ``ckr``
+edge from the capture word through the encoder, the phase error, the PI filter, the 1/G scaling and the
+fine-code sigma-delta in one path of about 8.7 ns at the slow corner. It missed setup by 6.33 ns at slow
+and 1.96 ns at fast and met hold (+0.052 ns and +0.021 ns), with 27,890 cells in a 6314 um2 core, no DRC
+or antenna violation, and 48.6 minutes on 2 cores. ``TNS_END_PERCENT`` and ``SKIP_INCREMENTAL_REPAIR``
+were set in ``flow/config.mk`` for that path and are kept until the flow's run on the registered core
+has been judged.
 
 Other figures
 -------------
 
 The benches print these figures beside their rows. They bind no row, or they give a row's figure word
-by word or case by case. Every one was printed by the clean-clone CI run on commit beda599 (``signoff
-run``, one bench at one corner at a time), and the sources are those of the row table. The mismatch
+by word or case by case. The model bench's bandwidth, peaking, learnt K and cold lock come from its
+runs with ``signoff sim`` on commit 74a6206, the registered loop core. Every other figure was printed by
+the clean-clone CI run on commit beda599 (``signoff run``, one bench at one corner at a time), which ran
+the former core, and the sources are those of the row table. The model's relock on 74a6206 still
+misses at every corner, because the wake is not rebuilt yet. The mismatch
 figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
 chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
 first-order device sensitivities, not from a transistor run per seed. The settling runs take a 5 ps
@@ -507,30 +600,30 @@ project has no layout fault.
      - at least 9.54
      - at least 18.45
      - ``divider``, schematic
-   * - bandwidth at 16.00 / 24.00, MHz
+   * - bandwidth at 16.00 and 24.00, MHz
      - 5.6 to 10.4
-     - 8.12 / 7.92
-     - 7.93 / 7.49
-     - 8.22 / 8.17
-     - ``model``, model
-   * - peaking at 16.00 / 24.00, dB
+     - 7.82 to 8.14
+     - 8.17 to 8.47
+     - 7.94 to 8.11
+     - ``model``, model, 74a6206
+   * - peaking at 16.00 and 24.00, the larger, dB
      - at most 2
-     - 1.05 / 1.07
-     - 1.07 / 1.11
-     - 1.04 / 1.05
-     - ``model``, model
-   * - K learnt, error against Tdco/D at 16.00, %
+     - 1.16
+     - 1.14
+     - 1.16
+     - ``model``, model, 74a6206
+   * - K learnt, largest error against Tdco/D over four fb start phases at 16.00 and 24.00, %
      -
-     - -3.5
-     - +0.7
-     - -3.9
-     - ``model``, model
-   * - cold lock at 16.00 / 24.00, us
+     - 1.98
+     - 3.61
+     - 1.83
+     - ``model``, model, 74a6206 (``k_error_pct_max``)
+   * - cold lock at 16.00 and 24.00, us
      - at most 5
-     - 4.36 / 4.22
-     - 4.46 / 4.79
-     - 4.20 / 4.21
-     - ``model``, model
+     - 4.21 to 4.44
+     - none within the 14.43 us run (not met)
+     - 4.21 to 4.22
+     - ``model``, model, 74a6206
    * - relock after +20 C / -20 C at 16.00, ns
      - at most 200
      - 464 / none in 1200
@@ -601,5 +694,6 @@ Plots
 Area
 ----
 
-No layout of the analog blocks exists. The logic's routed core is 6314 um2 (27,890 cells at 45%
-utilisation, flow bench in the clean-clone CI run on beda599), reported by the row ``area`` and not bound.
+No layout of the analog blocks exists. The logic's routed core is reported by the row ``area`` and not
+bound (see the row table). The former core routed to 6314 um2 (27,890 cells at 45% utilisation, flow
+bench in the clean-clone CI run on beda599).

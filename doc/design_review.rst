@@ -522,13 +522,17 @@ ss, the logic bench and the flow's setup slack open, and three of its four fault
 critical path, the lock window and the learnt gain were then worked through on the RTL, the synthesized
 netlist and the fitted plants. The ten-cycle run with a reversed fine polarity and with a reversed phase
 error scored 2 and 0 of 10, and a new clone passed ``make test`` with an empty HOME. A further reading of the
-revised parts gave Z1 to Z3. No requirement was eased. The figures of the failing cases come from model runs
-on the fitted plants, the RTL and a synthesized trial of the logic made for the review, outside CI. Items
-marked *open, in work* are brought up to date after the next whole CI run.
+revised parts gave Z1 to Z3. No requirement was eased. The failing cases' figures come from model runs on
+the fitted plants, the RTL and a synthesized trial of the logic made for the review, outside CI.
+
+The fixes are built in the registered loop core, merged at commit 74a6206, unless the status says
+otherwise. Each row names the run that covers it. Runs named for the former core predate the registered
+one, and a status that points to the row table takes its figures from the whole CI run that the table
+names.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 33 7 27 18 10
+   :widths: 5 30 7 30 18 10
 
    * - Item
      - Failing case
@@ -545,45 +549,70 @@ marked *open, in work* are brought up to date after the next whole CI run.
        add two cycles of loop delay, which put 0.3% of the 16-cycle windows at ss over 100 ppm and
        limit-cycle at integer words (9.2% of windows at 16.00).
      - high
-     - One product a cycle. KP/(K G), KI/(K G) and their sum are held in ``ckr`` registers and
-       recomputed when K, G, the gear or pull-in change, K r is formed a cycle ahead, and e is
-       registered after ``done``, which adds one cycle of loop delay. The gains are retuned for about
-       8.0 MHz and 1.15 dB with that cycle. The spread step, the restart select, the word-to-modulus
-       path and the sequencer's divider are registered too. A synthesized trial closed the loop core
-       with 0.78 ns to spare at the slow corner.
-     - ``flow`` bench slack at slow and fast; the RTL against the bit-exact model on random words;
-       model bandwidth, peaking and windows with the added cycle
-     - Open, in work
+     - One product a cycle. e, the hold and the restart alignment are registered at the first ``ckr``
+       edge after ``done``, and the filter and the fine code act one edge later, two reference cycles of
+       loop delay in all. The filter works in fine codes (integ += ci e, steer = integ + cs e), with
+       ci = KI/(K G) and cs = (KP + KI)/(K G) held in a two-stage coefficient pipeline. The word ahead
+       of the accumulator, the restart moduli, the spread's word and step, the accumulator's dither
+       enable, the wake mode, the sequencer's gain divider operands and the fine distance are
+       registered. KP 7563 and KI 152 (Q0.16) give 8.0 MHz and 1.15 dB on the sampled loop
+       L(z) = (kp + ki z/(z - 1)) z^-2/(z - 1).
+     - Synthesized estimate at the slow corner with the flow's SDC and 5% derate (synth step and
+       OpenSTA, ideal clocks, no wires, on the loop core's branch): done to ckr +857 ps, ckr to ckr
+       +690 ps, ref to ckr +310 ps, ckr to fb +46 ps, ref to ref +880 ps, and q at done -35 ps under its
+       unchanged constraint. The RTL against the bit-exact model on the loop vectors. Model bandwidth
+       7.82 to 8.14, 8.17 to 8.47 and 7.94 to 8.11 MHz and peaking at most 1.16, 1.14 and 1.16 dB at tt,
+       ss and ff (model bench on 74a6206). ``flow`` bench slack at slow and fast.
+     - Built. Routed flow figures in the row table.
    * - Y2
      - The lock run at ss ends before its start has settled. The loop's slow pole (0.972 a cycle at
        ss) leaves 44 to 78 ppm of the 8 LSB start in the window that ends at cycle 72, even with ideal
        quantizers. The row's figure moved from 82.4 ppm with the former stop driver to 121.0 ppm in
        the clean-clone CI run on beda599, and 11% of model starts exceed 100 ppm.
      - high
-     - The lock run lasts until the model's run from the same start leaves under 10 ppm of it in the
-       last window (about 150 cycles at ss), and the bench prints that share. Z3 shortens it.
-     - ``loop`` bench at every corner
-     - Open, in work
+     - The integrator is preset (``vinsco_loop`` parameter ``INTEG_RESET``, held while the loop is open)
+       to its settled value on the bit-exact model, moved by the offset that leaves the 8 LSB start
+       nothing in the slow closed-loop pole. The lock run is the shortest, from 40 to 160 cycles, after
+       which every later window holds under 10 ppm of the start on the sampled loop with perfect
+       quantizers. The bench prints ``loop.lock_cycles``, ``loop.start_share_ppm`` and
+       ``loop.start_share_free_ppm`` (the share without the preset).
+     - ``loop`` bench at tt and ss on the former core (lock row's record of attempts, attempt 6):
+       54 cycles and 50.2 ppm at tt (share 9.9 ppm, 71.7 without the preset), 57 cycles and 67.4 ppm at
+       ss (share 9.1 ppm, 107.7 without), about 15 s of CPU a cycle. The registered core's runs are in
+       the row table.
+     - Built
    * - Y3
      - With one added cycle of delay the 32-step plane leaves 2.4% of windows over 100 ppm at ss 16.00
        (worst 132 ppm). A faster fine-code dither alone leaves 0.055%, and a second-order dither at
-       the ``ckr`` rate is worse at every corner.
+       the ``ckr`` rate is worse at every corner. Found on the registered core: in a cocotb cold start
+       at ss 24.00, 47 of 2296 windows exceed 100 ppm (none with the former core), so no point of the
+       model's 14.43 us cold-start run at ss is followed only by windows under 100 ppm and ``cold_lock``
+       is missed at ss (model bench on 74a6206, steady windows up to 140.8 ppm).
      - high
      - The 64-step plane, with half the step over the same range. On the fitted plants no window
-       exceeds 100 ppm at 16.00, 16.30, 20.45, 23.70 or 24.00 at any corner (worst 98 ppm at ss).
-     - ``model`` bench window distribution at those words and every corner
-     - Comes with the 64-step plane
+       exceeds 100 ppm at 16.00, 16.30, 20.45, 23.70 or 24.00 at any corner (worst 98 ppm at ss). A
+       bandwidth of 6.5 MHz (KP 6568, KI 114) left 1 of the 2296 windows over (101 ppm) but is not
+       taken, because it leaves the loop 0.9 MHz from the 5.6 MHz lower limit and departs from the
+       specification's 8 MHz.
+     - ``model`` bench window distribution at those words and every corner, and cold lock at ss
+     - Comes with the 64-step plane. The ss cold lock is listed in ``signoff/pending``.
    * - Y4
      - K is learnt at the word plus 1/8, so r takes eight values. At ss K/8 is 1.03, every sample
        lands at nearly the same quantization phase, and the learnt K is off by -2.9 to +15.5% with
        the fb phase. The logic bench's cold start at ss 24.00 fails at 6.4% against 5%. The TDC's
        uneven wraps, which the record of attempts blamed, add only 0.4%.
      - medium
-     - A learning offset that does not alias (1/8 + 1/256 gives -1.6 to +1.9%), or a dither of r
-       during learning that the residue cancels (Z1).
-     - ``model`` bench learnt-K error at every corner over four fb phases; ``logic`` bench cold start
-       at ss 24.00
-     - Open, in work
+     - The learning offset is 33/256 (1/8 + 1/256), added when the word's fraction is under 1/2 and
+       subtracted otherwise and at 30 and above, so r does not repeat within the 128 learning cycles
+       and the samples cover every quantization phase of the TDC. The LMS step is 1/2 for the first
+       64 learning cycles and 1/8 for the rest, and G is refined as 512/33 times the change of the two
+       64-cycle fine-code sums. A dither of the reference phase through the accumulator was built and
+       rejected: the divider moves fb only in whole DCO periods, so e carries K times the offset, and
+       cocotb cold starts around the ss plant learnt K -42 to +4% off.
+     - Learnt K within 1.98, 3.61 and 1.83% of Tdco/D over four fb phases and both words at tt, ss
+       and ff (``k_error_pct_max``, model bench on 74a6206). ``logic`` bench cold start at ss 24.00:
+       K 8.0977 against 8.243 (-1.76%), its K check met (74a6206).
+     - Closed
    * - Y5
      - Within about 0.05 of an integer word the fb phase moves nearly one TDC step a cycle, so the
        quantization error becomes a 5 to 6 MHz sawtooth inside the loop. At ff 15.9587 and 16.0413
@@ -591,17 +620,20 @@ marked *open, in work* are brought up to date after the next whole CI run.
        out.
      - high
      - The 64-step plane halves the sawtooth.
-     - ``logic`` bench sweep words at ff; model windows at both words
+     - ``logic`` bench sweep words at ff (one word near 16.00 never locks on 74a6206); model windows at
+       both words
      - Comes with the 64-step plane
    * - Y6
      - The power bench routes the logic again for its share (53.6 minutes) beside the flow bench
        (48.6 minutes) in the clean-clone CI run on beda599, while the power row names the
        synthesized logic.
      - medium
-     - The logic's power comes from the synthesized netlist with a locked run's activity, so the flow
-       runs once in CI.
-     - ``.ci/run`` wall time
-     - Open, in work
+     - The logic's power comes from the synthesized netlist of the flow's synth step, with the
+       switching activity of a locked run simulated at zero delay beside the RTL. It leaves out the
+       clock tree and any wire parasitics beyond the synthesis netlist's. The flow runs once in CI.
+     - ``power`` bench on 27338c2 (former core): 6.26 mW in all at tt, logic 0.744 mW against 1.22 mW
+       from the routed netlist on beda599, 9.9 minutes against 53.6
+     - Closed
    * - Y7
      - Documents ran ahead of the runs. The pending lock row quoted 79 ppm a fine code where the
        varactor bank gives about 38, and the relock row's figures predated the last CI run. The
@@ -610,12 +642,15 @@ marked *open, in work* are brought up to date after the next whole CI run.
        give 27 ps and 0.83 ns at ff. The README's results were a paragraph without a table, R1, R10
        and L4 still said their parts were to come, and L1 to L4 were used twice.
      - low
-     - Figures regenerated from the last run, and the README opens with a results table that the
-       datasheet's generator writes. The SDC's bounds come from the measured figures with their run.
-       Stale items are closed, and the second L1 to L4 are now C1 to C4.
-     - reading at each review; ``tests/test_datasheet.py`` holds the README's table to the
-       datasheet's row table
-     - Open, in work
+     - The pending rows are corrected from the beda599 run, the README opens with a results table that
+       the datasheet's generator writes, stale items are closed, and the second L1 to L4 are now C1 to
+       C4. The SDC takes ``ckr`` from 27 ps (clock to q at ff, 27.35 ps) to 309 ps (one 4 GHz period
+       plus the clock to q at ss, 58.11 ps), ``done`` from 490 ps (code 0 at ff, 0.497 ns) to 1600 ps
+       (top code at ss, 1.589 ns), and ``fb`` late at 650 ps (top threshold 648.6 ps at ss).
+     - ``blocks`` bench at ff and ss and ``tdc`` bench at ff and ss on 1d2d49b, whose circuits are
+       those of beda599; reading at each review; ``tests/test_datasheet.py`` holds the README's table
+       to the datasheet's row table
+     - Built, except the figures that follow the next whole CI run
    * - Z1
      - The learning offset is a word step of 0.13 DCO period a cycle, 8060 ppm at 16.00 and 5370 ppm
        at 24.00. Without a fed-forward fine code its peak phase error is about 0.96 of a DCO period,
@@ -623,32 +658,37 @@ marked *open, in work* are brought up to date after the next whole CI run.
        saturates, the integrator is held and cold lock fails. The step is the same at 1/8 + 1/256, and
        the added cycle moves the cycle at which a feed-forward must act.
      - high
-     - K is learnt with a dither of r that the residue cancels, so that the word never moves.
-       Otherwise the expected fine-code change is fed forward through G at the cycle the new word
-       acts.
-     - ``model`` cold start at every corner and four fb phases; ``logic`` bench cold-start cases
-     - Open, in work
+     - The step back is fed forward: the fine centre moves by the coarse 33/(256 G) codes two cycles
+       after the word (localparam ``FORWARD_STEP``), because the core registers the word ahead of its
+       accumulator and the divider takes a new modulus one division after the accumulator. The dither
+       of r is rejected (Y4).
+     - Cocotb cold starts at 16.0 and 24.0 around the fitted plants on the registered core with the
+       1/8 offset: peak ``|e|`` 0.79 to 1.38 LSB over the 24 cycles after the step back, against 1.79
+       to 3.05 LSB one cycle after the word and 1.00 to 3.95 LSB three cycles after it. ``logic``
+       bench cold starts at tt 24.00 and ff 16.00 met on 74a6206.
+     - Closed
    * - Z2
      - With two cycles of loop delay the wake's 4x proportional gear leaves about 20 degrees of phase
        margin (15 with the logic's nanosecond) and 12.5 to 15 dB of peaking, and the loop is unstable
        from 4.9 to 5.2x, so a gain 22% high at 4x oscillates. From a landing residual of 0.5 LSB a
        cycle and 0.5 LSB at ss, 92 of 220 starts fail the relock read at cycle 50 (worst 232 ppm).
      - high
-     - The gear set is retuned on the sampled model with the real delay (KP times 2.5 with KI times
-       12 for 12 cycles, then normal, gave a worst 47 ppm on the same grid), and every raised-gain
-       mode of cold start and wake is checked for peaking with the added cycle.
-     - model bandwidth and peaking of every gear; model wakes at every corner
-     - Cold start's gears open, in work. The wake's gears come with the wake.
+     - The learning gear is KP x1.5 and KI x2 (15.3 MHz, 1.21 dB) and the wake's pull-in KP x1.5
+       without KI (14.1 MHz, 0 dB). With the loop gain 30% off the gear peaks by at most 1.45 dB and
+       the pull-in by 0.31 dB (sampled model).
+     - Loop tests of every raised-gain mode's peaking over a 30% gain error; model wakes at every
+       corner
+     - Built. The model's relock still misses at every corner and comes with the revised wake.
    * - Z3
      - The settled lock run needs about 149 cycles at ss with the new loop (155 at -10% gain), 65
        minutes at 26 s a cycle. The 64-step plane adds about 500 devices (about 1.4 times the cost of
        a cycle), and at a 5 ps step ``done`` moves 1.7 ps, a quarter of the finer step against the
        plan's eighth. At 2 ps the run would take 3 hours a corner, over CI's limit.
      - medium
-     - The integrator is preset, as one of the start's codes, to the model's value for the same
-       start, so that only the fast modes remain (about 50 cycles, 100 at -10% gain). The time step
-       and cost are measured on the new plane before CI is planned, and the bench prints the start's
-       share of its last window.
-     - ``loop`` bench at every corner; ``.ci/run`` wall time
-     - Integrator preset and start share open, in work. The time step and cost on the 64-step plane
-       come with the plane.
+     - The integrator preset of Y2, so that only the fast modes remain. The settled value alone did
+       not help (124, 136 and 113 cycles at tt, ss and ff against 124, 129 and 123 with no preset,
+       linear model on the plant tables), because the phase start itself excites the slow pole. The
+       time step and cost are measured on the new plane before CI is planned.
+     - ``loop`` bench at tt and ss on the former core (attempt 6): 54 and 57 cycles, about 15 s of CPU
+       a cycle; ``.ci/run`` wall time
+     - Preset built. The time step and cost on the 64-step plane come with the plane.

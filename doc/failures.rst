@@ -286,7 +286,7 @@ Restart outside the TDC window
 K learning slowed by the loop
    With the word offset by 1/32 the residue sweeps at 7.8 MHz, inside the loop bandwidth, so the loop
    follows most of the K r error and the correlation gradient is small: K was still 12% high at ss
-   after 128 cycles. The offset is now 1/8 and the learning step doubled.
+   after 128 cycles. The offset was raised to 1/8, and later to 33/256, and the learning step doubled.
 
 Fine centre from counts
    The fine centre was first interpolated in frequency between the counts at fine 16 and 240. The
@@ -304,9 +304,38 @@ Dead-lock at the step back
    divider takes a new modulus one division after the accumulator, so the ring slowed a division early
    and fb came K/8 LSB (about 3 LSB at ff) late. In 3 of 16 ff cold starts at 16.0 with the ring's start
    moved over one fb period, that step met a residue near 1 and saturated the code at 31, where the held
-   integrator left the ring about 190 ppm slow and never locked. The fine centre now moves one cycle
-   after the word, and code 31, which is always late, is taken as the largest late error instead of a
-   hold.
+   integrator left the ring about 190 ppm slow and never locked. The fine centre now moves one division
+   after the accumulator takes the word, which is two cycles after the word since the core registers
+   the word ahead of its accumulator (``FORWARD_STEP``). Code 31, which is always late, is taken as the
+   largest late error instead of a hold.
+
+Reference-phase dither that did not learn K
+   A random offset was added to the accumulator during learning and cancelled through r, so that the
+   word would not have to move. The divider moves fb only in whole DCO periods, so the offset moved r
+   while fb stayed, and e carried K times the offset. In cocotb cold starts around the ss plant table
+   the learnt K stood -42 to +4% from Tdco/D. K is learnt instead at a word offset of 33/256, at which r
+   does not repeat within the 128 learning cycles.
+
+Learning word next to an integer
+   With the 33/256 offset added upwards at every word, the ff sweep word 15.8762 took a learning word of
+   16.0051, so r barely moved and K stayed at 16.7 against 23.9. The offset is now added when the word's fraction is
+   under 1/2 and subtracted otherwise (and at 30 and above), which keeps the learning word 33/256 or more
+   from an integer. K is then learnt as 23.54 at that word.
+
+Integrator preset at its settled value
+   Presetting the integrator to its settled value on the bit-exact model did not shorten the lock run,
+   because the 8 LSB phase start itself excites the slow closed-loop pole. On the plant tables the linear
+   model needed 124, 136 and 113 cycles at tt, ss and ff, against 124, 129 and 123 with no preset. The
+   preset is now moved by the offset that leaves the start nothing in the slow pole, and on the former
+   core the run took 54 cycles at tt and 57 at ss.
+
+Cold lock at ss lost with the added cycle of delay
+   With the fine code loaded two reference cycles after its conversion, the 32-step plane's quantization
+   puts some 16-cycle windows over 100 ppm at ss (47 of 2296 in a cocotb cold start at ss 24.00, none
+   with the former core). No point of the model's 14.43 us cold-start run at ss is then followed only by
+   windows under 100 ppm, so cold lock is missed at ss (model bench on 74a6206). Not fixed. The row is
+   in the pending list, and the 64-step plane is the cure. A 6.5 MHz loop left one window over (101 ppm)
+   but sits 0.9 MHz from the lower limit, so it is not used.
 
 Model
 -----
@@ -486,8 +515,9 @@ Loop core in one ckr cycle
    The routed logic misses setup by 6.33 ns at the slow corner. The fine register is loaded at every
    ``ckr`` edge from the capture word through the encoder, the phase error, the PI filter, the 1/G
    scaling and the fine-code sigma-delta, about 8.7 ns at the slow corner against a 4 ns cycle, and the
-   restart modulus misses the fb fall by 1.3 ns. It stays open until the loop core has registers and
-   the model follows the added loop delay.
+   restart modulus misses the fb fall by 1.3 ns. The core now registers e after ``done`` and forms one
+   product a cycle, with two reference cycles of loop delay that the model follows. Its routed figures
+   are in the row table.
 
 Short paths hidden behind the loop core
    A trial copy of the logic with the loop core split by two ckr registers routed at -0.46 ns instead of
@@ -497,14 +527,16 @@ Short paths hidden behind the loop core
    the products they feed half a cycle. Registering the spread step on ``ckr`` and taking ckr copies
    of those settings one edge late closes both in a synthesis estimate. The encoder, the code product and
    the sum from ``done`` to the phase register take about 2.4 ns against a 2.28 ns window, which needs a
-   faster ones count or a third register. The trial is not in the product, because the model does not
-   follow its loop delay yet.
+   faster ones count or a third register. The trial is not in the product. The registered core forms
+   K r an edge ahead, so only the ones count and one subtraction follow the capture register, and it
+   registers the spread's word and step and takes the wake mode from a ``ckr`` copy.
 
 RTL activity on a flat netlist
    ``read_vcd`` looks up instance pins by their path, so an RTL VCD annotated only the 379 port pins,
-   and OpenSTA's propagation through the adder chains gave 89 mW for the logic. The power run now
-   simulates the routed netlist at zero delay beside the RTL, which closes the loop, and every pin takes
-   its activity from that VCD (1.22 mW).
+   and OpenSTA's propagation through the adder chains gave 89 mW for the logic. The power run then
+   simulated the routed netlist at zero delay beside the RTL, which closes the loop, and every pin took
+   its activity from that VCD (1.22 mW). It now does the same with the synthesized netlist (0.744 mW on
+   27338c2), so the flow runs once in CI.
 
 Kit flop model in Icarus
    The asap7 flop model samples ``delayed_*`` nets that only ``$setuphold`` drives in a timing

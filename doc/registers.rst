@@ -657,11 +657,11 @@ The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocot
 fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
 within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
 each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on commit
-ecad66b (run folder ``build/runs/logic_final``), which ended with reset_unknowns = 0, failures = 4 and
-cases = 9. The figures come from the RTL around the fitted plant, not from the model's z-domain
-analysis or from transistors.
+74a6206, the registered core with the 33/256 learning offset, in which 4 of the 9 cases failed. The
+figures come from the RTL around the fitted plant, not from the model's z-domain analysis or from
+transistors. The figures of the cases that passed are not recorded here.
 
-.. list-table:: Logic bench cases (RTL, fitted plants, commit ecad66b)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit 74a6206)
    :header-rows: 1
 
    * - Case
@@ -669,40 +669,40 @@ analysis or from transistors.
      - Figures
    * - cold start tt 24.00
      - pass
-     - locked in 4.214 us, K 11.438 against 11.582, G 0.013093 against 0.013045
+     -
    * - cold start ss 24.00
-     - fail: no lock to 100 ppm within 5 us
-     - K 8.4219 against 8.243, G 0.014815 against 0.015076
+     - fail: lock to 100 ppm only at 5.354 us
+     - K 8.0977 against 8.243 (-1.76%, within its 5% check)
    * - cold start ff 16.00
      - pass
-     - locked in 4.214 us, K 22.961 against 23.701, G 0.0046539 against 0.0045862
+     -
    * - band search sweep ff, words 15.794 to 16.206
-     - fail: 15.9587 locked at 5.04 us
-     - band step 2.5793%
+     - fail: one word near 16.00 never locks
+     -
    * - wake ff 16.00, +20 and -20 C
-     - fail: +20 C never relocked, -20 C relocked in 220 ns
+     - fail: +20 C never relocked, -20 C relocked in 204 ns
      -
    * - wake tt 24.00, +20 and -20 C
-     - fail: +20 C relocked in 804 ns, -20 C never relocked
+     - fail: +20 C relocked in 800 ns, -20 C never relocked
      -
    * - unreachable ss 29.00
      - pass
-     - cal_err after 547 cycles
+     -
    * - spread on and off tt 24.00
      - pass
-     - 0.49465%, 31.502 kHz, top -23.433 ppm, settled 15.822 us after the spread is cleared
+     -
    * - loss of lock ff 16.00
      - pass
-     - lol after 12 cycles
+     -
 
-The ss cold start now learns K within 2.2%, but its lock does not hold 100 ppm. In a cocotb cold start
-of 3500 cycles around the ss plant at 24.00, 47 of the 2296 16-cycle windows from 64 cycles after RUN
-exceeded 100 ppm (worst 132 ppm, rms 39 ppm), and 8 of 2296 at 16.00 (worst 101 ppm). The loop with one
-cycle of delay gave none in the same runs (worst 99.5 and 72 ppm). This is the TDC's quantization with
-the added cycle of delay, and the finer TDC plane is its cure (VINSCO architecture, TDC plan). Of
-the sweep words near 16.00 at ff, 15.9587 still beats inside the loop bandwidth and locks at 5.04 us,
-while 16.0413 now locks. The wake misses follow from the drift itself, as set out under Standby and
-wake.
+The ss cold start learns K within 1.8%, but its lock does not hold 100 ppm within 5 us. With the
+second cycle of loop delay the 32-step plane's quantization puts some 16-cycle windows over 100 ppm at
+ss: in a cocotb cold start of 3500 cycles around the ss plant at 24.00, 47 of the 2296 windows from 64
+cycles after RUN exceeded 100 ppm (worst 132 ppm, rms 39 ppm), and 8 of 2296 at 16.00 (worst
+101 ppm). The loop with one cycle of delay gave none in the same runs (worst 99.5 and 72 ppm). The
+finer TDC plane is the cure (VINSCO architecture, TDC plan). The sweep word that fails beats inside the
+loop bandwidth, because near 16.00 the fb phase moves nearly one TDC step a cycle. The wake misses
+follow from the drift itself, as set out under Standby and wake.
 
 Verification signals
 --------------------

@@ -32,9 +32,10 @@ export HOLD_SLACK_MARGIN  = 15
 export REMOVE_ABC_BUFFERS = 1
 export SKIP_LAST_GASP     = 1
 
-# the loop core's arithmetic is several ns longer than the ckr cycle at the slow corner, so setup
-# repair is bounded to the worst 5% of endpoints to keep the run within its time-out, and the
-# repair after global routing, which can stop the router on a far-missed clock, is left out
+# set for the former loop core's 8.7 ns path, which missed the ckr cycle by several ns at the slow
+# corner: setup repair on the worst 5% of endpoints only, to stay within the time-out, and no repair
+# after global routing, which can stop the router on a far-missed clock. kept until the flow's run on
+# the registered core, which has no such path, has been judged
 export TNS_END_PERCENT        = 5
 export SKIP_INCREMENTAL_REPAIR = 1
 

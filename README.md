@@ -141,8 +141,8 @@ prints a progress line on standard error for each block bench and every 8 refere
 | `loop` | lock and step settling runs side by side, the phase check against the analog edges, and the model comparison | yes |
 | `cycles` | ten transistor reference cycles started in lock at 23.25, judged against the model's prediction | yes |
 | `jitter` | at tt: block fits, the logic's cold start at 23.7 around the fitted plant, the ring's impulse sensitivity and .noise, the refrx and TDC noise deck, and the loop-shaped phase noise by source (estimate) | yes |
-| `power` | at tt: every analog block on transistors on its own supply in lock at 24.00 (6 GHz), and the logic's power from its routed netlist | yes |
-| `flow` | the loop logic through the stock OpenROAD flow on asap7, each of the slow and fast corners timed alone with 5% derate | yes |
+| `power` | at tt: every analog block on transistors on its own supply in lock at 24.00 (6 GHz), and the logic's power from its synthesized netlist (the flow's synth step, no clock tree or wires) with the activity of a locked run | yes |
+| `flow` | the loop logic through the stock OpenROAD flow on asap7, each of the slow and fast corners timed alone with 5% derate, the only run that routes the logic | yes |
 | `plant-tables` | the model bench at each corner, writing `tests/cases/plant_CORNER.json` | no |
 | `count-sweep` | model cold starts at ff, 16.00, with the count start moved over one fb period | no |
 | `wireloads` | every block bench and the model at both wire loads, the tt loop at both, and the wire-load report | no |
