@@ -32,12 +32,9 @@ export HOLD_SLACK_MARGIN  = 15
 export REMOVE_ABC_BUFFERS = 1
 export SKIP_LAST_GASP     = 1
 
-# set for the former loop core's 8.7 ns path, which missed the ckr cycle by several ns at the slow
-# corner: setup repair on the worst 5% of endpoints only, to stay within the time-out, and no repair
-# after global routing, which can stop the router on a far-missed clock. kept until the flow's run on
-# the registered core, which has no such path, has been judged
-export TNS_END_PERCENT        = 5
-export SKIP_INCREMENTAL_REPAIR = 1
+# inputs are left unbuffered, so the tdc word reaches its capture flops directly: a port buffer only
+# adds delay to the race between q and done, and each q bit drives that one flop. outputs keep theirs
+export BUFFER_PORTS_ARGS = -outputs
 
 export OR_SEED   ?= 7
 export NUM_CORES ?= 2

@@ -16,6 +16,11 @@ module vinsco_modulus (
   logic       ext_held;
   logic       bypass;
 
+  // the first restart modulus is encoded ahead of the output select, so that only a 2:1 select lies
+  // between the falling fb edge that clears bypass and the divider's p and ext
+  (* keep *) logic [3:0] p_first;
+  (* keep *) logic       ext_first;
+
   // the divider's first division after a release is fixed at 9 edges. while it runs there is no fb
   // fall to load the register, so the first restart modulus goes straight through, and that first
   // fall loads the second one. the accumulator's modulus follows from the next fall on.
@@ -44,9 +49,10 @@ module vinsco_modulus (
     else      bypass <= 1'b0;
   end
 
-  assign ext = !bypass                  ? ext_held :
-               (restart_first >= 5'd16) ? 1'b0 : 1'b1;
-  assign p   = !bypass                  ? p_held :
-               (restart_first >= 5'd16) ? restart_first[3:0] : {1'b0, restart_first[2:0]};
+  assign ext_first = restart_first < 5'd16;
+  assign p_first   = ext_first ? {1'b0, restart_first[2:0]} : restart_first[3:0];
+
+  assign ext = bypass ? ext_first : ext_held;
+  assign p   = bypass ? p_first : p_held;
 
 endmodule
