@@ -15,9 +15,10 @@ module vinsco_modulus (
   logic [3:0] p_held;
   logic       ext_held;
   logic       bypass;
+  logic       loaded;
 
-  // the first restart modulus is encoded ahead of the output select, so that only a 2:1 select lies
-  // between the falling fb edge that clears bypass and the divider's p and ext
+  // the first restart modulus is encoded ahead of the output select, so that only an and-or select
+  // lies between the falling fb edge that clears bypass and the divider's p and ext
   (* keep *) logic [3:0] p_first;
   (* keep *) logic       ext_first;
 
@@ -49,10 +50,17 @@ module vinsco_modulus (
     else      bypass <= 1'b0;
   end
 
+  // loaded is the complement of bypass in a flop of its own, so each select leg takes a flop output
+  // without an inverter after the falling fb
+  always_ff @(negedge fb or posedge held) begin
+    if (held) loaded <= 1'b0;
+    else      loaded <= 1'b1;
+  end
+
   assign ext_first = restart_first < 5'd16;
   assign p_first   = ext_first ? {1'b0, restart_first[2:0]} : restart_first[3:0];
 
-  assign ext = bypass ? ext_first : ext_held;
-  assign p   = bypass ? p_first : p_held;
+  assign ext = (bypass & ext_first) | (loaded & ext_held);
+  assign p   = ({4{bypass}} & p_first) | ({4{loaded}} & p_held);
 
 endmodule
