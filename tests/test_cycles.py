@@ -269,25 +269,30 @@ def test_preset_code_moves_by_the_measured_period_error():
 
 
 class LateCore(fixed.Loop):
-    """The bit-exact core behind one more register: every ckr edge works on the word the edge before took in,
-    with the residue behind it one edge older to match."""
+    """The bit-exact core with one more register between the registered conversion and the filter: every
+    ckr edge filters the e, hold and alignment that the edge before last registered."""
 
-    def __init__(self, *args, **options):
-        super().__init__(*args, **options)
-        self.older = self.older + [0]
-
-    def step(self, word, *args, **options):
-        earlier = getattr(self, "captured", 0)
-        self.captured = word
-        super().step(earlier, *args, **options)
+    def step(self, *args, **options):
+        registered = (self.e, self.hold, self.align)
+        self.e, self.hold, self.align = getattr(self, "waiting", (0, False, False))
+        super().step(*args, **options)
+        self.waiting = registered
 
 
 def test_the_core_delay_comes_from_the_bit_exact_model(monkeypatch):
-    assert cycles.core_delay() == 0
-    assert cycles.run_length() == cycles.CYCLES + 2
-    monkeypatch.setattr(fixed, "Loop", LateCore)
     assert cycles.core_delay() == 1
     assert cycles.run_length() == cycles.CYCLES + 3
+    monkeypatch.setattr(fixed, "Loop", LateCore)
+    assert cycles.core_delay() == 2
+    assert cycles.run_length() == cycles.CYCLES + 4
+
+
+def test_the_first_residue_term_is_the_one_the_first_conversion_uses():
+    edges, log = synthetic_run()
+    registers = loop.logic_registers(SETTINGS, *GAINS)
+    converted = [entry for entry in log["ckr"] if entry["time"] > edges["ref"][3]][0]
+    used = converted["code"] * 256 - registers.setpoint - converted["e"]
+    assert cycles.first_residue_term(SETTINGS, GAINS) == pytest.approx(used / 256)
 
 
 def test_judge_follows_a_core_one_edge_later(monkeypatch):
@@ -297,7 +302,16 @@ def test_judge_follows_a_core_one_edge_later(monkeypatch):
     assert [cycles.passed(row) for row in results] == [True] * cycles.CYCLES
     assert cycles.largest_difference(results) == pytest.approx(0, abs=1e-6)
 
-    # the same run judged with the former rules, which take the response one edge early
+    # the same run judged with the real core's rules, which take the response one edge early
+    monkeypatch.setattr(cycles, "core_delay", lambda: 1)
+    results, _ = judged(edges, log)
+    assert not results[0]["sign_ok"]
+    assert sum(cycles.passed(row) for row in results) < cycles.CYCLES
+
+
+def test_judge_fails_the_real_core_under_the_former_rules(monkeypatch):
+    edges, log = synthetic_run()
     monkeypatch.setattr(cycles, "core_delay", lambda: 0)
     results, _ = judged(edges, log)
+    assert not results[0]["sign_ok"]
     assert sum(cycles.passed(row) for row in results) < cycles.CYCLES

@@ -41,8 +41,9 @@ DECK = spice.ROOT / "benches" / "cycles.sp"
 
 
 def core_delay():
-    """ckr edges by which the core's fine code trails the edge that takes in a conversion, from the
-    bit-exact model."""
+    """ckr edges by which the core's fine code trails the edge that registers a conversion, from the
+    bit-exact model. The conversion's code and e are registered at the edge that reads the capture word
+    whatever this delay, and the filter and fine code act on them this many edges later."""
     return fixed.code_delay()
 
 
@@ -148,12 +149,13 @@ def output_problems(waves, log, vdd, start, settle=150e-12):
 def first_residue_term(settings, gains):
     """K r (LSB) behind the first conversion, that of the fb after reference edge 1.
 
-    ckr edge 0 comes at reference edge 0, and the conversion at edge 1 is taken in at ckr edge 2,
-    with the K r that edge 1 registered; both move on by the core's delay.
+    ckr edge 0 comes at reference edge 0, and the conversion at edge 1 is registered at ckr edge 2 with
+    the K r that edge 1 registered. The core's delay lies after that register, so it moves neither. The
+    word register is preset as in the deck's core.
     """
     registers = loop.logic_registers(settings, *gains)
-    logic = fixed.Loop()
-    for _ in range(2 + core_delay()):
+    logic = fixed.Loop(fcw=registers.fcw)
+    for _ in range(2):
         logic.step(0, registers.fcw, registers.setpoint, registers.k_gain, registers.k_inv, registers.kp,
                    registers.ki, registers.g_inv, registers.fine_center, False, registers.dither_en)
     return logic.kr / 256
@@ -281,8 +283,9 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
     of the division ending at that fb: the restart from the release for cycle 1, else the division
     that the modulus loaded at the fb fall two fb edges back governs, because the divider captures p
     near the end of the division running at that fall. The phase error is read from the fb and ref
-    edges, and the model's from its own edges. The logic takes the conversion in at the ckr edge after
-    reference edge n + 1 and shows its response at the next, both later by the core's delay.
+    edges, and the model's from its own edges. The logic registers the conversion at the ckr edge after
+    reference edge n + 1, so its code and e are printed at the next. The filter takes that e in at the
+    core's delay later and its integrator and fine code are printed one edge after that.
     """
     delay = core_delay()
     acting = FIRST_ACTING_CYCLE + delay
@@ -341,11 +344,12 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
             modulus = setting_modulus(entry_after(falls_logged, fbs[index - 2], fbs[index - 1], "fb fall"))
 
         # conversion and the logic's response
+        converted = entry_after(ckrs, refs[index + 3], refs[index + 4], "ckr edge")
         taken = entry_after(ckrs, refs[index + 2 + delay], refs[index + 3 + delay], "ckr edge")
         later = index + 4 + delay
         shown = entry_after(ckrs, refs[later - 1], refs[later] if later < refs.size else None, "ckr edge")
         lag = fb - refs[index + 1]
-        term = (shown["code"] * 256 - registers.setpoint - shown["e"]) / 256
+        term = (converted["code"] * 256 - registers.setpoint - converted["e"]) / 256
         error = phase_error(settings, gains, lag, term)
         model_lag = model_fbs[index] - model_refs[index + 1]
         difference = (lag - model_lag) / settings.step_s
@@ -361,8 +365,8 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
         start_ok = index != 0 or (abs(error - OFFSET_LSB) <= START_TOLERANCE_LSB and release_ok)
         end_ok = index != CYCLES - 1 or abs(error) < END_LIMIT_LSB
         results.append({"cycle": index + 1, "count": count, "modulus": modulus, "error_lsb": error,
-                        "model_lsb": error - difference, "difference_lsb": difference, "e_lsb": shown["e"] / 256,
-                        "integ_step": int(increment), "fine": int(shown["fine"]),
+                        "model_lsb": error - difference, "difference_lsb": difference,
+                        "e_lsb": converted["e"] / 256, "integ_step": int(increment), "fine": int(shown["fine"]),
                         "kr_lsb": term, "count_ok": bool(count_ok),
                         "model_ok": bool(model_ok), "falling_ok": bool(falling), "sign_ok": bool(sign_ok),
                         "start_ok": bool(start_ok), "end_ok": bool(end_ok)})
