@@ -106,13 +106,14 @@ module vinsco_loop #(
   );
 
   vinsco_phase_error phase_error (
-    .ckr      (ckr),
-    .rst_n    (rst_n),
-    .code     (code_now),
-    .setpoint (setpoint),
-    .k_gain   (k_gain),
-    .residue  (residue),
-    .e        (e_now)
+    .ckr        (ckr),
+    .rst_n      (rst_n),
+    .code       (code_now),
+    .setpoint   (setpoint),
+    .k_gain     (k_gain),
+    .residue    (residue),
+    .whole_word (fcw_held[FRAC_BITS-1:0] == '0),
+    .e          (e_now)
   );
 
   // phase register

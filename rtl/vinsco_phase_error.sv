@@ -7,6 +7,7 @@ module vinsco_phase_error (
   input  logic [12:0]         setpoint,
   input  logic [12:0]         k_gain,
   input  logic [20:0]         residue,
+  input  logic                whole_word,
   output logic signed [14:0]  e
 );
 
@@ -14,6 +15,7 @@ module vinsco_phase_error (
 
   logic [33:0] kr_product;
   logic [12:0] kr;
+  logic [13:0] offset_exact;
   logic [13:0] offset;
 
   // k r for the next edge
@@ -24,8 +26,13 @@ module vinsco_phase_error (
     else        kr <= 13'((kr_product + 34'(1 << (RESIDUE_FRAC - 1))) >> RESIDUE_FRAC);
   end
 
-  // e in Q6.8 lsb; the offset comes from registers alone, ahead of done
-  assign offset = setpoint + kr;
-  assign e      = $signed({2'b00, code, 8'b0}) - $signed({1'b0, offset});
+  // e in Q6.8 lsb; the offset comes from registers alone, ahead of done. at a whole word K r stands
+  // still, so the offset is rounded to a whole lsb: the loop then rests in the middle of a TDC step
+  // instead of toggling between two codes at a duty set by whatever residue the accumulator holds,
+  // which at ss put 16-cycle windows up to 141 ppm (design review Z4). a fractional word keeps the
+  // exact offset, since there K r moves each edge and cancels the residue's swing.
+  assign offset_exact = setpoint + kr;
+  assign offset       = whole_word ? ((offset_exact + 14'd128) & 14'h3f00) : offset_exact;
+  assign e            = $signed({2'b00, code, 8'b0}) - $signed({1'b0, offset});
 
 endmodule

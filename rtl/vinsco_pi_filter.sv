@@ -23,6 +23,10 @@ module vinsco_pi_filter #(
   logic signed [44:0] cs_e;
   logic signed [44:0] sum;
   logic signed [36:0] integ_next;
+  logic               unit_error;
+  logic               blank;
+  logic               kick_negative;
+  logic [1:0]         kick_age;
 
   assign ci_e = e * $signed({1'b0, ci});
   assign cs_e = e * $signed({1'b0, cs});
@@ -36,13 +40,40 @@ module vinsco_pi_filter #(
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :
                                          sum[INTEG_WIDTH-1:0];
 
+  // repeat blanking. a one-lsb error of the same sign as one whose proportional kick went out in the
+  // last two edges was converted before that kick reached the ring (two edges of loop delay and the
+  // ring's own integration), so it keeps its integral step and loses its kick. at a whole word the
+  // loop rests inside a TDC step, and each crossing of its edge gave three kicks of (KP + KI) lsb,
+  // about 0.35 lsb in all, where one brings the phase back; at ss that put 16-cycle windows over
+  // 130 ppm (design review Z4). errors over one lsb are never blanked, and at a fractional word e is
+  // a whole lsb only where K r happens to land on one, so the linear loop is unchanged.
+  assign unit_error = (e == 15'sd256) || (e == -15'sd256);
+  assign blank      = unit_error && (e[14] == kick_negative) && (kick_age != 2'd0);
+
   // cs = ci + kp, so the steer from the integrator before its update is the updated integrator plus
-  // the proportional term, with a single product in the path
-  assign steer = hold ? 45'(integ) : integ + cs_e;
+  // the proportional term, with a single product in the path; a blanked error takes the integrator's
+  // own sum, integ + ci e, so the blanking adds a select and no adder
+  assign steer = hold  ? 45'(integ) :
+                 blank ? sum :
+                         integ + cs_e;
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) integ <= INTEG_RESET;
     else        integ <= integ_next;
+  end
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      kick_negative <= 1'b0;
+      kick_age      <= '0;
+    end else if (!loop_en) begin
+      kick_age      <= '0;
+    end else if (!hold && unit_error && !blank) begin
+      kick_negative <= e[14];
+      kick_age      <= 2'd2;
+    end else if (kick_age != 2'd0) begin
+      kick_age      <= kick_age - 2'd1;
+    end
   end
 
 endmodule

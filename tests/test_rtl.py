@@ -93,6 +93,20 @@ def test_reference_arithmetic():
     assert fixed.pi_step(5, 3, 7, 11, True, True) == (5, 5)
     assert fixed.pi_step(5, 3, 7, 11, False, False, integ_reset=-9)[0] == -9
     assert fixed.pi_step((1 << 36) - 2, 1000, 1000, 1000, True, False)[0] == (1 << 36) - 1
+    # a whole word rounds the offset to a whole LSB: 8.5 + 3.25 LSB stays exact at a fractional word and
+    # rounds to 12 at a whole one
+    assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64) == 14 * 256 - (8 * 256 + 128) - (3 * 256 + 64)
+    assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64, whole_word=True) == 2 << 8
+    assert fixed.phase_error(14, 8 * 256 + 100, 3 * 256, whole_word=True) == 3 << 8
+    # repeat blanking: a one-LSB error kicks, the same sign within two edges does not, a larger one does
+    state = (False, 0)
+    blanks = []
+    for e in (256, 256, 256, 256, 512, 256, -256, -256, 0, 0, 0, 256):
+        blank, *state = fixed.repeat_blank(e, *state, loop_en=True, hold=False)
+        blanks.append(blank)
+    assert blanks == [False, True, True, False, False, True, False, True, False, False, False, False]
+    assert fixed.repeat_blank(256, False, 2, loop_en=False, hold=False) == (True, False, 0)
+    assert fixed.repeat_blank(256, False, 0, loop_en=True, hold=True) == (False, False, 0)
     assert fixed.residue(0) == 1 << 20
     assert fixed.residue((1 << 20) - 1) == 1
     with pytest.raises(ValueError):
@@ -302,6 +316,46 @@ def test_loop_matches_reference(tmp_path):
     assert all(count > 0 for count in seen.values()), seen
     assert min(dithered.values()) > 1000, dithered
     assert len(residual_seen) > 100, len(residual_seen)
+
+
+def resting_rows(rng, cycles):
+    """Rows of a loop resting near its offset at whole words: each capture word gives a code within a
+    step or two of the offset that a scratch reference will use at that edge, so one-LSB errors repeat
+    as they do at rest and the repeat blanking acts; the word turns fractional now and then."""
+    scratch = fixed.Loop()
+    params = nominal_settings(rng, 1) | {"fcw": rng.randint(15, 24) << 20}
+    rows = []
+    for _ in range(cycles):
+        roll = rng.random()
+        if roll < 0.004:
+            params = params | {"fcw": params["fcw"] ^ rng.getrandbits(20)}
+        elif roll < 0.01:
+            params = params | {"fcw": rng.randint(15, 24) << 20}
+        elif roll < 0.012:
+            moved = nominal_settings(rng, 1)
+            params = params | {key: moved[key] for key in ("setpoint", "k_gain", "k_inv")}
+        whole = (scratch.fcw & ((1 << fixed.FRAC_BITS) - 1)) == 0
+        offset = fixed.phase_error(0, params["setpoint"], scratch.kr, whole)
+        code = max(0, min(31, round(-offset / 256) + rng.choice([-1, 0, 0, 1, 1, 1, -1, 2])))
+        row = dict(params, word=(1 << code) - 1, div_hold=0, freeze=int(rng.random() < 0.002), loop_en=1)
+        rows.append(row)
+        scratch.step(row["word"], row["fcw"], row["setpoint"], row["k_gain"], row["k_inv"], row["kp"], row["ki"],
+                     row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"], 0, row["freeze"])
+        scratch.fb_fall()
+    return rows
+
+
+def test_loop_at_rest_matches_reference(tmp_path):
+    # whole words round the offset to a whole LSB, and repeated one-LSB errors lose their kick
+    rows = resting_rows(random.Random(909), 3000)
+    found = loop_results(tmp_path, rows)
+    loop = fixed.Loop()
+    blanked = rounded = 0
+    for m, row in enumerate(rows):
+        rounded += (loop.fcw & ((1 << fixed.FRAC_BITS) - 1)) == 0 and (loop.kr + row["setpoint"]) % 256 != 0
+        compare_loop([row], [found[m]], loop)
+        blanked += loop.blanked
+    assert blanked > 50 and rounded > 500, (blanked, rounded)
 
 
 def test_loop_presets_match_reference(tmp_path):

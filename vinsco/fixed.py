@@ -72,9 +72,26 @@ def residue_term(k_gain, residue_value):
     return (k_gain * residue_value + (1 << (FRAC_BITS - 1))) >> FRAC_BITS
 
 
-def phase_error(code, setpoint, kr):
-    """e = code - setpoint - K r in Q6.8 TDC LSB, signed."""
-    return (code << GAIN_FRAC) - setpoint - kr
+def phase_error(code, setpoint, kr, whole_word=False):
+    """e = code - setpoint - K r in Q6.8 TDC LSB, signed. At a whole word the offset setpoint + K r is
+    rounded to a whole LSB, so the loop rests in the middle of a TDC step."""
+    offset = (setpoint + kr) & ((1 << 14) - 1)
+    if whole_word:
+        offset = (offset + (1 << (GAIN_FRAC - 1))) & (((1 << 14) - 1) ^ ((1 << GAIN_FRAC) - 1))
+    return (code << GAIN_FRAC) - offset
+
+
+def repeat_blank(e, kick_negative, kick_age, loop_en, hold):
+    """(blank, kick_negative, kick_age) of the filter's repeat blanking at one edge: a one-LSB e of the
+    sign of a proportional kick sent in the last two edges loses its own kick; the state after the edge
+    follows."""
+    unit = e in (1 << GAIN_FRAC, -(1 << GAIN_FRAC))
+    blank = unit and (e < 0) == kick_negative and kick_age != 0
+    if not loop_en:
+        return blank, kick_negative, 0
+    if not hold and unit and not blank:
+        return blank, e < 0, 2
+    return blank, kick_negative, max(0, kick_age - 1)
 
 
 def alignment_shift(e, k_inv):
@@ -192,6 +209,9 @@ class Loop:
     retried: bool = False
     bypass: bool = True
     setting: tuple = (0, 0)
+    kick_negative: bool = False
+    kick_age: int = 0
+    blanked: bool = False
 
     def __post_init__(self):
         if self.integ is None:
@@ -206,7 +226,7 @@ class Loop:
         of edge m - 1.
         """
         code = encode(word)
-        e = phase_error(code, setpoint, self.kr)
+        e = phase_error(code, setpoint, self.kr, (self.fcw & ((1 << FRAC_BITS) - 1)) == 0)
         saturated = code in (0, CODE_MAX)
         # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
         hold = code == 0 or bool(freeze) or self.settle > 0
@@ -217,7 +237,10 @@ class Loop:
         shift = alignment_shift(self.e, k_inv) if self.align else 0
 
         # filter and fine code on the registered conversion
-        integ, steer = pi_step(self.integ, self.e, self.ci, self.cs, loop_en, self.hold, self.integ_reset)
+        self.blanked, self.kick_negative, self.kick_age = repeat_blank(self.e, self.kick_negative, self.kick_age,
+                                                                        loop_en, self.hold)
+        integ, steer = pi_step(self.integ, self.e, self.ci, self.ci if self.blanked else self.cs, loop_en,
+                               self.hold, self.integ_reset)
         self.fine_code, self.fine_residual = fine_code(steer, fine_center, loop_en, dither_en, self.fine_residual)
         self.integ = integ
 

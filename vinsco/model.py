@@ -8,6 +8,7 @@ Normalization makes the product of the plant's G and the logic's 1/G one, so the
 L(z) = (kp + ki z / (z - 1)) z^-2 / (z - 1).
 """
 
+import functools
 import math
 from dataclasses import asdict, dataclass, replace
 
@@ -75,8 +76,10 @@ def bandwidth_peaking(kp, ki, gain_error=1.0, reference=REFERENCE_HZ):
     return float(edge), float(20 * np.log10(magnitude.max()))
 
 
+@functools.lru_cache(maxsize=16)
 def pi_gains(bandwidth=BANDWIDTH_HZ, damping=DAMPING, reference=REFERENCE_HZ):
-    """kp and ki for this bandwidth, with kp = 2 damping sqrt(ki), found on the sampled loop."""
+    """kp and ki for this bandwidth, with kp = 2 damping sqrt(ki), found on the sampled loop (an 80-step
+    bisection, kept once a set of arguments, since the bench drivers ask for it many times)."""
     low, high = 1e-6, 0.2
     for _ in range(80):
         ki = np.sqrt(low * high)
