@@ -27,6 +27,7 @@ module vinsco_pi_filter #(
   logic               blank;
   logic               kick_negative;
   logic [1:0]         kick_age;
+  logic               at_rest;
 
   assign ci_e = e * $signed({1'b0, ci});
   assign cs_e = e * $signed({1'b0, cs});
@@ -40,8 +41,8 @@ module vinsco_pi_filter #(
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :
                                          sum[INTEG_WIDTH-1:0];
 
-  // repeat blanking. a one-lsb error of the same sign as one whose proportional kick went out in the
-  // last two edges was converted before that kick reached the ring (two edges of loop delay and the
+  // repeat blanking. a one-lsb error of the same sign as one whose proportional kick, sent as the
+  // loop left rest, went out in the last two edges was converted before that kick reached the ring (two edges of loop delay and the
   // ring's own integration), so it keeps its integral step and loses its kick. at a whole word the
   // loop rests inside a TDC step, and each crossing of its edge gave three kicks of (KP + KI) lsb,
   // about 0.35 lsb in all, where one brings the phase back; at ss that put 16-cycle windows over
@@ -68,12 +69,19 @@ module vinsco_pi_filter #(
       kick_age      <= '0;
     end else if (!loop_en) begin
       kick_age      <= '0;
-    end else if (!hold && unit_error && !blank) begin
+    end else if (!hold && unit_error && !blank && at_rest) begin
       kick_negative <= e[14];
       kick_age      <= 2'd2;
     end else if (kick_age != 2'd0) begin
       kick_age      <= kick_age - 2'd1;
     end
+  end
+
+  // only a kick that leaves rest (e 0 at the edge before) blanks its repeats, so an error that stays
+  // at one lsb while the ring drifts, as after a wake, keeps its full proportional gain
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) at_rest <= 1'b0;
+    else        at_rest <= (e == '0);
   end
 
 endmodule

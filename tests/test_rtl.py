@@ -98,15 +98,18 @@ def test_reference_arithmetic():
     assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64) == 14 * 256 - (8 * 256 + 128) - (3 * 256 + 64)
     assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64, whole_word=True) == 2 << 8
     assert fixed.phase_error(14, 8 * 256 + 100, 3 * 256, whole_word=True) == 3 << 8
-    # repeat blanking: a one-LSB error kicks, the same sign within two edges does not, a larger one does
-    state = (False, 0)
+    # repeat blanking: a one-LSB error that leaves rest kicks, the same sign within two edges does not, a
+    # larger one does, and a one-LSB error that did not leave rest arms nothing
+    state, previous = (False, 0), 0
     blanks = []
-    for e in (256, 256, 256, 256, 512, 256, -256, -256, 0, 0, 0, 256):
-        blank, *state = fixed.repeat_blank(e, *state, loop_en=True, hold=False)
+    for e in (0, 256, 256, 256, 256, 256, 0, -256, 512, -256, 0, -256, -256, 0, 0, 256):
+        blank, *state = fixed.repeat_blank(e, *state, previous == 0, loop_en=True, hold=False)
         blanks.append(blank)
-    assert blanks == [False, True, True, False, False, True, False, True, False, False, False, False]
-    assert fixed.repeat_blank(256, False, 2, loop_en=False, hold=False) == (True, False, 0)
-    assert fixed.repeat_blank(256, False, 0, loop_en=True, hold=True) == (False, False, 0)
+        previous = e
+    assert blanks == [False, False, True, True, False, False, False, False, False, True, False, False, True,
+                      False, False, False]
+    assert fixed.repeat_blank(256, False, 2, True, loop_en=False, hold=False) == (True, False, 0)
+    assert fixed.repeat_blank(256, False, 0, True, loop_en=True, hold=True) == (False, False, 0)
     assert fixed.residue(0) == 1 << 20
     assert fixed.residue((1 << 20) - 1) == 1
     with pytest.raises(ValueError):

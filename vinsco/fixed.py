@@ -81,15 +81,15 @@ def phase_error(code, setpoint, kr, whole_word=False):
     return (code << GAIN_FRAC) - offset
 
 
-def repeat_blank(e, kick_negative, kick_age, loop_en, hold):
+def repeat_blank(e, kick_negative, kick_age, at_rest, loop_en, hold):
     """(blank, kick_negative, kick_age) of the filter's repeat blanking at one edge: a one-LSB e of the
-    sign of a proportional kick sent in the last two edges loses its own kick; the state after the edge
-    follows."""
+    sign of a proportional kick sent in the last two edges as the loop left rest (at_rest: e was 0 at
+    the edge before) loses its own kick; the state after the edge follows."""
     unit = e in (1 << GAIN_FRAC, -(1 << GAIN_FRAC))
     blank = unit and (e < 0) == kick_negative and kick_age != 0
     if not loop_en:
         return blank, kick_negative, 0
-    if not hold and unit and not blank:
+    if not hold and unit and not blank and at_rest:
         return blank, e < 0, 2
     return blank, kick_negative, max(0, kick_age - 1)
 
@@ -211,6 +211,7 @@ class Loop:
     setting: tuple = (0, 0)
     kick_negative: bool = False
     kick_age: int = 0
+    at_rest: bool = False
     blanked: bool = False
 
     def __post_init__(self):
@@ -238,7 +239,8 @@ class Loop:
 
         # filter and fine code on the registered conversion
         self.blanked, self.kick_negative, self.kick_age = repeat_blank(self.e, self.kick_negative, self.kick_age,
-                                                                        loop_en, self.hold)
+                                                                        self.at_rest, loop_en, self.hold)
+        self.at_rest = self.e == 0
         integ, steer = pi_step(self.integ, self.e, self.ci, self.ci if self.blanked else self.cs, loop_en,
                                self.hold, self.integ_reset)
         self.fine_code, self.fine_residual = fine_code(steer, fine_center, loop_en, dither_en, self.fine_residual)
