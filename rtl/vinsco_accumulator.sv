@@ -35,8 +35,10 @@ module vinsco_accumulator #(
 
   assign acc     = history[0];
   // the enable arrives on the falling ref edge and is taken a cycle late, which keeps it out of the
-  // carry chain's half cycle
-  assign dither  = dither_held & lfsr[0];
+  // carry chain's half cycle. a whole word has no fraction to spread, and there the dither's mean of
+  // half an lsb would walk the residue, and with it the phase error's rounded offset, across a whole
+  // TDC step now and then (design review Z4), so the dither is off there.
+  assign dither  = dither_held & lfsr[0] & (fcw[FRAC_BITS-1:0] != '0);
   // shift (dco periods, Q4.16) moves the reference phase once after a restart. its whole periods
   // reach the modulus through the carry, its fraction stays in the accumulator.
   assign sum     = $signed({7'b0, acc}) + $signed({7'b0, fcw[FRAC_BITS-1:0]}) + $signed({26'b0, dither})

@@ -93,12 +93,12 @@ def test_reference_arithmetic():
     assert fixed.pi_step(5, 3, 7, 11, True, True) == (5, 5)
     assert fixed.pi_step(5, 3, 7, 11, False, False, integ_reset=-9)[0] == -9
     assert fixed.pi_step((1 << 36) - 2, 1000, 1000, 1000, True, False)[0] == (1 << 36) - 1
-    # the whole-word trim puts the offset on a whole LSB: 8.5 + 3.25 LSB takes +0.25 and 8.39 LSB -0.39
+    # a whole word rounds the offset to a whole LSB: 8.5 + 3.25 LSB stays exact at a fractional word and
+    # rounds to 12 at a whole one, and a half rounds up
     assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64) == 14 * 256 - (8 * 256 + 128) - (3 * 256 + 64)
-    assert fixed.whole_trim(8 * 256 + 128, 3 * 256 + 64) == 64
-    assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64, 64) == 2 << 8
-    assert fixed.whole_trim(8 * 256 + 100, 0) == -100
-    assert fixed.whole_trim(8 * 256, 128) == 128 and fixed.whole_trim(8 * 256, 127) == -127
+    assert fixed.phase_error(14, 8 * 256 + 128, 3 * 256 + 64, whole_word=True) == 2 << 8
+    assert fixed.phase_error(14, 8 * 256 + 100, 3 * 256, whole_word=True) == 3 << 8
+    assert fixed.phase_error(14, 8 * 256, 128, whole_word=True) == 5 << 8
     # repeat blanking: a one-LSB error that leaves rest kicks, the same sign within two edges does not, a
     # larger one does, and a one-LSB error that did not leave rest arms nothing
     state, previous = (False, 0), 0
@@ -326,7 +326,7 @@ def resting_rows(rng, cycles):
     """Rows of a loop resting near its offset at whole words: each capture word gives a code within a
     step or two of the offset that a scratch reference will use at that edge, so one-LSB errors repeat
     as they do at rest and the repeat blanking acts; the word turns fractional and K moves now and
-    then, which drops the whole-word trim."""
+    then."""
     scratch = fixed.Loop()
     params = nominal_settings(rng, 1) | {"fcw": rng.randint(15, 24) << 20}
     rows = []
@@ -339,7 +339,8 @@ def resting_rows(rng, cycles):
         elif roll < 0.012:
             moved = nominal_settings(rng, 1)
             params = params | {key: moved[key] for key in ("setpoint", "k_gain", "k_inv")}
-        offset = fixed.phase_error(0, params["setpoint"], scratch.kr, scratch.trim)
+        whole = (scratch.fcw & ((1 << fixed.FRAC_BITS) - 1)) == 0
+        offset = fixed.phase_error(0, params["setpoint"], scratch.kr, whole)
         code = max(0, min(31, round(-offset / 256) + rng.choice([-1, 0, 0, 1, 1, 1, -1, 2])))
         row = dict(params, word=(1 << code) - 1, div_hold=0, freeze=int(rng.random() < 0.002), loop_en=1)
         rows.append(row)
@@ -350,13 +351,14 @@ def resting_rows(rng, cycles):
 
 
 def test_loop_at_rest_matches_reference(tmp_path):
-    # whole words trim the offset to a whole LSB, and repeated one-LSB errors lose their kick
+    # whole words round the offset to a whole LSB and stop the accumulator's dither, and repeated one-LSB
+    # errors lose their kick
     rows = resting_rows(random.Random(909), 3000)
     found = loop_results(tmp_path, rows)
     loop = fixed.Loop()
     blanked = rounded = 0
     for m, row in enumerate(rows):
-        rounded += loop.trim != 0
+        rounded += (loop.fcw & ((1 << fixed.FRAC_BITS) - 1)) == 0 and (loop.kr + row["setpoint"]) % 256 != 0
         compare_loop([row], [found[m]], loop)
         blanked += loop.blanked
     assert blanked > 50 and rounded > 500, (blanked, rounded)

@@ -4,8 +4,6 @@ from dataclasses import dataclass, field
 
 FRAC_BITS = 20
 RESIDUE_DELAY = 3
-# edges from a whole word to the trim that puts the phase error's offset on a whole LSB
-TRIM_WAIT = 6
 GAIN_FRAC = 8
 COEF_FRAC = 16
 PHI_INT = 4
@@ -74,16 +72,13 @@ def residue_term(k_gain, residue_value):
     return (k_gain * residue_value + (1 << (FRAC_BITS - 1))) >> FRAC_BITS
 
 
-def phase_error(code, setpoint, kr, trim=0):
-    """e = code - setpoint - K r - trim in Q6.8 TDC LSB, signed; trim is the held whole-word trim."""
-    offset = (setpoint + kr + trim) & ((1 << 14) - 1)
+def phase_error(code, setpoint, kr, whole_word=False):
+    """e = code - setpoint - K r in Q6.8 TDC LSB, signed. At a whole word the offset setpoint + K r is
+    rounded to a whole LSB (a half rounds up), so the loop rests in the middle of a TDC step."""
+    offset = (setpoint + kr) & ((1 << 14) - 1)
+    if whole_word:
+        offset = (offset + (1 << (GAIN_FRAC - 1))) & (((1 << 14) - 1) ^ ((1 << GAIN_FRAC) - 1))
     return (code << GAIN_FRAC) - offset
-
-
-def whole_trim(setpoint, kr):
-    """The trim, -127 to 128 in Q.8, that puts setpoint + K r on a whole LSB (a half rounds up)."""
-    fraction = (setpoint + kr) & ((1 << GAIN_FRAC) - 1)
-    return (1 << GAIN_FRAC) - fraction if fraction >= 1 << (GAIN_FRAC - 1) else -fraction
 
 
 def repeat_blank(e, kick_negative, kick_age, at_rest, loop_en, hold):
@@ -218,9 +213,6 @@ class Loop:
     kick_age: int = 0
     at_rest: bool = False
     blanked: bool = False
-    setpoint_last: int = 0
-    trim_age: int = 0
-    trim: int = 0
 
     def __post_init__(self):
         if self.integ is None:
@@ -235,16 +227,7 @@ class Loop:
         of edge m - 1.
         """
         code = encode(word)
-        e = phase_error(code, setpoint, self.kr, self.trim)
-        # the whole-word trim: taken TRIM_WAIT edges after the word turns whole, held, dropped at a
-        # fractional word or a new setpoint
-        if (self.fcw & ((1 << FRAC_BITS) - 1)) or setpoint != self.setpoint_last:
-            self.trim_age, self.trim = 0, 0
-        elif self.trim_age != TRIM_WAIT + 1:
-            if self.trim_age == TRIM_WAIT:
-                self.trim = whole_trim(setpoint, self.kr)
-            self.trim_age += 1
-        self.setpoint_last = setpoint
+        e = phase_error(code, setpoint, self.kr, (self.fcw & ((1 << FRAC_BITS) - 1)) == 0)
         saturated = code in (0, CODE_MAX)
         # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
         hold = code == 0 or bool(freeze) or self.settle > 0
@@ -280,7 +263,8 @@ class Loop:
 
         held = self.fcw
         frac = held & ((1 << FRAC_BITS) - 1)
-        dither = (self.lfsr & 1) if self.dither else 0
+        # the dither is off at a whole word
+        dither = (self.lfsr & 1) if self.dither and frac else 0
         total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]

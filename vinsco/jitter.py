@@ -141,14 +141,15 @@ def dither_noise(gain_g, frequencies, reference=model.REFERENCE_HZ):
 
 
 def residue_pattern(word, cycles=RESIDUE_CYCLES, dither=True):
-    """Residue r of each reference cycle, in DCO periods, from the logic's accumulator with its LSB dither."""
+    """Residue r of each reference cycle, in DCO periods, from the logic's accumulator with its LSB dither,
+    which the logic turns off at a whole word."""
     fcw = int(round(word * (1 << fixed.FRAC_BITS)))
     fraction = fcw & ((1 << fixed.FRAC_BITS) - 1)
     acc, lfsr = 0, fixed.LFSR_SEED
     pattern = np.empty(cycles)
     for index in range(cycles):
         pattern[index] = fixed.residue(acc) / (1 << fixed.FRAC_BITS)
-        acc = (acc + fraction + ((lfsr & 1) if dither else 0)) & ((1 << fixed.FRAC_BITS) - 1)
+        acc = (acc + fraction + ((lfsr & 1) if dither and fraction else 0)) & ((1 << fixed.FRAC_BITS) - 1)
         lfsr = fixed.lfsr_next(lfsr)
     return pattern
 
