@@ -265,16 +265,20 @@ logic around the fitted plant for 4096 cycles after a cold start at 16.00 and at
 rms and the worst of the window over those cycles (``model.window_rms_ppm`` and
 ``model.window_worst_ppm``, the larger of the two words).
 
-The registered core's second cycle of delay raises the window's quantization noise, and windows over
-100 ppm occur in steady lock at ss. In a cocotb cold start around the ss plant at 24.00, 47 of 2296
-windows exceeded 100 ppm, against none with the former core. No point of the model's 14.43 us cold-start
-run at ss is then followed only by windows under 100 ppm, so the row ``cold_lock`` is not met at ss
-(model bench on commit 74a6206). The 64-step TDC plane is the planned cure (*Design review*, Review
-after flow, power and jitter, Y3). A bandwidth of 6.5 MHz (KP 6568, KI 114) left 1 of the 2296 windows
-over (101 ppm) in the same cocotb run, but it was not taken, because it leaves the loop 0.9 MHz from the
-5.6 MHz lower limit and departs from the specification's 8 MHz. At words where K times the word's
-distance from an integer comes close to a whole TDC step, the quantization error beats below the loop
-bandwidth and the ring follows it, which the logic bench's record of attempts describes.
+The registered core's second cycle of delay raised the window's quantization noise: at whole words,
+where the accumulator stands still, the loop rested toggling between two TDC codes at a duty set by
+whatever residue the accumulator held, and each crossing of a step's edge drew three proportional kicks
+before the first reached the phase. In a cocotb cold start around the ss plant at 24.00, 47 of 2296
+windows exceeded 100 ppm, and the row ``cold_lock`` was missed at ss (model bench on commit 74a6206).
+At a whole word the core now rounds the phase error's offset to a whole LSB, turns the accumulator's
+dither off and blanks the proportional kick of a one-LSB error that repeats one sent as the loop left
+rest (*Loop logic*, Loop core). With that the steady windows' worst fell to 37.7 and 55.9, 69.2 and
+94.9, and 27.5 and 30.2 ppm at 16.00 and 24.00 at tt, ss and ff, and cold lock is met at every corner
+(model bench on commit 74e93ad). A fractional word keeps the exact offset; the window distribution at
+fractional words comes with the 64-step plane (*Design review*, Review after flow, power and jitter,
+Y3). At words where K times the word's distance from an integer comes close to a whole TDC step, the
+quantization error beats below the loop bandwidth and the ring follows it, which the logic bench's
+record of attempts describes.
 
 The table sets the model's windows beside the settling run's lock row. In the clean-clone CI run on
 beda599 the lock run lasted 74 cycles from its 8 LSB start and gave one window at each corner. The lock
@@ -288,23 +292,23 @@ of attempts (attempt 6), and ff was not run. The registered core's lock figures:
    * - Corner
      - ``lock``, last 16 of 74 cycles, no preset (settling run, beda599, former core)
      - ``lock`` with the preset (settling run, attempt 6, former core)
-     - rms, larger of 16.00 and 24.00 (model, 74a6206)
-     - worst, larger of 16.00 and 24.00 (model, 74a6206)
+     - rms, larger of 16.00 and 24.00 (model, 74e93ad)
+     - worst, larger of 16.00 and 24.00 (model, 74e93ad)
    * - tt
      - 83.7
      - 50.2 (54 cycles)
-     - 41.7
-     - 91.4
+     - 15.4
+     - 55.9
    * - ss
      - 121.0 (not met)
      - 67.4 (57 cycles)
-     - 52.0
-     - 140.8
+     - 25.3
+     - 94.9
    * - ff
      - 50.0
      - not run
-     - 26.4
-     - 62.1
+     - 9.6
+     - 30.2
 
 Model against transistors
 -------------------------
@@ -513,10 +517,11 @@ Other figures
 -------------
 
 The benches print these figures beside their rows. They bind no row, or they give a row's figure word
-by word or case by case. The model bench's bandwidth, peaking, learnt K and cold lock come from its
-runs with ``signoff sim`` on commit 74a6206, the registered loop core. Every other figure was printed by
+by word or case by case. The model bench's bandwidth, peaking, learnt K, cold lock and relock come from
+its runs with ``signoff sim`` on commit 74e93ad, the registered loop core with its whole-word rest.
+Every other figure was printed by
 the clean-clone CI run on commit beda599 (``signoff run``, one bench at one corner at a time), which ran
-the former core, and the sources are those of the row table. The model's relock on 74a6206 still
+the former core, and the sources are those of the row table. The model's relock on 74e93ad still
 misses at every corner, because the wake is not rebuilt yet. The mismatch
 figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
 chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
@@ -602,40 +607,40 @@ project has no layout fault.
      - ``divider``, schematic
    * - bandwidth at 16.00 and 24.00, MHz
      - 5.6 to 10.4
-     - 7.82 to 8.14
-     - 8.17 to 8.47
-     - 7.94 to 8.11
-     - ``model``, model, 74a6206
+     - 7.78 to 8.13
+     - 8.09 to 8.45
+     - 7.95 to 8.11
+     - ``model``, model, 74e93ad
    * - peaking at 16.00 and 24.00, the larger, dB
      - at most 2
+     - 1.17
+     - 1.15
      - 1.16
-     - 1.14
-     - 1.16
-     - ``model``, model, 74a6206
+     - ``model``, model, 74e93ad
    * - K learnt, largest error against Tdco/D over four fb start phases at 16.00 and 24.00, %
      -
      - 1.98
      - 3.61
      - 1.83
-     - ``model``, model, 74a6206 (``k_error_pct_max``)
+     - ``model``, model, 74e93ad (``k_error_pct_max``)
    * - cold lock at 16.00 and 24.00, us
      - at most 5
-     - 4.21 to 4.44
-     - none within the 14.43 us run (not met)
-     - 4.21 to 4.22
-     - ``model``, model, 74a6206
+     - 4.26 to 4.46
+     - 4.25 to 4.36
+     - 4.21
+     - ``model``, model, 74e93ad
    * - relock after +20 C / -20 C at 16.00, ns
      - at most 200
-     - 464 / none in 1200
-     - 272 / 216
-     - none in 1200 / 228
-     - ``model``, model
+     - 244 / none in 1200
+     - 292 / 332
+     - none in 1200 / 220
+     - ``model``, model, 74e93ad
    * - relock after +20 C / -20 C at 24.00, ns
      - at most 200
-     - 660 / none in 1200
-     - 680 / 288
+     - 636 / none in 1200
+     - 324 / 416
      - none in 1200 / 204
-     - ``model``, model
+     - ``model``, model, 74e93ad
    * - ring drift, ppm of period a kelvin
      -
      - 1488

@@ -522,7 +522,8 @@ ss, the logic bench and the flow's setup slack open, and three of its four fault
 critical path, the lock window and the learnt gain were then worked through on the RTL, the synthesized
 netlist and the fitted plants. The ten-cycle run with a reversed fine polarity and with a reversed phase
 error scored 2 and 0 of 10, and a new clone passed ``make test`` with an empty HOME. A further reading of the
-revised parts gave Z1 to Z3. No requirement was eased. The failing cases' figures come from model runs on
+revised parts gave Z1 to Z3, and the model bench's cocotb runs after the CI run on 608d3c2 gave Z4. No
+requirement was eased. The failing cases' figures come from model runs on
 the fitted plants, the RTL and a synthesized trial of the logic made for the review, outside CI.
 
 The fixes are built in the registered loop core, merged at commit 74a6206, unless the status says
@@ -598,7 +599,8 @@ names.
        taken, because it leaves the loop 0.9 MHz from the 5.6 MHz lower limit and departs from the
        specification's 8 MHz.
      - ``model`` bench window distribution at those words and every corner, and cold lock at ss
-     - Comes with the 64-step plane. The ss cold lock is listed in ``signoff/pending``.
+     - The ss cold lock is met again at whole words with the rest of Z4 (model bench on 74e93ad). The
+       window distribution at the fractional words and the 64-step plane come with the plane.
    * - Y4
      - K is learnt at the word plus 1/8, so r takes eight values. At ss K/8 is 1.03, every sample
        lands at nearly the same quantization phase, and the learnt K is off by -2.9 to +15.5% with
@@ -695,3 +697,26 @@ names.
      - ``loop`` bench at tt and ss on the former core (attempt 6): 54 and 57 cycles, about 15 s of CPU
        a cycle; ``.ci/run`` wall time
      - Preset built. The time step and cost on the 64-step plane come with the plane.
+   * - Z4
+     - Found after the clean-clone CI run on 608d3c2, in the cocotb runs of the model bench. At a whole
+       word the accumulator stands still, so K r is a constant set by whatever residue it holds, and
+       the loop rests toggling between two TDC codes at a duty set by that residue (e alternates
+       +0.62 and -0.38 LSB at ss 16.00). With two edges of delay each crossing of a step's edge also
+       draws three proportional kicks of (KP + KI) LSB, about 0.35 LSB, where one brings the phase
+       back. The steady windows at ss reach 129.8 and 140.8 ppm at 16.00 and 24.00, and cold lock at
+       ss is missed. Bandwidths of 6.5 and 5.7 MHz and damping 2.0 at 8 MHz leave the worst window at
+       24.00 at 136 to 141 ppm.
+     - high
+     - At a whole word the phase error's offset is rounded to a whole LSB, so the loop rests in the
+       middle of a step, and the accumulator's dither is off, so the residue does not walk the rounded
+       offset across a step (a held half-LSB trim instead left e 0.004 to 0.016 LSB off a whole
+       value and failed). A one-LSB error of the sign of a kick sent in the last two edges as the
+       loop left rest keeps its integral step and loses its kick. Blanking every repeated one-LSB
+       error slowed the RTL testbench's wake at 16.0 from 200 to 320 ns, so a persisting error keeps
+       its gain.
+     - Model bench at tt, ss and ff on 74e93ad: cold lock 4.26 to 4.46, 4.25 to 4.36 and 4.21 us;
+       steady windows' worst 37.7 and 55.9, 69.2 and 94.9, 27.5 and 30.2 ppm at 16.00 and 24.00.
+       ``logic`` bench on 74e93ad: the ss 24.00 cold start passes (4.478 us). RTL against the
+       bit-exact model at rest (``tests/test_rtl.py``); the variants in the cold-lock row's record of
+       attempts.
+     - Built; the clean-clone CI run's figures are in the row table

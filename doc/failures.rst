@@ -330,12 +330,30 @@ Integrator preset at its settled value
    core the run took 54 cycles at tt and 57 at ss.
 
 Cold lock at ss lost with the added cycle of delay
-   With the fine code loaded two reference cycles after its conversion, the 32-step plane's quantization
-   puts some 16-cycle windows over 100 ppm at ss (47 of 2296 in a cocotb cold start at ss 24.00, none
-   with the former core). No point of the model's 14.43 us cold-start run at ss is then followed only by
-   windows under 100 ppm, so cold lock is missed at ss (model bench on 74a6206). Not fixed. The row is
-   in the pending list, and the 64-step plane is the cure. A 6.5 MHz loop left one window over (101 ppm)
-   but sits 0.9 MHz from the lower limit, so it is not used.
+   With the fine code loaded two reference cycles after its conversion, some 16-cycle windows at ss
+   exceeded 100 ppm in steady lock (47 of 2296 in a cocotb cold start at ss 24.00, none with the former
+   core), and no point of the model's 14.43 us cold-start run at ss was followed only by windows under
+   100 ppm (model bench on 74a6206). The cause lay at whole words: the accumulator stands still there, so
+   the loop rested toggling between two TDC codes at a duty set by the residue it happened to hold, and
+   each crossing of a step's edge drew three proportional kicks before the first reached the phase.
+   Lower bandwidths and more damping did not help (the cold-lock row's record of attempts). At a whole
+   word the offset is now rounded to a whole LSB, the accumulator's dither is off, and the repeats of a
+   one-LSB kick that left rest lose their kick (design review Z4). Cold lock is 4.25 to 4.36 us at ss
+   (model bench on 74e93ad).
+
+Repeat blanking that slowed a wake
+   The first repeat blanking dropped the kick of every one-LSB error that repeated one sent in the last
+   two edges. After the RTL testbench's wake at 16.0 the ring drifts, the error stays at one LSB, and
+   with a third of its proportional gain the loop let it grow to two: the wake took 320 ns against
+   200 ns before. Only a kick that leaves rest (e 0 at the edge before) now blanks its repeats, and the
+   wake takes 188 ns.
+
+Held trim off a whole LSB
+   A trim taken once to put the offset on a whole LSB, and then held, was meant to keep the dither's
+   slow walk of the residue from moving the rest point by a whole step. But the dither walked the offset
+   0.004 to 0.016 LSB off the whole value within the run, e was never exactly one LSB, the blanking
+   never acted, and cold lock at ss 24.00 took 13.85 us (model bench on 9df0901). The dither is now off
+   at a whole word, where it has no fraction to spread, and the offset is rounded at every edge.
 
 Model
 -----

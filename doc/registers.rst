@@ -83,7 +83,7 @@ addresses are ignored, and unused addresses read 0.
      - 2
      - dither_en
      - 1
-     - One-LSB accumulator dither and fine-code sigma-delta.
+     - One-LSB accumulator dither (off at a whole word) and fine-code sigma-delta.
    * - WORD
      - 24:20
      - integer
@@ -193,6 +193,31 @@ cs e is the proportional term plus this cycle's integral step, so one product li
 to the fine code. A held conversion (code 0, a restart or ``freeze``) keeps the integrator and drops
 the proportional term, so the steer is the integrator alone. While the loop is open the fine code is
 the fine centre and the integrator is loaded with its reset value.
+
+At a whole word (the word's 20 fraction bits all 0) the core rests differently, because there the
+accumulator does not move and K r is a constant set by whatever residue the accumulator holds:
+
+* The offset setpoint + K r is rounded to a whole LSB (a half rounds up), so the loop rests in the
+  middle of a TDC step instead of toggling between two codes at a duty set by that residue.
+* The accumulator's dither is off. It has no fraction to spread there, and its mean of half an LSB
+  a cycle would walk the residue, and with it the rounded offset, across a whole TDC step about once a
+  millisecond.
+* Repeat blanking. When e is one LSB after an edge at 0, the loop has just left rest, and its
+  proportional kick reaches the phase three conversions later (two edges of loop delay and the ring's
+  own integration). A one-LSB e of the same sign at the next two edges was converted before the kick
+  arrived, so it keeps its integral step and loses its kick (the steer is integ + ci e, the
+  integrator's own sum). Without it each crossing of a TDC step's edge gave three kicks, about 0.35
+  LSB, where one brings the phase back. An error that stays at one LSB without leaving rest, as after
+  a wake while the ring drifts, is never blanked, nor is any error over one LSB.
+
+A fractional word keeps the exact offset and the dither, since there K r moves each edge and cancels
+the residue's swing; there e is a whole LSB only where K r happens to land on one. In cocotb cold starts
+around the plants fitted at tt, ss and ff (model bench runs on commit 74e93ad), the steady 16-cycle
+windows over 4096 cycles at 16.00 and 24.00 fell from an rms of 21.8 and 41.7, 49.6 and 52.0, and
+26.4 and 13.1 ppm to 11.8 and 15.4, 13.7 and 25.3, and 9.6 and 7.4 ppm, and their worst from 82.4 and
+91.4, 129.8 and 140.8, and 62.1 and 51.6 ppm to 37.7 and 55.9, 69.2 and 94.9, and 27.5 and 30.2 ppm.
+The earlier figures are the clean-clone CI run on 608d3c2; the block benches gave the same plants in both. The record of
+attempts at the cold-lock row holds the variants that were tried.
 
 ci and cs are computed from ``k_inv``, ``g_inv``, ``kp`` and ``ki`` by a free-running pipeline of two
 ``ckr`` stages, one product each: k_inv g_inv, then the two gains times that product. g_inv arrives on
@@ -657,11 +682,10 @@ The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocot
 fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
 within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
 each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on commit
-74a6206, the registered core with the 33/256 learning offset, in which 4 of the 9 cases failed. The
-figures come from the RTL around the fitted plant, not from the model's z-domain analysis or from
-transistors. The figures of the cases that passed are not recorded here.
+74e93ad, the registered core with its whole-word rest, in which 3 of the 9 cases failed. The figures
+come from the RTL around the fitted plant, not from the model's z-domain analysis or from transistors.
 
-.. list-table:: Logic bench cases (RTL, fitted plants, commit 74a6206)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit 74e93ad)
    :header-rows: 1
 
    * - Case
@@ -669,40 +693,39 @@ transistors. The figures of the cases that passed are not recorded here.
      - Figures
    * - cold start tt 24.00
      - pass
-     -
+     - lock 4.262 us, K 11.391 against 11.57
    * - cold start ss 24.00
-     - fail: lock to 100 ppm only at 5.354 us
-     - K 8.0977 against 8.243 (-1.76%, within its 5% check)
+     - pass
+     - lock 4.478 us, K 8.0977 against 8.243 (-1.76%)
    * - cold start ff 16.00
      - pass
-     -
+     - lock 4.242 us, K 23.418 against 23.695
    * - band search sweep ff, words 15.794 to 16.206
      - fail: one word near 16.00 never locks
      -
    * - wake ff 16.00, +20 and -20 C
-     - fail: +20 C never relocked, -20 C relocked in 204 ns
+     - fail: +20 C never relocked, -20 C relocked in 220 ns
      -
    * - wake tt 24.00, +20 and -20 C
-     - fail: +20 C relocked in 800 ns, -20 C never relocked
+     - fail: +20 C relocked in 652 ns, -20 C never relocked
      -
    * - unreachable ss 29.00
      - pass
-     -
+     - cal_err after 547 cycles
    * - spread on and off tt 24.00
      - pass
-     -
+     - 0.495%, 31.502 kHz, top -23.9 ppm
    * - loss of lock ff 16.00
      - pass
-     -
+     - lol after 15 cycles
 
-The ss cold start learns K within 1.8%, but its lock does not hold 100 ppm within 5 us. With the
-second cycle of loop delay the 32-step plane's quantization puts some 16-cycle windows over 100 ppm at
-ss: in a cocotb cold start of 3500 cycles around the ss plant at 24.00, 47 of the 2296 windows from 64
-cycles after RUN exceeded 100 ppm (worst 132 ppm, rms 39 ppm), and 8 of 2296 at 16.00 (worst
-101 ppm). The loop with one cycle of delay gave none in the same runs (worst 99.5 and 72 ppm). The
-finer TDC plane is the cure (VINSCO architecture, TDC plan). The sweep word that fails beats inside the
-loop bandwidth, because near 16.00 the fb phase moves nearly one TDC step a cycle. The wake misses
-follow from the drift itself, as set out under Standby and wake.
+On commit 74a6206, before the whole-word rest, the ss cold start also failed: it learnt K within 1.8%,
+but its lock held 100 ppm only from 5.354 us, because with the second cycle of loop delay the loop
+rested toggling between two TDC codes at whole words (47 of the 2296 windows from 64 cycles after RUN
+over 100 ppm at 24.00, worst 132 ppm). The sweep word that fails beats inside the loop bandwidth,
+because near 16.00 the fb phase moves nearly one TDC step a cycle; the 64-step plane halves that beat
+(VINSCO architecture, TDC plan). The wake misses follow from the drift itself, as set out under
+Standby and wake.
 
 Verification signals
 --------------------
