@@ -15,7 +15,8 @@ module vinsco_modulus (
   logic [3:0] p_held;
   logic       ext_held;
   logic       bypass;
-  logic       loaded;
+  logic [4:0] bypass_sel;
+  logic [4:0] loaded_sel;
 
   // the first restart modulus is encoded ahead of the output select, so that only an and-or select
   // lies between the falling fb edge that clears bypass and the divider's p and ext
@@ -45,22 +46,33 @@ module vinsco_modulus (
   logic held;
   assign held = div_rst | ~rst_n;
 
-  always_ff @(negedge fb or posedge held) begin
+  // bypass sets the register's next modulus; the output select has copies of its own below
+  (* keep *) always_ff @(negedge fb or posedge held) begin
     if (held) bypass <= 1'b1;
     else      bypass <= 1'b0;
   end
 
-  // loaded is the complement of bypass in a flop of its own, so each select leg takes a flop output
-  // without an inverter after the falling fb
-  always_ff @(negedge fb or posedge held) begin
-    if (held) loaded <= 1'b0;
-    else      loaded <= 1'b1;
+  // the select after the falling fb: each output bit takes its own pair of flops, bypass_sel as a copy
+  // of bypass and loaded_sel as its complement, so each select leg is a flop output with a single load,
+  // with no inverter and no buffer tree after the fb edge. with one shared pair the flow's placement
+  // put a buffer behind the fanout of five and left the slow corner 0.9 ps or less from its
+  // constraint on ext and p (doc/attempts/flow_setup.txt). keep holds the copies apart in synthesis.
+  for (genvar i = 0; i < 5; i++) begin : select
+    (* keep *) always_ff @(negedge fb or posedge held) begin
+      if (held) bypass_sel[i] <= 1'b1;
+      else      bypass_sel[i] <= 1'b0;
+    end
+
+    (* keep *) always_ff @(negedge fb or posedge held) begin
+      if (held) loaded_sel[i] <= 1'b0;
+      else      loaded_sel[i] <= 1'b1;
+    end
   end
 
   assign ext_first = restart_first < 5'd16;
   assign p_first   = ext_first ? {1'b0, restart_first[2:0]} : restart_first[3:0];
 
-  assign ext = (bypass & ext_first) | (loaded & ext_held);
-  assign p   = ({4{bypass}} & p_first) | ({4{loaded}} & p_held);
+  assign ext = (bypass_sel[4] & ext_first) | (loaded_sel[4] & ext_held);
+  assign p   = (bypass_sel[3:0] & p_first) | (loaded_sel[3:0] & p_held);
 
 endmodule
