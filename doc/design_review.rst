@@ -564,9 +564,10 @@ names.
        unchanged constraint. The RTL against the bit-exact model on the loop vectors. Model bandwidth
        7.82 to 8.14, 8.17 to 8.47 and 7.94 to 8.11 MHz and peaking at most 1.16, 1.14 and 1.16 dB at tt,
        ss and ff (model bench on 74a6206). ``flow`` bench slack at slow and fast.
-     - Built. Met: setup +0.0009 ns slow and +0.0176 ns fast, hold +0.049 and +0.020 ns, no
-       violation (flow bench, clean-clone CI run on 608d3c2). The slow corner's margin is on the divider
-       codes after the falling fb.
+     - Built. Met: setup +0.0066 ns slow and +0.0179 ns fast, hold +0.050 and +0.020 ns, no
+       violation (flow bench, clean-clone CI run on ec3d117). The slow corner's margin is on the divider
+       codes after the falling fb, whose select now takes a pair of flops for each output bit (+0.9 ps
+       on 608d3c2 with one shared pair, -3.1 ps on 74e93ad).
    * - Y2
      - The lock run at ss ends before its start has settled. The loop's slow pole (0.972 a cycle at
        ss) leaves 44 to 78 ppm of the 8 LSB start in the window that ends at cycle 72, even with ideal
@@ -584,7 +585,7 @@ names.
        ss (share 9.1 ppm, 107.7 without), about 15 s of CPU a cycle. The registered core's runs are in
        the row table.
      - Built. Met at every corner: 15.0, 7.2 and 31.3 ppm over 55, 57 and 53 cycles at tt, ss and ff
-       (loop bench, clean-clone CI run on 608d3c2).
+       (loop bench, clean-clone CI runs on 608d3c2 and ec3d117).
    * - Y3
      - With one added cycle of delay the 32-step plane leaves 2.4% of windows over 100 ppm at ss 16.00
        (worst 132 ppm). A faster fine-code dither alone leaves 0.055%, and a second-order dither at
@@ -719,4 +720,4 @@ names.
        ``logic`` bench on 74e93ad: the ss 24.00 cold start passes (4.478 us). RTL against the
        bit-exact model at rest (``tests/test_rtl.py``); the variants in the cold-lock row's record of
        attempts.
-     - Built; the clean-clone CI run's figures are in the row table
+     - Built. cold_lock met at every corner (clean-clone CI run on ec3d117, see the row table)
