@@ -56,7 +56,7 @@ module vinsco_modulus (
   // of bypass and loaded_sel as its complement, so each select leg is a flop output with a single load,
   // with no inverter and no buffer tree after the fb edge. with one shared pair the flow's placement
   // put a buffer behind the fanout of five and left the slow corner 0.9 ps or less from its
-  // constraint on ext and p (doc/attempts/flow_setup.txt). keep holds the copies apart in synthesis.
+  // constraint on ext and p (the flow's record of attempts). keep holds the copies apart in synthesis.
   for (genvar i = 0; i < 5; i++) begin : select
     (* keep *) always_ff @(negedge fb or posedge held) begin
       if (held) bypass_sel[i] <= 1'b1;

@@ -41,13 +41,13 @@ module vinsco_pi_filter #(
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :
                                          sum[INTEG_WIDTH-1:0];
 
-  // repeat blanking. a one-lsb error of the same sign as one whose proportional kick, sent as the
-  // loop left rest, went out in the last two edges was converted before that kick reached the ring (two edges of loop delay and the
-  // ring's own integration), so it keeps its integral step and loses its kick. at a whole word the
-  // loop rests inside a TDC step, and each crossing of its edge gave three kicks of (KP + KI) lsb,
-  // about 0.35 lsb in all, where one brings the phase back; at ss that put 16-cycle windows over
-  // 130 ppm (design review Z4). errors over one lsb are never blanked, and at a fractional word e is
-  // a whole lsb only where K r happens to land on one, so the linear loop is unchanged.
+  // repeat blanking. a kick sent as the loop leaves rest reaches the phase three conversions later
+  // (two edges of loop delay and the ring's own integration). a one-lsb error of its sign in the next
+  // two edges was converted before it arrived, so it keeps its integral step and loses its kick. at a
+  // whole word the loop rests inside a TDC step, and each crossing of its edge gave three kicks of
+  // (KP + KI) lsb, about 0.35 lsb in all, where one brings the phase back; at ss that put 16-cycle
+  // windows over 130 ppm (design review Z4). errors over one lsb are never blanked, and at a
+  // fractional word e is a whole lsb only where K r happens to land on one.
   assign unit_error = (e == 15'sd256) || (e == -15'sd256);
   assign blank      = unit_error && (e[14] == kick_negative) && (kick_age != 2'd0);
 

@@ -167,7 +167,7 @@ the pending list (relock and the logic bench). Three of the four faults are caug
 the TDC comparator tap, and the phase error's sign slip aimed at cold lock); the same sign slip aimed at
 the logic bench is not, because that bench fails without it, and it is listed. The results table above,
 the datasheet and the pending list take their figures from that run unless they name another. Commits
-after ec3d117 change only documents.
+after ec3d117 change only documents and comments.
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff). Wall
 minutes are from each bench's start to its end. CPU minutes are given where the bench prints them: the loop
