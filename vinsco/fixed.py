@@ -164,6 +164,12 @@ def restart_moduli(fcw, modulus):
     return first, (twice - RESTART_EDGES - first) & 0x1F
 
 
+def dither_bit(lfsr, enabled, fraction):
+    """The accumulator's one-LSB dither at this edge: the LFSR's low bit while enabled, and 0 at a whole word
+    (fraction 0), which has no fraction to spread."""
+    return (lfsr & 1) if enabled and fraction else 0
+
+
 def lfsr_next(state):
     """One step of the x^23 + x^18 + 1 Fibonacci LFSR, shifting towards bit 0."""
     feedback = (state ^ (state >> 18)) & 1
@@ -226,8 +232,10 @@ class Loop:
         before this edge's, so at edge m it uses the accumulator after edge m - RESIDUE_DELAY and k_gain
         of edge m - 1.
         """
+        held = self.fcw
+        frac = held & ((1 << FRAC_BITS) - 1)
         code = encode(word)
-        e = phase_error(code, setpoint, self.kr, (self.fcw & ((1 << FRAC_BITS) - 1)) == 0)
+        e = phase_error(code, setpoint, self.kr, frac == 0)
         saturated = code in (0, CODE_MAX)
         # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
         hold = code == 0 or bool(freeze) or self.settle > 0
@@ -261,10 +269,7 @@ class Loop:
         self.kr_residue = residue((self.older + [self.acc])[0])
         self.kr = residue_term(k_gain, self.kr_residue)
 
-        held = self.fcw
-        frac = held & ((1 << FRAC_BITS) - 1)
-        # the dither is off at a whole word
-        dither = (self.lfsr & 1) if self.dither and frac else 0
+        dither = dither_bit(self.lfsr, self.dither, frac)
         total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]

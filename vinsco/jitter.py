@@ -149,7 +149,7 @@ def residue_pattern(word, cycles=RESIDUE_CYCLES, dither=True):
     pattern = np.empty(cycles)
     for index in range(cycles):
         pattern[index] = fixed.residue(acc) / (1 << fixed.FRAC_BITS)
-        acc = (acc + fraction + ((lfsr & 1) if dither and fraction else 0)) & ((1 << fixed.FRAC_BITS) - 1)
+        acc = (acc + fraction + fixed.dither_bit(lfsr, dither, fraction)) & ((1 << fixed.FRAC_BITS) - 1)
         lfsr = fixed.lfsr_next(lfsr)
     return pattern
 
