@@ -167,7 +167,9 @@ the pending list (relock and the logic bench). Three of the four faults are caug
 the TDC comparator tap, and the phase error's sign slip aimed at cold lock); the same sign slip aimed at
 the logic bench is not, because that bench fails without it, and it is listed. The results table above,
 the datasheet and the pending list take their figures from that run unless they name another. Commits
-after ec3d117 change only documents and comments.
+after ec3d117 change documents, comments and one helper of the bit-exact model; a second whole run on a clean
+clone of 6c5a712 ended SIGNOFF OPEN on the same two rows and the same fault, with the flow's slow setup again
+at +6.6 ps, in 4621 s (77 minutes; specification check 4055 s, faults check 504 s).
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff). Wall
 minutes are from each bench's start to its end. CPU minutes are given where the bench prints them: the loop
