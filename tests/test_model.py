@@ -199,6 +199,17 @@ def test_lock_window_takes_the_largest_magnitude(first, second):
     assert rms == pytest.approx(np.sqrt((1 + 2 * 1240 / 256) * (50 ** 2 + 80 ** 2) / 4081), rel=1e-4)
 
 
+def test_window_share_known_answer():
+    # two 16-cycle blocks at 150 and -120 ppm put 31 windows each over 100 ppm in part: those that
+    # hold at least 11 (150 ppm) or 14 (120 ppm) of the block's cycles
+    share = model.window_share(*two_blocks(150, -120), 6e9)
+    assert share == pytest.approx(100 * ((2 * 6 - 1) + (2 * 3 - 1)) / 4081, rel=1e-9)
+    assert model.window_share(*two_blocks(99, -99), 6e9) == 0
+    times, phases = two_blocks(150, -120)
+    with pytest.raises(ValueError):
+        model.window_share(times[:-1], phases[:-1], 6e9)
+
+
 def test_larger_window_of_two_words_in_both_orders():
     assert model.larger_window([(26.0, 62.0), (25.5, 76.0)]) == (26.0, 76.0)
     assert model.larger_window([(25.5, 76.0), (26.0, 62.0)]) == (26.0, 76.0)
@@ -321,6 +332,7 @@ def test_record_figures_window_and_missing_window():
     figures, _ = model.record_figures(record, fitted)
     assert figures["window_worst_ppm"] == pytest.approx(90, rel=1e-3)
     assert figures["window_rms_ppm"] == pytest.approx(90 * np.sqrt(16 / 985), rel=1e-3)
+    assert figures["window_over_pct"] == 0
     record["window"]["cycles"] = 4096
     with pytest.raises(ValueError):
         model.record_figures(record, fitted)

@@ -445,6 +445,16 @@ def lock_window(times, phases, target_hz, cycles=4096, window=16):
     return float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
 
 
+def window_share(times, phases, target_hz, cycles=4096, window=16, limit_ppm=100.0):
+    """Share in % of the 16-cycle windows over exactly cycles reference cycles in lock whose frequency error
+    exceeds limit_ppm in magnitude."""
+    times, phases = checked_trace(times, phases)
+    if times.size != cycles + 1:
+        raise ValueError(f"the lock trace holds {times.size - 1} cycles, not {cycles}")
+    errors = window_errors(times, phases, target_hz, window)
+    return float(100 * np.mean(np.abs(errors) > limit_ppm))
+
+
 def spread_extent(times, phases, nominal_hz, smoothing=128):
     """(depth %, top ppm) of the smoothed frequency over a trace, for a run that gives no profile."""
     times, phases = checked_trace(times, phases)
@@ -540,6 +550,13 @@ def learnt_loop(fitted, band, fine, word, k_logic, g_logic):
         return k_true, g_true, None, error
 
 
+def window_figures(steady, target):
+    """rms, worst and share over 100 ppm of the steady run's 16-cycle windows."""
+    rms, worst = lock_window(steady["times"], steady["phases"], target, steady["cycles"])
+    share = window_share(steady["times"], steady["phases"], target, steady["cycles"])
+    return {"window_rms_ppm": rms, "window_worst_ppm": worst, "window_over_pct": share}
+
+
 def settle_or_bound(times, phases, target, start, **options):
     """(time, settled): the settling time, or the trace's length after start as a lower bound when the loop
     never settles inside it."""
@@ -576,8 +593,7 @@ def record_figures(record, fitted, hold=64):
     figures["lock_spread_ppm"] = worst
     figures["lock_spread_rms_ppm"] = rms
     steady = record["window"]
-    figures["window_rms_ppm"], figures["window_worst_ppm"] = lock_window(steady["times"], steady["phases"], target,
-                                                                         steady["cycles"])
+    figures |= window_figures(steady, target)
 
     fines = np.array([row["fine"] for row in rows[locked]], float)
     band = rows[record["locked"]]["band"]
@@ -629,6 +645,8 @@ def record_figures(record, fitted, hold=64):
 
 
 WORDS = (16.0, 24.0)
+# steady window distribution: the whole words above, a word near an integer, and fractional words
+WINDOW_WORDS = (16.0, 16.3, 20.45, 23.7, 24.0)
 SPREAD_WORD = 24.0
 # rows of the specification that the model bench must print a figure for
 ROW_FIGURES = ("bandwidth_mhz", "coldlock_us", "relock_ns", "spread_pct", "spread_khz", "spread_top_ppm")
@@ -702,7 +720,8 @@ def main(argv=None):
     try:
         records = logic.cocotb_run(where, "model_runs", {
             "VINSCO_PLANT": where / "plant.json", "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
-            "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}"})
+            "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}",
+            "VINSCO_WINDOW_WORDS": ",".join(f"{word:g}" for word in WINDOW_WORDS if word not in WORDS)})
     except (ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -731,17 +750,31 @@ def main(argv=None):
         for figure, value in figures.items():
             if figure not in JUDGED:
                 print(f"{figure}_{tag} = {value:.5g}")
-        windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"])
+        windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"], figures["window_over_pct"])
         k_errors += [value for name, value in figures.items() if name.startswith("k_error_pct")]
+
+    for word in WINDOW_WORDS:
+        if word in WORDS:
+            continue
+        found = logic.figures_of_record(records, f"window {word:g}",
+                                        lambda record: window_figures(record["window"], record["word"] * REFERENCE_HZ),
+                                        "model bench")
+        if found is None:
+            continue
+        tag = f"{word:g}".replace(".", "_")
+        for figure, value in found.items():
+            print(f"{figure}_{tag} = {value:.5g}")
+        windows[word] = (found["window_rms_ppm"], found["window_worst_ppm"], found["window_over_pct"])
 
     if k_errors:
         print(f"k_error_pct_max = {max(abs(value) for value in k_errors):.5g}")
-    if len(windows) == len(WORDS):
-        rms, worst = larger_window(list(windows.values()))
+    if len(windows) == len(WINDOW_WORDS):
+        rms, worst = larger_window([window[:2] for window in windows.values()])
         print(f"window_rms_ppm = {rms:.5g}")
         print(f"window_worst_ppm = {worst:.5g}")
+        print(f"window_over_pct = {max(window[2] for window in windows.values()):.5g}")
     missing = [name for name in ROW_FIGURES if name not in printed] + \
-        (["window_rms_ppm", "window_worst_ppm"] if len(windows) < len(WORDS) else [])
+        (["window_rms_ppm", "window_worst_ppm", "window_over_pct"] if len(windows) < len(WINDOW_WORDS) else [])
     if missing:
         print(f"model bench: no figure for {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -62,6 +62,21 @@ async def learnt_gain(dut, fitted, word, delay):
             "step_rows": [{"e": row["e"], "code": row["code"]} for row in refine]}
 
 
+async def steady_window(dut, fitted, word):
+    """The ring's phase at WINDOW_CYCLES + 1 reference edges in lock, after a cold start from reset."""
+    bench = harness.Bench(dut, fitted)
+    await bench.start()
+    await harness.write(dut, harness.FCW, harness.word(word))
+    await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER)
+    await bench.cycles(COLD_CYCLES)
+    steady = mark(bench)
+    await bench.cycles(WINDOW_CYCLES + 1)
+    times, phases = bench.trace(steady, steady + WINDOW_CYCLES + 1)
+    bench.stop()
+    await Timer(10, unit="ns")
+    return {"times": times, "phases": phases, "cycles": WINDOW_CYCLES}
+
+
 @cocotb.test()
 async def loop_runs(dut):
     fitted = fit.load(os.environ["VINSCO_PLANT"])
@@ -95,18 +110,11 @@ async def loop_runs(dut):
 
         # The window run repeats the cold start from reset and stays in lock, apart from the run above
         # so that its wakes and spread start where they always have.
-        bench = harness.Bench(dut, fitted)
-        await bench.start()
-        await harness.write(dut, harness.FCW, harness.word(word))
-        await harness.write(dut, harness.CONTROL, harness.ENABLE | harness.DITHER)
-        await bench.cycles(COLD_CYCLES)
-        steady = mark(bench)
-        await bench.cycles(WINDOW_CYCLES + 1)
-        times, phases = bench.trace(steady, steady + WINDOW_CYCLES + 1)
-        record["window"] = {"times": times, "phases": phases, "cycles": WINDOW_CYCLES}
-        bench.stop()
-        await Timer(10, unit="ns")
+        record["window"] = await steady_window(dut, fitted, word)
 
         record["phases"] = [await learnt_gain(dut, fitted, word, index * fitted.step_s / K_PHASES)
                             for index in range(1, K_PHASES)]
         harness.save(f"word {word:g}", record)
+
+    for word in [float(value) for value in os.environ.get("VINSCO_WINDOW_WORDS", "").split(",") if value]:
+        harness.save(f"window {word:g}", {"word": word, "window": await steady_window(dut, fitted, word)})
