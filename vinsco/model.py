@@ -645,8 +645,9 @@ def record_figures(record, fitted, hold=64):
 
 
 WORDS = (16.0, 24.0)
-# steady window distribution: the whole words above, a word near an integer, and fractional words
-WINDOW_WORDS = (16.0, 16.3, 20.45, 23.7, 24.0)
+# steady window distribution: the whole words above, fractional words, and the two words of the logic
+# bench's ff sweep either side of 16 where the quantization error beats inside the loop
+WINDOW_WORDS = (15.9587, 16.0, 16.0413, 16.3, 20.45, 23.7, 24.0)
 SPREAD_WORD = 24.0
 # rows of the specification that the model bench must print a figure for
 ROW_FIGURES = ("bandwidth_mhz", "coldlock_us", "relock_ns", "spread_pct", "spread_khz", "spread_top_ppm")
