@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vinsco import fixed, measure, model, spice
+from vinsco import fixed, measure, model, spice, tdc
 # the settling run's fractional word, 5.925 GHz, because an integer word leaves no residue for a K error
 from vinsco.loop import WORD
 
@@ -23,8 +23,9 @@ RING_TOLERANCE = 0.02
 RESIDUE_CYCLES = 1 << 16
 NOISE_DECK = spice.ROOT / "benches" / "tdc_noise.sp"
 NOISE_SWEEP = (1e4, 1e12, 20)
-X_COMPARATORS = 7
-Y_COMPARATORS = 10
+# every point of the plane holds a comparator or a dummy, so an x tap carries one a row and a y tap one a column
+X_COMPARATORS = tdc.Y_TAPS
+Y_COMPARATORS = tdc.X_TAPS
 # stage name, its output and input nodes, its source and the deck's bias field
 STAGES = (("refrx", "ref", "refin", "vref", "ref_bias"),
           ("x chain", "x1", "xin", "vx", "x_bias"),
