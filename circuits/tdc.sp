@@ -11,7 +11,7 @@ Nn y a vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16
 Np1 m a vdd vdd pmos_rvt l=20n nfin=96 asej={96*2.2e-16} adej={96*2.2e-16} psej={96*8.1e-8} pdej={96*8.1e-8}
 Nn1 m a vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ falling m starts every rising tap
 Np2 y m vdd vdd pmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ charges the tap load
-Nn2 y m vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ the falling tap edge must clear all eleven x stages while ref is low
+Nn2 y m vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ the falling tap edge must clear all sixteen x stages while ref is low
 Cw_m m vss {cwire*cscale}
 .ends
 
@@ -47,11 +47,11 @@ Cw_s s vss {cwire*cscale}
 * tap and held about -56 mV, so after the first conversion the mid-range thresholds sat about 6.5 ps
 * lower than measured from the operating point.
 .subckt tdc_load_x a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=43835 asej={43835*2.2e-16} adej={43835*2.2e-16} psej={43835*8.1e-8} pdej={43835*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=21170 asej={21170*2.2e-16} adej={21170*2.2e-16} psej={21170*8.1e-8} pdej={21170*8.1e-8}
 .ends
 
 .subckt tdc_load_y a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=35811 asej={35811*2.2e-16} adej={35811*2.2e-16} psej={35811*8.1e-8} pdej={35811*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=17145 asej={17145*2.2e-16} adej={17145*2.2e-16} psej={17145*8.1e-8} pdej={17145*8.1e-8}
 .ends
 
 * nand set-reset comparator, q high when x rose before y
@@ -65,8 +65,8 @@ Cw_nb nb vss {cwire*cscale}
 Cw_qb qb vss {cwire*cscale}
 .ends
 
-* Dummies on the unused points, so every x tap sees 7 comparators and every y tap 10. Below the
-* diagonal x always comes first and past code 32 y always does, so each dummy has its feedback inputs tied
+* Dummies on the unused points, so every x tap sees 8 comparators and every y tap 15. Below the
+* diagonal x always comes first and past code 64 y always does, so each dummy has its feedback inputs tied
 * to the state that it ends in. Dummies that could regenerate flipped together while the chains fell and
 * stopped the transient at a 5 ps step.
 .subckt tdc_dummy_early x y vdd vss
@@ -91,7 +91,7 @@ Cw_q q vss {cwire*cscale}
 Cw_qb qb vss {cwire*cscale}
 .ends
 
-.subckt tdc start stop clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 done vdd vss
+.subckt tdc start stop clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 done vdd vss
 
 * Both chains start from the same stage. On the y side it holds a short fb until clear falls, on the
 * x side it only matches the delay, since start and clear are the same net (ref) at the top level.
@@ -100,9 +100,9 @@ Xfy stop clear y0 vdd vss tdc_stretch
 Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
-* The load fins are in the ratio (7D - t0):(6D - t0), not 7:6, because of the buffer's own delay t0
-* and the comparator inputs on each tap. They set tx = 100.8 ps and ty = 86.4 ps at tt, seven and six
-* times the 14.40 ps step (tdc bench, beda599).
+* The load fins are in the ratio (8D - t0):(7D - t0), not 8:7, because of the buffer's own delay t0
+* (about 18 ps at tt) and the comparator inputs on each tap. First estimate from the arrival transient
+* at tt: tx = 58.30 ps and ty = 51.09 ps.
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf
@@ -115,7 +115,12 @@ Xbx7 x6 x7 vdd vss tdc_buf
 Xbx8 x7 x8 vdd vss tdc_buf
 Xbx9 x8 x9 vdd vss tdc_buf
 Xbx10 x9 x10 vdd vss tdc_buf
-Xbx11 x10 xend vdd vss tdc_buf
+Xbx11 x10 x11 vdd vss tdc_buf
+Xbx12 x11 x12 vdd vss tdc_buf
+Xbx13 x12 x13 vdd vss tdc_buf
+Xbx14 x13 x14 vdd vss tdc_buf
+Xbx15 x14 x15 vdd vss tdc_buf
+Xbx16 x15 xend vdd vss tdc_buf
 Xcx1 x1 vdd vss tdc_load_x
 Xcx2 x2 vdd vss tdc_load_x
 Xcx3 x3 vdd vss tdc_load_x
@@ -126,6 +131,11 @@ Xcx7 x7 vdd vss tdc_load_x
 Xcx8 x8 vdd vss tdc_load_x
 Xcx9 x9 vdd vss tdc_load_x
 Xcx10 x10 vdd vss tdc_load_x
+Xcx11 x11 vdd vss tdc_load_x
+Xcx12 x12 vdd vss tdc_load_x
+Xcx13 x13 vdd vss tdc_load_x
+Xcx14 x14 vdd vss tdc_load_x
+Xcx15 x15 vdd vss tdc_load_x
 Cw_x1 x1 vss {cwire*cscale}
 Cw_x2 x2 vss {cwire*cscale}
 Cw_x3 x3 vss {cwire*cscale}
@@ -136,6 +146,11 @@ Cw_x7 x7 vss {cwire*cscale}
 Cw_x8 x8 vss {cwire*cscale}
 Cw_x9 x9 vss {cwire*cscale}
 Cw_x10 x10 vss {cwire*cscale}
+Cw_x11 x11 vss {cwire*cscale}
+Cw_x12 x12 vss {cwire*cscale}
+Cw_x13 x13 vss {cwire*cscale}
+Cw_x14 x14 vss {cwire*cscale}
+Cw_x15 x15 vss {cwire*cscale}
 Cw_xend xend vss {cwire*cscale}
 
 * y chain
@@ -146,7 +161,8 @@ Xby4 y3 y4 vdd vss tdc_buf
 Xby5 y4 y5 vdd vss tdc_buf
 Xby6 y5 y6 vdd vss tdc_buf
 Xby7 y6 y7 vdd vss tdc_buf
-Xby8 y7 yend vdd vss tdc_buf
+Xby8 y7 y8 vdd vss tdc_buf
+Xby9 y8 yend vdd vss tdc_buf
 Xcy1 y1 vdd vss tdc_load_y
 Xcy2 y2 vdd vss tdc_load_y
 Xcy3 y3 vdd vss tdc_load_y
@@ -154,6 +170,7 @@ Xcy4 y4 vdd vss tdc_load_y
 Xcy5 y5 vdd vss tdc_load_y
 Xcy6 y6 vdd vss tdc_load_y
 Xcy7 y7 vdd vss tdc_load_y
+Xcy8 y8 vdd vss tdc_load_y
 Cw_y1 y1 vss {cwire*cscale}
 Cw_y2 y2 vss {cwire*cscale}
 Cw_y3 y3 vss {cwire*cscale}
@@ -161,6 +178,7 @@ Cw_y4 y4 vss {cwire*cscale}
 Cw_y5 y5 vss {cwire*cscale}
 Cw_y6 y6 vss {cwire*cscale}
 Cw_y7 y7 vss {cwire*cscale}
+Cw_y8 y8 vss {cwire*cscale}
 Cw_yend yend vss {cwire*cscale}
 
 * done from the y chain end element
@@ -168,67 +186,97 @@ Xd1 yend doneb vdd vss tdc_inv nfin=4
 Xd2 doneb done vdd vss tdc_inv nfin=4
 Cw_doneb doneb vss {cwire*cscale}
 
-* comparator plane, code k = j + 7c on port q(k-1) at x tap j + c, y tap j
+* comparator plane, code k = j + 8c on port q(k-1) at x tap j + c, y tap j
 Xl1_1 x1 y1 q0 vdd vss tdc_latch
-Xl2_1 x2 y1 q7 vdd vss tdc_latch
-Xl3_1 x3 y1 q14 vdd vss tdc_latch
-Xl4_1 x4 y1 q21 vdd vss tdc_latch
-Xl5_1 x5 y1 q28 vdd vss tdc_latch
-Xd6_1 x6 y1 vdd vss tdc_dummy_late
-Xd7_1 x7 y1 vdd vss tdc_dummy_late
-Xd8_1 x8 y1 vdd vss tdc_dummy_late
+Xl2_1 x2 y1 q8 vdd vss tdc_latch
+Xl3_1 x3 y1 q16 vdd vss tdc_latch
+Xl4_1 x4 y1 q24 vdd vss tdc_latch
+Xl5_1 x5 y1 q32 vdd vss tdc_latch
+Xl6_1 x6 y1 q40 vdd vss tdc_latch
+Xl7_1 x7 y1 q48 vdd vss tdc_latch
+Xl8_1 x8 y1 q56 vdd vss tdc_latch
 Xd9_1 x9 y1 vdd vss tdc_dummy_late
 Xd10_1 x10 y1 vdd vss tdc_dummy_late
+Xd11_1 x11 y1 vdd vss tdc_dummy_late
+Xd12_1 x12 y1 vdd vss tdc_dummy_late
+Xd13_1 x13 y1 vdd vss tdc_dummy_late
+Xd14_1 x14 y1 vdd vss tdc_dummy_late
+Xd15_1 x15 y1 vdd vss tdc_dummy_late
 Xd1_2 x1 y2 vdd vss tdc_dummy_early
 Xl2_2 x2 y2 q1 vdd vss tdc_latch
-Xl3_2 x3 y2 q8 vdd vss tdc_latch
-Xl4_2 x4 y2 q15 vdd vss tdc_latch
-Xl5_2 x5 y2 q22 vdd vss tdc_latch
-Xl6_2 x6 y2 q29 vdd vss tdc_latch
-Xd7_2 x7 y2 vdd vss tdc_dummy_late
-Xd8_2 x8 y2 vdd vss tdc_dummy_late
-Xd9_2 x9 y2 vdd vss tdc_dummy_late
+Xl3_2 x3 y2 q9 vdd vss tdc_latch
+Xl4_2 x4 y2 q17 vdd vss tdc_latch
+Xl5_2 x5 y2 q25 vdd vss tdc_latch
+Xl6_2 x6 y2 q33 vdd vss tdc_latch
+Xl7_2 x7 y2 q41 vdd vss tdc_latch
+Xl8_2 x8 y2 q49 vdd vss tdc_latch
+Xl9_2 x9 y2 q57 vdd vss tdc_latch
 Xd10_2 x10 y2 vdd vss tdc_dummy_late
+Xd11_2 x11 y2 vdd vss tdc_dummy_late
+Xd12_2 x12 y2 vdd vss tdc_dummy_late
+Xd13_2 x13 y2 vdd vss tdc_dummy_late
+Xd14_2 x14 y2 vdd vss tdc_dummy_late
+Xd15_2 x15 y2 vdd vss tdc_dummy_late
 Xd1_3 x1 y3 vdd vss tdc_dummy_early
 Xd2_3 x2 y3 vdd vss tdc_dummy_early
 Xl3_3 x3 y3 q2 vdd vss tdc_latch
-Xl4_3 x4 y3 q9 vdd vss tdc_latch
-Xl5_3 x5 y3 q16 vdd vss tdc_latch
-Xl6_3 x6 y3 q23 vdd vss tdc_latch
-Xl7_3 x7 y3 q30 vdd vss tdc_latch
-Xd8_3 x8 y3 vdd vss tdc_dummy_late
-Xd9_3 x9 y3 vdd vss tdc_dummy_late
-Xd10_3 x10 y3 vdd vss tdc_dummy_late
+Xl4_3 x4 y3 q10 vdd vss tdc_latch
+Xl5_3 x5 y3 q18 vdd vss tdc_latch
+Xl6_3 x6 y3 q26 vdd vss tdc_latch
+Xl7_3 x7 y3 q34 vdd vss tdc_latch
+Xl8_3 x8 y3 q42 vdd vss tdc_latch
+Xl9_3 x9 y3 q50 vdd vss tdc_latch
+Xl10_3 x10 y3 q58 vdd vss tdc_latch
+Xd11_3 x11 y3 vdd vss tdc_dummy_late
+Xd12_3 x12 y3 vdd vss tdc_dummy_late
+Xd13_3 x13 y3 vdd vss tdc_dummy_late
+Xd14_3 x14 y3 vdd vss tdc_dummy_late
+Xd15_3 x15 y3 vdd vss tdc_dummy_late
 Xd1_4 x1 y4 vdd vss tdc_dummy_early
 Xd2_4 x2 y4 vdd vss tdc_dummy_early
 Xd3_4 x3 y4 vdd vss tdc_dummy_early
 Xl4_4 x4 y4 q3 vdd vss tdc_latch
-Xl5_4 x5 y4 q10 vdd vss tdc_latch
-Xl6_4 x6 y4 q17 vdd vss tdc_latch
-Xl7_4 x7 y4 q24 vdd vss tdc_latch
-Xl8_4 x8 y4 q31 vdd vss tdc_latch
-Xd9_4 x9 y4 vdd vss tdc_dummy_late
-Xd10_4 x10 y4 vdd vss tdc_dummy_late
+Xl5_4 x5 y4 q11 vdd vss tdc_latch
+Xl6_4 x6 y4 q19 vdd vss tdc_latch
+Xl7_4 x7 y4 q27 vdd vss tdc_latch
+Xl8_4 x8 y4 q35 vdd vss tdc_latch
+Xl9_4 x9 y4 q43 vdd vss tdc_latch
+Xl10_4 x10 y4 q51 vdd vss tdc_latch
+Xl11_4 x11 y4 q59 vdd vss tdc_latch
+Xd12_4 x12 y4 vdd vss tdc_dummy_late
+Xd13_4 x13 y4 vdd vss tdc_dummy_late
+Xd14_4 x14 y4 vdd vss tdc_dummy_late
+Xd15_4 x15 y4 vdd vss tdc_dummy_late
 Xd1_5 x1 y5 vdd vss tdc_dummy_early
 Xd2_5 x2 y5 vdd vss tdc_dummy_early
 Xd3_5 x3 y5 vdd vss tdc_dummy_early
 Xd4_5 x4 y5 vdd vss tdc_dummy_early
 Xl5_5 x5 y5 q4 vdd vss tdc_latch
-Xl6_5 x6 y5 q11 vdd vss tdc_latch
-Xl7_5 x7 y5 q18 vdd vss tdc_latch
-Xl8_5 x8 y5 q25 vdd vss tdc_latch
-Xd9_5 x9 y5 vdd vss tdc_dummy_late
-Xd10_5 x10 y5 vdd vss tdc_dummy_late
+Xl6_5 x6 y5 q12 vdd vss tdc_latch
+Xl7_5 x7 y5 q20 vdd vss tdc_latch
+Xl8_5 x8 y5 q28 vdd vss tdc_latch
+Xl9_5 x9 y5 q36 vdd vss tdc_latch
+Xl10_5 x10 y5 q44 vdd vss tdc_latch
+Xl11_5 x11 y5 q52 vdd vss tdc_latch
+Xl12_5 x12 y5 q60 vdd vss tdc_latch
+Xd13_5 x13 y5 vdd vss tdc_dummy_late
+Xd14_5 x14 y5 vdd vss tdc_dummy_late
+Xd15_5 x15 y5 vdd vss tdc_dummy_late
 Xd1_6 x1 y6 vdd vss tdc_dummy_early
 Xd2_6 x2 y6 vdd vss tdc_dummy_early
 Xd3_6 x3 y6 vdd vss tdc_dummy_early
 Xd4_6 x4 y6 vdd vss tdc_dummy_early
 Xd5_6 x5 y6 vdd vss tdc_dummy_early
 Xl6_6 x6 y6 q5 vdd vss tdc_latch
-Xl7_6 x7 y6 q12 vdd vss tdc_latch
-Xl8_6 x8 y6 q19 vdd vss tdc_latch
-Xl9_6 x9 y6 q26 vdd vss tdc_latch
-Xd10_6 x10 y6 vdd vss tdc_dummy_late
+Xl7_6 x7 y6 q13 vdd vss tdc_latch
+Xl8_6 x8 y6 q21 vdd vss tdc_latch
+Xl9_6 x9 y6 q29 vdd vss tdc_latch
+Xl10_6 x10 y6 q37 vdd vss tdc_latch
+Xl11_6 x11 y6 q45 vdd vss tdc_latch
+Xl12_6 x12 y6 q53 vdd vss tdc_latch
+Xl13_6 x13 y6 q61 vdd vss tdc_latch
+Xd14_6 x14 y6 vdd vss tdc_dummy_late
+Xd15_6 x15 y6 vdd vss tdc_dummy_late
 Xd1_7 x1 y7 vdd vss tdc_dummy_early
 Xd2_7 x2 y7 vdd vss tdc_dummy_early
 Xd3_7 x3 y7 vdd vss tdc_dummy_early
@@ -236,7 +284,27 @@ Xd4_7 x4 y7 vdd vss tdc_dummy_early
 Xd5_7 x5 y7 vdd vss tdc_dummy_early
 Xd6_7 x6 y7 vdd vss tdc_dummy_early
 Xl7_7 x7 y7 q6 vdd vss tdc_latch
-Xl8_7 x8 y7 q13 vdd vss tdc_latch
-Xl9_7 x9 y7 q20 vdd vss tdc_latch
-Xl10_7 x10 y7 q27 vdd vss tdc_latch
+Xl8_7 x8 y7 q14 vdd vss tdc_latch
+Xl9_7 x9 y7 q22 vdd vss tdc_latch
+Xl10_7 x10 y7 q30 vdd vss tdc_latch
+Xl11_7 x11 y7 q38 vdd vss tdc_latch
+Xl12_7 x12 y7 q46 vdd vss tdc_latch
+Xl13_7 x13 y7 q54 vdd vss tdc_latch
+Xl14_7 x14 y7 q62 vdd vss tdc_latch
+Xd15_7 x15 y7 vdd vss tdc_dummy_late
+Xd1_8 x1 y8 vdd vss tdc_dummy_early
+Xd2_8 x2 y8 vdd vss tdc_dummy_early
+Xd3_8 x3 y8 vdd vss tdc_dummy_early
+Xd4_8 x4 y8 vdd vss tdc_dummy_early
+Xd5_8 x5 y8 vdd vss tdc_dummy_early
+Xd6_8 x6 y8 vdd vss tdc_dummy_early
+Xd7_8 x7 y8 vdd vss tdc_dummy_early
+Xl8_8 x8 y8 q7 vdd vss tdc_latch
+Xl9_8 x9 y8 q15 vdd vss tdc_latch
+Xl10_8 x10 y8 q23 vdd vss tdc_latch
+Xl11_8 x11 y8 q31 vdd vss tdc_latch
+Xl12_8 x12 y8 q39 vdd vss tdc_latch
+Xl13_8 x13 y8 q47 vdd vss tdc_latch
+Xl14_8 x14 y8 q55 vdd vss tdc_latch
+Xl15_8 x15 y8 q63 vdd vss tdc_latch
 .ends

@@ -4,8 +4,9 @@
 * The supply is named vdda here: on an instance line of a hundred or so nodes, ngspice reads a node
 * named like a parameter (vdd) as that parameter's value and leaves the port open, with no message.
 .subckt vinsco_analog ref_in clk_out ref ckr fb done
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26
-+ q27 q28 q29 q30 q31
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
++ q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52
++ q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
 + fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -32,8 +33,9 @@
 
 xrx ref_in ref vdda vss refrx
 xtdc ref fb ref
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26
-+ q27 q28 q29 q30 q31
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
++ q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52
++ q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + done vdda vss tdc
 xretime ref ring ckr vdda vss retime
 xdco band0 band1 band2 band3 band4

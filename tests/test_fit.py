@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from vinsco import fit, measure, model
+from vinsco import fit, measure, model, tdc
 
 KNOWN = {"band_weights": [1.9, 3.9, 8.0, 15.7], "polynomial": [96e-12, 5e-12, 0.34e-12, -5e-15],
          "slope": [34e-12, 1.5e-12, -0.03e-12], "curvature": [-2.9e-12, -0.09e-12]}
@@ -107,7 +107,7 @@ def test_nearest_modulus_keeps_the_divider_configuration():
 def plant_data():
     return {"corner": "tt", "temperature": 25.0,
             "ring": {**KNOWN, "drift": [4e-4, 0.0], "startup_s": 2e-11},
-            "thresholds": [1e-10 + index * 15e-12 for index in range(32)], "done_delay_s": 9e-10,
+            "thresholds": [1e-10 + index * 15e-12 for index in range(tdc.CODES)], "done_delay_s": 9e-10,
             "divider_delay_s": {"15": 5e-11, "24": 5e-11}, "fb_width_s": {"15": 6.7e-10, "24": 1.1e-9},
             "restart_edges": 9, "clk_to_q_s": 4e-11, "setup_s": 5e-12}
 

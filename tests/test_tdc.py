@@ -6,34 +6,53 @@ from vinsco import measure, tdc
 
 def test_points_cover_every_code_once():
     found = tdc.points()
-    assert sorted(k for k, i, j in found) == list(range(1, 33))
+    assert sorted(k for k, i, j in found) == list(range(1, 65))
     for k, i, j in found:
-        assert 1 <= j <= 7 and j <= i <= 10
-        assert k == j + 7 * (i - j)
+        assert 1 <= j <= 8 and j <= i <= 15
+        assert k == j + 8 * (i - j)
+
+
+def test_points_known_answers():
+    found = {k: (i, j) for k, i, j in tdc.points()}
+    assert found[1] == (1, 1) and found[8] == (8, 8) and found[9] == (2, 1)
+    assert found[35] == (7, 3) and found[57] == (8, 1) and found[64] == (15, 8)
+    assert sum(1 for i, j in found.values() if i == 8) == 8
+    assert sum(1 for i, j in found.values() if j == 1) == 8
 
 
 def test_thresholds_from_ideal_arrivals():
-    step = 14e-12
-    arrival = {"x": 7 * step * np.arange(11), "y": 6 * step * np.arange(8)}
-    table = tdc.threshold_table(arrival, np.zeros(32))
-    assert table == pytest.approx(step * np.arange(1, 33))
+    step = 7.2e-12
+    arrival = {"x": 8 * step * np.arange(16), "y": 7 * step * np.arange(9)}
+    table = tdc.threshold_table(arrival, np.zeros(64))
+    assert table == pytest.approx(step * np.arange(1, 65))
 
 
 def test_thresholds_move_with_comparator_offset():
-    arrival = {"x": 98e-12 * np.arange(11), "y": 84e-12 * np.arange(8)}
-    offsets = np.zeros(32)
-    offsets[7] = 3e-12
+    arrival = {"x": 56e-12 * np.arange(16), "y": 49e-12 * np.arange(9)}
+    offsets = np.zeros(64)
+    offsets[8] = 3e-12
     table = tdc.threshold_table(arrival, offsets)
-    assert table[7] - table[6] == pytest.approx(17e-12)
-    assert table[8] - table[7] == pytest.approx(11e-12)
+    assert table[8] - table[7] == pytest.approx(10e-12)
+    assert table[9] - table[8] == pytest.approx(4e-12)
 
 
-def test_slow_y_chain_reads_at_the_row_wrap():
-    step = 14e-12
-    arrival = {"x": 7 * step * np.arange(11), "y": 6.06 * step * np.arange(8)}
-    table = tdc.threshold_table(arrival, np.zeros(32))
-    wrap = (table[7] - table[6]) / step
-    assert wrap == pytest.approx(1 + 0.06 * 6, rel=1e-6)
+def test_slow_y_chain_reads_at_every_row_wrap():
+    step = 7.2e-12
+    arrival = {"x": 8 * step * np.arange(16), "y": 7.07 * step * np.arange(9)}
+    table = tdc.threshold_table(arrival, np.zeros(64))
+    for code in range(8, 64, 8):
+        wrap = (table[code] - table[code - 1]) / step
+        assert wrap == pytest.approx(1 + 0.07 * 7, rel=1e-6)
+    assert (table[4] - table[3]) / step == pytest.approx(1 - 0.07, rel=1e-6)
+
+
+def test_slow_x_chain_reads_at_every_row_wrap():
+    step = 7.2e-12
+    arrival = {"x": 8.08 * step * np.arange(16), "y": 7 * step * np.arange(9)}
+    table = tdc.threshold_table(arrival, np.zeros(64))
+    for code in range(8, 64, 8):
+        assert (table[code] - table[code - 1]) / step == pytest.approx(1 - 0.08 * 6, rel=1e-6)
+    assert table[-1] / step == pytest.approx(64 + 0.08 * 15, rel=1e-6)
 
 
 def test_plane_matches_netlist():
@@ -41,7 +60,7 @@ def test_plane_matches_netlist():
     lines = cells["tdc"][2]
     used = {words[0].lower(): words for words in lines if words[0].lower().startswith("xl")}
     dummies = [words for words in lines if words[-1].startswith("tdc_dummy")]
-    assert len(used) == 32 and len(dummies) == 38
+    assert len(used) == 64 and len(dummies) == 56
     for k, i, j in tdc.points():
         words = used[f"xl{i}_{j}"]
         assert words[1:4] == [f"x{i}", f"y{j}", f"q{k - 1}"]
@@ -49,6 +68,16 @@ def test_plane_matches_netlist():
         i, j = (int(part) for part in words[0][2:].split("_"))
         assert words[1:3] == [f"x{i}", f"y{j}"]
         assert words[-1] == ("tdc_dummy_early" if i < j else "tdc_dummy_late")
+    taps = [words[1:3] for words in list(used.values()) + dummies]
+    for i in range(1, 16):
+        assert sum(1 for x, y in taps if x == f"x{i}") == 8
+    for j in range(1, 9):
+        assert sum(1 for x, y in taps if y == f"y{j}") == 15
+
+
+def test_ports_carry_the_whole_word():
+    ports = tdc.subcircuits(tdc.cell_text())["tdc"][0]
+    assert ports == ["start", "stop", "clear"] + [f"q{k}" for k in range(64)] + ["done", "vdd", "vss"]
 
 
 def test_flatten_latch():
@@ -199,9 +228,24 @@ def test_probe_shifts_refuse_bad_slots():
         tdc.probe_shifts(np.array([0, 1, np.nan, 3, 4.0]), {2: "p1"})
 
 
-def test_wrap_sigma_weights_five_x_and_six_y_stages():
-    assert tdc.wrap_sigma(1.0, 2.0) == pytest.approx(np.sqrt(29))
-    assert tdc.wrap_sigma(2.0, 1.0) == pytest.approx(np.sqrt(26))
+def test_wrap_sigma_weights_six_x_and_seven_y_stages():
+    assert tdc.wrap_sigma(1.0, 2.0) == pytest.approx(np.sqrt(34))
+    assert tdc.wrap_sigma(2.0, 1.0) == pytest.approx(np.sqrt(31))
+
+
+def test_wrap_stages_match_the_plane():
+    found = {k: (i, j) for k, i, j in tdc.points()}
+    for code in range(8, 64, 8):
+        (high_x, high_y), (low_x, low_y) = found[code], found[code + 1]
+        assert high_x - low_x == tdc.WRAP_STAGES["x"] and high_y - low_y == tdc.WRAP_STAGES["y"]
+
+
+def test_check_codes_span_the_plane():
+    codes = tdc.CHECK_CODES
+    assert codes[0] == 0 and codes[-1] == 64 and codes == sorted(set(codes))
+    assert len(codes) > tdc.POWER_CHECK
+    for code in range(8, 64, 8):
+        assert code in codes or code + 1 in codes
 
 
 def test_probes_cover_every_buffer_device():
@@ -237,27 +281,27 @@ def test_cycle_power_needs_the_whole_period():
 
 
 def seed_table(moves):
-    table = np.arange(1, 33) * 15e-12
+    table = np.arange(1, 65) * 7.5e-12
     for code, shift in moves.items():
-        table[code] += shift * 15e-12
+        table[code] += shift * 7.5e-12
     return table
 
 
 # one seed with a sharp step (large DNL), one with a bow (large INL, small DNL)
 SHARP = seed_table({12: 0.35})
-BOW = np.arange(1, 33) * 15e-12 - 0.6 * 15e-12 * np.sin(np.pi * np.arange(32) / 31)
+BOW = np.arange(1, 65) * 7.5e-12 - 0.6 * 7.5e-12 * np.sin(np.pi * np.arange(64) / 63)
 
 
 @pytest.mark.parametrize("tables", [[SHARP, BOW], [BOW, SHARP]])
 def test_seed_worst_takes_each_figure_from_its_own_seed_in_either_order(tables):
     dnl, inl, rows = tdc.worst_linearity(tables)
     assert dnl == pytest.approx(0.35, rel=1e-6)
-    assert inl == pytest.approx(0.6 * np.sin(np.pi * 15 / 31), rel=1e-6)
+    assert inl == pytest.approx(0.6 * np.sin(np.pi * 31 / 63), rel=1e-6)
     assert [row.split()[1] for row in rows] == ["1", "2"]
 
 
 def test_seed_worst_takes_the_magnitude_of_a_negative_error():
-    dnl, inl, _ = tdc.worst_linearity([seed_table({12: 0.2}), seed_table({20: -0.45})])
+    dnl, inl, _ = tdc.worst_linearity([seed_table({12: 0.2}), seed_table({40: -0.45})])
     assert dnl == pytest.approx(0.45, rel=1e-6)
     assert inl == pytest.approx(0.45, rel=1e-6)
 

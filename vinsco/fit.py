@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vinsco import dco, measure, model, spice
+from vinsco import dco, measure, model, spice, tdc
 
 # bands with one bit set give the band weights, 11 and 22 show how they add
 TABLE_POINTS = [(band, fine) for band in (16, 1, 2, 4, 8, 11, 22) for fine in (0, dco.FINES)] + \
@@ -93,8 +93,8 @@ def check(fit):
     periods = fit.ring_model().period(bands, fines)
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise ValueError("the ring fit gives a period that is not positive inside its range")
-    if len(fit.thresholds) != 32:
-        raise ValueError(f"{len(fit.thresholds)} TDC thresholds, not 32")
+    if len(fit.thresholds) != tdc.CODES:
+        raise ValueError(f"{len(fit.thresholds)} TDC thresholds, not {tdc.CODES}")
     measure.linearity(fit.thresholds)
     if np.any(np.diff(fit.thresholds) <= 0):
         raise ValueError("TDC thresholds must rise")
@@ -238,7 +238,7 @@ def measure_ring(where):
 
 
 def measure_timing(where):
-    from vinsco import blocks, divider, tdc
+    from vinsco import blocks, divider
 
     where = Path(where)
     _, arrival, _, thresholds = tdc.characterize(where / "tdc")

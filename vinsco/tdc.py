@@ -17,35 +17,36 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tdc.sp"
 LATCH_DECK = ROOT / "benches" / "tdc_latch.sp"
 
-X_TAPS = 10
-Y_TAPS = 7
-CODES = 32
-PLAN_STEP = {"tt": 14e-12, "ss": 21e-12, "ff": 10.5e-12}
+X_TAPS = 15
+Y_TAPS = 8
+X_PITCH = 8
+Y_PITCH = 7
+CODES = 64
+PLAN_STEP = {"tt": 7.2e-12, "ss": 10.1e-12, "ff": 5.3e-12}
 REF_EDGE = 100e-12
 LONG_STOP = 2.5e-9
 SHORT_STOP = 0.65e-9
-CHECK_CODES = [0, 3, 5, 7, 8, 10, 13, 14, 15, 18, 21, 22, 25, 28, 29, 32]
+CHECK_CODES = [0, 3, 7, 8, 9, 16, 17, 24, 25, 31, 32, 38, 40, 47, 49, 56, 57, 62, 63, 64]
 SEEDS = 20
 SIGMA_VT = 0.015
 REF_PERIOD = 4e-9
-POWER_CHECK = 14
+POWER_CHECK = 10
 PROBE_STEP = 0.005
-WRAP_STAGES = {"x": 5, "y": 6}
+WRAP_STAGES = {"x": 6, "y": 7}
 
 # One chain buffer device per probed stage, two stages apart, because a stage's threshold shift also moves
 # the next stage through its edge rate. The first buffer of each chain is never probed: its input edge
 # comes from the input stage and is far steeper than a tap edge.
-PROBES = [{"x": {2: "p1", 4: "n1", 6: "p2", 8: "n2"}, "y": {2: "p1", 4: "n1", 6: "p2"}},
-          {"y": {4: "n2"}}]
+PROBES = [{"x": {2: "p1", 4: "n1", 6: "p2", 8: "n2"}, "y": {2: "p1", 4: "n1", 6: "p2", 8: "n2"}}]
 
 
 def points():
     """(code k, x tap i, y tap j) of the comparators that are used."""
     found = []
     for j in range(1, Y_TAPS + 1):
-        for c in range(5):
-            if j + 7 * c <= CODES and j + c <= X_TAPS:
-                found.append((j + 7 * c, j + c, j))
+        for c in range(X_PITCH):
+            if j + X_PITCH * c <= CODES and j + c <= X_TAPS:
+                found.append((j + X_PITCH * c, j + c, j))
     return sorted(found)
 
 
@@ -224,7 +225,9 @@ class Bench:
         """
         nodes = ["ref", "stop", "done"] + [f"xtdc.x{i}" for i in range(X_TAPS + 1)] + \
             [f"xtdc.y{j}" for j in range(Y_TAPS + 1)] + ["xtdc.xend", "xtdc.yend"]
-        tstop = until or REF_EDGE + lag + 8 * 7 * lag / 16 + 0.3e-9
+        plan = PLAN_STEP.get(spice.corner().name, PLAN_STEP["tt"])
+        chains = max((X_TAPS + 1) * X_PITCH, lag / plan + (Y_TAPS + 1) * Y_PITCH) * plan
+        tstop = until or REF_EDGE + 1.25 * chains + 0.2e-9
         time, wave = self.convert(name, REF_EDGE + lag, LONG_STOP, tstop, nodes)
         start = self.first(time, wave["ref"])
         stop = self.first(time, wave["stop"])
@@ -233,7 +236,7 @@ class Bench:
         done = np.nan if until else self.first(time, wave["done"]) - stop
         return {"x": x, "y": y, "xend": self.first(time, wave["xtdc.xend"]) - start,
                 "yend": self.first(time, wave["xtdc.yend"]) - stop, "lag": stop - start, "source": REF_EDGE + lag,
-                "done": done, "time": time, "xwave": wave["xtdc.x5"], "ywave": wave["xtdc.y4"]}
+                "done": done, "time": time, "xwave": wave["xtdc.x8"], "ywave": wave["xtdc.y4"]}
 
 
 def replay(time, voltage, crossing, level, at, grid=1e-12):
@@ -339,7 +342,7 @@ def stage_sigma(sensitivity, device_fins, sigma_vt=SIGMA_VT):
 
 
 def wrap_sigma(sigma_x, sigma_y):
-    """Random error of a row wrap, which sums five x and six y stage delays."""
+    """Random error of a row wrap, which sums six x and seven y stage delays."""
     return float(np.sqrt(WRAP_STAGES["x"] * sigma_x ** 2 + WRAP_STAGES["y"] * sigma_y ** 2))
 
 
@@ -387,7 +390,7 @@ def cycle_power(time, current, vdd, begin, period=REF_PERIOD):
 
 
 def threshold_table(arrival, offsets):
-    """Thresholds in seconds by code k = 1..32: x arrival minus y arrival plus the comparator offset."""
+    """Thresholds in seconds by code k = 1..64: x arrival minus y arrival plus the comparator offset."""
     table = np.zeros(CODES)
     for k, i, j in points():
         table[k - 1] = arrival["x"][i] - arrival["y"][j] + offsets[k - 1]
@@ -404,7 +407,7 @@ def characterize(where):
     """Arrival run and comparator offset at this corner: (bench, arrival, offset, thresholds)."""
     where = Path(where)
     bench = Bench(where)
-    lag = 16 * PLAN_STEP.get(spice.corner().name, 14e-12)
+    lag = 16 * PLAN_STEP.get(spice.corner().name, PLAN_STEP["tt"])
     arrival = bench.arrivals("arrival", lag)
     offset = comparator_offsets(where, arrival, [{}])[0]
     return bench, arrival, offset, threshold_table(arrival, np.full(CODES, offset))
@@ -414,7 +417,7 @@ _memo = {}
 
 
 def thresholds(where):
-    """Fb lag (s, stop pin after start pin) at which each q flips, codes 1 to 32."""
+    """Fb lag (s, stop pin after start pin) at which each q flips, codes 1 to 64."""
     key = (str(Path(where).resolve()), spice.corner().name)
     if key not in _memo:
         _memo[key] = characterize(where)
@@ -526,7 +529,7 @@ def nominal():
     worst_dnl, worst_inl, _ = worst_linearity([table])
     figures = {"range_ps": CODES * step_size * 1e12, "step_ps": step_size * 1e12,
                "dnl_lsb": worst_dnl, "inl_lsb": worst_inl}
-    for number, code in enumerate((7, 14, 21, 28), 1):
+    for number, code in enumerate(range(X_PITCH, CODES, X_PITCH), 1):
         figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
     figures |= {"t0_ps": t0 * 1e12, "done_ns": latest * 1e9, "conversion_errors": long_errors,
                 "short_stop_errors": short_errors}
