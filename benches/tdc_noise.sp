@@ -16,14 +16,14 @@ Xstop_clear ref stop_clear vdd vss tdc_inv nfin=8
 Crt ref 0 5f
 Xretime ref retime vdd vss tdc_inv nfin=4
 
-* first x chain buffer, its tap loaded with the load fins and seven comparator inputs
+* first x chain buffer, its tap loaded with the load fins and the comparator inputs of one x tap
 Vx xin 0 dc {x_bias} ac 1 pulse(0 {{vdd}} 100p 60p 60p 1970p 4000p)
 Xbx xin x1 vdd vss tdc_buf
 Xcx x1 vdd vss tdc_load_x
 {x_inputs}
 Cw_x1 x1 vss {{cwire*cscale}}
 
-* first y chain buffer, with ten comparator inputs
+* first y chain buffer, with the comparator inputs of one y tap
 Vy yin 0 dc {y_bias} ac 1 pulse(0 {{vdd}} 100p 60p 60p 1970p 4000p)
 Xby yin y1 vdd vss tdc_buf
 Xcy y1 vdd vss tdc_load_y

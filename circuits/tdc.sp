@@ -4,12 +4,14 @@ Nn y a vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*2.2e-16} adej={nfin*2.2e-16
 .ends
 
 * Chain buffer, shared by both chains so that only the tap loads set tx and ty. It is sized for matching,
-* not speed: a row wrap sums eleven stage delays, and each stage's delay sigma falls as one over the root
-* of its fins. Scaled by 12 from the earlier 16-fin buffer, it gives a stage delay sigma of 0.034 LSB (x)
-* and 0.029 LSB (y) at every corner (tdc bench, beda599).
+* not speed, because a row wrap sums thirteen stage delays. The first inverter's nmos switches on the slow
+* tap edge of the stage before, so its threshold moves the stage delay most (about 0.24 ps/mV). At 192
+* fins it alone gave 0.22 ps of the 0.27 ps stage sigma at tt, so it has four times the fins of the other
+* devices. Its gate is small beside the tap load, which was cut to match. The stage sigma is now 0.21 ps
+* (x) and 0.19 ps (y) at tt, about 0.03 LSB (tdc_mismatch bench).
 .subckt tdc_buf a y vdd vss
 Np1 m a vdd vdd pmos_rvt l=20n nfin=96 asej={96*2.2e-16} adej={96*2.2e-16} psej={96*8.1e-8} pdej={96*8.1e-8}
-Nn1 m a vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ falling m starts every rising tap
+Nn1 m a vss vss nmos_rvt l=20n nfin=768 asej={768*2.2e-16} adej={768*2.2e-16} psej={768*8.1e-8} pdej={768*8.1e-8} $ falling m starts every rising tap
 Np2 y m vdd vdd pmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ charges the tap load
 Nn2 y m vss vss nmos_rvt l=20n nfin=192 asej={192*2.2e-16} adej={192*2.2e-16} psej={192*8.1e-8} pdej={192*8.1e-8} $ the falling tap edge must clear all sixteen x stages while ref is low
 Cw_m m vss {cwire*cscale}
@@ -34,11 +36,15 @@ Cw_nm nm vss {cwire*cscale}
 * The feedback drives the nmos next to the output and the chain input the one next to ground. Wired the
 * other way, the first-cut chain (capacitor tap loads, tt) dropped its x stage delay from 96.45 to
 * 95.81 ps along the chain as comparators flipped, against a spread of 0.17 ps in this wiring.
+* The input nmos n2 sets the comparator offset (about 0.22 ps/mV at tt, every other device under
+* 0.011 ps/mV). At 32 fins it gave 0.70 ps of offset sigma, 0.10 LSB, which with the chains predicted a
+* worst DNL near 0.55 LSB over the 20 mismatch seeds. At 128 fins the comparator sigma is 0.43 ps
+* (0.06 LSB) and the prediction about 0.35 LSB.
 .subckt tdc_nand in fb y vdd vss
 Np1 y in vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Np2 y fb vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
 Nn1 y fb s vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
-Nn2 s in vss vss nmos_rvt l=20n nfin=32 asej={32*2.2e-16} adej={32*2.2e-16} psej={32*8.1e-8} pdej={32*8.1e-8} $ the input pair sets the comparator offset
+Nn2 s in vss vss nmos_rvt l=20n nfin=128 asej={128*2.2e-16} adej={128*2.2e-16} psej={128*8.1e-8} pdej={128*8.1e-8} $ sets the offset, see below
 Cw_s s vss {cwire*cscale}
 .ends
 
@@ -47,11 +53,11 @@ Cw_s s vss {cwire*cscale}
 * tap and held about -56 mV, so after the first conversion the mid-range thresholds sat about 6.5 ps
 * lower than measured from the operating point.
 .subckt tdc_load_x a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=21170 asej={21170*2.2e-16} adej={21170*2.2e-16} psej={21170*8.1e-8} pdej={21170*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=24540 asej={24540*2.2e-16} adej={24540*2.2e-16} psej={24540*8.1e-8} pdej={24540*8.1e-8}
 .ends
 
 .subckt tdc_load_y a vdd vss
-Nn vss a vss vss nmos_rvt l=20n nfin=17145 asej={17145*2.2e-16} adej={17145*2.2e-16} psej={17145*8.1e-8} pdej={17145*8.1e-8}
+Nn vss a vss vss nmos_rvt l=20n nfin=18914 asej={18914*2.2e-16} adej={18914*2.2e-16} psej={18914*8.1e-8} pdej={18914*8.1e-8}
 .ends
 
 * nand set-reset comparator, q high when x rose before y
@@ -66,12 +72,15 @@ Cw_qb qb vss {cwire*cscale}
 .ends
 
 * Dummies on the unused points, so every x tap sees 8 comparators and every y tap 15. Below the
-* diagonal x always comes first and past code 64 y always does, so each dummy has its feedback inputs tied
-* to the state that it ends in. Dummies that could regenerate flipped together while the chains fell and
-* stopped the transient at a 5 ps step.
+* diagonal x always comes first and past code 64 y always does. The nand that decides has its feedback
+* tied high, and the other nand takes its feedback from it, so the dummy can't regenerate but charges
+* the inner node of each input stack as a comparator does. Dummies that could regenerate flipped together
+* while the chains fell and stopped the transient at a 5 ps step. With the second feedback tied low, the
+* inner node never charged, the taps with more late dummies were lighter, and the stage delay fell by
+* 0.5 ps along each chain.
 .subckt tdc_dummy_early x y vdd vss
 Xa x vdd na vdd vss tdc_nand
-Xb y vss nb vdd vss tdc_nand
+Xb y na nb vdd vss tdc_nand
 Xq na q vdd vss tdc_inv nfin=4
 Xqb nb qb vdd vss tdc_inv nfin=4
 Cw_na na vss {cwire*cscale}
@@ -81,7 +90,7 @@ Cw_qb qb vss {cwire*cscale}
 .ends
 
 .subckt tdc_dummy_late x y vdd vss
-Xa x vss na vdd vss tdc_nand
+Xa x nb na vdd vss tdc_nand
 Xb y vdd nb vdd vss tdc_nand
 Xq na q vdd vss tdc_inv nfin=4
 Xqb nb qb vdd vss tdc_inv nfin=4
@@ -101,8 +110,8 @@ Cw_x0 x0 vss {cwire*cscale}
 Cw_y0 y0 vss {cwire*cscale}
 
 * The load fins are in the ratio (8D - t0):(7D - t0), not 8:7, because of the buffer's own delay t0
-* (about 18 ps at tt) and the comparator inputs on each tap. First estimate from the arrival transient
-* at tt: tx = 58.30 ps and ty = 51.09 ps.
+* and the comparator inputs on each tap. They set tx = 57.91 ps and ty = 50.72 ps at tt, eight and
+* seven times the 7.24 ps step (tdc bench).
 
 * x chain
 Xbx1 x0 x1 vdd vss tdc_buf
@@ -181,7 +190,10 @@ Cw_y7 y7 vss {cwire*cscale}
 Cw_y8 y8 vss {cwire*cscale}
 Cw_yend yend vss {cwire*cscale}
 
-* done from the y chain end element
+* done from the y chain's end element, which is loaded as a y tap. The comparators of row 8 decide as
+* y8 rises, and with the end element unloaded done came only 12 ps after one of them that was half a
+* step from its threshold (tt). The load puts one y stage between them.
+Xcyend yend vdd vss tdc_load_y
 Xd1 yend doneb vdd vss tdc_inv nfin=4
 Xd2 doneb done vdd vss tdc_inv nfin=4
 Cw_doneb doneb vss {cwire*cscale}

@@ -88,7 +88,7 @@ def test_flatten_latch():
     assert all(word.startswith("Nv0_") for word in (words[0] for words in devices))
     inputs = [words for words in devices if words[2] in ("a", "b")]
     assert len(inputs) == 4
-    assert {tdc.fins(words) for words in inputs if words[0].endswith("n2")} == {32.0}
+    assert {tdc.fins(words) for words in inputs if words[0].endswith("n2")} == {128.0}
     assert not any("{" in word for words in devices for word in words)
 
 
@@ -311,3 +311,44 @@ def test_seed_worst_needs_a_seed_and_a_rising_table():
         tdc.worst_linearity([])
     with pytest.raises(measure.MeasurementError):
         tdc.worst_linearity([SHARP, SHARP[::-1]])
+
+
+def test_done_follows_a_loaded_end_element():
+    lines = tdc.subcircuits(tdc.cell_text())["tdc"][2]
+    loads = [words for words in lines if words[-1] == "tdc_load_y"]
+    assert sorted(words[1] for words in loads) == sorted([f"y{j}" for j in range(1, 9)] + ["yend"])
+    assert any(words[1:3] == ["yend", "doneb"] for words in lines)
+
+
+def test_comparator_tap_fault_moves_one_comparator_onto_a_used_pair():
+    patch = (tdc.ROOT / "tests" / "faults" / "tdc_comparator_tap.patch").read_text().splitlines()
+    assert patch[0].lower().startswith("deliberate test bug")
+    removed = [line[1:].split() for line in patch if line.startswith("-") and not line.startswith("---")]
+    added = [line[1:].split() for line in patch if line.startswith("+") and not line.startswith("+++")]
+    assert len(removed) == len(added) == 1
+    lines = tdc.subcircuits(tdc.cell_text())["tdc"][2]
+    assert removed[0] in lines
+    used = {tuple(words[1:3]) for words in lines if words[0].lower().startswith("xl")}
+    assert added[0][0] == removed[0][0] and added[0][3] == removed[0][3]
+    assert tuple(added[0][1:3]) in used and tuple(added[0][1:3]) != tuple(removed[0][1:3])
+
+
+def test_last_decision_takes_the_final_crossing_before_the_limit():
+    time = np.linspace(0, 1e-9, 1001)
+    glitch = np.where((time > 0.2e-9) & (time < 0.3e-9), 0.5, 0.0) + np.where(time > 0.6e-9, 0.7, 0.0)
+    assert tdc.last_decision(time, glitch, 0.35, 1e-9) == pytest.approx(0.6e-9, abs=2e-12)
+    assert tdc.last_decision(time, glitch, 0.35, 0.5e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    assert tdc.last_decision(time, np.full(time.size, 0.1), 0.35, 1e-9) is None
+
+
+def test_conversion_cases_sit_between_thresholds_and_near_two_ties():
+    step = 7.25e-12
+    table = step * np.arange(1, 65)
+    cases = tdc.conversion_cases(table)
+    assert len(cases) == len(tdc.CHECK_CODES) + 2
+    for (name, lag, kind), code in zip(cases, tdc.CHECK_CODES):
+        assert int(np.sum(table < lag)) == code
+        assert kind == ("short" if int(name[7:]) % 2 else "long")
+    ties = {name: lag for name, lag, kind in cases if kind == "tie"}
+    assert ties["tie_top"] == pytest.approx(table[63] + tdc.NEAR_TIE * step)
+    assert ties["tie_mid"] == pytest.approx(table[tdc.TIE_MID - 1] + tdc.NEAR_TIE * step)

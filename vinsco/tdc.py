@@ -31,6 +31,8 @@ SEEDS = 20
 SIGMA_VT = 0.015
 REF_PERIOD = 4e-9
 POWER_CHECK = 10
+NEAR_TIE = 0.02
+TIE_MID = 32
 PROBE_STEP = 0.005
 WRAP_STAGES = {"x": 6, "y": 7}
 
@@ -398,9 +400,10 @@ def threshold_table(arrival, offsets):
 
 
 def latch_devices():
+    """{device: fins} of one comparator, device names without their leading N."""
     cells = subcircuits(cell_text())
-    return [words[0][1:] for words in flatten(cells, "tdc_latch", "", ["x", "y", "q", "vdd", "vss"])
-            if words[0][0] == "N"]
+    return {words[0][1:]: fins(words) for words in flatten(cells, "tdc_latch", "", ["x", "y", "q", "vdd", "vss"])
+            if words[0][0] == "N"}
 
 
 def characterize(where):
@@ -429,14 +432,18 @@ def step(where):
     return measure.linearity(thresholds(where))[0]
 
 
-def check_conversions(bench, arrival, table):
-    """Direct conversions at lags between thresholds; returns (long errors, short errors, latest done, log,
-    tdc supply power over one reference period of conversion POWER_CHECK)."""
+def last_decision(time, voltage, level, until):
+    """Last time before until that a comparator output crosses level, or None when it never does."""
+    inside = time <= until
+    found = np.concatenate([measure.crossings(time[inside], voltage[inside], level, edge) for edge in ("rise", "fall")])
+    return float(found.max()) if found.size else None
+
+
+def conversion_cases(table):
+    """(name, lag, kind) of the direct conversions: CHECK_CODES between thresholds, long and short stops in
+    turn, then two long conversions a small fraction of a step past the top and a mid threshold."""
     step_size = measure.linearity(table)[0]
-    driver = arrival["lag"] - (arrival["source"] - REF_EDGE)
-    nodes = ["ref", "stop", "done"] + [f"q{k}" for k in range(CODES)]
-    errors = {"long": 0, "short": 0}
-    latest, log, power = None, [], None
+    cases = []
     for index, code in enumerate(CHECK_CODES):
         if code == 0:
             lag = table[0] - step_size / 2
@@ -444,7 +451,21 @@ def check_conversions(bench, arrival, table):
             lag = table[-1] + step_size / 2
         else:
             lag = (table[code - 1] + table[code]) / 2
-        kind = "short" if index % 2 else "long"
+        cases.append((f"convert{index}", lag, "short" if index % 2 else "long"))
+    for name, code in (("tie_top", CODES), ("tie_mid", TIE_MID)):
+        cases.append((name, table[code - 1] + NEAR_TIE * step_size, "tie"))
+    return cases
+
+
+def check_conversions(bench, arrival, table):
+    """Direct conversions; returns {long, short: wrong codes, latest: done after start at the top code,
+    margin: least time from the last comparator decision to done, log, power: tdc supply power over one
+    reference period of conversion POWER_CHECK}."""
+    driver = arrival["lag"] - (arrival["source"] - REF_EDGE)
+    nodes = ["ref", "stop", "done"] + [f"q{k}" for k in range(CODES)]
+    found = {"long": 0, "short": 0, "latest": None, "margin": np.inf, "log": [], "power": None}
+    log = found["log"]
+    for index, (name, lag, kind) in enumerate(conversion_cases(table)):
         width = SHORT_STOP if kind == "short" else LONG_STOP
         tstop = REF_EDGE + lag + max(arrival["done"] + 0.25e-9, width + 0.1e-9) if kind == "short" else \
             REF_EDGE + lag + arrival["done"] + 0.25e-9
@@ -453,16 +474,15 @@ def check_conversions(bench, arrival, table):
             tstop = max(tstop, REF_EDGE + REF_PERIOD)
             vectors = nodes + ["i(vtdc)"]
         try:
-            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, vectors)
+            time, wave = bench.convert(name, REF_EDGE + lag - driver, width, tstop, vectors)
         except spice.SimulationError as error:
-            logged = bench.where / f"convert{index}.log"
+            logged = bench.where / f"{name}.log"
             if "timestep too small" not in (logged.read_text() if logged.exists() else "").lower():
                 raise
-            log.append(f"{index} rerun at a 1 ps step after: {error}")
-            time, wave = bench.convert(f"convert{index}", REF_EDGE + lag - driver, width, tstop, vectors,
-                                       tmax=1e-12)
+            log.append(f"{name} rerun at a 1 ps step after: {error}")
+            time, wave = bench.convert(name, REF_EDGE + lag - driver, width, tstop, vectors, tmax=1e-12)
         if index == POWER_CHECK:
-            power = cycle_power(time, wave["i(vtdc)"], bench.vdd, REF_EDGE)
+            found["power"] = cycle_power(time, wave["i(vtdc)"], bench.vdd, REF_EDGE)
         start = bench.first(time, wave["ref"])
         stop = bench.first(time, wave["stop"])
         done = bench.first(time, wave["done"])
@@ -479,14 +499,22 @@ def check_conversions(bench, arrival, table):
             got = measure.thermometer(bits, CODES)
         except measure.MeasurementError:
             got = -1
-        errors[kind] += got != expected
-        log.append(f"{index} {kind} lag_ps={(stop - start) * 1e12:.2f} expected={expected} got={got} "
-                   f"bits={''.join(map(str, bits))} done_ns={(done - start) * 1e9:.4f}")
-        if code == CODES:
-            latest = done - start
-    if power is None:
+        decisions = [last_decision(time, wave[f"q{k}"], bench.vdd / 2, done + 0.2e-9) for k in range(CODES)]
+        decisions = [(moment, k) for k, moment in enumerate(decisions) if moment is not None]
+        slowest, bit = max(decisions) if decisions else (start, -1)
+        found["margin"] = min(found["margin"], done - slowest)
+        if kind != "tie":
+            found[kind] += got != expected
+        log.append(f"{name} {kind} lag_ps={(stop - start) * 1e12:.2f} expected={expected} got={got} "
+                   f"bits={''.join(map(str, bits))} done_ns={(done - start) * 1e9:.4f} "
+                   f"slowest=q{bit} margin_ps={(done - slowest) * 1e12:.2f}")
+        if kind != "tie" and expected == CODES:
+            found["latest"] = done - start
+    if found["power"] is None:
         raise measure.MeasurementError("no conversion gave the supply power")
-    return errors["long"], errors["short"], latest, log, power
+    if found["latest"] is None:
+        raise measure.MeasurementError("no conversion at the top code")
+    return found
 
 
 def chain_sigma(where, arrival):
@@ -513,15 +541,13 @@ def nominal():
     text = cell_text()
     nx, ny = load_fins(text, "tdc_load_x"), load_fins(text, "tdc_load_y")
     t0 = tx - (tx - ty) / (nx - ny) * nx
-    long_errors, short_errors, latest, log, power = check_conversions(bench, arrival, table)
-    if latest is None:
-        raise measure.MeasurementError("no conversion at the top code")
+    checked = check_conversions(bench, arrival, table)
     sigma, sensitivity = chain_sigma(where, arrival)
     report = [f"corner {spice.corner().name}", f"tx_ps {tx * 1e12:.3f} ty_ps {ty * 1e12:.3f}",
               f"comparator_offset_ps {offset * 1e12:.3f}",
               "thresholds_ps " + " ".join(f"{value * 1e12:.2f}" for value in table),
               "dnl " + " ".join(f"{value:.3f}" for value in dnl),
-              "inl " + " ".join(f"{value:.3f}" for value in inl)] + log + \
+              "inl " + " ".join(f"{value:.3f}" for value in inl)] + checked["log"] + \
         [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV" for chain in sensitivity
          for device, value in sensitivity[chain].items()] + \
         [f"runs {bench.runs + 1} wall_s {time.time() - began:.0f}"]
@@ -531,10 +557,11 @@ def nominal():
                "dnl_lsb": worst_dnl, "inl_lsb": worst_inl}
     for number, code in enumerate(range(X_PITCH, CODES, X_PITCH), 1):
         figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
-    figures |= {"t0_ps": t0 * 1e12, "done_ns": latest * 1e9, "conversion_errors": long_errors,
-                "short_stop_errors": short_errors}
+    figures |= {"t0_ps": t0 * 1e12, "done_ns": checked["latest"] * 1e9, "done_after_stop_ps": arrival["done"] * 1e12,
+                "done_margin_ps": checked["margin"] * 1e12, "conversion_errors": checked["long"],
+                "short_stop_errors": checked["short"]}
     figures |= stage_figures(sigma, step_size)
-    figures["tdc_power_mw"] = power * 1e3
+    figures["tdc_power_mw"] = checked["power"] * 1e3
     return figures
 
 
@@ -570,10 +597,15 @@ def mismatch():
     step_size, dnl, inl = measure.linearity(threshold_table(arrival, np.full(CODES, base)))
     sigma, chains = chain_sigma(where, arrival)
     stages = stage_figures(sigma, step_size)
+    spread = stage_sigma(sensitivity, devices)
+    stages |= {"comparator_sigma_ps": spread * 1e12, "comparator_sigma_lsb": spread / step_size}
+    device_fins = buffer_fins()
     lines = [f"nominal_offset_ps {base * 1e12:.3f} step_ps {step_size * 1e12:.3f} dnl {np.max(np.abs(dnl)):.3f} "
              f"inl {np.max(np.abs(inl)):.3f}"] + \
-        [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV" for device, value in sensitivity.items()] + \
-        [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV" for chain in chains
+        [f"sensitivity {device} {value * 1e12 / 1e3:.4f} ps/mV fins {devices[device]:.0f} sigma_ps "
+         f"{abs(value) * SIGMA_VT / np.sqrt(devices[device]) * 1e12:.4f}" for device, value in sensitivity.items()] + \
+        [f"sensitivity {chain} {device} {value * 1e12 / 1e3:.4f} ps/mV fins {device_fins[device]:.0f} sigma_ps "
+         f"{abs(value) * SIGMA_VT / np.sqrt(device_fins[device]) * 1e12:.4f}" for chain in chains
          for device, value in chains[chain].items()] + [f"{key} {value:.4f}" for key, value in stages.items()]
     tables = []
     for seed in range(1, SEEDS + 1):
