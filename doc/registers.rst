@@ -5,7 +5,7 @@ The loop logic (``vinsco_logic``) is synchronous logic in four clock domains. Th
 (``ref_clk``) holds the reset synchroniser, the register block, the sequencer and the standby control.
 The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficients, PI filter,
 fine-code sigma-delta, accumulator), the learning of K, the spread profile and the lock detector.
-``done`` clocks the 32-bit capture register, and ``fb`` clocks the modulus register and the frequency
+``done`` clocks the 64-bit capture register, and ``fb`` clocks the modulus register and the frequency
 counter. ``ckr`` runs only while the ring runs, so every sequence is controlled from the reference
 domain.
 
@@ -136,14 +136,14 @@ addresses are ignored, and unused addresses read 0.
      - 128
      - Fine code the PI filter steers around.
    * - K
-     - 12:0
+     - 13:0
      - k_gain
-     - 4096
-     - K, the DCO period in TDC steps, Q5.8 (16.0 at reset).
+     - 8192
+     - K, the DCO period in TDC steps, Q6.8 (32.0 at reset).
    * - K
      - 31:16
      - k_inv
-     - 4096
+     - 2048
      - 1/K, Q0.16.
    * - G
      - 15:0
@@ -232,7 +232,7 @@ most every 17 edges and G once a calibration, and the raised-gain modes last 8 c
      - Format
      - Unit
    * - e
-     - Q6.8, signed
+     - Q7.8, signed
      - TDC LSB
    * - ``k_inv``
      - Q0.16
@@ -256,21 +256,21 @@ most every 17 edges and G once a calibration, and the raised-gain modes last 8 c
      - Q9.27, signed, saturating at 512 codes either side
      - fine codes
    * - steer
-     - Q17.27, signed
+     - Q18.27, signed
      - fine codes
    * - sigma-delta residual
      - 10 fraction bits
      - fine codes
 
-At K 27 and 1/G 80, the smallest values in use, ci is 0.0069 codes a LSB, held to 1.4e-4 of its
-value, and cs to 3e-6. The products ci e and cs e are exact in Q.27, so the integrator neither loses
+At K 54 and 1/G 80, the smallest values in use, ci is 0.0034 codes a LSB, held to 2.8e-4 of its
+value, and cs to 6e-6. The products ci e and cs e are exact in Q.27, so the integrator neither loses
 nor biases a step, and neither rounding moves the bandwidth or the peaking by a visible amount.
 
 The word is registered ahead of the accumulator, and the two restart moduli and their select are
 registered beside it from the same input, so a new word reaches the accumulator, and its modulus the
 divider, one edge after it reaches the core. The accumulator also takes the dither enable one edge
 late, and the spread profile registers the word and then its step (word x 5412), so its ramp moves by
-the word of two edges before. ``vinsco_logic`` passes the wake mode's setpoint of 16 and K of 0 to
+the word of two edges before. ``vinsco_logic`` passes the wake mode's setpoint of 32 and K of 0 to
 the core from a ``ckr`` copy of the mode, one edge after the word. Each of these inputs is launched
 on the falling ``ref_clk`` edge, and the registers keep the sums and products behind them out of that
 half cycle.
@@ -372,7 +372,7 @@ A code of 0 holds the integrator and also drops the proportional term. Code 0 re
 fb up to 2 ns early and for one more than about 1.3 ns late (its ``done`` comes after ref falls and
 captures a cleared word), so a proportional kick on it can push the phase further out. In a cocotb
 trace of the tt cold start around the fitted plant without this rule, the proportional term on code 0
-raised the fine code by 9 while fb was 1.6 ns late, so the phase moved further out. Code 31 is always
+raised the fine code by 9 while fb was 1.6 ns late, so the phase moved further out. Code 63 is always
 late and is taken as the largest late error, with both terms. A hold there left a slow ring slow while
 fb drifted further out, and the loop did not come back.
 
@@ -391,7 +391,7 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - Length
    * - 0
      - IDLE
-     - Ring stopped, loop open, divider held, K at 16.
+     - Ring stopped, loop open, divider held, K at 32.
      - until enable
    * - 1
      - START
@@ -500,8 +500,8 @@ Normalization
 K is learnt by LMS correlation of e against r - 1/2, with a step of 1/2 for the first 64 cycles of
 learning, 1/8 for the remaining 64, and 1/64 when tracking. The smaller step averages the TDC's
 quantization over the last 64 cycles, once K has left its start value. In RUN, K is updated only
-while the word's fraction is more than 1/64 from an integer. K stays within 4 to 30 and is held in any cycle whose code is 0 or 31 (the integrator only on 0). 1/K is
-recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (32 - K)/2. The PI
+while the word's fraction is more than 1/64 from an integer. K stays within 8 to 60 and is held in any cycle whose code is 0 or 63 (the integrator only on 0). 1/K is
+recomputed by a sequential divider every 17 ``ckr`` cycles, and the setpoint is (64 - K)/2. The PI
 gains are kp = 0.1154 and ki = 0.002319 (7563 and 152 in Q0.16, see Loop core). During the first 16
 cycles of learning and after a wake they are raised as described there and under Standby and wake.
 
@@ -517,7 +517,7 @@ Lock detection
 --------------
 
 ``locked`` is set after 64 consecutive cycles with ``|e|`` under 2 LSB. The lock is lost after 4
-consecutive codes of 0 or 31, or 16 consecutive cycles with ``|e|`` over (32 - K)/4 LSB, which sets lol.
+consecutive codes of 0 or 63, or 16 consecutive cycles with ``|e|`` over (64 - K)/4 LSB, which sets lol.
 
 Standby and wake
 ----------------
@@ -525,20 +525,20 @@ Standby and wake
 ``standby`` is synchronised to ``ref_clk`` and taken in RUN. During a cold start the request waits
 until RUN. The integrator is frozen and the divider held for 4 cycles, then ``dco_en`` falls. On wake
 the ring is restarted, the word is set to its nearest integer N with the dither off, r is held at 0
-and the setpoint at 16. The divider is released in cycles 0, 5 and 10, and the third and fourth
+and the setpoint at 32. The divider is released in cycles 0, 5 and 10, and the third and fourth
 conversions after each release form a pair, read 5 and 6 cycles after it. The ring's phase at the
 release (0 to 1 DCO period) enters both codes of a pair alike, so their difference is one cycle of
-drift plus K (N - word), and pairs with a code of 0 or 31 are discarded. The mean drift corrects the
+drift plus K (N - word), and pairs with a code of 0 or 63 are discarded. The mean drift corrects the
 fine centre once through 1/K and 1/G, and the divider is restarted, aligned as under Divider restart,
 as the loop closes. For 8 cycles from the release the loop runs in the pull-in mode (KP x1.5, no
 integral gain), then for 16 cycles in the learning gear (KP x1.5, KI x2) before the normal gains. The
-first six conversions of the 8 are held by the restart. A single code against the setpoint of 16 is
+first six conversions of the 8 are held by the restart. A single code against the setpoint of 32 is
 not used for the drift, because the ring phase at the release moves it by up to K LSB.
 
 With the real restart the pair spans two reference cycles from the release before its first code, so
 the first code carries twice the drift on top of the ring phase. A drift of 100 ps a cycle (20 C at tt
-near 6 GHz, about 7 LSB) or 130 ps at ff near 4 GHz (12 LSB, half a DCO period) leaves few or no pairs
-inside the 32-code window, and the one-shot correction then misses. The wake therefore does not meet
+near 6 GHz, about 14 LSB) or 130 ps at ff near 4 GHz (25 LSB, half a DCO period) leaves few or no pairs
+inside the 64-code window, and the one-shot correction then misses. The wake therefore does not meet
 200 ns at the drift measured on the ring (see Logic bench results).
 
 Time-outs
@@ -743,7 +743,7 @@ A testbench can read these signals by hierarchy under the ``vinsco_logic`` insta
      - sequencer state, as in the state table
    * - ``k_gain``, ``k_inv``, ``setpoint``
      - ckr
-     - Q5.8, Q0.16, Q5.8
+     - Q6.8, Q0.16, Q6.8
    * - ``g_inv``
      - ref
      - Q9.7
@@ -755,7 +755,7 @@ A testbench can read these signals by hierarchy under the ``vinsco_logic`` insta
      - 0 to 256
    * - ``code``, ``e``, ``r``
      - ckr
-     - 0 to 31, Q6.8 signed, Q1.20 (the residue behind e)
+     - 0 to 63, Q7.8 signed, Q1.20 (the residue behind e)
    * - ``fcw``, ``modulus``, ``spread_offset``
      - ckr
      - Q5.20, 8 to 31, Q5.20

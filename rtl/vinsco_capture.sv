@@ -3,8 +3,8 @@
 module vinsco_capture (
   input  logic        done,
   input  logic        rst_n,
-  input  logic [31:0] q,
-  output logic [31:0] word
+  input  logic [63:0] q,
+  output logic [63:0] word
 );
 
   always_ff @(posedge done or negedge rst_n) begin

@@ -5,7 +5,7 @@ module vinsco_dco_code #(
 ) (
   input  logic               ckr,
   input  logic               rst_n,
-  input  logic signed [44:0] steer,
+  input  logic signed [45:0] steer,
   input  logic [8:0]         fine_center,
   input  logic               loop_en,
   input  logic               dither_en,
@@ -18,9 +18,9 @@ module vinsco_dco_code #(
   localparam int SD_FRAC     = 10;
   localparam int SD_SHIFT    = STEER_FRAC - SD_FRAC;
 
-  logic signed [46:0] dithered;
-  logic signed [46:0] rounded;
-  logic signed [46:0] target;
+  logic signed [47:0] dithered;
+  logic signed [47:0] rounded;
+  logic signed [47:0] target;
   logic [SD_FRAC-1:0] residual;
   logic [SD_FRAC-1:0] residual_next;
   logic               sigma_delta;
@@ -32,16 +32,16 @@ module vinsco_dco_code #(
   // up. the centre, the residual and the rounding constant sit in separate bit fields, so each sum is
   // a single subtraction from the steer.
   assign sigma_delta   = loop_en & dither_en;
-  assign dithered      = $signed({2'b0, fine_center, residual, 1'b0, {(SD_SHIFT - 1){1'b1}}}) - 47'(steer);
-  assign rounded       = $signed({11'b0, fine_center, 1'b0, {(STEER_FRAC - 1){1'b1}}}) - 47'(steer);
+  assign dithered      = $signed({2'b0, fine_center, residual, 1'b0, {(SD_SHIFT - 1){1'b1}}}) - 48'(steer);
+  assign rounded       = $signed({12'b0, fine_center, 1'b0, {(STEER_FRAC - 1){1'b1}}}) - 48'(steer);
   assign residual_next = sigma_delta ? dithered[STEER_FRAC-1:SD_SHIFT] : '0;
 
-  assign target = !loop_en    ? 47'($signed({1'b0, fine_center})) :
+  assign target = !loop_en    ? 48'($signed({1'b0, fine_center})) :
                   sigma_delta ? dithered >>> STEER_FRAC :
                                 rounded >>> STEER_FRAC;
 
   assign fine_code_next = target < 0         ? 9'd0 :
-                          target > 47'sd256  ? 9'(FINE_UNITS) :
+                          target > 48'sd256  ? 9'(FINE_UNITS) :
                                                target[8:0];
 
   always_comb begin

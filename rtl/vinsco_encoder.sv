@@ -1,13 +1,13 @@
 `timescale 1ps/1fs
 
 module vinsco_encoder (
-  input  logic [31:0] word,
-  output logic [4:0]  code
+  input  logic [63:0] word,
+  output logic [5:0]  code
 );
 
-  localparam int CODE_MAX = 31;
+  localparam int CODE_MAX = 63;
 
-  logic [5:0] ones;
+  logic [6:0] ones;
   logic       reversed;
 
   // ones count
@@ -15,14 +15,14 @@ module vinsco_encoder (
   // thresholds, so bubbles at the row wraps of the vernier plane need no filter
   always_comb begin
     ones = '0;
-    for (int i = 0; i < 32; i++) ones += 6'(word[i]);
+    for (int i = 0; i < 64; i++) ones += 7'(word[i]);
   end
 
   // no time difference sets the top comparators while the bottom two stay clear. such a word
   // reads 0, a saturated code, so the integrator holds instead of taking a mid-range count.
-  assign reversed = (word[1:0] == 2'b00) && (word[31:30] == 2'b11);
+  assign reversed = (word[1:0] == 2'b00) && (word[63:62] == 2'b11);
 
-  assign code = reversed ? 5'd0 :
-                (ones > 6'(CODE_MAX)) ? 5'(CODE_MAX) : ones[4:0];
+  assign code = reversed ? 6'd0 :
+                (ones > 7'(CODE_MAX)) ? 6'(CODE_MAX) : ones[5:0];
 
 endmodule

@@ -4,9 +4,9 @@ module vinsco_lock_detect (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               arm,
-  input  logic [4:0]         code,
-  input  logic signed [14:0] e,
-  input  logic [12:0]        k_gain,
+  input  logic [5:0]         code,
+  input  logic signed [15:0] e,
+  input  logic [13:0]        k_gain,
   output logic               locked,
   output logic               lost
 );
@@ -15,9 +15,9 @@ module vinsco_lock_detect (
   localparam int SATURATED_CYCLES = 4;
   localparam int WIDE_CYCLES      = 16;
   localparam int LOCK_LIMIT       = 2 << 8;
-  localparam int CODE_MAX         = 31;
+  localparam int CODE_MAX         = 63;
 
-  logic [14:0] magnitude;
+  logic [15:0] magnitude;
   logic        settled;
   logic        saturated;
   logic        wide;
@@ -26,11 +26,11 @@ module vinsco_lock_detect (
   logic [4:0]  wide_count;
   logic        lose;
 
-  assign magnitude = e[14] ? 15'(-e) : 15'(e);
-  assign saturated = (code == 5'd0) || (code == 5'(CODE_MAX));
-  assign settled   = (magnitude < 15'(LOCK_LIMIT)) && !saturated;
-  // |e| > (32 - K) / 4, both sides times four, in Q.8
-  assign wide      = {magnitude, 2'b00} > (17'(32 << 8) - 17'(k_gain));
+  assign magnitude = e[15] ? 16'(-e) : 16'(e);
+  assign saturated = (code == 6'd0) || (code == 6'(CODE_MAX));
+  assign settled   = (magnitude < 16'(LOCK_LIMIT)) && !saturated;
+  // |e| > (64 - K) / 4, both sides times four, in Q.8
+  assign wide      = {magnitude, 2'b00} > (18'(64 << 8) - 18'(k_gain));
 
   assign lose = (saturated && saturated_count == 3'(SATURATED_CYCLES - 1)) ||
                 (wide && wide_count == 5'(WIDE_CYCLES - 1));

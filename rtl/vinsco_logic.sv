@@ -5,7 +5,7 @@ module vinsco_logic (
   input  logic         ckr,
   input  logic         done,
   input  logic         fb,
-  input  logic [31:0]  q,
+  input  logic [63:0]  q,
   input  logic         rst_n,
   input  logic         standby,
   input  logic         reg_sel,
@@ -75,11 +75,11 @@ module vinsco_logic (
   // ckr domain
   logic [24:0]        spread_offset;
   logic [24:0]        fcw;
-  logic [12:0]        k_gain;
+  logic [13:0]        k_gain;
   logic [15:0]        k_inv;
-  logic [12:0]        setpoint;
-  logic [4:0]         code;
-  logic signed [14:0] e;
+  logic [13:0]        setpoint;
+  logic [5:0]         code;
+  logic signed [15:0] e;
   logic [8:0]         fine_code;
   logic [4:0]         modulus;
   logic signed [36:0] integ;
@@ -295,7 +295,7 @@ module vinsco_logic (
     .setpoint (setpoint)
   );
 
-  // loop core; in wake mode r is held at 0 and the setpoint at 16. the core takes wake mode from a
+  // loop core; in wake mode r is held at 0 and the setpoint at 32. the core takes wake mode from a
   // ckr copy, a cycle after the word, because k_gain goes into the K r product and a select from the
   // falling ref edge left that product too little of its half cycle.
   logic wake_core;
@@ -312,8 +312,8 @@ module vinsco_logic (
     .rst_n       (rst_ckr_n),
     .q           (q),
     .fcw         (fcw),
-    .setpoint    (wake_core ? 13'(16 << 8) : setpoint),
-    .k_gain      (wake_core ? 13'd0 : k_gain),
+    .setpoint    (wake_core ? 14'(32 << 8) : setpoint),
+    .k_gain      (wake_core ? 14'd0 : k_gain),
     .k_inv       (k_inv),
     .kp          (gear_ckr ? KP_RAISED : KP),
     .ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI),

@@ -10,10 +10,10 @@ module vinsco_loop #(
   input  logic               done,
   input  logic               fb,
   input  logic               rst_n,
-  input  logic [31:0]        q,
+  input  logic [63:0]        q,
   input  logic [24:0]        fcw,
-  input  logic [12:0]        setpoint,
-  input  logic [12:0]        k_gain,
+  input  logic [13:0]        setpoint,
+  input  logic [13:0]        k_gain,
   input  logic [15:0]        k_inv,
   input  logic [15:0]        kp,
   input  logic [15:0]        ki,
@@ -29,28 +29,28 @@ module vinsco_loop #(
   output logic [3:0]         p,
   output logic               ext,
   output logic               div_rst,
-  output logic [4:0]         code,
-  output logic signed [14:0] e,
+  output logic [5:0]         code,
+  output logic signed [15:0] e,
   output logic [8:0]         fine_code,
   output logic [4:0]         modulus,
   output logic signed [36:0] integ,
   output logic [20:0]        r
 );
 
-  localparam int CODE_MAX      = 31;
+  localparam int CODE_MAX      = 63;
   localparam int FRAC_BITS     = 20;
   localparam int GAIN_FRAC     = 8;
   localparam int PHI_WIDTH     = 21;
   localparam int RESTART_EDGES = 9;
   localparam int RESTART_COUNT = 6;
   localparam int RESTART_ALIGN = 4;
-  localparam logic signed [30:0] PHI_MAX = (31'sd1 <<< (PHI_WIDTH - 1)) - 31'sd1;
-  localparam logic signed [30:0] PHI_MIN = -(31'sd1 <<< (PHI_WIDTH - 1));
+  localparam logic signed [32:0] PHI_MAX = (33'sd1 <<< (PHI_WIDTH - 1)) - 33'sd1;
+  localparam logic signed [32:0] PHI_MIN = -(33'sd1 <<< (PHI_WIDTH - 1));
 
-  logic [31:0]        word;
-  logic [4:0]         code_now;
+  logic [63:0]        word;
+  logic [5:0]         code_now;
   logic [20:0]        residue;
-  logic signed [14:0] e_now;
+  logic signed [15:0] e_now;
   logic [20:0]        residue_kr;
   logic               hold_now;
   logic               hold;
@@ -61,13 +61,13 @@ module vinsco_loop #(
   logic               restart_ready;
   logic               restart_ready_next;
   logic               retry;
-  logic signed [30:0] phi_product;
-  logic signed [30:0] phi_rounded;
+  logic signed [32:0] phi_product;
+  logic signed [32:0] phi_rounded;
   logic signed [20:0] phi;
   logic signed [20:0] phase_shift;
   logic [27:0]        ci;
   logic [28:0]        cs;
-  logic signed [44:0] steer;
+  logic signed [45:0] steer;
   logic [24:0]        fcw_held;
   logic [5:0]         twice;
   logic [4:0]         whole;
@@ -120,24 +120,24 @@ module vinsco_loop #(
   // only the encoder and e lie between done and the next ckr edge. the filter, the fine code and the
   // alignment's shift take the registered e, hold and align one edge later.
   // code 0 holds the integrator and drops the proportional term, because it reads alike for an fb
-  // up to 2 ns early and one over 1.3 ns late. code 31 is always late, so it acts as the largest late
+  // up to 2 ns early and one over 1.3 ns late. code 63 is always late, so it acts as the largest late
   // error instead. a hold there would keep a slow ring slow while fb drifts further out. freeze holds
   // while the controller restarts the divider, and so does the restart count below.
-  assign hold_now = (code_now == 5'd0) || freeze || (restart_count != '0);
+  assign hold_now = (code_now == 6'd0) || freeze || (restart_count != '0);
 
   // restart alignment
   // the release that follows reset is left out, so a core run straight from reset keeps its start.
   // the third conversion after a release, seen at count 4, is the first from an fb that the
   // accumulator will time. its phase error, in dco periods, is taken out of the accumulator once at
   // the next edge, and the count holds the filter until the conversions that follow the shift.
-  assign align_now = (restart_count == 3'(RESTART_ALIGN)) && (code_now != 5'd0) && (code_now != 5'(CODE_MAX));
+  assign align_now = (restart_count == 3'(RESTART_ALIGN)) && (code_now != 6'd0) && (code_now != 6'(CODE_MAX));
 
   // an fb outside the window at that conversion cannot be aligned, so the divider is released again
   // a cycle later, at another ring phase
   assign retry = (restart_count == 3'(RESTART_ALIGN)) && !align_now && loop_en && !freeze;
 
   assign phi_product = e * $signed({1'b0, k_inv});
-  assign phi_rounded = (phi_product + 31'sd128) >>> GAIN_FRAC;
+  assign phi_rounded = (phi_product + 33'sd128) >>> GAIN_FRAC;
   assign phi         = (phi_rounded > PHI_MAX) ? PHI_MAX[PHI_WIDTH-1:0] :
                        (phi_rounded < PHI_MIN) ? PHI_MIN[PHI_WIDTH-1:0] :
                                                  phi_rounded[PHI_WIDTH-1:0];

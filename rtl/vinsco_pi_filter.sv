@@ -5,23 +5,23 @@ module vinsco_pi_filter #(
 ) (
   input  logic               ckr,
   input  logic               rst_n,
-  input  logic signed [14:0] e,
+  input  logic signed [15:0] e,
   input  logic [27:0]        ci,
   input  logic [28:0]        cs,
   input  logic               loop_en,
   input  logic               hold,
   output logic signed [36:0] integ,
-  output logic signed [44:0] steer
+  output logic signed [45:0] steer
 );
 
   // integ is Q9.27 fine codes and saturates at +-512 codes; ci e and cs e land in Q.27
   localparam int INTEG_WIDTH = 37;
-  localparam logic signed [44:0] INTEG_MAX = (45'sd1 <<< (INTEG_WIDTH - 1)) - 45'sd1;
-  localparam logic signed [44:0] INTEG_MIN = -(45'sd1 <<< (INTEG_WIDTH - 1));
+  localparam logic signed [45:0] INTEG_MAX = (46'sd1 <<< (INTEG_WIDTH - 1)) - 46'sd1;
+  localparam logic signed [45:0] INTEG_MIN = -(46'sd1 <<< (INTEG_WIDTH - 1));
 
-  logic signed [43:0] ci_e;
-  logic signed [44:0] cs_e;
-  logic signed [44:0] sum;
+  logic signed [44:0] ci_e;
+  logic signed [45:0] cs_e;
+  logic signed [45:0] sum;
   logic signed [36:0] integ_next;
   logic               unit_error;
   logic               blank;
@@ -48,13 +48,13 @@ module vinsco_pi_filter #(
   // (KP + KI) lsb, about 0.35 lsb in all, where one brings the phase back; at ss that put 16-cycle
   // windows over 130 ppm (design review Z4). errors over one lsb are never blanked, and at a
   // fractional word e is a whole lsb only where K r happens to land on one.
-  assign unit_error = (e == 15'sd256) || (e == -15'sd256);
-  assign blank      = unit_error && (e[14] == kick_negative) && (kick_age != 2'd0);
+  assign unit_error = (e == 16'sd256) || (e == -16'sd256);
+  assign blank      = unit_error && (e[15] == kick_negative) && (kick_age != 2'd0);
 
   // cs = ci + kp, so the steer from the integrator before its update is the updated integrator plus
   // the proportional term, with a single product in the path; a blanked error takes the integrator's
   // own sum, integ + ci e, so the blanking adds a select and no adder
-  assign steer = hold  ? 45'(integ) :
+  assign steer = hold  ? 46'(integ) :
                  blank ? sum :
                          integ + cs_e;
 
@@ -70,7 +70,7 @@ module vinsco_pi_filter #(
     end else if (!loop_en) begin
       kick_age      <= '0;
     end else if (!hold && unit_error && !blank && at_rest) begin
-      kick_negative <= e[14];
+      kick_negative <= e[15];
       kick_age      <= 2'd2;
     end else if (kick_age != 2'd0) begin
       kick_age      <= kick_age - 2'd1;

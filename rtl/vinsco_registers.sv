@@ -16,7 +16,7 @@ module vinsco_registers (
   input  logic [4:0]         band,
   input  logic [8:0]         fine_code,
   input  logic [8:0]         fine_center,
-  input  logic [12:0]        k_gain,
+  input  logic [13:0]        k_gain,
   input  logic [15:0]        k_inv,
   input  logic [15:0]        g_inv,
   input  logic signed [36:0] integ,
@@ -78,7 +78,7 @@ module vinsco_registers (
       ADDR_WORD:    selected = {7'b0, word};
       ADDR_STATUS:  selected = status;
       ADDR_CODES:   selected = {3'b0, fine_center, 7'b0, fine_code, 3'b0, band};
-      ADDR_K:       selected = {k_inv, 3'b0, k_gain};
+      ADDR_K:       selected = {k_inv, 2'b0, k_gain};
       ADDR_G:       selected = {16'b0, g_inv};
       ADDR_INTEG:   selected = 32'(integ >>> 5);
       ADDR_COUNT:   selected = {20'b0, count};

@@ -10,11 +10,11 @@ module vinsco_sequencer (
   input  logic               standby,
   input  logic               ckr_alive,
   input  logic [11:0]        count,
-  input  logic [12:0]        k_gain,
+  input  logic [13:0]        k_gain,
   input  logic [15:0]        k_inv,
   input  logic [8:0]         fine_code,
-  input  logic [4:0]         code,
-  input  logic signed [14:0] e,
+  input  logic [5:0]         code,
+  input  logic signed [15:0] e,
   input  logic [24:0]        spread_offset,
   input  logic               locked,
   output logic [3:0]         state,
@@ -83,7 +83,7 @@ module vinsco_sequencer (
   localparam int PULL_CYCLES    = 8;
   localparam int COLD_LIMIT     = 2048;
   localparam int WAKE_LIMIT     = 256;
-  localparam int CODE_MAX       = 31;
+  localparam int CODE_MAX       = 63;
   // the learning offset is 33/256 and not 1/8, because r then does not repeat every eight cycles and
   // the fb edge samples every quantization phase of the tdc whatever K is. with 1/8, K/8 near a whole
   // tdc step puts every sample at one phase and biases the learnt K by up to 15%.
@@ -285,8 +285,8 @@ module vinsco_sequencer (
   // wake measurement
   logic [4:0]         wake_integer;
   logic signed [21:0] wake_fraction;
-  logic signed [17:0] wake_sum;
-  logic signed [14:0] wake_first;
+  logic signed [18:0] wake_sum;
+  logic signed [15:0] wake_first;
   logic               wake_first_valid;
   logic [2:0]         wake_valid;
   logic [2:0]         wake_slot;
@@ -295,8 +295,8 @@ module vinsco_sequencer (
   logic signed [34:0] wake_product;
   logic signed [21:0] wake_step;
   logic [8:0]         wake_reciprocal;
-  logic signed [26:0] wake_mean_product;
-  logic signed [35:0] expected_product;
+  logic signed [28:0] wake_mean_product;
+  logic signed [36:0] expected_product;
   logic signed [17:0] expected;
   logic signed [51:0] correction_product;
   logic signed [22:0] fine_corrected;
@@ -334,7 +334,7 @@ module vinsco_sequencer (
   logic        valid_code;
 
   assign band_trial = band_decided | (5'd1 << bit_index);
-  assign valid_code = (code != 5'd0) && (code != 5'(CODE_MAX));
+  assign valid_code = (code != 6'd0) && (code != 6'(CODE_MAX));
   assign gear       = gear_count != '0;
   assign pull_in    = gear_count > 5'(GEAR_CYCLES);
 
@@ -706,7 +706,7 @@ module vinsco_sequencer (
                   wake_first_valid <= valid_code;
                 end
                 if (step != '0 && wake_slot == '0 && wake_first_valid && valid_code) begin
-                  wake_sum   <= wake_sum + 18'(e) - 18'(wake_first);
+                  wake_sum   <= wake_sum + 19'(e) - 19'(wake_first);
                   wake_valid <= wake_valid + 1'b1;
                 end
                 if (step == 11'(WAKE_LAST_READ)) phase <= 3'd3;

@@ -247,7 +247,7 @@ def test_plant_settles_vinsco_loop_on_its_word(tmp_path):
         "ring": {"band_weights": [2, 4, 8, 16], "polynomial": [95.75e-12, 7e-12, 0, 0],
                  "slope": [256 * 0.174e-12, 0, 0], "curvature": [-256 ** 2 * 7.5e-17, 0],
                  "drift": [5e-4, 0.0], "startup_s": 2e-11},
-        "thresholds": [1e-10 + index * 15.25e-12 for index in range(32)], "done_delay_s": 9e-10,
+        "thresholds": [1e-10 + index * 7.625e-12 for index in range(64)], "done_delay_s": 9e-10,
         "divider_delay_s": {"15": 4.7e-11, "16": 4.7e-11, "24": 4.7e-11},
         "fb_width_s": {"15": 6.7e-10, "16": 1e-9, "24": 1.2e-9},
         "restart_edges": 9, "clk_to_q_s": 3.8e-11, "setup_s": 5e-12}))
@@ -279,10 +279,10 @@ def synthetic_record(settle_cycle=500, wake_settle=30):
     times, phases = ring_trace(frequencies)
     rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0} for time, phase in zip(times, phases)]
     window = {"times": list(times[700:1701]), "phases": list(phases[700:1701]), "cycles": 1000}
-    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "window": window, "k_logic": 11.0,
+    return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "window": window, "k_logic": 22.0,
             "g_logic": 0.02,
             "spread": spread.start, "spread_end": spread.stop, "wakes": wakes, "rows": rows,
-            "phases": [{"delay_s": 0.0, "k_logic": 11.0 * scale, "band": 7, "fine": 147, "learnt": True}
+            "phases": [{"delay_s": 0.0, "k_logic": 22.0 * scale, "band": 7, "fine": 147, "learnt": True}
                        for scale in (1.02, 0.97, 1.0)]}
 
 
@@ -292,7 +292,7 @@ def test_record_figures_known_answers():
     fitted = fit.Fit(corner="tt", temperature=25.0,
                      ring={"band_weights": [2, 4, 8, 16], "polynomial": [166.7e-12 - 7 * 5e-12, 5e-12, 0, 0],
                            "slope": [256 * 0.2e-12, 0, 0], "curvature": [0, 0], "drift": [0, 0], "startup_s": 0},
-                     thresholds=[1e-10 + index * 15e-12 for index in range(32)], done_delay_s=9e-10,
+                     thresholds=[1e-10 + index * 7.5e-12 for index in range(64)], done_delay_s=9e-10,
                      divider_delay_s={"24": 5e-11}, fb_width_s={"24": 1e-9}, restart_edges=9, clk_to_q_s=4e-11,
                      setup_s=5e-12)
     figures, notes = model.record_figures(synthetic_record(), fitted)

@@ -12,7 +12,10 @@ SD_FRAC = 10
 FINE_UNITS = 256
 MODULUS_MIN = 8
 MODULUS_MAX = 31
-CODE_MAX = 31
+CODE_MAX = 63
+WORD_BITS = CODE_MAX + 1
+# the phase error's offset, setpoint + K r, and 64 - K are 15-bit sums
+OFFSET_MASK = (1 << 15) - 1
 RESTART_EDGES = 9
 RESTART_COUNT = 6
 RESTART_ALIGN = 4
@@ -48,14 +51,14 @@ def saturate(value, width):
 
 
 def encode(word):
-    """5-bit code of a 32-bit capture word.
+    """6-bit code of a 64-bit capture word.
 
     The ones count is the number of comparators that fired, whatever their order, so bubbles cost
     nothing. A reversed edge (two low bits clear, two high bits set) is read as 0.
     """
-    if not 0 <= word < 1 << 32:
+    if not 0 <= word < 1 << WORD_BITS:
         raise ValueError(f"capture word out of range: {word!r}")
-    if word & 0x3 == 0 and word >> 30 == 0x3:
+    if word & 0x3 == 0 and word >> (WORD_BITS - 2) == 0x3:
         return 0
     return min(bin(word).count("1"), CODE_MAX)
 
@@ -68,16 +71,16 @@ def residue(acc):
 
 
 def residue_term(k_gain, residue_value):
-    """K r rounded to Q5.8."""
+    """K r rounded to Q6.8."""
     return (k_gain * residue_value + (1 << (FRAC_BITS - 1))) >> FRAC_BITS
 
 
 def phase_error(code, setpoint, kr, whole_word=False):
-    """e = code - setpoint - K r in Q6.8 TDC LSB, signed. At a whole word the offset setpoint + K r is
+    """e = code - setpoint - K r in Q7.8 TDC LSB, signed. At a whole word the offset setpoint + K r is
     rounded to a whole LSB (a half rounds up), so the loop rests in the middle of a TDC step."""
-    offset = (setpoint + kr) & ((1 << 14) - 1)
+    offset = (setpoint + kr) & OFFSET_MASK
     if whole_word:
-        offset = (offset + (1 << (GAIN_FRAC - 1))) & (((1 << 14) - 1) ^ ((1 << GAIN_FRAC) - 1))
+        offset = (offset + (1 << (GAIN_FRAC - 1))) & (OFFSET_MASK ^ ((1 << GAIN_FRAC) - 1))
     return (code << GAIN_FRAC) - offset
 
 
@@ -237,7 +240,7 @@ class Loop:
         code = encode(word)
         e = phase_error(code, setpoint, self.kr, frac == 0)
         saturated = code in (0, CODE_MAX)
-        # code 31 is always late and acts as the largest late error, so only the ambiguous code 0 holds
+        # code 63 is always late and acts as the largest late error, so only the ambiguous code 0 holds
         hold = code == 0 or bool(freeze) or self.settle > 0
         # the fourth count after the release moves the accumulator by that conversion's phase error one
         # edge later, or when it is saturated, releases the divider again
@@ -320,9 +323,9 @@ def code_delay(edges=8):
 
 
 K_FRAC = 16
-K_INIT = 16 << K_FRAC
-K_MIN = 4 << K_FRAC
-K_MAX = 30 << K_FRAC
+K_INIT = 32 << K_FRAC
+K_MIN = 8 << K_FRAC
+K_MAX = 60 << K_FRAC
 K_LEARN_SHIFT = 28 - K_FRAC + 1
 K_SETTLE_SHIFT = K_LEARN_SHIFT + 2
 K_COARSE_CYCLES = 64
@@ -341,13 +344,13 @@ LOCK_LIMIT = 2 << GAIN_FRAC
 
 
 def k_gain_of(k_value):
-    """K in Q5.8 from the learnt value in Q5.16."""
+    """K in Q6.8 from the learnt value in Q6.16."""
     return (k_value + (1 << (K_FRAC - 9))) >> (K_FRAC - 8)
 
 
 def setpoint_of(k_gain):
-    """(32 - K)/2 in Q5.8."""
-    return (((32 << GAIN_FRAC) - k_gain) & ((1 << 14) - 1)) >> 1
+    """(64 - K)/2 in Q6.8."""
+    return (((WORD_BITS << GAIN_FRAC) - k_gain) & OFFSET_MASK) >> 1
 
 
 @dataclass
@@ -356,7 +359,7 @@ class GainK:
     K_COARSE_CYCLES cycles of learning, and 1/K by a back-to-back sequential divider."""
 
     k_value: int = K_INIT
-    k_inv: int = 65536 // 16
+    k_inv: int = (1 << COEF_FRAC) // (K_INIT >> K_FRAC)
     busy: bool = False
     steps: int = 0
     divisor: int = 0
@@ -373,7 +376,7 @@ class GainK:
         return setpoint_of(self.k_gain)
 
     def step(self, init, learn, track, word, code, e, r):
-        """Apply one ckr edge; e is signed Q6.8 and r the Q1.20 residue behind it."""
+        """Apply one ckr edge; e is signed Q7.8 and r the Q1.20 residue behind it."""
         correlation = e * (r - (1 << (FRAC_BITS - 1)))
         if not learn:
             change = correlation >> K_TRACK_SHIFT
@@ -453,7 +456,7 @@ class LockDetect:
         magnitude = abs(e)
         saturated = code in (0, CODE_MAX)
         settled = magnitude < LOCK_LIMIT and not saturated
-        wide = 4 * magnitude > (32 << GAIN_FRAC) - k_gain
+        wide = 4 * magnitude > (WORD_BITS << GAIN_FRAC) - k_gain
         lose = ((saturated and self.saturated_count == SATURATED_CYCLES - 1)
                 or (wide and self.wide_count == WIDE_CYCLES - 1))
         settled_count = self.settled_count

@@ -185,8 +185,8 @@ class Registers:
 
 
 def thermometer_word(code):
-    """Capture word of a TDC code: the lowest code comparators set, 32 of them at most."""
-    return (1 << min(code, 32)) - 1
+    """Capture word of a TDC code: the lowest code comparators set, 64 of them at most."""
+    return (1 << min(code, 64)) - 1
 
 
 # least time from the retime flop's sampling point to the first ring edge, so that the edge surely samples ref high

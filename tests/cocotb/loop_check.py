@@ -25,7 +25,7 @@ async def preset_lock(dut):
     k = float(ring.period(band, fine)) / fitted.step_s
     g = ring.gain(band, fine, word)
     kp, ki = model.pi_gains()
-    settings = {"fcw": fixed(word, 20), "setpoint": fixed((32 - k) / 2, 8), "k_gain": fixed(k, 8),
+    settings = {"fcw": fixed(word, 20), "setpoint": fixed((64 - k) / 2, 8), "k_gain": fixed(k, 8),
                 "k_inv": fixed(1 / k, 16), "kp": fixed(kp, 16), "ki": fixed(ki, 16), "g_inv": fixed(1 / g, 7),
                 "fine_center": fine, "band_in": band}
     for name, value in settings.items():

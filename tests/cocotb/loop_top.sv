@@ -6,12 +6,12 @@ module loop_top (
   input  logic         ckr,
   input  logic         done,
   input  logic         fb,
-  input  logic [31:0]  q,
+  input  logic [63:0]  q,
   input  logic         rst_n,
   input  logic         loop_en,
   input  logic [24:0]  fcw,
-  input  logic [12:0]  setpoint,
-  input  logic [12:0]  k_gain,
+  input  logic [13:0]  setpoint,
+  input  logic [13:0]  k_gain,
   input  logic [15:0]  k_inv,
   input  logic [15:0]  kp,
   input  logic [15:0]  ki,
@@ -25,8 +25,9 @@ module loop_top (
   output logic         ext,
   output logic         div_rst
 );
-  logic [4:0] code, modulus;
-  logic signed [14:0] e;
+  logic [5:0] code;
+  logic [4:0] modulus;
+  logic signed [15:0] e;
   logic [8:0] fine_code;
   logic signed [36:0] integ;
 

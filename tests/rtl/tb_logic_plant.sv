@@ -3,7 +3,7 @@
 module tb_logic_plant;
 
   localparam real REF_HALF_PS = 2000.0;
-  localparam real TDC_STEP_PS = 14.0;
+  localparam real TDC_STEP_PS = 7.0;
   localparam real DONE_PS     = 1200.0;
   // ring capacitance in units of band 0 at mid fine code; band 0 at mid fine runs at 9.2 GHz
   localparam real CAP_FIXED   = 0.863;
@@ -22,7 +22,7 @@ module tb_logic_plant;
   logic         ckr = 1'b0;
   logic         done = 1'b0;
   logic         fb = 1'b0;
-  logic [31:0]  q = '0;
+  logic [63:0]  q = '0;
   logic         rst_n = 1'b1;
   logic         standby = 1'b0;
   logic         reg_sel = 1'b0;
@@ -124,10 +124,10 @@ module tb_logic_plant;
     start = $realtime;
     #(DONE_PS);
     if (fb_rise > ref_fall && fb_rise < start) code_now = 0;
-    else if (fb_rise < start) code_now = 31;
+    else if (fb_rise < start) code_now = 63;
     else code_now = int'($floor((fb_rise - start) / TDC_STEP_PS));
-    if (code_now > 32) code_now = 32;
-    q = (code_now >= 32) ? 32'hffff_ffff : ((32'd1 << code_now) - 32'd1);
+    if (code_now > 64) code_now = 64;
+    q = (code_now >= 64) ? 64'hffff_ffff_ffff_ffff : ((64'd1 << code_now) - 64'd1);
     done = 1'b1;
     #(300.0) done = 1'b0;
   end

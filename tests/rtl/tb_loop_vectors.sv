@@ -9,10 +9,10 @@ module tb_loop_vectors #(
   logic               done = 1'b0;
   logic               fb = 1'b0;
   logic               rst_n = 1'b1;
-  logic [31:0]        q = '0;
+  logic [63:0]        q = '0;
   logic [24:0]        fcw = '0;
-  logic [12:0]        setpoint = '0;
-  logic [12:0]        k_gain = '0;
+  logic [13:0]        setpoint = '0;
+  logic [13:0]        k_gain = '0;
   logic [15:0]        k_inv = '0;
   logic [15:0]        kp = '0;
   logic [15:0]        ki = '0;
@@ -28,8 +28,8 @@ module tb_loop_vectors #(
   logic [3:0]         p;
   logic               ext;
   logic               div_rst;
-  logic [4:0]         code;
-  logic signed [14:0] e;
+  logic [5:0]         code;
+  logic signed [15:0] e;
   logic [8:0]         fine_code;
   logic [4:0]         modulus;
   logic signed [36:0] integ;
@@ -40,7 +40,7 @@ module tb_loop_vectors #(
   initial begin
     string  vector_path, result_path;
     int     vectors, results, fields;
-    logic [31:0] next_q;
+    logic [63:0] next_q;
     int     next_loop_en, next_dither_en, next_div_hold, next_freeze;
 
     if (!$value$plusargs("vectors=%s", vector_path) || !$value$plusargs("results=%s", result_path))

@@ -6,7 +6,7 @@ module tb_reset;
   logic         ckr = 1'b0;
   logic         done = 1'b0;
   logic         fb = 1'b0;
-  logic [31:0]  q = 32'h0000_ffff;
+  logic [63:0]  q = 64'h0000_0000_ffff_ffff;
   logic         rst_n = 1'b1;
   logic         standby = 1'b0;
   logic         reg_sel = 1'b0;
@@ -72,7 +72,7 @@ module tb_reset;
     // released: word, then enable with spread and dither, then status reads, standby and wake
     rst_n = 1'b1;
     for (int m = 0; m < 400; m++) begin
-      q = (m % 3 == 0) ? 32'h0000_0fff : ((m % 3 == 1) ? 32'h00ff_ffff : 32'hffff_ffff);
+      q = (m % 3 == 0) ? 64'h0000_0000_00ff_ffff : ((m % 3 == 1) ? 64'h0000_ffff_ffff_ffff : 64'hffff_ffff_ffff_ffff);
       reg_sel = 1'b0;
       reg_we = 1'b0;
       if (m == 4)       access(1'b1, 1, 20 << 20);
