@@ -635,14 +635,14 @@ These figures come from the RTL in Icarus around the behavioural plant of the cl
 (``tests/rtl/tb_logic_plant.sv``), not from the fitted model or from transistors. The plant has a
 capacitor-tuned ring (band 0 at mid fine code 9.2 GHz, 31 bands over a period ratio of 3.1, the fine
 bank 4 band steps wide), a retime flop, a divider that ends its first division 9 edges after a release
-and then takes its modulus at each division boundary, with 47 ps from the ring edge to fb, and a 14 ps
-TDC. Scale stretches every ring period (1.55 stands in for a slow ring, 0.75 for a fast one). Cold lock
-is the time from the enable write to the ``locked`` pin, which needs 64 cycles under 2 LSB. Relock is
-the time from the standby release to the start of 16 cycles under 2 LSB. Each ring drift is 1% of the
-period. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles after lock
-the ring's mean frequency over 256 reference cycles, timed over whole ring periods, must lie within
-100 ppm of the word. It lay within 1.9 ppm in every case that locked. The table gives the runs of the
-testbench on commit 961369a, whose RTL is that of commit 7e84e42.
+and then takes its modulus at each division boundary, with 47 ps from the ring edge to fb, and a 7 ps
+TDC of 64 codes. Scale stretches every ring period (1.55 stands in for a slow ring, 0.75 for a fast
+one). Cold lock is the time from the enable write to the ``locked`` pin, which needs 64 cycles under 2
+LSB. Relock is the time from the standby release to the start of 16 cycles under 2 LSB. Each ring drift
+is 1% of the period. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles
+after lock the ring's mean frequency over 256 reference cycles, timed over whole ring periods, must lie
+within 100 ppm of the word. It lay within 3.1 ppm in every case that locked. The table gives the runs
+of the testbench on commit 25196b4.
 
 .. list-table:: Closed-loop testbench results
    :header-rows: 1
@@ -650,26 +650,32 @@ testbench on commit 961369a, whose RTL is that of commit 7e84e42.
    * - Case
      - Result
    * - cold start at 16.0, 20.5, 24.0
-     - locked in 4368 ns each. K error +1.0%, -1.5%, -2.0%. 1/G error -1.1%, +0.6%, -0.4%.
+     - locked in 4376 ns each. K error -0.8%, +0.7%, -0.6%. 1/G error -1.2%, +0.5%, -0.4%.
    * - cold start at 24.0, ring scaled by 1.55 (no band reaches the word at mid fine code)
-     - band 0 kept, locked in 4376 ns, cal_err low
+     - band 0 kept, locked in 4384 ns, cal_err low
    * - cold start at 16.0, 16.1333, 16.2667 and 16.4, ring scaled by 0.75
-     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4368 ns each
+     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4376 ns each
    * - 10.0, and 31.0 with the ring scaled by 1.55 (out of reach)
-     - cal_err set at 2212 ns, band 31 and band 0 held
+     - cal_err set, band 31 and band 0 held
    * - ring never starts
-     - CAL_ERR with cal_err and timeout at 288 ns
+     - CAL_ERR with cal_err and timeout
    * - wake at 24.0 and 16.0 after a 1% slow-down, at 20.7 after a 1% speed-up
-     - relock in 140, 132, 144 ns, ``locked`` at 400 to 416 ns
+     - relock in 324, 340 and 288 ns (misses), ``locked`` at 592, 608 and 560 ns
    * - wake at 16.3 after a 1% speed-up
-     - no relock within 400 cycles (miss)
+     - no relock within 400 cycles, time-out set (miss)
    * - 3% frequency step in lock at 24.0
      - lol set, cleared by one STATUS read
    * - spread on at 24.0, 36 windows of 256 cycles
-     - locked throughout without lol, depth 0.488% between the extreme windows
+     - locked throughout without lol, depth 0.472% between the extreme windows
+
+With the 64-step plane 2 LSB is 14 ps in this testbench, half the time it was with the 14 ps TDC, on
+which the wakes at 24.0 and 16.0 relocked in 140 and 132 ns (commit 961369a). After the one-shot drift correction the phase error
+at 24.0 stays at exactly 2 LSB for some 15 cycles and falls below it only as the integrator takes up
+the rest of the frequency error, so the relock misses follow from the finer limit and not from a
+slower loop.
 
 At 16.3 the wake word is 16, so each pair carries K (16 - 16.3) on top of the speed-up, and the
-first code of a pair sits two cycles (about 0.9 DCO period, 16 LSB) early. No pair lands inside the
+first code of a pair sits two cycles (about 0.9 DCO period, 32 LSB) early. No pair lands inside the
 window, the fine centre is left uncorrected, and the closed loop saturates and holds.
 
 The spread profile alone gives 0.49999% at words 16 and 24, with its peak at cycle 3968 and the

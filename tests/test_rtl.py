@@ -562,8 +562,8 @@ def test_unreachable_target_sets_cal_err(tmp_path, word, scale):
 # lands inside the TDC window, and the loop saturates (the relock row stands in signoff/pending)
 WAKE_MISS = pytest.mark.xfail(reason="wake after a 1% speed-up at 16.3 does not relock", strict=True)
 # listed miss: with the 33/256 learning offset's K and G, the wake after a 1% speed-up at 20.7 relocks in
-# 264 ns against 200; the wake is to be rebuilt for the measured drift (relock row in signoff/pending)
-WAKE_MISS_20 = pytest.mark.xfail(reason="wake after a 1% speed-up at 20.7 relocks in 264 ns", strict=True)
+# 288 ns against 200; the wake is to be rebuilt for the measured drift (relock row in signoff/pending)
+WAKE_MISS_20 = pytest.mark.xfail(reason="wake after a 1% speed-up at 20.7 relocks in 288 ns", strict=True)
 
 
 # listed miss: 2 LSB of the 64-step plane is 14 ps in this bench's 7 ps TDC, half the time of the 32-step
