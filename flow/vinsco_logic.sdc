@@ -17,17 +17,17 @@ set ckr_early 27.0
 set ckr_late 309.0
 create_clock -name ckr -period $period -waveform [list $ckr_early [expr {$ckr_early + 2000}]] [get_ports ckr]
 
-# done follows fb through the stop chain. It comes earliest at ff with fb on ref (497 ps at code 0
-# with fb 5.5 ps after ref) and latest at ss at the top code (1.589 ns, 1.593 ns at doubled wire
+# done follows fb through the stop chain. It comes earliest at ff with fb on ref (405 ps at code 0
+# with fb 4.5 ps after ref) and latest at ss at the top code (1.406 ns, 1.411 ns at doubled wire
 # load). It falls when the tdc is cleared on the falling ref edge. Figures from the tdc bench on
-# the schematic (done_ns and the conversion log of tdc_report.txt, runs tdc_ff and tdc_ss on
-# commit 1d2d49b).
-set done_early 490.0
-set done_late 1600.0
+# the 64-step plane's schematic (done_ns in the conversion log of tdc_report.txt, runs at ff and
+# ss on commit 44f9943).
+set done_early 400.0
+set done_late 1420.0
 create_clock -name done -period $period -waveform [list $done_early 2000] [get_ports done]
 
-# in lock fb rises inside the tdc window after ref, 0 to 650 ps (top threshold 648.6 ps at ss in
-# run tdc_ss). fb falls four or more dco periods after it rises, 667 ps at 6 GHz.
+# in lock fb rises inside the tdc window after ref, 0 to 650 ps (range 638.1 ps at ss in the
+# same run). fb falls four or more dco periods after it rises, 667 ps at 6 GHz.
 set fb_late 650.0
 set fb_high 667.0
 create_clock -name fb -period $period -waveform [list 0 $fb_high] [get_ports fb]

@@ -11,7 +11,7 @@ ref_in --[50 ohm]--> refrx --ref--+--> tdc start and clear
 dco out --+--> outbuf --> clk_out (100 fF spine)
           +--> retime clk --> ckr (clock of the loop logic)
           +--> divider in --> fb --> tdc stop
-tdc --q[31:0], done--> logic --band[4:0], fine[255:0], en--> dco
+tdc --q[63:0], done--> logic --band[4:0], fine[255:0], en--> dco
                              --p[3:0], ext, rst-----------> divider
 ```
 
