@@ -2,7 +2,7 @@ VINSCO datasheet
 ================
 
 VINSCO is a spread-spectrum fractional-N clock generator for the ASAP7 predictive FinFET kit at 0.7 V.
-It synthesises 4.0 to 6.0 GHz from a 250 MHz reference as a divider-based all-digital PLL. A 32-step
+It synthesises 4.0 to 6.0 GHz from a 250 MHz reference as a divider-based all-digital PLL. A 64-step
 two-dimensional Vernier TDC compares the reference with the divided clock of a three-stage ring DCO,
 and synthesised logic filters the phase error, cancels the divider's known residue and steers the
 ring's band and fine capacitor banks. The logic starts and calibrates the loop by itself. A wake from
@@ -170,6 +170,54 @@ correction is made, and that wake does not relock within the model's 1200 ns run
 
 *Loop logic* (Cold start, Standby and wake, Time-outs) gives the states' lengths and actions.
 
+TDC
+---
+
+The TDC is a two-dimensional Vernier plane of NAND set-reset comparators. The reference starts an X
+chain of 15 buffers and the divided clock (fb, stretched until the reference falls) a Y chain of 8, with
+stage delays tx = 8D and ty = 7D set by gate loads on each tap. The comparator of code k = j + 8c
+(row j = 1 to 8, column c = 0 to 7) sits at X tap j + c and Y tap j and trips at (j + 8c) D, so 64
+comparators cover codes 1 to 64 and dummy latches fill the other 56 points of the 15 x 8 plane, giving
+every X tap 8 comparator loads and every Y tap 15. The word q[63:0] is a pseudo-thermometer code (bit
+k - 1 high when the reference led by more than the threshold of code k). The logic counts its ones into
+a 6-bit code, saturated at 63, and reads a word with its two lowest bits low and its two highest high as
+code 0. ``done`` comes from a loaded element one Y stage after the last Y tap and clocks the capture
+register.
+
+.. list-table:: TDC on the schematic (tdc and tdc_mismatch benches on commit 44f9943)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - step D, ps
+     - 7.24
+     - 9.97
+     - 5.27
+   * - range 64 D, ps
+     - 463.2
+     - 638.1
+     - 337.3
+   * - tx / ty, ps
+     - 57.91 / 50.67
+     - 79.81 / 69.88
+     - 42.20 / 36.97
+   * - DNL / INL without mismatch, LSB
+     - 0.011 / 0.015
+     - 0.041 / 0.042
+     - 0.061 / 0.059
+   * - DNL / INL, worst of 20 mismatch seeds, LSB
+     - 0.342 / 0.347
+     -
+     -
+
+The chain buffers and comparator inputs are sized from the mismatch run's device sensitivities. A wrap
+from code 8c to 8c + 1 sums 6 X and 7 Y stage delays, and each stage's delay sigma is 0.029 LSB (X) and
+0.026 LSB (Y) at tt. The comparator's offset sigma is 0.43 ps (0.060 LSB), set by its 128-fin input
+devices. The finer step keeps the range of the former 32-step plane (tx = 7D, ty = 6D, 14.40 ps at tt)
+and halves the TDC's share of the lock window and of the jitter.
+
 Timing exceptions
 -----------------
 
@@ -192,23 +240,24 @@ SDC takes each range as measured, rounded outwards.
      - the retime flop's clock to q at ff, and at ss one 4 GHz period plus its clock to q of 58.11 ps
        (``blocks`` bench)
    * - ``done`` rise
-     - 0.497 ns (ff, code 0)
-     - 1.589 ns (ss, top code)
-     - 490 to 1600 ps
-     - ``tdc`` bench
+     - 0.405 ns (ff, code 0)
+     - 1.406 ns (ss, top code; 1.411 ns with wire loads doubled)
+     - 400 to 1420 ps
+     - ``tdc`` bench, 44f9943
    * - ``fb`` rise in lock
      - 0
-     - 648.6 ps (ss, top threshold)
+     - 638.1 ps (ss, the range)
      - 0 to 650 ps
-     - ``tdc`` bench
+     - ``tdc`` bench, 44f9943
    * - ``fb`` fall after its rise
      - 667 ps
      -
      - 667 ps
      - four DCO periods at 6 GHz
 
-The blocks and tdc figures come from those benches' runs at ff and ss on commit 1d2d49b (schematic),
-whose circuits are those of beda599. When ref falls in the retime flop's aperture, its q resolves within
+The blocks figures come from that bench's runs at ff and ss on commit 1d2d49b (schematic), whose
+circuits are those of beda599, and the tdc figures from the 64-step plane's runs at ff and ss on commit
+44f9943 (schematic). When ref falls in the retime flop's aperture, its q resolves within
 127.4 ps at ss, inside the ``ckr`` bound. The SDC gives each range as a clock uncertainty between the
 clock pairs, so the flow times every crossing over the whole measured range. The constraints before
 commit 27338c2 took 40 ps as the earliest ``ckr`` edge and 1.0 ns as the earliest ``done`` edge, and the
@@ -254,61 +303,71 @@ Lock window
 -----------
 
 Lock is judged on the ring's mean frequency over 16 reference cycles, and 100 ppm over that window is
-6.4 ps of phase, a third of a TDC step at ss and three fifths of one at ff. Two quantizers set the floor.
-Taking their errors as white (an analysis of the former core with one cycle of delay, not a run), the
-TDC's step (over root 12, through the closed loop and the window's difference over 16 cycles) puts
-27.7, 38.9 and 20.3 ppm rms on the window at tt, ss and ff with the 8 MHz gains. The fine code's
-first-order sigma-delta adds the fine step times the reference period over root 12, through the loop's
-high-pass and the window. The fine bank is built from varactor units because the earlier switched units
-(0.126% at ss) added 33.9 ppm rms at ss. With 0.062% it adds about 17 ppm. The model bench runs the
-logic around the fitted plant for 4096 cycles after a cold start at 16.00 and at 24.00 and prints the
-rms and the worst of the window over those cycles (``model.window_rms_ppm`` and
-``model.window_worst_ppm``, the larger of the two words).
+6.4 ps of phase, under two thirds of a TDC step at ss and 1.2 steps at ff. Two quantizers set the floor:
+the TDC's step, through the closed loop and the window's difference over 16 cycles, and the fine code's
+first-order sigma-delta, the fine step times the reference period through the loop's high-pass. The fine
+bank is built from varactor units because the earlier switched units (0.126% at ss) added 33.9 ppm rms
+at ss, where the 0.062% step adds about 17 ppm.
 
-The registered core's second cycle of delay raised the window's quantization noise: at whole words,
-where the accumulator stands still, the loop rested toggling between two TDC codes at a duty set by
-whatever residue the accumulator held, and each crossing of a step's edge drew three proportional kicks
-before the first reached the phase. In a cocotb cold start around the ss plant at 24.00, 47 of 2296
-windows exceeded 100 ppm, and the row ``cold_lock`` was missed at ss (model bench on commit 74a6206).
-At a whole word the core now rounds the phase error's offset to a whole LSB, turns the accumulator's
-dither off and blanks the proportional kick of a one-LSB error that repeats one sent as the loop left
-rest (*Loop logic*, Loop core). With that the steady windows' worst fell to 37.7 and 55.9, 69.2 and
-94.9, and 27.5 and 30.2 ppm at 16.00 and 24.00 at tt, ss and ff, and cold lock is met at every corner
-(model bench on commit 74e93ad). A fractional word keeps the exact offset; the window distribution at
-fractional words comes with the 64-step plane (*Design review*, Review after flow, power and jitter,
-Y3). At words where K times the word's distance from an integer comes close to a whole TDC step, the
-quantization error beats below the loop bandwidth and the ring follows it, which the logic bench's
-record of attempts describes.
+The model bench runs the logic around the fitted plant for 4096 cycles after a cold start at each of
+seven words and prints the rms, the worst and the share over 100 ppm of the 16-cycle windows over those
+cycles (``model.window_rms_ppm_WORD``, ``model.window_worst_ppm_WORD`` and
+``model.window_over_pct_WORD``, and the largest of the words without the suffix). The words are the
+whole words 16.00 and 24.00, the fractional words 16.30, 20.45 and 23.70, and 15.9587 and 16.0413, where
+the logic bench's ff sweep found the fb phase moving nearly one step of the former 32-step plane a
+cycle.
 
-The table sets the model's windows beside the settling run's lock row. In the clean-clone CI run on
-beda599 the lock run lasted 74 cycles from its 8 LSB start and gave one window at each corner. The lock
-run now presets the integrator and lasts until the start's share of the window is under 10 ppm (see
-Model against transistors). Its runs with the preset on the former core come from the lock row's record
-of attempts (attempt 6), and ff was not run. The registered core's lock figures: see the row table.
+At a whole word the accumulator stands still, and the core rounds the phase error's offset to a whole
+LSB, turns the accumulator's dither off and blanks the proportional kick of a one-LSB error that repeats
+one sent as the loop left rest (*Loop logic*, Loop core), so the loop rests in the middle of a step. A
+fractional word keeps the exact offset and the dither. Near a whole word, where K times the word's
+distance from it comes close to one TDC step, the quantization error beats below the loop bandwidth and
+the ring follows it. The 64-step plane halves the step at every corner, which moves those words and
+halves the beat in ps, but at ss the words 15.9587 and 16.0413 fall on the finer plane's beat (K about
+24.5, so 0.041 of a period is one step), and 0.049% of their windows still exceed 100 ppm. No row binds
+these words, and the item stays on the pending list.
 
-.. list-table:: Lock window, ppm
+.. list-table:: Steady 16-cycle windows over 4096 cycles: rms / worst ppm / share over 100 ppm in %, and in brackets the worst and the share with the 32-step plane (model)
    :header-rows: 1
 
-   * - Corner
-     - ``lock``, last 16 of 74 cycles, no preset (settling run, beda599, former core)
-     - ``lock`` with the preset (settling run, attempt 6, former core)
-     - rms, larger of 16.00 and 24.00 (model, 74e93ad)
-     - worst, larger of 16.00 and 24.00 (model, 74e93ad)
-   * - tt
-     - 83.7
-     - 50.2 (54 cycles)
-     - 15.4
-     - 55.9
-   * - ss
-     - 121.0 (not met)
-     - 67.4 (57 cycles)
-     - 25.3
-     - 94.9
-   * - ff
-     - 50.0
-     - not run
-     - 9.6
-     - 30.2
+   * - Word
+     - tt
+     - ss
+     - ff
+   * - 16.00
+     - 11.3 / 35.1 / 0 (37.7, 0)
+     - 13.4 / 43.0 / 0 (69.2, 0)
+     - 8.7 / 26.3 / 0 (27.5, 0)
+   * - 16.30
+     - 12.1 / 42.1 / 0 (73.8, 0)
+     - 16.8 / 35.7 / 0 (95.8, 0)
+     - 10.9 / 37.2 / 0 (69.8, 0)
+   * - 20.45
+     - 16.4 / 49.9 / 0 (78.4, 0)
+     - 24.9 / 67.0 / 0 (86.4, 0)
+     - 13.8 / 39.4 / 0 (58.5, 0)
+   * - 23.70
+     - 24.7 / 60.2 / 0 (72.8, 0)
+     - 26.2 / 76.7 / 0 (110.7, 0.074)
+     - 13.7 / 34.6 / 0 (50.2, 0)
+   * - 24.00
+     - 14.7 / 40.4 / 0 (55.9, 0)
+     - 19.8 / 62.1 / 0 (94.9, 0)
+     - 7.7 / 28.5 / 0 (30.2, 0)
+   * - 15.9587
+     - 13.5 / 44.8 / 0 (65.4, 0)
+     - 40.4 / 114.8 / 0.049 (118.5, 0.686)
+     - 19.5 / 59.9 / 0 (95.6, 0)
+   * - 16.0413
+     - 12.4 / 49.9 / 0 (53.9, 0)
+     - 40.7 / 111.6 / 0.049 (118.6, 0.221)
+     - 17.0 / 46.7 / 0 (100.9, 0.025)
+
+The 64-step figures come from the model bench with ``signoff sim`` on commit 2c81e67, whose plant is
+fitted to that run's own block benches. The 32-step figures come from the same bench on commit ef484c4
+with the plants fitted in the clean-clone CI run on 608d3c2 (``--plant``), with the loop logic as it was before its
+widths and LSB thresholds followed the 64-step plane. The settling run's lock figures, one window at the end of a lock run at
+23.70, are in the row table (rows ``lock`` and ``lock_phase``).
 
 Model against transistors
 -------------------------
@@ -394,40 +453,40 @@ chain stages' thermal noise comes from .noise at their switching bias. The resid
 difference between the K that the logic learnt in a cold start around the fitted plant and the fitted
 ring's own K to the accumulator's residue pattern, and the fine-code term is the first-order
 sigma-delta at the ckr rate on the measured fine step. Each source is shaped by the loop transfer of
-the model fitted at tt with the K and G that the logic learnt (7.87 MHz, 1.07 dB), and the sources are
+the model fitted at tt with the K and G that the logic learnt (8.09 MHz, 1.15 dB), and the sources are
 added as uncorrelated. The TDC's stretch stage, the comparators and the divider's output stage are not
-in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench in the
-clean-clone CI run on beda599, tt, the same figures as its run on 53be19e). Both runs predate the
-registered loop core and its two cycles of delay.
+in the thermal term. The bench prints each share beside ``jitter.rj_ps`` (table below, jitter bench with
+``signoff sim`` at tt on commit 4413adb, the registered loop core on the 64-step plane).
 
 .. list-table:: Integrated jitter from 10 kHz to 100 MHz at tt, 5.925 GHz, spread off (estimate)
    :header-rows: 1
 
    * - Source
      - ps rms
-   * - TDC quantization (14.40 ps step)
-     - 1.28
    * - ring devices, white noise
-     - 0.77
+     - 0.87
+   * - TDC quantization (7.24 ps step)
+     - 0.64
    * - fine-code sigma-delta (527 ppm step)
      - 0.50
    * - band switches
-     - 0.30
+     - 0.34
    * - ring devices, flicker noise
-     - 0.27
+     - 0.31
    * - ring enable devices
-     - 0.17
-   * - residue of the learnt K's 1.09% error
-     - 0.06
+     - 0.20
    * - reference receiver and TDC thermal noise
+     - 0.01
+   * - residue of the learnt K's 0.19% error
      - 0.01
    * - fine varactors, output buffer
      - under 0.01
    * - total (limit 5)
-     - 1.64
+     - 1.29
 
 The free-running ring alone gives -87.1 dBc/Hz at 1 MHz at 6.02 GHz. The loop's high-pass leaves the
-TDC's quantization as the largest share, which only a finer TDC step reduces.
+ring's own white noise as the largest share. The 64-step plane halved the TDC's quantization share
+(1.28 ps with the 32-step plane's 14.40 ps step, jitter bench in the clean-clone CI run on beda599).
 
 Power
 -----
@@ -569,35 +628,59 @@ project has no layout fault.
      - 0.65
      - 1.84
      - ``dco``, schematic
-   * - TDC step, ps
+   * - TDC step, ps (64-step plane, 44f9943)
      - at most 25 at ss
-     - 14.40
-     - 20.22 (20.24 with wire loads doubled)
-     - 10.55
+     - 7.24
+     - 9.97 (9.98 with wire loads doubled)
+     - 5.27
      - ``tdc``, schematic
-   * - TDC wrap steps (codes 7 to 8, 14 to 15, 21 to 22, 28 to 29), ps
-     -
-     - 14.17, 14.25, 14.39, 14.57
-     - 17.65, 17.77, 18.00, 18.33
-     - 11.25, 11.31, 11.40, 11.53
+   * - TDC range, ps (44f9943)
+     - at least 300
+     - 463.2
+     - 638.1
+     - 337.3
      - ``tdc``, schematic
-   * - TDC chain stage delay sigma, X / Y, LSB
+   * - TDC wrap steps (codes 8 to 9, 16 to 17, ... 56 to 57), ps (44f9943)
      -
-     - 0.034 / 0.029
-     - 0.034 / 0.029
-     - 0.034 / 0.029
-     - ``tdc``, schematic and device sensitivities
-   * - TDC end of conversion after ref, ns
+     - 7.32, 7.28, 7.25, 7.22, 7.20, 7.19, 7.18
+     - 10.38, 10.33, 10.29, 10.26, 10.24, 10.24, 10.24
+     - 5.59, 5.55, 5.52, 5.50, 5.48, 5.47, 5.48
+     - ``tdc``, schematic
+   * - TDC chain stage delay sigma, X / Y, LSB (44f9943)
+     -
+     - 0.029 / 0.026
+     -
+     -
+     - ``tdc_mismatch``, schematic and device sensitivities
+   * - TDC comparator offset sigma, ps / LSB (44f9943)
+     -
+     - 0.43 / 0.060
+     -
+     -
+     - ``tdc_mismatch``, schematic and device sensitivities
+   * - TDC done after the stop at the top code, ps (44f9943)
+     -
+     - 548
+     - 758
+     - 401
+     - ``tdc``, schematic
+   * - TDC end of conversion after ref at the top code, ns (44f9943)
      - before ref falls (2 ns)
-     - 1.14
-     - 1.59
-     - 0.83
+     - 1.02
+     - 1.41
+     - 0.74
      - ``tdc``, schematic
-   * - TDC power, mW
+   * - TDC done margin, the least time from the last q crossing to done, ps (44f9943)
+     - above 0
+     - 50.3
+     - 71.2
+     - 37.8
+     - ``tdc``, schematic
+   * - TDC power, mW (44f9943)
      -
-     - 3.84
-     - 3.02
-     - 5.08
+     - 3.66
+     - 2.89
+     - 4.78
      - ``tdc``, schematic
    * - divider input frequency with no miscount (highest of a list from 1.15 to 1.38 times the ring's top), GHz
      -

@@ -600,8 +600,12 @@ names.
        taken, because it leaves the loop 0.9 MHz from the 5.6 MHz lower limit and departs from the
        specification's 8 MHz.
      - ``model`` bench window distribution at those words and every corner, and cold lock at ss
-     - The ss cold lock is met again at whole words with the rest of Z4 (model bench on 74e93ad). The
-       window distribution at the fractional words and the 64-step plane come with the plane.
+     - Built. The 64-step plane is the product's TDC (tdc bench on 44f9943: 7.24, 9.97 and 5.27 ps
+       steps over 463, 638 and 337 ps at tt, ss and ff). The model bench prints the rms, the worst and
+       the share over 100 ppm of the 4096-cycle steady windows at every corner at the five words and at
+       the two words of Y5. No window exceeds 100 ppm at 16.00, 16.30, 20.45, 23.70 or 24.00 at any
+       corner, the worst being 60.2, 76.7 and 39.4 ppm at tt, ss and ff (model bench on 2c81e67, where
+       the 32-step plane gave 78.4, 110.7 and 69.8 ppm with 0.074% of the ss windows at 23.70 over).
    * - Y4
      - K is learnt at the word plus 1/8, so r takes eight values. At ss K/8 is 1.03, every sample
        lands at nearly the same quantization phase, and the learnt K is off by -2.9 to +15.5% with
@@ -628,7 +632,11 @@ names.
      - The 64-step plane halves the sawtooth.
      - ``logic`` bench sweep words at ff (one word near 16.00 never locks on 74a6206); model windows at
        both words
-     - Comes with the 64-step plane
+     - Built with the 64-step plane. At ff the windows at 15.9587 and 16.0413 fall to 59.9 and 46.7 ppm
+       worst (100.9 ppm and 0.025% over on the 32-step plane). At ss the finer plane's own beat lands on
+       the same two words (K about 24.5), with 114.8 and 111.6 ppm worst and 0.049% of windows over
+       (118.5 and 118.6 ppm, 0.69 and 0.22% on the 32-step plane). Model bench on 2c81e67 and ef484c4.
+       The ss beat is open on the pending list (beat-words).
    * - Y6
      - The power bench routes the logic again for its share (53.6 minutes) beside the flow bench
        (48.6 minutes) in the clean-clone CI run on beda599, while the power row names the

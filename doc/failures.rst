@@ -171,6 +171,23 @@ TDC bench over its time-out at ss
    0.499 ps of x stage sigma). Run alone at ss, the bench took 880 s. Its time-out under sign-off is now
    30 minutes.
 
+Dummies that left an inner node uncharged
+   On the first netlist of the 64-step plane, with 128-fin comparator inputs, the x stage delay fell
+   from 57.26 to 56.74 ps along the chain and the y stage delay from 50.37 to 49.92 ps (tt arrival
+   transient). The wraps ran from 1.06 to 1.26 LSB and the nominal DNL was 0.26 LSB. A late dummy had
+   the feedback of its second nand tied low, so its inner node never charged and the taps that carry
+   more late dummies were lighter. The second nand now takes its feedback from the first, whose own
+   feedback stays tied high, so the dummy still cannot regenerate. Every stage is now within 0.05 ps
+   of the others and the nominal DNL at tt is 0.011 LSB.
+
+done ahead of a near tie
+   On the 64-step plane's first netlist done came from an unloaded end element, one light stage after
+   the last y tap. A comparator half a step from its threshold settled 12 ps before done, and one a
+   fiftieth of a step from it 0.13 ps after done (tt). The y chain's end element now carries a y tap
+   load, so done comes a whole y stage after tap y8, and the tdc bench prints the margin between the
+   last q crossing and done over its conversions and two near-tie runs (``tdc.done_margin_ps``, 50.3,
+   71.2 and 37.8 ps at tt, ss and ff on commit 44f9943).
+
 Time step of the closed loop
    At a maximum step of 5 ps or more the transient stopped with "timestep too small" when many latches
    switched at once, with every node going to NaN in the failed step. The comparators' inverter outputs
