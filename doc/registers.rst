@@ -688,10 +688,11 @@ The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocot
 fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
 within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
 each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on commit
-74e93ad, the registered core with its whole-word rest, in which 3 of the 9 cases failed. The figures
-come from the RTL around the fitted plant, not from the model's z-domain analysis or from transistors.
+d1544f8, the logic on the 64-step plane with plant tables from that plane, in which 2 of the 9 cases
+failed. The figures come from the RTL around the fitted plants, not from the model's z-domain analysis
+or from transistors.
 
-.. list-table:: Logic bench cases (RTL, fitted plants, commit 74e93ad)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit d1544f8)
    :header-rows: 1
 
    * - Case
@@ -699,39 +700,38 @@ come from the RTL around the fitted plant, not from the model's z-domain analysi
      - Figures
    * - cold start tt 24.00
      - pass
-     - lock 4.262 us, K 11.391 against 11.57
+     - lock 4.214 us, K 22.773 against 23.02 (-1.07%)
    * - cold start ss 24.00
      - pass
-     - lock 4.478 us, K 8.0977 against 8.243 (-1.76%)
+     - lock 4.246 us, K 16.102 against 16.715 (-3.67%)
    * - cold start ff 16.00
      - pass
-     - lock 4.242 us, K 23.418 against 23.695
+     - lock 4.222 us, K 46.758 against 47.443 (-1.44%)
    * - band search sweep ff, words 15.794 to 16.206
-     - fail: one word near 16.00 never locks
-     -
+     - pass
+     - slowest lock 4.39 us
    * - wake ff 16.00, +20 and -20 C
      - fail: +20 C never relocked, -20 C relocked in 220 ns
      -
    * - wake tt 24.00, +20 and -20 C
-     - fail: +20 C relocked in 652 ns, -20 C never relocked
+     - fail: +20 C relocked in 504 ns, -20 C never relocked
      -
    * - unreachable ss 29.00
      - pass
      - cal_err after 547 cycles
    * - spread on and off tt 24.00
      - pass
-     - 0.495%, 31.502 kHz, top -23.9 ppm
+     - 0.494%, 31.502 kHz, top -27.7 ppm
    * - loss of lock ff 16.00
      - pass
      - lol after 15 cycles
 
-On commit 74a6206, before the whole-word rest, the ss cold start also failed: it learnt K within 1.8%,
-but its lock held 100 ppm only from 5.354 us, because with the second cycle of loop delay the loop
-rested toggling between two TDC codes at whole words (47 of the 2296 windows from 64 cycles after RUN
-over 100 ppm at 24.00, worst 132 ppm). The sweep word that fails beats inside the loop bandwidth,
-because near 16.00 the fb phase moves nearly one TDC step a cycle; the 64-step plane halves that beat
-(VINSCO architecture, TDC plan). The wake misses follow from the drift itself, as set out under
-Standby and wake.
+On the 32-step plane (commit 74e93ad) one word of the ff sweep near 16.00 never locked, because there
+the fb phase moves nearly one TDC step a cycle and the quantization error beats inside the loop
+bandwidth. With the 64-step plane every word of the sweep locks. On commit 74a6206, before the
+whole-word rest, the ss cold start also failed: it learnt K within 1.8%, but its lock held 100 ppm only
+from 5.354 us, because with the second cycle of loop delay the loop rested toggling between two TDC
+codes at whole words. The wake misses follow from the drift itself, as set out under Standby and wake.
 
 Verification signals
 --------------------
