@@ -17,16 +17,16 @@ set ckr_early 27.0
 set ckr_late 309.0
 create_clock -name ckr -period $period -waveform [list $ckr_early [expr {$ckr_early + 2000}]] [get_ports ckr]
 
-# done follows fb through the stop chain. It comes earliest at ff with fb on ref (497 ps at code 0
-# with fb 5.5 ps after ref) and latest at ss at the top code (1.589 ns, 1.593 ns at doubled wire
-# load). It falls when the tdc is cleared on the falling ref edge. Figures from the tdc bench on
-# the schematic (done_ns and the conversion log of tdc_report.txt, runs tdc_ff and tdc_ss on
-# commit 1d2d49b).
-set done_early 490.0
+# done follows fb through the stop chain. It comes earliest at ff with fb on ref (405 ps at code 0
+# with fb 4.5 ps after ref) and latest at ss at the top code (1.406 ns, 1.411 ns at doubled wire
+# load), so the late bound keeps about 190 ps in hand. It falls when the tdc is cleared on the
+# falling ref edge. Figures from the tdc bench on the schematic of the 64-step plane (done_ns and the
+# conversion log of tdc_report.txt, runs tdc_ff and tdc_ss on commit 75cf2d8).
+set done_early 400.0
 set done_late 1600.0
 create_clock -name done -period $period -waveform [list $done_early 2000] [get_ports done]
 
-# in lock fb rises inside the tdc window after ref, 0 to 650 ps (top threshold 648.6 ps at ss in
+# in lock fb rises inside the tdc window after ref, 0 to 650 ps (top threshold 642.8 ps at ss in
 # run tdc_ss). fb falls four or more dco periods after it rises, 667 ps at 6 GHz.
 set fb_late 650.0
 set fb_high 667.0
