@@ -242,13 +242,13 @@ SDC takes each range as measured, rounded outwards.
    * - ``done`` rise
      - 0.405 ns (ff, code 0)
      - 1.406 ns (ss, top code; 1.411 ns with wire loads doubled)
-     - 400 to 1420 ps
+     - 400 to 1600 ps
      - ``tdc`` bench, 44f9943
    * - ``fb`` rise in lock
      - 0
-     - 638.1 ps (ss, the range)
+     - 642.8 ps (ss, top threshold)
      - 0 to 650 ps
-     - ``tdc`` bench, 44f9943
+     - ``tdc`` bench, 75cf2d8
    * - ``fb`` fall after its rise
      - 667 ps
      -
