@@ -6,7 +6,8 @@
 // wider than 32 bits, fails with more than eight ports, and libvvp runs one instance a process,
 // so only a 64-bit window of the fine bank (from WINDOW_START in cycles.vh) leaves here.
 module cycles_top (
-  input  logic [31:0] q_in,
+  input  logic [31:0] q_high,
+  input  logic [31:0] q_low,
   input  logic [3:0]  clocks_in,
   output logic [31:0] fine_high,
   output logic [31:0] fine_low,
@@ -15,16 +16,17 @@ module cycles_top (
   `include "cycles.vh"
 
   logic ref_clk, ckr, fb, done;
-  logic [31:0] q;
-  assign q = q_in;
+  logic [63:0] q;
+  assign q = {q_high, q_low};
   assign {ref_clk, ckr, fb, done} = clocks_in;
 
   logic rst_n, en, divider_rst, loop_en;
   logic [255:0] fine;
-  logic [4:0] band, code, modulus;
+  logic [4:0] band, modulus;
+  logic [5:0] code;
   logic [3:0] p;
   logic ext, div_rst;
-  logic signed [14:0] error;
+  logic signed [15:0] error;
   logic [8:0] fine_code;
   logic signed [36:0] integ;
   logic [20:0] residue;

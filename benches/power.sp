@@ -19,8 +19,10 @@ rsrc refsrc refin {50*rscale}
 * analog blocks
 xrx refin ref sup_refrx vss refrx
 xtdc ref fb ref
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26
-+ q27 q28 q29 q30 q31
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
++ q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + done sup_tdc vss tdc
 xretime ref ring ckr sup_retime vss retime
 xdco band0 band1 band2 band3 band4
@@ -92,14 +94,51 @@ cq28 q28 vss {pin_load*cscale}
 cq29 q29 vss {pin_load*cscale}
 cq30 q30 vss {pin_load*cscale}
 cq31 q31 vss {pin_load*cscale}
+cq32 q32 vss {pin_load*cscale}
+cq33 q33 vss {pin_load*cscale}
+cq34 q34 vss {pin_load*cscale}
+cq35 q35 vss {pin_load*cscale}
+cq36 q36 vss {pin_load*cscale}
+cq37 q37 vss {pin_load*cscale}
+cq38 q38 vss {pin_load*cscale}
+cq39 q39 vss {pin_load*cscale}
+cq40 q40 vss {pin_load*cscale}
+cq41 q41 vss {pin_load*cscale}
+cq42 q42 vss {pin_load*cscale}
+cq43 q43 vss {pin_load*cscale}
+cq44 q44 vss {pin_load*cscale}
+cq45 q45 vss {pin_load*cscale}
+cq46 q46 vss {pin_load*cscale}
+cq47 q47 vss {pin_load*cscale}
+cq48 q48 vss {pin_load*cscale}
+cq49 q49 vss {pin_load*cscale}
+cq50 q50 vss {pin_load*cscale}
+cq51 q51 vss {pin_load*cscale}
+cq52 q52 vss {pin_load*cscale}
+cq53 q53 vss {pin_load*cscale}
+cq54 q54 vss {pin_load*cscale}
+cq55 q55 vss {pin_load*cscale}
+cq56 q56 vss {pin_load*cscale}
+cq57 q57 vss {pin_load*cscale}
+cq58 q58 vss {pin_load*cscale}
+cq59 q59 vss {pin_load*cscale}
+cq60 q60 vss {pin_load*cscale}
+cq61 q61 vss {pin_load*cscale}
+cq62 q62 vss {pin_load*cscale}
+cq63 q63 vss {pin_load*cscale}
 
 * logic
-asense [q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9
-+ q8 q7 q6 q5 q4 q3 q2 q1 q0 ref ckr fb done]
-+ [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14 dq13
-+ dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dref dckr dfb ddone] sense
-alogic [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14
-+ dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dref dckr dfb ddone]
+asense [q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44 q43 q42 q41
++ q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17
++ q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ref ckr fb done]
++ [dq63 dq62 dq61 dq60 dq59 dq58 dq57 dq56 dq55 dq54 dq53 dq52 dq51 dq50 dq49 dq48 dq47 dq46 dq45
++ dq44 dq43 dq42 dq41 dq40 dq39 dq38 dq37 dq36 dq35 dq34 dq33 dq32 dq31 dq30 dq29 dq28 dq27 dq26
++ dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6
++ dq5 dq4 dq3 dq2 dq1 dq0 dref dckr dfb ddone] sense
+alogic [dq63 dq62 dq61 dq60 dq59 dq58 dq57 dq56 dq55 dq54 dq53 dq52 dq51 dq50 dq49 dq48 dq47 dq46
++ dq45 dq44 dq43 dq42 dq41 dq40 dq39 dq38 dq37 dq36 dq35 dq34 dq33 dq32 dq31 dq30 dq29 dq28 dq27
++ dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7
++ dq6 dq5 dq4 dq3 dq2 dq1 dq0 dref dckr dfb ddone]
 + [dwindow63 dwindow62 dwindow61 dwindow60 dwindow59 dwindow58 dwindow57 dwindow56 dwindow55
 + dwindow54 dwindow53 dwindow52 dwindow51 dwindow50 dwindow49 dwindow48 dwindow47 dwindow46
 + dwindow45 dwindow44 dwindow43 dwindow42 dwindow41 dwindow40 dwindow39 dwindow38 dwindow37

@@ -4,24 +4,26 @@
 // transistor refrx and TDC, fb goes out to the TDC's stop input. The divider starts preset and
 // running, so the logic's restart output is left unconnected here.
 module settle_top (
-  input  logic [31:0] q_in,
+  input  logic [31:0] q_high,
+  input  logic [31:0] q_low,
   input  logic [1:0]  clocks_in,
   output logic [0:0]  dout
 );
   `include "plant.vh"
 
   logic ref_clk, done, rst_n, loop_en;
-  logic [31:0] q;
+  logic [63:0] q;
   // d_cosim maps each port of up to 32 bits in order, first net to the top bit, and garbles wider ones
-  assign q = q_in;
+  assign q = {q_high, q_low};
   assign {ref_clk, done} = clocks_in;
 
   logic fb, ckr, dco;
   logic [255:0] fine;
-  logic [4:0] band, code, modulus;
+  logic [4:0] band, modulus;
+  logic [5:0] code;
   logic [3:0] p;
   logic ext, div_rst;
-  logic signed [14:0] error;
+  logic signed [15:0] error;
   logic [8:0] fine_code;
   logic signed [36:0] integ;
   logic [20:0] residue;

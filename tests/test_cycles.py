@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from vinsco import cycles, fixed, loop, measure, model
+from vinsco import cycles, fixed, loop, measure, model, tdc
 
 
 def step(time, moments, levels, vdd=0.7):
@@ -42,12 +42,12 @@ def test_window_start_stays_inside_the_bank():
     assert cycles.window_start(256) == 256 - cycles.WINDOW
 
 
-STEP = 14.4e-12
+STEP = 7.2e-12
 OFFSET = 1.0e-12
 SETTINGS = loop.Settings(band=8, fine_center=161, period_fit=(157.18e-12, 0.0983e-12, -0.0000374e-12), step_s=STEP,
                          offset_s=OFFSET, divider_delay_s=47.4e-12, fb_width_s=675.6e-12, restart_edges=9,
                          clk_to_q_s=38.4e-12, setup_s=5.0e-12, word=cycles.WORD,
-                         thresholds=tuple(OFFSET + STEP * (index + 1) for index in range(32)))
+                         thresholds=tuple(OFFSET + STEP * (index + 1) for index in range(tdc.CODES)))
 GAINS = model.pi_gains()
 REF0 = cycles.REF_DELAY + 30e-12
 CLOSE = cycles.REF_DELAY + 1.5 * cycles.REF_PERIOD

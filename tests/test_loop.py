@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from vinsco import dco, fit, fixed, loop, measure, model, spice
+from vinsco import dco, fit, fixed, loop, measure, model, spice, tdc
 
 ON_TIME_PI_STEP = fixed.pi_step
 STOP_DELAY_S = 18e-12
@@ -22,12 +22,12 @@ def test_log_reads_every_kind(tmp_path):
         "ref 1000.000 edges 0 last 0.000 period 168.8000",
         "ckr 1069.800 code 12 e -256 fine 128 modulus 24 integ 0",
         "fb 1422.400",
-        "done 2322.400 q 0fffffff",
+        "done 2322.400 q 000000000fffffff",
         "fbfall 2100.000 p 8 ext 0",
     ]))
     assert log["ref"][0]["time"] == pytest.approx(1e-9)
     assert log["ckr"][0]["e"] == -256
-    assert log["done"][0]["q"] == "0fffffff"
+    assert log["done"][0]["q"] == "000000000fffffff"
     assert log["fbfall"][0]["p"] == 8
 
 
@@ -88,7 +88,9 @@ def test_registers_follow_the_rtl_formats():
     values = loop.registers(settings, 0.133, 0.0031)
     assert values["FCW"] == f"25'd{23 * 2 ** 20 + round(0.7 * 2 ** 20)}"
     assert settings.k_gain == pytest.approx(168.8 / 14)
-    assert values["K_GAIN"] == f"13'd{round(168.8 / 14 * 256)}"
+    assert values["K_GAIN"] == f"{loop.GAIN_WIDTH}'d{round(168.8 / 14 * 256)}"
+    assert values["SETPOINT"] == f"{loop.GAIN_WIDTH}'d{round((tdc.CODES - 168.8 / 14) / 2 * 256)}"
+    assert loop.GAIN_WIDTH == fixed.CODE_MAX.bit_length() + fixed.GAIN_FRAC
     assert settings.gain_g == pytest.approx(23.7 * 0.1 / 168.8)
     with pytest.raises(ValueError):
         loop.fixed(40.0, 8, 13)
@@ -124,7 +126,7 @@ def settle_case(word="000003ff", fb_lost=False, ref_late=0.0):
     stops = [fb + 15e-12 for fb in (fbs[:2] + fbs[3:] if fb_lost else fbs)]
     waves = {"time": time, "v(ref)": square(time, refs, 2e-9), "v(done)": square(time, dones, 0.5e-9),
              "v(stop)": square(time, stops, 1.5e-9)}
-    for bit in range(32):
+    for bit in range(tdc.CODES):
         waves[f"v(q{bit})"] = square(time, [ref + 0.5e-9 for ref in refs], 1.2e-9) if bit < 10 else 0 * time
     log = {"ref": [{"time": ref + 2e-12 + ref_late} for ref in refs],
            "done": [{"time": done + 3e-12, "q": word} for done in dones],
@@ -355,7 +357,8 @@ def test_the_step_is_sized_under_the_loss_of_lock_threshold():
     size = loop.step_size(settings, plant)
     stepped = loop.Run("step", 32, 0.0, loop.exact_scale(settings), loop.STEP_CYCLE, size)
     peak = loop.peak_error(loop.modelled(settings, stepped, plant), loop.STEP_CYCLE, loop.STEP_CYCLE + loop.COMPARED)
-    assert 0.4 * (32 - settings.k_gain) / 4 < peak < (32 - settings.k_gain) / 4
+    assert settings.error_limit == pytest.approx((tdc.CODES - settings.k_gain) / 4)
+    assert 0.4 * settings.error_limit < peak < settings.error_limit
 
 
 def test_plant_settings_follow_the_fitted_ring():
@@ -532,8 +535,8 @@ def test_phase_check_fails_a_log_one_cycle_off_the_waveform(shift):
 
 
 def test_phase_check_bounds_the_end_codes_on_one_side():
-    codes = [0, 12, 31, 16, 9, 20]
-    # code 0 with the stop far early and code 31 with it far late both agree
+    codes = [0, 12, fixed.CODE_MAX, 16, 9, 20]
+    # code 0 with the stop far early and the top code with it far late both agree
     rows = phase_rows(*phase_case([-4.0, 0.0, 6.0, 0.0, 0.0, 0.0], codes=codes))
     assert loop.phase_problems(rows) == []
     assert rows[0]["disagreement_lsb"] == pytest.approx(0.5) and rows[2]["disagreement_lsb"] == pytest.approx(-0.5)
@@ -578,9 +581,10 @@ def test_worst_disagreement_takes_the_largest_magnitude_in_either_order(values):
 
 def tdc_include(settings, plant, run):
     """tdc.vh of tb_settle: the thresholds as a word function, and the reference, delays and length in ps."""
-    lines = ["function automatic logic [31:0] tdc_word(input real lag);", "  integer count;", "  count = 0;"]
+    width = tdc.CODES
+    lines = [f"function automatic logic [{width - 1}:0] tdc_word(input real lag);", "  integer count;", "  count = 0;"]
     lines += [f"  if (lag > {threshold * 1e12:.6f}) count = count + 1;" for threshold in settings.thresholds]
-    lines += ["  tdc_word = (count >= 32) ? 32'hffffffff : (32'd1 << count) - 32'd1;", "endfunction"]
+    lines += [f"  tdc_word = (count >= {width}) ? '1 : ({width}'d1 << count) - {width}'d1;", "endfunction"]
     values = {"TB_REF_DELAY": loop.REF_DELAY, "TB_REF_PERIOD": loop.REF_PERIOD, "TB_STOP_DELAY": plant.stop_delay_s,
               "TB_DONE_DELAY": plant.done_delay_s - plant.stop_delay_s, "TB_STOP": run.stop}
     lines += [f"localparam real {name} = {value * 1e12:.6f};" for name, value in values.items()]

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from vinsco import fixed, loop, measure, model, spice
+from vinsco import fixed, loop, measure, model, spice, tdc
 
 # 23.25 moves the modulus (23, 23, 23, 24) while the first two moduli after reset agree. The divider
 # captures the first division's modulus from the live accumulator just before ckr edge 1, so a word
@@ -83,7 +83,7 @@ def control(name, start, ring="xip.ring", saved=()):
     """The run's control section: the transient, the figures it prints and a raw file of every node checked
     and of the vectors in saved."""
     nodes = ["ref", "fb", "ckr", "done", ring, "rst", "p0", "p1", "p2", "p3", "ext"]
-    nodes += [f"q{bit}" for bit in range(32)] + [f"fine{start + bit}" for bit in range(WINDOW)]
+    nodes += [f"q{bit}" for bit in range(tdc.CODES)] + [f"fine{start + bit}" for bit in range(WINDOW)]
     vectors = " ".join([f"v({node})" for node in nodes] + list(saved))
     return (f".control\nsave {vectors}\nrun\nlet tend = time[length(time)-1]\nprint tend\n"
             f"set filetype=binary\nwrite {name}.raw {vectors}\nrusage totiter\nrusage time\n.endc\n")

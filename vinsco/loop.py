@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vinsco import measure, model, spice
-from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, G_INV_FRAC, INTEG_FRAC, INTEG_WIDTH, code_delay, residue_term,
-                          saturate)
+from vinsco import measure, model, spice, tdc
+from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, G_INV_FRAC, GAIN_FRAC, INTEG_FRAC, INTEG_WIDTH, code_delay,
+                          residue_term, saturate)
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -29,10 +29,13 @@ SETTLED_TAIL = 256
 STEP_CYCLES = 32
 STEP_CYCLE = 4
 COMPARED = 24
-# the step run's frequency step is sized on the model so that its peak phase error is this share of (32 - K)/4
+# the step run's frequency step is sized on the model so that its peak phase error is this share of
+# (CODES - K)/4, the loss-of-lock limit
 STEP_SHARE = 0.7
 TRIAL_PPM = 1000.0
 WORD = 23.7
+# K and the setpoint carry the code's whole part and GAIN_FRAC fraction bits
+GAIN_WIDTH = CODE_MAX.bit_length() + GAIN_FRAC
 PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
@@ -85,7 +88,12 @@ class Settings:
 
     @property
     def setpoint(self):
-        return (32 - self.k_gain) / 2
+        return (tdc.CODES - self.k_gain) / 2
+
+    @property
+    def error_limit(self):
+        """Largest phase error (LSB) that keeps the loop in lock, (CODES - K)/4."""
+        return (tdc.CODES - self.k_gain) / 4
 
 
 def fixed(value, fraction_bits, width):
@@ -99,8 +107,8 @@ def register_values(settings, kp, ki):
     """{name: (width, value)} of the loop's registers, in the RTL's number formats."""
     return {
         "FCW": (25, fixed(settings.word, 20, 25)),
-        "SETPOINT": (13, fixed(settings.setpoint, 8, 13)),
-        "K_GAIN": (13, fixed(settings.k_gain, 8, 13)),
+        "SETPOINT": (GAIN_WIDTH, fixed(settings.setpoint, GAIN_FRAC, GAIN_WIDTH)),
+        "K_GAIN": (GAIN_WIDTH, fixed(settings.k_gain, GAIN_FRAC, GAIN_WIDTH)),
         "K_INV": (16, fixed(1 / settings.k_gain, 16, 16)),
         "KP": (16, fixed(kp, 16, 16)),
         "KI": (16, fixed(ki, 16, 16)),
@@ -122,7 +130,7 @@ def verilog_header(values):
 
 def lock_lag(settings):
     """fb lag behind ref, at the TDC pins, with the residue at its largest and no phase error."""
-    return settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
+    return settings.offset_s + (settings.setpoint + settings.k_gain) * settings.step_s
 
 
 def first_lag(settings, error_lsb, scale=1.0):
@@ -263,10 +271,10 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
     """The logic's phase error against the phase of the analog ref and stop waveforms, one row a conversion.
 
     The phase is the stop rise's lag behind the ref rise at the tdc, in steps above offset_s. The code
-    that the logic converted is rebuilt from its e and its residue r with the setpoint and K (Q5.8), and
-    the disagreement is the middle of that code's bin, half a step above it, less the phase. A code at
-    either end of the range bounds the phase on one side only. Every conversion with a logged result is
-    checked.
+    that the logic converted is rebuilt from its e and its residue r with the setpoint and K as their
+    registers hold them, and the disagreement is the middle of that code's bin, half a step above it,
+    less the phase. A code at either end of the range bounds the phase on one side only. Every
+    conversion with a logged result is checked.
     """
     if not step_s > 0:
         raise measure.MeasurementError(f"a tdc step of {step_s!r} s")
@@ -370,14 +378,15 @@ def edge_problems(waves, log, vdd, inputs, outputs=(), step=MAX_STEP):
                                              until=time[-1])
         problems += describe(kind, unpaired, "effect")
         if kind == "done":
+            digits = tdc.CODES // 4
             words = {entry["time"]: int(entry["q"], 16) for entry in log["done"]}
-            bits = measure.levels_at(time, [waves[f"v(q{bit})"] for bit in range(32)],
+            bits = measure.levels_at(time, [waves[f"v(q{bit})"] for bit in range(tdc.CODES)],
                                      [analog for analog, _ in pairs], level)
             for (analog, logged), row in zip(pairs, bits):
                 seen = int("".join(str(bit) for bit in row[::-1]), 2)
                 if words[logged] != seen:
-                    problems.append(f"word captured at {logged * 1e12:.1f} ps is {words[logged]:08x}, "
-                                    f"the tdc held {seen:08x}")
+                    problems.append(f"word captured at {logged * 1e12:.1f} ps is {words[logged]:0{digits}x}, "
+                                    f"the tdc held {seen:0{digits}x}")
 
     for kind, node in outputs:
         pairs, unpaired = measure.pair_edges(rises(node), [entry["time"] for entry in log[kind]], *OUTPUT_LAG,
@@ -585,14 +594,14 @@ def peak_error(log, first, last):
 
 
 def step_size(settings, plant):
-    """Frequency step (ppm) whose peak phase error on the model is STEP_SHARE of (32 - K)/4 LSB."""
+    """Frequency step (ppm) whose peak phase error on the model is STEP_SHARE of (CODES - K)/4 LSB."""
     run = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, TRIAL_PPM)
     last = STEP_CYCLE + COMPARED
     quiet = peak_error(modelled(settings, run, plant, step_ppm=0.0), STEP_CYCLE, last)
     trial = peak_error(modelled(settings, run, plant), STEP_CYCLE, last)
     if trial <= quiet:
         raise measure.MeasurementError(f"a {TRIAL_PPM:g} ppm step moved no phase error on the model")
-    return TRIAL_PPM * STEP_SHARE * (32 - settings.k_gain) / 4 / trial
+    return TRIAL_PPM * STEP_SHARE * settings.error_limit / trial
 
 
 def response_error(run_log, model_log, still_log, first, count, settled=0):
@@ -745,7 +754,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "freq_step_integ_pct": freq_parts["ckr"],
         "step_ppm": stepped.step_ppm,
         "step_peak_lsb": peak_error(step_log, STEP_CYCLE, STEP_CYCLE + COMPARED),
-        "step_peak_limit_lsb": (32 - settings.k_gain) / 4,
+        "step_peak_limit_lsb": settings.error_limit,
         "phase_check_lsb": abs(worst["disagreement_lsb"]),
         "phase_checked": len(lock_log["phase_check"]) + len(step_log["phase_check"]),
         "points": sum(points),

@@ -6,13 +6,13 @@ module tb_settle;
 
   logic ref_clk = 1'b0;
   logic done = 1'b0;
-  logic [31:0] q = '0;
+  logic [63:0] q = '0;
   logic [0:0] dout;
   real ref_time = -1.0e9;
   real lag;
-  logic [31:0] word;
+  logic [63:0] word;
 
-  settle_top top (.q_in(q), .clocks_in({ref_clk, done}), .dout(dout));
+  settle_top top (.q_high(q[63:32]), .q_low(q[31:0]), .clocks_in({ref_clk, done}), .dout(dout));
 
   initial begin
     #(TB_REF_DELAY);
