@@ -648,7 +648,7 @@ def step_response_error(run_log, model_log, still_log, step_at):
     return response_error(*aligned, start, COMPARED, settled=min(start - 1, STEP_CYCLE - 1))
 
 
-def transient(where, settings, run):
+def transient(where, settings, run, max_step=MAX_STEP):
     """One settling transient in its own folder; returns its cycle log."""
     kp, ki = model.pi_gains()
     folder = Path(where) / run.name
@@ -656,7 +656,7 @@ def transient(where, settings, run):
     (folder / "plant.vh").write_text(plant_header(settings, kp, ki, run))
     compile_logic(folder, extra=("settle_plant.sv", "settle_top.sv"))
     parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "ref_load": REF_LOAD, "pin_load": PIN_LOAD,
-                  "pad_load": PAD_LOAD, "stop_time": run.stop, "max_step": MAX_STEP}
+                  "pad_load": PAD_LOAD, "stop_time": run.stop, "max_step": max_step}
     body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
     deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     (folder / "logic.log").unlink(missing_ok=True)
@@ -671,10 +671,10 @@ def transient(where, settings, run):
         finished.set()
         watcher.join()
     progress(f"{run.name} run finished")
-    return checked_log(folder, run, settings)
+    return checked_log(folder, run, settings, max_step)
 
 
-def checked_log(folder, run, settings):
+def checked_log(folder, run, settings, max_step=MAX_STEP):
     """The cycle log of a finished transient, every edge checked, with the deck's fb and done delays and
     the phase check of every conversion."""
     log = read_log(folder / "logic.log")
@@ -684,7 +684,7 @@ def checked_log(folder, run, settings):
     # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
     waves = measure.read_raw(folder / "settle.raw")
     require_agreement(folder, edge_problems(waves, log, spice.corner().vdd, inputs=[("ref", "ref"), ("done", "done")],
-                                            outputs=[("fb", "stop")]))
+                                            outputs=[("fb", "stop")], step=max_step))
     stop_rises = measure.crossings(waves["time"], waves["v(stop)"], spice.corner().vdd / 2, "rise")
     fbs = np.array([entry["time"] for entry in log["fb"]])
     dones = np.array([entry["time"] for entry in log["done"]])
@@ -700,7 +700,7 @@ def checked_log(folder, run, settings):
     return log
 
 
-def settle(where, settings):
+def settle(where, settings, max_step=MAX_STEP):
     """Lock run and step run side by side, with the model's runs for comparison; returns the figures and
     both runs' logs."""
     from concurrent.futures import ThreadPoolExecutor
@@ -713,15 +713,15 @@ def settle(where, settings):
     step_ppm = step_size(settings, guess)
     stepped = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, step_ppm)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(transient, where, settings, run) for run in (lock, stepped)]
+        futures = [pool.submit(transient, where, settings, run, max_step) for run in (lock, stepped)]
         lock_log, step_log = (future.result() for future in futures)
-    figures = compare(where, settings, lock, stepped, lock_log, step_log)
+    figures = compare(where, settings, lock, stepped, lock_log, step_log, max_step)
     figures |= {"start_share_ppm": share, "start_share_free_ppm": free,
                 "integ_preset_periods": integ_periods(lock.integ_preset, settings)}
     return figures, lock_log, step_log
 
 
-def compare(where, settings, lock, stepped, lock_log, step_log):
+def compare(where, settings, lock, stepped, lock_log, step_log, max_step=MAX_STEP):
     """Lock figures of the lock run, and the model against both runs."""
     refs = lock_log["ref"]
     last = lock.cycles - 3
@@ -759,7 +759,7 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "phase_checked": len(lock_log["phase_check"]) + len(step_log["phase_check"]),
         "points": sum(points),
         "cpu_s": sum(seconds),
-        "max_step_ps": MAX_STEP * 1e12,
+        "max_step_ps": max_step * 1e12,
         "time_reversals": sum(spice.occurrences(Path(where) / name, "settle", TIME_REVERSAL)
                               for name in ("lock", "step")),
         "edges_checked": sum(len(log[kind]) for log in (lock_log, step_log) for kind in ("ref", "done", "fb")),
@@ -776,12 +776,16 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help="largest time step of both transients, for runs that check the step's effect")
     args = parser.parse_args(argv)
+    if not 0 < args.max_step_ps <= MAX_STEP * 1e12:
+        parser.error(f"a time step of {args.max_step_ps} ps is outside 0 to {MAX_STEP * 1e12:g} ps")
     where = spice.folder("loop")
     try:
         settings = settings_at_corner(where)
         settings = dataclasses.replace(settings, reset_period_s=reset_period(where, settings))
-        figures, log, step_log = settle(where, settings)
+        figures, log, step_log = settle(where, settings, args.max_step_ps * 1e-12)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
