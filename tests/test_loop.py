@@ -89,7 +89,7 @@ def test_registers_follow_the_rtl_formats():
     assert values["FCW"] == f"25'd{23 * 2 ** 20 + round(0.7 * 2 ** 20)}"
     assert settings.k_gain == pytest.approx(168.8 / 14)
     assert values["K_GAIN"] == f"{loop.GAIN_WIDTH}'d{round(168.8 / 14 * 256)}"
-    assert values["SETPOINT"] == f"{loop.GAIN_WIDTH}'d{round((tdc.CODES - 168.8 / 14) / 2 * 256)}"
+    assert values["SETPOINT"] == f"{loop.GAIN_WIDTH}'d{(tdc.CODES * 256 - round(168.8 / 14 * 256)) >> 1}"
     assert loop.GAIN_WIDTH == fixed.CODE_MAX.bit_length() + fixed.GAIN_FRAC
     assert settings.gain_g == pytest.approx(23.7 * 0.1 / 168.8)
     with pytest.raises(ValueError):
@@ -641,9 +641,10 @@ def test_settling_plant_matches_the_model(tmp_path, corner, name):
             assert count >= run.cycles - 1
             # the plant reads its numbers rounded to 1 fs to 1e-6 ps
             assert np.max(np.abs(times[0][:count] - times[1][:count])) < 1e-12
-    # the first conversion after the -8 LSB start reads that error
+    # the first conversion after the -8 LSB start reads that error, less the stop delay that the plan leaves out
     if name == "lock":
-        assert loop.cycle_errors(found["ref"], found["ckr"], 1, 1)[0] == pytest.approx(loop.START_ERROR_LSB, abs=1.5)
+        planned = loop.START_ERROR_LSB + plant.stop_delay_s / settings.step_s
+        assert loop.cycle_errors(found["ref"], found["ckr"], 1, 1)[0] == pytest.approx(planned, abs=1.5)
 
 
 def test_settling_plant_stops_on_codes_it_has_no_period_for(tmp_path):

@@ -14,7 +14,7 @@ import numpy as np
 
 from vinsco import measure, model, spice, tdc
 from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, G_INV_FRAC, GAIN_FRAC, INTEG_FRAC, INTEG_WIDTH, code_delay,
-                          residue_term, saturate)
+                          residue_term, saturate, setpoint_of)
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -104,11 +104,13 @@ def fixed(value, fraction_bits, width):
 
 
 def register_values(settings, kp, ki):
-    """{name: (width, value)} of the loop's registers, in the RTL's number formats."""
+    """{name: (width, value)} of the loop's registers, in the RTL's number formats. The setpoint follows
+    from K as the sequencer forms it."""
+    k_gain = fixed(settings.k_gain, GAIN_FRAC, GAIN_WIDTH)
     return {
         "FCW": (25, fixed(settings.word, 20, 25)),
-        "SETPOINT": (GAIN_WIDTH, fixed(settings.setpoint, GAIN_FRAC, GAIN_WIDTH)),
-        "K_GAIN": (GAIN_WIDTH, fixed(settings.k_gain, GAIN_FRAC, GAIN_WIDTH)),
+        "SETPOINT": (GAIN_WIDTH, setpoint_of(k_gain)),
+        "K_GAIN": (GAIN_WIDTH, k_gain),
         "K_INV": (16, fixed(1 / settings.k_gain, 16, 16)),
         "KP": (16, fixed(kp, 16, 16)),
         "KI": (16, fixed(ki, 16, 16)),
