@@ -277,12 +277,13 @@ def gain_scaled(settings, factor):
                                                      factor * a1, factor * a2))
 
 
-FREQUENCY_GAIN_MISS = pytest.mark.xfail(
-    reason="on the tt plant fitted to the block benches a loop gain 30% low moves the frequency-step response "
-           "by 19.7%, under the 20% limit, with two cycles of loop delay; the phase-step comparison catches it",
+PHASE_GAIN_MISS = pytest.mark.xfail(
+    reason="on the tt plant of the 64-step plane a loop gain 30% high moves the phase-step response by 19.9% and "
+           "30% low by 18.5%, under the 20% limit; the frequency-step comparison catches both",
     strict=True)
 
 
+@PHASE_GAIN_MISS
 @pytest.mark.parametrize("factor", [1.3, 1 / 1.3])
 def test_a_loop_gain_off_by_30_percent_fails_the_phase_comparison(factor):
     settings = plant_settings()
@@ -294,7 +295,7 @@ def test_a_loop_gain_off_by_30_percent_fails_the_phase_comparison(factor):
     assert phase > limit("agree_phase")
 
 
-@pytest.mark.parametrize("factor", [1.3, pytest.param(1 / 1.3, marks=FREQUENCY_GAIN_MISS)])
+@pytest.mark.parametrize("factor", [1.3, 1 / 1.3])
 def test_a_loop_gain_off_by_30_percent_fails_the_frequency_comparison(factor):
     settings = plant_settings()
     plant = plant_model(settings)
