@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vinsco import measure, model, spice
-from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, G_INV_FRAC, INTEG_FRAC, INTEG_WIDTH, code_delay, residue_term,
-                          saturate)
+from vinsco import measure, model, spice, tdc
+from vinsco.fixed import (BAND_RESET, CODE_MAX, FINE_RESET, G_INV_FRAC, GAIN_FRAC, INTEG_FRAC, INTEG_WIDTH, code_delay,
+                          residue_term, saturate, setpoint_of)
 
 REF_PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -29,10 +29,13 @@ SETTLED_TAIL = 256
 STEP_CYCLES = 32
 STEP_CYCLE = 4
 COMPARED = 24
-# the step run's frequency step is sized on the model so that its peak phase error is this share of (32 - K)/4
+# the step run's frequency step is sized on the model so that its peak phase error is this share of
+# (CODES - K)/4, the loss-of-lock limit
 STEP_SHARE = 0.7
 TRIAL_PPM = 1000.0
 WORD = 23.7
+# K and the setpoint carry the code's whole part and GAIN_FRAC fraction bits
+GAIN_WIDTH = CODE_MAX.bit_length() + GAIN_FRAC
 PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
@@ -85,7 +88,12 @@ class Settings:
 
     @property
     def setpoint(self):
-        return (32 - self.k_gain) / 2
+        return (tdc.CODES - self.k_gain) / 2
+
+    @property
+    def error_limit(self):
+        """Largest phase error (LSB) that keeps the loop in lock, (CODES - K)/4."""
+        return (tdc.CODES - self.k_gain) / 4
 
 
 def fixed(value, fraction_bits, width):
@@ -96,11 +104,13 @@ def fixed(value, fraction_bits, width):
 
 
 def register_values(settings, kp, ki):
-    """{name: (width, value)} of the loop's registers, in the RTL's number formats."""
+    """{name: (width, value)} of the loop's registers, in the RTL's number formats. The setpoint follows
+    from K as the sequencer forms it."""
+    k_gain = fixed(settings.k_gain, GAIN_FRAC, GAIN_WIDTH)
     return {
         "FCW": (25, fixed(settings.word, 20, 25)),
-        "SETPOINT": (13, fixed(settings.setpoint, 8, 13)),
-        "K_GAIN": (13, fixed(settings.k_gain, 8, 13)),
+        "SETPOINT": (GAIN_WIDTH, setpoint_of(k_gain)),
+        "K_GAIN": (GAIN_WIDTH, k_gain),
         "K_INV": (16, fixed(1 / settings.k_gain, 16, 16)),
         "KP": (16, fixed(kp, 16, 16)),
         "KI": (16, fixed(ki, 16, 16)),
@@ -122,7 +132,7 @@ def verilog_header(values):
 
 def lock_lag(settings):
     """fb lag behind ref, at the TDC pins, with the residue at its largest and no phase error."""
-    return settings.offset_s + (16 + settings.k_gain / 2) * settings.step_s
+    return settings.offset_s + (settings.setpoint + settings.k_gain) * settings.step_s
 
 
 def first_lag(settings, error_lsb, scale=1.0):
@@ -263,10 +273,10 @@ def phase_disagreements(waves, log, vdd, offset_s, step_s, setpoint, k_gain):
     """The logic's phase error against the phase of the analog ref and stop waveforms, one row a conversion.
 
     The phase is the stop rise's lag behind the ref rise at the tdc, in steps above offset_s. The code
-    that the logic converted is rebuilt from its e and its residue r with the setpoint and K (Q5.8), and
-    the disagreement is the middle of that code's bin, half a step above it, less the phase. A code at
-    either end of the range bounds the phase on one side only. Every conversion with a logged result is
-    checked.
+    that the logic converted is rebuilt from its e and its residue r with the setpoint and K as their
+    registers hold them, and the disagreement is the middle of that code's bin, half a step above it,
+    less the phase. A code at either end of the range bounds the phase on one side only. Every
+    conversion with a logged result is checked.
     """
     if not step_s > 0:
         raise measure.MeasurementError(f"a tdc step of {step_s!r} s")
@@ -370,14 +380,15 @@ def edge_problems(waves, log, vdd, inputs, outputs=(), step=MAX_STEP):
                                              until=time[-1])
         problems += describe(kind, unpaired, "effect")
         if kind == "done":
+            digits = tdc.CODES // 4
             words = {entry["time"]: int(entry["q"], 16) for entry in log["done"]}
-            bits = measure.levels_at(time, [waves[f"v(q{bit})"] for bit in range(32)],
+            bits = measure.levels_at(time, [waves[f"v(q{bit})"] for bit in range(tdc.CODES)],
                                      [analog for analog, _ in pairs], level)
             for (analog, logged), row in zip(pairs, bits):
                 seen = int("".join(str(bit) for bit in row[::-1]), 2)
                 if words[logged] != seen:
-                    problems.append(f"word captured at {logged * 1e12:.1f} ps is {words[logged]:08x}, "
-                                    f"the tdc held {seen:08x}")
+                    problems.append(f"word captured at {logged * 1e12:.1f} ps is {words[logged]:0{digits}x}, "
+                                    f"the tdc held {seen:0{digits}x}")
 
     for kind, node in outputs:
         pairs, unpaired = measure.pair_edges(rises(node), [entry["time"] for entry in log[kind]], *OUTPUT_LAG,
@@ -585,14 +596,14 @@ def peak_error(log, first, last):
 
 
 def step_size(settings, plant):
-    """Frequency step (ppm) whose peak phase error on the model is STEP_SHARE of (32 - K)/4 LSB."""
+    """Frequency step (ppm) whose peak phase error on the model is STEP_SHARE of (CODES - K)/4 LSB."""
     run = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, TRIAL_PPM)
     last = STEP_CYCLE + COMPARED
     quiet = peak_error(modelled(settings, run, plant, step_ppm=0.0), STEP_CYCLE, last)
     trial = peak_error(modelled(settings, run, plant), STEP_CYCLE, last)
     if trial <= quiet:
         raise measure.MeasurementError(f"a {TRIAL_PPM:g} ppm step moved no phase error on the model")
-    return TRIAL_PPM * STEP_SHARE * (32 - settings.k_gain) / 4 / trial
+    return TRIAL_PPM * STEP_SHARE * settings.error_limit / trial
 
 
 def response_error(run_log, model_log, still_log, first, count, settled=0):
@@ -639,7 +650,7 @@ def step_response_error(run_log, model_log, still_log, step_at):
     return response_error(*aligned, start, COMPARED, settled=min(start - 1, STEP_CYCLE - 1))
 
 
-def transient(where, settings, run):
+def transient(where, settings, run, max_step=MAX_STEP):
     """One settling transient in its own folder; returns its cycle log."""
     kp, ki = model.pi_gains()
     folder = Path(where) / run.name
@@ -647,7 +658,7 @@ def transient(where, settings, run):
     (folder / "plant.vh").write_text(plant_header(settings, kp, ki, run))
     compile_logic(folder, extra=("settle_plant.sv", "settle_top.sv"))
     parameters = {"ref_delay": REF_DELAY, "ref_period": REF_PERIOD, "ref_load": REF_LOAD, "pin_load": PIN_LOAD,
-                  "pad_load": PAD_LOAD, "stop_time": run.stop, "max_step": MAX_STEP}
+                  "pad_load": PAD_LOAD, "stop_time": run.stop, "max_step": max_step}
     body = "".join(f".param {name}={value:.6g}\n" for name, value in parameters.items())
     deck = (spice.ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     (folder / "logic.log").unlink(missing_ok=True)
@@ -662,10 +673,10 @@ def transient(where, settings, run):
         finished.set()
         watcher.join()
     progress(f"{run.name} run finished")
-    return checked_log(folder, run, settings)
+    return checked_log(folder, run, settings, max_step)
 
 
-def checked_log(folder, run, settings):
+def checked_log(folder, run, settings, max_step=MAX_STEP):
     """The cycle log of a finished transient, every edge checked, with the deck's fb and done delays and
     the phase check of every conversion."""
     log = read_log(folder / "logic.log")
@@ -675,7 +686,7 @@ def checked_log(folder, run, settings):
     # Icarus cannot step back after ngspice rejects a step, so every edge that crossed is checked
     waves = measure.read_raw(folder / "settle.raw")
     require_agreement(folder, edge_problems(waves, log, spice.corner().vdd, inputs=[("ref", "ref"), ("done", "done")],
-                                            outputs=[("fb", "stop")]))
+                                            outputs=[("fb", "stop")], step=max_step))
     stop_rises = measure.crossings(waves["time"], waves["v(stop)"], spice.corner().vdd / 2, "rise")
     fbs = np.array([entry["time"] for entry in log["fb"]])
     dones = np.array([entry["time"] for entry in log["done"]])
@@ -691,7 +702,7 @@ def checked_log(folder, run, settings):
     return log
 
 
-def settle(where, settings):
+def settle(where, settings, max_step=MAX_STEP):
     """Lock run and step run side by side, with the model's runs for comparison; returns the figures and
     both runs' logs."""
     from concurrent.futures import ThreadPoolExecutor
@@ -704,15 +715,15 @@ def settle(where, settings):
     step_ppm = step_size(settings, guess)
     stepped = Run("step", STEP_CYCLES, 0.0, exact_scale(settings), STEP_CYCLE, step_ppm)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(transient, where, settings, run) for run in (lock, stepped)]
+        futures = [pool.submit(transient, where, settings, run, max_step) for run in (lock, stepped)]
         lock_log, step_log = (future.result() for future in futures)
-    figures = compare(where, settings, lock, stepped, lock_log, step_log)
+    figures = compare(where, settings, lock, stepped, lock_log, step_log, max_step)
     figures |= {"start_share_ppm": share, "start_share_free_ppm": free,
                 "integ_preset_periods": integ_periods(lock.integ_preset, settings)}
     return figures, lock_log, step_log
 
 
-def compare(where, settings, lock, stepped, lock_log, step_log):
+def compare(where, settings, lock, stepped, lock_log, step_log, max_step=MAX_STEP):
     """Lock figures of the lock run, and the model against both runs."""
     refs = lock_log["ref"]
     last = lock.cycles - 3
@@ -745,12 +756,12 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
         "freq_step_integ_pct": freq_parts["ckr"],
         "step_ppm": stepped.step_ppm,
         "step_peak_lsb": peak_error(step_log, STEP_CYCLE, STEP_CYCLE + COMPARED),
-        "step_peak_limit_lsb": (32 - settings.k_gain) / 4,
+        "step_peak_limit_lsb": settings.error_limit,
         "phase_check_lsb": abs(worst["disagreement_lsb"]),
         "phase_checked": len(lock_log["phase_check"]) + len(step_log["phase_check"]),
         "points": sum(points),
         "cpu_s": sum(seconds),
-        "max_step_ps": MAX_STEP * 1e12,
+        "max_step_ps": max_step * 1e12,
         "time_reversals": sum(spice.occurrences(Path(where) / name, "settle", TIME_REVERSAL)
                               for name in ("lock", "step")),
         "edges_checked": sum(len(log[kind]) for log in (lock_log, step_log) for kind in ("ref", "done", "fb")),
@@ -767,12 +778,16 @@ def compare(where, settings, lock, stepped, lock_log, step_log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help="largest time step of both transients, for runs that check the step's effect")
     args = parser.parse_args(argv)
+    if not 0 < args.max_step_ps <= MAX_STEP * 1e12:
+        parser.error(f"a time step of {args.max_step_ps} ps is outside 0 to {MAX_STEP * 1e12:g} ps")
     where = spice.folder("loop")
     try:
         settings = settings_at_corner(where)
         settings = dataclasses.replace(settings, reset_period_s=reset_period(where, settings))
-        figures, log, step_log = settle(where, settings)
+        figures, log, step_log = settle(where, settings, args.max_step_ps * 1e-12)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
