@@ -183,6 +183,14 @@ fine code, after the first-order sigma-delta, the clamp to 0 to 256 and the ther
 registered. The fine code for an fb edge is therefore loaded at the second ``ckr`` edge after it, two
 reference cycles of loop delay, and the loop gain is L(z) = (kp + ki z/(z - 1)) z^-2/(z - 1).
 
+The capture word q[63:0] comes from the 64-step TDC plane, bit k - 1 from the comparator of code k. Its
+rows wrap every eight codes, so a comparator near its threshold can leave a bubble, and the encoder
+counts the word's ones instead of looking for its top bit. The count saturates at 63. A word with bits
+1:0 low and bits 63:62 high is one that the reference lost to fb by more than the range, and reads as
+code 0. The setpoint is (64 - K)/2, which centres the residue's swing of K LSB in the 64 codes, and
+codes 0 and 63 are the saturated ends that hold the integrator (0) or act as the largest late error
+(63).
+
 The filter holds its integrator in fine codes. With ci = KI/(K G) and cs = (KP + KI)/(K G),
 
 * integ += ci e,
