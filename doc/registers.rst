@@ -185,9 +185,9 @@ reference cycles of loop delay, and the loop gain is L(z) = (kp + ki z/(z - 1)) 
 
 The capture word q[63:0] comes from the 64-step TDC plane, bit k - 1 from the comparator of code k. Its
 rows wrap every eight codes, so a comparator near its threshold can leave a bubble, and the encoder
-counts the word's ones instead of looking for its top bit. The count saturates at 63. A word with bits
-1:0 low and bits 63:62 high is one that the reference lost to fb by more than the range, and reads as
-code 0. The setpoint is (64 - K)/2, which centres the residue's swing of K LSB in the 64 codes, and
+counts the word's ones instead of looking for its top bit. The count saturates at 63. No time difference sets the top
+comparators while the bottom two stay clear, so a word with bits 1:0 low and bits 63:62 high reads as
+code 0, a saturated code that holds the integrator. The setpoint is (64 - K)/2, which centres the residue's swing of K LSB in the 64 codes, and
 codes 0 and 63 are the saturated ends that hold the integrator (0) or act as the largest late error
 (63).
 
