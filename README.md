@@ -1,7 +1,7 @@
 # VINSCO
 
 VINSCO is a spread-spectrum fractional-N clock generator IP for the ASAP7 predictive FinFET kit at 0.7 V. It
-synthesises 4.0 to 6.0 GHz from a 250 MHz reference as an all-digital PLL. A two-dimensional Vernier TDC compares
+synthesises 4.0 to 6.0 GHz from a 250 MHz reference as an all-digital PLL. A 64-step two-dimensional Vernier TDC compares
 the reference with the divided output of a three-stage ring DCO, and SystemVerilog loop logic filters the phase
 error, cancels the divider's known residue and steers the ring's band and fine capacitor banks.
 
@@ -132,11 +132,11 @@ prints a progress line on standard error for each block bench and every 8 refere
 | Target | What it runs | In CI |
 |---|---|---|
 | `dco` | band ends, fine steps, ring drift for 20 C at bands 0, 16 and 31, fine span against its need | yes |
-| `tdc` | tap arrival transient, thresholds, direct conversions, short stop pulses | yes |
+| `tdc` | tap arrival transient of the 64-step plane, thresholds and wraps, direct conversions, short stop pulses, the margin from the last comparator decision to `done` | yes |
 | `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
 | `divider` | every modulus, the switching sequence, the top frequency from 1.15 times the ring's top measured in the same run, and two 10 us holds | yes |
 | `blocks` | retime flop clock to q and settling at 6.907 GHz (the ring's top at ss), output buffer at 6.1 GHz into 100 fF | yes |
-| `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, lock window | yes |
+| `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, steady 16-cycle window distribution at seven words | yes |
 | `logic` | reset test and self-checking cocotb cases | yes |
 | `loop` | lock and step settling runs side by side, the phase check against the analog edges, and the model comparison | yes |
 | `cycles` | ten transistor reference cycles started in lock at 23.25, judged against the model's prediction | yes |
