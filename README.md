@@ -1,9 +1,9 @@
 # VINSCO
 
 VINSCO is a spread-spectrum fractional-N clock generator IP for the ASAP7 predictive FinFET kit at 0.7 V. It
-synthesises 4.0 to 6.0 GHz from a 250 MHz reference as an all-digital PLL. A 64-step two-dimensional Vernier TDC compares
-the reference with the divided output of a three-stage ring DCO, and SystemVerilog loop logic filters the phase
-error, cancels the divider's known residue and steers the ring's band and fine capacitor banks.
+synthesises 4.0 to 6.0 GHz from a 250 MHz reference as an all-digital PLL. A 64-step two-dimensional Vernier TDC
+compares the reference with the divided output of a three-stage ring DCO, and SystemVerilog loop logic filters
+the phase error, cancels the divider's known residue and steers the ring's band and fine capacitor banks.
 
 ```
 ref_in --[50 ohm]--> refrx --ref--+--> tdc start and clear
