@@ -705,7 +705,15 @@ names.
        time step and cost are measured on the new plane before CI is planned.
      - ``loop`` bench at tt and ss on the former core (attempt 6): 54 and 57 cycles, about 15 s of CPU
        a cycle; ``.ci/run`` wall time
-     - Preset built. The time step and cost on the 64-step plane come with the plane.
+     - Built. On the 64-step plane (reproducer of the settling run's receiver, TDC and fb stage, eight
+       conversions against a 1 ps run) done moves 1.00 ps at tt and 0.79 ps at ff at 5 ps, over the
+       eighth of the finer step (0.90 and 0.66 ps), and 0.35 and 0.40 ps at 3 ps, at 24.5 and 37.7 s a
+       cycle at tt. The tt loop bench run again at 3 ps gave the same code and integrator word in every
+       conversion of the lock and step runs as at 5 ps (lock 14.2355 against 14.2314 ppm, phase error
+       0.672 LSB in both, phase check 0.596 against 0.592 LSB) for 16% more iterations, so the
+       settling run stays at 5 ps. Lock runs of 50 and 52 cycles at tt and ss (start's share 9.3 and
+       9.6 ppm), 53.1 and 42.4 ngspice CPU minutes (loop bench on the 64-step plane, tree of
+       cd4f9ce, and the settling step's record of attempts).
    * - Z4
      - Found after the clean-clone CI run on 608d3c2, in the cocotb runs of the model bench. At a whole
        word the accumulator stands still, so K r is a constant set by whatever residue it holds, and
