@@ -39,6 +39,9 @@ GAIN_WIDTH = CODE_MAX.bit_length() + GAIN_FRAC
 PIN_LOAD = 1e-15
 REF_LOAD = 3e-15
 PAD_LOAD = 10e-15
+# 5 ps is kept although done moves by up to 1.0 ps at tt against a 1 ps run, more than an eighth of
+# the 7.24 ps step, because a tt loop run at 3 ps gave the same code and integrator word in every
+# conversion and took 16% more iterations.
 MAX_STEP = 5e-12
 PROGRESS_CYCLES = 8
 PROGRESS_POLL_S = 10.0
