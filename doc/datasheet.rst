@@ -423,7 +423,10 @@ Wire loads
 No layout exists, so every block bench and the model bench were run again on the schematic with every
 local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
 gives every row's figure and margin at both loads and lists each run with its commit, and the figures
-of this section come from those runs, all of them on the former loop core. Every row of the
+of this section come from those runs, all of them on the former loop core and the 32-step plane. The
+study has not been run again on the 64-step plane. The plane's own bench ran at ss with every wire load
+doubled (step 9.977 against 9.971 ps, tdc bench on 44f9943), and the wire-load report waits on the
+pending list. Every row of the
 specification that is met at the normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
 the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff
 (47.5 to 55.1% and 36.2 to 43.4% of 144.8 ps) and its clock to q at ss (58.1 to 64.5 ps), and the tt
@@ -438,7 +441,9 @@ is thin, since the next point of the list (1.26 times the top) miscounts at ever
 
 The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
 fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff, on the schematic,
-and lists each run with its commit. Every row is met at every crossing. The TDC's step at slow-cold is 18.32 ps and its range 586.2 ps, with no code errors.
+and lists each run with its commit. Every row is met at every crossing. Its tdc runs are of the
+32-step plane (step at slow-cold 18.32 ps, range 586.2 ps, no code errors), and the 64-step plane has
+not been run at the crossings yet, which the pending list holds.
 
 Random jitter
 -------------
