@@ -188,6 +188,14 @@ done ahead of a near tie
    last q crossing and done over its conversions and two near-tie runs (``tdc.done_margin_ps``, 50.3,
    71.2 and 37.8 ps at tt, ss and ff on commit 44f9943).
 
+Growth judged below one step
+   In the clean-clone CI run on 8af6c39 the tt cycles run on the 64-step plane passed 8 of 10 cycles.
+   Its 3 LSB start is 21.7 ps there, half the time it was with the 32-step plane, so the error reached
+   zero inside the ten cycles (0.14, -0.33 and -0.54 LSB in cycles 8 to 10, the model -0.01 and
+   -0.14 LSB), and the judge's rule that the error never grows from the third cycle failed on the
+   overshoot of a fraction of a step. Every count, model difference and sign check passed. Growth is
+   now judged only where the error is one step or more, as the correction's sign already was.
+
 Time step of the closed loop
    At a maximum step of 5 ps or more the transient stopped with "timestep too small" when many latches
    switched at once, with every node going to NaN in the failed step. The comparators' inverter outputs

@@ -119,6 +119,14 @@ def test_judge_passes_a_run_that_follows_the_model():
     assert margin == pytest.approx((SETTINGS.period_s * 0.47) / 2, rel=0.05)
 
 
+def test_growth_is_judged_above_one_step():
+    # the tt cycles run on the 64-step plane overshot from 0.14 to -0.33 and -0.54 LSB, as its model did
+    assert cycles.not_grown(-0.33, 0.14) and cycles.not_grown(-0.54, -0.33)
+    assert cycles.not_grown(1.93, 2.70)
+    assert not cycles.not_grown(1.2, 0.9)
+    assert not cycles.not_grown(-2.5, 2.0)
+
+
 def test_judge_fails_a_fine_port_reversed_between_logic_and_ring():
     results, _ = judged(*synthetic_run(reversed_fine=True))
     assert all(row["count_ok"] for row in results)

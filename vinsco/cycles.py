@@ -30,7 +30,9 @@ BRIDGE_DELAY = 20e-12
 START_TOLERANCE_LSB = 1.0
 MODEL_TOLERANCE_LSB = 1.0
 END_LIMIT_LSB = 1.5
-# below a step the TDC's rounding sets the sign of e, so the integrator's sign is judged above it
+# below a step the TDC's rounding sets the sign of e, so the integrator's sign is judged above it, and
+# so is growth: on the 64-step plane the 3 LSB start reaches zero inside the ten cycles, and the loop's
+# overshoot of a fraction of a step (which the model shows too) is not growth
 SIGN_LIMIT_LSB = 1.0
 # With a fine code that follows its conversion at the same ckr edge, the first correction reaches the
 # ring at the ckr edge just before the second fb, so the error of cycle 2 is still set by the ring's own
@@ -38,6 +40,11 @@ SIGN_LIMIT_LSB = 1.0
 FIRST_ACTING_CYCLE = 3
 RELEASE_MARGIN = 0.25
 DECK = spice.ROOT / "benches" / "cycles.sp"
+
+
+def not_grown(error, previous):
+    """True when a cycle's phase error (LSB) has not grown on the cycle before, or lies under one step."""
+    return abs(error) <= abs(previous) or abs(error) < SIGN_LIMIT_LSB
 
 
 def core_delay():
@@ -360,7 +367,7 @@ def judge(settings, gains, edges, log, predicted, restart_edges):
         # checks of the cycle
         count_ok = count == modulus
         model_ok = abs(difference) <= MODEL_TOLERANCE_LSB
-        falling = index + 1 < acting or abs(error) <= abs(previous)
+        falling = index + 1 < acting or not_grown(error, previous)
         sign_ok = abs(error) < SIGN_LIMIT_LSB or (np.sign(increment) == np.sign(error) and increment != 0)
         start_ok = index != 0 or (abs(error - OFFSET_LSB) <= START_TOLERANCE_LSB and release_ok)
         end_ok = index != CYCLES - 1 or abs(error) < END_LIMIT_LSB
