@@ -160,16 +160,15 @@ the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit ec3d117 and took
-4331 s (72 minutes) on this 8-core machine: the tests (555 passed and three listed misses, in 58 s), the
-specification check (3857 s) and the faults check (410 s). It ended SIGNOFF OPEN: every failing row is on
-the pending list (relock and the logic bench). Three of the four faults are caught (the band capacitor,
-the TDC comparator tap, and the phase error's sign slip aimed at cold lock); the same sign slip aimed at
-the logic bench is not, because that bench fails without it, and it is listed. The results table above,
-the datasheet and the pending list take their figures from that run unless they name another. Commits
-after ec3d117 change documents, comments and one helper of the bit-exact model; a second whole run on a clean
-clone of 6c5a712 ended SIGNOFF OPEN on the same two rows and the same fault, with the flow's slow setup again
-at +6.6 ps, in 4621 s (77 minutes; specification check 4055 s, faults check 504 s).
+The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit ec3d117 (the 32-step
+plane) and took 4331 s (72 minutes) on this 8-core machine, ending SIGNOFF OPEN with every failing row on the
+pending list. The first run on the 64-step plane, a clean clone of 8af6c39, passed the tests (562 passed and six
+listed misses) and then failed the cycles rows at tt: 8 of 10 cycles, because the judge held the error to
+never grow even below one step, where the 3 LSB start of the finer plane ends inside the ten cycles (see
+*Design failures*, Growth judged below one step). The judge was mended after that run and no whole run has
+been made since. That run also showed the CI time near its budget, with the settling runs at about 75 to
+90 ngspice CPU minutes a corner under its load. The results table above and the minutes below are those of
+the run on ec3d117 (the 32-step plane); the datasheet names the run of each 64-step figure.
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff). Wall
 minutes are from each bench's start to its end. CPU minutes are given where the bench prints them: the loop
