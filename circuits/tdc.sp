@@ -44,7 +44,7 @@ Cw_nm nm vss {cwire*cscale}
 Np1 y in vdd vdd pmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
 Np2 y fb vdd vdd pmos_rvt l=20n nfin=4 asej={4*2.2e-16} adej={4*2.2e-16} psej={4*8.1e-8} pdej={4*8.1e-8}
 Nn1 y fb s vss nmos_rvt l=20n nfin=8 asej={8*2.2e-16} adej={8*2.2e-16} psej={8*8.1e-8} pdej={8*8.1e-8}
-Nn2 s in vss vss nmos_rvt l=20n nfin=128 asej={128*2.2e-16} adej={128*2.2e-16} psej={128*8.1e-8} pdej={128*8.1e-8} $ sets the offset, see below
+Nn2 s in vss vss nmos_rvt l=20n nfin=128 asej={128*2.2e-16} adej={128*2.2e-16} psej={128*8.1e-8} pdej={128*8.1e-8} $ sets the comparator offset
 Cw_s s vss {cwire*cscale}
 .ends
 
