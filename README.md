@@ -166,8 +166,9 @@ pending list. The first run on the 64-step plane, a clean clone of 8af6c39, pass
 listed misses) and then failed the cycles rows at tt: 8 of 10 cycles, because the judge held the error to
 never grow even below one step, where the 3 LSB start of the finer plane ends inside the ten cycles (see
 *Design failures*, Growth judged below one step). The judge was mended after that run and no whole run has
-been made since. That run also showed the CI time near its budget, with the settling runs at about 75 to
-90 ngspice CPU minutes a corner under its load. The results table above and the minutes below are those of
+been made since. That run was also too slow for the 100-minute budget: under its load the settling runs took 52
+to 64 wall minutes and 75 to 101 ngspice CPU minutes a corner, and the flow, started 27 minutes into the
+run, was still routing 84 minutes after the run began. The results table above and the minutes below are those of
 the run on ec3d117 (the 32-step plane); the datasheet names the run of each 64-step figure.
 
 Minutes a corner of each bench in that run, with the other benches beside it on 8 cores (tt / ss / ff). Wall
