@@ -1,7 +1,9 @@
 tdc conversion, reference through the receiver and fb through a driver inverter
 * Solved with KLU, because Sparse loses the operating point at ss, 0.665 V and -20 C although every node
-* has a DC path there.
-.options method=trap klu
+* has a DC path there. rshunt puts 1 pS from every node to ground: without it KLU, gmin stepping and
+* source stepping all lost the ss operating point when one comparator moved from Y tap 3 to Y tap 2.
+* 1 pS passes 0.7 pA at full supply, far under the leakage of the plane's smallest off device.
+.options method=trap klu rshunt=1e12
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
