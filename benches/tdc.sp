@@ -1,10 +1,7 @@
 tdc conversion, reference through the receiver and fb through a driver inverter
 * Solved with KLU, because Sparse loses the operating point at ss, 0.665 V and -20 C although every node
-* has a DC path there. rshunt puts 1 nS from every node to ground, as the dco, power and cycles benches do:
-* without it KLU, gmin stepping and source stepping all lost the ss operating point when one comparator
-* moved from Y tap 3 to Y tap 2, and 1 pS, 10 pS and 100 pS each lost it on one of those two netlists.
-* 1 nS passes 0.7 nA at full supply, which moves a 1 fF node by 0.07 mV in 100 ps.
-.options method=trap klu rshunt=1e9
+* has a DC path there.
+.options method=trap klu
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 

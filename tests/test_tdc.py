@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vinsco import measure, tdc
+from vinsco import measure, spice, tdc
 
 
 def test_points_cover_every_code_once():
@@ -352,3 +352,11 @@ def test_conversion_cases_sit_between_thresholds_and_near_two_ties():
     ties = {name: lag for name, lag, kind in cases if kind == "tie"}
     assert ties["tie_top"] == pytest.approx(table[63] + tdc.NEAR_TIE * step)
     assert ties["tie_mid"] == pytest.approx(table[tdc.TIE_MID - 1] + tdc.NEAR_TIE * step)
+
+
+def test_operating_point_by_transient_runs_at_picosecond_steps(tmp_path):
+    # the transient operating point is the last fallback of every deck; at ngspice's default 100 ns
+    # steps it stopped at once on the tdc plane at ss, where 1 ps steps found the operating point
+    spice.spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "optran 1 1 1 1p 1n 0" in lines

@@ -102,11 +102,20 @@ def folder(name):
     return path
 
 
+# operating point by transient, tried last: first iteration, gmin stepping and source stepping stay on,
+# then 1 ps steps for 1 ns with the supplies not ramped
+OPTRAN = "1 1 1 1p 1n 0"
+
+
 def spiceinit(where):
     osdi = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
         raise SimulationError(f"no BSIM-CMG model at {osdi}")
-    (Path(where) / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+    # ngspice tries an operating point by transient when the iteration, gmin stepping and source stepping
+    # have failed. Its default steps of 100 ns over 10 us stop at once with "timestep too small" on these
+    # picosecond circuits; 1 ps steps over 1 ns find it. A deck that converged before never reaches it.
+    (Path(where) / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
+                                            f"optran {OPTRAN}\n")
 
 
 def values(text):
