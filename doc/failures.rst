@@ -188,6 +188,17 @@ done ahead of a near tie
    last q crossing and done over its conversions and two near-tie runs (``tdc.done_margin_ps``, 50.3,
    71.2 and 37.8 ps at tt, ss and ff on commit 44f9943).
 
+Operating point lost on a one-tap change
+   In the clean-clone CI run on 8af6c39 the comparator-tap fault, which moves one comparator from
+   Y tap 3 to Y tap 2, stopped the tdc bench at ss at its first deck: KLU's iteration, both gmin-stepping
+   methods and source stepping failed, and ngspice's operating point by transient stopped at once with
+   "timestep too small". The fault run therefore gave no figure at ss and caught nothing. Shunts on
+   every node moved the failure rather than ending it: 1 pS rescued the fault's arrival deck and lost
+   the product's, and 1 nS lost both netlists' chain-sensitivity decks (tdc bench at ss, b55cb55). The
+   transient fallback's default steps are 100 ns over 10 us; at 1 ps steps over 1 ns it found every
+   one of those operating points. Every deck's .spiceinit now sets it so, as the last fallback, and the
+   shunts are gone, so a deck that converged before is solved as before.
+
 Growth judged below one step
    In the clean-clone CI run on 8af6c39 the tt cycles run on the 64-step plane passed 8 of 10 cycles.
    Its 3 LSB start is 21.7 ps there, half the time it was with the 32-step plane, so the error reached

@@ -37,4 +37,4 @@ export SKIP_LAST_GASP     = 1
 export BUFFER_PORTS_ARGS = -outputs
 
 export OR_SEED   ?= 7
-export NUM_CORES ?= 2
+export NUM_CORES ?= 4
