@@ -423,21 +423,19 @@ Wire loads
 No layout exists, so every block bench and the model bench were run again on the schematic with every
 local wire load doubled (0.3 fF of cwire), and the tt settling run with them. The *Wire-load report*
 gives every row's figure and margin at both loads and lists each run with its commit, and the figures
-of this section come from those runs, all of them on the former loop core and the 32-step plane. The
-study has not been run again on the 64-step plane. The plane's own bench ran at ss with every wire load
-doubled (step 9.977 against 9.971 ps, tdc bench on 44f9943), and the wire-load report waits on the
-pending list. Every row of the
-specification that is met at the normal load stays met at the doubled load. The largest moves are the ss band overlap (28.4 to 27.3%),
-the ss top frequency (6.91 to 6.89 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff
-(47.5 to 55.1% and 36.2 to 43.4% of 144.8 ps) and its clock to q at ss (58.1 to 64.5 ps), and the tt
-cold lock (4.36 to 4.48 us). The tt settling run's lock moves from 83.7 to 20.6 ppm, which shows how far
-its last 16-cycle window depends on the start's timing (see Lock window). The TDC's
-step at ss moves from 20.22 to 20.24 ps, so the stretch row on the doubled wire loads is met. The
-divider's rows are met at both loads. Its frequency list starts at 1.15 times the ring's top measured in
-the same run, and with doubled wire loads it counts right up to 12.29, 8.33 and 17.58 GHz at tt, ss and
-ff (1.21 times the ring's top at that load, the divider bench on 97c15a3 in the wire-load study), while
-its fb delay moves from 43.8, 61.4 and 32.7 ps to 47.2, 67.1 and 34.9 ps. The margin at the doubled load
-is thin, since the next point of the list (1.26 times the top) miscounts at every corner.
+of this section come from those runs, on the 64-step plane: the tdc, divider, blocks, model and tt loop
+runs on 9a62067 and the dco runs on b55cb55, whose dco bench is the same. Every row of the
+specification that is met at the normal load stays met at the doubled load, and relock, missed at both,
+stays pending. The largest moves are the ss band overlap (28.36 to 27.29%), the ss top frequency (6.907
+to 6.889 GHz, clear of 6.71 GHz), the retime flop's settling at tt and ff (47.5 to 55.1% and 36.2 to
+43.4% of its period) and its clock to q at ss (58.1 to 64.5 ps). The tt settling run's lock moves from
+14.2 to 12.9 ppm and its phase error from 0.67 to 0.99 LSB, and the tt cold lock from 4.43 to 4.21 us.
+The TDC's step at ss moves from 9.971 to 9.977 ps, so the stretch row on the doubled wire loads is met.
+The divider's rows are met at both loads. Its frequency list starts at 1.15 times the ring's top
+measured in the same run, and with doubled wire loads it counts right up to 12.29, 8.33 and 17.58 GHz
+at tt, ss and ff (1.21 times the ring's top at that load), while its fb delay moves from 43.8, 61.4
+and 32.7 ps to 47.2, 67.1 and 34.9 ps. The margin at the doubled load is thin, since the next point of
+the list (1.26 times the top) miscounts at every corner.
 
 The *Crossings report* runs the dco, tdc, divider and blocks benches at slow-cold (ss, 0.665 V, -20 C),
 fast-hot (ff, 0.665 V, 105 C) and with the passives at -15% at ss and +15% at ff, on the schematic,
@@ -774,11 +772,11 @@ Plots
    * - ``plots/wire_load_margins.png``
      - margin of each row of the block benches, the model and the tt settling run at 0.15 and 0.3 fF
        of cwire, in percent of its nearer limit (rows whose limit is zero are in the report alone)
-     - ``make wireloads``, from the runs that the *Wire-load report* lists with their commits (1c8b596
-       to 536246b), schematic, model and settling run
+     - ``make wireloads``, from the runs that the *Wire-load report* lists with their commits (b55cb55
+       and 9a62067), schematic, model and settling run
    * - ``plots/dco_tuning_wire_loads.png``
      - band ends of every band at tt at 0.15 and 0.3 fF of cwire
-     - ``make wireloads``, from the dco bench's tt runs at both loads on commit 1c8b596, schematic
+     - ``make wireloads``, from the dco bench's tt runs at both loads on commit b55cb55, schematic
    * - ``plots/phase_noise_tt.png``
      - L(f) of each source and the total after the loop, 10 kHz to 100 MHz, at tt, 5.925 GHz
      - ``make plots`` (``vinsco.jitter --plot``) on commit 53be19e, estimate from the schematic and the
