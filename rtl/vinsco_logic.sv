@@ -25,12 +25,15 @@ module vinsco_logic (
 );
 
   // loop gains in Q0.16 for 8 MHz at damping 1.2 with two reference cycles of loop delay. the raised
-  // modes keep the peaking near the normal loop's: the learning gear takes KP x1.5 and KI x2, the
-  // wake's pull-in KP x1.5 alone. a proportional gain of x2 or more peaks by several dB here.
+  // gears keep the peaking within a few dB of the normal loop's: the learning gear takes KP x1.5 and
+  // KI x2, the wake's first gear KP x1.5 and KI x4, its second KP x1.25 and KI x2. a proportional
+  // gain of x2 or more peaks by several dB here.
   localparam logic [15:0] KP        = 16'd7563;
   localparam logic [15:0] KI        = 16'd152;
   localparam logic [15:0] KP_RAISED = KP + (KP >> 1);
+  localparam logic [15:0] KP_MILD   = KP + (KP >> 2);
   localparam logic [15:0] KI_RAISED = KI << 1;
+  localparam logic [15:0] KI_WAKE   = KI << 2;
   localparam int FRAC_BITS          = 20;
 
   // resets
@@ -60,8 +63,12 @@ module vinsco_logic (
   logic        div_hold;
   logic        freeze;
   logic        wake_mode;
-  logic        gear;
-  logic        pull_in;
+  logic [1:0]  gear_mode;
+  logic        slew;
+  logic signed [4:0] wake_move;
+  logic        align_request;
+  logic        integ_load;
+  logic signed [23:0] integ_step;
   logic        spread_run;
   logic        spread_hold;
   logic        k_init;
@@ -79,6 +86,7 @@ module vinsco_logic (
   logic [15:0]        k_inv;
   logic [13:0]        setpoint;
   logic [5:0]         code;
+  logic signed [7:0]  code_moves;
   logic signed [15:0] e;
   logic [8:0]         fine_code;
   logic [4:0]         modulus;
@@ -133,6 +141,7 @@ module vinsco_logic (
     .k_inv         (k_inv),
     .fine_code     (fine_code),
     .code          (code),
+    .code_moves    (code_moves),
     .e             (e),
     .spread_offset (spread_offset),
     .locked        (locked_ref),
@@ -150,8 +159,12 @@ module vinsco_logic (
     .div_hold      (div_hold),
     .freeze        (freeze),
     .wake_mode     (wake_mode),
-    .gear          (gear),
-    .pull_in       (pull_in),
+    .gear_mode     (gear_mode),
+    .slew          (slew),
+    .wake_move     (wake_move),
+    .align_request (align_request),
+    .integ_load    (integ_load),
+    .integ_step    (integ_step),
     .spread_run    (spread_run),
     .spread_hold   (spread_hold),
     .k_init        (k_init),
@@ -218,8 +231,12 @@ module vinsco_logic (
   logic        div_hold_ckr;
   logic        freeze_ckr;
   logic        wake_mode_ckr;
-  logic        gear_ckr;
-  logic        pull_in_ckr;
+  logic [1:0]  gear_ckr;
+  logic        slew_ckr;
+  logic signed [4:0] move_ckr;
+  logic        align_ckr;
+  logic        load_ckr;
+  logic signed [23:0] step_ckr;
   logic        spread_run_ckr;
   logic        spread_hold_ckr;
   logic        k_init_ckr;
@@ -238,8 +255,12 @@ module vinsco_logic (
       div_hold_ckr    <= 1'b1;
       freeze_ckr      <= 1'b0;
       wake_mode_ckr   <= 1'b0;
-      gear_ckr        <= 1'b0;
-      pull_in_ckr     <= 1'b0;
+      gear_ckr        <= '0;
+      slew_ckr        <= 1'b0;
+      move_ckr        <= '0;
+      align_ckr       <= 1'b0;
+      load_ckr        <= 1'b0;
+      step_ckr        <= '0;
       spread_run_ckr  <= 1'b0;
       spread_hold_ckr <= 1'b1;
       k_init_ckr      <= 1'b1;
@@ -256,8 +277,12 @@ module vinsco_logic (
       div_hold_ckr    <= div_hold;
       freeze_ckr      <= freeze;
       wake_mode_ckr   <= wake_mode;
-      gear_ckr        <= gear;
-      pull_in_ckr     <= pull_in;
+      gear_ckr        <= gear_mode;
+      slew_ckr        <= slew;
+      move_ckr        <= wake_move;
+      align_ckr       <= align_request;
+      load_ckr        <= integ_load;
+      step_ckr        <= integ_step;
       spread_run_ckr  <= spread_run;
       spread_hold_ckr <= spread_hold;
       k_init_ckr      <= k_init;
@@ -315,8 +340,8 @@ module vinsco_logic (
     .setpoint    (wake_core ? 14'(32 << 8) : setpoint),
     .k_gain      (wake_core ? 14'd0 : k_gain),
     .k_inv       (k_inv),
-    .kp          (gear_ckr ? KP_RAISED : KP),
-    .ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI),
+    .kp          ((gear_ckr == 2'd3) ? KP_MILD : (gear_ckr != 2'd0) ? KP_RAISED : KP),
+    .ki          ((gear_ckr == 2'd2) ? KI_WAKE : (gear_ckr != 2'd0) ? KI_RAISED : KI),
     .g_inv       (g_inv_ckr),
     .fine_center (fine_center_ckr),
     .band_in     (band_ckr),
@@ -324,12 +349,18 @@ module vinsco_logic (
     .dither_en   (dither_ckr),
     .div_hold    (div_hold_ckr),
     .freeze      (freeze_ckr),
+    .slew        (slew_ckr),
+    .align_request (align_ckr),
+    .shift_in    (move_ckr),
+    .integ_load  (load_ckr),
+    .integ_step  (step_ckr),
     .fine        (fine),
     .band        (band),
     .p           (p),
     .ext         (ext),
     .div_rst     (div_rst),
     .code        (code),
+    .code_moves  (code_moves),
     .e           (e),
     .fine_code   (fine_code),
     .modulus     (modulus),
@@ -344,6 +375,7 @@ module vinsco_logic (
     .code   (code),
     .e      (e),
     .k_gain (k_gain),
+    .fcw    (fcw),
     .locked (locked_ckr),
     .lost   (lost_ckr)
   );

@@ -24,12 +24,18 @@ module vinsco_loop #(
   input  logic               dither_en,
   input  logic               div_hold,
   input  logic               freeze,
+  input  logic               slew,
+  input  logic               align_request,
+  input  logic signed [4:0]  shift_in,
+  input  logic               integ_load,
+  input  logic signed [23:0] integ_step,
   output logic [255:0]       fine,
   output logic [4:0]         band,
   output logic [3:0]         p,
   output logic               ext,
   output logic               div_rst,
   output logic [5:0]         code,
+  output logic signed [7:0]  code_moves,
   output logic signed [15:0] e,
   output logic [8:0]         fine_code,
   output logic [4:0]         modulus,
@@ -78,13 +84,18 @@ module vinsco_loop #(
   logic [4:0]         restart_second_held;
   logic [4:0]         restart_first;
   logic [4:0]         restart_second;
+  logic signed [7:0]  moves_sent;
+  logic signed [7:0]  moves_in_fb;
+  logic signed [7:0]  word_moves;
 
   // done domain
   vinsco_capture capture (
     .done  (done),
     .rst_n (rst_n),
     .q     (q),
-    .word  (word)
+    .moves (moves_in_fb),
+    .word  (word),
+    .word_moves (word_moves)
   );
 
   // ckr domain
@@ -122,15 +133,20 @@ module vinsco_loop #(
   // code 0 holds the integrator and drops the proportional term, because it reads alike for an fb
   // up to 2 ns early and one over 1.3 ns late. code 63 is always late, so it acts as the largest late
   // error instead. a hold there would keep a slow ring slow while fb drifts further out. freeze holds
-  // while the controller restarts the divider, and so does the restart count below.
-  assign hold_now = (code_now == 6'd0) || freeze || (restart_count != '0);
+  // while the controller restarts the divider, and so does the restart count below. while the wake's
+  // gears run the fb is known to lie near the window, so there code 0 is early and slews instead.
+  assign hold_now = ((code_now == 6'd0) && !slew) || freeze || (restart_count != '0) || align_request;
 
   // restart alignment
   // the release that follows reset is left out, so a core run straight from reset keeps its start.
   // the third conversion after a release, seen at count 4, is the first from an fb that the
   // accumulator will time. its phase error, in dco periods, is taken out of the accumulator once at
   // the next edge, and the count holds the filter until the conversions that follow the shift.
-  assign align_now = (restart_count == 3'(RESTART_ALIGN)) && (code_now != 6'd0) && (code_now != 6'(CODE_MAX));
+  // a frozen restart is the wake's, whose controller measures the landing itself and asks for the
+  // alignment once the ring runs at the word. an asked alignment holds the filter like a restart's,
+  // until the conversions that follow the shift.
+  assign align_now = (((restart_count == 3'(RESTART_ALIGN)) && !freeze) || align_request)
+                     && (code_now != 6'd0) && (code_now != 6'(CODE_MAX));
 
   // an fb outside the window at that conversion cannot be aligned, so the divider is released again
   // a cycle later, at another ring phase
@@ -164,6 +180,8 @@ module vinsco_loop #(
     .cs      (cs),
     .loop_en (loop_en),
     .hold    (hold),
+    .load    (integ_load),
+    .load_step (integ_step),
     .integ   (integ),
     .steer   (steer)
   );
@@ -209,14 +227,16 @@ module vinsco_loop #(
       band                <= 5'(BAND_RESET);
       div_rst             <= 1'b1;
       code                <= '0;
+      code_moves          <= '0;
       e                   <= '0;
       hold                <= 1'b0;
       align               <= 1'b0;
       residue_kr          <= '0;
       r                   <= '0;
     end else begin
-      restart_count       <= (div_rst && armed) ? 3'(RESTART_COUNT) :
-                             (restart_count != '0) ? restart_count - 1'b1 : '0;
+      restart_count       <= (div_rst && armed)           ? 3'(RESTART_COUNT) :
+                             (align_now && align_request) ? 3'(RESTART_ALIGN - 1) :
+                             (restart_count != '0)        ? restart_count - 1'b1 : '0;
       armed               <= 1'b1;
       restart_ready       <= restart_ready_next;
       restart_fixed       <= (whole >= 5'd13) && restart_ready_next;
@@ -226,12 +246,21 @@ module vinsco_loop #(
       band                <= band_in;
       div_rst             <= div_hold | retry;
       code                <= code_now;
+      code_moves          <= word_moves;
       e                   <= e_now;
       hold                <= hold_now;
       align               <= align_now;
       residue_kr          <= residue;
       r                   <= residue_kr;
     end
+  end
+
+  // whole-period moves of the wake, counted here and taken by the modulus register one division at a
+  // time, so that a move lands once however the fb edges fall against ckr
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)       moves_sent <= '0;
+    else if (div_rst) moves_sent <= '0;
+    else              moves_sent <= moves_sent + 8'(shift_in);
   end
 
   // fb domain
@@ -242,6 +271,8 @@ module vinsco_loop #(
     .modulus        (modulus),
     .restart_first  (restart_first),
     .restart_second (restart_second),
+    .moves_sent     (moves_sent),
+    .moves_at_fb    (moves_in_fb),
     .p              (p),
     .ext            (ext)
   );

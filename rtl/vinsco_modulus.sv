@@ -7,6 +7,8 @@ module vinsco_modulus (
   input  logic [4:0] modulus,
   input  logic [4:0] restart_first,
   input  logic [4:0] restart_second,
+  input  logic signed [7:0] moves_sent,
+  output logic signed [7:0] moves_at_fb,
   output logic [3:0] p,
   output logic       ext
 );
@@ -28,23 +30,57 @@ module vinsco_modulus (
   // fall loads the second one. the accumulator's modulus follows from the next fall on.
   assign next_modulus = bypass ? restart_second : modulus;
 
+  // wake moves: each fb fall takes up to seven of the periods sent and not yet taken, off the next
+  // modulus. moves_sent crosses from ckr unsynchronised, which holds only while the wake's frozen loop
+  // sends them. a count caught a division late delays its move by a division, which the controller's
+  // measurement allows for.
+  logic signed [7:0] moves_taken;
+  logic signed [7:0] moves_in_fb;
+  logic signed [7:0] moves_due;
+  logic signed [3:0] move_now;
+  logic signed [6:0] moved;
+  logic [4:0]        loaded_modulus;
+
+  assign moves_due      = moves_sent - moves_taken;
+  assign move_now       = (moves_due > 8'sd7) ? 4'sd7 : (moves_due < -8'sd7) ? -4'sd7 : 4'(moves_due);
+  assign moved          = $signed({2'b0, next_modulus}) - 7'(move_now);
+  assign loaded_modulus = (moved < 7'sd8) ? 5'd8 : (moved > 7'sd31) ? 5'd31 : 5'(moved);
+
   // modulus crosses from the ckr domain without a synchroniser. in lock ckr rises at most 0.2 ns
   // after ref and fb falls four or more dco periods after its own rise, so modulus is settled here.
   always_ff @(negedge fb or negedge rst_n) begin
     if (!rst_n) begin
       ext_held <= 1'b0;
       p_held   <= 4'd0;
-    end else if (next_modulus >= 5'd16) begin
+    end else if (loaded_modulus >= 5'd16) begin
       ext_held <= 1'b0;
-      p_held   <= next_modulus[3:0];
+      p_held   <= loaded_modulus[3:0];
     end else begin
       ext_held <= 1'b1;
-      p_held   <= {1'b0, next_modulus[2:0]};
+      p_held   <= {1'b0, loaded_modulus[2:0]};
     end
   end
 
   logic held;
   assign held = div_rst | ~rst_n;
+
+  // a modulus loaded at a fall sets the division that ends two fb edges later, so the moves inside an
+  // fb edge are those taken up to the fall before the last one. they are held from the rising fb,
+  // since done comes after the fall at the slow corner.
+  always_ff @(negedge fb or posedge held) begin
+    if (held) begin
+      moves_taken <= '0;
+      moves_in_fb <= '0;
+    end else begin
+      moves_taken <= moves_taken + 8'(move_now);
+      moves_in_fb <= moves_taken;
+    end
+  end
+
+  always_ff @(posedge fb or posedge held) begin
+    if (held) moves_at_fb <= '0;
+    else      moves_at_fb <= moves_in_fb;
+  end
 
   // bypass sets the register's next modulus; the output select has copies of its own below
   (* keep *) always_ff @(negedge fb or posedge held) begin

@@ -10,6 +10,8 @@ module vinsco_pi_filter #(
   input  logic [28:0]        cs,
   input  logic               loop_en,
   input  logic               hold,
+  input  logic               load,
+  input  logic signed [23:0] load_step,
   output logic signed [36:0] integ,
   output logic signed [45:0] steer
 );
@@ -23,6 +25,7 @@ module vinsco_pi_filter #(
   logic signed [45:0] cs_e;
   logic signed [45:0] sum;
   logic signed [36:0] integ_next;
+  logic signed [37:0] loaded;
   logic               unit_error;
   logic               blank;
   logic               kick_negative;
@@ -34,8 +37,14 @@ module vinsco_pi_filter #(
   assign sum  = integ + ci_e;
 
   // integrator
-  // an open loop keeps the reset value, so a preset survives the ckr edges before the loop closes
+  // an open loop keeps the reset value, so a preset survives the ckr edges before the loop closes.
+  // a held integrator can take a step of the fine code (Q4.19, up raises the code) in one edge, which
+  // the wake uses to hand the loop its measured remainder with its fraction.
+  assign loaded     = 38'(integ) - (38'(load_step) <<< 8);
   assign integ_next = !loop_en         ? INTEG_RESET :
+                      hold && load     ? ((loaded > 38'(INTEG_MAX)) ? INTEG_MAX[INTEG_WIDTH-1:0] :
+                                          (loaded < 38'(INTEG_MIN)) ? INTEG_MIN[INTEG_WIDTH-1:0] :
+                                                                      loaded[INTEG_WIDTH-1:0]) :
                       hold             ? integ :
                       sum > INTEG_MAX  ? INTEG_MAX[INTEG_WIDTH-1:0] :
                       sum < INTEG_MIN  ? INTEG_MIN[INTEG_WIDTH-1:0] :

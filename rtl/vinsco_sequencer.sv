@@ -14,6 +14,7 @@ module vinsco_sequencer (
   input  logic [15:0]        k_inv,
   input  logic [8:0]         fine_code,
   input  logic [5:0]         code,
+  input  logic signed [7:0]  code_moves,
   input  logic signed [15:0] e,
   input  logic [24:0]        spread_offset,
   input  logic               locked,
@@ -31,8 +32,12 @@ module vinsco_sequencer (
   output logic               div_hold,
   output logic               freeze,
   output logic               wake_mode,
-  output logic               gear,
-  output logic               pull_in,
+  output logic [1:0]         gear_mode,
+  output logic               slew,
+  output logic signed [4:0]  wake_move,
+  output logic               align_request,
+  output logic               integ_load,
+  output logic signed [23:0] integ_step,
   output logic               spread_run,
   output logic               spread_hold,
   output logic               k_init,
@@ -74,13 +79,34 @@ module vinsco_sequencer (
   localparam int REFINE_AVERAGE = 64;
   localparam int REFINE_SETTLE  = 32;
   localparam int SLEEP_CYCLES   = 4;
-  localparam int WAKE_SETTLE    = 2;
-  localparam int WAKE_RESTARTS  = 3;
-  localparam int WAKE_PERIOD    = 5;
-  localparam int WAKE_LAST_READ = WAKE_RESTARTS * WAKE_PERIOD;
-  localparam int WAKE_LAST_HOLD = WAKE_LAST_READ - 2;
   localparam int GEAR_CYCLES    = 16;
-  localparam int PULL_CYCLES    = 8;
+  // wake: the landing is the third fb after the release, which is seen here LANDING_READ cycles after
+  // the ring is enabled, two reference cycles of drift after the ring's start. a whole-period move sent
+  // now shows in the conversion seen MOVE_LAG cycles later.
+  localparam int LANDING_READ   = 3;
+  localparam int LANDING_AGE    = 2;
+  localparam int MOVE_LAG       = 5;
+  localparam int ALIVE_CHECK    = 6;
+  // the second measurement reads MEASURE_READS conversions, or more until MEASURE_PAIRS differences
+  // without a move between them are in, MEASURE_LIMIT at the most
+  localparam int MEASURE_READS  = 5;
+  localparam int MEASURE_PAIRS  = 3;
+  localparam int MEASURE_LIMIT  = 12;
+  localparam int READ_FIRST     = 3;
+  localparam int FIT_RECIPROCAL = (65536 * 6 + MEASURE_READS * (MEASURE_READS * MEASURE_READS - 1) / 2)
+                                  / (MEASURE_READS * (MEASURE_READS * MEASURE_READS - 1));
+  localparam int CODE_MARGIN    = 4;
+  localparam int CENTER_AHEAD   = 6;
+  localparam int LANDING_READS  = 4;
+  localparam int CAL_STANDBY    = 2;
+  localparam int FINE_AIM_LOW   = 72;
+  localparam int FINE_AIM_HIGH  = 184;
+  localparam int WAKE_GEAR      = 12;
+  // tile edges of the search, in lsb from the window's ends, so that neighbouring tiles overlap
+  localparam int TILE_LOW       = 29;
+  localparam int TILE_HIGH      = 28;
+  localparam int TILE_SLACK     = 5;
+  localparam int SEARCH_LIMIT   = 24;
   localparam int COLD_LIMIT     = 2048;
   localparam int WAKE_LIMIT     = 256;
   localparam int CODE_MAX       = 63;
@@ -188,6 +214,9 @@ module vinsco_sequencer (
   // fine = 16 +- 224 |c16 - T| c240 / (T (c16 - c240)), with T = 16 times the learning word and counts
   // in units of 2^-16
   logic        divide_fine;
+  logic        divide_band;
+  logic [11:0] band_count_low;
+  logic [11:0] band_count_high;
   logic [24:0] learn_word;
   logic        learn_down;
   logic [28:0] fine_distance;
@@ -207,9 +236,13 @@ module vinsco_sequencer (
   assign fine_interpolated = fine_above ? 16'(FINE_LOW) + divide_quotient
                                         : (divide_quotient > 16'(FINE_LOW)) ? '0 : 16'(FINE_LOW) - divide_quotient;
 
-  assign gain_numerator   = divide_fine ? {21'b0, distance_held} * 50'd224 * {38'b0, count_second}
+  // the band step in fine codes is 224 times the step between the nearest-band counts over the counts'
+  // change from fine 16 to 240, all at fine 128 or over 128 cycles at modulus 8
+  assign gain_numerator   = divide_band ? {38'b0, band_count_low - band_count_high} * 50'd224 :
+                            divide_fine ? {21'b0, distance_held} * 50'd224 * {38'b0, count_second}
                                         : (({38'b0, count_first} + {38'b0, count_second}) * 50'd112) << (FRAC_BITS + 7);
-  assign gain_denominator = {12'b0, divide_fine ? learn_word : word} * {25'b0, count_spread};
+  assign gain_denominator = divide_band ? {25'b0, count_spread} :
+                                          {12'b0, divide_fine ? learn_word : word} * {25'b0, count_spread};
 
   // the operands' products take a cycle of their own, so the divider starts a cycle after the request.
   // the fine distance is registered on every cycle as well. its count and word are still for a whole
@@ -282,48 +315,187 @@ module vinsco_sequencer (
   assign refined_ok = !sum_change[15] && (refined >= 22'(g_inv >> 1)) && (refined <= {5'b0, g_inv, 1'b0})
                       && (refined != '0) && (refined < 22'(1 << 16));
 
-  // wake measurement
-  logic [4:0]         wake_integer;
-  logic signed [21:0] wake_fraction;
-  logic signed [18:0] wake_sum;
-  logic signed [15:0] wake_first;
-  logic               wake_first_valid;
-  logic [2:0]         wake_valid;
-  logic [2:0]         wake_slot;
-  logic signed [17:0] wake_mean;
-  logic signed [17:0] wake_drift;
-  logic signed [34:0] wake_product;
-  logic signed [21:0] wake_step;
-  logic [8:0]         wake_reciprocal;
-  logic signed [28:0] wake_mean_product;
-  logic signed [36:0] expected_product;
-  logic signed [17:0] expected;
-  logic signed [51:0] correction_product;
-  logic signed [22:0] fine_corrected;
-  logic [24:0]        word_now;
-  logic [24:0]        word_rounded;
-
-  assign word_now     = word - spread_offset;
-  assign word_rounded = word_now + 25'(1 << (FRAC_BITS - 1));
-
-  always_comb begin
-    case (wake_valid)
-      3'd1:    wake_reciprocal = 9'd256;
-      3'd2:    wake_reciprocal = 9'd128;
-      3'd3:    wake_reciprocal = 9'd85;
-      default: wake_reciprocal = 9'd64;
-    endcase
-  end
-
-  assign wake_mean_product  = wake_sum * $signed({1'b0, wake_reciprocal});
-  assign expected_product   = $signed({1'b0, k_gain}) * wake_fraction;
-  assign expected           = 18'(expected_product >>> FRAC_BITS);
-  assign correction_product = wake_product * $signed({1'b0, g_inv});
-  assign fine_corrected     = $signed({14'b0, fine_center}) - 23'(wake_step);
-
-  // sequence
   logic [10:0] step;
   logic [2:0]  phase;
+  logic        valid_code;
+
+  assign valid_code = (code != 6'd0) && (code != 6'(CODE_MAX));
+
+  // wake measurement
+  // every wake figure is in the wake mode's frame: integer word, r held at 0 and the setpoint at 32,
+  // so e is the code less 32 and a conversion's lag grows linearly with the ring's drift
+  localparam int W_LAUNCH  = 0;
+  localparam int W_SEARCH  = 1;
+  localparam int W_RATE    = 2;
+  localparam int W_MOVED   = 3;
+  localparam int W_FINE    = 5;
+  localparam int W_BAND    = 6;
+  localparam int W_APPLY   = 7;
+  localparam int W_MEASURE = 8;
+  localparam int W_SETTLE  = 9;
+  localparam int W_CLOSE   = 10;
+
+  logic [4:0]         wake_integer;
+  logic signed [21:0] wake_fraction;
+  logic [2:0]         landing_count;
+  logic signed [17:0] landing_sum;
+  logic signed [17:0] landing_ref;
+  logic               calibrating;
+  logic               searching;
+  logic               search_late;
+  logic               second;
+  logic signed [6:0]  moves_issued;
+  logic signed [6:0]  moves_visible;
+  logic signed [6:0]  moves_pending;
+  logic signed [6:0]  rate_moves;
+  logic [4:0]         elapsed;
+  logic [4:0]         rate_elapsed;
+  logic signed [23:0] rate_lag;
+  logic signed [23:0] rate;
+  logic signed [23:0] rate_periods;
+  logic signed [23:0] correction;
+  logic signed [11:0] fine_target;
+  logic signed [11:0] fine_shift;
+  logic [4:0]         band_target;
+  logic signed [2:0]  band_taken;
+  logic [8:0]         band_step;
+  logic [15:0]        k_now;
+  logic [3:0]         reads;
+  logic [3:0]         pairs;
+  logic signed [17:0] sum_diff;
+  logic signed [15:0] previous_e;
+  logic signed [6:0]  previous_moves;
+  logic               have_previous;
+  logic signed [17:0] expected;
+  logic signed [36:0] expected_product;
+  logic signed [23:0] moved_lag;
+  logic signed [40:0] rate_product;
+  logic signed [40:0] periods_product;
+  logic signed [47:0] fine_product;
+  logic signed [47:0] rescale_product;
+  logic signed [23:0] first_tile;
+  logic signed [40:0] tile_product;
+  logic [4:0]         target_elapsed;
+  logic signed [23:0] landing_mirror;
+  logic               late_now;
+  logic signed [40:0] advance_product;
+  logic [1:0]         tile_advance;
+  logic signed [23:0] tile_high;
+  logic signed [23:0] tile_lag;
+  logic [4:0]         tile_elapsed;
+  logic signed [40:0] edge_product;
+  logic signed [23:0] predicted_lag;
+  logic signed [47:0] recenter_product;
+  logic signed [23:0] move_factor;
+  logic signed [23:0] center_lag;
+  logic signed [47:0] center_product;
+  logic signed [21:0] sum_fit;
+  logic               fit_ok;
+  logic signed [40:0] fit_product;
+  logic signed [40:0] difference_product;
+  logic signed [11:0] fine_change;
+  logic signed [11:0] fine_moved;
+  logic [24:0]        word_now;
+  logic [24:0]        word_rounded;
+  logic [3:0]         wake_phase;
+  logic [2:0]         wake_step;
+
+  function automatic logic [12:0] reciprocal(input logic [4:0] n);
+    case (n)
+      5'd2: reciprocal = 13'd2048;
+      5'd3: reciprocal = 13'd1365;
+      5'd4: reciprocal = 13'd1024;
+      5'd5: reciprocal = 13'd819;
+      5'd6: reciprocal = 13'd683;
+      5'd7: reciprocal = 13'd585;
+      5'd8: reciprocal = 13'd512;
+      5'd9: reciprocal = 13'd455;
+      5'd10: reciprocal = 13'd410;
+      5'd11: reciprocal = 13'd372;
+      5'd12: reciprocal = 13'd341;
+      5'd13: reciprocal = 13'd315;
+      5'd14: reciprocal = 13'd293;
+      5'd15: reciprocal = 13'd273;
+      5'd16: reciprocal = 13'd256;
+      5'd17: reciprocal = 13'd241;
+      5'd18: reciprocal = 13'd228;
+      5'd19: reciprocal = 13'd216;
+      5'd20: reciprocal = 13'd205;
+      5'd21: reciprocal = 13'd195;
+      5'd22: reciprocal = 13'd186;
+      5'd23: reciprocal = 13'd178;
+      5'd24: reciprocal = 13'd171;
+      5'd25: reciprocal = 13'd164;
+      5'd26: reciprocal = 13'd158;
+      5'd27: reciprocal = 13'd152;
+      5'd28: reciprocal = 13'd146;
+      5'd29: reciprocal = 13'd141;
+      5'd30: reciprocal = 13'd137;
+      5'd31: reciprocal = 13'd132;
+      default: reciprocal = 13'd4095;
+    endcase
+  endfunction
+
+  assign word_now      = word - spread_offset;
+  assign word_rounded  = word_now + 25'(1 << (FRAC_BITS - 1));
+  assign calibrating   = landing_count != 3'(LANDING_READS);
+  assign moves_visible = 7'(code_moves);
+  assign moves_pending = moves_issued - moves_visible;
+  assign elapsed       = 5'(LANDING_AGE) + 5'(step) - 5'(LANDING_READ);
+
+  // fb lag per cycle that the word's fraction alone gives in the wake frame, K (N - word) in Q.8 lsb
+  assign expected_product = $signed({1'b0, k_gain}) * wake_fraction;
+  assign expected         = 18'(expected_product >>> FRAC_BITS);
+
+  // lag of a conversion with the moves seen in it taken back out, in Q.8 lsb from the held landing.
+  // a move is a period of the drifted ring, which is K (1 + d) lsb; the rate is first taken with K and
+  // then once more with the drift that the first pass found (k_now).
+  assign moved_lag = 24'(e) - 24'(landing_ref) + 24'($signed({1'b0, k_gain}) * moves_visible);
+
+  // rate in Q.8 lsb a cycle, then in Q.16 dco periods a cycle, then the fine codes that cancel it
+  assign rate_product    = rate_lag * $signed({1'b0, reciprocal(rate_elapsed)});
+  // the last read's code from mid code, plus its step over the cycles until the closing alignment
+  assign center_lag     = 24'($signed({1'b0, code, 8'b0}) - 24'(32 << 8))
+                          + ((valid_code && have_previous && previous_moves == moves_visible)
+                             ? 24'((e - previous_e) * $signed(5'(CENTER_AHEAD))) : 24'(0));
+  assign center_product = center_lag * $signed({1'b0, k_inv});
+
+  // least squares over MEASURE_READS points at unit spacing: sum of (2 i - n + 1) e_i over n (n^2 - 1) / 6,
+  // with the reciprocal in Q.16
+  assign fit_product        = sum_fit * $signed(24'(FIT_RECIPROCAL));
+  assign difference_product = 24'(sum_diff) * $signed({1'b0, reciprocal(5'(pairs))});
+  assign rescale_product = rate * $signed({1'b0, reciprocal(wake_integer)});
+  assign periods_product = rate * $signed({1'b0, k_inv});
+  assign fine_product    = correction * $signed({1'b0, g_inv});
+  assign fine_change     = -12'((fine_product + 48'sd4194304) >>> 23);
+  assign fine_moved      = $signed({3'b0, fine_code}) + fine_change;
+
+  // search by whole periods. the tile of a conversion is the range of drift (lsb a cycle, mirrored so
+  // that the search runs upwards) whose lag lands inside the window after the moves that it sees. the
+  // first tile starts at the least drift that the saturated landing allows, half of (TILE_HIGH -
+  // landing) a cycle. each later tile takes as many more periods as keep its low edge under the high
+  // edge of the tile before it, (edge + TILE_LOW + TILE_HIGH) / K, so that no drift slips between two
+  // tiles. the edge used is one tile old, which only errs towards overlap.
+  assign target_elapsed = (elapsed > 5'(31 - MOVE_LAG)) ? 5'd31 : elapsed + 5'(MOVE_LAG);
+  assign late_now       = searching ? search_late : (code == 6'(CODE_MAX));
+  assign landing_mirror = late_now ? 24'(landing_ref) : -24'(landing_ref);
+  assign first_tile     = 24'(TILE_HIGH << 8) - landing_mirror;
+  assign tile_product   = (((first_tile * $signed({19'b0, target_elapsed})) >>> 1) + 41'(landing_mirror)
+                           + 41'(TILE_LOW << 8)) * $signed({1'b0, k_inv});
+  assign advance_product = (tile_high + 24'((TILE_LOW + TILE_HIGH - TILE_SLACK) << 8)) * $signed({1'b0, k_inv});
+  assign tile_advance   = (advance_product >>> 24 < 41'sd1) ? 2'd1 :
+                          (advance_product >>> 24 > 41'sd3) ? 2'd3 : 2'(advance_product >>> 24);
+  assign edge_product   = tile_lag * $signed({1'b0, reciprocal(tile_elapsed)});
+
+  // lag in the wake frame of the first conversion that a move sent now can reach, once the
+  // correction acts at the next reference edge, two cycles of drift after the step count's own: the drift until then, the fraction's drift after it,
+  // less every move sent, in periods of the corrected ring
+  assign predicted_lag    = 24'(landing_ref) + 24'(rate * $signed({13'b0, step + 11'd2}))
+                            + 24'(expected * $signed(7'(MOVE_LAG)))
+                            - 24'($signed({1'b0, k_now}) * moves_issued);
+  assign recenter_product = predicted_lag * $signed({1'b0, k_inv});
+
+  // sequence
   logic [2:0]  bit_index;
   logic [4:0]  band_decided;
   logic [4:0]  band_trial;
@@ -331,12 +503,14 @@ module vinsco_sequencer (
   logic [11:0] deadline;
   logic        deadline_active;
   logic [4:0]  gear_count;
-  logic        valid_code;
 
   assign band_trial = band_decided | (5'd1 << bit_index);
-  assign valid_code = (code != 6'd0) && (code != 6'(CODE_MAX));
-  assign gear       = gear_count != '0;
-  assign pull_in    = gear_count > 5'(GEAR_CYCLES);
+  logic        wake_gear;
+
+  assign gear_mode  = (gear_count == '0) ? 2'd0 :
+                      !wake_gear         ? 2'd1 :
+                      (gear_count > 5'(WAKE_GEAR)) ? 2'd2 : 2'd3;
+  assign slew       = wake_gear && gear_count != '0;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -352,20 +526,52 @@ module vinsco_sequencer (
       measure_log     <= '0;
       divide_start    <= 1'b0;
       divide_fine     <= 1'b0;
+      divide_band     <= 1'b0;
       offset_down     <= 1'b0;
       sum_offset      <= '0;
       sum_nominal     <= '0;
       wake_integer    <= 5'(BAND_START);
       wake_fraction   <= '0;
-      wake_sum        <= '0;
-      wake_first      <= '0;
-      wake_first_valid <= 1'b0;
-      wake_valid      <= '0;
-      wake_slot       <= '0;
-      wake_mean       <= '0;
-      wake_drift      <= '0;
-      wake_product    <= '0;
+      landing_count   <= '0;
+      landing_sum     <= '0;
+      landing_ref     <= '0;
+      searching       <= 1'b0;
+      search_late     <= 1'b0;
+      moves_issued    <= '0;
+      tile_high       <= '0;
+      tile_lag        <= '0;
+      tile_elapsed    <= 5'd31;
+      rate_elapsed    <= 5'(LANDING_AGE);
+      rate_lag        <= '0;
+      rate            <= '0;
+      rate_periods    <= '0;
+      correction      <= '0;
+      fine_target     <= '0;
+      band_target     <= '0;
+      band_step       <= 9'(FINE_UNITS / 4);
+      band_count_low  <= '0;
+      band_count_high <= '0;
+      second          <= 1'b0;
+      rate_moves      <= '0;
+      fine_shift      <= '0;
+      band_taken      <= '0;
+      k_now           <= '0;
+      sum_fit         <= '0;
+      fit_ok          <= 1'b0;
+      move_factor     <= '0;
+      reads           <= '0;
+      pairs           <= '0;
+      sum_diff        <= '0;
+      previous_e      <= '0;
+      previous_moves  <= '0;
+      have_previous   <= 1'b0;
+      wake_phase      <= '0;
       wake_step       <= '0;
+      wake_move       <= '0;
+      align_request   <= 1'b0;
+      integ_load      <= 1'b0;
+      integ_step      <= '0;
+      wake_gear       <= 1'b0;
       deadline        <= '0;
       deadline_active <= 1'b0;
       gear_count      <= '0;
@@ -390,6 +596,9 @@ module vinsco_sequencer (
     end else begin
       measure_request <= 1'b0;
       divide_start    <= 1'b0;
+      wake_move       <= '0;
+      align_request   <= 1'b0;
+      integ_load      <= 1'b0;
       step            <= step + 1'b1;
       if (gear_count != '0) gear_count <= gear_count - 1'b1;
 
@@ -410,6 +619,9 @@ module vinsco_sequencer (
         phase           <= 3'd0;
         deadline_active <= 1'b0;
         gear_count      <= '0;
+        wake_gear       <= 1'b0;
+        landing_count   <= '0;
+        wake_step       <= '0;
         dco_en          <= 1'b0;
         cal_err         <= 1'b0;
         core_word       <= 25'(COUNT_MODULUS << FRAC_BITS);
@@ -490,7 +702,8 @@ module vinsco_sequencer (
                 phase           <= 3'd1;
               end
               3'd1: if (measure_done) begin
-                count_first <= count;
+                count_first    <= count;
+                band_count_low <= count;
                 if (band_decided == 5'd31 && too_fast) begin
                   state    <= S_END_BAND;
                   slow_end <= 1'b1;
@@ -509,6 +722,7 @@ module vinsco_sequencer (
                 end
               end
               default: if (measure_done) begin
+                band_count_high <= count;
                 if (distance_first <= distance_second) band_select <= band_decided;
                 state <= S_GAIN;
                 phase <= 3'd0;
@@ -570,8 +784,20 @@ module vinsco_sequencer (
                 divide_start <= 1'b1;
                 phase        <= 3'd5;
               end
-              default: if (divide_valid) begin
-                fine_center <= (fine_interpolated > 16'(FINE_UNITS)) ? 9'(FINE_UNITS) : fine_interpolated[8:0];
+              3'd5: if (divide_valid) begin
+                fine_center  <= (fine_interpolated > 16'(FINE_UNITS)) ? 9'(FINE_UNITS) : fine_interpolated[8:0];
+                divide_fine  <= 1'b0;
+                divide_band  <= 1'b1;
+                divide_start <= band_count_low > band_count_high;
+                phase        <= (band_count_low > band_count_high) ? 3'd6 : 3'd7;
+              end
+              3'd6: if (divide_valid) begin
+                band_step   <= (divide_quotient > 16'(FINE_UNITS)) ? 9'(FINE_UNITS) : divide_quotient[8:0];
+                divide_band <= 1'b0;
+                phase       <= 3'd7;
+              end
+              default: begin
+                divide_band <= 1'b0;
                 state     <= S_LEARN;
                 phase     <= 3'd0;
                 step      <= '0;
@@ -633,15 +859,22 @@ module vinsco_sequencer (
             core_word   <= word;
             spread_run  <= spread_en;
             spread_hold <= 1'b0;
+            if (gear_count == '0) begin
+              wake_gear <= 1'b0;
+              wake_step <= '0;
+            end
             if (standby) begin
-              state       <= S_SLEEP;
-              step        <= '0;
+              state         <= S_SLEEP;
+              step          <= '0;
+              landing_count <= '0;
               freeze      <= 1'b1;
               div_hold    <= 1'b1;
               lock_arm    <= 1'b0;
               k_track     <= 1'b0;
               spread_hold <= 1'b1;
               gear_count  <= '0;
+              wake_gear   <= 1'b0;
+              wake_step   <= '0;
               deadline_active <= 1'b0;
             end
           end
@@ -650,6 +883,7 @@ module vinsco_sequencer (
           S_SLEEP: begin
             if (step == 11'(SLEEP_CYCLES - 1)) begin
               state         <= S_STANDBY;
+              step          <= '0;
               dco_en        <= 1'b0;
               wake_integer  <= (word_rounded[24:FRAC_BITS] < 5'(COUNT_MODULUS)) ? 5'(COUNT_MODULUS)
                                                                              : word_rounded[24:FRAC_BITS];
@@ -657,88 +891,221 @@ module vinsco_sequencer (
             end
           end
 
-          // ring stopped; the integer word and r = 0 are set up for the wake
+          // ring stopped at the held codes. the divider's hold is let go here, while ckr is stopped, so
+          // that the ring's first edge releases it, and the ring starts CAL_STANDBY cycles later at the
+          // soonest, so that every start sees the same release. the reads of the landing at the end of a
+          // cold start leave at once, a real standby when it is let go.
           S_STANDBY: begin
             core_word   <= {wake_integer, 20'b0};
             wake_mode   <= 1'b1;
             dither_core <= 1'b0;
-            if (!standby) begin
+            div_hold    <= 1'b0;
+            if (step >= 11'(CAL_STANDBY) && (calibrating || !standby)) begin
               state           <= S_WAKE;
-              phase           <= 3'd0;
+              wake_phase      <= 4'(W_LAUNCH);
+              wake_step       <= calibrating ? 3'd0 : 3'd1;
               step            <= '0;
               dco_en          <= 1'b1;
-              deadline        <= 12'(WAKE_LIMIT - 1);
-              deadline_active <= 1'b1;
+              searching       <= 1'b0;
+              moves_issued    <= '0;
+              if (!calibrating) begin
+                deadline        <= 12'(WAKE_LIMIT - 1);
+                deadline_active <= 1'b1;
+              end
             end
           end
 
-          // four restarts at the integer word, one correction through G, then the loop closes
+          // wake: landing, search by whole periods, a first correction, a second measurement on the
+          // running ring, then the loop closes at the word. a ring that has not started by the search's
+          // first reads is dead.
           S_WAKE: begin
-            case (phase)
-              3'd0: begin
-                if (ckr_alive) begin
-                  phase <= 3'd1;
-                  step  <= '0;
-                end else if (step == 11'(START_LIMIT - 1)) begin
-                  state   <= S_CAL_ERR;
-                  cal_err <= 1'b1;
-                  timeout <= 1'b1;
+            if (step == 11'(ALIVE_CHECK) && !ckr_alive && wake_phase == 4'(W_SEARCH)) begin
+              state   <= S_CAL_ERR;
+              cal_err <= 1'b1;
+              timeout <= 1'b1;
+            end
+            case (wake_phase)
+              4'(W_LAUNCH): if (step == 11'(LANDING_READ - 1)) wake_phase <= 4'(W_SEARCH);
+
+              4'(W_SEARCH): begin
+                if (calibrating) begin
+                  // landing reads at the end of cold start: four stops and starts, then a wake
+                  landing_count <= landing_count + 1'b1;
+                  landing_sum   <= (landing_count == '0) ? 18'(e) : landing_sum + 18'(e);
+                  if (landing_count == 3'(LANDING_READS - 1))
+                    landing_ref <= ((landing_sum + 18'(e)) >>> 2) - (expected <<< 1);
+                  state    <= S_SLEEP;
+                  step     <= '0;
+                  div_hold <= 1'b1;
+                end else if (valid_code) begin
+                  rate_lag     <= moved_lag;
+                  rate_elapsed <= elapsed;
+                  rate_moves   <= moves_visible;
+                  second       <= 1'b0;
+                  wake_phase   <= 4'(W_RATE);
+                  wake_step    <= 3'd3;
+                end else if (!searching) begin
+                  searching    <= 1'b1;
+                  search_late  <= late_now;
+                  wake_step    <= 3'd2;
+                  wake_move    <= late_now ? 5'(tile_product >>> 24) : -5'(tile_product >>> 24);
+                  moves_issued <= late_now ? 7'(tile_product >>> 24) : -7'(tile_product >>> 24);
+                  tile_lag     <= 24'($signed({1'b0, k_gain}) * 7'(tile_product >>> 24)) + 24'(TILE_HIGH << 8)
+                                  - landing_mirror;
+                  tile_elapsed <= target_elapsed;
+                  tile_high    <= first_tile >>> 1;
+                end else if (elapsed > 5'(SEARCH_LIMIT)) begin
+                  // no drift inside the search's reach: the loop closes as it stands
+                  wake_phase <= 4'(W_CLOSE);
+                end else begin
+                  wake_move    <= search_late ? 5'(tile_advance) : -5'(tile_advance);
+                  moves_issued <= search_late ? moves_issued + 7'(tile_advance) : moves_issued - 7'(tile_advance);
+                  tile_lag     <= tile_lag + 24'($signed({1'b0, k_gain}) * $signed({1'b0, tile_advance}));
+                  tile_elapsed <= target_elapsed;
+                  tile_high    <= 24'(edge_product >>> 12);
                 end
               end
-              3'd1: if (step == 11'(WAKE_SETTLE - 1)) begin
-                phase      <= 3'd2;
-                step       <= '0;
-                div_hold         <= 1'b0;
-                wake_slot        <= '0;
-                wake_sum         <= '0;
-                wake_valid       <= '0;
-                wake_first_valid <= 1'b0;
+
+              // rate of the lag in Q.8 lsb a cycle. the first pass takes it again with the moves counted in
+              // periods of the drifted ring, K + rate / N lsb each: rate (1 + M / (N E)).
+              4'(W_RATE): begin
+                rate        <= second ? (fit_ok ? 24'(fit_product >>> 16) :
+                                         (pairs >= 4'd2) ? 24'(difference_product >>> 12) : 24'(expected))
+                                      : 24'(rate_product >>> 12);
+                move_factor <= 24'(($signed(rate_moves) * $signed({1'b0, reciprocal(wake_integer)}))
+                                   * $signed({1'b0, reciprocal(rate_elapsed)}));
+                k_now       <= {2'b0, k_gain};
+                wake_phase  <= (second || rate_moves == '0) ? 4'(W_FINE) : 4'(W_MOVED);
               end
-              // the divider is released every 5 cycles, three times. the third and fourth conversions
-              // after a release come from fb edges one division apart, and the ring's phase at the
-              // release enters both alike, so their difference is one cycle of drift alone. the pair
-              // is read 5 and 6 cycles after the release, and the divider is held again in between.
-              3'd2: begin
-                wake_slot <= (wake_slot == 3'(WAKE_PERIOD - 1)) ? '0 : wake_slot + 1'b1;
-                div_hold  <= (step >= 11'(WAKE_LAST_HOLD)) || (wake_slot == 3'(WAKE_PERIOD - 2));
-                if (wake_slot == 3'(WAKE_PERIOD - 1)) begin
-                  wake_first       <= e;
-                  wake_first_valid <= valid_code;
+              4'(W_MOVED): begin
+                k_now      <= 16'($signed({2'b0, k_gain}) + 16'(rescale_product >>> 12));
+                rate       <= rate + 24'((rate * move_factor) >>> 24);
+                wake_phase <= 4'(W_FINE);
+              end
+
+              // the ring's error against the word in Q.16 dco periods a cycle, less what the integer word
+              // itself adds
+              // the core goes back to the word here, so that its phase error has settled by the second
+              // measurement's first read
+              4'(W_FINE): begin
+                correction <= 24'(periods_product >>> 8) - 24'(wake_fraction >>> 4);
+                core_word  <= word;
+                wake_mode  <= 1'b0;
+                wake_phase <= 4'(W_BAND);
+              end
+
+              // fine code after the correction through 1/G, and in the first pass up to two band steps
+              // at their cold-start size to keep it FINE_AIM codes inside the tracking limits
+              4'(W_BAND): begin
+                fine_shift <= fine_change;
+                if (second) begin
+                  // the remainder goes to the held integrator with its fraction, where the fine code's
+                  // dither takes it up, and the band step's size is taken as measured
+                  if (band_taken == -3'sd1) band_step <= 9'($signed({1'b0, band_step}) + 10'(fine_change));
+                  if (band_taken == 3'sd1)  band_step <= 9'($signed({1'b0, band_step}) - 10'(fine_change));
+                  integ_load <= 1'b1;
+                  integ_step <= (fine_product > 48'sd134217727)  ? -24'sd8388607 :
+                                (fine_product < -48'sd134217727) ?  24'sd8388607 : -24'(fine_product >>> 4);
+                  wake_phase <= 4'(W_SETTLE);
+                end else if (fine_moved < 12'sd0 + FINE_AIM_LOW && band_select > 5'd1
+                    && fine_moved + $signed({3'b0, band_step}) < 12'sd0 + FINE_AIM_LOW) begin
+                  fine_target <= fine_moved + $signed({2'b0, band_step, 1'b0});
+                  band_target <= band_select - 5'd2;
+                  band_taken  <= -3'sd2;
+                end else if (fine_moved < 12'sd0 + FINE_AIM_LOW && band_select != 5'd0) begin
+                  fine_target <= fine_moved + $signed({3'b0, band_step});
+                  band_target <= band_select - 5'd1;
+                  band_taken  <= -3'sd1;
+                end else if (fine_moved > 12'sd0 + FINE_AIM_HIGH && band_select < 5'd30
+                             && fine_moved - $signed({3'b0, band_step}) > 12'sd0 + FINE_AIM_HIGH) begin
+                  fine_target <= fine_moved - $signed({2'b0, band_step, 1'b0});
+                  band_target <= band_select + 5'd2;
+                  band_taken  <= 3'sd2;
+                end else if (fine_moved > 12'sd0 + FINE_AIM_HIGH && band_select != 5'd31) begin
+                  fine_target <= fine_moved - $signed({3'b0, band_step});
+                  band_target <= band_select + 5'd1;
+                  band_taken  <= 3'sd1;
+                end else begin
+                  fine_target <= fine_moved;
+                  band_target <= band_select;
+                  band_taken  <= '0;
                 end
-                if (step != '0 && wake_slot == '0 && wake_first_valid && valid_code) begin
-                  wake_sum   <= wake_sum + 19'(e) - 19'(wake_first);
-                  wake_valid <= wake_valid + 1'b1;
+                if (!second) wake_phase <= 4'(W_APPLY);
+              end
+
+              // the first correction, and the periods that bring the fb back near mid code
+              4'(W_APPLY): begin
+                step          <= '0;
+                fine_center <= (fine_center + fine_target - $signed({3'b0, fine_code}) < 12'sd0) ? 9'd0 :
+                               (fine_center + fine_target - $signed({3'b0, fine_code}) > 12'sd0 + FINE_UNITS)
+                                 ? 9'(FINE_UNITS)
+                                 : 9'(fine_center + fine_target - $signed({3'b0, fine_code}));
+                band_select   <= band_target;
+                wake_move     <= 5'((recenter_product + 48'sd8388608) >>> 24);
+                moves_issued  <= moves_issued + 7'((recenter_product + 48'sd8388608) >>> 24);
+                reads         <= '0;
+                pairs         <= '0;
+                sum_diff      <= '0;
+                sum_fit       <= '0;
+                fit_ok        <= 1'b1;
+                rate_moves    <= moves_issued + 7'((recenter_product + 48'sd8388608) >>> 24);
+                have_previous <= 1'b0;
+                wake_phase    <= 4'(W_MEASURE);
+                wake_step     <= 3'd4;
+              end
+
+              // the loop closes once the corrected ring has reached the fb, with the alignment of that
+              // conversion, so that it starts from no phase error and no drift
+              4'(W_SETTLE): wake_phase <= 4'(W_CLOSE);
+
+              // second measurement, with the core back at the word: MEASURE_READS conversions from
+              // READ_FIRST on. the slope is the least-squares fit when every read was valid and no move
+              // lay between them, else the mean of the differences of neighbouring conversions that no
+              // move lies between, so that each move starts a fresh intercept. a move is sent whenever a
+              // code comes near an end of the TDC's window.
+              4'(W_MEASURE): if (step >= 11'(READ_FIRST)) begin
+                reads <= reads + 1'b1;
+                sum_fit <= sum_fit + 22'($signed({1'b0, reads, 1'b0} - 6'(MEASURE_READS - 1)) * e);
+                if (!valid_code || moves_visible != rate_moves || reads >= 4'(MEASURE_READS)) fit_ok <= 1'b0;
+                if (valid_code) begin
+                  if (have_previous && previous_moves == moves_visible) begin
+                    sum_diff <= sum_diff + 18'(e) - 18'(previous_e);
+                    pairs    <= pairs + 1'b1;
+                  end
+                  previous_e     <= e;
+                  previous_moves <= moves_visible;
+                  have_previous  <= 1'b1;
+                end else begin
+                  have_previous <= 1'b0;
                 end
-                if (step == 11'(WAKE_LAST_READ)) phase <= 3'd3;
+                if ((reads >= 4'(MEASURE_READS - 1) && pairs >= 4'(MEASURE_PAIRS - 1) && have_previous
+                     && previous_moves == moves_visible && valid_code) || reads == 4'(MEASURE_LIMIT - 1)) begin
+                  // the last read places the fb near mid code for the alignment that closes the loop,
+                  // from its code and the last step, over the cycles until the alignment reads it
+                  wake_move    <= 5'((center_product + 48'sd8388608) >>> 24);
+                  moves_issued <= moves_issued + 7'((center_product + 48'sd8388608) >>> 24);
+                  second       <= 1'b1;
+                  wake_phase   <= 4'(W_RATE);
+                end else if (moves_pending == '0 && code > 6'(CODE_MAX - CODE_MARGIN)) begin
+                  wake_move    <= 5'sd1;
+                  moves_issued <= moves_issued + 7'sd1;
+                end else if (moves_pending == '0 && code < 6'(CODE_MARGIN)) begin
+                  wake_move    <= -5'sd1;
+                  moves_issued <= moves_issued - 7'sd1;
+                end
               end
-              3'd3: begin
-                wake_mean <= 18'(wake_mean_product >>> 8);
-                phase     <= 3'd4;
-              end
-              3'd4: begin
-                wake_drift <= wake_mean - expected;
-                phase      <= 3'd5;
-              end
-              3'd5: begin
-                wake_product <= wake_drift * $signed({1'b0, k_inv});
-                phase        <= 3'd6;
-              end
-              3'd6: phase <= 3'd7;
+
               default: begin
-                if (wake_valid != '0) begin
-                  if (fine_corrected < 23'sd0)                    fine_center <= 9'd0;
-                  else if (fine_corrected > 23'sd0 + FINE_UNITS)  fine_center <= 9'(FINE_UNITS);
-                  else                                            fine_center <= fine_corrected[8:0];
-                end
-                state       <= S_RUN;
+                state         <= S_RUN;
+                align_request <= 1'b1;
                 core_word   <= word;
                 wake_mode   <= 1'b0;
                 dither_core <= dither_en;
                 freeze      <= 1'b0;
                 div_hold    <= 1'b0;
-                // 8 cycles of proportional pull-in, then 16 at doubled gains. the restart leaves up to half a
-                // dco period of phase error, which the integrator would otherwise take up and unwind slowly.
-                gear_count  <= 5'(GEAR_CYCLES + PULL_CYCLES);
+                gear_count  <= 5'(2 * WAKE_GEAR);
+                wake_gear   <= 1'b1;
+                wake_step   <= 3'd5;
                 lock_arm    <= 1'b1;
                 k_track     <= 1'b1;
               end
@@ -754,8 +1121,6 @@ module vinsco_sequencer (
         endcase
       end
 
-      // rounded correction, computed one cycle ahead of its use
-      wake_step <= 22'((correction_product + 52'sd1073741824) >>> 31);
     end
   end
 

@@ -104,12 +104,18 @@ def test_nearest_modulus_keeps_the_divider_configuration():
     assert fit.nearest({"16": 1.0, "24": 1.0}, 15) == 16
 
 
+def thresholds(step, first=1e-10):
+    return [first + index * step for index in range(tdc.CODES)]
+
+
 def plant_data():
     return {"corner": "tt", "temperature": 25.0,
-            "ring": {**KNOWN, "drift": [4e-4, 0.0], "startup_s": 2e-11},
-            "thresholds": [1e-10 + index * 15e-12 for index in range(tdc.CODES)], "done_delay_s": 9e-10,
+            "ring": {**KNOWN, "drift": [4e-4, 0.0], "drift_pct": {"0": 2.4, "16": 2.9, "31": 3.4},
+                     "startup_s": 2e-11},
+            "thresholds": thresholds(15e-12), "done_delay_s": 9e-10,
             "divider_delay_s": {"15": 5e-11, "24": 5e-11}, "fb_width_s": {"15": 6.7e-10, "24": 1.1e-9},
-            "restart_edges": 9, "clk_to_q_s": 4e-11, "setup_s": 5e-12}
+            "restart_edges": 9, "clk_to_q_s": 4e-11, "setup_s": 5e-12,
+            "thresholds_minus20": thresholds(14.7e-12, 0.98e-10), "thresholds_plus20": thresholds(15.45e-12)}
 
 
 def test_plant_file_round_trip(tmp_path):
@@ -131,6 +137,12 @@ def test_plant_file_round_trip(tmp_path):
     lambda data: data["ring"].update(startup_s=float("nan")),
     lambda data: data.pop("clk_to_q_s"),
     lambda data: data.update(restart_edges="nine"),
+    lambda data: data["thresholds_plus20"].reverse(),
+    lambda data: data["thresholds_minus20"].pop(),
+    lambda data: data["thresholds_minus20"].__setitem__(5, float("nan")),
+    lambda data: data["thresholds_plus20"].__setitem__(5, "7e-11"),
+    lambda data: data["ring"].update(drift_pct={"0": -2.4}),
+    lambda data: data["ring"].update(drift_pct={}),
 ])
 def test_plant_file_refuses_garbled_fields(tmp_path, damage):
     data = plant_data()
@@ -138,6 +150,42 @@ def test_plant_file_refuses_garbled_fields(tmp_path, damage):
     (tmp_path / "plant.json").write_text(json.dumps(data))
     with pytest.raises(ValueError):
         fit.load(tmp_path / "plant.json")
+
+
+@pytest.mark.parametrize("field", ["thresholds_minus20", "thresholds_plus20", "drift_pct"])
+def test_plant_file_without_the_wake_tables_is_refused(tmp_path, field):
+    data = plant_data()
+    (data["ring"] if field == "drift_pct" else data).pop(field)
+    (tmp_path / "plant.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="make plant-tables"):
+        fit.load(tmp_path / "plant.json")
+
+
+def test_thresholds_follow_the_warming_between_the_three_tables():
+    fitted = fit.Fit(**plant_data())
+    own, cooler, warmer = (np.array(table) for table in
+                           (fitted.thresholds, fitted.thresholds_minus20, fitted.thresholds_plus20))
+    assert fitted.thresholds_at(0.0) == pytest.approx(own, abs=1e-18)
+    assert fitted.thresholds_at(20.0) == pytest.approx(warmer, abs=1e-18)
+    assert fitted.thresholds_at(-20.0) == pytest.approx(cooler, abs=1e-18)
+    assert fitted.thresholds_at(5.0) == pytest.approx(0.75 * own + 0.25 * warmer, abs=1e-18)
+    assert fitted.thresholds_at(-10.0) == pytest.approx((own + cooler) / 2, abs=1e-18)
+    # past 20 C each way the nearer pair is extended
+    assert fitted.thresholds_at(30.0) == pytest.approx(own + 1.5 * (warmer - own), abs=1e-18)
+    assert fitted.thresholds_at(-30.0) == pytest.approx(own + 1.5 * (cooler - own), abs=1e-18)
+    assert measure.linearity(fitted.thresholds_at(20.0))[0] == pytest.approx(15.45e-12)
+    with pytest.raises(ValueError):
+        fitted.thresholds_at(float("nan"))
+
+
+def test_largest_drift_and_drifted_steps_of_a_plant():
+    data = plant_data()
+    fitted = fit.Fit(**data)
+    assert fitted.largest_drift_pct() == 3.4
+    figures = model.block_figures(data)
+    assert figures["tdc_step_minus20_ps"] == pytest.approx(14.7)
+    assert figures["tdc_step_plus20_ps"] == pytest.approx(15.45)
+    assert figures["ring_drift_pct_max"] == 3.4
 
 
 def test_plant_file_must_exist_and_parse(tmp_path):
@@ -188,6 +236,9 @@ def test_plant_tables_say_how_they_are_made(corner):
     fitted = fit.load(fit.Path(__file__).parent / "cases" / f"plant_{corner}.json")
     assert fitted.generated_by == "make plant-tables"
     assert fitted.corner == corner
+    # each drifted table comes from a run at its own temperature
+    for name in ("thresholds_minus20", "thresholds_plus20"):
+        assert np.max(np.abs(np.subtract(getattr(fitted, name), fitted.thresholds))) > 1e-14, name
 
 
 def test_plant_tables_target_runs_the_model_bench(tmp_path):

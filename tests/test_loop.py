@@ -1,12 +1,14 @@
 import dataclasses
+import json
 import shutil
 import subprocess
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from vinsco import dco, fit, fixed, loop, measure, model, spice, tdc
+from vinsco import dco, fit, fixed, logic, loop, measure, model, spice, tdc
 
 ON_TIME_PI_STEP = fixed.pi_step
 STOP_DELAY_S = 18e-12
@@ -741,3 +743,74 @@ def test_the_preset_reaches_the_logic_as_its_reset_value():
     assert log["ckr"][0]["integ"] == lock.integ_preset
     with pytest.raises(ValueError):
         loop.integ_literal(1 << 36)
+
+
+# logic bench: cocotb's count of failed tests against the cases' records
+
+def case_records(*passed):
+    return {f"case {index}": {"passed": value, "misses": [] if value else ["missed"], "figures": {}}
+            for index, value in enumerate(passed)}
+
+
+def test_failed_cases_agreeing_with_cocotb_are_counted():
+    assert logic.counted_failures(4, 2, case_records(True, False, True, False)) == 2
+    assert logic.counted_failures(2, 0, case_records(True, True)) == 0
+
+
+def test_failed_cases_disagreeing_with_cocotb_are_an_error():
+    with pytest.raises(RuntimeError, match="1 cocotb tests failed against 2 failed records"):
+        logic.counted_failures(4, 1, case_records(True, False, True, False))
+    with pytest.raises(RuntimeError, match="3 cocotb tests failed against 2 failed records"):
+        logic.counted_failures(4, 3, case_records(True, False, True, False))
+
+
+def test_a_case_without_its_record_is_an_error():
+    # the failed counts agree, but the test that crashed before saving left no record
+    with pytest.raises(RuntimeError, match="3 records for 4 cocotb tests"):
+        logic.counted_failures(4, 1, case_records(True, False, True))
+    with pytest.raises(RuntimeError, match="no cocotb test ran"):
+        logic.counted_failures(0, 0, {})
+
+
+class FakeRunner:
+    """Stands in for cocotb's Icarus runner and saves the given records, as the tests would."""
+
+    def __init__(self, records):
+        self.records = records
+
+    def build(self, **options):
+        pass
+
+    def test(self, extra_env, results_xml, **options):
+        if self.records is not None:
+            Path(extra_env["VINSCO_RESULTS"]).write_text(json.dumps(self.records))
+        return Path(results_xml)
+
+
+def fake_cocotb(monkeypatch, records, tests, failed):
+    import cocotb_tools.runner
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: FakeRunner(records))
+    monkeypatch.setattr(cocotb_tools.runner, "get_results", lambda xml: (tests, failed))
+
+
+def test_logic_cases_accept_failed_tests_that_their_records_explain(tmp_path, monkeypatch):
+    records = case_records(True, False, False)
+    fake_cocotb(monkeypatch, records, 3, 2)
+    assert logic.cocotb_run(tmp_path, "logic_cases", {}, sources=["top.sv"], failing_records=True) == records
+    fake_cocotb(monkeypatch, records, 3, 1)
+    with pytest.raises(RuntimeError, match="1 cocotb tests failed against 2 failed records"):
+        logic.cocotb_run(tmp_path, "logic_cases", {}, sources=["top.sv"], failing_records=True)
+    fake_cocotb(monkeypatch, None, 3, 0)
+    with pytest.raises(RuntimeError, match="0 records for 3 cocotb tests"):
+        logic.cocotb_run(tmp_path, "logic_cases", {}, sources=["top.sv"], failing_records=True)
+
+
+def test_model_runs_fail_on_any_failed_test(tmp_path, monkeypatch):
+    # without failing_records a failed test is an error, even when a failed record agrees with it
+    fake_cocotb(monkeypatch, case_records(False), 1, 1)
+    with pytest.raises(RuntimeError, match="1 of 1 cocotb tests in model_runs failed"):
+        logic.cocotb_run(tmp_path, "model_runs", {}, sources=["top.sv"])
+    records = {"word 16": {"word": 16.0}}
+    fake_cocotb(monkeypatch, records, 1, 0)
+    assert logic.cocotb_run(tmp_path, "model_runs", {}, sources=["top.sv"]) == records

@@ -59,15 +59,19 @@ def test_design_gains_give_eight_megahertz():
 
 
 def test_raised_gain_modes_peak_modestly_over_the_gain_error():
-    # the learning gear and the wake's pull-in, as the logic forms them, at the design point and 30% off
+    # the learning gear and the wake's two closing gears, as the logic forms them, at the design point and
+    # 30% off; 1.25 KP rounds down from 9453.75
     assert model.mode_gains("gear") == (11344 / 65536, 304 / 65536)
-    assert model.mode_gains("pull") == (11344 / 65536, 0.0)
+    assert model.mode_gains("wake_first") == (11344 / 65536, 608 / 65536)
+    assert model.mode_gains("wake_second") == (9453 / 65536, 304 / 65536)
     for gain_error in (0.7, 1.0, 1.3):
         figures = model.mode_figures(gain_error)
-        assert figures["gear_peaking_db"] < 1.5 and figures["pull_peaking_db"] < 0.5, figures
+        assert figures["gear_peaking_db"] < 1.5, figures
+        assert figures["wake_first_peaking_db"] < 3.0 and figures["wake_second_peaking_db"] < 2.0, figures
     figures = model.mode_figures()
     assert figures["gear_bandwidth_mhz"] == pytest.approx(15.3, abs=0.1)
-    assert figures["pull_bandwidth_mhz"] == pytest.approx(14.1, abs=0.1)
+    assert figures["wake_first_bandwidth_mhz"] == pytest.approx(16.25, abs=0.1)
+    assert figures["wake_second_bandwidth_mhz"] == pytest.approx(11.75, abs=0.1)
 
 
 def test_proportional_loop_poles_leave_out_the_cancelled_root():
@@ -257,8 +261,10 @@ def test_plant_settles_vinsco_loop_on_its_word(tmp_path):
         "corner": "tt", "temperature": 25.0,
         "ring": {"band_weights": [2, 4, 8, 16], "polynomial": [95.75e-12, 7e-12, 0, 0],
                  "slope": [256 * 0.174e-12, 0, 0], "curvature": [-256 ** 2 * 7.5e-17, 0],
-                 "drift": [5e-4, 0.0], "startup_s": 2e-11},
+                 "drift": [5e-4, 0.0], "drift_pct": {"0": 1.0}, "startup_s": 2e-11},
         "thresholds": [1e-10 + index * 7.625e-12 for index in range(64)], "done_delay_s": 9e-10,
+        "thresholds_minus20": [1e-10 + index * 7.5e-12 for index in range(64)],
+        "thresholds_plus20": [1e-10 + index * 7.75e-12 for index in range(64)],
         "divider_delay_s": {"15": 4.7e-11, "16": 4.7e-11, "24": 4.7e-11},
         "fb_width_s": {"15": 6.7e-10, "16": 1e-9, "24": 1.2e-9},
         "restart_edges": 9, "clk_to_q_s": 3.8e-11, "setup_s": 5e-12}))
@@ -288,7 +294,9 @@ def synthetic_record(settle_cycle=500, wake_settle=30):
         wakes[name] = {"standby": start, "wake": start + 20, "time": 1e-9 + (start + 20) * 4e-9,
                        "end": start + 320}
     times, phases = ring_trace(frequencies)
-    rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0} for time, phase in zip(times, phases)]
+    locked = np.append(frequencies > 0, True)
+    rows = [{"time": time, "phase": phase, "band": 7, "fine": 147, "e": 0.0, "locked": int(high)}
+            for time, phase, high in zip(times, phases, locked)]
     window = {"times": list(times[700:1701]), "phases": list(phases[700:1701]), "cycles": 1000}
     return {"word": word, "release": 1e-9, "enabled": 4, "locked": 700, "window": window, "k_logic": 22.0,
             "g_logic": 0.02,
@@ -302,10 +310,12 @@ def test_record_figures_known_answers():
 
     fitted = fit.Fit(corner="tt", temperature=25.0,
                      ring={"band_weights": [2, 4, 8, 16], "polynomial": [166.7e-12 - 7 * 5e-12, 5e-12, 0, 0],
-                           "slope": [256 * 0.2e-12, 0, 0], "curvature": [0, 0], "drift": [0, 0], "startup_s": 0},
+                           "slope": [256 * 0.2e-12, 0, 0], "curvature": [0, 0], "drift": [0, 0],
+                           "drift_pct": {"0": 0.0}, "startup_s": 0},
                      thresholds=[1e-10 + index * 7.5e-12 for index in range(64)], done_delay_s=9e-10,
                      divider_delay_s={"24": 5e-11}, fb_width_s={"24": 1e-9}, restart_edges=9, clk_to_q_s=4e-11,
-                     setup_s=5e-12)
+                     setup_s=5e-12, thresholds_minus20=[1e-10 + index * 7.4e-12 for index in range(64)],
+                     thresholds_plus20=[1e-10 + index * 7.6e-12 for index in range(64)])
     figures, notes = model.record_figures(synthetic_record(), fitted)
     assert not notes
     assert figures["coldlock_us"] == pytest.approx(516 * 4e-3, abs=4e-3)
@@ -393,3 +403,133 @@ def test_plant_ring_keeps_its_edges_through_retune_stop_and_start():
     ring.start(1000e-12, 150e-12, 20e-12)
     assert ring.edge(4) == pytest.approx(1020e-12)
     assert ring.edge(6) == pytest.approx(1320e-12)
+
+
+def test_window_passes_take_the_edges_of_each_window():
+    # a 3 LSB error at edge 100 fails the windows ending at 100 to 116, and a 2000 ppm cycle from edge 150
+    # the windows ending at 151 to 166 (125 ppm each)
+    frequencies = np.full(200, 6e9)
+    frequencies[150] *= 1 + 2000e-6
+    times, phases = ring_trace(frequencies)
+    errors = np.zeros(times.size)
+    errors[100] = -3.0
+    passes = model.window_passes(times, phases, errors, 6e9)
+    assert not passes[:16].any()
+    assert passes[16:100].all() and passes[117:151].all() and passes[167:].all()
+    assert not passes[100:117].any() and not passes[151:167].any()
+
+
+def test_false_and_missed_locks_on_known_rows():
+    passes = np.array([0, 0, 1, 1, 1, 1, 0, 1, 1, 1], bool)
+    locked = np.array([1, 0, 0, 1, 1, 0, 1, 1, 0, -1])
+    assert model.false_locks(passes, locked) == 2
+    assert model.missed_locks(passes, locked) == 4
+
+
+def test_locked_time_is_the_start_of_the_last_high_run():
+    times = 1e-9 + 4e-9 * np.arange(10)
+    assert model.locked_time(times, [0, 1, 1, 0, 1, 1, 1, 1, 1, 1], 3e-9) == pytest.approx(14e-9)
+    assert model.locked_time(times, [1] * 10, 3e-9) == pytest.approx(-2e-9)
+    assert model.locked_time(times, [1] * 9 + [0], 3e-9) is None
+    assert model.locked_time(times, [1] * 9 + [-1], 3e-9) is None
+
+
+def test_step_cycles_count_each_step():
+    steps = [0, 1, 1, 2, 2, 2, 3, 3, 4, 4, 4, 4, 5, 5, 5, 5, 5, 0, 0]
+    assert model.step_cycles(steps) == {1: 2, 2: 3, 3: 2, 4: 4, 5: 5}
+    assert model.step_cycles([-1] * 40) is None
+
+
+def wake_rows(offset=-1, scale=1.0):
+    """A word-24 record with one wake at edge 120: the ring stops over 100 to 119, runs 3000 ppm fast to 150
+    and exactly at the target after; locked is high to 99, at 130 to 139 and from 170."""
+    word = 24.0
+    frequencies = np.full(400, word * REFERENCE * scale)
+    frequencies[100:120] = 0
+    frequencies[120:150] *= 1 + 3000e-6
+    times, phases = ring_trace(frequencies)
+    locked = np.zeros(times.size, int)
+    locked[:100] = locked[130:140] = locked[170:] = 1
+    steps = np.zeros(times.size, int)
+    for step, (first, last) in enumerate(((119, 122), (122, 125), (125, 127), (127, 137), (137, 153)), 1):
+        steps[first:last] = step
+    rows = [{"time": time, "phase": phase, "e": 0.0, "fine": index % 256, "locked": int(locked[index]),
+             "wake_step": int(steps[index]), "offset": offset} for index, (time, phase) in enumerate(zip(times, phases))]
+    wake = {"standby": 100, "wake": 120, "time": times[120], "end": 400}
+    return {"word": word, "rows": rows, "wakes": {"plus20_p0": wake}}
+
+
+def test_wake_figures_known_answers():
+    cases, notes = model.wake_figures(wake_rows())
+    found = cases["plus20_p0"]
+    assert not notes
+    # the first clean window spans edges 150 to 166
+    assert found["relock_ns"] == pytest.approx(46 * 4, abs=1e-6)
+    assert found["relock_fine"] == 166
+    assert found["locked_ns"] == pytest.approx(50 * 4, abs=1e-6)
+    # row 119 is in step 1 but before the wake
+    assert found["steps"] == {1: 2, 2: 3, 3: 2, 4: 10, 5: 16}
+    assert found["false_locks"] == 10
+    # edges 167 to 169 pass with locked low; the relock read itself is not counted
+    assert found["missed_locks"] == 3
+
+
+def test_wake_relock_follows_the_spread_offset():
+    # a ring at the bottom of a 0.5% spread relocks to the spread's word, and never to the nominal one
+    offset = round(0.005 * 24.0 * (1 << 20))
+    cases, _ = model.wake_figures(wake_rows(offset, 1 - offset / (1 << 20) / 24.0))
+    assert cases["plus20_p0"]["relock_ns"] == pytest.approx(46 * 4, abs=1e-6)
+    cases, notes = model.wake_figures(wake_rows(-1, 1 - offset / (1 << 20) / 24.0))
+    assert not cases["plus20_p0"]["settled"] and notes
+
+
+def test_window_errors_with_a_target_for_each_edge():
+    frequencies = 6e9 * (1 - 1e-6 * np.arange(200))
+    times, phases = ring_trace(frequencies)
+    targets = np.append(frequencies, frequencies[-1])
+    assert model.window_errors(times, phases, targets) == pytest.approx(np.zeros(185), abs=1e-6)
+    assert model.window_errors(times, phases, 6e9)[0] == pytest.approx(-7.5, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.window_errors(times, phases, targets[:-1])
+
+
+@pytest.mark.parametrize("drift, band, expected", [((1e-3, 0.0), 5, 20.40816), ((-1e-3, 0.0), 5, 19.60784),
+                                                   ((1e-3, 1e-5), 10, 18.55288)])
+def test_largest_warming_drifts_the_ring_by_the_percentage(drift, band, expected):
+    ring = model.Ring((2, 4, 8, 16), (100e-12, 5e-12, 0, 0), (25.6e-12, 0, 0), (0, 0), drift=drift)
+    warming = model.largest_warming(ring, band, 2.0)
+    assert warming == pytest.approx(expected, rel=1e-5)
+    change = float(ring.frequency(band, 128, warming) / ring.frequency(band, 128)) - 1
+    assert abs(change) == pytest.approx(0.02, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.largest_warming(model.Ring((2, 4, 8, 16), (100e-12, 0, 0, 0), (0, 0, 0), (0, 0)), band, 2.0)
+
+
+def test_offcentre_word_lies_between_two_bands():
+    # period 112.8 + 5 b ps at mid fine code
+    ring = model.Ring((2, 4, 8, 16), (100e-12, 5e-12, 0, 0), (25.6e-12, 0, 0), (0, 0))
+    centres = 1 / ((112.8 + 5 * np.arange(32)) * 1e-12) / REFERENCE
+    middles = (centres[:-1] + centres[1:]) / 2
+    expected = middles[middles >= 16].min()
+    word = model.offcentre_word(ring)
+    assert word == pytest.approx(expected, abs=2 ** -20)
+    assert word * (1 << 20) == round(word * (1 << 20))
+    assert centres[centres < word].max() < word < centres[centres > word].min()
+    with pytest.raises(ValueError):
+        model.offcentre_word(ring, lowest=40.0)
+
+
+def test_plant_takes_the_tdc_thresholds_of_its_warming():
+    from vinsco import fit
+
+    sys.path.insert(0, str(os.path.join(os.path.dirname(__file__), "cocotb")))
+    from plant import Plant
+
+    fitted = fit.load(fit.Path(__file__).parent / "cases" / "plant_tt.json")
+    plant = Plant(None, fitted)
+    assert plant.thresholds == pytest.approx(fitted.thresholds, abs=1e-18)
+    plant.set_warming(20.0)
+    assert plant.thresholds == pytest.approx(fitted.thresholds_plus20, abs=1e-18)
+    plant.set_warming(-20.0)
+    assert plant.thresholds == pytest.approx(fitted.thresholds_minus20, abs=1e-18)
+    assert Plant(None, fitted, warming=10.0).thresholds == pytest.approx(fitted.thresholds_at(10.0), abs=1e-18)

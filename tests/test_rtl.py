@@ -446,6 +446,8 @@ def normalization_rows(rng):
 
 
 def test_normalization_matches_reference(tmp_path):
+    # K and the spread; the lock detector beside them takes the word as its fcw, and is compared with its
+    # reference on these rows, with the reference's K, in test_lock_detect_matches_reference
     rows = normalization_rows(random.Random(4711))
     vectors = tmp_path / "vectors.txt"
     results = tmp_path / "results.txt"
@@ -456,25 +458,21 @@ def test_normalization_matches_reference(tmp_path):
     lines = results.read_text().splitlines()
     assert len(lines) == len(rows), "bench stopped early"
 
-    gain, spread, lock = fixed.GainK(), fixed.Spread(), fixed.LockDetect()
-    seen = {"k_moved": set(), "k_clamped": 0, "locked": 0, "lost": 0, "spread_peak": 0, "learn_settled": 0}
+    gain, spread = fixed.GainK(), fixed.Spread()
+    seen = {"k_moved": set(), "k_clamped": 0, "spread_peak": 0, "learn_settled": 0}
     for m, row in enumerate(rows):
-        k_gain = gain.k_gain
         gain.step(row["init"], row["learn"], row["track"], row["word"], row["code"], row["e"], row["r"])
         spread.step(row["enable"], row["hold"], row["word"])
-        lock.step(row["arm"], row["code"], row["e"], k_gain)
-        expected = [gain.k_gain, gain.k_inv, gain.setpoint, spread.offset, int(lock.locked), int(lock.lost)]
-        got = [int(v) for v in lines[m].split()]
+        expected = [gain.k_gain, gain.k_inv, gain.setpoint, spread.offset]
+        got = [int(v) for v in lines[m].split()[:4]]
         assert got == expected, f"cycle {m}: rtl {got} reference {expected}"
         seen["k_moved"].add(gain.k_gain)
         seen["k_clamped"] += gain.k_value in (fixed.K_MIN, fixed.K_MAX)
-        seen["locked"] += lock.locked
-        seen["lost"] += lock.lost
         seen["spread_peak"] = max(seen["spread_peak"], spread.phase)
         seen["learn_settled"] += bool(row["learn"]) and gain.learn_count > fixed.K_COARSE_CYCLES
-    # the vectors must move K, reach a clamp, lock, lose a lock, run the spread past its apex and learn
-    # past the coarse cycles at the quarter step
-    assert len(seen["k_moved"]) > 50 and seen["k_clamped"] and seen["locked"] and seen["lost"], seen
+    # the vectors must move K, reach a clamp, run the spread past its apex and learn past the coarse
+    # cycles at the quarter step
+    assert len(seen["k_moved"]) > 50 and seen["k_clamped"], seen
     assert seen["learn_settled"] > 1000, seen
     assert seen["spread_peak"] > fixed.SPREAD_PERIOD // 2, seen
 
@@ -512,16 +510,249 @@ def test_reference_k_and_lock():
     for _ in range(18):
         reciprocal.step(0, 0, 0, 20 << 20, 16, 0, 0)
     assert reciprocal.k_inv == (1 << 24) // (20 << 8)
-    # lock after 64 settled cycles, lost after four saturated codes
+
+
+
+# lock detector: locked rises at the last edge of a window of 16 reference cycles, 17 edges with |e| under
+# 2 LSB and no saturated code, whose first and last e differ by at most 100 ppm of phase, 0.0016 N K LSB
+
+LOCK_PAIRS = [(16.0, 25.6), (23.7, 35.5), (24.0, 50.0)]
+
+
+def lock_settings(word, k):
+    """(fcw, k_gain) for a word N and a gain K."""
+    return round(word * (1 << FRAC_SCALE)), round(k * 256)
+
+
+FRAC_SCALE = fixed.FRAC_BITS
+
+
+def window_ppm(step_q8, fcw, k_gain):
+    """Frequency error in ppm of a phase error that moves step_q8 (e in Q.8) a reference cycle: one LSB is
+    Tdco/K = T_ref / (N K)."""
+    n, k = fcw / (1 << FRAC_SCALE), k_gain / 256
+    return step_q8 / 256 / (n * k) * 1e6
+
+
+def lock_rows(fcw, k_gain, errors, codes=None):
+    """Three disarmed edges that set the word and K, then one armed edge a phase error."""
+    codes = codes or [32] * len(errors)
+    rows = [dict(arm=0, code=32, e=0, k_gain=k_gain, fcw=fcw) for _ in range(3)]
+    return rows + [dict(arm=1, code=code, e=e, k_gain=k_gain, fcw=fcw) for e, code in zip(errors, codes)]
+
+
+def lock_known_cases():
+    """(label, rows, locked at the last row); locked is low at every row before the last."""
+    fcw, k_gain = lock_settings(16.0, 32.0)
+    cases = [("17 edges at 511/256 LSB", lock_rows(fcw, k_gain, [511 * (-1) ** m for m in range(17)]), True),
+             ("steady +1.5 LSB", lock_rows(fcw, k_gain, [384] * 17), True),
+             ("steady -1.5 LSB", lock_rows(fcw, k_gain, [-384] * 17), True),
+             ("2 LSB an edge before the window", lock_rows(fcw, k_gain, [512] + [0] * 17), True),
+             ("code 63 an edge before the window", lock_rows(fcw, k_gain, [0] * 18, [63] + [32] * 17), True)]
+    for sign in (1, -1):
+        cases.append((f"steady {sign * 511}/256 LSB", lock_rows(fcw, k_gain, [sign * 511] * 17), True))
+    for place in (0, 8, 16):
+        # among errors of 511/256 LSB, where the window would lock without the phase test
+        for sign in (1, -1):
+            errors = [sign * 511] * 17
+            errors[place] = sign * 512
+            cases.append((f"{sign * 2} LSB at edge {place} of the window", lock_rows(fcw, k_gain, errors), False))
+        for saturated in (0, fixed.CODE_MAX):
+            codes = [32] * 17
+            codes[place] = saturated
+            cases.append((f"code {saturated} at edge {place}", lock_rows(fcw, k_gain, [0] * 17, codes), False))
+    # ramps just under and just over 100 ppm: a step of s in Q.8 a cycle moves e by s sixteenths of an LSB
+    # over the window, and the threshold is 0.0256 N K sixteenths
+    for word, k in LOCK_PAIRS:
+        fcw, k_gain = lock_settings(word, k)
+        under = int(0.0256 * (fcw / (1 << FRAC_SCALE)) * (k_gain / 256))
+        for step in (under, under + 1):
+            for sign in (1, -1):
+                errors = [sign * step * (m - 8) for m in range(17)]
+                ppm = window_ppm(step, fcw, k_gain)
+                cases.append((f"ramp of {sign * ppm:.1f} ppm at N {word}, K {k}", lock_rows(fcw, k_gain, errors),
+                              ppm <= 100))
+    # the threshold follows a new K or word two edges late: a ramp of 11 sixteenths a window fails at K 25.6
+    # (10), and with K 32 (13) from its 18th edge on it locks at its 20th; a ramp of 25 at N 24 and K 50 (30)
+    # whose word falls to 16 (20) at its 16th edge still locks at its 17th
+    fcw, k_gain = lock_settings(16.0, 25.6)
+    rows = lock_rows(fcw, k_gain, [11 * (m - 10) for m in range(20)])
+    for row in rows[3 + 17:]:
+        row["k_gain"] = 32 << 8
+    cases.append(("K raised under a ramp of 11 sixteenths", rows, True))
+    fcw, k_gain = lock_settings(24.0, 50.0)
+    rows = lock_rows(fcw, k_gain, [25 * (m - 8) for m in range(17)])
+    for row in rows[3 + 15:]:
+        row["fcw"] = 16 << 20
+    cases.append(("word lowered under a ramp of 25 sixteenths", rows, True))
+    return cases
+
+
+def run_lock(rows, lock=None):
+    """The reference's (locked, lost, threshold) after each row."""
+    lock = lock or fixed.LockDetect()
+    found = []
+    for row in rows:
+        lock.step(row["arm"], row["code"], row["e"], row["k_gain"], row["fcw"])
+        found.append((int(lock.locked), int(lock.lost), lock.threshold))
+    return found
+
+
+def test_reference_lock_threshold():
+    # the threshold is 0.0256 N K sixteenths, floored, two edges after the word or K; a factor of 2 or a
+    # wrong power of ten would miss it by far
+    for word in (15.0, 16.0, 20.45, 23.7, 24.0, 31.99):
+        for k in (8.0, 12.5, 25.6, 35.5, 50.0, 60.0):
+            fcw, k_gain = lock_settings(word, k)
+            exact = 0.0016 * 16 * (fcw / (1 << FRAC_SCALE)) * (k_gain / 256)
+            lock = fixed.LockDetect()
+            lock.step(1, 32, 0, k_gain, fcw)
+            assert lock.threshold == 0
+            lock.step(1, 32, 0, k_gain, fcw)
+            # the coefficient 105/2^12 is 0.14% over 0.0256
+            if abs(exact - round(exact)) > 0.002 * exact + 0.001:
+                assert lock.threshold == int(exact), (word, k, lock.threshold, exact)
+            else:
+                assert lock.threshold in (round(exact) - 1, round(exact)), (word, k, lock.threshold, exact)
+    # 0.6 to 1.2 LSB over 16.00 to 24.00 and K of 24 to 31
+    assert 0.6 <= 0.0016 * 16 * 24 <= 0.0016 * 24 * 31 <= 1.2
+
+
+def test_reference_lock_known_answers():
+    ramps = [case for case in lock_known_cases() if case[0].startswith("ramp")]
+    assert len(ramps) == 4 * len(LOCK_PAIRS)
+    # just under and just over: within 10% of 100 ppm, and never on a factor of 2 of the threshold
+    for label, rows, locks in ramps:
+        ppm = abs(float(label.split()[2]))
+        assert (90 < ppm <= 100) if locks else (100 < ppm < 110), label
+    for label, rows, locks in lock_known_cases():
+        found = [locked for locked, _, _ in run_lock(rows)]
+        assert found == [0] * (len(rows) - 1) + [int(locks)], f"{label}: {found}"
+
+
+def test_reference_lock_loss():
+    # lock at the 17th settled edge, not the 16th; three saturated codes keep it, the fourth loses it, and
+    # lost pulses for one edge
+    fcw, k_gain = lock_settings(16.0, 16.0)
     lock = fixed.LockDetect()
-    for _ in range(63):
-        lock.step(1, 16, 100, 16 << 8)
+    for _ in range(3):
+        lock.step(0, 16, 0, k_gain, fcw)
+    for _ in range(16):
+        lock.step(1, 16, 100, k_gain, fcw)
     assert not lock.locked
-    lock.step(1, 16, -100, 16 << 8)
+    lock.step(1, 16, 100, k_gain, fcw)
     assert lock.locked
-    for _ in range(4):
-        lock.step(1, 0, 0, 16 << 8)
+    for _ in range(3):
+        lock.step(1, 0, 0, k_gain, fcw)
+    assert lock.locked and not lock.lost
+    lock.step(1, 0, 0, k_gain, fcw)
     assert not lock.locked and lock.lost
+    lock.step(1, 16, 0, k_gain, fcw)
+    assert not lock.lost
+    # 16 edges over (64 - K)/4 = 12 LSB lose it; arm low drops it without a loss
+    for _ in range(17):
+        lock.step(1, 16, 0, k_gain, fcw)
+    assert lock.locked
+    for _ in range(15):
+        lock.step(1, 16, 12 * 256 + 1, k_gain, fcw)
+    assert lock.locked
+    lock.step(1, 16, -12 * 256 - 1, k_gain, fcw)
+    assert not lock.locked and lock.lost
+    for _ in range(17):
+        lock.step(1, 16, 0, k_gain, fcw)
+    lock.step(0, 16, 0, k_gain, fcw)
+    assert not lock.locked and not lock.lost
+
+
+def lock_random_rows(rng, cycles):
+    """Segments of phase errors around a word and K: ramps near the threshold, walks, noise, steady errors
+    with spikes and wide errors, with saturated codes now and then, bursts of them, and disarmed edges."""
+    rows = []
+    while len(rows) < cycles:
+        if rng.random() < 0.8:
+            fcw, k_gain = lock_settings(rng.uniform(15, 25), rng.uniform(8, 60))
+        else:
+            fcw = rng.choice([0, (1 << 25) - 1, rng.getrandbits(25)])
+            k_gain = rng.choice([0, (1 << 14) - 1, rng.getrandbits(14)])
+        spread = rng.choice([0, 0, rng.randint(-300, 300)])
+        mode = rng.choice(["ramp", "ramp", "walk", "noise", "steady", "wide"])
+        threshold = 0.0256 * (fcw / (1 << FRAC_SCALE)) * (k_gain / 256)
+        slope = rng.choice([1, -1]) * threshold * rng.uniform(0.7, 1.3)
+        level = rng.uniform(-480, 480)
+        burst, disarmed = 0, 0
+        for _ in range(rng.randint(40, 800)):
+            fcw = min(max(fcw + spread, 0), (1 << 25) - 1)
+            if mode == "ramp":
+                level += slope
+                if abs(level) > 480:
+                    slope, level = -slope, max(-480, min(480, level))
+                e = round(level) + rng.choice([0, 0, 0, 0, 1, -1])
+            elif mode == "walk":
+                level = max(-700, min(700, level + rng.randint(-12, 12)))
+                e = round(level)
+            elif mode == "noise":
+                e = rng.randint(-520, 520)
+            elif mode == "steady":
+                e = round(level) if rng.random() > 0.01 else rng.choice([512, -512, 511, -511, 513])
+            else:
+                e = rng.choice([6000, -6000, 2049, -2049, 4097, rng.randint(-32768, 32767), 0])
+            if burst == 0 and rng.random() < 0.004:
+                burst = rng.randint(2, 6)
+            if disarmed == 0 and rng.random() < 0.003:
+                disarmed = rng.randint(1, 5)
+            code = (rng.choice([0, fixed.CODE_MAX]) if burst or rng.random() < 0.01
+                    else rng.randint(1, fixed.CODE_MAX - 1))
+            rows.append(dict(arm=int(disarmed == 0), code=code, e=e, k_gain=k_gain, fcw=fcw))
+            burst, disarmed = max(0, burst - 1), max(0, disarmed - 1)
+    return rows
+
+
+def test_lock_detect_matches_reference(tmp_path):
+    cases = lock_known_cases()
+    rows = [row for _, case_rows, _ in cases for row in case_rows]
+    # the normalization rows, with the reference's learnt K and the word as fcw
+    gain = fixed.GainK()
+    for row in normalization_rows(random.Random(4711)):
+        rows.append(dict(arm=row["arm"], code=row["code"], e=row["e"], k_gain=gain.k_gain, fcw=row["word"]))
+        gain.step(row["init"], row["learn"], row["track"], row["word"], row["code"], row["e"], row["r"])
+    rows += lock_random_rows(random.Random(8117), 60000)
+    vectors = tmp_path / "vectors.txt"
+    results = tmp_path / "results.txt"
+    vectors.write_text("".join(f"{row['arm']} {row['code']} {row['e'] & 0xffff:04x} {row['k_gain']:04x} "
+                               f"{row['fcw']:07x}\n" for row in rows))
+    simulate("tb_lock_detect", tmp_path, f"+vectors={vectors}", f"+results={results}")
+    lines = results.read_text().splitlines()
+    assert len(lines) == len(rows), "bench stopped early"
+
+    lock = fixed.LockDetect()
+    seen = {"rises": 0, "lost": 0, "frequency_fails": 0, "at_threshold": 0, "over_by_one": 0, "thresholds": set()}
+    for m, (row, line) in enumerate(zip(rows, lines)):
+        # the window this edge closes, as the reference holds it before the edge
+        full = (row["arm"] and lock.settled_count == fixed.LOCK_WINDOW and abs(row["e"]) < fixed.LOCK_LIMIT
+                and row["code"] not in (0, fixed.CODE_MAX))
+        margin = abs(fixed.LockDetect.sample(row["e"]) - lock.history[-1]) - lock.threshold
+        was_locked = lock.locked
+        lock.step(row["arm"], row["code"], row["e"], row["k_gain"], row["fcw"])
+        expected = [int(lock.locked), int(lock.lost), lock.threshold]
+        got = [int(value) for value in line.split()]
+        assert got == expected, f"edge {m}: rtl {got} reference {expected} (row {row})"
+        seen["rises"] += lock.locked and not was_locked
+        seen["lost"] += lock.lost
+        seen["frequency_fails"] += bool(full and margin > 0)
+        seen["at_threshold"] += bool(full and margin == 0 and not was_locked)
+        seen["over_by_one"] += bool(full and margin == 1 and not was_locked)
+        seen["thresholds"].add(lock.threshold)
+    # the known answers, on the RTL
+    start = 0
+    for label, case_rows, locks in cases:
+        found = [int(line.split()[0]) for line in lines[start:start + len(case_rows)]]
+        assert found == [0] * (len(case_rows) - 1) + [int(locks)], f"{label}: {found}"
+        start += len(case_rows)
+    # the rows must lock and lose the lock often, fail windows on frequency alone, decide windows whose
+    # drift is the threshold and one sixteenth over it, and reach many thresholds
+    assert seen["rises"] > 50 and seen["lost"] > 10, seen
+    assert seen["frequency_fails"] > 500 and seen["at_threshold"] > 10 and seen["over_by_one"] > 10, seen
+    assert len(seen["thresholds"]) > 30, seen
 
 
 # closed loop around a behavioural plant: cold start, end bands, wake
@@ -558,28 +789,23 @@ def test_unreachable_target_sets_cal_err(tmp_path, word, scale):
     plant_run(tmp_path, "+scenario=unreachable", f"+word={word}", f"+scale={scale}")
 
 
-# listed miss: at 16.3 the word's fraction adds about 0.9 DCO period to the drift, no restart pair
-# lands inside the TDC window, and the loop saturates (the relock row stands in signoff/pending)
-WAKE_MISS = pytest.mark.xfail(reason="wake after a 1% speed-up at 16.3 does not relock", strict=True)
-# listed miss: with the 33/256 learning offset's K and G, the wake after a 1% speed-up at 20.7 relocks in
-# 288 ns against 200; the wake is to be rebuilt for the measured drift (relock row in signoff/pending)
-WAKE_MISS_20 = pytest.mark.xfail(reason="wake after a 1% speed-up at 20.7 relocks in 288 ns", strict=True)
+# 20 C of drift at about the largest figures of the dco bench, 3.36% at tt and 4.02% at ff
+WAKE_WORDS = ["16.0", "16.3", "20.7", "24.0"]
+WAKE_DRIFTS = ["3.4", "4.0"]
+
+# listed miss: at either drift and either sign the wake does not relock within the bench's 400 cycles
+# (relock_ns reads 1600) and sets the time-out bit, except after the slow-down at 16.3, which relocks in
+# 148 ns at both; the wake is being rebuilt for the measured drift (relock row in signoff/pending)
+WAKE_MISS = pytest.mark.xfail(reason="wake after a 3.4 or 4.0% drift does not relock within 400 cycles "
+                                     "and sets the time-out", strict=True)
+WAKE_CASES = [pytest.param(scenario, word, drift, marks=() if (scenario, word) == ("wake", "16.3") else WAKE_MISS)
+              for scenario in ("wake", "wake_cold") for word in WAKE_WORDS for drift in WAKE_DRIFTS]
 
 
-# listed miss: 2 LSB of the 64-step plane is 14 ps in this bench's 7 ps TDC, half the time of the 32-step
-# plane's. The phase offset that the one-shot drift correction leaves sits at exactly 2 LSB for some 15
-# cycles and falls under it only as the integrator takes up the rest, so relock after a 1% slow-down takes
-# 324 ns at 24.0 and 340 ns at 16.0 (relock row in signoff/pending)
-WAKE_MISS_FINE = pytest.mark.xfail(reason="wake after a 1% slow-down relocks to 2 LSB in 324 to 340 ns", strict=True)
-
-
-@pytest.mark.parametrize("scenario, word", [pytest.param("wake", "24.0", marks=WAKE_MISS_FINE),
-                                            pytest.param("wake", "16.0", marks=WAKE_MISS_FINE),
-                                            pytest.param("wake_cold", "16.3", marks=WAKE_MISS),
-                                            pytest.param("wake_cold", "20.7", marks=WAKE_MISS_20)])
-def test_wake_after_drift_relocks(tmp_path, scenario, word):
-    # wake slows the ring by 1%, wake_cold speeds it up by 1%
-    output = plant_run(tmp_path, f"+scenario={scenario}", f"+word={word}")
+@pytest.mark.parametrize("scenario, word, drift", WAKE_CASES)
+def test_wake_after_drift_relocks(tmp_path, scenario, word, drift):
+    # wake slows the ring by drift percent, as warming does, and wake_cold speeds it up
+    output = plant_run(tmp_path, f"+scenario={scenario}", f"+word={word}", f"+drift_percent={drift}")
     assert figure(output, "relock_ns") <= 200, output
 
 

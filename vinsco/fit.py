@@ -15,6 +15,8 @@ TABLE_POINTS = [(band, fine) for band in (16, 1, 2, 4, 8, 11, 22) for fine in (0
     [(0, 128), (16, 128), (31, 128)]
 DRIFT_POINTS = [(0, 128), (16, 128), (31, 128)]
 RING_TERMS = {"band_weights": 4, "polynomial": 4, "slope": 3, "curvature": 2}
+# the tdc's thresholds are also taken this far either side of the corner's temperature, for the wake
+TDC_DRIFT_C = 20.0
 # divider.delays times its divisions with a 6 GHz input
 DIVIDER_BENCH_HZ = 6.0e9
 
@@ -36,6 +38,8 @@ class Fit:
     source: str = ""
     checks: dict = field(default_factory=dict)
     generated_by: str = ""
+    thresholds_minus20: list = None
+    thresholds_plus20: list = None
 
     def __post_init__(self):
         check(self)
@@ -56,6 +60,15 @@ class Fit:
         width = self.fb_width_s[str(nearest(self.fb_width_s, modulus))]
         return width if period is None else width * period * DIVIDER_BENCH_HZ
 
+    def thresholds_at(self, warming):
+        """TDC thresholds at warming C over the corner's temperature, each interpolated between the tables at
+        -20, 0 and +20 C, and extended along the nearer outer pair beyond them."""
+        return drifted_thresholds(self.thresholds_minus20, self.thresholds, self.thresholds_plus20, warming)
+
+    def largest_drift_pct(self):
+        """The ring's largest frequency drift for 20 C over the drift run's bands, in percent."""
+        return max(self.ring["drift_pct"].values())
+
     def k_gain(self, band, fine, warming=0.0):
         """Tdco/D, the TDC codes in one DCO period."""
         return float(self.ring_model().period(band, fine, warming)) / self.step_s
@@ -72,9 +85,31 @@ def nearest(table, modulus):
     return min(same, key=lambda other: abs(other - modulus))
 
 
+def drifted_thresholds(minus, own, plus, warming):
+    tables = np.array([minus, own, plus], float)
+    if not np.isfinite(warming):
+        raise ValueError(f"warming {warming!r} is not finite")
+    share = warming / TDC_DRIFT_C
+    if share >= 0:
+        return list(tables[1] + share * (tables[2] - tables[1]))
+    return list(tables[1] + share * (tables[1] - tables[0]))
+
+
+def checked_thresholds(values, name):
+    if not isinstance(values, list) or len(values) != tdc.CODES or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+        raise ValueError(f"{name} must be {tdc.CODES} numbers")
+    measure.linearity(values)
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise")
+
+
 def positive(value, name):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{name} must be a positive number, not {value!r}")
+
+
+OLD_TABLE = "a plant table made before it must be made again (make plant-tables)"
 
 
 def check(fit):
@@ -89,6 +124,14 @@ def check(fit):
             raise ValueError(f"ring {name} must be {size} finite numbers, not {values!r}")
     if not (isinstance(ring["startup_s"], (int, float)) and 0 <= ring["startup_s"] < 1e-9):
         raise ValueError(f"ring start-up {ring['startup_s']!r} s is not between 0 and 1 ns")
+    drifts = ring.get("drift_pct")
+    if drifts is None:
+        raise ValueError(f"the plant has no ring drift for 20 C by band (ring drift_pct), which the wake needs; "
+                         f"{OLD_TABLE}")
+    if not isinstance(drifts, dict) or not drifts or not all(
+            str(band).isdigit() and int(band) < 32 and isinstance(value, (int, float)) and math.isfinite(value)
+            and value >= 0 for band, value in drifts.items()):
+        raise ValueError(f"ring drift_pct must map bands to the percent drift for 20 C, not {drifts!r}")
     bands, fines = np.meshgrid(np.arange(32), np.arange(0, 257, 32))
     periods = fit.ring_model().period(bands, fines)
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
@@ -98,6 +141,11 @@ def check(fit):
     measure.linearity(fit.thresholds)
     if np.any(np.diff(fit.thresholds) <= 0):
         raise ValueError("TDC thresholds must rise")
+    for name, degrees in (("thresholds_minus20", -TDC_DRIFT_C), ("thresholds_plus20", TDC_DRIFT_C)):
+        if getattr(fit, name) is None:
+            raise ValueError(f"the plant has no TDC thresholds at {degrees:+g} C ({name}), which the wake needs; "
+                             f"{OLD_TABLE}")
+        checked_thresholds(getattr(fit, name), name)
     for name in ("done_delay_s", "clk_to_q_s", "setup_s"):
         positive(getattr(fit, name), name)
     for name in ("divider_delay_s", "fb_width_s"):
@@ -122,6 +170,8 @@ def load(path):
         return Fit(**{key: value for key, value in data.items() if not key.startswith("_")})
     except (json.JSONDecodeError, TypeError, KeyError) as error:
         raise ValueError(f"{path} is not a plant fit: {error}") from None
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def fit_ring(periods):
@@ -231,8 +281,13 @@ def measure_ring(where):
     terms, residual = fit_ring(periods)
     other = dco.drift_temperature(corner.temp)
     drifted = ring_sweep(where, DRIFT_POINTS, "drift", ends, temperature=other)
-    drift = fit_drift({point: periods[point] for point in DRIFT_POINTS}, drifted, other - corner.temp)
-    return {**terms, "drift": list(drift), "startup_s": startup,
+    own = {point: periods[point] for point in DRIFT_POINTS}
+    drift = fit_drift(own, drifted, other - corner.temp)
+    # the dco bench's drift figure, a frequency change, from this run's own points
+    shares, _ = dco.drift_pct({point: 1 / value for point, value in own.items()},
+                              {point: 1 / value for point, value in drifted.items()})
+    return {**terms, "drift": list(drift), "drift_pct": {str(band): value for band, value in shares.items()},
+            "startup_s": startup,
             "measured": {f"{band},{fine}": value for (band, fine), value in sorted(periods.items())},
             "drift_c": other - corner.temp, "residual": residual}
 
@@ -249,6 +304,12 @@ def measure_timing(where):
             "fb_width_s": {str(key): float(value) for key, value in timing["width_s"].items()},
             "restart_edges": int(timing["restart_edges"]),
             "clk_to_q_s": float(retime["clk_to_q_s"]), "setup_s": float(retime["setup_s"])}
+
+
+def measure_thresholds(where, warming):
+    """TDC thresholds at warming C over the corner's temperature, from an arrival run of their own."""
+    _, _, _, thresholds = tdc.characterize(where, spice.corner().temp + warming)
+    return [float(value) for value in thresholds]
 
 
 class Refused(ValueError):
@@ -282,8 +343,12 @@ def measure_corner(where):
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring = pool.submit(measure_ring, where / "dco")
         timing = pool.submit(measure_timing, where)
+        cooler = pool.submit(measure_thresholds, where / "tdc_minus20", -TDC_DRIFT_C)
+        warmer = pool.submit(measure_thresholds, where / "tdc_plus20", TDC_DRIFT_C)
         ring, timing = ring.result(), timing.result()
+        cooler, warmer = cooler.result(), warmer.result()
     checks = {"ring_residual": ring.pop("residual"), "drift_c": ring.pop("drift_c"),
               "ring_points": ring.pop("measured")}
     return plant(dict(corner=corner.name, temperature=corner.temp, ring=ring, checks=checks,
-                      source=f"model bench block runs at {corner.name} (schematic)", **timing))
+                      source=f"model bench block runs at {corner.name} (schematic)",
+                      thresholds_minus20=cooler, thresholds_plus20=warmer, **timing))

@@ -337,10 +337,15 @@ SPREAD_PERIOD = 7936
 SPREAD_COEF = 5412
 SPREAD_SHIFT = 32
 
-LOCK_CYCLES = 64
+LOCK_WINDOW = 16
 SATURATED_CYCLES = 4
 WIDE_CYCLES = 16
 LOCK_LIMIT = 2 << GAIN_FRAC
+# the lock detector's history holds e in sixteenths of an LSB, and its frequency threshold is
+# 0.0016 N K LSB, 0.0256 N K sixteenths, with 0.0256 as LOCK_COEF / 2^12
+LOCK_HISTORY_FRAC = 4
+LOCK_HISTORY_BITS = LOCK_HISTORY_FRAC + 2
+LOCK_COEF = 105
 
 
 def k_gain_of(k_value):
@@ -440,15 +445,34 @@ class Spread:
 
 @dataclass
 class LockDetect:
-    """Register state of vinsco_lock_detect."""
+    """Register state of vinsco_lock_detect: locked rises at the edge whose e closes a window of 17
+    settled edges (16 reference cycles) whose first and last e differ by at most the threshold."""
 
     settled_count: int = 0
     saturated_count: int = 0
     wide_count: int = 0
     locked: bool = False
     lost: bool = False
+    # e[9:4] of the last LOCK_WINDOW edges as signed sixteenths, the newest first
+    history: list = field(default_factory=lambda: [0] * LOCK_WINDOW)
+    nk: int = 0
+    threshold: int = 0
 
-    def step(self, arm, code, e, k_gain):
+    @staticmethod
+    def sample(e):
+        """e[9:4] as a signed number of sixteenths of an LSB; exact for |e| under 2 LSB."""
+        half = 1 << (LOCK_HISTORY_BITS - 1)
+        return ((e >> (GAIN_FRAC - LOCK_HISTORY_FRAC)) + half) % (2 * half) - half
+
+    def step(self, arm, code, e, k_gain, fcw):
+        sample = self.sample(e)
+        drift = abs(sample - self.history[-1])
+        threshold = self.threshold
+        # N K in Q11.8, from N in Q5.8 (the word's top 13 bits) and K in Q6.8, and a cycle later the
+        # threshold in sixteenths, floored
+        self.threshold = ((self.nk * LOCK_COEF) >> 20) & ((1 << LOCK_HISTORY_BITS) - 1)
+        self.nk = ((fcw >> (FRAC_BITS - 8)) * k_gain) >> 8
+        self.history = [sample] + self.history[:-1]
         if not arm:
             self.settled_count = self.saturated_count = self.wide_count = 0
             self.locked = self.lost = False
@@ -459,12 +483,12 @@ class LockDetect:
         wide = 4 * magnitude > (WORD_BITS << GAIN_FRAC) - k_gain
         lose = ((saturated and self.saturated_count == SATURATED_CYCLES - 1)
                 or (wide and self.wide_count == WIDE_CYCLES - 1))
-        settled_count = self.settled_count
-        self.settled_count = 0 if (not settled or lose) else min(settled_count + 1, LOCK_CYCLES)
+        in_window = settled and self.settled_count == LOCK_WINDOW and drift <= threshold
+        self.settled_count = 0 if (not settled or lose) else min(self.settled_count + 1, LOCK_WINDOW)
         self.saturated_count = 0 if (not saturated or lose) else self.saturated_count + 1
         self.wide_count = 0 if (not wide or lose) else self.wide_count + 1
         self.lost = self.locked and lose
         if lose:
             self.locked = False
-        elif settled and settled_count == LOCK_CYCLES - 1:
+        elif in_window:
             self.locked = True

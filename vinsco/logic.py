@@ -49,10 +49,24 @@ def figures_of_record(records, name, figures_of, bench):
         return None
 
 
-def cocotb_run(where, module, environment, top=TOP, sources=None):
+def counted_failures(tests, failed, records):
+    """Failed records of a run in which each cocotb test saved one record and fails exactly when its record
+    does; raises RuntimeError when a record is missing or cocotb's count of failed tests disagrees."""
+    if tests == 0:
+        raise RuntimeError("no cocotb test ran")
+    if len(records) != tests:
+        raise RuntimeError(f"{len(records)} records for {tests} cocotb tests")
+    failures = sum(not record.get("passed", False) for record in records.values())
+    if failed != failures:
+        raise RuntimeError(f"{failed} cocotb tests failed against {failures} failed records")
+    return failures
+
+
+def cocotb_run(where, module, environment, top=TOP, sources=None, failing_records=False):
     """Run one cocotb module against the RTL in Icarus; returns the records its tests saved.
 
-    Every test must pass and save its records, or the run fails."""
+    Every test must pass and save its records, or the run fails. With failing_records, a test may fail
+    as long as each test saved one record and the failed tests are exactly as many as the failed records."""
     where = Path(where)
     for path in (str(spice.ROOT), str(COCOTB)):
         if path not in sys.path:
@@ -69,6 +83,13 @@ def cocotb_run(where, module, environment, top=TOP, sources=None):
                       extra_env={key: str(value) for key, value in environment.items()} | {"VINSCO_RESULTS": str(results)},
                       results_xml=str(where / f"{module}.xml"), log_file=where / f"{module}.log")
     tests, failed = get_results(xml)
+    if failing_records:
+        records = json.loads(results.read_text()) if results.exists() else {}
+        try:
+            counted_failures(tests, failed, records)
+        except RuntimeError as error:
+            raise RuntimeError(f"{module}: {error}; see {where / module}.log") from None
+        return records
     if tests == 0 or failed:
         raise RuntimeError(f"{failed} of {tests} cocotb tests in {module} failed; see {where / module}.log")
     if not results.exists():
@@ -78,7 +99,8 @@ def cocotb_run(where, module, environment, top=TOP, sources=None):
 
 def cases(where):
     """(failures, cases, lines) of the self-checking cases around the fitted plants."""
-    records = cocotb_run(where, "logic_cases", {"VINSCO_CASES": spice.ROOT / "tests" / "cases"})
+    records = cocotb_run(where, "logic_cases", {"VINSCO_CASES": spice.ROOT / "tests" / "cases"},
+                         failing_records=True)
     lines = []
     for name, record in records.items():
         verdict = "pass" if record["passed"] else "FAIL"

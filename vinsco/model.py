@@ -19,9 +19,9 @@ BANDWIDTH_HZ = 8e6
 DAMPING = 1.2
 # reference cycles from a conversion to the fine code it sets
 LOOP_DELAY = 2
-# raised gains of the learning gear and the wake's pull-in, as multiples of kp and ki; the logic forms them
-# from its Q0.16 constants by a shift and an add, rounding down
-MODE_GAINS = {"gear": (1.5, 2.0), "pull": (1.5, 0.0)}
+# raised gains of the learning gear and the wake's two closing gears, as multiples of kp and ki; the logic
+# forms them from its Q0.16 constants by a shift and an add, rounding down
+MODE_GAINS = {"gear": (1.5, 2.0), "wake_first": (1.5, 4.0), "wake_second": (1.25, 2.0)}
 
 
 def period(coefficients, fine):
@@ -372,6 +372,32 @@ class Ring:
         step = self.period(band, fine + 0.5) - self.period(band, fine - 0.5)
         return word * abs(step) / self.period(band, fine)
 
+    def warming_for(self, band, change):
+        """Warming in C that moves the frequency at band by change, a share (negative for slower)."""
+        relative = self.drift[0] + self.drift[1] * band
+        if not (np.isfinite(relative) and abs(relative) > 0):
+            raise ValueError(f"the ring has no drift at band {band}")
+        return (1 / (1 + change) - 1) / relative
+
+
+def largest_warming(ring, band, percent):
+    """Warming in C over which the ring at band drifts by percent of its frequency, the way warming moves it."""
+    if not (np.isfinite(percent) and 0 < percent < 50):
+        raise ValueError(f"a drift of {percent!r}% can't be applied")
+    warming = ring.warming_for(band, -percent / 100)
+    return warming if warming > 0 else ring.warming_for(band, percent / 100)
+
+
+def offcentre_word(ring, lowest=16.0, reference=REFERENCE_HZ, fraction_bits=20):
+    """The lowest word from lowest up whose target lies midway in frequency between the mid fine codes of two
+    neighbouring bands, so half a band step off the centre of either band's fine range."""
+    centres = np.sort(ring.frequency(np.arange(32), FINE_UNITS // 2))
+    words = (centres[:-1] + centres[1:]) / 2 / reference
+    above = words[words >= lowest]
+    if not above.size:
+        raise ValueError(f"no two bands meet above {lowest:g}")
+    return round(float(above.min()) * (1 << fraction_bits)) / (1 << fraction_bits)
+
 
 def loop_gain_error(k_true, k_logic, g_true, g_logic):
     """Loop gain over its design value: the TDC reads K_true LSB a DCO period and the logic divides by
@@ -396,12 +422,21 @@ def checked_trace(times, phases):
 
 def window_errors(times, phases, target_hz, window=16):
     """Frequency error (ppm) of the ring over each window of reference cycles, from its phase at the
-    reference edges; entry n covers edges n to n + window."""
+    reference edges; entry n covers edges n to n + window. A target given for each edge (a spread profile)
+    is averaged over the cycles of each window."""
     times, phases = checked_trace(times, phases)
     if times.size <= window:
         raise ValueError(f"a trace of {times.size} edges holds no {window}-cycle window")
+    target = np.asarray(target_hz, float)
+    if not (np.all(np.isfinite(target)) and np.all(target > 0)):
+        raise ValueError("a frequency target must be positive and finite")
+    if target.ndim:
+        if target.shape != times.shape:
+            raise ValueError("one frequency target is needed for each reference edge")
+        sums = np.concatenate([[0.0], np.cumsum(target)])
+        target = (sums[window:-1] - sums[:-window - 1]) / window
     frequency = (phases[window:] - phases[:-window]) / (times[window:] - times[:-window])
-    return (frequency / target_hz - 1) * 1e6
+    return (frequency / target - 1) * 1e6
 
 
 def settle_time(times, phases, target_hz, start, limit_ppm=100.0, window=16, errors_lsb=None, limit_lsb=None,
@@ -521,7 +556,7 @@ def rtl_gains(kp=None, ki=None):
 
 
 def mode_gains(mode, kp=None, ki=None):
-    """kp and ki of a raised-gain mode ("gear" or "pull") as the logic forms them from its Q0.16 gains."""
+    """kp and ki of a raised-gain mode (a key of MODE_GAINS) as the logic forms them from its Q0.16 gains."""
     kp, ki = rtl_gains(kp, ki)
     kp_scale, ki_scale = MODE_GAINS[mode]
     return (math.floor(kp * 65536 * kp_scale) / 65536, math.floor(ki * 65536 * ki_scale) / 65536)
@@ -566,6 +601,121 @@ def settle_or_bound(times, phases, target, start, **options):
         return float(times[-1] - start), False
 
 
+# the rows' lock window: cycles, frequency limit and phase-error limit
+LOCK_WINDOW = 16
+LOCK_PPM = 100.0
+LOCK_LSB = 2.0
+# the sequencer's wake_step register: 0 no wake, then the steps in order
+WAKE_STEPS = {1: "landing", 2: "retries", 3: "correction", 4: "measurement", 5: "closing"}
+
+
+def window_passes(times, phases, errors_lsb, target_hz, window=LOCK_WINDOW, limit_ppm=LOCK_PPM, limit_lsb=LOCK_LSB):
+    """For each reference edge, whether the window ending there passes the lock rows: its frequency error
+    under limit_ppm and every phase error at its window + 1 edges under limit_lsb (an unknown one fails).
+    Edges with no whole window before them do not pass."""
+    times, phases = checked_trace(times, phases)
+    bad = ~(np.abs(np.asarray(errors_lsb, float)) < limit_lsb)
+    if bad.shape != times.shape:
+        raise ValueError("one phase error is needed for each reference edge")
+    passes = np.zeros(times.size, bool)
+    if times.size <= window:
+        return passes
+    frequency = np.abs(window_errors(times, phases, target_hz, window)) < limit_ppm
+    counts = np.concatenate([[0], np.cumsum(bad)])
+    phase = counts[window + 1:] - counts[:-window - 1] == 0
+    passes[window:] = frequency & phase
+    return passes
+
+
+def false_locks(passes, locked):
+    """Edges where locked is high but the window fails."""
+    return int(np.sum((np.asarray(locked) == 1) & ~np.asarray(passes, bool)))
+
+
+def missed_locks(passes, locked):
+    """Edges where the window passes but locked is low (or unknown)."""
+    return int(np.sum(np.asarray(passes, bool) & (np.asarray(locked) != 1)))
+
+
+def locked_time(times, locked, start):
+    """Time from start to the first edge from which locked stays high to the end, or None when it ends low."""
+    high = np.asarray(locked) == 1
+    if not high.size or not high[-1]:
+        return None
+    low = np.nonzero(~high)[0]
+    return float(times[low[-1] + 1 if low.size else 0] - start)
+
+
+def step_cycles(steps):
+    """{step: rows} spent in each wake step, or None when no row knows its step (an RTL without wake_step)."""
+    steps = np.asarray(steps, int)
+    if not np.any(steps >= 0):
+        return None
+    return {step: int(np.sum(steps == step)) for step in WAKE_STEPS}
+
+
+def row_targets(rows, word):
+    """Frequency target at each row: the word less the spread profile's offset, where a row holds it."""
+    offsets = np.array([row.get("offset", -1) for row in rows], float)
+    return (word - np.where(offsets > 0, offsets, 0.0) / (1 << 20)) * REFERENCE_HZ
+
+
+def steady_locks(window, target_hz):
+    """(false, missed) locks over a steady run's edges that have a whole window inside it."""
+    passes = window_passes(window["times"], window["phases"], window["errors"], target_hz)
+    locked = np.asarray(window["locked"])
+    return false_locks(passes[LOCK_WINDOW:], locked[LOCK_WINDOW:]), \
+        missed_locks(passes[LOCK_WINDOW:], locked[LOCK_WINDOW:])
+
+
+def case_tag(name):
+    """Printed tag of a wake case; the older records named their cases +20 and -20."""
+    return name.replace("+", "plus").replace("-", "minus")
+
+
+def wake_figures(record, hold=64):
+    """({case: figures}, notes) of a record's wakes.
+
+    Relock runs from the wake to the end of the first settled window, the relock read; a wake that never
+    settles gets its run's length, a lower bound. locked's time runs to the first edge from which locked stays
+    high. False locks are counted over the whole wake, missed locks after the relock read."""
+    rows = record["rows"]
+    cases, notes = {}, []
+    if not record["wakes"]:
+        return cases, notes
+    times = np.array([row["time"] for row in rows])
+    phases = np.array([row["phase"] for row in rows])
+    errors = np.array([row["e"] for row in rows], float)
+    locked = np.array([row.get("locked", -1) for row in rows])
+    targets = row_targets(rows, record["word"])
+    passes = window_passes(times, phases, errors, targets)
+    for name, wake in record["wakes"].items():
+        part = slice(wake["wake"], wake["end"])
+        start = wake["time"]
+        time, settled = settle_or_bound(times[part], phases[part], targets[part], start, errors_lsb=errors[part],
+                                        limit_lsb=LOCK_LSB, hold=hold)
+        found = {"relock_ns": time * 1e9, "settled": settled}
+        if settled:
+            read = wake["wake"] + int(np.searchsorted(times[part], start + time - 1e-15))
+            found["relock_fine"] = rows[read]["fine"]
+            found["missed_locks"] = missed_locks(passes[read + 1:wake["end"]], locked[read + 1:wake["end"]])
+        else:
+            notes.append(f"no relock within the {name} wake run; relock_ns is its length, {time * 1e9:.0f} ns")
+            found["missed_locks"] = 0
+        found["false_locks"] = false_locks(passes[part], locked[part])
+        held = locked_time(times[part], locked[part], start)
+        found["locked_ns"] = (times[wake["end"] - 1] - start if held is None else held) * 1e9
+        if held is None:
+            notes.append(f"locked does not stay high within the {name} wake run; locked_ns is its length")
+        steps = step_cycles([row.get("wake_step", -1) for row in rows[part]])
+        if steps is not None:
+            found["steps"] = steps
+        fines = [row["fine"] for row in rows[part]]
+        found["fine_min"], found["fine_max"] = min(fines), max(fines)
+        cases[name] = found
+    return cases, notes
+
+
 def record_figures(record, fitted, hold=64):
     """Figures of one word's cocotb run around the plant fitted at this corner, and the notes on them.
 
@@ -577,10 +727,9 @@ def record_figures(record, fitted, hold=64):
     target = word * REFERENCE_HZ
     times = np.array([row["time"] for row in rows])
     phases = np.array([row["phase"] for row in rows])
-    errors = np.array([row["e"] for row in rows])
     figures, notes = {}, []
 
-    first_standby = min(wake["standby"] for wake in record["wakes"].values())
+    first_standby = min((wake["standby"] for wake in record["wakes"].values()), default=len(rows))
     cold_end = record.get("spread", first_standby)
     cold = slice(0, cold_end)
     time, settled = settle_or_bound(times[cold], phases[cold], target, record["release"], hold=hold)
@@ -618,19 +767,13 @@ def record_figures(record, fitted, hold=64):
         if not run["learnt"]:
             notes.append(f"the cold start at fb phase {index} never reached the closed loop; its K is the run's last")
 
-    relocks = {}
-    for name, wake in record["wakes"].items():
-        part = slice(wake["wake"], wake["end"])
-        time, settled = settle_or_bound(times[part], phases[part], target, wake["time"], errors_lsb=errors[part],
-                                        limit_lsb=2.0, hold=hold)
-        relocks[name] = time * 1e9
-        if not settled:
-            notes.append(f"no relock within the {name} C wake run; relock_ns is its length, {time * 1e9:.0f} ns")
-        fine_after = [row["fine"] for row in rows[part]]
-        sign = "plus" if name.startswith("+") else "minus"
-        figures[f"wake_fine_min_{sign}20"] = min(fine_after)
-        figures[f"wake_fine_max_{sign}20"] = max(fine_after)
-    figures["relock"] = relocks
+    cases, wake_notes = wake_figures(record, hold)
+    notes += wake_notes
+    for name, found in cases.items():
+        figures[f"wake_fine_min_{case_tag(name)}"] = found["fine_min"]
+        figures[f"wake_fine_max_{case_tag(name)}"] = found["fine_max"]
+    figures["relock"] = {name: found["relock_ns"] for name, found in cases.items()}
+    figures["wakes"] = cases
 
     if "spread" in record:
         part = slice(record["spread"], record["spread_end"])
@@ -649,6 +792,11 @@ WORDS = (16.0, 24.0)
 # bench's ff sweep either side of 16 where the quantization error beats inside the loop
 WINDOW_WORDS = (15.9587, 16.0, 16.0413, 16.3, 20.45, 23.7, 24.0)
 SPREAD_WORD = 24.0
+# wakes: every drift case at four start phases at each of these words, and at the fractional word with
+# spread on, each wake at the profile's bottom; and at one start phase at the off-centre word
+WAKE_WORDS = (16.0, 24.0)
+SPREAD_WAKE_WORD = 20.45
+START_PHASES = 4
 # rows of the specification that the model bench must print a figure for
 ROW_FIGURES = ("bandwidth_mhz", "coldlock_us", "relock_ns", "spread_pct", "spread_khz", "spread_top_ppm")
 JUDGED = ("bandwidth_mhz", "peaking_db", "coldlock_us", "lock_spread_ppm", "spread_pct", "spread_khz",
@@ -666,6 +814,13 @@ def block_figures(data):
         found["tdc_step_ps"] = 1e12 * (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
     found["ring_fit_error_pct"] = 100 * checks.get("ring_residual", float("nan"))
     found["ring_drift_ppm_per_c"] = 1e6 * (data["ring"]["drift"][0] + 16 * data["ring"]["drift"][1])
+    drifts = data["ring"].get("drift_pct") or {}
+    if drifts:
+        found["ring_drift_pct_max"] = max(drifts.values())
+    for name in ("minus20", "plus20"):
+        drifted = np.asarray(data.get(f"thresholds_{name}") or [], float)
+        if drifted.size >= 2:
+            found[f"tdc_step_{name}_ps"] = 1e12 * (drifted[-1] - drifted[0]) / (drifted.size - 1)
     found["ring_startup_ps"] = 1e12 * checks.get("startup_measured_s", data["ring"]["startup_s"])
     found["f_top_ghz"] = float(ring.frequency(0, 0)) / 1e9
     found["f_bottom_ghz"] = float(ring.frequency(31, FINE_UNITS)) / 1e9
@@ -683,6 +838,19 @@ def print_figures(figures, tag=""):
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name}{tag} = {value:.5g}")
+
+
+def print_wakes(cases, tag):
+    """Each wake case's figures; relock_ns untagged as well, since its row judges every case."""
+    for case, found in cases.items():
+        name = f"{tag}_{case_tag(case)}"
+        print(f"relock_ns = {found['relock_ns']:.5g}")
+        print(f"relock_ns_{name} = {found['relock_ns']:.5g}")
+        print(f"locked_ns_{name} = {found['locked_ns']:.5g}")
+        if "relock_fine" in found:
+            print(f"relock_fine_{name} = {found['relock_fine']}")
+        for step, count in found.get("steps", {}).items():
+            print(f"wake_step{step}_cycles_{name} = {count}")
 
 
 def main(argv=None):
@@ -719,9 +887,16 @@ def main(argv=None):
         print(f"model bench: the ring's start-up fits at {blocks['ring_startup_ps']:.2f} ps, below zero, so the "
               "plant starts it at once", file=sys.stderr)
     try:
+        offcentre = offcentre_word(fitted.ring_model())
+    except ValueError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    try:
         records = logic.cocotb_run(where, "model_runs", {
             "VINSCO_PLANT": where / "plant.json", "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
             "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}",
+            "VINSCO_WAKE_WORDS": ",".join(f"{word:g}" for word in WAKE_WORDS),
+            "VINSCO_SPREAD_WAKE_WORDS": f"{SPREAD_WAKE_WORD:g}", "VINSCO_OFFCENTRE_WORDS": repr(offcentre),
             "VINSCO_WINDOW_WORDS": ",".join(f"{word:g}" for word in WINDOW_WORDS if word not in WORDS)})
     except (ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -730,42 +905,79 @@ def main(argv=None):
     printed = set()
     windows = {}
     k_errors = []
+    locks = {"false_locks": 0, "missed_locks": 0}
+    complete = True
+
+    def count(counts):
+        for name in locks:
+            locks[name] += counts[name]
+
     for word in WORDS:
-        found = logic.figures_of_record(records, f"word {word:g}", lambda record: record_figures(record, fitted),
-                                        "model bench")
+        found = logic.figures_of_record(records, f"word {word:g}", lambda record: (
+            record_figures(record, fitted), steady_locks(record["window"], record["word"] * REFERENCE_HZ)),
+            "model bench")
         if found is None:
+            complete = False
             continue
-        figures, notes = found
+        (figures, notes), steady = found
         for note in notes:
             print(f"word {word:g}: {note}", file=sys.stderr)
-        relocks = figures.pop("relock")
+        figures.pop("relock")
+        cases = figures.pop("wakes")
         tag = f"{word:g}".replace(".", "_")
         for figure in JUDGED:
             if figure in figures:
                 print(f"{figure} = {figures[figure]:.5g}")
                 printed.add(figure)
-        for case, value in relocks.items():
-            print(f"relock_ns = {value:.5g}")
-            print(f"relock_ns_{tag}_{'plus' if case.startswith('+') else 'minus'}20 = {value:.5g}")
+        print_wakes(cases, tag)
+        if cases:
             printed.add("relock_ns")
         for figure, value in figures.items():
             if figure not in JUDGED:
                 print(f"{figure}_{tag} = {value:.5g}")
         windows[word] = (figures["window_rms_ppm"], figures["window_worst_ppm"], figures["window_over_pct"])
         k_errors += [value for name, value in figures.items() if name.startswith("k_error_pct")]
+        for counts in list(cases.values()) + [dict(zip(locks, steady))]:
+            count(counts)
+
+    # wake-only runs: spread at its bottom, and the off-centre target
+    wake_runs = [(f"spread wake {SPREAD_WAKE_WORD:g}", f"{SPREAD_WAKE_WORD:g}".replace(".", "_")),
+                 (f"offcentre wake {offcentre:g}", "offcentre")]
+    print(f"offcentre_word = {offcentre:.7g}")
+    for name, tag in wake_runs:
+        found = logic.figures_of_record(records, name, wake_figures, "model bench")
+        if found is None:
+            complete = False
+            continue
+        cases, notes = found
+        for note in notes:
+            print(f"{name}: {note}", file=sys.stderr)
+        print_wakes(cases, tag)
+        if cases:
+            printed.add("relock_ns")
+        record = records[name]
+        print(f"largest_warming_c_{tag} = {record['largest_warming']:.5g}")
+        offsets = [wake["offset"] for wake in record["wakes"].values() if wake["offset"] >= 0]
+        if name.startswith("spread") and offsets:
+            print(f"wake_spread_pct_{tag} = {100 * min(offsets) / (1 << 20) / record['word']:.4g}")
+        for counts in cases.values():
+            count(counts)
 
     for word in WINDOW_WORDS:
         if word in WORDS:
             continue
-        found = logic.figures_of_record(records, f"window {word:g}",
-                                        lambda record: window_figures(record["window"], record["word"] * REFERENCE_HZ),
-                                        "model bench")
+        found = logic.figures_of_record(records, f"window {word:g}", lambda record: (
+            window_figures(record["window"], record["word"] * REFERENCE_HZ),
+            steady_locks(record["window"], record["word"] * REFERENCE_HZ)), "model bench")
         if found is None:
+            complete = False
             continue
+        found, steady = found
         tag = f"{word:g}".replace(".", "_")
         for figure, value in found.items():
             print(f"{figure}_{tag} = {value:.5g}")
         windows[word] = (found["window_rms_ppm"], found["window_worst_ppm"], found["window_over_pct"])
+        count(dict(zip(locks, steady)))
 
     if k_errors:
         print(f"k_error_pct_max = {max(abs(value) for value in k_errors):.5g}")
@@ -774,12 +986,18 @@ def main(argv=None):
         print(f"window_rms_ppm = {rms:.5g}")
         print(f"window_worst_ppm = {worst:.5g}")
         print(f"window_over_pct = {max(window[2] for window in windows.values()):.5g}")
+    # over every wake and steady run, so only when none of them failed
+    if complete:
+        for name, value in locks.items():
+            print(f"{name} = {value}")
     missing = [name for name in ROW_FIGURES if name not in printed] + \
         (["window_rms_ppm", "window_worst_ppm", "window_over_pct"] if len(windows) < len(WINDOW_WORDS) else [])
     if missing:
         print(f"model bench: no figure for {', '.join(missing)}", file=sys.stderr)
-        return 1
-    return 0
+    if not complete:
+        print("model bench: a run gave no figures, so relock_ns covers only some of the wake cases and the lock "
+              "detector's counts are not printed", file=sys.stderr)
+    return 1 if missing or not complete else 0
 
 
 if __name__ == "__main__":

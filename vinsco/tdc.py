@@ -259,8 +259,10 @@ def replay(time, voltage, crossing, level, at, grid=1e-12):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(points[keep], values[keep]))
 
 
-def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12e-12):
-    """Skew (y after x) at which a comparator's q flips, for each variant ({device: threshold offset})."""
+def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12e-12, extra=""):
+    """Skew (y after x) at which a comparator's q flips, for each variant ({device: threshold offset}).
+
+    extra goes at the top of each deck's body, as in Bench."""
     where = Path(where)
     vdd = spice.corner().vdd
     cells = subcircuits(cell_text())
@@ -290,7 +292,7 @@ def comparator_offsets(where, arrival, variants, name="latch", steps=11, span=12
         prints = "\n".join(f"meas tran flip{index} find v(q{index}) at={tstop - 2e-12:.6g}"
                            for index in range(len(variants)))
         title, deck = LATCH_DECK.read_text().split("\n", 1)
-        body = deck.format(body="\n".join(lines), tstop=f"{tstop:.6g}", prints=prints)
+        body = extra + deck.format(body="\n".join(lines), tstop=f"{tstop:.6g}", prints=prints)
         found = spice.run(body, where, name, title=title, stop=tstop)
         flipped = np.array([found[f"flip{index}"][-1] > vdd / 2 for index in range(len(variants))])
         if step == 0 and flipped.any() or step == 1 and not flipped.all():
@@ -406,13 +408,16 @@ def latch_devices():
             if words[0][0] == "N"}
 
 
-def characterize(where):
-    """Arrival run and comparator offset at this corner: (bench, arrival, offset, thresholds)."""
+def characterize(where, temperature=None):
+    """Arrival run and comparator offset at this corner: (bench, arrival, offset, thresholds).
+
+    A temperature other than the corner's goes in as a .temp card after its header."""
     where = Path(where)
-    bench = Bench(where)
+    extra = "" if temperature is None else f".temp {temperature:g}\n"
+    bench = Bench(where, extra=extra)
     lag = 16 * PLAN_STEP.get(spice.corner().name, PLAN_STEP["tt"])
     arrival = bench.arrivals("arrival", lag)
-    offset = comparator_offsets(where, arrival, [{}])[0]
+    offset = comparator_offsets(where, arrival, [{}], extra=extra)[0]
     return bench, arrival, offset, threshold_table(arrival, np.full(CODES, offset))
 
 

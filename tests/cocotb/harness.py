@@ -25,6 +25,14 @@ INTERNAL = {
     "g_inv": "g_inv",
     "state": "state",
 }
+# probes that an RTL may lack, with the width they must have (None for any); a missing one reads -1.
+# The earlier wake sequencer held a 22-bit correction under the name wake_step, so only a 3-bit register
+# of that name is taken as the wake's step.
+OPTIONAL = {
+    "wake_step": ("sequencer.wake_step", 3),
+    "spread_phase": ("spread.phase", None),
+    "spread_offset": ("spread_offset", None),
+}
 E_FRACTION = 8
 K_FRACTION = 8
 G_INV_FRACTION = 7
@@ -43,6 +51,27 @@ def handle(dut, path):
         except AttributeError:
             raise RuntimeError(f"vinsco_logic has no signal {path}") from None
     return node
+
+
+def optional_handle(dut, path, width=None):
+    """The handle of an internal signal, or None when the RTL has no such signal of that width."""
+    try:
+        node = handle(dut, path)
+    except RuntimeError:
+        return None
+    if width is not None and len(node) != width:
+        return None
+    return node
+
+
+def probe_value(node):
+    """Unsigned value of an optional probe; -1 when it is missing or not known."""
+    if node is None:
+        return -1
+    try:
+        return int(node.value)
+    except ValueError:
+        return -1
 
 
 def signed_value(node):
@@ -90,6 +119,7 @@ class Bench:
         self.rows = []
         self.plant.on_reference.append(self.sample)
         self.probes = {name: handle(dut, path) for name, path in INTERNAL.items()}
+        self.optional = {name: optional_handle(dut, path, width) for name, (path, width) in OPTIONAL.items()}
 
     def sample(self, plant):
         dut = self.dut
@@ -110,7 +140,9 @@ class Bench:
             state = -1
         self.rows.append({"time": time, "phase": phase, "band": codes[0], "fine": codes[1],
                           "running": int(plant.ring.running), "e": error, "state": state,
-                          "lag_ps": plant.lag * 1e12, "code": plant.code, **flags})
+                          "lag_ps": plant.lag * 1e12, "code": plant.code,
+                          "wake_step": probe_value(self.optional["wake_step"]),
+                          "offset": probe_value(self.optional["spread_offset"]), **flags})
 
     async def start(self, cycles=8):
         dut = self.dut
@@ -143,6 +175,12 @@ class Bench:
             if condition():
                 return count + 1
         return None
+
+    def spread_phase(self):
+        """Cycle of the spread profile's period; fails plainly when the RTL has no such counter."""
+        if self.optional["spread_phase"] is None:
+            raise RuntimeError(f"vinsco_logic has no signal {OPTIONAL['spread_phase'][0]}")
+        return probe_value(self.optional["spread_phase"])
 
     def gains(self):
         """(K, G) as the logic holds them."""

@@ -25,6 +25,14 @@ SPREAD_CYCLES = SPREAD_PERIOD * 5 // 2
 SPREAD_OFF_CYCLES = SPREAD_PERIOD + 512
 LOL_STEP_PPM = 10000.0
 LOL_CYCLES = 64
+# standby asked this long before the drift: the logic reads the held landing four times, about 40
+# reference cycles, before its ring rests
+STANDBY_CYCLES = 64
+WAKE_CYCLES = 300
+DRIFT_C = 20.0
+TRACK_LOW = 32
+TRACK_HIGH = 224
+WAKE_MARGIN = 40
 
 
 def plant(corner):
@@ -131,31 +139,67 @@ async def case_sweep(dut, corner, word, steps=16):
     return outcome
 
 
-async def case_wake(dut, corner, word, drifts=(20.0, -20.0)):
+def fine_needed(ring, band, word, warming):
+    """Fine code at which the ring runs at the word in the given band, clipped to the fine range."""
+    target = word * model.REFERENCE_HZ
+    return min(range(model.FINE_UNITS + 1),
+               key=lambda fine: abs(float(ring.frequency(band, fine, warming)) / target - 1))
+
+
+async def wake(outcome, bench, fitted, word, warming):
+    """Standby, a move of the plant to warming and a wake, with its figures and checks."""
+    dut = bench.dut
+    ring = fitted.ring_model()
+    label = f"{warming - bench.plant.warming:+g}"
+    held = bench.rows[-1]
+    drift = float(ring.period(held["band"], held["fine"], warming) /
+                  ring.period(held["band"], held["fine"], bench.plant.warming)) - 1
+    needed = fine_needed(ring, held["band"], word, warming)
+
+    dut.standby.value = 1
+    await bench.cycles(STANDBY_CYCLES)
+    bench.plant.set_warming(warming)
+    await bench.cycles(4)
+    dut.standby.value = 0
+    start = harness.now()
+    first = len(bench.rows)
+    await bench.cycles(WAKE_CYCLES)
+
+    time = settled(bench, word, start, first, errors=True)
+    rows = bench.rows[first:]
+    fines = [row["fine"] for row in rows]
+    relock_fine = None
+    if time is not None:
+        read = start + time
+        relock_fine = next(row["fine"] for row in rows if row["time"] >= read - 1e-15)
+    outcome.figures |= {f"drift_pct_{label}": 100 * drift, f"fine_needed_{label}": needed,
+                        f"relock_ns_{label}": None if time is None else time * 1e9,
+                        f"fine_low_{label}": min(fines), f"fine_high_{label}": max(fines),
+                        f"relock_fine_{label}": relock_fine}
+    outcome.check(time is not None and time <= RELOCK_LIMIT_S,
+                  f"{label} C: no relock to {LOCK_PPM:g} ppm and {LOCK_LSB:g} LSB within "
+                  f"{RELOCK_LIMIT_S * 1e9:g} ns (settled: {shown(time, 1e9, 'ns')})")
+    outcome.check(0 < min(fines) and max(fines) < model.FINE_UNITS,
+                  f"{label} C: fine code reached the end of its range ({min(fines)} to {max(fines)})")
+    inside = relock_fine is not None and TRACK_LOW + WAKE_MARGIN <= relock_fine <= TRACK_HIGH - WAKE_MARGIN
+    outcome.check(inside, f"{label} C: fine code at the relock read "
+                  f"{'missing' if relock_fine is None else relock_fine} is not {WAKE_MARGIN} codes inside "
+                  f"{TRACK_LOW} to {TRACK_HIGH}")
+    return needed
+
+
+async def case_wake(dut, corner, word, warmings=(DRIFT_C, 0.0), band_step=False):
+    """Cold start at the corner's own temperature, then a wake at each warming in turn."""
     outcome = Outcome(f"wake {corner} {word:g}")
     fitted = plant(corner)
     bench = harness.Bench(dut, fitted)
     await cold_start(bench, word)
     await bench.cycles(int(COLD_LIMIT_S / REF_PERIOD) + HOLD_CYCLES)
-    warming = 0.0
-    for drift in drifts:
-        dut.standby.value = 1
-        await bench.cycles(16)
-        warming += drift
-        bench.plant.set_warming(warming)
-        await bench.cycles(4)
-        dut.standby.value = 0
-        start = harness.now()
-        first = len(bench.rows)
-        await bench.cycles(300)
-        time = settled(bench, word, start, first, errors=True)
-        fines = [row["fine"] for row in bench.rows[first:]]
-        outcome.figures[f"relock_ns_{drift:+g}"] = None if time is None else time * 1e9
-        outcome.check(time is not None and time <= RELOCK_LIMIT_S,
-                      f"{drift:+g} C: no relock to {LOCK_PPM:g} ppm and {LOCK_LSB:g} LSB within "
-                      f"{RELOCK_LIMIT_S * 1e9:g} ns (settled: {shown(time, 1e9, 'ns')})")
-        outcome.check(0 < min(fines) and max(fines) < model.FINE_UNITS,
-                      f"{drift:+g} C: fine code reached the end of its range ({min(fines)} to {max(fines)})")
+    for warming in warmings:
+        needed = await wake(outcome, bench, fitted, word, warming)
+        if band_step:
+            outcome.check(not TRACK_LOW <= needed <= TRACK_HIGH,
+                          f"the held band needs fine code {needed} after the drift, so no band step is due")
     bench.stop()
     return outcome
 
@@ -245,6 +289,10 @@ async def run_case(name, body):
     harness.save(name, record)
     await Timer(20, unit="ns")
 
+    # fail the cocotb test as well, after the record is saved, so that cocotb's count agrees with the bench
+    if not record["passed"]:
+        raise AssertionError(f"{name}: " + "; ".join(record["misses"]))
+
 
 @cocotb.test()
 async def cold_tt(dut):
@@ -274,6 +322,23 @@ async def wake_ff(dut):
 @cocotb.test()
 async def wake_tt(dut):
     await run_case("wake tt 24.00", case_wake(dut, "tt", 24.0))
+
+
+@cocotb.test()
+async def wake_ff_warmer(dut):
+    await run_case("wake ff 16.00 +20 C", case_wake(dut, "ff", 16.0, (DRIFT_C,)))
+
+
+@cocotb.test()
+async def wake_ff_cooler(dut):
+    await run_case("wake ff 16.00 -20 C", case_wake(dut, "ff", 16.0, (-DRIFT_C,)))
+
+
+@cocotb.test()
+async def wake_band_step_tt(dut):
+    # tt 16.00 locks in band 16 near fine code 90, and +20 C moves the code that band needs to about 18,
+    # past the tracking limit 32, while the corner stays inside the specified temperature range
+    await run_case("wake band step tt 16.00 +20 C", case_wake(dut, "tt", 16.0, (DRIFT_C,), band_step=True))
 
 
 @cocotb.test()

@@ -92,6 +92,7 @@ class Plant:
         self.fit = fitted
         self.ring_model = fitted.ring_model()
         self.warming = warming
+        self.thresholds = fitted.thresholds_at(warming)
         # ring edges added to the divider's first run and delay added to the ring's first start, both
         # only to move the fb edges against the count windows
         self.skew = skew
@@ -165,7 +166,9 @@ class Plant:
         self.ring.retune(self.now, self.period())
 
     def set_warming(self, degrees):
+        """Move the ring and the tdc to degrees over the corner's temperature at once."""
         self.warming = degrees
+        self.thresholds = self.fit.thresholds_at(degrees)
         self.retune()
 
     def step_frequency(self, ppm):
@@ -283,7 +286,7 @@ class Plant:
         word = 0
         self.lag = self.now - self.last_ref_rise if self.last_ref_rise is not None else math.nan
         if self.ref_level and self.last_ref_rise is not None:
-            self.code = int(sum(1 for threshold in self.fit.thresholds if threshold < self.lag))
+            self.code = int(sum(1 for threshold in self.thresholds if threshold < self.lag))
             word = model.thermometer_word(self.code)
         else:
             self.code = 0

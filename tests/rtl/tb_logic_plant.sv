@@ -45,6 +45,7 @@ module tb_logic_plant;
   int  errors = 0;
   int  checks = 0;
   real drift = 1.0;
+  real drift_percent;
   real scale = 1.0;
   real word_real;
   int  word_code;
@@ -201,6 +202,7 @@ module tb_logic_plant;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "cold";
     if (!$value$plusargs("word=%f", word_real)) word_real = 24.0;
     if (!$value$plusargs("scale=%f", scale)) scale = 1.0;
+    if (!$value$plusargs("drift_percent=%f", drift_percent)) drift_percent = 3.4;
     dead = scenario == "dead";
     word_code = int'(word_real * (1 << 20));
 
@@ -282,11 +284,14 @@ module tb_logic_plant;
       end
 
       if (scenario == "wake" || scenario == "wake_cold") begin
+        // the logic reads the held landing four times before its ring rests
         standby = 1'b1;
-        repeat (50) @(posedge ref_clk);
+        repeat (80) @(posedge ref_clk);
         checks++;
         if (dco_en) fail("ring still enabled in standby");
-        drift = (scenario == "wake") ? 1.01 : 0.99;
+        // wake warms the ring (longer period) and wake_cold cools it
+        drift = 1.0 + ((scenario == "wake") ? drift_percent : -drift_percent) / 100.0;
+        $display("drift_percent = %0.2f", 100.0 * (drift - 1.0));
         standby = 1'b0;
         fork
           wait_settled(400, settle_cycles);
