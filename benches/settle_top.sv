@@ -46,8 +46,9 @@ module settle_top (
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),
     .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0), .freeze(1'b0),
+    .slew(1'b0), .align_request(1'b0), .shift_in(5'sd0), .integ_load(1'b0), .integ_step(24'sd0),
     .fine(fine), .band(band), .p(p), .ext(ext), .div_rst(div_rst),
-    .code(code), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r(residue)
+    .code(code), .code_moves(), .e(error), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r(residue)
   );
 
   settle_plant plant (

@@ -6,8 +6,9 @@ It synthesises 4.0 to 6.0 GHz from a 250 MHz reference as a divider-based all-di
 two-dimensional Vernier TDC compares the reference with the divided clock of a three-stage ring DCO,
 and synthesised logic filters the phase error, cancels the divider's known residue and steers the
 ring's band and fine capacitor banks. The logic starts and calibrates the loop by itself. A wake from
-standby does not yet relock within the specification's 200 ns, and some wakes do not relock at all
-(row ``relock``).
+standby measures the ring's drift on the running ring and relocks in 168 to 424 ns at whole words on
+the model, but not yet within the specification's 200 ns in every case, and some wakes at a fractional
+word or half a band off centre do not relock within the model's 1200 ns run (row ``relock``).
 
 Pins
 ----
@@ -35,7 +36,7 @@ Pins
      - register port on the reference clock
    * - ``locked``
      - output
-     - phase error under 2 LSB for 64 cycles
+     - over the last 16 cycles, every phase error under 2 LSB and the frequency within 100 ppm
    * - ``lol``
      - output
      - loss of lock, held until the status register is read
@@ -113,18 +114,22 @@ the first ``ckr`` edge after the TDC's ``done``, and the filter and the fine cod
 the loop has two reference cycles of delay. The filter's coefficients are KI/(K G) and (KP + KI)/(K G),
 which normalize the loop gain for the ring's band and corner. KP is 7563 and KI 152 in Q0.16, set on the
 sampled loop with its delay for 8.0 MHz and 1.15 dB of peaking. The first 16 cycles of learning run in
-a gear of KP x1.5 and KI x2 (15.3 MHz, 1.21 dB), and a wake closes in a pull-in of KP x1.5 without KI
-(14.1 MHz, 0 dB) before that gear. With the loop gain 30% off, the gear peaks by at most 1.45 dB and
-the pull-in by 0.31 dB. These gain figures come from the sampled model at the design K and G. The model
+a gear of KP x1.5 and KI x2 (15.3 MHz, 1.21 dB), and a wake closes in KP x1.5 with KI x4 for 12 cycles
+(16.3 MHz, 2.39 dB), then KP x1.25 with KI x2 for 12 (11.7 MHz, 1.56 dB). With the loop gain 30% off,
+the learning gear peaks by at most 1.45 dB and the wake's first gear by 2.73 dB. These gain figures come from the sampled model at the design K and G. The model
 bench measures the bandwidth at 16.00 and 24.00 at every corner (row ``bandwidth`` and Other figures),
 and no other word or band is run. A first-order sigma-delta dithers the fine code's fraction at the
 ckr rate.
 
 With spread enabled the control word follows a triangle of 7936 reference cycles (31.50 kHz) down to
 0.50% below the nominal word. In standby the ring is stopped with its band, integrator, K and 1/G held,
-and a wake measures the drift over three divider restarts and corrects the fine code once before the
-loop closes. With the ring's measured drift the restart codes saturate in one drift direction, no
-correction is made, and that wake does not relock within the model's 1200 ns run (Other figures).
+after its landing (the third fb after a start at the held codes) has been read four times. A wake
+starts the ring at the held codes, reads the landing two reference cycles later, searches in whole DCO
+periods where it saturates, corrects the fine code, and the band where needed, from the drift over the
+landing's age, measures the remainder on the running ring at the word, and closes the loop at raised
+gears with its phase aligned. ``clk_out`` runs from the start of the wake, at the held codes until the
+first correction. *Loop logic* (Standby and wake) gives the steps and their cycles, and Other figures
+the model's relock case by case.
 
 .. list-table::
    :header-rows: 1
@@ -140,17 +145,18 @@ correction is made, and that wake does not relock within the model's 1200 ns run
    * - cold start
      - 1 written to the enable bit
      - START, SEARCH, NEAREST, END_BAND, GAIN, LEARN, REFINE (1 to 7)
-     - ``locked`` rises after 64 cycles with ``|e|`` under 2 LSB. Without lock 2048 cycles after the enable
-       write, the timeout bit is set and the loop is left running.
+     - ``locked`` rises at the end of the first 16-cycle window with every ``|e|`` under 2 LSB and the
+       frequency within 100 ppm. Without lock 2048 cycles after the enable write, the timeout bit is
+       set and the loop is left running.
    * - calibration error
-     - no band reaches the word, or no ``ckr`` within 64 cycles of the enable write or a wake
+     - no band reaches the word, or no ``ckr`` within 64 cycles of the enable write or 7 of a wake
      - CAL_ERR (12)
      - ``cal_err`` pin and bit set, and timeout as well when the ring did not start. The loop stays open
        with the band held until the enable bit is cleared or ``rst_n`` is asserted.
    * - lock
      - end of the cold start or of a wake
      - RUN (8)
-     - ``locked`` high. Four codes of 0 or 31 in a row, or 16 cycles with ``|e|`` over (32 - K)/4 LSB,
+     - ``locked`` high. Four codes of 0 or 63 in a row, or 16 cycles with ``|e|`` over (64 - K)/4 LSB,
        drop ``locked`` and set ``lol`` until STATUS is read.
    * - spread on and off
      - spread enable bit set or cleared in RUN
@@ -160,13 +166,14 @@ correction is made, and that wake does not relock within the model's 1200 ns run
        Closed-loop results).
    * - standby
      - ``standby`` high, taken in RUN (a request during a cold start waits for RUN)
-     - SLEEP (9), STANDBY (10)
+     - SLEEP (9), STANDBY (10), and WAKE (11) for the four landing reads, about 44 cycles in all before
+       the ring rests
      - ``locked`` low without ``lol``, since the lock detector is disarmed as the integrator freezes
    * - wake
      - ``standby`` low
      - WAKE (11), then RUN
-     - ``locked`` rises after 64 cycles with ``|e|`` under 2 LSB from the loop's close. Without lock 256
-       cycles after the release, the timeout bit is set and the loop is left running.
+     - ``lol`` masked until the loop closes. ``locked`` rises as in a cold start. Without lock 256 cycles
+       after the release, the timeout bit is set and the loop is left running.
 
 *Loop logic* (Cold start, Standby and wake, Time-outs) gives the states' lengths and actions.
 
@@ -583,8 +590,8 @@ by word or case by case. The model bench's bandwidth, peaking, learnt K, cold lo
 its runs with ``signoff sim`` on commit 74e93ad, the registered loop core with its whole-word rest.
 Every other figure was printed by
 the clean-clone CI run on commit beda599 (``signoff run``, one bench at one corner at a time), which ran
-the former core, and the sources are those of the row table. The model's relock on 74e93ad still
-misses at every corner, because the wake is not rebuilt yet. The mismatch
+the former core, and the sources are those of the row table. The relock figures come from the model
+bench's runs with ``signoff sim`` on commit e4b6863, the wake measured on the running ring. The mismatch
 figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
 chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
 first-order device sensitivities, not from a transistor run per seed. The settling runs take a 5 ps
@@ -715,18 +722,42 @@ project has no layout fault.
      - 4.25 to 4.36
      - 4.21
      - ``model``, model, 74e93ad
-   * - relock after +20 C / -20 C at 16.00, ns
+   * - relock at 16.00, +-20 C and +- the largest drift, four start phases each, ns
      - at most 200
-     - 244 / none in 1200
-     - 292 / 332
-     - none in 1200 / 220
-     - ``model``, model, 74e93ad
-   * - relock after +20 C / -20 C at 24.00, ns
+     - 184 to 320
+     - 168 to 244
+     - 232 to 424
+     - ``model``, model, e4b6863
+   * - relock at 24.00, the same cases, ns
      - at most 200
-     - 636 / none in 1200
-     - 324 / 416
-     - none in 1200 / 204
-     - ``model``, model, 74e93ad
+     - 184 to 300
+     - 184 to 304
+     - 220 to 268
+     - ``model``, model, e4b6863
+   * - relock at 20.45 with spread at its bottom, the same cases, ns (1200: none in the run)
+     - at most 200
+     - 420 to 1200
+     - 340 to 1200
+     - 240 to 1200
+     - ``model``, model, e4b6863
+   * - relock half a band off centre, +-20 C and +- the largest drift, ns
+     - at most 200
+     - 308 to 684
+     - 208 to 1200
+     - 664 to 1200
+     - ``model``, model, e4b6863
+   * - TDC step at -20 C / +20 C from the corner's temperature, ps
+     -
+     - 7.147 / 7.310
+     - 9.975 / 9.944
+     - 5.166 / 5.362
+     - ``model``, schematic, e4b6863
+   * - lock detector's false / missed locks over the model's steady runs and wakes
+     -
+     - 4 / 125
+     - 125 / 103
+     - 0 / 82
+     - ``model``, model, e4b6863
    * - ring drift, ppm of period a kelvin
      -
      - 1488

@@ -292,10 +292,12 @@ marked *later* below. Items not met stand in ``signoff/pending``.
        ff, not the planned 1%, so the wake's restart pairs saturate and one drift direction never
        relocks.
      - high
-     - *Later*: the wake measures one conversion first, corrects through G and closes at raised
-       gains.
+     - Built as revised by U1 to U4: the wake reads its landing on the running ring, searches in
+       whole periods, corrects through G and measures the remainder before the loop closes. Relock is
+       still missed (U1).
      - ``dco`` bench prints the drift at bands 0, 16 and 31 (3.36, 2.48 and 4.02% worst at tt, ss
-       and ff). The model's relock at every corner and both drift signs comes with the wake.
+       and ff). ``model`` bench relock at every corner, both drift signs and four start phases
+       (e4b6863, see U1).
    * - W2
      - The fine bank spans 5.2% either side of mid code at ff, short of 4.2% of drift, half a band
        step and the 0.5% spread.
@@ -361,8 +363,9 @@ marked *later* below. Items not met stand in ``signoff/pending``.
    * - W8
      - The lock detector allows about 900 ppm, and the time-outs leave the loop in RUN.
      - medium
-     - *Later*, with the wake.
-     - cocotb cases of the wake that cannot lock and of lol after a forced step
+     - The detector is built on the rows' window (U7). The time-outs' states are not built yet.
+     - ``model`` bench false and missed locks; cocotb cases of the wake that cannot lock are not
+       built yet
    * - W9
      - The band-capacitor fault crashed the model bench at tt, and the patches' comments claimed
        catches.
@@ -402,14 +405,16 @@ marked *later* below. Items not met stand in ``signoff/pending``.
    * - X1
      - The revised wake's first conversions leave the window before a modulus move can act.
      - high
-     - *Later*: measure one conversion with the ring stopped, retry once a period shorter or longer.
-     - model wakes at every corner, both drift signs, four start phases
+     - Built as revised by U3: the landing is read two reference edges after the enable, and a
+       saturated landing is searched in whole periods on the running ring.
+     - model wakes at every corner, both drift signs, four start phases (e4b6863, see U1)
    * - X2
      - Unwrapping the wake's codes without the residue and with a stale K tilts the slope.
      - high
-     - *Later*: the accumulator runs from the first wake division with its residue set to the
-       landing, and K is rescaled.
-     - model wake at a fractional word with spread at its bottom
+     - Built in part: the wake measures in an integer word and restores the word's fraction before
+       its second measurement, and each move is counted in periods of the drifted ring (K + rate / N).
+       At a fractional word the second measurement is still biased (U1).
+     - model wake at 20.45 with spread at its bottom (e4b6863: 240 to 1200 ns)
    * - X3
      - A band step in lock known only from 128-cycle counts is a 4000 to 8000 ppm hit.
      - high
@@ -692,7 +697,7 @@ names.
        the pull-in by 0.31 dB (sampled model).
      - Loop tests of every raised-gain mode's peaking over a 30% gain error; model wakes at every
        corner
-     - Built. The model's relock still misses at every corner and comes with the revised wake.
+     - Built, and replaced by the wake's gears of U2.
    * - Z3
      - The settled lock run needs about 149 cycles at ss with the new loop (155 at -10% gain), 65
        minutes at 26 s a cycle. The 64-step plane adds about 500 devices (about 1.4 times the cost of
@@ -737,3 +742,112 @@ names.
        bit-exact model at rest (``tests/test_rtl.py``); the variants in the cold-lock row's record of
        attempts.
      - Built. cold_lock met at every corner (clean-clone CI run on ec3d117, see the row table)
+
+Review after the loop core and the 64-step plane
+------------------------------------------------
+
+With the registered core and the 64-step plane, 38 of 40 rows were met, and relock and the logic bench's
+two wakes were open. The wake was worked through on the fitted plants of the 64-step plane and against
+the divider as built, and one reading of the plan broke the wake, the tracking and the lock detector
+(U3 to U7). No requirement was eased. The wake, its gears and the lock detector are built at commit
+e4b6863. The in-lock band steps, the time-outs and the temperature ramp (U5, U9) come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 18 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - The one-conversion wake with a linear correction through G over one reference cycle misses 200 ns
+       in 8 of 12 corner, word and sign cases on the fitted plants (worst 396 ns at tt 24.00 after +20 C),
+       because the landing's offset builds over the start-up delay and the held periods, and the fine
+       curve bends away from one G.
+     - high
+     - The drift is taken over the landing's age, with the moves counted in periods of the drifted ring,
+       then measured again on the running ring at the word (U4).
+     - ``model`` bench relock at every corner: four start phases of +-20 C and +- the largest drift at
+       16.00, 24.00 and 20.45 with spread at its bottom, and a word half a band off centre
+     - Open. e4b6863: tt 184 to 320, ss 168 to 304, ff 220 to 424 ns at 16.00 and 24.00; up to 1200 ns
+       at 20.45 and off centre. Attempts 5 to 7 in the relock record
+   * - U2
+     - The gear of KP x2.5 and KI x12 for 12 cycles is too short for the remainder of the first
+       correction and slows a clean start.
+     - medium
+     - The wake closes at KP x1.5 with KI x4 for 12 cycles, then KP x1.25 with KI x2 for 12 (16.3 MHz and
+       2.39 dB, 11.7 MHz and 1.56 dB on the sampled model with two cycles of delay). Without the gears
+       the worst relock at the six corner and word cases grew from 424 to 528 ns.
+     - ``model`` bench ``wake_first_*`` and ``wake_second_*`` bandwidth and peaking
+     - Built
+   * - U3
+     - Step 1 cannot land one cycle after the release: the divider ends its first division 9 edges after
+       a release, so the conversion reads 0 and the wake runs into its time-out.
+     - high
+     - The divider's hold is let go while the ring is stopped, so the ring's first edge releases it, and
+       the landing is read at the third fb, two reference edges after the enable. A saturated landing is
+       searched in whole periods on the running ring, each tile of the search placed so that no drift
+       slips between two tiles. The moves go through the modulus register, which takes up to seven a
+       fall of fb, and the moves inside each fb edge travel with its conversion, because a move sent
+       through the accumulator was taken twice when two falls came in one reference cycle.
+     - ``logic`` bench wakes at ff 16.00 at both signs; RTL testbench wakes at 3.4 and 4.0%;
+       ``tb_modulus`` moves
+     - Built. Relock open (U1)
+   * - U4
+     - A band step taken during the wake is never measured, so windows stay at 689 to 2100 ppm for 70 to
+       120 cycles.
+     - high
+     - A second measurement of at least five conversions at the word after the first correction, its
+       slope by least squares, or from differences with a fresh intercept after each move; the remainder
+       is loaded into the held integrator with its fraction, and the band step's measured size is stored.
+     - ``logic`` bench wake that needs a band step (tt 16.00 +20 C, band 16 to 15); model wake half a
+       band off centre
+     - Built. The band-step wake relocks in 216 ns (e4b6863)
+   * - U5
+     - The in-lock band step measures over 8 cycles with the integrator held, so 17 to 49% of steps raise
+       lol.
+     - high
+     - Drift from the first conversions after the step, loop closed at once at the gears.
+     - model temperature ramp; ``logic`` bench band step in lock
+     - Not built yet (signoff/pending, trim-bank)
+   * - U6
+     - A wake can end with the fine code near a tracking limit, and its correction's error and the spread
+       start an in-lock band step before the relock read.
+     - medium
+     - The first correction steps the band while the fine code would leave 72 to 184, 40 codes inside
+       the tracking limits.
+     - ``model`` bench and ``logic`` bench print the fine code at the relock read
+     - Built in part. Fine code at the relock read over the model bench's whole-word cases (e4b6863):
+       89 to 185 at tt, 50 to 184 at ss, 112 to 178 at ff. At ss one band step (141 to 175 codes) is
+       wider than 72 to 184, so a stepped band can leave the code outside it
+   * - U7
+     - The lock detector needs 64 cycles under 2 LSB, so locked rises 256 ns after the wake at the
+       soonest.
+     - medium
+     - ``locked`` judges the rows' window: every phase error of the last 17 edges under 2 LSB, no code 0
+       or 63, and the phase change over 16 cycles within 0.0016 N K LSB (100 ppm).
+     - ``tb_lock_detect`` and the bit-exact model; ``model`` bench ``false_locks``, ``missed_locks`` and
+       locked's time beside each relock
+     - Built. False and missed locks over the model's steady runs and wakes (e4b6863): 4 and 125 at tt,
+       125 and 103 at ss, 0 and 82 at ff; the window's frequency test reads e to a sixteenth of an LSB,
+       against TDC steps that a 100 ppm window holds only 0.6 to 1.2 of
+   * - U8
+     - The model's wake held the TDC's thresholds while the ring drifted, though both chains are
+       inverters.
+     - medium
+     - The fit takes the thresholds at the corner's temperature and +-20 C from the arrival transient,
+       and the plant uses those of the present warming. K is not rescaled.
+     - ``model`` bench ``tdc_step_minus20_ps`` and ``tdc_step_plus20_ps``: 7.147 / 7.310 ps at tt,
+       9.975 / 9.944 ps at ss, 5.166 / 5.362 ps at ff (e4b6863)
+     - Built
+   * - U9
+     - The planned temperature ramp of 60 C each way leaves the specification's range at ss and ff, and
+       the trim-bank item asks for a run that nothing makes.
+     - low
+     - The ramp spans -20 to 105 C at each corner's process and supply.
+     - ``model.ramp_lol``
+     - Not built yet (signoff/pending, trim-bank)
+

@@ -391,6 +391,37 @@ Held trim off a whole LSB
    never acted, and cold lock at ss 24.00 took 13.85 us (model bench on 9df0901). The dither is now off
    at a whole word, where it has no fraction to spread, and the offset is rounded at every edge.
 
+Wake move taken twice
+   The wake's search first sent its whole-period moves into the accumulator's shift. The accumulator
+   steps once a ``ckr`` edge while the modulus register loads at every fall of fb, so when the search
+   shortened divisions two falls came in one reference cycle and the shifted modulus was taken twice
+   (at ss 24.00 the divider took 19 periods where 16 were sent), and an fb that came before its
+   reference edge took its move a division late. The moves now go to a count that the modulus register
+   takes up to seven a fall, once each, and the moves inside each fb edge travel with its conversion.
+
+Moves read after the fall of their own fb
+   The count of moves inside an fb edge was first taken by the capture register at ``done``. At ss
+   ``done`` comes 0.76 ns after fb while fb falls after 0.68 ns, so the capture took the next fall's
+   count and the drift came out twice its size. The count is now held from the rising fb.
+
+Landing read one cycle off after the reads at standby entry
+   The last of the landing reads left STANDBY in its first cycle, before the divider's released hold
+   had reached the ``ckr`` domain, so the ring's first edge did not release the divider and that start
+   landed a whole reference cycle later than the reads it was compared with. Every start now waits two
+   cycles in STANDBY after the hold is released.
+
+Stale moves at the next wake
+   The record of moves seen five cycles back kept the previous wake's count, so the next wake's first
+   valid landing read a drift of 121 LSB a cycle. The record went with the move count into the core
+   and is cleared with the divider's hold.
+
+Closing alignment ahead of the last correction
+   The loop first closed with the alignment of the second measurement's last conversion, four cycles
+   before the second correction reached the ring, so the phase drifted 7 to 25 LSB before the loop
+   took over, and then the alignment was asked while the filter already ran on the unaligned error.
+   The alignment is now asked one cycle after the correction, and an asked alignment holds the filter
+   like a restart's until the shift reaches the conversions.
+
 Model
 -----
 

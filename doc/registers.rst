@@ -325,17 +325,22 @@ figures are those of the z-domain model at the design K and G.
      - 304
      - 15.3 MHz
      - 1.21 dB
-   * - wake pull-in (KP x1.5)
+   * - wake, first 12 cycles (KP x1.5, KI x4)
      - 11344
-     - 0
-     - 14.1 MHz
-     - 0.0 dB
+     - 608
+     - 16.3 MHz
+     - 2.39 dB
+   * - wake, next 12 cycles (KP x1.25, KI x2)
+     - 9453
+     - 304
+     - 11.7 MHz
+     - 1.56 dB
 
-The pull-in's proportional gain of x1.5 gives the fastest decay on the model (slowest pole 0.70 a
-cycle, against 0.75 at x2 and 0.80 at x2.5, which peaks by 2.4 dB). In the gear, KI x2 is the shift
-nearest the x2.25 that would keep the normal loop's damping, and it leaves the peaking at 1.21 dB.
-With the loop gain 30% high or low the gear peaks by 1.38 and 1.45 dB and the pull-in by 0.31 dB at
-most.
+In the learning gear, KI x2 is the shift nearest the x2.25 that would keep the normal loop's damping,
+and it leaves the peaking at 1.21 dB. The wake's first gear takes up the remainder of the second
+measurement faster at the cost of its peaking (2.58 dB with the loop gain 30% high, 2.73 dB 30% low);
+without the gears the worst relock of the six corner and word cases of the model's plants grew from
+424 to 528 ns. The gear is selected by ``gear_mode`` from the sequencer.
 
 Divider restart
 ---------------
@@ -447,13 +452,14 @@ sequencer states in order, with their lengths in reference cycles as run in the 
      - 4
    * - 10
      - STANDBY
-     - Ring stopped. Band, integrator, K and 1/G held.
-     - until wake
+     - Ring stopped. Band, integrator, K and 1/G held. Left after 2 cycles for each landing read at
+       standby entry, then when standby falls.
+     - 2, then until wake
    * - 11
      - WAKE
-     - Ring restarted, three divider restarts measure the drift, the fine code is corrected once, and the
-       loop closes.
-     - 23 and the ring start
+     - Ring restarted at the held codes: a landing read at standby entry, or the wake's landing, search,
+       two corrections and close (Standby and wake).
+     - 4 for a landing read, about 24 to 40 for a wake
    * - 12
      - CAL_ERR
      - Loop open, band held, ring running.
@@ -524,30 +530,75 @@ during the wake measurement.
 Lock detection
 --------------
 
-``locked`` is set after 64 consecutive cycles with ``|e|`` under 2 LSB. The lock is lost after 4
-consecutive codes of 0 or 63, or 16 consecutive cycles with ``|e|`` over (64 - K)/4 LSB, which sets lol.
+``locked`` judges the window of the relock row: it is set at the edge whose last 17 conversions (16
+reference cycles) all have ``|e|`` under 2 LSB and no code of 0 or 63, and whose phase change
+``|e[n] - e[n-16]|`` is at most 0.0016 N K LSB, which is 100 ppm over 64 ns (one LSB is 4 ns / (N K)).
+The threshold is registered from the word and K two edges ahead, in sixteenths of an LSB, and the history
+holds e to a sixteenth of an LSB. The lock is lost after 4 consecutive codes of 0 or 63, or 16
+consecutive cycles with ``|e|`` over (64 - K)/4 LSB, which sets lol. A 100 ppm window is 0.6 to 1.2 TDC
+steps, so the frequency test sees the TDC's quantization: over the model bench's steady runs and wakes
+(commit e4b6863) it gave 4, 125 and 0 false locks and 125, 103 and 82 missed locks at tt, ss and ff.
 
 Standby and wake
 ----------------
 
-``standby`` is synchronised to ``ref_clk`` and taken in RUN. During a cold start the request waits
-until RUN. The integrator is frozen and the divider held for 4 cycles, then ``dco_en`` falls. On wake
-the ring is restarted, the word is set to its nearest integer N with the dither off, r is held at 0
-and the setpoint at 32. The divider is released in cycles 0, 5 and 10, and the third and fourth
-conversions after each release form a pair, read 5 and 6 cycles after it. The ring's phase at the
-release (0 to 1 DCO period) enters both codes of a pair alike, so their difference is one cycle of
-drift plus K (N - word), and pairs with a code of 0 or 63 are discarded. The mean drift corrects the
-fine centre once through 1/K and 1/G, and the divider is restarted, aligned as under Divider restart,
-as the loop closes. For 8 cycles from the release the loop runs in the pull-in mode (KP x1.5, no
-integral gain), then for 16 cycles in the learning gear (KP x1.5, KI x2) before the normal gains. The
-first six conversions of the 8 are held by the restart. A single code against the setpoint of 32 is
-not used for the drift, because the ring phase at the release moves it by up to K LSB.
+``standby`` is synchronised to ``ref_clk`` and taken in RUN; during a cold start the request waits until
+RUN. The integrator is frozen, the divider held and the spread profile frozen, and 4 cycles later
+``dco_en`` falls. Before the ring rests the logic reads its landing four times at the held codes: the
+ring is stopped, started again on a rising reference edge with the word set to its nearest integer N,
+r held at 0 and the setpoint at 32, and the third fb after the divider's restart is converted two
+reference cycles after the start. The mean of the four codes, less the 2 K (N - word) that the word's
+fraction adds over those two cycles, is the held landing. This takes about 44 reference cycles, and
+the ring then rests until ``standby`` falls. The landing is read at every standby entry, so that it
+belongs to the codes held through that standby.
 
-With the real restart the pair spans two reference cycles from the release before its first code, so
-the first code carries twice the drift on top of the ring phase. A drift of 100 ps a cycle (20 C at tt
-near 6 GHz, about 14 LSB) or 130 ps at ff near 4 GHz (25 LSB, half a DCO period) leaves few or no pairs
-inside the 64-code window, and the one-shot correction then misses. The wake therefore does not meet
-200 ns at the drift measured on the ring (see Logic bench results).
+The wake repeats the start at the held codes and goes through these steps (``sequencer.wake_step``):
+
+.. list-table:: Wake steps
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Reference cycles
+   * - 1, landing
+     - The ring starts on a rising reference edge. The divider's hold is released while the ring is
+       stopped, so the ring's first edge releases it, and the landing is read 4 cycles after the start.
+     - 4
+   * - 2, search
+     - A saturated landing (code 0 or 63) gives the drift's sign and its least size. Each following cycle
+       moves later divisions by whole DCO periods so that the conversion 5 cycles later covers the next
+       range of drift, each range's low edge under the high edge of the one before. The moves go through
+       the modulus register, which takes up to 7 a fall of fb off the next modulus, and the moves inside
+       each fb edge travel with its conversion (``code_moves``).
+     - 0 when the landing is inside the window, about 6 to 12 at tt and ff
+   * - 3, first correction
+     - The drift is the first valid conversion's lag less the held landing, with its moves counted back
+       in periods of the drifted ring (K + rate / N LSB each), over its age. Less the word fraction's own
+       drift, it goes through 1/K and 1/G into the fine centre. Where the fine code would leave 72 to 184,
+       40 codes inside the tracking limits, the band is stepped once or twice at its cold-start size
+       (224 times the nearest-band counts' step over the counts' change across the fine range). The core
+       returns to the word, and one move brings fb near mid code once the ring runs at it.
+     - 4 to 5
+   * - 4, second measurement
+     - From the third cycle after the correction, at least five conversions at the word give the
+       remaining slope, by least squares where all are valid and no move lies between them, else from
+       differences of neighbouring conversions with a fresh intercept after each move (up to 12 reads).
+       The last read places fb near mid code. The remainder goes through 1/K and 1/G into the held
+       integrator with its fraction, and corrects the stored band step's size.
+     - 11 to 13
+   * - 5, close
+     - One cycle after the second correction the core aligns its accumulator on the conversion then
+       read, holds the filter for the conversions before the shift reaches them, and the loop closes at
+       the wake's gears with the fine-code dither on.
+     - 24 at the gears
+   * - relock
+     - ``locked`` rises at the end of the first window that meets the relock row.
+     -
+
+The ring runs from step 1 on, so ``clk_out`` never stops during a wake, and it runs at the held codes
+until the first correction, then within the measured drift's remainder; ``locked`` tells the system when
+the clock meets the row. lol stays masked until the loop closes. The wake's relock still misses 200 ns:
+see the relock row in ``signoff/pending`` and its record of attempts.
 
 Time-outs
 ---------
@@ -558,8 +609,11 @@ Time-outs
    * - Sequence
      - Limit (reference cycles)
      - End state
-   * - ring start after enable or wake (no ``ckr``)
+   * - ring start after enable (no ``ckr``)
      - 64
+     - CAL_ERR with cal_err and timeout set and the ring left enabled
+   * - ring start on wake (no ``ckr`` 7 cycles after the start)
+     - 7
      - CAL_ERR with cal_err and timeout set and the ring left enabled
    * - cold start from enable to lock
      - 2048
@@ -625,6 +679,12 @@ Clock-domain crossings
        later.
    * - ckr
      - fb
+     - wake moves (``moves_sent``)
+     - Timing alone, and only while the wake's frozen loop sends moves. A count caught at an fb fall
+       before it settles delays its moves by one division, and the moves inside each fb edge travel
+       with its conversion, so the controller reads where they landed.
+   * - ckr
+     - fb
      - modulus, restart moduli
      - Timing alone. Loaded on the falling edge of fb, four or more DCO periods after its rise and after
        the ``ckr`` edge that set it. The restart moduli come from ``ckr`` registers through a select.
@@ -645,12 +705,13 @@ capacitor-tuned ring (band 0 at mid fine code 9.2 GHz, 31 bands over a period ra
 bank 4 band steps wide), a retime flop, a divider that ends its first division 9 edges after a release
 and then takes its modulus at each division boundary, with 47 ps from the ring edge to fb, and a 7 ps
 TDC of 64 codes. Scale stretches every ring period (1.55 stands in for a slow ring, 0.75 for a fast
-one). Cold lock is the time from the enable write to the ``locked`` pin, which needs 64 cycles under 2
-LSB. Relock is the time from the standby release to the start of 16 cycles under 2 LSB. Each ring drift
-is 1% of the period. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles
+one). Cold lock is the time from the enable write to the ``locked`` pin. Relock is the time from the
+standby release to the start of 16 cycles under 2 LSB. A wake's drift is 3.4% or 4.0% of the period,
+about the largest 20 C drifts of the dco bench at tt and ff. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles
 after lock the ring's mean frequency over 256 reference cycles, timed over whole ring periods, must lie
 within 100 ppm of the word. It lay within 3.1 ppm in every case that locked. The table gives the runs
-of the testbench on commit 25196b4.
+of the testbench on commit e4b6863 with its modulus register's clamp mended as in the RTL that follows
+it (the cases below reach no clamp).
 
 .. list-table:: Closed-loop testbench results
    :header-rows: 1
@@ -658,33 +719,31 @@ of the testbench on commit 25196b4.
    * - Case
      - Result
    * - cold start at 16.0, 20.5, 24.0
-     - locked in 4376 ns each. K error -0.8%, +0.7%, -0.6%. 1/G error -1.2%, +0.5%, -0.4%.
+     - locked in 4272 ns each, within 2.3 ppm of the word 64 cycles later
    * - cold start at 24.0, ring scaled by 1.55 (no band reaches the word at mid fine code)
-     - band 0 kept, locked in 4384 ns, cal_err low
+     - band 0 kept, locked in 4272 ns, cal_err low
    * - cold start at 16.0, 16.1333, 16.2667 and 16.4, ring scaled by 0.75
-     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4376 ns each
+     - band 30 up to 16.2667 and band 29 at 16.4, locked in 4272 ns each
    * - 10.0, and 31.0 with the ring scaled by 1.55 (out of reach)
      - cal_err set, band 31 and band 0 held
    * - ring never starts
      - CAL_ERR with cal_err and timeout
-   * - wake at 24.0 and 16.0 after a 1% slow-down, at 20.7 after a 1% speed-up
-     - relock in 324, 340 and 288 ns (misses), ``locked`` at 592, 608 and 560 ns
-   * - wake at 16.3 after a 1% speed-up
-     - no relock within 400 cycles, time-out set (miss)
+   * - wake at 16.0 after a 3.4% and a 4.0% slow-down, and after the same speed-ups
+     - relock in 152 and 140 ns, and 132 and 192 ns
+   * - wake at 24.0 after a 3.4% and a 4.0% slow-down, and after the same speed-ups
+     - relock in 108 and 132 ns, and 160 ns and none within 400 cycles (miss)
+   * - wake at 16.3 and 20.7 after a 3.4% and a 4.0% slow-down
+     - relock in 916, 632, 692 and 780 ns (misses)
+   * - wake at 16.3 and 20.7 after a 3.4% and a 4.0% speed-up
+     - none within 400 cycles at 16.3, 576 ns at 20.7 (misses)
    * - 3% frequency step in lock at 24.0
      - lol set, cleared by one STATUS read
    * - spread on at 24.0, 36 windows of 256 cycles
      - locked throughout without lol, depth 0.472% between the extreme windows
 
-With the 64-step plane 2 LSB is 14 ps in this testbench, half the time it was with the 14 ps TDC, on
-which the wakes at 24.0 and 16.0 relocked in 140 and 132 ns (commit 961369a). After the one-shot drift correction the phase error
-at 24.0 stays at exactly 2 LSB for some 15 cycles and falls below it only as the integrator takes up
-the rest of the frequency error, so the relock misses follow from the finer limit and not from a
-slower loop.
-
-At 16.3 the wake word is 16, so each pair carries K (16 - 16.3) on top of the speed-up, and the
-first code of a pair sits two cycles (about 0.9 DCO period, 32 LSB) early. No pair lands inside the
-window, the fine centre is left uncorrected, and the closed loop saturates and holds.
+At the fractional words the second measurement is made with the core at the word, where e reads the
+residue through K, and its slope is either saturated or tilted, so the loop closes with a remainder
+that its integrator takes hundreds of nanoseconds to remove (relock record, attempt 6).
 
 The spread profile alone gives 0.49999% at words 16 and 24, with its peak at cycle 3968 and the
 nominal word again at cycle 7936. The 256-cycle windows of the closed-loop case blunt the apex.
@@ -694,13 +753,13 @@ Logic bench results
 
 The logic bench (``python3 -m vinsco.logic``) runs the RTL in Icarus under cocotb around the plant
 fitted to the transistor block benches at tt, ss and ff (``tests/cases``). It checks lock to 100 ppm
-within 5 us, K within 5% of Tdco/D and relock to 100 ppm and 2 LSB within 200 ns. The table lists
-each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on commit
-d1544f8, the logic on the 64-step plane with plant tables from that plane, in which 2 of the 9 cases
-failed. The figures come from the RTL around the fitted plants, not from the model's z-domain analysis
-or from transistors.
+within 5 us, K within 5% of Tdco/D, relock to 100 ppm and 2 LSB within 200 ns and the fine code at the
+relock read inside 72 to 184. A case that misses fails its cocotb test too, after its record is saved.
+The table lists each case as the bench printed it in the run ``signoff sim signoff/vinsco.toml logic`` on
+commit e4b6863, in which 5 of the 12 cases failed, all wakes. The figures come from the RTL around the
+fitted plants, not from the model's z-domain analysis or from transistors.
 
-.. list-table:: Logic bench cases (RTL, fitted plants, commit d1544f8)
+.. list-table:: Logic bench cases (RTL, fitted plants, commit e4b6863)
    :header-rows: 1
 
    * - Case
@@ -708,38 +767,45 @@ or from transistors.
      - Figures
    * - cold start tt 24.00
      - pass
-     - lock 4.214 us, K 22.773 against 23.02 (-1.07%)
+     - lock 4.294 us, K 22.602 against 23.02 (-1.8%)
    * - cold start ss 24.00
      - pass
-     - lock 4.246 us, K 16.102 against 16.715 (-3.67%)
+     - lock 4.326 us, K 16.523 against 16.715 (-1.1%)
    * - cold start ff 16.00
      - pass
-     - lock 4.222 us, K 46.758 against 47.443 (-1.44%)
+     - lock 4.294 us, K 46.859 against 47.429 (-1.2%)
    * - band search sweep ff, words 15.794 to 16.206
      - pass
-     - slowest lock 4.39 us
-   * - wake ff 16.00, +20 and -20 C
-     - fail: +20 C never relocked, -20 C relocked in 220 ns
-     -
-   * - wake tt 24.00, +20 and -20 C
-     - fail: +20 C relocked in 504 ns, -20 C never relocked
-     -
+     - slowest lock 4.51 us
+   * - wake ff 16.00, +20 and -20 C (4.20% and -3.99%)
+     - fail
+     - relock in 232 and 424 ns
+   * - wake tt 24.00, +20 and -20 C (2.70% and -2.60%)
+     - fail
+     - relock in 196 and 204 ns
+   * - wake ff 16.00 +20 C, from a cold start
+     - fail
+     - relock in 232 ns
+   * - wake ff 16.00 -20 C, from a cold start
+     - fail
+     - relock in 260 ns
+   * - wake tt 16.00 +20 C, which needs a band step
+     - fail
+     - relock in 216 ns, band 16 to 15, fine code 130 at the relock read
    * - unreachable ss 29.00
      - pass
      - cal_err after 547 cycles
    * - spread on and off tt 24.00
      - pass
-     - 0.494%, 31.502 kHz, top -27.7 ppm
+     - 0.494%, 31.502 kHz, top -27.2 ppm
    * - loss of lock ff 16.00
      - pass
-     - lol after 15 cycles
+     - lol after 14 cycles
 
 On the 32-step plane (commit 74e93ad) one word of the ff sweep near 16.00 never locked, because there
 the fb phase moves nearly one TDC step a cycle and the quantization error beats inside the loop
-bandwidth. With the 64-step plane every word of the sweep locks. On commit 74a6206, before the
-whole-word rest, the ss cold start also failed: it learnt K within 1.8%, but its lock held 100 ppm only
-from 5.354 us, because with the second cycle of loop delay the loop rested toggling between two TDC
-codes at whole words. The wake misses follow from the drift itself, as set out under Standby and wake.
+bandwidth. With the 64-step plane every word of the sweep locks. The wake misses are set out in the
+relock row's record of attempts.
 
 Verification signals
 --------------------
@@ -779,6 +845,13 @@ A testbench can read these signals by hierarchy under the ``vinsco_logic`` insta
    * - ``sequencer.phase``, ``sequencer.step``
      - ref
      - sub-state and cycle count within a state
-   * - ``sequencer.wake_drift``, ``sequencer.wake_valid``
+   * - ``sequencer.wake_step``, ``sequencer.wake_phase``
      - ref
-     - measured drift a cycle (Q.8 LSB) and the pairs used
+     - wake step (0 none, 1 landing, 2 search, 3 first correction, 4 second measurement, 5 gears) and
+       sub-state
+   * - ``sequencer.landing_ref``, ``sequencer.rate``, ``sequencer.moves_issued``
+     - ref
+     - held landing (Q.8 LSB), the lag's rate (Q.8 LSB a cycle) and the whole periods sent
+   * - ``code_moves``
+     - ckr
+     - whole periods of the wake's moves inside the converted fb edge

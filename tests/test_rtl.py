@@ -173,6 +173,81 @@ def test_reference_fine_code_follows_two_edges_after_done():
     assert integs[:6] == [0] * 6 and integs[6] == loop.ci * (4 << 8) == integs[8]
 
 
+def test_reference_moves_loads_and_asked_alignments():
+    settings = dict(fcw=20 << 20, setpoint=16 << 8, k_gain=32 << 8, k_inv=1 << 11, kp=7563, ki=152,
+                    g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
+    word = (1 << 32) - 1
+
+    # 10 periods sent at one edge: a fall takes 7 and the next 3, and each shows in the fb edge two falls
+    # on; 9 the other way come back as 7 and 2
+    loop = fixed.Loop(fcw=20 << 20)
+    moduli, inside = [], []
+    for shift in (0, 10, 0, 0, 0, -9, 0, 0):
+        loop.step(word, **settings, shift=shift)
+        loop.fb_rise()
+        inside.append(loop.moves_at_fb)
+        loop.fb_fall()
+        moduli.append(loop.divider_modulus())
+    assert moduli == [20, 13, 17, 20, 20, 27, 22, 20]
+    assert inside == [0, 0, 0, 7, 10, 10, 10, 3]
+    # the capture register takes the count at done, and the next edge registers it
+    loop.capture()
+    loop.step(word, **settings)
+    assert loop.code_moves == 3
+
+    # a move is taken once however many falls follow the edge, and the loaded modulus clamps at 8 and 31
+    loop = fixed.Loop(fcw=20 << 20)
+    loop.step(word, **settings)
+    loop.fb_fall()
+    loop.step(word, **settings, shift=3)
+    assert [loop.fb_fall() for _ in range(2)] == [fixed.divider_setting(17), fixed.divider_setting(20)]
+    for fcw, shift, modulus in ((10 << 20, 5, 8), (28 << 20, -6, 31)):
+        loop = fixed.Loop(fcw=fcw)
+        loop.step(word, **(settings | {"fcw": fcw}))
+        loop.fb_fall()
+        loop.step(word, **(settings | {"fcw": fcw}), shift=shift)
+        loop.fb_fall()
+        assert loop.divider_modulus() == modulus
+
+    # a divider reset clears every count at once
+    loop.step(word, **settings, div_hold=1)
+    assert (loop.moves_sent, loop.moves_taken, loop.moves_at_fb, loop.bypass) == (-6, 0, 0, True)
+    loop.step(word, **settings)
+    assert loop.moves_sent == 0
+
+    # the held integrator takes a load at the edge after the hold, saturated at 512 codes; a running
+    # one ignores it
+    assert fixed.integrator_load(0, 3 << 19) == -(3 << 27)
+    assert fixed.integrator_load(-(1 << 36) + (1 << 27), 2 << 19) == -(1 << 36)
+    loop = fixed.Loop()
+    loop.step(word, **settings, freeze=1)
+    loop.step(word, **settings, freeze=1, integ_load=1, integ_step=3 << 19)
+    assert loop.integ == -(3 << 27)
+    loop = fixed.Loop()
+    loop.step(word, **settings)
+    loop.step(word, **settings, integ_load=1, integ_step=3 << 19)
+    assert loop.integ == 0
+
+    # an asked alignment on a valid code holds the filter and sets the count to 3; on code 0 it only
+    # holds, and a frozen count 4 neither aligns nor retries
+    loop = fixed.Loop()
+    loop.step(word, **settings, align_request=1)
+    assert (loop.aligned, loop.hold, loop.settle) == (True, True, fixed.RESTART_ALIGN - 1)
+    loop = fixed.Loop()
+    loop.step(0, **settings, align_request=1)
+    assert (loop.aligned, loop.hold, loop.settle) == (False, True, 0)
+    loop = fixed.Loop(settle=fixed.RESTART_ALIGN)
+    loop.step(word, **settings, freeze=1)
+    assert (loop.aligned, loop.retried) == (False, False)
+
+    # while the wake slews, code 0 is an early error and no hold
+    loop = fixed.Loop()
+    loop.step(0, **settings, slew=1)
+    assert not loop.hold and loop.e < 0
+    with pytest.raises(ValueError):
+        loop.step(word, **settings, shift=16)
+
+
 # bit-exact comparison of the whole loop
 
 def clean_word(rng):
@@ -190,7 +265,7 @@ def clean_word(rng):
 
 def nominal_settings(rng, dither_en):
     k = rng.uniform(12, 56)
-    gear = rng.choice([(1.0, 1.0), (1.5, 2.0), (1.5, 0.0)])
+    gear = rng.choice([(1.0, 1.0), (1.5, 2.0), (1.5, 4.0), (1.25, 2.0)])
     return dict(
         fcw=(rng.randint(15, 24) << 20) | rng.getrandbits(20),
         setpoint=round((64 - k) / 2 * 256),
@@ -206,11 +281,20 @@ def nominal_settings(rng, dither_en):
     )
 
 
+def wake_inputs(rng):
+    """The wake's inputs at one edge of a frozen wake: moves now and then, asked alignments and loads."""
+    return dict(shift=rng.choice([0] * 8 + [1, -1, rng.randint(-16, 15)]), align_request=int(rng.random() < 0.06),
+                integ_load=int(rng.random() < 0.05), integ_step=rng.randint(-(1 << 23), (1 << 23) - 1))
+
+
 def nominal_segment(rng, cycles, dither_en):
     params = nominal_settings(rng, dither_en)
     # the divider is held for a few cycles now and then, so releases align or retry; the settings move
-    # now and then as K, 1/G and the gear do, and the loop is frozen or opened for a few cycles
-    rows, hold, frozen, opened = [], 0, 0, 0
+    # now and then as K, 1/G and the gear do, and the loop is frozen or opened for a few cycles. a wake
+    # now and then freezes the loop while it sends moves, asks for alignments and loads the integrator,
+    # and then closes with an asked alignment and slews for a while. fb pulses twice or not at all in
+    # some ckr periods.
+    rows, hold, frozen, opened, waking, slewing = [], 0, 0, 0, 0, 0
     for _ in range(cycles):
         if hold == 0 and rng.random() < 0.02:
             hold = rng.randint(1, 4)
@@ -218,14 +302,38 @@ def nominal_segment(rng, cycles, dither_en):
             frozen = rng.randint(1, 8)
         if opened == 0 and rng.random() < 0.003:
             opened = rng.randint(1, 5)
+        if waking == 0 and slewing == 0 and rng.random() < 0.005:
+            waking = rng.randint(10, 60)
         if rng.random() < 0.01:
             moved = nominal_settings(rng, dither_en)
             name = rng.choice(["k", "g_inv", "gear", "fcw", "fine_center"])
             keys = {"k": ("setpoint", "k_gain", "k_inv"), "gear": ("kp", "ki")}.get(name, (name,))
             params = params | {key: moved[key] for key in keys}
-        rows.append(dict(params, word=clean_word(rng), div_hold=int(hold > 0), freeze=int(frozen > 0),
-                         loop_en=int(opened == 0)))
+        wake = {}
+        if waking == 1:
+            wake, slewing = dict(align_request=1), rng.randint(4, 40)
+        elif waking:
+            wake = wake_inputs(rng)
+        elif slewing:
+            wake = dict(slew=1)
+        rows.append(dict(params, word=clean_word(rng), div_hold=int(hold > 0), freeze=int(frozen > 0 or waking > 1),
+                         loop_en=int(opened == 0), fb_pulses=rng.choice([1] * 18 + [0, 2]), **wake))
         hold, frozen, opened = max(0, hold - 1), max(0, frozen - 1), max(0, opened - 1)
+        waking, slewing = max(0, waking - 1), max(0, slewing - 1 if not waking else slewing)
+    return rows
+
+
+def moves_segment(rng, cycles):
+    """A frozen loop sent moves of one sign for long stretches, so the 8-bit counts of moves sent and
+    taken wrap and fall behind each other."""
+    params = nominal_settings(rng, 1)
+    rows, sign = [], 1
+    for _ in range(cycles):
+        if rng.random() < 0.01:
+            sign = -sign
+        shift = sign * rng.choice([0, 3, 7, 9, 15])
+        rows.append(dict(params, word=clean_word(rng), div_hold=int(rng.random() < 0.002), freeze=1, shift=shift,
+                         fb_pulses=rng.choice([0, 1, 1, 2])))
     return rows
 
 
@@ -247,17 +355,29 @@ def extreme_segment(rng, cycles):
             dither_en=rng.randint(0, 1),
             div_hold=int(rng.random() < 0.03),
             freeze=int(rng.random() < 0.03),
+            slew=rng.randint(0, 1),
+            align_request=int(rng.random() < 0.05),
+            shift=rng.choice([0, 0, rng.randint(-16, 15)]),
+            integ_load=int(rng.random() < 0.1),
+            integ_step=rng.choice([-(1 << 23), (1 << 23) - 1, rng.randint(-(1 << 23), (1 << 23) - 1)]),
+            fb_pulses=rng.randint(0, 2),
         ))
     return rows
 
 
+WAKE_DEFAULTS = dict(slew=0, align_request=0, shift=0, integ_load=0, integ_step=0)
+
+
 def vector_line(row):
+    wake = WAKE_DEFAULTS | {key: row[key] for key in WAKE_DEFAULTS if key in row}
     return (f"{row['word']:016x} {row['fcw']:07x} {row['setpoint']:04x} {row['k_gain']:04x} {row['k_inv']:04x} "
             f"{row['kp']:04x} {row['ki']:04x} {row['g_inv']:04x} {row['fine_center']:03x} {row.get('band_in', 0):02x} "
-            f"{row['loop_en']} {row['dither_en']} {row.get('div_hold', 0)} {row.get('freeze', 0)}\n")
+            f"{row['loop_en']} {row['dither_en']} {row.get('div_hold', 0)} {row.get('freeze', 0)} "
+            f"{wake['slew']} {wake['align_request']} {wake['shift'] & 0x1f:02x} {wake['integ_load']} "
+            f"{wake['integ_step'] & 0xffffff:06x} {row.get('fb_pulses', 1)}\n")
 
 
-RESULT_FIELDS = 12
+RESULT_FIELDS = 14
 
 
 def loop_results(tmp_path, rows, parameters=None):
@@ -278,20 +398,48 @@ def loop_results(tmp_path, rows, parameters=None):
 
 def compare_loop(rows, found, loop):
     """Step the reference beside the RTL's outputs; returns the counts of the cases the rows reached."""
-    names = ("code", "e", "integ", "fine code", "modulus", "ext", "p", "residual", "fine", "r", "div_rst", "band")
+    names = ("code", "e", "integ", "fine code", "modulus", "ext", "p", "residual", "fine", "r", "div_rst", "band",
+             "code_moves", "moves_at_fb")
     seen = {"integ": 0, "fine_low": 0, "fine_high": 0, "held": 0, "late": 0, "aligned": 0, "retried": 0,
-            "frozen": 0, "opened": 0, "gains_moved": 0}
+            "frozen": 0, "opened": 0, "gains_moved": 0, "moved": 0, "move_limited": 0, "modulus_clamped": 0,
+            "two_falls": 0, "counts_wrapped": 0, "asked": 0, "asked_saturated": 0, "loaded": 0, "load_saturated": 0,
+            "slewed": 0}
     dithered = {0: 0, 1: 0}
     residual_seen = set()
     previous = None
     for m, row in enumerate(rows):
+        wake = WAKE_DEFAULTS | {key: row[key] for key in WAKE_DEFAULTS if key in row}
+        loaded = wake["integ_load"] and row["loop_en"] and loop.hold
+        unsaturated = loop.integ - (wake["integ_step"] << 8)
+        sent = loop.moves_sent + wake["shift"]
+        seen["counts_wrapped"] += not loop.div_rst and sent != fixed.wrap(sent, fixed.MOVES_WIDTH)
+        loop.capture()
         loop.step(row["word"], row["fcw"], row["setpoint"], row["k_gain"], row["k_inv"], row["kp"], row["ki"],
-                  row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"], row["div_hold"], row["freeze"])
-        ext, p = loop.fb_fall()
+                  row["g_inv"], row["fine_center"], row["loop_en"], row["dither_en"], row["div_hold"], row["freeze"],
+                  **wake)
+        for pulse in range(row.get("fb_pulses", 1)):
+            loop.fb_rise()
+            move = fixed.move_now(loop.moves_sent, loop.moves_taken)
+            wanted = (loop.restart()[1] if loop.bypass else loop.modulus) - move
+            if move and not loop.div_rst:
+                due = fixed.wrap(loop.moves_sent - loop.moves_taken, fixed.MOVES_WIDTH)
+                seen["move_limited"] += abs(due) > fixed.MOVE_LIMIT
+                seen["modulus_clamped"] += not fixed.MODULUS_MIN <= wanted <= fixed.MODULUS_MAX
+                seen["two_falls"] += pulse == 0 and row["fb_pulses"] == 2
+            loop.fb_fall()
+        ext, p = fixed.divider_setting(loop.divider_modulus())
         expected = [loop.code, loop.e, loop.integ, loop.fine_code, loop.modulus, ext, p, loop.fine_residual,
-                    fixed.thermometer(loop.fine_code), loop.r, int(loop.div_rst), row["band_in"]]
+                    fixed.thermometer(loop.fine_code), loop.r, int(loop.div_rst), row["band_in"], loop.code_moves,
+                    loop.moves_at_fb]
         differ = [name for name, got, want in zip(names, found[m], expected) if got != want]
-        assert not differ, f"cycle {m}: {', '.join(differ)} differ; rtl {found[m][:8]} reference {expected[:8]}"
+        assert not differ, (f"cycle {m}: {', '.join(differ)} differ; rtl {found[m][:8] + found[m][12:]} "
+                            f"reference {expected[:8] + expected[12:]}")
+        seen["moved"] += loop.code_moves != 0
+        seen["asked"] += wake["align_request"] and loop.aligned
+        seen["asked_saturated"] += wake["align_request"] and not loop.aligned
+        seen["loaded"] += loaded
+        seen["load_saturated"] += loaded and loop.integ != unsaturated
+        seen["slewed"] += wake["slew"] and loop.code == 0 and not loop.hold
         dithered[row["dither_en"] & row["loop_en"]] += 1
         residual_seen.add(loop.fine_residual)
         seen["integ"] += abs(loop.integ) >= (1 << 36) - 1
@@ -316,9 +464,13 @@ def test_loop_matches_reference(tmp_path):
         rows += nominal_segment(rng, 600, segment % 2)
     rows += extreme_segment(rng, 1500)
     rows += nominal_segment(rng, 600, 1)
+    rows += moves_segment(rng, 1500)
     seen, dithered, residual_seen = compare_loop(rows, loop_results(tmp_path, rows), fixed.Loop())
     # the vectors must reach every saturation, align and retry after releases, freeze and open the loop,
-    # move the gains mid-run, run with the dither on and off, and move the residual
+    # move the gains mid-run, run with the dither on and off, and move the residual. the wake's inputs must
+    # send moves that reach a conversion, over seven at a fall, past the modulus clamps, at the first of
+    # two falls and past the wrap of the counts, ask alignments on valid and saturated codes, load the
+    # integrator into its clamp and slew on code 0
     assert all(count > 0 for count in seen.values()), seen
     assert min(dithered.values()) > 1000, dithered
     assert len(residual_seen) > 100, len(residual_seen)
@@ -371,7 +523,7 @@ def test_loop_presets_match_reference(tmp_path):
     # now and then and reloads the integrator's preset
     rng = random.Random(4242)
     integ_reset, fcw_reset = -(37 << 27) - 12345, (21 << 20) | 777_777
-    rows = nominal_segment(rng, 800, 1)
+    rows = nominal_segment(rng, 1200, 1)
     found = loop_results(tmp_path, rows, {"INTEG_RESET": integ_reset, "FCW_RESET": fcw_reset})
     assert found[0][2] == integ_reset
     seen, _, _ = compare_loop(rows, found, fixed.Loop(fcw=fcw_reset, integ_reset=integ_reset))
@@ -793,12 +945,18 @@ def test_unreachable_target_sets_cal_err(tmp_path, word, scale):
 WAKE_WORDS = ["16.0", "16.3", "20.7", "24.0"]
 WAKE_DRIFTS = ["3.4", "4.0"]
 
-# listed miss: at either drift and either sign the wake does not relock within the bench's 400 cycles
-# (relock_ns reads 1600) and sets the time-out bit, except after the slow-down at 16.3, which relocks in
-# 148 ns at both; the wake is being rebuilt for the measured drift (relock row in signoff/pending)
-WAKE_MISS = pytest.mark.xfail(reason="wake after a 3.4 or 4.0% drift does not relock within 400 cycles "
-                                     "and sets the time-out", strict=True)
-WAKE_CASES = [pytest.param(scenario, word, drift, marks=() if (scenario, word) == ("wake", "16.3") else WAKE_MISS)
+# listed misses: the wake relocks within 200 ns at both whole words, both signs and both drifts, except
+# the speed-up by 4.0% at 24.0, which times out; at the fractional words the second measurement, made
+# with the core at the word, is saturated or biased by the residue and the wake takes 576 to 916 ns or
+# times out (relock row in signoff/pending)
+WAKE_MISSES = {("wake", "16.3", "3.4"): "916 ns", ("wake", "16.3", "4.0"): "632 ns",
+               ("wake", "20.7", "3.4"): "692 ns", ("wake", "20.7", "4.0"): "780 ns",
+               ("wake_cold", "16.3", "3.4"): "no relock in 400 cycles", ("wake_cold", "16.3", "4.0"): "no relock in 400 cycles",
+               ("wake_cold", "20.7", "3.4"): "576 ns", ("wake_cold", "20.7", "4.0"): "576 ns",
+               ("wake_cold", "24.0", "4.0"): "no relock in 400 cycles"}
+WAKE_CASES = [pytest.param(scenario, word, drift, marks=pytest.mark.xfail(
+                  reason=f"wake relock: {WAKE_MISSES[scenario, word, drift]}", strict=True)
+              if (scenario, word, drift) in WAKE_MISSES else ())
               for scenario in ("wake", "wake_cold") for word in WAKE_WORDS for drift in WAKE_DRIFTS]
 
 
@@ -823,14 +981,21 @@ def test_spread_holds_lock(tmp_path):
 
 
 def test_logic_gains_are_the_model_gains():
-    # the gains the model bench and the loop bench use, and the raised modes as the model forms them
+    # the gains the model bench and the loop bench use, and each gear's raised gains as the model forms
+    # them: gear_mode 1 learns, 2 and 3 are the wake's first and second gears
     text = (ROOT / "rtl" / "vinsco_logic.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"localparam logic \[15:0\] (KP|KI)\s*= 16'd(\d+);", text)}
     assert found == {"KP": round(model.rtl_gains()[0] * 65536), "KI": round(model.rtl_gains()[1] * 65536)}
-    assert "KP_RAISED = KP + (KP >> 1);" in text and "KI_RAISED = KI << 1;" in text
-    assert ".kp          (gear_ckr ? KP_RAISED : KP)" in text
-    assert ".ki          (pull_in_ckr ? 16'd0 : gear_ckr ? KI_RAISED : KI)" in text
-    assert model.MODE_GAINS == {"gear": (1.5, 2.0), "pull": (1.5, 0.0)}
+    assert "KP_RAISED = KP + (KP >> 1);" in text and "KP_MILD   = KP + (KP >> 2);" in text
+    assert "KI_RAISED = KI << 1;" in text and "KI_WAKE   = KI << 2;" in text
+    assert ".kp          ((gear_ckr == 2'd3) ? KP_MILD : (gear_ckr != 2'd0) ? KP_RAISED : KP)" in text
+    assert ".ki          ((gear_ckr == 2'd2) ? KI_WAKE : (gear_ckr != 2'd0) ? KI_RAISED : KI)" in text
+    assert model.MODE_GAINS == {"gear": (1.5, 2.0), "wake_first": (1.5, 4.0), "wake_second": (1.25, 2.0)}
+    kp, ki = found["KP"], found["KI"]
+    gears = {"gear": (kp + (kp >> 1), ki << 1), "wake_first": (kp + (kp >> 1), ki << 2),
+             "wake_second": (kp + (kp >> 2), ki << 1)}
+    for mode, gains in gears.items():
+        assert tuple(round(gain * 65536) for gain in model.mode_gains(mode)) == gains, mode
 
 
 @pytest.mark.parametrize("top", ["vinsco_logic", "vinsco_loop"])

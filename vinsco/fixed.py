@@ -43,11 +43,34 @@ LFSR_SEED = 1
 
 PHI_WIDTH = 1 + PHI_INT + COEF_FRAC
 
+# the integrator's load step is Q4.19 fine codes
+INTEG_STEP_FRAC = 19
+INTEG_STEP_WIDTH = 24
+
+# whole-period moves: shift_in, the counts on either side of the modulus register, and the most one fb
+# fall takes
+SHIFT_WIDTH = 5
+MOVES_WIDTH = 8
+MOVE_LIMIT = 7
+
 
 def saturate(value, width):
     """Clamp a signed integer to a two's-complement width."""
     top = (1 << (width - 1)) - 1
     return max(-top - 1, min(top, value))
+
+
+def wrap(value, width):
+    """A signed integer as a two's-complement register of this width holds it."""
+    half = 1 << (width - 1)
+    return (value + half) % (2 * half) - half
+
+
+def signed_input(name, value, width):
+    """value, checked to fit a signed input of this width."""
+    if not -(1 << (width - 1)) <= value < 1 << (width - 1):
+        raise ValueError(f"{name} out of range: {value!r}")
+    return value
 
 
 def encode(word):
@@ -122,6 +145,12 @@ def pi_step(integ, e, ci, cs, loop_en, hold, integ_reset=INTEG_RESET):
     return saturate(integ + ci * e, INTEG_WIDTH), integ + cs * e
 
 
+def integrator_load(integ, step):
+    """The held integrator after a load of step (Q4.19 fine codes, positive raises the fine code),
+    saturated at +-512 codes."""
+    return saturate(integ - (step << (INTEG_FRAC - INTEG_STEP_FRAC)), INTEG_WIDTH)
+
+
 def fine_code(steer, fine_center, loop_en, dither_en=False, residual=0):
     """Return (code, residual): the fine code 0..256 for fine_center less the steer (Q.27), and the
     sigma-delta's next residual (SD_FRAC bits).
@@ -145,6 +174,13 @@ def fine_code(steer, fine_center, loop_en, dither_en=False, residual=0):
 def thermometer(code):
     """fine[255:0] as an integer, bit i set when i < code."""
     return (1 << code) - 1
+
+
+def move_now(moves_sent, moves_taken):
+    """Whole periods that an fb fall takes off the next modulus: those sent and not yet taken, in the
+    8-bit counts' own wrap, and at most MOVE_LIMIT either way."""
+    due = wrap(moves_sent - moves_taken, MOVES_WIDTH)
+    return max(-MOVE_LIMIT, min(MOVE_LIMIT, due))
 
 
 def divider_setting(modulus):
@@ -187,6 +223,11 @@ class Loop:
     filter, the fine code and the alignment's shift act on them one edge later. The word is
     registered ahead of the accumulator and the restart moduli, the accumulator takes the dither
     enable one edge late, and the gains pass through a two-stage coefficient pipeline (COEF_LATENCY).
+
+    Whole-period moves are counted in moves_sent at the ckr edges and taken off the next modulus by
+    the fb-domain register at its falls (fb_fall), which also count the moves inside each fb edge
+    (fb_rise). The capture register takes that count with the word at done (capture), and the next
+    edge registers it as code_moves.
     """
 
     integ_reset: int = INTEG_RESET
@@ -222,31 +263,47 @@ class Loop:
     kick_age: int = 0
     at_rest: bool = False
     blanked: bool = False
+    moves_sent: int = 0
+    moves_taken: int = 0
+    moves_in_fb: int = 0
+    moves_at_fb: int = 0
+    word_moves: int = 0
+    code_moves: int = 0
 
     def __post_init__(self):
         if self.integ is None:
             self.integ = self.integ_reset
 
     def step(self, word, fcw, setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, loop_en, dither_en, div_hold=0,
-             freeze=0):
+             freeze=0, *, slew=0, align_request=0, shift=0, integ_load=0, integ_step=0):
         """Apply one ckr edge with the capture register holding word.
 
         K r is registered one edge ahead from the accumulator as it stood RESIDUE_DELAY - 2 updates
         before this edge's, so at edge m it uses the accumulator after edge m - RESIDUE_DELAY and k_gain
         of edge m - 1.
+
+        The wake's inputs: slew lets code 0 act as an early error instead of a hold, align_request asks
+        for an alignment on this conversion, shift adds whole DCO periods (signed, 5 bits) to the moves
+        sent, and integ_load steps the held integrator by integ_step (Q4.19 fine codes, signed, 24 bits).
+        The defaults leave the loop as it runs outside a wake.
         """
+        shift = signed_input("shift", shift, SHIFT_WIDTH)
+        integ_step = signed_input("integ_step", integ_step, INTEG_STEP_WIDTH)
         held = self.fcw
         frac = held & ((1 << FRAC_BITS) - 1)
         code = encode(word)
         e = phase_error(code, setpoint, self.kr, frac == 0)
         saturated = code in (0, CODE_MAX)
-        # code 63 is always late and acts as the largest late error, so only the ambiguous code 0 holds
-        hold = code == 0 or bool(freeze) or self.settle > 0
-        # the fourth count after the release moves the accumulator by that conversion's phase error one
-        # edge later, or when it is saturated, releases the divider again
-        align = self.settle == RESTART_ALIGN and not saturated
+        # code 63 is always late and acts as the largest late error, so only the ambiguous code 0 holds,
+        # and not while the wake slews
+        hold = (code == 0 and not slew) or bool(freeze) or self.settle > 0 or bool(align_request)
+        # the fourth count after a release that is not frozen, or an asked alignment, moves the
+        # accumulator by that conversion's phase error one edge later, and a saturated count 4
+        # releases the divider again
+        asked = bool(align_request) and not saturated
+        align = (self.settle == RESTART_ALIGN and not freeze and not saturated) or asked
         retry = self.settle == RESTART_ALIGN and not align and bool(loop_en) and not freeze
-        shift = alignment_shift(self.e, k_inv) if self.align else 0
+        phase_shift = alignment_shift(self.e, k_inv) if self.align else 0
 
         # filter and fine code on the registered conversion
         self.blanked, self.kick_negative, self.kick_age = repeat_blank(self.e, self.kick_negative, self.kick_age,
@@ -254,6 +311,8 @@ class Loop:
         self.at_rest = self.e == 0
         integ, steer = pi_step(self.integ, self.e, self.ci, self.ci if self.blanked else self.cs, loop_en,
                                self.hold, self.integ_reset)
+        if loop_en and self.hold and integ_load:
+            integ = integrator_load(self.integ, integ_step)
         self.fine_code, self.fine_residual = fine_code(steer, fine_center, loop_en, dither_en, self.fine_residual)
         self.integ = integ
 
@@ -262,18 +321,32 @@ class Loop:
         self.norm = k_inv * g_inv
         self.gain_pair = (kp, ki)
 
-        self.settle = RESTART_COUNT if self.div_rst and self.armed else max(0, self.settle - 1)
+        # an asked alignment holds the filter until the conversions that follow its shift
+        if self.div_rst and self.armed:
+            self.settle = RESTART_COUNT
+        elif asked:
+            self.settle = RESTART_ALIGN - 1
+        else:
+            self.settle = max(0, self.settle - 1)
         self.restart_ready = self.restart_ready or (self.div_rst and self.armed)
+        self.moves_sent = 0 if self.div_rst else wrap(self.moves_sent + shift, MOVES_WIDTH)
         self.div_rst = bool(div_hold) or retry
         self.armed = True
         self.aligned, self.retried = align, retry
         self.code, self.e, self.hold, self.align = code, e, hold, align
+        self.code_moves = self.word_moves
+
+        # the divider reset clears the fb-domain counts and sets the bypass at once
+        if self.div_rst:
+            self.bypass = True
+            self.moves_taken = self.moves_in_fb = self.moves_at_fb = 0
+
         self.r = self.kr_residue
         self.kr_residue = residue((self.older + [self.acc])[0])
         self.kr = residue_term(k_gain, self.kr_residue)
 
         dither = dither_bit(self.lfsr, self.dither, frac)
-        total = self.acc + frac + dither - (shift << (FRAC_BITS - COEF_FRAC))
+        total = self.acc + frac + dither - (phase_shift << (FRAC_BITS - COEF_FRAC))
         carry = total >> FRAC_BITS
         self.older = (self.older + [self.acc])[1:]
         self.acc = total & ((1 << FRAC_BITS) - 1)
@@ -287,19 +360,39 @@ class Loop:
         accumulator's modulus before the first release or below a word of 13."""
         return restart_moduli(self.fcw, self.modulus) if self.restart_ready else (self.modulus, self.modulus)
 
+    def capture(self):
+        """The capture register at done: the moves inside the converted fb edge go with its word."""
+        self.word_moves = self.moves_at_fb
+
+    def fb_rise(self):
+        """A rise of fb: the moves inside this fb edge, counted at the fall before, are held for its
+        conversion."""
+        if not self.div_rst:
+            self.moves_at_fb = self.moves_in_fb
+
     def fb_fall(self):
         """Load the modulus register on a fall of fb after this edge; the first fall after the
         release loads the second restart modulus. Returns (ext, p) after the fall, the first restart
         modulus while the divider is held. The release after reset, which no hold of the controller's
-        came before, takes the accumulator's modulus instead."""
+        came before, takes the accumulator's modulus instead.
+
+        Each fall takes up to MOVE_LIMIT of the moves sent and not yet taken off the modulus it loads,
+        which is then clamped to 8..31; a move cut by the clamp stays due. A modulus loaded at a fall sets the division that ends two fb
+        edges later, so the moves inside the next fb edge are those taken before this fall."""
         first, second = self.restart()
-        self.setting = divider_setting(second if self.bypass else self.modulus)
+        move = move_now(self.moves_sent, self.moves_taken)
+        base = second if self.bypass else self.modulus
+        loaded = max(MODULUS_MIN, min(MODULUS_MAX, base - move))
+        self.setting = divider_setting(loaded)
+        if not self.div_rst:
+            self.moves_in_fb = self.moves_taken
+            self.moves_taken = wrap(self.moves_taken + base - loaded, MOVES_WIDTH)
         self.bypass = self.div_rst
         return divider_setting(first) if self.bypass else self.setting
 
     def divider_modulus(self):
         """The modulus that the divider takes at a division boundary now: the first restart modulus
-        while the register is bypassed, the held one after an fb fall."""
+        while the register is bypassed, the held one, moves taken, after an fb fall."""
         if self.bypass:
             return self.restart()[0]
         ext, p = self.setting

@@ -39,7 +39,8 @@ module loop_top (
     .fcw(fcw), .setpoint(setpoint), .k_gain(k_gain), .k_inv(k_inv),
     .kp(kp), .ki(ki), .g_inv(g_inv), .fine_center(fine_center), .band_in(band_in),
     .loop_en(loop_en), .dither_en(1'b1), .div_hold(!loop_en), .freeze(1'b0),
+    .slew(1'b0), .align_request(1'b0), .shift_in(5'sd0), .integ_load(1'b0), .integ_step(24'sd0),
     .fine(fine), .band(band), .p(p), .ext(ext), .div_rst(div_rst),
-    .code(code), .e(e), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r()
+    .code(code), .code_moves(), .e(e), .fine_code(fine_code), .modulus(modulus), .integ(integ), .r()
   );
 endmodule

@@ -4,7 +4,7 @@ module tb_fine;
 
   logic               ckr = 1'b0;
   logic               rst_n = 1'b1;
-  logic signed [44:0] steer = '0;
+  logic signed [45:0] steer = '0;
   logic [8:0]         fine_center = 9'd0;
   logic               loop_en = 1'b0;
   logic               dither_en = 1'b0;
@@ -53,24 +53,24 @@ module tb_fine;
     // sign: a positive steer lowers the code
     loop_en = 1'b1;
     fine_center = 9'd128;
-    steer = 45'sd25 <<< 27;
+    steer = 46'sd25 <<< 27;
     tick();
     check_thermometer(128 - 25, "positive steer");
-    steer = -(45'sd25 <<< 27);
+    steer = -(46'sd25 <<< 27);
     tick();
     check_thermometer(128 + 25, "negative steer");
 
     // clamps
-    steer = 45'sd300 <<< 27;
+    steer = 46'sd300 <<< 27;
     tick();
     check_thermometer(0, "low clamp");
-    steer = -(45'sd300 <<< 27);
+    steer = -(46'sd300 <<< 27);
     tick();
     check_thermometer(256, "high clamp");
 
     // dither: a steer of -1/4 unit must give 128 three times in four and 129 once
     dither_en = 1'b1;
-    steer = -(45'sd1 <<< 25);
+    steer = -(46'sd1 <<< 25);
     begin
       int total, low, high;
       total = 0;
@@ -90,16 +90,16 @@ module tb_fine;
     end
 
     // dither keeps the clamps and never passes them
-    steer = 45'sd300 <<< 27;
+    steer = 46'sd300 <<< 27;
     repeat (4) tick();
     check_thermometer(0, "low clamp, dither on");
-    steer = -(45'sd300 <<< 27);
+    steer = -(46'sd300 <<< 27);
     repeat (4) tick();
     check_thermometer(256, "high clamp, dither on");
 
     // dither off again: rounded steer, residual cleared
     dither_en = 1'b0;
-    steer = (45'sd25 <<< 27) - (45'sd1 <<< 25);
+    steer = (46'sd25 <<< 27) - (46'sd1 <<< 25);
     tick();
     check_thermometer(128 - 25, "positive steer after dither");
     checks++;

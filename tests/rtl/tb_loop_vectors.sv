@@ -23,12 +23,18 @@ module tb_loop_vectors #(
   logic               dither_en = 1'b0;
   logic               div_hold = 1'b0;
   logic               freeze = 1'b0;
+  logic               slew = 1'b0;
+  logic               align_request = 1'b0;
+  logic signed [4:0]  shift_in = '0;
+  logic               integ_load = 1'b0;
+  logic signed [23:0] integ_step = '0;
   logic [255:0]       fine;
   logic [4:0]         band;
   logic [3:0]         p;
   logic               ext;
   logic               div_rst;
   logic [5:0]         code;
+  logic signed [7:0]  code_moves;
   logic signed [15:0] e;
   logic [8:0]         fine_code;
   logic [4:0]         modulus;
@@ -42,6 +48,7 @@ module tb_loop_vectors #(
     int     vectors, results, fields;
     logic [63:0] next_q;
     int     next_loop_en, next_dither_en, next_div_hold, next_freeze;
+    int     next_slew, next_align, next_load, fb_pulses;
 
     if (!$value$plusargs("vectors=%s", vector_path) || !$value$plusargs("results=%s", result_path))
       $fatal(1, "vectors and results plusargs are required");
@@ -52,26 +59,41 @@ module tb_loop_vectors #(
     #1 rst_n = 1'b0;
     #10 rst_n = 1'b1;
     while (!$feof(vectors)) begin
-      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %h %d %d %d %d\n", next_q, fcw, setpoint, k_gain,
-                       k_inv, kp, ki, g_inv, fine_center, band_in, next_loop_en, next_dither_en, next_div_hold,
-                       next_freeze);
-      if (fields != 14) break;
+      fields = $fscanf(vectors, "%h %h %h %h %h %h %h %h %h %h %d %d %d %d %d %d %h %d %h %d\n", next_q, fcw,
+                       setpoint, k_gain, k_inv, kp, ki, g_inv, fine_center, band_in, next_loop_en, next_dither_en,
+                       next_div_hold, next_freeze, next_slew, next_align, shift_in, next_load, integ_step,
+                       fb_pulses);
+      if (fields != 20) break;
       loop_en = next_loop_en[0];
       dither_en = next_dither_en[0];
       div_hold = next_div_hold[0];
       freeze = next_freeze[0];
+      slew = next_slew[0];
+      align_request = next_align[0];
+      integ_load = next_load[0];
 
       // conversion of the previous reference edge
       q = next_q;
       #200 done = 1'b1;
       #1000 done = 1'b0;
 
+      // zero, one or two fb pulses a ckr period
       #1000 ckr = 1'b1;
-      #100 fb = 1'b1;
-      #700 fb = 1'b0;
-      #100;
-      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d", code, e, integ, fine_code, modulus,
-                ext, p, dut.dco_code.residual, fine, r, div_rst, band);
+      if (fb_pulses == 0) begin
+        #900;
+      end else if (fb_pulses == 1) begin
+        #100 fb = 1'b1;
+        #700 fb = 1'b0;
+        #100;
+      end else begin
+        #100 fb = 1'b1;
+        #300 fb = 1'b0;
+        #100 fb = 1'b1;
+        #300 fb = 1'b0;
+        #100;
+      end
+      $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d", code, e, integ, fine_code,
+                modulus, ext, p, dut.dco_code.residual, fine, r, div_rst, band, code_moves, dut.moves_in_fb);
       #900 ckr = 1'b0;
     end
     $fclose(vectors);

@@ -31,7 +31,8 @@ module tb_norm_vectors;
   );
 
   vinsco_lock_detect lock_detect (
-    .ckr(ckr), .rst_n(rst_n), .arm(arm), .code(code), .e(e), .k_gain(k_gain), .locked(locked), .lost(lost)
+    .ckr(ckr), .rst_n(rst_n), .arm(arm), .code(code), .e(e), .k_gain(k_gain), .fcw(word), .locked(locked),
+    .lost(lost)
   );
 
   initial begin

@@ -136,8 +136,8 @@ prints a progress line on standard error for each block bench and every 8 refere
 | `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
 | `divider` | every modulus, the switching sequence, the top frequency from 1.15 times the ring's top measured in the same run, and two 10 us holds | yes |
 | `blocks` | retime flop clock to q and settling at 6.907 GHz (the ring's top at ss), output buffer at 6.1 GHz into 100 fF | yes |
-| `model` | block fits, linear analysis, cocotb runs of the logic around the fitted plant, steady 16-cycle window distribution at seven words | yes |
-| `logic` | reset test and self-checking cocotb cases | yes |
+| `model` | block fits with the TDC's thresholds at the corner's temperature and +-20 C, linear analysis, cocotb runs of the logic around the fitted plant: cold starts, steady 16-cycle window distribution at seven words, and the wakes (+-20 C and +- the largest drift, four start phases, at 16.00, 24.00, 20.45 with spread at its bottom, and half a band off centre) with the lock detector's false and missed locks | yes |
+| `logic` | reset test and 12 self-checking cocotb cases: cold starts, band-search sweep, five wakes, unreachable band, spread, loss of lock | yes |
 | `loop` | lock and step settling runs side by side, the phase check against the analog edges, and the model comparison | yes |
 | `cycles` | ten transistor reference cycles started in lock at 23.25, judged against the model's prediction | yes |
 | `jitter` | at tt: block fits, the logic's cold start at 23.7 around the fitted plant, the ring's impulse sensitivity and .noise, the refrx and TDC noise deck, and the loop-shaped phase noise by source (estimate) | yes |
