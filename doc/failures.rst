@@ -422,6 +422,17 @@ Closing alignment ahead of the last correction
    The alignment is now asked one cycle after the correction, and an asked alignment holds the filter
    like a restart's until the shift reaches the conversions.
 
+Wake arithmetic over the reference cycle
+   The first flow run on the new wake placed the logic with 1.83 ns of negative setup slack after
+   clock-tree synthesis: the wake's recentring chained K times the word's fraction, the drift times the
+   step count and the product by 1/K in one reference cycle, and the modulus register took the move count
+   straight from its ``ckr`` edge, with about 0.36 ns to the fall of fb. The lock detector's N K product
+   also started from the word, which reaches ``ckr`` from the falling reference edge. The fraction's drift,
+   the recentring lag, the first tile's periods for either sign and the closing move's lag are now
+   registered a cycle ahead of their use, the move count is copied on the falling ``ckr`` edge, which
+   adds a division to a move's way (the search's ``MOVE_LAG`` is 6), and the lock detector registers the
+   word and K before their product.
+
 Model
 -----
 

@@ -533,7 +533,7 @@ Lock detection
 ``locked`` judges the window of the relock row: it is set at the edge whose last 17 conversions (16
 reference cycles) all have ``|e|`` under 2 LSB and no code of 0 or 63, and whose phase change
 ``|e[n] - e[n-16]|`` is at most 0.0016 N K LSB, which is 100 ppm over 64 ns (one LSB is 4 ns / (N K)).
-The threshold is registered from the word and K two edges ahead, in sixteenths of an LSB, and the history
+The threshold follows the word and K three edges late, in sixteenths of an LSB, and the history
 holds e to a sixteenth of an LSB. The lock is lost after 4 consecutive codes of 0 or 63, or 16
 consecutive cycles with ``|e|`` over (64 - K)/4 LSB, which sets lol. A 100 ppm window is 0.6 to 1.2 TDC
 steps, so the frequency test sees the TDC's quantization: over the model bench's steady runs and wakes
@@ -679,10 +679,11 @@ Clock-domain crossings
        later.
    * - ckr
      - fb
-     - wake moves (``moves_sent``)
-     - Timing alone, and only while the wake's frozen loop sends moves. A count caught at an fb fall
-       before it settles delays its moves by one division, and the moves inside each fb edge travel
-       with its conversion, so the controller reads where they landed.
+     - wake moves (``moves_sent_late``)
+     - Timing alone, and only while the wake's frozen loop sends moves. The count is copied on the
+       falling ``ckr`` edge, so it has most of a reference cycle to reach the next fall of fb. A count
+       caught at a fall before it settles delays its moves by one division, and the moves inside each
+       fb edge travel with its conversion, so the controller reads where they landed.
    * - ckr
      - fb
      - modulus, restart moduli
@@ -710,8 +711,7 @@ standby release to the start of 16 cycles under 2 LSB. A wake's drift is 3.4% or
 about the largest 20 C drifts of the dco bench at tt and ff. K and 1/G are compared with the plant's own values at the locked codes. 64 cycles
 after lock the ring's mean frequency over 256 reference cycles, timed over whole ring periods, must lie
 within 100 ppm of the word. It lay within 3.1 ppm in every case that locked. The table gives the runs
-of the testbench on commit e4b6863 with its modulus register's clamp mended as in the RTL that follows
-it (the cases below reach no clamp).
+of the testbench on the logic of the commit that adds this table.
 
 .. list-table:: Closed-loop testbench results
    :header-rows: 1
@@ -729,13 +729,13 @@ it (the cases below reach no clamp).
    * - ring never starts
      - CAL_ERR with cal_err and timeout
    * - wake at 16.0 after a 3.4% and a 4.0% slow-down, and after the same speed-ups
-     - relock in 152 and 140 ns, and 132 and 192 ns
+     - relock in 140 and 224 ns (miss), and 160 and 168 ns
    * - wake at 24.0 after a 3.4% and a 4.0% slow-down, and after the same speed-ups
-     - relock in 108 and 132 ns, and 160 ns and none within 400 cycles (miss)
+     - relock in 132 and 208 ns (miss), and 196 and 172 ns
    * - wake at 16.3 and 20.7 after a 3.4% and a 4.0% slow-down
-     - relock in 916, 632, 692 and 780 ns (misses)
+     - relock in 916, 464, 692 and 692 ns (misses)
    * - wake at 16.3 and 20.7 after a 3.4% and a 4.0% speed-up
-     - none within 400 cycles at 16.3, 576 ns at 20.7 (misses)
+     - none within 400 cycles at 16.3, 576 and 700 ns at 20.7 (misses)
    * - 3% frequency step in lock at 24.0
      - lol set, cleared by one STATUS read
    * - spread on at 24.0, 36 windows of 256 cycles

@@ -38,6 +38,8 @@ module vinsco_lock_detect (
   logic [HISTORY_BITS-1:0]  history;
   logic signed [HISTORY_WIDTH:0] drift;
   logic [HISTORY_WIDTH:0]   drift_magnitude;
+  logic [12:0]              word_held;
+  logic [13:0]              k_held;
   logic [26:0]              nk_full;
   logic [18:0]              nk;
   logic [25:0]              scaled;
@@ -57,17 +59,22 @@ module vinsco_lock_detect (
   // 100 ppm over the window's 16 reference cycles of 4 ns is 6.4 ps of fb phase, and one LSB is
   // Tdco/K = 4 ns/(N K), so the phase error may move by 0.0016 N K LSB, 0.0256 N K sixteenths, from
   // the window's first edge to its last (0.6 to 1.2 LSB over the product's corners). N K is taken from
-  // the word's top 13 bits (N in Q5.8) and K, and registered, and the threshold, floored to a
-  // sixteenth, a cycle later: neither product lies on the per-cycle path, and the threshold follows a
-  // new word or K two edges late (K moves slowly, and the spread moves the word by 0.5% in 3968 cycles).
-  assign nk_full = fcw[24:12] * k_gain;
+  // the word's top 13 bits (N in Q5.8) and K, each registered first, since the word reaches ckr from
+  // the falling reference edge, then N K, then the threshold, floored to a sixteenth: no product lies
+  // on the per-cycle path, and the threshold follows a new word or K three edges late (K moves slowly,
+  // and the spread moves the word by 0.5% in 3968 cycles).
+  assign nk_full = word_held * k_held;
   assign scaled  = nk * 26'(THRESHOLD_COEF);
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
+      word_held <= '0;
+      k_held    <= '0;
       nk        <= '0;
       threshold <= '0;
     end else begin
+      word_held <= fcw[24:12];
+      k_held    <= k_gain;
       nk        <= nk_full[26:8];
       threshold <= scaled[25:20];
     end

@@ -85,6 +85,7 @@ module vinsco_loop #(
   logic [4:0]         restart_first;
   logic [4:0]         restart_second;
   logic signed [7:0]  moves_sent;
+  logic signed [7:0]  moves_sent_late;
   logic signed [7:0]  moves_in_fb;
   logic signed [7:0]  word_moves;
 
@@ -263,6 +264,11 @@ module vinsco_loop #(
     else              moves_sent <= moves_sent + 8'(shift_in);
   end
 
+  always_ff @(negedge ckr or negedge rst_n) begin
+    if (!rst_n) moves_sent_late <= '0;
+    else        moves_sent_late <= moves_sent;
+  end
+
   // fb domain
   vinsco_modulus modulus_register (
     .fb             (fb),
@@ -271,7 +277,7 @@ module vinsco_loop #(
     .modulus        (modulus),
     .restart_first  (restart_first),
     .restart_second (restart_second),
-    .moves_sent     (moves_sent),
+    .moves_sent_late (moves_sent_late),
     .moves_at_fb    (moves_in_fb),
     .p              (p),
     .ext            (ext)

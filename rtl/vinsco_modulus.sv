@@ -7,7 +7,7 @@ module vinsco_modulus (
   input  logic [4:0] modulus,
   input  logic [4:0] restart_first,
   input  logic [4:0] restart_second,
-  input  logic signed [7:0] moves_sent,
+  input  logic signed [7:0] moves_sent_late,
   output logic signed [7:0] moves_at_fb,
   output logic [3:0] p,
   output logic       ext
@@ -31,7 +31,7 @@ module vinsco_modulus (
   assign next_modulus = bypass ? restart_second : modulus;
 
   // wake moves: each fb fall takes up to seven of the periods sent and not yet taken, off the next
-  // modulus. moves_sent crosses from ckr unsynchronised, which holds only while the wake's frozen loop
+  // modulus. moves_sent_late crosses from ckr unsynchronised, which holds only while the wake's frozen loop
   // sends them. a count caught a division late delays its move by a division, which the controller's
   // measurement allows for.
   logic signed [7:0] moves_taken;
@@ -40,14 +40,11 @@ module vinsco_modulus (
   logic signed [3:0] move_now;
   logic signed [6:0] moved;
   logic [4:0]        loaded_modulus;
-  logic signed [7:0] move_applied;
 
-  assign moves_due      = moves_sent - moves_taken;
+  assign moves_due      = moves_sent_late - moves_taken;
   assign move_now       = (moves_due > 8'sd7) ? 4'sd7 : (moves_due < -8'sd7) ? -4'sd7 : 4'(moves_due);
   assign moved          = $signed({2'b0, next_modulus}) - 7'(move_now);
   assign loaded_modulus = (moved < 7'sd8) ? 5'd8 : (moved > 7'sd31) ? 5'd31 : 5'(moved);
-  // a move cut by the clamp stays due for the next fall
-  assign move_applied   = $signed({3'b0, next_modulus}) - $signed({3'b0, loaded_modulus});
 
   // modulus crosses from the ckr domain without a synchroniser. in lock ckr rises at most 0.2 ns
   // after ref and fb falls four or more dco periods after its own rise, so modulus is settled here.
@@ -75,7 +72,7 @@ module vinsco_modulus (
       moves_taken <= '0;
       moves_in_fb <= '0;
     end else begin
-      moves_taken <= moves_taken + move_applied;
+      moves_taken <= moves_taken + 8'(move_now);
       moves_in_fb <= moves_taken;
     end
   end

@@ -85,7 +85,7 @@ module vinsco_sequencer (
   // now shows in the conversion seen MOVE_LAG cycles later.
   localparam int LANDING_READ   = 3;
   localparam int LANDING_AGE    = 2;
-  localparam int MOVE_LAG       = 5;
+  localparam int MOVE_LAG       = 6;
   localparam int ALIVE_CHECK    = 6;
   // the second measurement reads MEASURE_READS conversions, or more until MEASURE_PAIRS differences
   // without a move between them are in, MEASURE_LIMIT at the most
@@ -389,6 +389,10 @@ module vinsco_sequencer (
   logic signed [23:0] move_factor;
   logic signed [23:0] center_lag;
   logic signed [47:0] center_product;
+  logic signed [23:0] center_held;
+  logic signed [23:0] predicted;
+  logic signed [40:0] tile_late;
+  logic signed [40:0] tile_early;
   logic signed [21:0] sum_fit;
   logic               fit_ok;
   logic signed [40:0] fit_product;
@@ -445,7 +449,6 @@ module vinsco_sequencer (
 
   // fb lag per cycle that the word's fraction alone gives in the wake frame, K (N - word) in Q.8 lsb
   assign expected_product = $signed({1'b0, k_gain}) * wake_fraction;
-  assign expected         = 18'(expected_product >>> FRAC_BITS);
 
   // lag of a conversion with the moves seen in it taken back out, in Q.8 lsb from the held landing.
   // a move is a period of the drifted ring, which is K (1 + d) lsb; the rate is first taken with K and
@@ -458,7 +461,7 @@ module vinsco_sequencer (
   assign center_lag     = 24'($signed({1'b0, code, 8'b0}) - 24'(32 << 8))
                           + ((valid_code && have_previous && previous_moves == moves_visible)
                              ? 24'((e - previous_e) * $signed(5'(CENTER_AHEAD))) : 24'(0));
-  assign center_product = center_lag * $signed({1'b0, k_inv});
+  assign center_product = center_held * $signed({1'b0, k_inv});
 
   // least squares over MEASURE_READS points at unit spacing: sum of (2 i - n + 1) e_i over n (n^2 - 1) / 6,
   // with the reciprocal in Q.16
@@ -480,8 +483,14 @@ module vinsco_sequencer (
   assign late_now       = searching ? search_late : (code == 6'(CODE_MAX));
   assign landing_mirror = late_now ? 24'(landing_ref) : -24'(landing_ref);
   assign first_tile     = 24'(TILE_HIGH << 8) - landing_mirror;
-  assign tile_product   = (((first_tile * $signed({19'b0, target_elapsed})) >>> 1) + 41'(landing_mirror)
-                           + 41'(TILE_LOW << 8)) * $signed({1'b0, k_inv});
+  assign tile_product   = late_now ? tile_late : tile_early;
+
+  // the first tile's periods for either sign, registered a cycle ahead of the read that may need them
+  function automatic logic signed [40:0] tile_periods(input logic signed [23:0] mirror,
+                                                       input logic [4:0] age, input logic [15:0] inverse);
+    tile_periods = ((((24'(TILE_HIGH << 8) - mirror) * $signed({19'b0, age})) >>> 1) + 41'(mirror)
+                    + 41'(TILE_LOW << 8)) * $signed({1'b0, inverse});
+  endfunction
   assign advance_product = (tile_high + 24'((TILE_LOW + TILE_HIGH - TILE_SLACK) << 8)) * $signed({1'b0, k_inv});
   assign tile_advance   = (advance_product >>> 24 < 41'sd1) ? 2'd1 :
                           (advance_product >>> 24 > 41'sd3) ? 2'd3 : 2'(advance_product >>> 24);
@@ -490,10 +499,10 @@ module vinsco_sequencer (
   // lag in the wake frame of the first conversion that a move sent now can reach, once the
   // correction acts at the next reference edge, two cycles of drift after the step count's own: the drift until then, the fraction's drift after it,
   // less every move sent, in periods of the corrected ring
-  assign predicted_lag    = 24'(landing_ref) + 24'(rate * $signed({13'b0, step + 11'd2}))
+  assign predicted_lag    = 24'(landing_ref) + 24'(rate * $signed({13'b0, step + 11'd3}))
                             + 24'(expected * $signed(7'(MOVE_LAG)))
                             - 24'($signed({1'b0, k_now}) * moves_issued);
-  assign recenter_product = predicted_lag * $signed({1'b0, k_inv});
+  assign recenter_product = predicted * $signed({1'b0, k_inv});
 
   // sequence
   logic [2:0]  bit_index;
@@ -556,6 +565,11 @@ module vinsco_sequencer (
       fine_shift      <= '0;
       band_taken      <= '0;
       k_now           <= '0;
+      expected        <= '0;
+      center_held     <= '0;
+      predicted       <= '0;
+      tile_late       <= '0;
+      tile_early      <= '0;
       sum_fit         <= '0;
       fit_ok          <= 1'b0;
       move_factor     <= '0;
@@ -600,6 +614,10 @@ module vinsco_sequencer (
       align_request   <= 1'b0;
       integ_load      <= 1'b0;
       step            <= step + 1'b1;
+      expected        <= 18'(expected_product >>> FRAC_BITS);
+      center_held     <= center_lag;
+      tile_late       <= tile_periods(24'(landing_ref), (target_elapsed == 5'd31) ? 5'd31 : target_elapsed + 5'd1, k_inv);
+      tile_early      <= tile_periods(-24'(landing_ref), (target_elapsed == 5'd31) ? 5'd31 : target_elapsed + 5'd1, k_inv);
       if (gear_count != '0) gear_count <= gear_count - 1'b1;
 
       // time-out to lock, after a cold start or a wake
@@ -969,6 +987,12 @@ module vinsco_sequencer (
               // rate of the lag in Q.8 lsb a cycle. the first pass takes it again with the moves counted in
               // periods of the drifted ring, K + rate / N lsb each: rate (1 + M / (N E)).
               4'(W_RATE): begin
+                // after the second measurement's last read, its code and last step place the fb near mid
+                // code for the alignment that closes the loop
+                if (second) begin
+                  wake_move    <= 5'((center_product + 48'sd8388608) >>> 24);
+                  moves_issued <= moves_issued + 7'((center_product + 48'sd8388608) >>> 24);
+                end
                 rate        <= second ? (fit_ok ? 24'(fit_product >>> 16) :
                                          (pairs >= 4'd2) ? 24'(difference_product >>> 12) : 24'(expected))
                                       : 24'(rate_product >>> 12);
@@ -998,6 +1022,7 @@ module vinsco_sequencer (
               // at their cold-start size to keep it FINE_AIM codes inside the tracking limits
               4'(W_BAND): begin
                 fine_shift <= fine_change;
+                predicted  <= predicted_lag;
                 if (second) begin
                   // the remainder goes to the held integrator with its fraction, where the fine code's
                   // dither takes it up, and the band step's size is taken as measured
@@ -1080,10 +1105,6 @@ module vinsco_sequencer (
                 end
                 if ((reads >= 4'(MEASURE_READS - 1) && pairs >= 4'(MEASURE_PAIRS - 1) && have_previous
                      && previous_moves == moves_visible && valid_code) || reads == 4'(MEASURE_LIMIT - 1)) begin
-                  // the last read places the fb near mid code for the alignment that closes the loop,
-                  // from its code and the last step, over the cycles until the alignment reads it
-                  wake_move    <= 5'((center_product + 48'sd8388608) >>> 24);
-                  moves_issued <= moves_issued + 7'((center_product + 48'sd8388608) >>> 24);
                   second       <= 1'b1;
                   wake_phase   <= 4'(W_RATE);
                 end else if (moves_pending == '0 && code > 6'(CODE_MAX - CODE_MARGIN)) begin

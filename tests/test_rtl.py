@@ -178,18 +178,18 @@ def test_reference_moves_loads_and_asked_alignments():
                     g_inv=100 << 7, fine_center=128, loop_en=1, dither_en=0)
     word = (1 << 32) - 1
 
-    # 10 periods sent at one edge: a fall takes 7 and the next 3, and each shows in the fb edge two falls
-    # on; 9 the other way come back as 7 and 2
+    # 10 periods sent at one edge: the falls after the next edge take 7 and then 3, and each shows in the
+    # fb edge two falls on; 9 the other way come back as 7 and 2
     loop = fixed.Loop(fcw=20 << 20)
     moduli, inside = [], []
-    for shift in (0, 10, 0, 0, 0, -9, 0, 0):
+    for shift in (0, 10, 0, 0, 0, -9, 0, 0, 0):
         loop.step(word, **settings, shift=shift)
         loop.fb_rise()
         inside.append(loop.moves_at_fb)
         loop.fb_fall()
         moduli.append(loop.divider_modulus())
-    assert moduli == [20, 13, 17, 20, 20, 27, 22, 20]
-    assert inside == [0, 0, 0, 7, 10, 10, 10, 3]
+    assert moduli == [20, 20, 13, 17, 20, 20, 27, 22, 20]
+    assert inside == [0, 0, 0, 0, 7, 10, 10, 10, 3]
     # the capture register takes the count at done, and the next edge registers it
     loop.capture()
     loop.step(word, **settings)
@@ -200,12 +200,14 @@ def test_reference_moves_loads_and_asked_alignments():
     loop.step(word, **settings)
     loop.fb_fall()
     loop.step(word, **settings, shift=3)
+    loop.step(word, **settings)
     assert [loop.fb_fall() for _ in range(2)] == [fixed.divider_setting(17), fixed.divider_setting(20)]
     for fcw, shift, modulus in ((10 << 20, 5, 8), (28 << 20, -6, 31)):
         loop = fixed.Loop(fcw=fcw)
         loop.step(word, **(settings | {"fcw": fcw}))
         loop.fb_fall()
         loop.step(word, **(settings | {"fcw": fcw}), shift=shift)
+        loop.step(word, **(settings | {"fcw": fcw}))
         loop.fb_fall()
         assert loop.divider_modulus() == modulus
 
@@ -724,17 +726,17 @@ def lock_known_cases():
                 ppm = window_ppm(step, fcw, k_gain)
                 cases.append((f"ramp of {sign * ppm:.1f} ppm at N {word}, K {k}", lock_rows(fcw, k_gain, errors),
                               ppm <= 100))
-    # the threshold follows a new K or word two edges late: a ramp of 11 sixteenths a window fails at K 25.6
-    # (10), and with K 32 (13) from its 18th edge on it locks at its 20th; a ramp of 25 at N 24 and K 50 (30)
-    # whose word falls to 16 (20) at its 16th edge still locks at its 17th
+    # the threshold follows a new K or word three edges late: a ramp of 11 sixteenths a window fails at K 25.6
+    # (10), and with K 32 (13) from its 17th edge on it locks at its 20th; a ramp of 25 at N 24 and K 50 (30)
+    # whose word falls to 16 (20) at its 15th edge still locks at its 17th
     fcw, k_gain = lock_settings(16.0, 25.6)
     rows = lock_rows(fcw, k_gain, [11 * (m - 10) for m in range(20)])
-    for row in rows[3 + 17:]:
+    for row in rows[3 + 16:]:
         row["k_gain"] = 32 << 8
     cases.append(("K raised under a ramp of 11 sixteenths", rows, True))
     fcw, k_gain = lock_settings(24.0, 50.0)
     rows = lock_rows(fcw, k_gain, [25 * (m - 8) for m in range(17)])
-    for row in rows[3 + 15:]:
+    for row in rows[3 + 14:]:
         row["fcw"] = 16 << 20
     cases.append(("word lowered under a ramp of 25 sixteenths", rows, True))
     return cases
@@ -751,15 +753,16 @@ def run_lock(rows, lock=None):
 
 
 def test_reference_lock_threshold():
-    # the threshold is 0.0256 N K sixteenths, floored, two edges after the word or K; a factor of 2 or a
+    # the threshold is 0.0256 N K sixteenths, floored, three edges after the word or K; a factor of 2 or a
     # wrong power of ten would miss it by far
     for word in (15.0, 16.0, 20.45, 23.7, 24.0, 31.99):
         for k in (8.0, 12.5, 25.6, 35.5, 50.0, 60.0):
             fcw, k_gain = lock_settings(word, k)
             exact = 0.0016 * 16 * (fcw / (1 << FRAC_SCALE)) * (k_gain / 256)
             lock = fixed.LockDetect()
-            lock.step(1, 32, 0, k_gain, fcw)
-            assert lock.threshold == 0
+            for _ in range(2):
+                lock.step(1, 32, 0, k_gain, fcw)
+                assert lock.threshold == 0
             lock.step(1, 32, 0, k_gain, fcw)
             # the coefficient 105/2^12 is 0.14% over 0.0256
             if abs(exact - round(exact)) > 0.002 * exact + 0.001:
@@ -945,15 +948,15 @@ def test_unreachable_target_sets_cal_err(tmp_path, word, scale):
 WAKE_WORDS = ["16.0", "16.3", "20.7", "24.0"]
 WAKE_DRIFTS = ["3.4", "4.0"]
 
-# listed misses: the wake relocks within 200 ns at both whole words, both signs and both drifts, except
-# the speed-up by 4.0% at 24.0, which times out; at the fractional words the second measurement, made
-# with the core at the word, is saturated or biased by the residue and the wake takes 576 to 916 ns or
-# times out (relock row in signoff/pending)
-WAKE_MISSES = {("wake", "16.3", "3.4"): "916 ns", ("wake", "16.3", "4.0"): "632 ns",
-               ("wake", "20.7", "3.4"): "692 ns", ("wake", "20.7", "4.0"): "780 ns",
+# listed misses: at the whole words the wake relocks within 200 ns after the 3.4% drifts and the 4.0%
+# speed-ups, and takes 224 and 208 ns after the 4.0% slow-downs at 16.0 and 24.0; at the fractional words
+# the second measurement, made with the core at the word, is saturated or biased by the residue, and the
+# wake takes 464 to 916 ns or does not relock (relock row in signoff/pending)
+WAKE_MISSES = {("wake", "16.0", "4.0"): "224 ns", ("wake", "24.0", "4.0"): "208 ns",
+               ("wake", "16.3", "3.4"): "916 ns", ("wake", "16.3", "4.0"): "464 ns",
+               ("wake", "20.7", "3.4"): "692 ns", ("wake", "20.7", "4.0"): "692 ns",
                ("wake_cold", "16.3", "3.4"): "no relock in 400 cycles", ("wake_cold", "16.3", "4.0"): "no relock in 400 cycles",
-               ("wake_cold", "20.7", "3.4"): "576 ns", ("wake_cold", "20.7", "4.0"): "576 ns",
-               ("wake_cold", "24.0", "4.0"): "no relock in 400 cycles"}
+               ("wake_cold", "20.7", "3.4"): "576 ns", ("wake_cold", "20.7", "4.0"): "700 ns"}
 WAKE_CASES = [pytest.param(scenario, word, drift, marks=pytest.mark.xfail(
                   reason=f"wake relock: {WAKE_MISSES[scenario, word, drift]}", strict=True)
               if (scenario, word, drift) in WAKE_MISSES else ())

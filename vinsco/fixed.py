@@ -264,6 +264,7 @@ class Loop:
     at_rest: bool = False
     blanked: bool = False
     moves_sent: int = 0
+    moves_sent_late: int = 0
     moves_taken: int = 0
     moves_in_fb: int = 0
     moves_at_fb: int = 0
@@ -329,6 +330,7 @@ class Loop:
         else:
             self.settle = max(0, self.settle - 1)
         self.restart_ready = self.restart_ready or (self.div_rst and self.armed)
+        self.moves_sent_late = self.moves_sent
         self.moves_sent = 0 if self.div_rst else wrap(self.moves_sent + shift, MOVES_WIDTH)
         self.div_rst = bool(div_hold) or retry
         self.armed = True
@@ -377,16 +379,17 @@ class Loop:
         came before, takes the accumulator's modulus instead.
 
         Each fall takes up to MOVE_LIMIT of the moves sent and not yet taken off the modulus it loads,
-        which is then clamped to 8..31; a move cut by the clamp stays due. A modulus loaded at a fall sets the division that ends two fb
+        which is then clamped to 8..31 with the move counted whole. The fall reads the count as it stood
+        at the last falling ckr edge, which for a fall inside ckr's high phase is the count before this
+        edge's moves. A modulus loaded at a fall sets the division that ends two fb
         edges later, so the moves inside the next fb edge are those taken before this fall."""
         first, second = self.restart()
-        move = move_now(self.moves_sent, self.moves_taken)
-        base = second if self.bypass else self.modulus
-        loaded = max(MODULUS_MIN, min(MODULUS_MAX, base - move))
-        self.setting = divider_setting(loaded)
+        move = move_now(self.moves_sent_late, self.moves_taken)
+        loaded = (second if self.bypass else self.modulus) - move
+        self.setting = divider_setting(max(MODULUS_MIN, min(MODULUS_MAX, loaded)))
         if not self.div_rst:
             self.moves_in_fb = self.moves_taken
-            self.moves_taken = wrap(self.moves_taken + base - loaded, MOVES_WIDTH)
+            self.moves_taken = wrap(self.moves_taken + move, MOVES_WIDTH)
         self.bypass = self.div_rst
         return divider_setting(first) if self.bypass else self.setting
 
@@ -548,6 +551,8 @@ class LockDetect:
     lost: bool = False
     # e[9:4] of the last LOCK_WINDOW edges as signed sixteenths, the newest first
     history: list = field(default_factory=lambda: [0] * LOCK_WINDOW)
+    word_held: int = 0
+    k_held: int = 0
     nk: int = 0
     threshold: int = 0
 
@@ -561,10 +566,11 @@ class LockDetect:
         sample = self.sample(e)
         drift = abs(sample - self.history[-1])
         threshold = self.threshold
-        # N K in Q11.8, from N in Q5.8 (the word's top 13 bits) and K in Q6.8, and a cycle later the
+        # N in Q5.8 (the word's top 13 bits) and K in Q6.8 registered, then N K in Q11.8, then the
         # threshold in sixteenths, floored
         self.threshold = ((self.nk * LOCK_COEF) >> 20) & ((1 << LOCK_HISTORY_BITS) - 1)
-        self.nk = ((fcw >> (FRAC_BITS - 8)) * k_gain) >> 8
+        self.nk = (self.word_held * self.k_held) >> 8
+        self.word_held, self.k_held = fcw >> (FRAC_BITS - 8), k_gain
         self.history = [sample] + self.history[:-1]
         if not arm:
             self.settled_count = self.saturated_count = self.wide_count = 0

@@ -46,7 +46,7 @@ module tb_lock_detect;
     if (dut.threshold !== 6'(wanted)) fail($sformatf("%s: threshold %0d, expected %0d", label, dut.threshold, wanted));
   endtask
 
-  // disarm for one edge, set the word and K, and give the threshold its two edges
+  // disarm, set the word and K, and give the threshold its three edges
   task automatic rearm(input int word_q20, input int k_q8);
     arm = 1'b0;
     fcw = 25'(word_q20);

@@ -17,7 +17,7 @@ module tb_modulus;
   int         divide;
 
   vinsco_modulus dut (.fb(fb), .rst_n(rst_n), .div_rst(div_rst), .modulus(modulus), .restart_first(first),
-                     .restart_second(second), .moves_sent(moves_sent), .moves_at_fb(moves_at_fb), .p(p),
+                     .restart_second(second), .moves_sent_late(moves_sent), .moves_at_fb(moves_at_fb), .p(p),
                      .ext(ext));
 
   function automatic int divided();
@@ -139,16 +139,14 @@ module tb_modulus;
     pulse(20, 126, "after the wrap");
     pulse(20, -125, "fb edge across the wrap");
 
-    // the loaded modulus clamps at 8 and 31, and the part of a move that the clamp cuts stays due
+    // the loaded modulus clamps at 8 and 31, and the move is counted whole
     modulus = 5'd10;
     moves_sent = -8'sd120;
-    pulse(8, -125, "bottom clamp, 2 of 5 periods taken");
+    pulse(8, -125, "bottom clamp");
     modulus = 5'd28;
-    moves_sent = -8'sd127;
-    pulse(31, -125, "top clamp, 3 of 4 periods back taken");
-    pulse(29, -123, "the clamped period taken at the next fall");
-    pulse(28, -126, "no move left");
-    pulse(28, -127, "fb edge with every period");
+    moves_sent = -8'sd126;
+    pulse(31, -125, "top clamp");
+    pulse(28, -120, "after the top clamp");
 
     // the divider reset clears the counts at once, and the first fall after the release takes the
     // moves off the second restart modulus
