@@ -86,6 +86,7 @@ module vinsco_sequencer (
   localparam int LANDING_READ   = 3;
   localparam int LANDING_AGE    = 2;
   localparam int MOVE_LAG       = 6;
+  localparam int FIRST_AGE      = LANDING_AGE + MOVE_LAG;
   localparam int ALIVE_CHECK    = 6;
   // the second measurement reads MEASURE_READS conversions, or more until MEASURE_PAIRS differences
   // without a move between them are in, MEASURE_LIMIT at the most
@@ -367,36 +368,31 @@ module vinsco_sequencer (
   logic signed [6:0]  previous_moves;
   logic               have_previous;
   logic signed [17:0] expected;
-  logic signed [36:0] expected_product;
   logic signed [23:0] moved_lag;
-  logic signed [40:0] rate_product;
-  logic signed [40:0] periods_product;
-  logic signed [47:0] fine_product;
-  logic signed [47:0] rescale_product;
-  logic signed [23:0] first_tile;
   logic signed [40:0] tile_product;
   logic [4:0]         target_elapsed;
   logic signed [23:0] landing_mirror;
   logic               late_now;
-  logic signed [40:0] advance_product;
   logic [1:0]         tile_advance;
   logic signed [23:0] tile_high;
   logic signed [23:0] tile_lag;
   logic [4:0]         tile_elapsed;
-  logic signed [40:0] edge_product;
   logic signed [23:0] predicted_lag;
-  logic signed [47:0] recenter_product;
-  logic signed [23:0] move_factor;
+  logic signed [17:0] move_factor;
+  logic signed [23:0] inverse_operand;
+  logic signed [16:0] inverse_factor;
+  logic signed [40:0] inverse_product;
+  logic signed [23:0] count_operand;
+  logic signed [17:0] count_factor;
+  logic signed [41:0] count_product;
+  logic signed [6:0]  recentre;
   logic signed [23:0] center_lag;
-  logic signed [47:0] center_product;
   logic signed [23:0] center_held;
   logic signed [23:0] predicted;
   logic signed [40:0] tile_late;
   logic signed [40:0] tile_early;
   logic signed [21:0] sum_fit;
   logic               fit_ok;
-  logic signed [40:0] fit_product;
-  logic signed [40:0] difference_product;
   logic signed [11:0] fine_change;
   logic signed [11:0] fine_moved;
   logic [24:0]        word_now;
@@ -447,62 +443,94 @@ module vinsco_sequencer (
   assign moves_pending = moves_issued - moves_visible;
   assign elapsed       = 5'(LANDING_AGE) + 5'(step) - 5'(LANDING_READ);
 
-  // fb lag per cycle that the word's fraction alone gives in the wake frame, K (N - word) in Q.8 lsb
-  assign expected_product = $signed({1'b0, k_gain}) * wake_fraction;
-
   // lag of a conversion with the moves seen in it taken back out, in Q.8 lsb from the held landing.
   // a move is a period of the drifted ring, which is K (1 + d) lsb; the rate is first taken with K and
   // then once more with the drift that the first pass found (k_now).
   assign moved_lag = 24'(e) - 24'(landing_ref) + 24'($signed({1'b0, k_gain}) * moves_visible);
 
-  // rate in Q.8 lsb a cycle, then in Q.16 dco periods a cycle, then the fine codes that cancel it
-  assign rate_product    = rate_lag * $signed({1'b0, reciprocal(rate_elapsed)});
   // the last read's code from mid code, plus its step over the cycles until the closing alignment
-  assign center_lag     = 24'($signed({1'b0, code, 8'b0}) - 24'(32 << 8))
-                          + ((valid_code && have_previous && previous_moves == moves_visible)
-                             ? 24'((e - previous_e) * $signed(5'(CENTER_AHEAD))) : 24'(0));
-  assign center_product = center_held * $signed({1'b0, k_inv});
-
-  // least squares over MEASURE_READS points at unit spacing: sum of (2 i - n + 1) e_i over n (n^2 - 1) / 6,
-  // with the reciprocal in Q.16
-  assign fit_product        = sum_fit * $signed(24'(FIT_RECIPROCAL));
-  assign difference_product = 24'(sum_diff) * $signed({1'b0, reciprocal(5'(pairs))});
-  assign rescale_product = rate * $signed({1'b0, reciprocal(wake_integer)});
-  assign periods_product = rate * $signed({1'b0, k_inv});
-  assign fine_product    = correction * $signed({1'b0, g_inv});
-  assign fine_change     = -12'((fine_product + 48'sd4194304) >>> 23);
-  assign fine_moved      = $signed({3'b0, fine_code}) + fine_change;
+  assign center_lag = 24'($signed({1'b0, code, 8'b0}) - 24'(32 << 8))
+                      + ((valid_code && have_previous && previous_moves == moves_visible)
+                         ? 24'((e - previous_e) * $signed(5'(CENTER_AHEAD))) : 24'(0));
 
   // search by whole periods. the tile of a conversion is the range of drift (lsb a cycle, mirrored so
   // that the search runs upwards) whose lag lands inside the window after the moves that it sees. the
   // first tile starts at the least drift that the saturated landing allows, half of (TILE_HIGH -
-  // landing) a cycle. each later tile takes as many more periods as keep its low edge under the high
-  // edge of the tile before it, (edge + TILE_LOW + TILE_HIGH) / K, so that no drift slips between two
-  // tiles. the edge used is one tile old, which only errs towards overlap.
+  // landing) a cycle, and is the conversion FIRST_AGE cycles from the ring's start. each later tile
+  // takes as many more periods as keep its low edge under the high edge of the tile before it,
+  // (edge + TILE_LOW + TILE_HIGH) / K, so that no drift slips between two tiles. the edge used is one
+  // tile old, which only errs towards overlap.
   assign target_elapsed = (elapsed > 5'(31 - MOVE_LAG)) ? 5'd31 : elapsed + 5'(MOVE_LAG);
   assign late_now       = searching ? search_late : (code == 6'(CODE_MAX));
   assign landing_mirror = late_now ? 24'(landing_ref) : -24'(landing_ref);
-  assign first_tile     = 24'(TILE_HIGH << 8) - landing_mirror;
   assign tile_product   = late_now ? tile_late : tile_early;
-
-  // the first tile's periods for either sign, registered a cycle ahead of the read that may need them
-  function automatic logic signed [40:0] tile_periods(input logic signed [23:0] mirror,
-                                                       input logic [4:0] age, input logic [15:0] inverse);
-    tile_periods = ((((24'(TILE_HIGH << 8) - mirror) * $signed({19'b0, age})) >>> 1) + 41'(mirror)
-                    + 41'(TILE_LOW << 8)) * $signed({1'b0, inverse});
-  endfunction
-  assign advance_product = (tile_high + 24'((TILE_LOW + TILE_HIGH - TILE_SLACK) << 8)) * $signed({1'b0, k_inv});
-  assign tile_advance   = (advance_product >>> 24 < 41'sd1) ? 2'd1 :
-                          (advance_product >>> 24 > 41'sd3) ? 2'd3 : 2'(advance_product >>> 24);
-  assign edge_product   = tile_lag * $signed({1'b0, reciprocal(tile_elapsed)});
+  assign tile_advance   = (inverse_product >>> 24 < 41'sd1) ? 2'd1 :
+                          (inverse_product >>> 24 > 41'sd3) ? 2'd3 : 2'(inverse_product >>> 24);
 
   // lag in the wake frame of the first conversion that a move sent now can reach, once the
-  // correction acts at the next reference edge, two cycles of drift after the step count's own: the drift until then, the fraction's drift after it,
+  // correction acts, three cycles of drift after the step count's own, the fraction's drift after it,
   // less every move sent, in periods of the corrected ring
-  assign predicted_lag    = 24'(landing_ref) + 24'(rate * $signed({13'b0, step + 11'd3}))
-                            + 24'(expected * $signed(7'(MOVE_LAG)))
-                            - 24'($signed({1'b0, k_now}) * moves_issued);
-  assign recenter_product = predicted * $signed({1'b0, k_inv});
+  assign predicted_lag = 24'(landing_ref) + 24'($signed(rate[17:0]) * $signed({1'b0, step[5:0] + 6'd3}))
+                         + 24'(expected * $signed(7'(MOVE_LAG)))
+                         - 24'($signed({1'b0, k_now}) * moves_issued);
+
+  // two multipliers serve the wake in turn, one by 1/K (or 1/G, or 1/N), one by a reciprocal of a
+  // count (or K): the search's tiles and steps, the rates, the corrections and the recentring
+  always_comb begin
+    inverse_operand = '0;
+    inverse_factor  = {1'b0, k_inv};
+    case (wake_phase)
+      4'(W_LAUNCH):  inverse_operand = ((24'(TILE_HIGH << 8) - ((step == '0) ? 24'(landing_ref) : -24'(landing_ref)))
+                                        * 24'(FIRST_AGE / 2))
+                                       + ((step == '0) ? 24'(landing_ref) : -24'(landing_ref)) + 24'(TILE_LOW << 8);
+      4'(W_SEARCH):  inverse_operand = tile_high + 24'((TILE_LOW + TILE_HIGH - TILE_SLACK) << 8);
+      4'(W_RATE):    inverse_operand = center_held;
+      4'(W_MOVED): begin
+        inverse_operand = rate;
+        inverse_factor  = {4'b0, reciprocal(wake_integer)};
+      end
+      4'(W_FINE):    inverse_operand = rate;
+      4'(W_BAND): begin
+        inverse_operand = correction;
+        inverse_factor  = {1'b0, g_inv};
+      end
+      4'(W_APPLY):   inverse_operand = predicted;
+      default:       inverse_operand = '0;
+    endcase
+  end
+  assign inverse_product = inverse_operand * $signed(inverse_factor);
+
+  always_comb begin
+    count_operand = '0;
+    count_factor  = '0;
+    if (state == S_STANDBY) begin
+      count_operand = 24'(wake_fraction);
+      count_factor  = {4'b0, k_gain};
+    end else begin
+      case (wake_phase)
+        4'(W_SEARCH): begin
+          count_operand = tile_lag;
+          count_factor  = {5'b0, reciprocal(tile_elapsed)};
+        end
+        4'(W_RATE): begin
+          count_operand = !second ? rate_lag : fit_ok ? 24'(sum_fit) : 24'(sum_diff);
+          count_factor  = !second ? {5'b0, reciprocal(rate_elapsed)} :
+                          fit_ok  ? 18'(FIT_RECIPROCAL) : {5'b0, reciprocal(5'(pairs))};
+        end
+        4'(W_MOVED): begin
+          count_operand = rate;
+          count_factor  = move_factor;
+        end
+        default: ;
+      endcase
+    end
+  end
+  assign count_product = count_operand * $signed(count_factor);
+
+  // corrections: the fine codes that cancel the ring's error through 1/G
+  assign fine_change = -12'((inverse_product + 41'sd4194304) >>> 23);
+  assign fine_moved  = $signed({3'b0, fine_code}) + fine_change;
+  assign recentre    = 7'((inverse_product + 41'sd8388608) >>> 24);
 
   // sequence
   logic [2:0]  bit_index;
@@ -614,10 +642,10 @@ module vinsco_sequencer (
       align_request   <= 1'b0;
       integ_load      <= 1'b0;
       step            <= step + 1'b1;
-      expected        <= 18'(expected_product >>> FRAC_BITS);
+      if (state == S_STANDBY) expected <= 18'(count_product >>> FRAC_BITS);
       center_held     <= center_lag;
-      tile_late       <= tile_periods(24'(landing_ref), (target_elapsed == 5'd31) ? 5'd31 : target_elapsed + 5'd1, k_inv);
-      tile_early      <= tile_periods(-24'(landing_ref), (target_elapsed == 5'd31) ? 5'd31 : target_elapsed + 5'd1, k_inv);
+      if (state == S_WAKE && wake_phase == 4'(W_LAUNCH) && step == '0) tile_late  <= inverse_product;
+      if (state == S_WAKE && wake_phase == 4'(W_LAUNCH) && step == 11'd1) tile_early <= inverse_product;
       if (gear_count != '0) gear_count <= gear_count - 1'b1;
 
       // time-out to lock, after a cold start or a wake
@@ -971,7 +999,7 @@ module vinsco_sequencer (
                   tile_lag     <= 24'($signed({1'b0, k_gain}) * 7'(tile_product >>> 24)) + 24'(TILE_HIGH << 8)
                                   - landing_mirror;
                   tile_elapsed <= target_elapsed;
-                  tile_high    <= first_tile >>> 1;
+                  tile_high    <= (24'(TILE_HIGH << 8) - landing_mirror) >>> 1;
                 end else if (elapsed > 5'(SEARCH_LIMIT)) begin
                   // no drift inside the search's reach: the loop closes as it stands
                   wake_phase <= 4'(W_CLOSE);
@@ -980,7 +1008,7 @@ module vinsco_sequencer (
                   moves_issued <= search_late ? moves_issued + 7'(tile_advance) : moves_issued - 7'(tile_advance);
                   tile_lag     <= tile_lag + 24'($signed({1'b0, k_gain}) * $signed({1'b0, tile_advance}));
                   tile_elapsed <= target_elapsed;
-                  tile_high    <= 24'(edge_product >>> 12);
+                  tile_high    <= 24'(count_product >>> 12);
                 end
               end
 
@@ -990,20 +1018,21 @@ module vinsco_sequencer (
                 // after the second measurement's last read, its code and last step place the fb near mid
                 // code for the alignment that closes the loop
                 if (second) begin
-                  wake_move    <= 5'((center_product + 48'sd8388608) >>> 24);
-                  moves_issued <= moves_issued + 7'((center_product + 48'sd8388608) >>> 24);
+                  wake_move    <= 5'(recentre);
+                  moves_issued <= moves_issued + recentre;
                 end
-                rate        <= second ? (fit_ok ? 24'(fit_product >>> 16) :
-                                         (pairs >= 4'd2) ? 24'(difference_product >>> 12) : 24'(expected))
-                                      : 24'(rate_product >>> 12);
-                move_factor <= 24'(($signed(rate_moves) * $signed({1'b0, reciprocal(wake_integer)}))
-                                   * $signed({1'b0, reciprocal(rate_elapsed)}));
+                rate        <= second ? (fit_ok ? 24'(count_product >>> 16) :
+                                         (pairs >= 4'd2) ? 24'(count_product >>> 12) : 24'(expected))
+                                      : 24'(count_product >>> 12);
+                // M / (N E) in Q.16
+                move_factor <= 18'((($signed(rate_moves) * $signed({1'b0, reciprocal(wake_integer)}))
+                                    * $signed({1'b0, reciprocal(rate_elapsed)})) >>> 8);
                 k_now       <= {2'b0, k_gain};
                 wake_phase  <= (second || rate_moves == '0) ? 4'(W_FINE) : 4'(W_MOVED);
               end
               4'(W_MOVED): begin
-                k_now      <= 16'($signed({2'b0, k_gain}) + 16'(rescale_product >>> 12));
-                rate       <= rate + 24'((rate * move_factor) >>> 24);
+                k_now      <= 16'($signed({2'b0, k_gain}) + 16'(inverse_product >>> 12));
+                rate       <= rate + 24'(count_product >>> 16);
                 wake_phase <= 4'(W_FINE);
               end
 
@@ -1012,7 +1041,7 @@ module vinsco_sequencer (
               // the core goes back to the word here, so that its phase error has settled by the second
               // measurement's first read
               4'(W_FINE): begin
-                correction <= 24'(periods_product >>> 8) - 24'(wake_fraction >>> 4);
+                correction <= 24'(inverse_product >>> 8) - 24'(wake_fraction >>> 4);
                 core_word  <= word;
                 wake_mode  <= 1'b0;
                 wake_phase <= 4'(W_BAND);
@@ -1029,8 +1058,8 @@ module vinsco_sequencer (
                   if (band_taken == -3'sd1) band_step <= 9'($signed({1'b0, band_step}) + 10'(fine_change));
                   if (band_taken == 3'sd1)  band_step <= 9'($signed({1'b0, band_step}) - 10'(fine_change));
                   integ_load <= 1'b1;
-                  integ_step <= (fine_product > 48'sd134217727)  ? -24'sd8388607 :
-                                (fine_product < -48'sd134217727) ?  24'sd8388607 : -24'(fine_product >>> 4);
+                  integ_step <= (inverse_product > 41'sd134217727)  ? -24'sd8388607 :
+                                (inverse_product < -41'sd134217727) ?  24'sd8388607 : -24'(inverse_product >>> 4);
                   wake_phase <= 4'(W_SETTLE);
                 end else if (fine_moved < 12'sd0 + FINE_AIM_LOW && band_select > 5'd1
                     && fine_moved + $signed({3'b0, band_step}) < 12'sd0 + FINE_AIM_LOW) begin
@@ -1066,14 +1095,14 @@ module vinsco_sequencer (
                                  ? 9'(FINE_UNITS)
                                  : 9'(fine_center + fine_target - $signed({3'b0, fine_code}));
                 band_select   <= band_target;
-                wake_move     <= 5'((recenter_product + 48'sd8388608) >>> 24);
-                moves_issued  <= moves_issued + 7'((recenter_product + 48'sd8388608) >>> 24);
+                wake_move     <= 5'(recentre);
+                moves_issued  <= moves_issued + recentre;
                 reads         <= '0;
                 pairs         <= '0;
                 sum_diff      <= '0;
                 sum_fit       <= '0;
                 fit_ok        <= 1'b1;
-                rate_moves    <= moves_issued + 7'((recenter_product + 48'sd8388608) >>> 24);
+                rate_moves    <= moves_issued + recentre;
                 have_previous <= 1'b0;
                 wake_phase    <= 4'(W_MEASURE);
                 wake_step     <= 3'd4;
