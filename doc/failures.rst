@@ -431,7 +431,15 @@ Wake arithmetic over the reference cycle
    the recentring lag, the first tile's periods for either sign and the closing move's lag are now
    registered a cycle ahead of their use, the move count is copied on the falling ``ckr`` edge, which
    adds a division to a move's way (the search's ``MOVE_LAG`` is 6), and the lock detector registers the
-   word and K before their product.
+   word and K before their product. The flow's synth step on 91070be, timed alone at slow with 5% derate,
+   still misses by 0.27 ns where the modulus register takes the moves off the next modulus and by 1.02
+   ns from the search's step through 1/K into the next tile's lag; both are open in the pending list.
+
+Synthesis time of the wake's arithmetic
+   With a multiplier for each of the wake's products the flow's synth step took 31.6 minutes, most of it
+   in ABC, against about 5 before, which would have put the CI run over its time. The products now share
+   two multipliers, one by 1/K, 1/G or 1/N and one by a count's reciprocal, selected by the wake's step,
+   and the synth step takes 19.0 minutes (91070be).
 
 Model
 -----
