@@ -192,6 +192,16 @@ routes the logic, starts about 15 minutes in and ends the bench rows; on 4 threa
 shorter than on 2, with the same routed figures. The faulted tdc bench at ss, which finds its operating
 points by the transient fallback, sets the time of the fault runs (17 of their 18 minutes).
 
+The wake measured on the running ring (commits e4b6863 to 3c187f9) made two benches longer than these
+minutes. The model bench runs the wake cases and two more TDC arrival transients, 8.5 minutes at tt on
+one core with nothing beside it (against 3.2 with the other benches beside it before). The flow's synth
+step took 19.0 minutes alone on 91070be (about 5 before), and the power bench runs the same step. In a
+clean-clone run of 3c187f9 with the other benches beside it that step took about 28 minutes, and the flow
+started about 34 minutes in, so the whole run takes close to two hours. That run was not complete when
+this README was last written, so its figures and minutes are not in the tables above, and the wake's
+logic has not yet had a whole clean-clone run recorded here. Cutting the logic's synthesis time is part
+of the flow's pending setup repair.
+
 ## Layout of the repository
 
 | Folder | Contents |
