@@ -36,5 +36,11 @@ export SKIP_LAST_GASP     = 1
 # adds delay to the race between q and done, and each q bit drives that one flop. outputs keep theirs
 export BUFFER_PORTS_ARGS = -outputs
 
+# yosys's generic abc pass (synth's own, before the technology mapping) is left out: on the wake's
+# multipliers it took 18 of the synth step's 19 minutes, left the search's step 1.02 ns over at the
+# slow corner where extract_fa and the platform's adders alone leave 0.04 ns, and saved 5% of area.
+# the mapping abc with the speed script still runs (the failure notes, synthesis time of the wake)
+export SYNTH_ARGS = -noabc
+
 export OR_SEED   ?= 7
 export NUM_CORES ?= 4
