@@ -6,8 +6,10 @@ The loop logic (``vinsco_logic``) is synchronous logic in four clock domains. Th
 The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficients, PI filter,
 fine-code sigma-delta, accumulator), the learning of K, the spread profile and the lock detector.
 ``done`` clocks the 64-bit capture register, and ``fb`` clocks the modulus register and the frequency
-counter. ``ckr`` runs only while the ring runs, so every sequence is controlled from the reference
-domain.
+counter. The modulus register's table, the divider code of the next modulus less each move of -7 to 7
+for the accumulator's modulus and the second restart modulus, is loaded on ``ckr`` from the values
+that those moduli take at the same edge, and a fall of fb only selects an entry by its move. ``ckr``
+runs only while the ring runs, so every sequence is controlled from the reference domain.
 
 Register port
 -------------

@@ -9,6 +9,7 @@ module vinsco_accumulator #(
   input  logic                 dither_en,
   input  logic signed [20:0]   shift,
   output logic [4:0]           modulus,
+  output logic [4:0]           modulus_next,
   output logic [FRAC_BITS:0]   residue
 );
 
@@ -46,6 +47,10 @@ module vinsco_accumulator #(
   assign target  = $signed({3'b0, fcw[FRAC_BITS+4:FRAC_BITS]}) + $signed(sum[FRAC_BITS+6:FRAC_BITS]);
   assign residue = (FRAC_BITS+1)'(1 << FRAC_BITS) - {1'b0, history[RESIDUE_DELAY-2]};
 
+  // the modulus that the next edge loads, for the modulus register's table of moved moduli
+  assign modulus_next = (target < 8'sd0 + MODULUS_MIN) ? 5'(MODULUS_MIN) :
+                        (target > 8'sd0 + MODULUS_MAX) ? 5'(MODULUS_MAX) : target[4:0];
+
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < RESIDUE_DELAY - 1; k++) history[k] <= '0;
@@ -61,9 +66,7 @@ module vinsco_accumulator #(
       // x^23 + x^18 + 1
       lfsr <= {lfsr[0] ^ lfsr[LFSR_TAP], lfsr[LFSR_BITS-1:1]};
 
-      if (target < 8'sd0 + MODULUS_MIN)      modulus <= 5'(MODULUS_MIN);
-      else if (target > 8'sd0 + MODULUS_MAX) modulus <= 5'(MODULUS_MAX);
-      else                                   modulus <= target[4:0];
+      modulus <= modulus_next;
     end
   end
 

@@ -80,10 +80,12 @@ module vinsco_loop #(
   logic [4:0]         first_next;
   logic [4:0]         second_next;
   logic               restart_fixed;
+  logic               restart_fixed_next;
+  logic [4:0]         modulus_next;
+  logic [4:0]         restart_second_next;
   logic [4:0]         restart_first_held;
   logic [4:0]         restart_second_held;
   logic [4:0]         restart_first;
-  logic [4:0]         restart_second;
   logic signed [7:0]  moves_sent;
   logic signed [7:0]  moves_sent_late;
   logic signed [7:0]  moves_in_fb;
@@ -114,6 +116,7 @@ module vinsco_loop #(
     .dither_en (dither_en),
     .shift     (phase_shift),
     .modulus   (modulus),
+    .modulus_next (modulus_next),
     .residue   (residue)
   );
 
@@ -213,7 +216,9 @@ module vinsco_loop #(
   // the release after reset follows no hold of the controller's and takes the accumulator's moduli
   assign restart_ready_next = restart_ready | (div_rst & armed);
   assign restart_first      = restart_fixed ? restart_first_held : modulus;
-  assign restart_second     = restart_fixed ? restart_second_held : modulus;
+  // the second restart modulus is selected one ckr edge ahead, for the modulus register's table
+  assign restart_fixed_next  = (whole >= 5'd13) && restart_ready_next;
+  assign restart_second_next = restart_fixed_next ? second_next : modulus_next;
 
   // band, divider reset, word and debug; r is the residue behind e
   always_ff @(posedge ckr or negedge rst_n) begin
@@ -240,7 +245,7 @@ module vinsco_loop #(
                              (restart_count != '0)        ? restart_count - 1'b1 : '0;
       armed               <= 1'b1;
       restart_ready       <= restart_ready_next;
-      restart_fixed       <= (whole >= 5'd13) && restart_ready_next;
+      restart_fixed       <= restart_fixed_next;
       restart_first_held  <= first_next;
       restart_second_held <= second_next;
       fcw_held            <= fcw;
@@ -272,11 +277,12 @@ module vinsco_loop #(
   // fb domain
   vinsco_modulus modulus_register (
     .fb             (fb),
+    .ckr            (ckr),
     .rst_n          (rst_n),
     .div_rst        (div_rst),
-    .modulus        (modulus),
+    .modulus_next   (modulus_next),
     .restart_first  (restart_first),
-    .restart_second (restart_second),
+    .restart_second_next (restart_second_next),
     .moves_sent_late (moves_sent_late),
     .moves_at_fb    (moves_in_fb),
     .p              (p),

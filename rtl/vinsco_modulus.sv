@@ -2,18 +2,18 @@
 
 module vinsco_modulus (
   input  logic       fb,
+  input  logic       ckr,
   input  logic       rst_n,
   input  logic       div_rst,
-  input  logic [4:0] modulus,
+  input  logic [4:0] modulus_next,
   input  logic [4:0] restart_first,
-  input  logic [4:0] restart_second,
+  input  logic [4:0] restart_second_next,
   input  logic signed [7:0] moves_sent_late,
   output logic signed [7:0] moves_at_fb,
   output logic [3:0] p,
   output logic       ext
 );
 
-  logic [4:0] next_modulus;
   logic [3:0] p_held;
   logic       ext_held;
   logic       bypass;
@@ -25,11 +25,6 @@ module vinsco_modulus (
   (* keep *) logic [3:0] p_first;
   (* keep *) logic       ext_first;
 
-  // the divider's first division after a release is fixed at 9 edges. while it runs there is no fb
-  // fall to load the register, so the first restart modulus goes straight through, and that first
-  // fall loads the second one. the accumulator's modulus follows from the next fall on.
-  assign next_modulus = bypass ? restart_second : modulus;
-
   // wake moves: each fb fall takes up to seven of the periods sent and not yet taken, off the next
   // modulus. moves_sent_late crosses from ckr unsynchronised, which holds only while the wake's frozen loop
   // sends them. a count caught a division late delays its move by a division, which the controller's
@@ -38,26 +33,71 @@ module vinsco_modulus (
   logic signed [7:0] moves_in_fb;
   logic signed [7:0] moves_due;
   logic signed [3:0] move_now;
-  logic signed [6:0] moved;
-  logic [4:0]        loaded_modulus;
 
-  assign moves_due      = moves_sent_late - moves_taken;
-  assign move_now       = (moves_due > 8'sd7) ? 4'sd7 : (moves_due < -8'sd7) ? -4'sd7 : 4'(moves_due);
-  assign moved          = $signed({2'b0, next_modulus}) - 7'(move_now);
-  assign loaded_modulus = (moved < 7'sd8) ? 5'd8 : (moved > 7'sd31) ? 5'd31 : 5'(moved);
+  assign moves_due = moves_sent_late - moves_taken;
+  assign move_now  = (moves_due > 8'sd7) ? 4'sd7 : (moves_due < -8'sd7) ? -4'sd7 : 4'(moves_due);
 
-  // modulus crosses from the ckr domain without a synchroniser. in lock ckr rises at most 0.2 ns
-  // after ref and fb falls four or more dco periods after its own rise, so modulus is settled here.
+  // {ext, p} of a modulus less a move, clamped to the divider's 8 to 31
+  function automatic logic [4:0] divider_code(input logic [4:0] modulus, input int move);
+    logic signed [6:0] moved;
+    logic [4:0]        loaded;
+    moved  = $signed({2'b0, modulus}) - 7'(move);
+    loaded = (moved < 7'sd8) ? 5'd8 : (moved > 7'sd31) ? 5'd31 : 5'(moved);
+    return (loaded >= 5'd16) ? {1'b0, loaded[3:0]} : {2'b10, loaded[2:0]};
+  endfunction
+
+  // the moved moduli are encoded in the ckr domain, one entry for each move of -7 to 7, from the
+  // values that the accumulator's modulus and the second restart modulus take at the same ckr edge,
+  // so each entry always equals the code of that modulus less its move, and the fb fall only selects
+  // an entry by the move that it takes. modulus crosses from ckr without a synchroniser: in lock ckr
+  // rises at most 0.31 ns after ref and fb falls 0.67 ns or more after its own rise. the subtraction,
+  // clamp and encoding missed that window by 0.30 ns at slow on the synthesized netlist with ideal
+  // clocks; this select, behind the ckr clock tree, still misses it by 0.32 ns after clock-tree
+  // synthesis (the flow's failure notes; open in the pending list).
+  logic [4:0] modulus_codes [15];
+  logic [4:0] restart_codes [15];
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 15; k++) begin
+        modulus_codes[k] <= divider_code(5'd16, k - 7);
+        restart_codes[k] <= divider_code(5'd16, k - 7);
+      end
+    end else begin
+      for (int k = 0; k < 15; k++) begin
+        modulus_codes[k] <= divider_code(modulus_next, k - 7);
+        restart_codes[k] <= divider_code(restart_second_next, k - 7);
+      end
+    end
+  end
+
+  // the divider's first division after a release is fixed at 9 edges. while it runs there is no fb
+  // fall to load the register, so the first restart modulus goes straight through, and that first
+  // fall loads the second one. the accumulator's modulus follows from the next fall on.
+  // the select is an and-or of the entries under a one-hot of the move and bypass, both settled long
+  // before the fall, so that only the and-or tree follows the entries (a chain of if's became a
+  // priority chain of eight gates)
+  logic [14:0] take_modulus;
+  logic [14:0] take_restart;
+  logic [4:0]  loaded_code;
+
+  always_comb begin
+    loaded_code = '0;
+    for (int k = 0; k < 15; k++) begin
+      take_modulus[k] = (move_now == 4'(k - 7)) & ~bypass;
+      take_restart[k] = (move_now == 4'(k - 7)) & bypass;
+      loaded_code     = loaded_code | ({5{take_modulus[k]}} & modulus_codes[k])
+                                    | ({5{take_restart[k]}} & restart_codes[k]);
+    end
+  end
+
   always_ff @(negedge fb or negedge rst_n) begin
     if (!rst_n) begin
       ext_held <= 1'b0;
       p_held   <= 4'd0;
-    end else if (loaded_modulus >= 5'd16) begin
-      ext_held <= 1'b0;
-      p_held   <= loaded_modulus[3:0];
     end else begin
-      ext_held <= 1'b1;
-      p_held   <= {1'b0, loaded_modulus[2:0]};
+      ext_held <= loaded_code[4];
+      p_held   <= loaded_code[3:0];
     end
   end
 

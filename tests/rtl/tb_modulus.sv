@@ -16,9 +16,15 @@ module tb_modulus;
   int         checks = 0;
   int         divide;
 
-  vinsco_modulus dut (.fb(fb), .rst_n(rst_n), .div_rst(div_rst), .modulus(modulus), .restart_first(first),
-                     .restart_second(second), .moves_sent_late(moves_sent), .moves_at_fb(moves_at_fb), .p(p),
-                     .ext(ext));
+  logic       ckr = 1'b0;
+
+  // the moved moduli are registered on ckr from the values that modulus and second take at that edge;
+  // a fast ckr here makes each entry follow them within 10 ps, well before any fb fall of this bench
+  always #5 ckr = ~ckr;
+
+  vinsco_modulus dut (.fb(fb), .ckr(ckr), .rst_n(rst_n), .div_rst(div_rst), .modulus_next(modulus),
+                     .restart_first(first), .restart_second_next(second), .moves_sent_late(moves_sent),
+                     .moves_at_fb(moves_at_fb), .p(p), .ext(ext));
 
   function automatic int divided();
     return ext ? 8 + p[2:0] : 16 + p;
