@@ -21,7 +21,7 @@ endif
 
 BENCH = VINSCO_CORNER=$(CORNER) $(PYTHON) -m
 
-.PHONY: all setup build test dco tdc tdc_mismatch divider blocks model logic loop cycles jitter power flow \
+.PHONY: all setup build test dco tdc tdc_mismatch tdc_stop divider blocks model logic loop cycles jitter power flow \
 	count-sweep wireloads crossings plots plant-tables signoff clean
 
 all: build test
@@ -50,6 +50,9 @@ flow:
 
 tdc_mismatch:
 	$(BENCH) vinsco.tdc --mismatch
+
+tdc_stop:
+	$(BENCH) vinsco.tdc --short-stop
 
 count-sweep: CORNER = ff
 count-sweep:

@@ -70,8 +70,10 @@ Plan faults
        the conversion ends.
      - high
      - The TDC's Y input stage is a pulse stretcher set by fb and cleared by the falling ref.
-     - ``tdc`` bench conversions with a 0.67 ns stop pulse at every corner
-       (``tdc.short_stop_errors``), ``divider`` bench fb widths at moduli 8, 15, 16 and 25.
+     - ``tdc_stop`` bench conversions with a 0.67 ns stop pulse at every corner
+       (``tdc_stop.short_stop_errors``; part of the ``tdc`` bench until the two were split so that the
+       fault aimed at this row runs the shorter bench), ``divider`` bench fb widths at moduli 8, 15, 16
+       and 25.
    * - R7
      - With gains divided by G alone the loop gain still scales with K, so the bandwidth runs
        from about 4 to 15 MHz.

@@ -248,6 +248,19 @@ def test_check_codes_span_the_plane():
         assert code in codes or code + 1 in codes
 
 
+def test_benches_split_the_conversions():
+    # the tdc bench takes the long stops, with the top code and the power check among them, and the
+    # tdc_stop bench the short ones, so that the fault aimed at the short stop runs the shorter bench
+    table = 7.25e-12 * np.arange(1, 65)
+    long_runs = tdc.conversion_cases(table)
+    short_runs = tdc.conversion_cases(table, kinds=("short",))
+    assert {kind for _, _, kind in long_runs} == {"long", "tie"}
+    assert {kind for _, _, kind in short_runs} == {"short"}
+    assert len(short_runs) == len(tdc.CHECK_CODES) // 2
+    assert f"convert{tdc.POWER_CHECK}" in [name for name, _, kind in long_runs if kind == "long"]
+    assert f"convert{len(tdc.CHECK_CODES) - 1}" in [name for name, _, _ in long_runs]
+
+
 def test_probes_cover_every_buffer_device():
     devices = set(tdc.buffer_fins())
     assert devices == {"p1", "n1", "p2", "n2"}
@@ -344,11 +357,11 @@ def test_last_decision_takes_the_final_crossing_before_the_limit():
 def test_conversion_cases_sit_between_thresholds_and_near_two_ties():
     step = 7.25e-12
     table = step * np.arange(1, 65)
-    cases = tdc.conversion_cases(table)
+    cases = tdc.conversion_cases(table, kinds=("long", "short", "tie"))
     assert len(cases) == len(tdc.CHECK_CODES) + 2
     for (name, lag, kind), code in zip(cases, tdc.CHECK_CODES):
         assert int(np.sum(table < lag)) == code
-        assert kind == ("short" if int(name[7:]) % 2 else "long")
+        assert kind == ("long" if int(name[7:]) % 2 else "short")
     ties = {name: lag for name, lag, kind in cases if kind == "tie"}
     assert ties["tie_top"] == pytest.approx(table[63] + tdc.NEAR_TIE * step)
     assert ties["tie_mid"] == pytest.approx(table[tdc.TIE_MID - 1] + tdc.NEAR_TIE * step)

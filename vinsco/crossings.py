@@ -11,7 +11,8 @@ from vinsco.wireloads import ROOT, ReportError, Run, number, table
 
 RUNS = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.rst"
-SHORTEST = {"dco": "dco", "tdc": "tdc", "divider": "divider", "blocks": "blocks"}
+# the short-stop conversions have a bench of their own, so the tdc's rows take two
+SHORTEST = {"dco": ["dco"], "tdc": ["tdc", "tdc_stop"], "divider": ["divider"], "blocks": ["blocks"]}
 
 
 @dataclass
@@ -39,16 +40,16 @@ def plan(config, blocks=None, crossings=None, runs=RUNS):
     for block in blocks or SHORTEST:
         if block not in SHORTEST:
             raise ReportError(f"{block} is not a block of the crossings")
-        bench = SHORTEST[block]
-        if bench not in config.benches:
-            notes.append(f"{bench}: not defined in the sign-off configuration, skipped")
-            continue
-        for crossing in CROSSINGS:
-            if crossings and crossing.name not in crossings:
+        for bench in SHORTEST[block]:
+            if bench not in config.benches:
+                notes.append(f"{bench}: not defined in the sign-off configuration, skipped")
                 continue
-            # the normal cwire is set outright, because a row with its own cwire would otherwise add a run
-            at = crossing.changes | {"cwire": config.cwire(crossing.corner, "normal")}
-            chosen.append(Run(bench, crossing.corner, crossing.name, at, runs / f"{bench}-{crossing.name}"))
+            for crossing in CROSSINGS:
+                if crossings and crossing.name not in crossings:
+                    continue
+                # the normal cwire is set outright, because a row with its own cwire would otherwise add a run
+                at = crossing.changes | {"cwire": config.cwire(crossing.corner, "normal")}
+                chosen.append(Run(bench, crossing.corner, crossing.name, at, runs / f"{bench}-{crossing.name}"))
     return chosen, notes
 
 

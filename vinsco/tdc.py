@@ -30,7 +30,7 @@ CHECK_CODES = [0, 3, 7, 8, 9, 16, 17, 24, 25, 31, 32, 38, 40, 47, 49, 56, 57, 62
 SEEDS = 20
 SIGMA_VT = 0.015
 REF_PERIOD = 4e-9
-POWER_CHECK = 10
+POWER_CHECK = 11
 NEAR_TIE = 0.02
 TIE_MID = 32
 PROBE_STEP = 0.005
@@ -444,9 +444,11 @@ def last_decision(time, voltage, level, until):
     return float(found.max()) if found.size else None
 
 
-def conversion_cases(table):
-    """(name, lag, kind) of the direct conversions: CHECK_CODES between thresholds, long and short stops in
-    turn, then two long conversions a small fraction of a step past the top and a mid threshold."""
+def conversion_cases(table, kinds=("long", "tie")):
+    """(name, lag, kind) of the direct conversions of the kinds asked for: CHECK_CODES between thresholds,
+    short and long stops in turn (so the top code is a long one), then two long conversions a small
+    fraction of a step past the top and a mid threshold. The tdc bench runs the long ones and the ties,
+    the tdc_stop bench the short ones."""
     step_size = measure.linearity(table)[0]
     cases = []
     for index, code in enumerate(CHECK_CODES):
@@ -456,21 +458,23 @@ def conversion_cases(table):
             lag = table[-1] + step_size / 2
         else:
             lag = (table[code - 1] + table[code]) / 2
-        cases.append((f"convert{index}", lag, "short" if index % 2 else "long"))
+        cases.append((f"convert{index}", lag, "long" if index % 2 else "short"))
     for name, code in (("tie_top", CODES), ("tie_mid", TIE_MID)):
         cases.append((name, table[code - 1] + NEAR_TIE * step_size, "tie"))
-    return cases
+    return [case for case in cases if case[2] in kinds]
 
 
-def check_conversions(bench, arrival, table):
-    """Direct conversions; returns {long, short: wrong codes, latest: done after start at the top code,
-    margin: least time from the last comparator decision to done, log, power: tdc supply power over one
-    reference period of conversion POWER_CHECK}."""
+def check_conversions(bench, arrival, table, kinds=("long", "tie")):
+    """Direct conversions of the kinds asked for; returns {long, short: wrong codes, latest: done after
+    start at the top code, margin: least time from the last comparator decision to done, log, power: tdc
+    supply power over one reference period of conversion POWER_CHECK}. The long conversions must hold
+    the top code and POWER_CHECK."""
     driver = arrival["lag"] - (arrival["source"] - REF_EDGE)
     nodes = ["ref", "stop", "done"] + [f"q{k}" for k in range(CODES)]
     found = {"long": 0, "short": 0, "latest": None, "margin": np.inf, "log": [], "power": None}
     log = found["log"]
-    for index, (name, lag, kind) in enumerate(conversion_cases(table)):
+    for name, lag, kind in conversion_cases(table, kinds):
+        index = int(name[len("convert"):]) if name.startswith("convert") else -1
         width = SHORT_STOP if kind == "short" else LONG_STOP
         tstop = REF_EDGE + lag + max(arrival["done"] + 0.25e-9, width + 0.1e-9) if kind == "short" else \
             REF_EDGE + lag + arrival["done"] + 0.25e-9
@@ -515,10 +519,12 @@ def check_conversions(bench, arrival, table):
                    f"slowest=q{bit} margin_ps={(done - slowest) * 1e12:.2f}")
         if kind != "tie" and expected == CODES:
             found["latest"] = done - start
-    if found["power"] is None:
+    if "long" in kinds and found["power"] is None:
         raise measure.MeasurementError("no conversion gave the supply power")
-    if found["latest"] is None:
+    if "long" in kinds and found["latest"] is None:
         raise measure.MeasurementError("no conversion at the top code")
+    if found["margin"] == np.inf:
+        raise measure.MeasurementError("no conversion gave a decision margin")
     return found
 
 
@@ -563,11 +569,24 @@ def nominal():
     for number, code in enumerate(range(X_PITCH, CODES, X_PITCH), 1):
         figures[f"wrap{number}_ps"] = (table[code] - table[code - 1]) * 1e12
     figures |= {"t0_ps": t0 * 1e12, "done_ns": checked["latest"] * 1e9, "done_after_stop_ps": arrival["done"] * 1e12,
-                "done_margin_ps": checked["margin"] * 1e12, "conversion_errors": checked["long"],
-                "short_stop_errors": checked["short"]}
+                "done_margin_ps": checked["margin"] * 1e12, "conversion_errors": checked["long"]}
     figures |= stage_figures(sigma, step_size)
     figures["tdc_power_mw"] = checked["power"] * 1e3
     return figures
+
+
+def short_stop():
+    """The short-stop conversions alone: the 0.67 ns stop pulse into the capture load at every other check
+    code, against the thresholds of this corner's own arrival run."""
+    where = spice.folder("tdc_stop")
+    began = time.time()
+    bench, arrival, offset, table = characterize(where)
+    checked = check_conversions(bench, arrival, table, kinds=("short",))
+    report = [f"corner {spice.corner().name}", f"comparator_offset_ps {offset * 1e12:.3f}",
+              "thresholds_ps " + " ".join(f"{value * 1e12:.2f}" for value in table)] + checked["log"] + \
+        [f"runs {bench.runs + 1} wall_s {time.time() - began:.0f}"]
+    (where / "tdc_stop_report.txt").write_text("\n".join(report) + "\n")
+    return {"short_stop_errors": checked["short"], "short_margin_ps": checked["margin"] * 1e12}
 
 
 def worst_linearity(tables):
@@ -632,10 +651,12 @@ def mismatch():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch run at the typical corner")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch run at the typical corner")
+    runs.add_argument("--short-stop", action="store_true", help="the short-stop conversions alone (tdc_stop bench)")
     args = parser.parse_args(argv)
     try:
-        figures = mismatch() if args.mismatch else nominal()
+        figures = mismatch() if args.mismatch else short_stop() if args.short_stop else nominal()
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         return 1
