@@ -48,7 +48,7 @@ module cycles_top (
   end
 
   vinsco_loop #(.FINE_RESET(FINE_CENTER), .BAND_RESET(BAND), .FCW_RESET(FCW)) logic_core (
-    .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
+    .ref_clk(ref_clk), .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(FCW), .setpoint(SETPOINT), .k_gain(K_GAIN), .k_inv(K_INV),
     .kp(KP), .ki(KI), .g_inv(G_INV), .fine_center(FINE_CENTER), .band_in(BAND),
     .loop_en(loop_en), .dither_en(DITHER), .div_hold(1'b0), .freeze(1'b0),

@@ -7,9 +7,12 @@ The retimed clock ``ckr`` holds the loop core (encoder, phase error, coefficient
 fine-code sigma-delta, accumulator), the learning of K, the spread profile and the lock detector.
 ``done`` clocks the 64-bit capture register, and ``fb`` clocks the modulus register and the frequency
 counter. The modulus register's table, the divider code of the next modulus less each move of -7 to 7
-for the accumulator's modulus and the second restart modulus, is loaded on ``ckr`` from the values
-that those moduli take at the same edge, and a fall of fb only selects an entry by its move. ``ckr``
-runs only while the ring runs, so every sequence is controlled from the reference domain.
+for the accumulator's modulus and the second restart modulus, is loaded on the rising ``ref_clk`` edge
+from the values that those moduli take at the ``ckr`` edge that follows it, 27 to 309 ps later, and a
+fall of fb only selects an entry by its move. A fall after ``ckr``, as every fall in lock is, takes the
+registered moduli; a fall between the two edges, which comes only while the loop is not locked, takes
+the coming ones. ``ckr`` runs only while the ring runs, so every sequence is controlled from the
+reference domain.
 
 Register port
 -------------

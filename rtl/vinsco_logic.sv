@@ -331,6 +331,7 @@ module vinsco_logic (
   end
 
   vinsco_loop core (
+    .ref_clk     (ref_clk),
     .ckr         (ckr),
     .done        (done),
     .fb          (fb),

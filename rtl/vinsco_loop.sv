@@ -6,6 +6,7 @@ module vinsco_loop #(
   parameter logic signed [36:0] INTEG_RESET = '0,
   parameter logic [24:0]        FCW_RESET   = '0
 ) (
+  input  logic               ref_clk,
   input  logic               ckr,
   input  logic               done,
   input  logic               fb,
@@ -216,7 +217,7 @@ module vinsco_loop #(
   // the release after reset follows no hold of the controller's and takes the accumulator's moduli
   assign restart_ready_next = restart_ready | (div_rst & armed);
   assign restart_first      = restart_fixed ? restart_first_held : modulus;
-  // the second restart modulus is selected one ckr edge ahead, for the modulus register's table
+  // the second restart modulus as the next ckr edge registers it, for the modulus register's table
   assign restart_fixed_next  = (whole >= 5'd13) && restart_ready_next;
   assign restart_second_next = restart_fixed_next ? second_next : modulus_next;
 
@@ -277,7 +278,7 @@ module vinsco_loop #(
   // fb domain
   vinsco_modulus modulus_register (
     .fb             (fb),
-    .ckr            (ckr),
+    .ref_clk        (ref_clk),
     .rst_n          (rst_n),
     .div_rst        (div_rst),
     .modulus_next   (modulus_next),

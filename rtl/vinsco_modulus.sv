@@ -2,7 +2,7 @@
 
 module vinsco_modulus (
   input  logic       fb,
-  input  logic       ckr,
+  input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_rst,
   input  logic [4:0] modulus_next,
@@ -46,18 +46,21 @@ module vinsco_modulus (
     return (loaded >= 5'd16) ? {1'b0, loaded[3:0]} : {2'b10, loaded[2:0]};
   endfunction
 
-  // the moved moduli are encoded in the ckr domain, one entry for each move of -7 to 7, from the
-  // values that the accumulator's modulus and the second restart modulus take at the same ckr edge,
-  // so each entry always equals the code of that modulus less its move, and the fb fall only selects
-  // an entry by the move that it takes. modulus crosses from ckr without a synchroniser: in lock ckr
-  // rises at most 0.31 ns after ref and fb falls 0.67 ns or more after its own rise. the subtraction,
-  // clamp and encoding missed that window by 0.30 ns at slow on the synthesized netlist with ideal
-  // clocks; this select, behind the ckr clock tree, still misses it by 0.32 ns after clock-tree
-  // synthesis (the flow's failure notes; open in the pending list).
+  // the moved moduli are encoded ahead, one entry for each move of -7 to 7, on the rising ref edge
+  // from the values that the accumulator's modulus and the second restart modulus take at the next ckr
+  // edge. every input of those values is registered on ckr (or, for the word, on the falling ref edge),
+  // and ckr rises 27 to 309 ps after ref, so from each ref edge on the entries hold the codes of the
+  // moduli that the coming ckr edge loads, less their moves, and the fall of fb only selects an entry by
+  // the move that it takes. in lock fb falls 0.67 ns or more after its own rise, which comes no earlier
+  // than ref, so after ckr, where the entries equal the codes of the registered moduli. a fall between
+  // ref and ckr, which comes only while the loop is not locked, takes the coming modulus, and the
+  // bit-exact model follows (ref_edge). loaded on ckr itself, the entries launched behind ckr's 0.29 ns
+  // clock tree and ckr's 0.28 ns spread, and the select missed the fall by 0.26 ns at slow after routing
+  // (the flow's failure notes).
   logic [4:0] modulus_codes [15];
   logic [4:0] restart_codes [15];
 
-  always_ff @(posedge ckr or negedge rst_n) begin
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < 15; k++) begin
         modulus_codes[k] <= divider_code(5'd16, k - 7);

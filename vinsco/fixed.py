@@ -270,6 +270,8 @@ class Loop:
     moves_at_fb: int = 0
     word_moves: int = 0
     code_moves: int = 0
+    table_modulus: int = 16
+    table_second: int = 16
 
     def __post_init__(self):
         if self.integ is None:
@@ -356,6 +358,22 @@ class Loop:
         self.lfsr = lfsr_next(self.lfsr)
         self.dither = bool(dither_en)
         self.fcw = fcw
+        # the modulus register's table: from the reference edge before this one it held these moduli
+        self.table_modulus, self.table_second = self.modulus, self.restart()[1]
+
+    def ref_edge(self, k_inv, fcw):
+        """A rising reference edge before the ckr edge that follows it: the modulus register's table
+        takes the accumulator's modulus and the second restart modulus that that ckr edge will register,
+        from the registers as they stand and the k_inv and word that it will see. A fall of fb between
+        the two edges loads from them; a caller that never calls this has the table follow each edge."""
+        held = self.fcw
+        frac = held & ((1 << FRAC_BITS) - 1)
+        phase_shift = alignment_shift(self.e, k_inv) if self.align else 0
+        total = self.acc + frac + dither_bit(self.lfsr, self.dither, frac) - (phase_shift << (FRAC_BITS - COEF_FRAC))
+        modulus = max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + (total >> FRAC_BITS)))
+        ready = self.restart_ready or (self.div_rst and self.armed)
+        self.table_modulus = modulus
+        self.table_second = restart_moduli(fcw, modulus)[1] if ready else modulus
 
     def restart(self):
         """(first, second) restart moduli as the registers hold them: from the held word, or the
@@ -373,8 +391,9 @@ class Loop:
             self.moves_at_fb = self.moves_in_fb
 
     def fb_fall(self):
-        """Load the modulus register on a fall of fb after this edge; the first fall after the
-        release loads the second restart modulus. Returns (ext, p) after the fall, the first restart
+        """Load the modulus register on a fall of fb from its table, the moduli of this ckr edge, or of
+        the coming one after a reference edge (ref_edge); the first fall after the release loads the
+        second restart modulus. Returns (ext, p) after the fall, the first restart
         modulus while the divider is held. The release after reset, which no hold of the controller's
         came before, takes the accumulator's modulus instead.
 
@@ -383,9 +402,9 @@ class Loop:
         at the last falling ckr edge, which for a fall inside ckr's high phase is the count before this
         edge's moves. A modulus loaded at a fall sets the division that ends two fb
         edges later, so the moves inside the next fb edge are those taken before this fall."""
-        first, second = self.restart()
+        first = self.restart()[0]
         move = move_now(self.moves_sent_late, self.moves_taken)
-        loaded = (second if self.bypass else self.modulus) - move
+        loaded = (self.table_second if self.bypass else self.table_modulus) - move
         self.setting = divider_setting(max(MODULUS_MIN, min(MODULUS_MAX, loaded)))
         if not self.div_rst:
             self.moves_in_fb = self.moves_taken

@@ -277,6 +277,8 @@ def settle(plant, registers, cycles, first_lag, step_at=None, step_ppm=0.0, ref_
         if kind == "ref":
             ref_level = value
             post(time + plant.setup_s, "ref_late", value)
+            if value and time >= reset_release:
+                logic.ref_edge(registers.k_inv, registers.fcw)
             if value:
                 last_ref = time
                 log["ref"].append({"time": time, "edges": edges, "last": last_edge * 1e12,

@@ -35,7 +35,7 @@ module loop_top (
 
   // the divider is held while the loop is open and released with it, as the sequencer does
   vinsco_loop logic_core (
-    .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
+    .ref_clk(ref_clk), .ckr(ckr), .done(done), .fb(fb), .rst_n(rst_n), .q(q),
     .fcw(fcw), .setpoint(setpoint), .k_gain(k_gain), .k_inv(k_inv),
     .kp(kp), .ki(ki), .g_inv(g_inv), .fine_center(fine_center), .band_in(band_in),
     .loop_en(loop_en), .dither_en(1'b1), .div_hold(!loop_en), .freeze(1'b0),

@@ -5,6 +5,7 @@ module tb_loop_vectors #(
   parameter longint FCW_RESET = 0
 );
 
+  logic               ref_clk = 1'b0;
   logic               ckr = 1'b0;
   logic               done = 1'b0;
   logic               fb = 1'b0;
@@ -77,8 +78,9 @@ module tb_loop_vectors #(
       #200 done = 1'b1;
       #1000 done = 1'b0;
 
-      // zero, one or two fb pulses a ckr period
-      #1000 ckr = 1'b1;
+      // the reference edge 50 ps before ckr, then zero, one or two fb pulses a ckr period
+      #950 ref_clk = 1'b1;
+      #50 ckr = 1'b1;
       if (fb_pulses == 0) begin
         #900;
       end else if (fb_pulses == 1) begin
@@ -95,6 +97,7 @@ module tb_loop_vectors #(
       $fdisplay(results, "%0d %0d %0d %0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d", code, e, integ, fine_code,
                 modulus, ext, p, dut.dco_code.residual, fine, r, div_rst, band, code_moves, dut.moves_in_fb);
       #900 ckr = 1'b0;
+      ref_clk = 1'b0;
     end
     $fclose(vectors);
     $fclose(results);

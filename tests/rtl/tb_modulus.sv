@@ -16,13 +16,14 @@ module tb_modulus;
   int         checks = 0;
   int         divide;
 
-  logic       ckr = 1'b0;
+  logic       ref_clk = 1'b0;
 
-  // the moved moduli are registered on ckr from the values that modulus and second take at that edge;
-  // a fast ckr here makes each entry follow them within 10 ps, well before any fb fall of this bench
-  always #5 ckr = ~ckr;
+  // the moved moduli are registered on the rising ref edge from the values that modulus and second
+  // take at the next ckr edge; a fast ref_clk here makes each entry follow them within 10 ps, well
+  // before any fb fall of this bench
+  always #5 ref_clk = ~ref_clk;
 
-  vinsco_modulus dut (.fb(fb), .ckr(ckr), .rst_n(rst_n), .div_rst(div_rst), .modulus_next(modulus),
+  vinsco_modulus dut (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n), .div_rst(div_rst), .modulus_next(modulus),
                      .restart_first(first), .restart_second_next(second), .moves_sent_late(moves_sent),
                      .moves_at_fb(moves_at_fb), .p(p), .ext(ext));
 
