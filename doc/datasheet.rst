@@ -546,6 +546,15 @@ The flow bench takes the loop logic through the kit's stock OpenROAD flow on the
 one. It then times the final database at each corner alone with a 5% derate. Routed figures of the
 registered loop core (violations, setup and hold slack, area): see the row table.
 
+With the wake's logic the flow's synthesis leaves out yosys's generic ABC pass (``SYNTH_ARGS =
+-noabc``), which took 18 of 19 minutes on the wake's multipliers and left their paths slower. The
+modulus register keeps the divider code of the next modulus less each move of -7 to 7 in a table
+loaded on the rising reference edge, so that the fall of fb only selects an entry (*Loop logic*, clock
+domains). On commit afbc876 the flow bench, run alone with ``signoff sim`` outside CI, routed 44,260
+cells in a 10,780 um2 core with no routing, DRC or antenna violation and met setup by 0.037 ns at slow
+(the divider output p[2]; the search's step into the tile's lag has 0.073 ns) and 0.034 ns at fast,
+and hold by 0.050 ns and 0.021 ns, in 54.6 minutes on 4 threads (160 CPU minutes).
+
 The loop core registers e, the hold and the restart alignment at the first ``ckr`` edge after ``done``,
 and the filter and fine code act one edge later, with one product in each path (*Loop logic*, Loop
 core). The word ahead of the accumulator, the restart moduli, the spread's word and step, the

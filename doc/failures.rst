@@ -433,13 +433,42 @@ Wake arithmetic over the reference cycle
    adds a division to a move's way (the search's ``MOVE_LAG`` is 6), and the lock detector registers the
    word and K before their product. The flow's synth step on 91070be, timed alone at slow with 5% derate,
    still misses by 0.27 ns where the modulus register takes the moves off the next modulus and by 1.02
-   ns from the search's step through 1/K into the next tile's lag; both are open in the pending list.
+   ns from the search's step through 1/K into the next tile's lag. The notes below close both.
 
 Synthesis time of the wake's arithmetic
    With a multiplier for each of the wake's products the flow's synth step took 31.6 minutes, most of it
    in ABC, against about 5 before, which would have put the CI run over its time. The products now share
    two multipliers, one by 1/K, 1/G or 1/N and one by a count's reciprocal, selected by the wake's step,
    and the synth step takes 19.0 minutes (91070be).
+   Of those 19 minutes, 18 were yosys's generic ``abc -fast`` inside its ``synth`` script, run on the
+   gate-level multipliers before the technology mapping. Timed alone at slow with 5% derate, that netlist
+   missed the search's step into the tile's lag by 1.02 ns; without the generic pass (``SYNTH_ARGS =
+   -noabc``, so ``extract_fa``, the platform's adders and the mapping ABC with its speed script do the
+   work) the same path misses by 0.04 ns, the synth step takes 2.1 minutes and the netlist is 5% larger
+   (4719 against 4488 um2). A Booth encoding (``-booth``) gave 5695 um2 and was left out.
+
+Moves through the modulus register's subtraction
+   With the wake's moves taken off the next modulus at the fall of fb, the path from the ``ckr`` edge
+   that loads the accumulator's modulus ran through a subtraction, the clamp to 8 to 31 and the
+   divider's encoding into the modulus register, 0.30 ns over its window at slow on the synthesized
+   netlist with ideal clocks (the window is the 0.67 ns from fb's rise to its fall, less ckr's 0.28 ns
+   spread, since the modulus must be settled at the fall just after the ``ckr`` edge). A table of the
+   encoded modulus for each move of -7 to 7, loaded on ``ckr`` from the moduli of the same edge, so that
+   the fall only selects an entry, still missed by 0.26 ns at slow after routing (a flow run outside
+   CI): its select, written as a chain of ifs, became a priority chain eight gates deep, and the
+   entries launched behind ckr's clock tree, 0.19 ns after routing against 0.09 ns for fb. Written as
+   an and-or under a one-hot of the move, the select met by 0.04 ns on the synthesized netlist with
+   ideal clocks, short of the trees' difference. The table is now loaded on the rising ``ref_clk``
+   edge, 27 to 309 ps before ``ckr``, from the moduli that the coming ``ckr`` edge registers: every
+   input of those moduli is registered on ``ckr`` or, for the word, on the falling reference edge, so
+   the entries equal the registered moduli whenever fb falls after ``ckr``, as in lock, and the select
+   has the whole reference phase before the fall. A fall between the two edges, which comes only while
+   the loop is not locked, takes the coming modulus; the bit-exact model's ``ref_edge`` follows, and
+   the settling plant's logic matches the model as before. The same routed run on the ``ckr`` table
+   also missed the divider output p[3] by 0.011 ns. With the table on ``ref_clk`` (afbc876, flow bench
+   with ``signoff sim``, routed) the select meets with 0.17 ns after global routing, and the routed logic
+   meets setup by 0.037 ns at slow, where the divider output p[2] is the worst path and the search's step
+   into the tile's lag has 0.073 ns, and by 0.034 ns at fast.
 
 Model
 -----

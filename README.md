@@ -132,7 +132,8 @@ prints a progress line on standard error for each block bench and every 8 refere
 | Target | What it runs | In CI |
 |---|---|---|
 | `dco` | band ends, fine steps, ring drift for 20 C at bands 0, 16 and 31, fine span against its need | yes |
-| `tdc` | tap arrival transient of the 64-step plane, thresholds and wraps, direct conversions, short stop pulses, the margin from the last comparator decision to `done` | yes |
+| `tdc` | tap arrival transient of the 64-step plane, thresholds and wraps, direct conversions with long stop pulses at every other check code and two near-tie runs, the margin from the last comparator decision to `done` | yes |
+| `tdc_stop` | the arrival transient and thresholds again, then the short (0.67 ns) stop pulses at the other check codes; its own bench so that the fault aimed at the short stop runs it alone | yes |
 | `tdc_mismatch` | 20 fixed mismatch seeds at tt | yes |
 | `divider` | every modulus, the switching sequence, the top frequency from 1.15 times the ring's top measured in the same run, and two 10 us holds | yes |
 | `blocks` | retime flop clock to q and settling at 6.907 GHz (the ring's top at ss), output buffer at 6.1 GHz into 100 fF | yes |
@@ -158,7 +159,8 @@ prints a progress line on standard error for each block bench and every 8 refere
 `signoff run signoff/vinsco.toml` runs every bench at the typical, slow and fast corners and holds each figure to
 the specification's limits in `signoff/vinsco.limits.toml`, a copy of the locked file. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `.ci/run` runs the tests and then the whole sign-off run.
+`signoff/pending`. `.ci/run` runs the tests (`make test`, on one core) beside the whole sign-off run, prints
+their log when both have ended, fails when either fails, and ends on the sign-off's verdict line.
 
 The last whole `.ci/run` on a clean clone, with an empty HOME and CI=true, ran on commit 0fadcbb (the 64-step
 plane) and took 4510 s (75 minutes) on this 8-core machine: the tests (564 passed and six listed misses), the
@@ -195,12 +197,12 @@ points by the transient fallback, sets the time of the fault runs (17 of their 1
 The wake measured on the running ring (commits e4b6863 to 3c187f9) made two benches longer than these
 minutes. The model bench runs the wake cases and two more TDC arrival transients, 8.5 minutes at tt on
 one core with nothing beside it (against 3.2 with the other benches beside it before). The flow's synth
-step took 19.0 minutes alone on 91070be (about 5 before), and the power bench runs the same step. In a
-clean-clone run of 3c187f9 with the other benches beside it that step took about 28 minutes, and the flow
-started about 34 minutes in, so the whole run takes close to two hours. That run was not complete when
-this README was last written, so its figures and minutes are not in the tables above, and the wake's
-logic has not yet had a whole clean-clone run recorded here. Cutting the logic's synthesis time is part
-of the flow's pending setup repair.
+step took 19.0 minutes alone on 91070be, 18 of them in yosys's generic ABC pass, and a clean-clone run of
+3c187f9 did not end within two hours. The flow now leaves that pass out (`SYNTH_ARGS = -noabc` in
+`flow/config.mk`, see the failure notes): its synth step takes 2.1 minutes alone, and a whole flow run
+outside CI took about 43 minutes on 4 threads with the tests beside it. The short stop pulses of the
+tdc bench are now a bench of their own, `tdc_stop`, which the comparator-tap fault runs alone, and
+`.ci/run` runs the tests beside the sign-off.
 
 ## Layout of the repository
 
