@@ -200,7 +200,8 @@ one core with nothing beside it (against 3.2 with the other benches beside it be
 step took 19.0 minutes alone on 91070be, 18 of them in yosys's generic ABC pass, and a clean-clone run of
 3c187f9 did not end within two hours. The flow now leaves that pass out (`SYNTH_ARGS = -noabc` in
 `flow/config.mk`, see the failure notes): its synth step takes 2.1 minutes alone, and a whole flow run
-outside CI took about 43 minutes on 4 threads with the tests beside it. The short stop pulses of the
+on afbc876 with `signoff sim` outside CI took 54.6 minutes on 4 threads (160 CPU minutes), 28 of them
+in the detail route. The short stop pulses of the
 tdc bench are now a bench of their own, `tdc_stop`, which the comparator-tap fault runs alone, and
 `.ci/run` runs the tests beside the sign-off.
 
