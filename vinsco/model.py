@@ -959,6 +959,10 @@ def main(argv=None):
             printed.add("relock_ns")
         record = records[name]
         print(f"largest_warming_c_{tag} = {record['largest_warming']:.5g}")
+        away = [case for case, wake in record["wakes"].items() if wake.get("at_bottom") is False]
+        if name.startswith("spread") and away:
+            print(f"{name}: the spread profile never reached its bottom before {', '.join(away)}, whose wakes "
+                  "ran where the profile stood", file=sys.stderr)
         offsets = [wake["offset"] for wake in record["wakes"].values() if wake["offset"] >= 0]
         if name.startswith("spread") and offsets:
             print(f"wake_spread_pct_{tag} = {100 * min(offsets) / (1 << 20) / record['word']:.4g}")

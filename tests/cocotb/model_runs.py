@@ -74,11 +74,14 @@ async def wake_cases(bench, largest, phases=model.START_PHASES, spread=False):
     wakes = {}
     for phase in range(phases):
         for case, change in drift_order(phase, largest):
+            bottom = None
             if spread:
                 target = SPREAD_BOTTOM - STANDBY_LEAD
-                if await bench.until(lambda: bench.spread_phase() == target, 2 * SPREAD_PERIOD) is None:
-                    raise RuntimeError(f"the spread profile never reached cycle {target} of its period")
-            wakes[f"{case}_p{phase}"] = await wake(bench, bench.plant.warming + change, phase)
+                bottom = await bench.until(lambda: bench.spread_phase() == target, 2 * SPREAD_PERIOD) is not None
+            # a loop that never locked never runs the profile to its bottom (a faulted ring whose bands miss
+            # the word): the wake is still run where the profile stands and marked, so that it is a case of
+            # the relock row like any other and the bench runs through
+            wakes[f"{case}_p{phase}"] = await wake(bench, bench.plant.warming + change, phase) | {"at_bottom": bottom}
     return wakes
 
 
