@@ -473,6 +473,15 @@ Moves through the modulus register's subtraction
 Model
 -----
 
+Spread wakes on a faulted ring
+   In the clean-clone CI run on bd44523 the band-capacitor fault was not caught: its model bench at ff
+   stopped with an error. The faulted ring's bands no longer reached the word 20.45, the loop never
+   locked, the spread profile never ran down to the bottom at which the spread wakes are asked for,
+   and the cocotb run raised an error instead of giving figures, so the bandwidth row had no value at
+   ff. The run now makes such a wake where the profile stands and notes it, so it counts as a case of
+   the relock row and the bench runs through: on the faulted netlist at ff (``signoff sim``) it gives a
+   bandwidth of 2.64 MHz, which fails the row, and on the unfaulted one the CI run's figures.
+
 Ring period not additive in band capacitance
    At tt and fine 0 the band bits add 4.7, 10.2, 23.5, 57.8 and 142 ps of period (bits 0 to 4), not a
    doubling series, and the fine range adds 30 ps in band 0 and 45 ps in band 31. A model linear in
