@@ -203,6 +203,11 @@ def restart_moduli(fcw, modulus):
     return first, (twice - RESTART_EDGES - first) & 0x1F
 
 
+def restart_pair(fcw, modulus, ready):
+    """(first, second) restart moduli once a release has armed them, else the accumulator's modulus twice."""
+    return restart_moduli(fcw, modulus) if ready else (modulus, modulus)
+
+
 def dither_bit(lfsr, enabled, fraction):
     """The accumulator's one-LSB dither at this edge: the LFSR's low bit while enabled, and 0 at a whole word
     (fraction 0), which has no fraction to spread."""
@@ -349,12 +354,10 @@ class Loop:
         self.kr_residue = residue((self.older + [self.acc])[0])
         self.kr = residue_term(k_gain, self.kr_residue)
 
-        dither = dither_bit(self.lfsr, self.dither, frac)
-        total = self.acc + frac + dither - (phase_shift << (FRAC_BITS - COEF_FRAC))
-        carry = total >> FRAC_BITS
+        total, modulus = self.accumulated(phase_shift)
         self.older = (self.older + [self.acc])[1:]
         self.acc = total & ((1 << FRAC_BITS) - 1)
-        self.modulus = max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + carry))
+        self.modulus = modulus
         self.lfsr = lfsr_next(self.lfsr)
         self.dither = bool(dither_en)
         self.fcw = fcw
@@ -366,19 +369,23 @@ class Loop:
         takes the accumulator's modulus and the second restart modulus that that ckr edge will register,
         from the registers as they stand and the k_inv and word that it will see. A fall of fb between
         the two edges loads from them; a caller that never calls this has the table follow each edge."""
-        held = self.fcw
-        frac = held & ((1 << FRAC_BITS) - 1)
-        phase_shift = alignment_shift(self.e, k_inv) if self.align else 0
-        total = self.acc + frac + dither_bit(self.lfsr, self.dither, frac) - (phase_shift << (FRAC_BITS - COEF_FRAC))
-        modulus = max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + (total >> FRAC_BITS)))
+        _, modulus = self.accumulated(alignment_shift(self.e, k_inv) if self.align else 0)
         ready = self.restart_ready or (self.div_rst and self.armed)
         self.table_modulus = modulus
-        self.table_second = restart_moduli(fcw, modulus)[1] if ready else modulus
+        self.table_second = restart_pair(fcw, modulus, ready)[1]
+
+    def accumulated(self, phase_shift):
+        """(sum, modulus) that the next ckr edge takes into the accumulator and the modulus, from the
+        held word, the accumulator, the dither and the alignment's phase shift as they stand."""
+        held = self.fcw
+        frac = held & ((1 << FRAC_BITS) - 1)
+        total = self.acc + frac + dither_bit(self.lfsr, self.dither, frac) - (phase_shift << (FRAC_BITS - COEF_FRAC))
+        return total, max(MODULUS_MIN, min(MODULUS_MAX, (held >> FRAC_BITS) + (total >> FRAC_BITS)))
 
     def restart(self):
         """(first, second) restart moduli as the registers hold them: from the held word, or the
         accumulator's modulus before the first release or below a word of 13."""
-        return restart_moduli(self.fcw, self.modulus) if self.restart_ready else (self.modulus, self.modulus)
+        return restart_pair(self.fcw, self.modulus, self.restart_ready)
 
     def capture(self):
         """The capture register at done: the moves inside the converted fb edge go with its word."""
