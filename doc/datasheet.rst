@@ -6,7 +6,7 @@ It synthesises 4.0 to 6.0 GHz from a 250 MHz reference as a divider-based all-di
 two-dimensional Vernier TDC compares the reference with the divided clock of a three-stage ring DCO,
 and synthesised logic filters the phase error, cancels the divider's known residue and steers the
 ring's band and fine capacitor banks. The logic starts and calibrates the loop by itself. A wake from
-standby measures the ring's drift on the running ring and relocks in 168 to 424 ns at whole words on
+standby measures the ring's drift on the running ring and relocks in 164 to 700 ns at whole words on
 the model, but not yet within the specification's 200 ns in every case, and some wakes at a fractional
 word or half a band off centre do not relock within the model's 1200 ns run (row ``relock``).
 
@@ -595,18 +595,18 @@ Other figures
 -------------
 
 The benches print these figures beside their rows. They bind no row, or they give a row's figure word
-by word or case by case. The model bench's bandwidth, peaking, learnt K, cold lock and relock come from
-its runs with ``signoff sim`` on commit 74e93ad, the registered loop core with its whole-word rest.
+by word or case by case. The model bench's bandwidth, peaking, learnt K and cold lock come from its
+runs with ``signoff sim`` on commit 74e93ad, the registered loop core with its whole-word rest.
 Every other figure was printed by
 the clean-clone CI run on commit beda599 (``signoff run``, one bench at one corner at a time), which ran
 the former core, and the sources are those of the row table. The relock figures come from the model
-bench's runs with ``signoff sim`` on commit e4b6863, the wake measured on the running ring. The mismatch
-figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage sigma below) come from the TDC's
-chains simulated on transistors with each of 20 fixed seeds, and the comparators' offsets from
-first-order device sensitivities, not from a transistor run per seed. The settling runs take a 5 ps
-largest step (95,132 time points and 1868 CPU seconds for the tt lock and step runs together) and
-printed no "time reversal". No layout exists, so no figure comes from an extracted netlist and the
-project has no layout fault.
+bench in the clean-clone CI run on commit bd44523 (``signoff run``), whose wake logic is the one this
+datasheet describes. The mismatch figures (the rows ``tdc_dnl`` and ``tdc_inl`` and the chains' stage
+sigma below) come from the TDC's chains simulated on transistors with each of 20 fixed seeds, and the
+comparators' offsets from first-order device sensitivities, not from a transistor run per seed. The
+settling runs take a 5 ps largest step (95,132 time points and 1868 CPU seconds for the tt lock and
+step runs together) and printed no "time reversal". No layout exists, so no figure comes from an
+extracted netlist and the project has no layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -731,30 +731,24 @@ project has no layout fault.
      - 4.25 to 4.36
      - 4.21
      - ``model``, model, 74e93ad
-   * - relock at 16.00, +-20 C and +- the largest drift, four start phases each, ns
+   * - relock at 16.00 and 24.00, +-20 C and +- the largest drift, four start phases each, ns
      - at most 200
-     - 184 to 320
-     - 168 to 244
-     - 232 to 424
-     - ``model``, model, e4b6863
-   * - relock at 24.00, the same cases, ns
-     - at most 200
-     - 184 to 300
-     - 184 to 304
-     - 220 to 268
-     - ``model``, model, e4b6863
+     - 188 to 352
+     - 164 to 368
+     - 216 to 700
+     - ``model``, model, bd44523
    * - relock at 20.45 with spread at its bottom, the same cases, ns (1200: none in the run)
      - at most 200
-     - 420 to 1200
-     - 340 to 1200
+     - 368 to 1200
+     - 396 to 820
      - 240 to 1200
-     - ``model``, model, e4b6863
+     - ``model``, model, bd44523
    * - relock half a band off centre, +-20 C and +- the largest drift, ns
      - at most 200
-     - 308 to 684
+     - 388 to 692
      - 208 to 1200
-     - 664 to 1200
-     - ``model``, model, e4b6863
+     - 452 to 1200
+     - ``model``, model, bd44523
    * - TDC step at -20 C / +20 C from the corner's temperature, ps
      -
      - 7.147 / 7.310
