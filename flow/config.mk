@@ -43,4 +43,4 @@ export BUFFER_PORTS_ARGS = -outputs
 export SYNTH_ARGS = -noabc
 
 export OR_SEED   ?= 7
-export NUM_CORES ?= 8
+export NUM_CORES ?= 4

@@ -814,3 +814,36 @@ def test_model_runs_fail_on_any_failed_test(tmp_path, monkeypatch):
     records = {"word 16": {"word": 16.0}}
     fake_cocotb(monkeypatch, records, 1, 0)
     assert logic.cocotb_run(tmp_path, "model_runs", {}, sources=["top.sv"]) == records
+
+
+class EnvironmentRunner(FakeRunner):
+    """A fake runner whose run saves the record named by its VINSCO_RECORD, and fails where that is empty."""
+
+    def test(self, extra_env, results_xml, **options):
+        name = extra_env["VINSCO_RECORD"]
+        if name:
+            Path(extra_env["VINSCO_RESULTS"]).write_text(json.dumps({name: {"run": Path(results_xml).stem}}))
+        return Path(results_xml)
+
+
+def side_by_side(monkeypatch, tmp_path, names):
+    import cocotb_tools.runner
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: EnvironmentRunner(None))
+    monkeypatch.setattr(cocotb_tools.runner, "get_results",
+                        lambda xml: (1, 0) if (Path(xml).with_suffix(".json")).exists() else (1, 1))
+    return logic.cocotb_runs(tmp_path, "model_runs", {f"run{index}": {"VINSCO_RECORD": name}
+                                                       for index, name in enumerate(names)}, sources=["top.sv"])
+
+
+def test_runs_side_by_side_give_the_records_of_each(tmp_path, monkeypatch):
+    records = side_by_side(monkeypatch, tmp_path, ["word 16", "spread wake 20.45"])
+    assert records == {"word 16": {"run": "run0"}, "spread wake 20.45": {"run": "run1"}}
+    assert (tmp_path / "run0.json").exists() and (tmp_path / "run1.json").exists()
+
+
+def test_runs_side_by_side_fail_on_a_failed_run_or_a_record_saved_twice(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError, match="1 of 1 cocotb tests in run1 failed"):
+        side_by_side(monkeypatch, tmp_path, ["word 16", ""])
+    with pytest.raises(RuntimeError, match="run1 saved records that another run saved too: word 16"):
+        side_by_side(monkeypatch, tmp_path, ["word 16", "word 16"])

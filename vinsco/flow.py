@@ -33,16 +33,17 @@ class FlowError(Exception):
 
 # flow
 
-FLOW_THREADS = 8
+FLOW_THREADS = 4
 
 
 def flow_environment(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").exists():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
-    # 8 threads, the machine's cores: the detail route is the flow's longest step, it ends the CI run's
-    # bench rows, and it runs beside the last settling runs and then alone; 2 and 4 threads routed the
-    # same logic to the same slacks, area and cells (8af6c39 and e82a310)
+    # 4 threads: the detail route is the flow's longest step and ends the CI run after the settling runs;
+    # 2, 4 and 8 threads routed the same logic to the same slacks, area and cells (8af6c39, e82a310 and
+    # 29a886b), but 8 threads took 178 processor minutes against 140 and no less wall time beside the
+    # other benches, which keep the machine's cores busy
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", str(FLOW_THREADS)))
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
         environment.pop(name, None)

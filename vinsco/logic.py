@@ -62,39 +62,59 @@ def counted_failures(tests, failed, records):
     return failures
 
 
-def cocotb_run(where, module, environment, top=TOP, sources=None, failing_records=False):
+def cocotb_run(where, module, environment, top=TOP, sources=None, failing_records=False, name=None):
     """Run one cocotb module against the RTL in Icarus; returns the records its tests saved.
 
     Every test must pass and save its records, or the run fails. With failing_records, a test may fail
-    as long as each test saved one record and the failed tests are exactly as many as the failed records."""
+    as long as each test saved one record and the failed tests are exactly as many as the failed records.
+    name (the module's by default) names the run's build folder, records, results and log in where."""
     where = Path(where)
+    name = name or module
     for path in (str(spice.ROOT), str(COCOTB)):
         if path not in sys.path:
             sys.path.insert(0, path)
     from cocotb_tools.runner import get_results, get_runner
 
-    build = where / f"{module}_build"
-    results = where / f"{module}.json"
+    build = where / f"{name}_build"
+    results = where / f"{name}.json"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=sources or rtl_sources(), hdl_toplevel=top, build_dir=build, timescale=("1ps", "1fs"),
-                 build_args=["-g2012"], always=True, log_file=where / f"{module}_build.log")
+                 build_args=["-g2012"], always=True, log_file=where / f"{name}_build.log")
     xml = runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=COCOTB, seed=1,
                       extra_env={key: str(value) for key, value in environment.items()} | {"VINSCO_RESULTS": str(results)},
-                      results_xml=str(where / f"{module}.xml"), log_file=where / f"{module}.log")
+                      results_xml=str(where / f"{name}.xml"), log_file=where / f"{name}.log")
     tests, failed = get_results(xml)
     if failing_records:
         records = json.loads(results.read_text()) if results.exists() else {}
         try:
             counted_failures(tests, failed, records)
         except RuntimeError as error:
-            raise RuntimeError(f"{module}: {error}; see {where / module}.log") from None
+            raise RuntimeError(f"{name}: {error}; see {where / name}.log") from None
         return records
     if tests == 0 or failed:
-        raise RuntimeError(f"{failed} of {tests} cocotb tests in {module} failed; see {where / module}.log")
+        raise RuntimeError(f"{failed} of {tests} cocotb tests in {name} failed; see {where / name}.log")
     if not results.exists():
-        raise RuntimeError(f"{module} saved no records")
+        raise RuntimeError(f"{name} saved no records")
     return json.loads(results.read_text())
+
+
+def cocotb_runs(where, module, environments, **options):
+    """Runs of one cocotb module side by side, one Icarus process each: {name: environment} gives each
+    run's name and environment. Returns the records of all of them; a run that fails, or two runs that
+    save a record of the same name, fail the whole."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(environments)) as pool:
+        futures = {name: pool.submit(cocotb_run, where, module, environment, name=name, **options)
+                   for name, environment in environments.items()}
+    records = {}
+    for name, future in futures.items():
+        found = future.result()
+        if same := sorted(records.keys() & found.keys()):
+            raise RuntimeError(f"{name} saved records that another run saved too: {', '.join(same)}")
+        records |= found
+    return records
 
 
 def cases(where):

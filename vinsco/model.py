@@ -894,12 +894,17 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     try:
-        records = logic.cocotb_run(where, "model_runs", {
-            "VINSCO_PLANT": where / "plant.json", "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
-            "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}",
-            "VINSCO_WAKE_WORDS": ",".join(f"{word:g}" for word in WAKE_WORDS),
-            "VINSCO_SPREAD_WAKE_WORDS": f"{SPREAD_WAKE_WORD:g}", "VINSCO_OFFCENTRE_WORDS": repr(offcentre),
-            "VINSCO_WINDOW_WORDS": ",".join(f"{word:g}" for word in WINDOW_WORDS if word not in WORDS)})
+        # two Icarus processes side by side: the spread wakes (each standby waits for the profile's
+        # bottom, about half of the simulated time) and everything else; each run starts from reset
+        plant = where / "plant.json"
+        records = logic.cocotb_runs(where, "model_runs", {
+            "model_runs": {
+                "VINSCO_PLANT": plant, "VINSCO_WORDS": ",".join(f"{word:g}" for word in WORDS),
+                "VINSCO_SPREAD_WORD": f"{SPREAD_WORD:g}",
+                "VINSCO_WAKE_WORDS": ",".join(f"{word:g}" for word in WAKE_WORDS),
+                "VINSCO_OFFCENTRE_WORDS": repr(offcentre),
+                "VINSCO_WINDOW_WORDS": ",".join(f"{word:g}" for word in WINDOW_WORDS if word not in WORDS)},
+            "model_runs_spread": {"VINSCO_PLANT": plant, "VINSCO_SPREAD_WAKE_WORDS": f"{SPREAD_WAKE_WORD:g}"}})
     except (ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
