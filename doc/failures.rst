@@ -482,6 +482,22 @@ Spread wakes on a faulted ring
    the relock row and the bench runs through: on the faulted netlist at ff (``signoff sim``) it gives a
    bandwidth of 2.64 MHz, which fails the row, and on the unfaulted one the CI run's figures.
 
+Fault runs over the CI time
+   The clean-clone CI run on 29a886b took 6067 s, over the 100 minutes that CI must stay under. Its
+   fault runs took 1032 s, against 765 s on bd44523, where the band-capacitor fault's model bench at ff
+   had stopped early. signoff gives each fault run two cores, so a fault aimed at a model row runs the
+   model bench at two corners and then at the third, and the faulted model benches took 948 and 1031 s.
+   Half of the bench's cocotb run (5.2 of its 9 minutes at tt) is the spread wakes, each standby waiting
+   for the spread profile's bottom. Those wakes now run in a second Icarus process beside the other runs,
+   each from reset, and the bench at tt took 4.9 minutes alone with ``signoff sim`` on 05b2165. Every
+   figure of that run equals the CI run's at tt except the spread wakes at 20.45, which now start at the
+   process's time zero: four of their 16 cases move by one to twelve reference cycles (584 to 600 ns at
+   the largest warming, start phase 1), and their range, 368 to 1200 ns, is unchanged. In the
+   clean-clone CI run on 05b2165 the faulted model benches took 644 and 660 s, and the relock ranges of
+   every wake group at every corner were those of the run on bd44523. That run still took 6113 s: its
+   bench rows took 5272 s, ended by the flow's detail route, and the comparator-tap fault's two rounds of
+   the tdc_stop bench (830 s) now set the fault runs' time. CI stays over 100 minutes.
+
 Ring period not additive in band capacitance
    At tt and fine 0 the band bits add 4.7, 10.2, 23.5, 57.8 and 142 ps of period (bits 0 to 4), not a
    doubling series, and the fine range adds 30 ps in band 0 and 45 ps in band 31. A model linear in
@@ -679,6 +695,14 @@ RTL activity on a flat netlist
    simulated the routed netlist at zero delay beside the RTL, which closes the loop, and every pin took
    its activity from that VCD (1.22 mW). It now does the same with the synthesized netlist (0.744 mW on
    27338c2), so the flow runs once in CI.
+
+Flow on eight threads
+   On 29a886b the flow ran on 8 threads in place of 4. It routed the same cells to the same slacks
+   (+0.037 and +0.034 ns setup, +0.050 and +0.021 ns hold, 44,260 cells, 10,780 um2), but the CI run's
+   bench rows keep every core busy, so the detail route took 25.7 minutes at 456% of a core against 27 to
+   29 minutes on 4 threads, the flow took 63.9 minutes and 178 processor minutes against 63.5 and 140,
+   and the settling runs beside it took longer (loop at ff 70 minutes against 54.5). The flow is back on
+   4 threads.
 
 Kit flop model in Icarus
    The asap7 flop model samples ``delayed_*`` nets that only ``$setuphold`` drives in a timing
