@@ -195,7 +195,7 @@ threads.
 
 The sign-off starts the benches in the order of the specification's rows, so the flow, the only run that
 routes the logic, started 20 minutes in and ended the bench rows; its detail route (28.4 minutes on 4
-threads) ran alone for its last 15 minutes. The bench rows keep all 8 cores busy until then, so their time
+threads) ran alone for its last 13 minutes, after the loop bench at ff. The bench rows keep all 8 cores busy until then, so their time
 follows the processor minutes of all benches together. The fault runs start after the bench rows, and
 signoff gives each two cores, so a fault aimed at a row of the three corners runs its bench at two corners
 and then at the third. The comparator-tap fault's two rounds of the tdc_stop bench set their time.
